@@ -1,39 +1,77 @@
-ccii_pos dc characterisation
-.param vcm=1.5 vlo=0.75 vhi=2.25 iprobe=1u ifull=55u
+ccii_pos characterisation
+.param vcm=1.5 vlo=0.75 vhi=2.25 rload=13.3k cload=1p vstep=0.05
 
-vdd vdd 0 {vdd}
-vss vss 0 0
-ibias vdd ib 10u
-vy y 0 {vcm}
-ix 0 x 0
-vz z 0 {vcm}
-xdut y x z ib vdd vss ccii_pos
+* b: x loaded by the position's resistor to vcm
+vdd1 vdd1 0 {vdd}
+ib1 vdd1 ib1 10u
+vy1 y1 0 {vcm}
+vr1 r1 0 {vcm}
+rl1 x1 r1 {rload}
+vz1 z1 0 {vcm}
+x1 y1 x1 z1 ib1 vdd1 0 ccii_pos
+
+* k and rx: current forced into x, z held in its window
+vdd2 vdd2 0 {vdd}
+ib2 vdd2 ib2 10u
+vy2 y2 0 {vcm}
+ix2 0 x2 0
+vz2 z2 0 {vcm}
+x2 y2 x2 z2 ib2 vdd2 0 ccii_pos
+
+* step response with the sample-and-hold load
+vdd3 vdd3 0 {vdd}
+ib3 vdd3 ib3 10u
+vy3 y3 0 pulse({vcm} {vcm+vstep} 1u 1n 1n 2u 4u)
+vr3 r3 0 {vcm}
+rl3 x3 r3 {rload}
+cl3 x3 0 {cload}
+vz3 z3 0 {vcm}
+x3 y3 x3 z3 ib3 vdd3 0 ccii_pos
 
 .control
 set numdgt=8
 option reltol=1e-6 abstol=1e-14 vntol=1e-9
 
-* quiescent current of the cell alone
 op
-let iq_ua = (-i(vdd) - 10u) * 1e6
+let iq_ua = (-i(vdd2) - 10u) * 1e6
 print iq_ua
 
-* b as the slope over +/-10 mV at vcm and at both window ends
-dc vy 1.49 1.51 0.01
-let b = (v(x)[2] - v(x)[0]) / 0.02
+dc vy1 1.49 1.51 0.01
+let b = (v(x1)[2] - v(x1)[0]) / 0.02
 print b
-dc vy 0.74 0.76 0.01
-let b_low = (v(x)[2] - v(x)[0]) / 0.02
+dc vy1 0.74 0.76 0.01
+let b_low = (v(x1)[2] - v(x1)[0]) / 0.02
 print b_low
-dc vy 2.24 2.26 0.01
-let b_high = (v(x)[2] - v(x)[0]) / 0.02
+dc vy1 2.24 2.26 0.01
+let b_high = (v(x1)[2] - v(x1)[0]) / 0.02
 print b_high
 
-* rx and k with +/-1 uA into x
-dc ix -1u 1u 1u
-let rx = (v(x)[2] - v(x)[0]) / 2u
-let k = -(i(vz)[2] - i(vz)[0]) / 2u
+dc ix2 -1u 1u 1u
+let rx = (v(x2)[2] - v(x2)[0]) / 2u
+let k = -(i(vz2)[2] - i(vz2)[0]) / 2u
 print rx
 print k
+
+* k at full-scale current over the z window
+dc ix2 -55u 55u 55u vz2 0.75 2.25 0.75
+let iz = -i(vz2)
+let klo = vector(6)
+let n = 0
+while n < 3
+  let klo[2*n] = (iz[3*n] - iz[3*n+1]) / -55u
+  let klo[2*n+1] = (iz[3*n+2] - iz[3*n+1]) / 55u
+  let n = n + 1
+end
+let k55_min = vecmin(klo)
+let k55_max = vecmax(klo)
+print k55_min
+print k55_max
+
+tran 2n 4u
+meas tran vfinal find v(x3) at=2.9u
+meas tran vpeak max v(x3) from=1u to=3u
+meas tran vstart find v(x3) at=0.99u
+let overshoot_pct = 100 * (vpeak - vfinal) / (vfinal - vstart)
+print overshoot_pct
 .endc
 .end

@@ -73,6 +73,7 @@ RULES = {
     # nwell
     "nwell.1": 0.84,
     "nwell.2a": 1.27,
+    "nwell.8": 2.0,
     # diffusion and tap
     "difftap.1": 0.15,
     "difftap.2": 0.42,
@@ -114,6 +115,7 @@ RULES = {
     "psd.5a": 0.125,
     "npc.1": 0.27,
     "npc.2": 0.27,
+    "npc.4": 0.09,
     # local interconnect contact
     "licon.1": 0.17,
     "licon.2": 0.17,
@@ -181,5 +183,6 @@ RULES = {
     "capm.3": 0.14,
     "capm.4": 0.14,
     "capm.5": 0.14,
+    "capm.6": 20.0,
     "capm.11": 0.5,
 }
