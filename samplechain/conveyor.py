@@ -1,0 +1,231 @@
+import math
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from samplechain import spice
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+FINGER_WIDTH = 10.0
+COPY_LENGTH = 2.0
+CASCODE_LENGTH = 3.0
+FLOATING_LENGTH = 6.0
+HEADROOM_SHARE = 0.55
+MILLER_SIDE = 16.0
+SIZING_CORNER = "ss_cold_low"
+
+CONVEYOR_KEYS = {"bias_current", "window", "full_scale_current", "output_quiescent_current"}
+FILTER_KEYS = {"f0_hz", "q", "vdd", "vdd_min"}
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: tuple
+    model: str
+    w: float
+    l: float
+    nf: int = 1
+
+    def line(self):
+        if self.model == MIM:
+            return f"X{self.name} {' '.join(self.nodes)} {MIM} w={self.w:g} l={self.l:g}"
+        return f"X{self.name} {' '.join(self.nodes)} {self.model} w={self.w:g} l={self.l:g} nf={self.nf}"
+
+
+def load_spec(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no such specification")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from error
+    for table, keys in (("filter", FILTER_KEYS), ("conveyor", CONVEYOR_KEYS)):
+        section = data.get(table)
+        if not isinstance(section, dict):
+            raise SizingError(f"{path}: table [{table}] is missing")
+        unknown = set(section) - keys
+        if unknown:
+            raise SizingError(f"{path}: [{table}] has unknown key {sorted(unknown)[0]}")
+        for key in keys:
+            value = section.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SizingError(f"{path}: [{table}] {key} must be a number")
+            if not math.isfinite(value) or value <= 0:
+                raise SizingError(f"{path}: [{table}] {key} must be finite and above zero")
+    return data
+
+
+def common_mode(spec):
+    # balanced z windows at the lowest supply
+    return spec["filter"]["vdd_min"] / 2
+
+
+def headroom(spec):
+    vcm = common_mode(spec)
+    window = spec["conveyor"]["window"]
+    budget = min(vcm - window, spec["filter"]["vdd_min"] - vcm - window) / 2
+    if budget <= 0.1:
+        raise SizingError(f"z window of +/-{window} V leaves {budget:.3f} V a device at {vcm} V")
+    return budget
+
+
+def saturation_voltage(kind, width, length, current, workdir):
+    fingers = max(1, round(width / FINGER_WIDTH))
+    model = NFET if kind == "n" else PFET
+    if kind == "n":
+        device = f"xm gate gate 0 0 {model} w={width:g} l={length:g} nf={fingers}\nib 0 gate {current:g}"
+    else:
+        device = f"xm gate gate vdd vdd {model} w={width:g} l={length:g} nf={fingers}\nib gate 0 {current:g}"
+    deck = (f"device saturation voltage\n{spice.header(SIZING_CORNER)}vdd vdd 0 {{vdd}}\n{device}\n"
+            f".control\nop\nlet vdsat = abs(@m.xm.m{model}[vdsat])\nprint vdsat\n.endc\n.end\n")
+    return spice.run(deck, workdir, ["vdsat"])["vdsat"]
+
+
+def output_width(kind, current, budget, workdir):
+    for fingers in range(1, 33):
+        width = fingers * FINGER_WIDTH
+        vdsat = saturation_voltage(kind, width, COPY_LENGTH, current, Path(workdir) / f"{kind}{fingers}")
+        if vdsat <= HEADROOM_SHARE * budget:
+            return width
+    raise SizingError(f"no {kind}-type output device up to 32 fingers holds {current * 1e6:.0f} uA in {budget:.3f} V")
+
+
+def size(spec, workdir):
+    conveyor = spec["conveyor"]
+    budget = headroom(spec)
+    peak = conveyor["full_scale_current"] + conveyor["output_quiescent_current"]
+    wn = output_width("n", peak, budget, Path(workdir) / "nout")
+    wp = output_width("p", peak, budget, Path(workdir) / "pout")
+    replica_current = conveyor["bias_current"] / 5
+    wn_replica = wn * replica_current / conveyor["output_quiescent_current"]
+    wp_replica = wp * replica_current / conveyor["output_quiescent_current"]
+    nfn, nfp = round(wn / FINGER_WIDTH), round(wp / FINGER_WIDTH)
+
+    def n(name, d, g, s, w, l, nf=1):
+        return Device(name, (d, g, s, "VSS"), NFET, w, l, nf)
+
+    def p(name, d, g, s, w, l, nf=1):
+        return Device(name, (d, g, s, "VDD"), PFET, w, l, nf)
+
+    groups = {
+        "bias": [
+            n("MNB", "IB", "IB", "VSS", 10, 2, 2),
+            n("MNT", "TN", "IB", "VSS", 4, 2),
+            n("MNS1", "PB", "IB", "VSS", 2, 2),
+            p("MPB", "PB", "PB", "VDD", 4, 2),
+            p("MPT", "TP", "PB", "VDD", 8, 2, 2),
+            n("MNS2", "VCP", "IB", "VSS", 2, 2),
+            p("MPCP", "VCP", "VCP", "VDD", 1, 4),
+            p("MPS2", "VCN", "PB", "VDD", 4, 2),
+            n("MNCN", "VCN", "VCN", "VSS", 1, 4),
+            n("MNS3", "VABP", "IB", "VSS", 2, 2),
+            p("MPA2", "VABP", "VABP", "PA", 15, FLOATING_LENGTH, 2),
+            p("MPA1", "PA", "PA", "VDD", wp_replica, 2, max(1, round(wp_replica / 8))),
+            p("MPS3", "VABN", "PB", "VDD", 4, 2),
+            n("MNA2", "VABN", "VABN", "NA", 9, FLOATING_LENGTH),
+            n("MNA1", "NA", "NA", "VSS", wn_replica, 2, max(1, round(wn_replica / 8))),
+        ],
+        "input pairs": [
+            n("MN1", "FP1", "X", "TN", 20, 1, 2),
+            n("MN2", "FP2", "Y", "TN", 20, 1, 2),
+            p("MP1", "FN1", "X", "TP", 40, 1, 4),
+            p("MP2", "FN2", "Y", "TP", 40, 1, 4),
+        ],
+        "folded cascodes": [
+            p("MP3", "FP1", "PB", "VDD", 10, 2, 2),
+            p("MP4", "FP2", "PB", "VDD", 10, 2, 2),
+            p("MP5", "A1", "VCP", "FP1", 10, 2, 2),
+            p("MP6", "PG", "VCP", "FP2", 10, 2, 2),
+            n("MN3", "FN1", "B1", "VSS", 24, 2, 2),
+            n("MN4", "FN2", "B1", "VSS", 24, 2, 2),
+            n("MN5", "B1", "VCN", "FN1", 4, 2),
+            n("MN6", "NG", "VCN", "FN2", 4, 2),
+        ],
+        "floating sources": [
+            p("MPF", "B1", "VABP", "A1", 12, FLOATING_LENGTH, 2),
+            n("MNF", "A1", "VABN", "B1", 6, FLOATING_LENGTH),
+            p("MPAB", "NG", "VABP", "PG", 12, FLOATING_LENGTH, 2),
+            n("MNAB", "PG", "VABN", "NG", 6, FLOATING_LENGTH),
+        ],
+        "output and z copies": [
+            p("MPO", "XP", "PG", "VDD", wp, COPY_LENGTH, nfp),
+            p("MPOC", "X", "VCP", "XP", 1.5 * wp, CASCODE_LENGTH, nfp),
+            n("MNO", "XN", "NG", "VSS", wn, COPY_LENGTH, nfn),
+            n("MNOC", "X", "VCN", "XN", 1.5 * wn, CASCODE_LENGTH, nfn),
+            p("MPZ", "ZP", "PG", "VDD", wp, COPY_LENGTH, nfp),
+            p("MPZC", "Z", "VCP", "ZP", 1.5 * wp, CASCODE_LENGTH, nfp),
+            n("MNZ", "ZN", "NG", "VSS", wn, COPY_LENGTH, nfn),
+            n("MNZC", "Z", "VCN", "ZN", 1.5 * wn, CASCODE_LENGTH, nfn),
+        ],
+        "miller": [
+            Device("CP", ("PG", "X"), MIM, MILLER_SIDE, MILLER_SIDE),
+            Device("CN", ("NG", "X"), MIM, MILLER_SIDE, MILLER_SIDE),
+        ],
+    }
+    return groups
+
+
+def mirror_current(device, bias_current, reference=10 / 2):
+    return bias_current * (device.w / device.l) / reference
+
+
+def predicted_quiescent(spec, groups):
+    conveyor = spec["conveyor"]
+    devices = {d.name: d for group in groups.values() for d in group}
+    bias = conveyor["bias_current"]
+    pb = mirror_current(devices["MNS1"], bias)
+    pmos_ratio = lambda name: pb * (devices[name].w / devices[name].l) / (devices["MPB"].w / devices["MPB"].l)
+    supply = pb
+    supply += pmos_ratio("MPT") + pmos_ratio("MPS2") + pmos_ratio("MPS3")
+    supply += mirror_current(devices["MNS2"], bias) + mirror_current(devices["MNS3"], bias)
+    supply += pmos_ratio("MP3") + pmos_ratio("MP4")
+    supply += 2 * conveyor["output_quiescent_current"]
+    return supply
+
+
+def netlist(spec_path, groups, quiescent):
+    lines = [f"* generated by samplechain.conveyor from {spec_path}; edit the generator, not this file",
+             f"* predicted quiescent current at tt: {quiescent * 1e6:.1f} uA",
+             ".subckt ccii_pos Y X Z IB VDD VSS"]
+    for group, devices in groups.items():
+        lines.append(f"* {group}")
+        lines.extend(device.line() for device in devices)
+    lines.append(".ends ccii_pos")
+    return "\n".join(lines) + "\n"
+
+
+def write_cell(spec_path, out, workdir="build/sizing"):
+    spec = load_spec(spec_path)
+    groups = size(spec, workdir)
+    text = netlist(Path(spec_path).as_posix(), groups, predicted_quiescent(spec, groups))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return groups
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 -m samplechain.conveyor SPEC OUT.spice", file=sys.stderr)
+        return 2
+    try:
+        write_cell(argv[0], argv[1])
+    except (ValueError, OSError, spice.SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
