@@ -31,18 +31,15 @@ def header(corner):
     return f".lib {models()} {process}\n.temp {temp:g}\n.param vdd={vdd:g}\n"
 
 
-def run(deck, workdir, expect, timeout=600):
+def run(deck, workdir, expect):
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "deck.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True,
-                                text=True, timeout=timeout, env=env)
-    except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"ngspice timed out after {timeout} s in {workdir}") from error
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True,
+                            text=True, env=env)
     output = result.stdout + result.stderr
     (workdir / "ngspice.out").write_text(output)
     if result.returncode != 0:
