@@ -355,6 +355,22 @@ def _place_bottom_row(row, cell):
     return columns
 
 
+def _free_x(own, others, start):
+    """Least offset at or above start at which no column of own clashes with others."""
+    blocked = []
+    for mine in own:
+        for other in others:
+            grow = max(0.0, COLUMN_WIDTH - (mine.x1 - mine.x0)) + max(0.0, COLUMN_WIDTH - (other.x1 - other.x0))
+            reach = M2_SPACE + grow
+            blocked.append((other.x0 - reach - mine.x1, other.x1 + reach - mine.x0))
+    x = snap_up(start)
+    while True:
+        inside = [high for low, high in blocked if low - GRID < x < high + GRID]
+        if not inside:
+            return x
+        x = snap_up(max(inside) + GRID)
+
+
 def _place_top_row(row, bottom_columns, base):
     """Top row is mirrored so its pins face down, with every device bottom at base."""
     columns = []
@@ -364,18 +380,14 @@ def _place_top_row(row, bottom_columns, base):
         if previous is not None:
             cursor = snap_up(previous.bbox[1][0] + _gap(previous, placed))
         (x0, _), (_, y1) = placed.device.bbox
-        placed.x = snap(cursor - x0)
+        placed.x = 0.0
         placed.y = snap(base + y1)
-        while True:
-            own = _mos_columns(placed, False)
-            shift = 0.0
-            for mine in own:
-                for other in bottom_columns:
-                    if mine.clashes(other):
-                        shift = max(shift, other.x1 + M2_SPACE - mine.x0)
-            if shift <= 0:
-                break
-            placed.x = snap_up(placed.x + shift)
+        own = _mos_columns(placed, False)
+        shift = _free_x(own, bottom_columns, snap(cursor - x0))
+        placed.x = shift
+        own = _mos_columns(placed, False)
+        if any(mine.clashes(other) for mine in own for other in bottom_columns):
+            raise ValueError(f"{placed.instance.name}: no clear place for its met2 columns")
         columns += own
         previous = placed
     return columns
