@@ -365,7 +365,7 @@ def _free_x(own, others, start):
             blocked.append((other.x0 - reach - mine.x1, other.x1 + reach - mine.x0))
     x = snap_up(start)
     while True:
-        inside = [high for low, high in blocked if low - GRID < x < high + GRID]
+        inside = [high for low, high in blocked if low - GRID < x < high]
         if not inside:
             return x
         x = snap_up(max(inside) + GRID)
