@@ -170,6 +170,7 @@ TRACK_WIDTH = snap_up(max(RULES["m3.1"], VIA2 + 2 * VIA2_M3))
 TRACK_PITCH = snap_up(TRACK_WIDTH + M3_SPACE)
 COLUMN_WIDTH = snap_up(VIA2 + 2 * VIA2_M2_SIDE)
 CHANNEL_MARGIN = 0.5
+STRIP_BOTTOM = 0.4
 MIM_LANDING = 0.5
 
 
@@ -472,6 +473,11 @@ def draw_cell(ports, instances, name):
         snap(content[1][0] + margin), snap(content[1][1] + margin), f"{name}_ring")
     _add_cells(library, ring.cell, known)
     top.add(gdstk.Reference(ring.cell, (0, 0)))
+    # p-tap along the channel's lower edge, joined to the ring's sides, for latch-up (LU.2)
+    strip = primitives.ptap_strip(snap(content[0][0] - margin), snap(content[1][0] + margin),
+                                  STRIP_BOTTOM, f"{name}_strip")
+    _add_cells(library, strip.cell, known)
+    top.add(gdstk.Reference(strip.cell, (0, 0)))
     leg = min(ring.pins["b"], key=lambda r: (r[0][0], -(r[1][1] - r[0][1])))
     ring_x = snap((leg[0][0] + leg[1][0]) / 2)
     if substrate in tracks:

@@ -320,3 +320,25 @@ def mim(w, l, name=None):
     device.pins = {"top": [top], "bot": [bottom]}
     device.pin_layer = {"top": "met4", "bot": "met3"}
     return device.finish()
+
+
+def ptap_strip(x0, x1, y0, name="ptap_strip"):
+    """A straight P-tap from x0 to x1 with its bottom edge at y0, contacted along its length."""
+    draw = _Drawing(name)
+    w = TAP_WIDTH
+    y1 = y0 + w
+    draw.rect("tap", x0, y0, x1, y1)
+    implant = R["psd.5a"]
+    draw.rect("psdm", x0 - implant, y0 - implant, x1 + implant, y1 + implant)
+    middle = snap(y0 + w / 2)
+    # contacts clear of the ring's legs at both ends
+    start = x0 + w
+    for position in _contact_rows(x1 - x0 - 2 * w, CONTACT, CONTACT_PITCH, R["ct.2"]):
+        draw.square("licon1", start + position, middle, CONTACT)
+        draw.square("mcon", start + position, middle, R["ct.1"])
+    draw.rect("li1", x0, middle - RING_LI / 2, x1, middle + RING_LI / 2)
+    metal = draw.rect("met1", x0, middle - RING_M1 / 2, x1, middle + RING_M1 / 2)
+    device = Device(draw.cell, "strip")
+    device.pins["b"] = [metal]
+    device.pin_layer["b"] = "met1"
+    return device.finish()
