@@ -17,6 +17,10 @@ FLOATING_LENGTH = 6.0
 HEADROOM_SHARE = 0.55
 MILLER_SIDE = 16.0
 SIZING_CORNER = "ss_cold_low"
+RZ_CORNER = "ff_hot_high"
+RZ_MIN = 5e6
+# c of the filter at the design point; x is loaded by r1 = 1 / (w0 c)
+FILTER_CAPACITANCE = 12e-12
 
 CONVEYOR_KEYS = {"bias_current", "window", "full_scale_current", "output_quiescent_current"}
 FILTER_KEYS = {"f0_hz", "q", "vdd", "vdd_min"}
@@ -204,10 +208,36 @@ def netlist(spec_path, groups, quiescent):
     return "\n".join(lines) + "\n"
 
 
+def output_resistance(text, spec, workdir):
+    """Least Z output resistance over the two halves of the Z window, at RZ_CORNER."""
+    vcm = common_mode(spec)
+    window = spec["conveyor"]["window"]
+    low, high = vcm - window, vcm + window
+    deck = (f"z output resistance\n{spice.header(RZ_CORNER)}{text}"
+            f"vdd vdd 0 {{vdd}}\nib vdd ib {spec['conveyor']['bias_current']:g}\n"
+            f"vy y 0 {vcm:g}\nrl x r {1 / (2 * math.pi * spec['filter']['f0_hz'] * FILTER_CAPACITANCE):.4g}\nvr r 0 {vcm:g}\n"
+            f"vz z 0 {vcm:g}\nxdut y x z ib vdd 0 ccii_pos\n"
+            f".control\ndc vz {low:g} {high:g} {window:g}\n"
+            f"let rz_low = -{window:g} / (i(vz)[1] - i(vz)[0])\n"
+            f"let rz_high = -{window:g} / (i(vz)[2] - i(vz)[1])\n"
+            f"print rz_low\nprint rz_high\n.endc\n.end\n")
+    figures = spice.run(deck, workdir, ["rz_low", "rz_high"])
+    return min(figures["rz_low"], figures["rz_high"])
+
+
+def check_output_resistance(rz):
+    if not rz >= RZ_MIN:
+        raise SizingError(f"z output resistance {rz / 1e6:.2f} MOhm at {RZ_CORNER} is under {RZ_MIN / 1e6:g} MOhm")
+    return rz
+
+
 def write_cell(spec_path, out, workdir="build/sizing"):
     spec = load_spec(spec_path)
     groups = size(spec, workdir)
-    text = netlist(Path(spec_path).as_posix(), groups, predicted_quiescent(spec, groups))
+    quiescent = predicted_quiescent(spec, groups)
+    draft = netlist(Path(spec_path).as_posix(), groups, quiescent)
+    rz = check_output_resistance(output_resistance(draft, spec, Path(workdir) / "rz"))
+    text = draft.replace("\n.subckt", f"\n* least z output resistance at {RZ_CORNER}: {rz / 1e6:.0f} MOhm\n.subckt", 1)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

@@ -1,0 +1,127 @@
+import math
+import re
+
+import pytest
+
+from samplechain import conveyor, spice
+
+SPEC = """[filter]
+f0_hz = 1.0e6
+q = 0.707
+vdd = 3.3
+vdd_min = 3.0
+
+[conveyor]
+bias_current = 10e-6
+window = 0.75
+full_scale_current = 55e-6
+output_quiescent_current = 5e-6
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sized")
+    path = folder / "spec.toml"
+    path.write_text(SPEC)
+    out = folder / "ccii_pos.spice"
+    groups = conveyor.write_cell(path, out, folder / "work")
+    return conveyor.load_spec(path), groups, out, folder
+
+
+def test_spec_loads(tmp_path):
+    spec = conveyor.load_spec(write(tmp_path, SPEC))
+    assert spec["conveyor"]["window"] == 0.75
+    assert conveyor.common_mode(spec) == 1.5
+
+
+@pytest.mark.parametrize("change, message", [
+    (("window = 0.75", "window = 0.75\nspare = 1"), "unknown key spare"),
+    (("bias_current = 10e-6", "bias_current = \"10u\""), "bias_current must be a number"),
+    (("bias_current = 10e-6", "bias_current = true"), "bias_current must be a number"),
+    (("f0_hz = 1.0e6", "f0_hz = nan"), "f0_hz must be finite"),
+    (("f0_hz = 1.0e6", "f0_hz = inf"), "f0_hz must be finite"),
+    (("q = 0.707", "q = 0"), "q must be finite and above zero"),
+    (("q = 0.707", "q = -0.707"), "q must be finite and above zero"),
+    (("[conveyor]", "[buffer]"), r"\[conveyor\] is missing"),
+    (("window = 0.75", "window = "), "spec.toml"),
+])
+def test_spec_refused(tmp_path, change, message):
+    with pytest.raises(conveyor.SizingError, match=message):
+        conveyor.load_spec(write(tmp_path, SPEC.replace(*change)))
+
+
+def test_missing_spec_refused(tmp_path):
+    with pytest.raises(conveyor.SizingError, match="no such specification"):
+        conveyor.load_spec(tmp_path / "absent.toml")
+
+
+def test_headroom_just_inside_and_past():
+    spec = {"filter": {"vdd_min": 3.0}, "conveyor": {"window": 1.29}}
+    assert conveyor.headroom(spec) == pytest.approx(0.105)
+    spec["conveyor"]["window"] = 1.30
+    with pytest.raises(conveyor.SizingError, match="leaves"):
+        conveyor.headroom(spec)
+
+
+def test_output_width_takes_first_width_within_share(monkeypatch, tmp_path):
+    budget = 0.4
+    limit = conveyor.HEADROOM_SHARE * budget
+    # 1 finger just past the share, 2 fingers just inside
+    table = {10.0: limit + 1e-4, 20.0: limit - 1e-4, 30.0: limit - 0.05}
+    monkeypatch.setattr(conveyor, "saturation_voltage", lambda kind, w, l, i, wd: table[w])
+    assert conveyor.output_width("n", 60e-6, budget, tmp_path) == 20.0
+
+
+def test_output_width_refused_when_no_width_fits(monkeypatch, tmp_path):
+    monkeypatch.setattr(conveyor, "saturation_voltage", lambda kind, w, l, i, wd: 1.0)
+    with pytest.raises(conveyor.SizingError, match="32 fingers"):
+        conveyor.output_width("p", 60e-6, 0.375, tmp_path)
+
+
+def test_output_resistance_limit():
+    assert conveyor.check_output_resistance(5.01e6) == 5.01e6
+    with pytest.raises(conveyor.SizingError, match="under 5 MOhm"):
+        conveyor.check_output_resistance(4.99e6)
+    with pytest.raises(conveyor.SizingError):
+        conveyor.check_output_resistance(math.nan)
+
+
+def test_fingers_and_width_agree(sized):
+    _, groups, out, _ = sized
+    devices = {d.name: d for group in groups.values() for d in group}
+    for line in out.read_text().splitlines():
+        match = re.match(r"X(\w+) .* w=([\d.]+) l=([\d.]+) nf=(\d+)$", line)
+        if not match:
+            continue
+        name, w, l, nf = match.group(1), float(match.group(2)), float(match.group(3)), int(match.group(4))
+        assert devices[name].w == pytest.approx(w) and devices[name].nf == nf
+        assert w / nf >= 0.42, name
+    for name in ("MPO", "MNO", "MPZ", "MNZ"):
+        device = devices[name]
+        assert device.w == pytest.approx(device.nf * conveyor.FINGER_WIDTH)
+        assert device.l >= 2
+    for name in ("MPZC", "MNZC"):
+        assert devices[name].nodes[0] == "Z"
+
+
+def test_predicted_quiescent_against_ngspice(sized):
+    spec, groups, out, folder = sized
+    predicted = conveyor.predicted_quiescent(spec, groups)
+    deck = (f"quiescent\n{spice.header('tt')}.include {out}\n"
+            "vdd vdd 0 {vdd}\nib vdd ib 10u\nvy y 0 1.5\nrl x r 13.3k\nvr r 0 1.5\nvz z 0 1.5\n"
+            "xdut y x z ib vdd 0 ccii_pos\n"
+            ".control\nop\nlet iq = -i(vdd) - 10u\nprint iq\n.endc\n.end\n")
+    measured = spice.run(deck, folder / "op", ["iq"])["iq"]
+    assert measured == pytest.approx(predicted, rel=0.10)
+
+
+def test_z_output_resistance_meets_rule(sized):
+    _, _, out, _ = sized
+    assert re.search(r"least z output resistance at ff_hot_high: (\d+) MOhm", out.read_text())
