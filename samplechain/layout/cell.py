@@ -168,6 +168,9 @@ def snap_up(value):
 
 TRACK_WIDTH = snap_up(max(RULES["m3.1"], VIA2 + 2 * VIA2_M3))
 TRACK_PITCH = snap_up(TRACK_WIDTH + M3_SPACE)
+# supply tracks carry the output currents; under 3 um, clear of the wide-metal spacing m3.3cd
+SUPPLY_WIDTH = 2.5
+SUPPLIES = ("VDD", "VSS")
 COLUMN_WIDTH = snap_up(VIA2 + 2 * VIA2_M2_SIDE)
 CHANNEL_MARGIN = 0.5
 STRIP_BOTTOM = 0.4
@@ -421,21 +424,49 @@ def _add_cells(library, cell, known):
         library.add(item)
 
 
+def _current_order(instances, ports):
+    """Devices in the drain-source path of a signal port first, nearest first, so that
+    output currents leave the supply tracks before they pass the bias and input devices."""
+    signal = [port for port in ports if port not in SUPPLIES and any(
+        instance.nets.get(t) == port for instance in instances for t in ("d", "s"))]
+    depth = {}
+    frontier = set(signal)
+    level = 0
+    while frontier:
+        reached = set()
+        for instance in instances:
+            if instance.name in depth or instance.model not in (NFET, PFET):
+                continue
+            ends = {instance.nets["d"], instance.nets["s"]}
+            if ends & frontier:
+                depth[instance.name] = level
+                reached |= ends - set(SUPPLIES) - frontier
+        frontier = reached
+        level += 1
+    rank = {instance.name: index for index, instance in enumerate(instances)}
+    return sorted(instances, key=lambda i: (depth.get(i.name, level), rank[i.name]))
+
+
 def draw_cell(ports, instances, name):
     substrate = _substrate_net(instances, ports)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell(name)
     known = {name: top}
 
-    placed = [_build(instance, name) for instance in instances]
+    placed = [_build(instance, name) for instance in _current_order(instances, ports)]
     bottom = [p for p in placed if p.instance.model == NFET] + [p for p in placed if p.instance.model == MIM]
     upper = [p for p in placed if p.instance.model == PFET]
 
     # rows and columns
     bottom_columns = _place_bottom_row(bottom, top)
     order = _track_order(bottom_columns + [c for p in upper for c in _mos_columns(p, False)])
-    track_y = {net: snap(CHANNEL_MARGIN + TRACK_WIDTH / 2 + index * TRACK_PITCH) for index, net in enumerate(order)}
-    channel_top = snap_up(CHANNEL_MARGIN * 2 + TRACK_WIDTH + (len(order) - 1) * TRACK_PITCH)
+    width = {net: SUPPLY_WIDTH if net in SUPPLIES else TRACK_WIDTH for net in order}
+    track_y = {}
+    y = CHANNEL_MARGIN
+    for net in order:
+        track_y[net] = snap(y + width[net] / 2)
+        y = snap(y + width[net] + M3_SPACE)
+    channel_top = snap_up(y - M3_SPACE + CHANNEL_MARGIN)
     top_columns = _place_top_row(upper, bottom_columns, channel_top)
     columns = bottom_columns + top_columns
 
@@ -462,8 +493,8 @@ def draw_cell(ports, instances, name):
         low, high = extent[net]
         extent[net] = (low, max(high, snap(low + 1.0)))
     reach = VIA2 / 2 + VIA3_M3
-    tracks = {net: ((extent[net][0] - reach, track_y[net] - TRACK_WIDTH / 2),
-                    (extent[net][1] + reach, track_y[net] + TRACK_WIDTH / 2)) for net in track_y}
+    tracks = {net: ((extent[net][0] - reach, track_y[net] - width[net] / 2),
+                    (extent[net][1] + reach, track_y[net] + width[net] / 2)) for net in track_y}
 
     # ring and substrate tie
     content = bounds([p.bbox for p in placed] + list(tracks.values()))
@@ -495,11 +526,12 @@ def draw_cell(ports, instances, name):
 
     # port labels
     for port in ports:
-        if port == substrate:
+        if port in track_y:
+            # at the track's left end, where the output devices stand
+            label(top, "met3.label", port, extent[port][0], track_y[port])
+        elif port == substrate:
             rect = ring.pins["b"][0]
             label(top, f"{ring.pin_layer['b']}.label", port, (rect[0][0] + rect[1][0]) / 2, (rect[0][1] + rect[1][1]) / 2)
-        elif port in track_y:
-            label(top, "met3.label", port, extent[port][0], track_y[port])
         else:
             raise ValueError(f"port {port} connects to no device")
     return library
