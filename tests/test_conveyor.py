@@ -125,3 +125,29 @@ def test_predicted_quiescent_against_ngspice(sized):
 def test_z_output_resistance_meets_rule(sized):
     _, _, out, _ = sized
     assert re.search(r"least z output resistance at ff_hot_high: (\d+) MOhm", out.read_text())
+
+
+def test_saturation_voltage_against_overdrive(tmp_path):
+    # second figure from the same kind of operating point: vgs - vth of the diode-connected device
+    width, length, current = 30.0, 2.0, 60e-6
+    vdsat = conveyor.saturation_voltage("n", width, length, current, tmp_path / "vdsat")
+    model = conveyor.NFET
+    deck = (f"overdrive\n{spice.header(conveyor.SIZING_CORNER)}vdd vdd 0 {{vdd}}\n"
+            f"xm gate gate 0 0 {model} w={width:g} l={length:g} nf=3\nib 0 gate {current:g}\n"
+            f".control\nop\nlet overdrive = v(gate) - @m.xm.m{model}[vth]\nprint overdrive\n.endc\n.end\n")
+    overdrive = spice.run(deck, tmp_path / "vov", ["overdrive"])["overdrive"]
+    assert 0.05 < vdsat < 0.4
+    assert vdsat == pytest.approx(overdrive, rel=0.4)
+
+
+def test_output_resistance_against_small_signal(sized):
+    # second simulation: 1/|y| of an ac source at z, 10 Hz, at the window centre
+    spec, _, out, folder = sized
+    rz = conveyor.output_resistance(out.read_text(), spec, folder / "rz")
+    deck = (f"z admittance\n{spice.header(conveyor.RZ_CORNER)}.include {out}\n"
+            "vdd vdd 0 {vdd}\nib vdd ib 10u\nvy y 0 1.5\nrl x r 13.3k\nvr r 0 1.5\nvz z 0 dc 1.5 ac 1\n"
+            "xdut y x z ib vdd 0 ccii_pos\n"
+            ".control\nac lin 1 10 10\nlet rz_ac = 1 / abs(i(vz))\nprint rz_ac\n.endc\n.end\n")
+    rz_ac = spice.run(deck, folder / "ac", ["rz_ac"])["rz_ac"]
+    assert rz > conveyor.RZ_MIN
+    assert rz == pytest.approx(rz_ac, rel=0.5)

@@ -107,3 +107,14 @@ def test_device_gap():
     assert prim.device_gap(pmos, pmos) >= max(RULES["nwell.2a"], RULES["nwell.8"])
     assert prim.device_gap(nmos, pmos) >= RULES["hvi.2"]
     assert prim.DEVICE_SPACING >= prim.device_gap(nmos, pmos)
+
+
+def test_ptap_strip_contacts_stay_clear_of_its_ends():
+    strip = prim.ptap_strip(0.0, 10.0, 1.0, "strip")
+    contacts = boxes(shapes(strip, "licon1"))
+    assert len(contacts) > 10
+    assert contacts[0][0][0] >= prim.TAP_WIDTH + RULES["ct.2"] - 1e-9
+    assert contacts[-1][1][0] <= 10.0 - prim.TAP_WIDTH - RULES["ct.2"] + 1e-9
+    (x0, y0), (x1, y1) = boxes(shapes(strip, "tap"))[0]
+    assert (x0, y0, x1) == (0.0, 1.0, 10.0) and y1 - y0 == pytest.approx(prim.TAP_WIDTH)
+    assert strip.pin_layer["b"] == "met1"
