@@ -151,3 +151,11 @@ def test_output_resistance_against_small_signal(sized):
     rz_ac = spice.run(deck, folder / "ac", ["rz_ac"])["rz_ac"]
     assert rz > conveyor.RZ_MIN
     assert rz == pytest.approx(rz_ac, rel=0.5)
+
+
+def test_quiescent_expression_by_hand(sized):
+    # pb = IB/5 feeds MPB, which mirrors 2 + 1 + 1 + 5/2 + 5/2 times pb; MNS2 and MNS3 take IB/5 each
+    _, groups, _, _ = sized
+    expression, (bias, output) = conveyor.quiescent_expression(groups)
+    assert expression.coeff(bias) == pytest.approx(1 / 5 * (1 + 9) + 2 / 5)
+    assert expression.coeff(output) == 2

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
+import numpy
 
 from samplechain.kit import GRID, LAYERS, RULES, KitError, check_device
 from samplechain.layout import primitives
@@ -226,8 +227,8 @@ class Placed:
         polygons = self.device.cell.get_polygons(layer=number, datatype=datatype)
         if not polygons:
             raise ValueError(f"{self.instance.name}: device has no {layer}")
-        low = [min(p.points[:, 0].min() for p in polygons), min(p.points[:, 1].min() for p in polygons)]
-        high = [max(p.points[:, 0].max() for p in polygons), max(p.points[:, 1].max() for p in polygons)]
+        points = numpy.vstack([p.points for p in polygons])
+        low, high = points.min(axis=0), points.max(axis=0)
         return self.rect(((float(low[0]), float(low[1])), (float(high[0]), float(high[1]))))
 
 

@@ -2,7 +2,7 @@
 
 samplechain is the anti-alias stage of a 3.3 V sensor read-out on SKY130. The sensor current enters a current-driven, voltage-output CCII biquad of class I, type A ("Mixed-mode biquad circuits", Soliman, 1996), and the lowpass voltage is handed to a bootstrapped NMOS sample-and-hold switch. The filter is placed at f0 = 1 MHz and Q = 0.707 and must run from 3.0 V to 3.6 V and from -40 °C to 125 °C with the thick-oxide devices of the sky130A kit.
 
-The `samplechain` Python package sizes the stage from a typed specification and writes every view of it: SPICE netlists, GDS drawn with its own gdstk device primitives, a LEF, a Verilog-A model and a datasheet. Netlists and LEF are committed, and sign-off holds the committed copies equal to the ones just built. Sign-off itself is done by the `signoff` command on the configurations in `signoff/`.
+The `samplechain` Python package sizes the stage from a specification and writes its views. So far it sizes and draws the non-inverting conveyor ccii_pos (see `doc/ccii_pos.md`): the netlist is written by the sizer from ngspice operating points on the kit models, and the GDS is drawn with the package's own gdstk device primitives. The other cells, the LEF, the Verilog-A model and the datasheet are not built yet, and each stands as a row in `signoff/pending`. The committed netlist is held equal to the rebuilt one by sign-off. Sign-off itself is done by the `signoff` command on the configurations in `signoff/`.
 
 ## Set-up
 
@@ -18,7 +18,8 @@ The first command installs the package and runs the main job, which does the siz
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on `signoff/pending` |
-| ngspice | operating point, ac, tran and noise benches, one thread per run |
+| python3 | 3.11 or newer, with gdstk, numpy and sympy; pytest for the tests |
+| ngspice | operating points for the sizer and the characterisation benches, one thread per run |
 | magic | DRC and extraction |
 | netgen | LVS |
 | klayout | layout viewing and DRC |
