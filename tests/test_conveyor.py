@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -159,3 +160,37 @@ def test_quiescent_expression_by_hand(sized):
     expression, (bias, output) = conveyor.quiescent_expression(groups)
     assert expression.coeff(bias) == pytest.approx(1 / 5 * (1 + 9) + 2 / 5)
     assert expression.coeff(output) == 2
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "ccii.sp"
+FIGURES = ["b", "b_low", "b_high", "rx", "k", "k55_min", "k55_max", "overshoot_pct"]
+
+
+def bench_on_model(folder, kslope):
+    model = (CASES / "ccii_model.spice").read_text().replace(".param kslope=0.004", f".param kslope={kslope}")
+    title, body = BENCH.read_text().split("\n", 1)
+    deck = f"{title}\n{spice.header('tt')}{model}\n{body}"
+    return spice.run(deck, folder, FIGURES)
+
+
+@pytest.mark.parametrize("kslope", [0.004, -0.004])
+def test_bench_figures_against_hand_values(tmp_path, kslope):
+    figures = bench_on_model(tmp_path, kslope)
+    loaded = 13.3e3 / (13.3e3 + 50)
+    for name in ("b", "b_low", "b_high"):
+        assert figures[name] == pytest.approx(loaded, abs=1e-6)
+    assert figures["rx"] == pytest.approx(50, rel=1e-4)
+    assert figures["k"] == pytest.approx(1, abs=1e-6)
+    # least and greatest over the z window, whichever end holds them
+    assert figures["k55_min"] == pytest.approx(1 - abs(kslope), abs=1e-6)
+    assert figures["k55_max"] == pytest.approx(1 + abs(kslope), abs=1e-6)
+    zeta = 0.5
+    assert figures["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), abs=1.0)
+
+
+@pytest.mark.parametrize("low, high", [(6e6, 4e6), (4e6, 6e6)])
+def test_output_resistance_takes_the_lesser_half(monkeypatch, tmp_path, low, high):
+    spec = conveyor.load_spec(write(tmp_path, SPEC))
+    monkeypatch.setattr(spice, "run", lambda deck, workdir, expect: {"rz_low": low, "rz_high": high})
+    assert conveyor.output_resistance("", spec, tmp_path) == 4e6
