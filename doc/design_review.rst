@@ -15,11 +15,11 @@ S2. Stopband clipping inside the filter
 
 At 5 MHz and the full-scale input current, the highpass node V1 swings by +/-0.71 V while the Z copies carry 38 uA to 53 uA peak. The headroom budget counts neither the drop across the source degeneration nor the rise in Z current. The K row is measured without any current at X. A stopband interferer can therefore clip inside a filter that has been signed off.
 
-The conveyor's share of the case is built. K is measured with +/-55 uA at X at the bottom, middle and top of the Z window (VCM - 0.75 V, VCM, VCM + 0.75 V), in the rows ``ccii_pos_k_55_min`` and ``ccii_pos_k_55_max`` of the biquad configuration. The first sizing met them in the schematic at tt and ss_cold_low, but at ff_hot_high the output cascodes at L = 2 um lost current to impact ionization near the top of the Z window. The output and copy cascodes are drawn at L = 3 um for that reason, and the copies are sized so that their saturation voltage at the full-scale current plus the quiescent current stays within 55 % of the headroom per device at ss_cold_low. The distortion rows for the stopband cases at 1.9 MHz and 5 MHz will be added with the biquad benches in step 4b.
+The conveyor's share of the case is built. K is measured with +/-55 uA at X at the bottom, middle and top of the Z window (VCM - 0.75 V, VCM, VCM + 0.75 V), in the rows ``ccii_pos_k_55_min`` and ``ccii_pos_k_55_max`` of the biquad configuration. They are met at every corner after extraction, from 0.9940 to 1.0021 (``signoff run signoff/biquad_class1a.toml``). With the output and copy cascodes at L = 2 um, K at ff_hot_high left its limits in the schematic, because of impact ionization in the cascodes near the top of the Z window. The cascodes are drawn at L = 3 um for that reason, and the copies are sized so that their saturation voltage at the full-scale current plus the quiescent current stays within 55 % of the headroom per device at ss_cold_low. The distortion rows for the stopband cases at 1.9 MHz and 5 MHz will be added with the biquad benches in step 4b.
 
 S3. Sample-and-hold load at X4
 ------------------------------
 
 X4 drives the sample-and-hold, which presents about 1 pF in track mode. No bench placed this load at X4, so the follower's overshoot row could pass with the output unloaded and still fail with the switch attached.
 
-The case holds for the current design. The overshoot of a 50 mV step at X, loaded by R1 (13.3 kOhm) and 1 pF to VCM, is 41 % to 52 % in the schematic and 42 % to 56 % after extraction over the three corners. It is printed by the stretch row ``ccii_pos_overshoot_1p``, which does not gate sign-off in step 1, because the locked pending list has no row for it. The Miller compensation (two 16 um by 16 um MIM capacitors) is to be redesigned in step 2, where the overshoot row gates at every corner.
+The case holds for the current design. The overshoot of a 50 mV step at X, loaded by R1 (13.3 kOhm) and 1 pF to VCM, is 41 % to 52 % in the schematic (``signoff sim signoff/biquad_class1a.toml ccii --schematic``) and 43 % to 57 % after extraction (``signoff run signoff/biquad_class1a.toml``) over the three corners. It is printed by the stretch row ``ccii_pos_overshoot_1p``, which does not gate sign-off in step 1, because the locked pending list has no row for it. The Miller compensation (two 16 um by 16 um MIM capacitors) is to be redesigned in step 2, where the overshoot row gates at every corner.

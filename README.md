@@ -34,8 +34,7 @@ The first command installs the package and runs the main job, which does the siz
 | `specs/` | design specifications in TOML |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `samplechain/` | the sizer, netlist and layout writers |
-| `tests/cases/` | test inputs, including refused specifications |
-| `tests/fixtures/` | reference data for the tests |
-| `doc/` | design review and reference documents |
+| `tests/cases/` | test inputs: a netlist for the cell drawer and a behavioural conveyor for the bench |
+| `doc/` | cell datasheets and the design review |
 
 `signoff/pending` lists the rows that are not met or not built yet, one row each with its reason. CI prints it at the end of every run.
