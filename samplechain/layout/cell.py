@@ -338,14 +338,21 @@ def _build(instance, name):
     raise ValueError(f"{instance.name}: no layout for {instance.model}")
 
 
-def _place_bottom_row(row, cell):
-    """Bottom row hangs below y = 0 with every device top at 0."""
-    columns = []
-    cursor = 0.0
+def _row_starts(row):
+    """Each device with the least left edge after its placed neighbour; read after the caller sets x."""
     previous = None
+    cursor = 0.0
     for placed in row:
         if previous is not None:
             cursor = snap_up(previous.bbox[1][0] + _gap(previous, placed))
+        yield placed, cursor
+        previous = placed
+
+
+def _place_bottom_row(row, cell):
+    """Bottom row hangs below y = 0 with every device top at 0."""
+    columns = []
+    for placed, cursor in _row_starts(row):
         (x0, _), (_, y1) = placed.device.bbox
         placed.x = snap(cursor - x0)
         if placed.instance.model == MIM:
@@ -356,7 +363,6 @@ def _place_bottom_row(row, cell):
         else:
             placed.y = snap(-y1)
             columns += _mos_columns(placed, True)
-        previous = placed
     return columns
 
 
@@ -379,11 +385,7 @@ def _free_x(own, others, start):
 def _place_top_row(row, bottom_columns, base):
     """Top row is mirrored so its pins face down, with every device bottom at base."""
     columns = []
-    cursor = 0.0
-    previous = None
-    for placed in row:
-        if previous is not None:
-            cursor = snap_up(previous.bbox[1][0] + _gap(previous, placed))
+    for placed, cursor in _row_starts(row):
         (x0, _), (_, y1) = placed.device.bbox
         placed.x = 0.0
         placed.y = snap(base + y1)
@@ -394,7 +396,6 @@ def _place_top_row(row, bottom_columns, base):
         if any(mine.clashes(other) for mine in own for other in bottom_columns):
             raise ValueError(f"{placed.instance.name}: no clear place for its met2 columns")
         columns += own
-        previous = placed
     return columns
 
 
