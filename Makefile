@@ -33,7 +33,7 @@ test: all
 	  signoff run $$config 2>&1 | tee build/test/$$name.out; \
 	  code=$${PIPESTATUS[0]}; \
 	  last=$$(tail -n 1 build/test/$$name.out); \
-	  if [ $$code -ne 0 ] || [ "$$last" = "SIGNOFF FAIL" ] || [ "$$last" = "SIGNOFF ERROR" ] \
+	  if [ $$code -ne 0 ] || [[ "$$last" == "SIGNOFF FAIL"* ]] || [[ "$$last" == "SIGNOFF ERROR"* ]] \
 	     || ! grep -q '^SIGNOFF ' <<<"$$last"; then \
 	    echo "$$name: signoff exit $$code, last line: $$last"; \
 	    status=1; \
