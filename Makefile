@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build/cells/ccii_pos.spice build/gds/ccii_pos.gds
 
-build/cells/ccii_pos.spice: $(SOURCES) $(SPECS)
+build/cells/ccii_pos.spice: $(SOURCES) $(SPECS) $(wildcard benches/ccii*.sp)
 	@mkdir -p $(@D)
 	$(PYTHON) -m samplechain.conveyor $(SPEC) $@
 

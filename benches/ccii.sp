@@ -1,5 +1,5 @@
-ccii_pos characterisation
-.param vcm=1.5 vlo=0.75 vhi=2.25 rload=13.3k cload=1p vstep=0.05
+ccii_pos characterisation: follower and conveyor transfers at dc
+.param vcm=1.5 rload=13.3k
 
 * b: x loaded by the position's resistor to vcm
 vdd1 vdd1 0 {vdd}
@@ -17,16 +17,6 @@ vy2 y2 0 {vcm}
 ix2 0 x2 0
 vz2 z2 0 {vcm}
 x2 y2 x2 z2 ib2 vdd2 0 ccii_pos
-
-* step response with the sample-and-hold load
-vdd3 vdd3 0 {vdd}
-ib3 vdd3 ib3 10u
-vy3 y3 0 pulse({vcm} {vcm+vstep} 1u 1n 1n 2u 4u)
-vr3 r3 0 {vcm}
-rl3 x3 r3 {rload}
-cl3 x3 0 {cload}
-vz3 z3 0 {vcm}
-x3 y3 x3 z3 ib3 vdd3 0 ccii_pos
 
 .control
 set numdgt=8
@@ -67,11 +57,5 @@ let k55_max = vecmax(klo)
 print k55_min
 print k55_max
 
-tran 2n 4u
-meas tran vfinal find v(x3) at=2.9u
-meas tran vpeak max v(x3) from=1u to=3u
-meas tran vstart find v(x3) at=0.99u
-let overshoot_pct = 100 * (vpeak - vfinal) / (vfinal - vstart)
-print overshoot_pct
 .endc
 .end

@@ -1,25 +1,177 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-The second review of the plan looked at three cases in which the filter and the sample-and-hold meet at their limits. Each case is given below with the handling planned for it. Measured results will be added as the rows are built.
+The design review of the architecture holds eighteen findings (R1 to R18), and the second review of the plan holds three cases (S1 to S3). Findings R1 to R14 come from the design review's sections Ordinary operation, Limits, errors and mode changes, and Budgets. Findings R15 to R18 come from its section Review of the step 1 conveyor and the floorplan change. Steps are those of the architecture, section Order of work. Step 4 is built in two parts: 4a (biquad schematic, ac and op benches, prediction) and 4b (bias generator, tran and noise benches, noise model, budget refusals). The repair of step 1 redraws ccii_pos toward its area budget and sizes it for its load inside the filter loop. The runs named in the table are listed in section Runs.
 
-S1. Boosted gate at overload
-----------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 6 24 24 22
 
-The bootstrap capacitor is charged to about 3.0 V, which keeps the switch gate within the 5.5 V rating for inputs inside the full-scale swing. An overloaded filter can still drive X4 close to the supply. With VDD at 3.6 V and X4 near 3.5 V, the boosted gate reaches about 6.5 V and the thick-oxide rating is exceeded. The planned stress row drives the switch only up to VCM + 0.5 V and therefore never sees this case.
+   * - id
+     - finding
+     - severity
+     - fix
+     - test or run
+     - state
+   * - R1
+     - The sensor's 1 pF at X1 is conveyed to V1 and moves f0 and Q out of their rows.
+     - high
+     - An input buffer CCII0 (ccii_neg with Y at VCM) holds the sensor node and delivers its current into X1. The sympy model carries Cs.
+     - The model's f0 and Q shift with and without the buffer, against one ac run without the buffer in a pytest case. Every bench keeps the 1 pF sensor.
+     - Open. Model part in step 3, ac run in step 4a.
+   * - R2
+     - Resistor and capacitor units taken from sheet values miss the kit's head, width and perimeter terms and put f0 below f0_tt.
+     - high
+     - The kit module computes each unit from the kit's own model expressions.
+     - One res_high_po and one cap_mim_m3_1 unit, the sizer's value against an ngspice operating point within 0.5 %.
+     - Open, step 3.
+   * - R3
+     - Each conveyor's X capacitance is conveyed to its Z node, adds to C1 and C2 and lowers f0.
+     - high
+     - Cx is measured and carried into the model and the sizer. Cc is kept small and C is raised to 12 pF.
+     - Cx figure of the ccii bench, and the prediction test with Cx included.
+     - Open. Cx measured in step 2, model part in steps 3 and 4a.
+   * - R4
+     - The noise budget leaves out the drain noise of the Z copies and mirrors, which puts the lowpass noise over 150 uVrms.
+     - high
+     - C = 12 pF, copies and mirrors in strong inversion with source degeneration, and a noise model with one term per resistor and per conveyor device group.
+     - The noise model against the noise bench, term by term within 20 %.
+     - Open, step 4b.
+   * - R5
+     - The follower can ring with its real load at X and raise Q.
+     - medium
+     - A step overshoot of at most 10 % with the load of each position inside the loop.
+     - Binding row ccii_pos_overshoot (50 mV step at Y, R1 = 13.3 kOhm and 0.3 pF at X, at most 10 %) at the three corners after extraction. The ccii_neg row and the position loads come in step 2.
+     - Met for ccii_pos. The step 1 cell overshoots 28 % to 39 % (step 1 schematic, filter load). The redrawn cell overshoots 0.5 % to 5.6 % after extraction (repair sign-off). The ccii_neg row is open, step 2.
+   * - R6
+     - With a constant-gm bias the supply current spreads toward ff_hot_high and fails idd.
+     - high
+     - The budget is set at the worst corner (about 220 uA at tt, at most 360 uA anywhere), and the bias topology is chosen by its measured spread.
+     - The sizer's predicted supply current against the op bench within 10 % at the three corners.
+     - Open. Prediction test in step 4a, bias topology in step 4b.
+   * - R7
+     - V1 and V2 swing below the input window of an NMOS pair at ss_cold_low, so the follower clips.
+     - medium
+     - A complementary input pair holds the window VCM +/- 0.75 V at 3.0 V and -40 °C.
+     - Rows ccii_pos_b_low and ccii_pos_b_high (B at VCM - 0.75 V and VCM + 0.75 V) at the three corners after extraction, and the stopband tran cases at 1.9 MHz and 5 MHz.
+     - Window part met. B over the window is 0.99972 to 0.99999 for the step 1 cell (step 1 sign-off) and 0.99933 to 0.99993 for the redrawn cell (repair sign-off). A sign-off run of an earlier drawing of the redrawn cell gave 1.0005 at the window top at tt, from the resistance of the X wiring, and the X-side input gates now sense X through a wire of their own. Tran part open, step 4b.
+   * - R8
+     - A start-up run proves nothing if the core also starts without its start-up branch.
+     - medium
+     - The supply ramps from 0 V over at least 100 us, and the start-up branch current after settling is a figure.
+     - Fault startup_removed must fail the start-up row.
+     - Open, step 4b.
+   * - R9
+     - A boost capacitor charged from VDD puts the switch gate over 5.5 V, and the charge injection gives a pedestal over 2 mV.
+     - medium
+     - The boost level is about 3.0 V, and a half-size dummy switch (or bottom-plate sampling) cancels the injection.
+     - Largest device voltage within 5.5 V over the whole transient at ff_hot_high with the top input.
+     - Open, step 9.
+   * - R10
+     - TOML accepts nan, inf, zero and negative values, so a meaningless specification reaches the sizer and writes a netlist.
+     - medium
+     - The loader refuses nan, inf, and f0 or Q at or below zero, naming the field.
+     - One refused specification per case in the loader's tests.
+     - Open, step 3.
+   * - R11
+     - With low passives at -40 °C, f0 leaves the +/-30 % stretch row.
+     - medium
+     - No fix is planned. The crossing is listed as a miss unless a capacitor trim is added.
+     - The crossing study reports f0 at every crossing (pending row samplechain:study:crossings).
+     - Open, step 7.
+   * - R12
+     - Sign-off refuses the switch configuration because none of its rows is binding.
+     - high
+     - The switch configuration adds binding rows of its own at the three corners: the largest device terminal voltage (at most 5.5 V) and the sampled hold noise (at most 100 uVrms).
+     - signoff run on the switch configuration ends without the refusal.
+     - Open, step 9.
+   * - R13
+     - At the C that the noise row needs, the bounding box exceeds 40,000 um2.
+     - medium
+     - C is capped by area near 13 pF (12 pF planned). The MIM array lies over the conveyors, and each conveyor has an area budget. The noise budget is given per corner, and the Z noise is cut at its source.
+     - Row ccii_pos_area (sign-off's ccii_pos.area_um2, at most 4,500 um2), the noise model at the three corners against the noise bench, and the sizer's predicted bounding box against sign-off's area figure.
+     - Open. The step 1 cell measures 17,603 um2 (step 1 sign-off), and the redrawn cell 4,847 um2 (repair sign-off), so ccii_pos_area stays in the pending list. Noise part in step 4b, bounding box in steps 4a and 6.
+   * - R14
+     - The output conductance of an uncascoded Z copy adds HD2 at the lowpass node up to the thd_lp limit.
+     - medium
+     - Z copies and mirror outputs are cascoded. Rz of at least 5 MOhm at ff_hot_high is a sizing rule, and THD is budgeted per corner.
+     - The sizer refuses an Rz under 5 MOhm (conveyor tests), the Rz row of the ccii bench at the three corners, and thd_lp at ff_hot_high.
+     - Sizing part built. Output and copy devices are at L = 2 um, and in the repair the cascodes at L = 2 um (NMOS) and 1 um (PMOS). The least Rz is 330 MOhm (sizer, step 1) and 371 MOhm (sizer, repair). Rz row in step 2, thd_lp in step 4b.
+   * - R15
+     - The Z noise of the step 1 cell, flicker and mirror pairs included, puts the lowpass noise over 150 uVrms at ff_hot_high.
+     - high
+     - Binding row ccii_pos_z_noise (Z noise current from 1 kHz to 1 MHz, 13.3 kOhm at X, Z at VCM, at most 4.0 nArms). The NMOS gate area is a sizing variable, and the noise model gains flicker and mirror-pair terms.
+     - ccii_pos_z_noise at the three corners after extraction, with the spot densities at 1 kHz, 10 kHz, 100 kHz and 1 MHz printed. The ccii_neg row comes in step 2, and the noise model against the noise bench at the four frequencies in step 4b.
+     - Row met for ccii_pos. The step 1 cell gives 3.45 to 4.50 nArms, 3.94 nArms at tt, and 22.1, 8.5, 4.3 and 3.4 pA/rtHz at tt (step 1 schematic, filter load). The redrawn cell gives 3.35 to 3.87 nArms after extraction, and 19.9, 7.6, 3.8 and 3.1 pA/rtHz at tt (repair sign-off). The folded NMOS sources run at a lower gm/ID (W = 8 um, L = 3 um), and the input tails run at 6 uA. The ccii_neg row is open, step 2, and the noise model step 4b.
+   * - R16
+     - A 1 pF switch load inside the follower loop forces a compensation that spreads Q over the corners.
+     - high
+     - Each conveyor is sized for its load inside the loop, which is its resistor and 0.3 pF. The sample-and-hold gets its own buffer from V3. The bandwidth target becomes a phase lag of at most 2 degrees at 1 MHz.
+     - Binding row ccii_pos_lag (lag of Vx/Vy at 1 MHz from the complex ac response, R1 and 0.3 pF at X, at most 2 degrees) with ccii_pos_overshoot at the three corners after extraction. Both cells at their position loads in step 2. Sample-and-hold benches driven through the buffer in step 9.
+     - Not met, in the pending list with its best figure. The step 1 cell lags 8.7 to 11.1 degrees (step 1 schematic, filter load). The redrawn cell lags 11.8 to 18.0 degrees after extraction (repair sign-off) with the overshoot row met. Three other compensations were simulated (compensation attempts). The two that reach 1.7 to 3.5 degrees oscillate, because the output stage at about 5 uA puts the second pole near 20 MHz.
+   * - R17
+     - Raising the output current to stabilise a 1 pF load breaks the current row, the supply budget and the noise row.
+     - high
+     - The output current is raised only with the 1 pF out of the loop. The sizer evaluates the noise model, the conveyor current rows and the supply budget at the output current it picks, and refuses a failing design, naming the row.
+     - ccii_pos_iq (at most 40 uA at tt) met together with the lag, overshoot and Z noise rows. One refused case per budget in the sizer's tests.
+     - Current row met for ccii_pos together with the overshoot and Z noise rows, but not with the lag row (R16). The step 1 cell draws 34.4 uA at tt (step 1 sign-off), and the redrawn cell 30.8 uA at tt (repair sign-off). The conveyor sizer refuses a cell that misses the overshoot, Z noise or current row (conveyor tests). Budget refusals of the filter open, step 4b.
+   * - R18
+     - A one-pole conveyor model predicts less than half the f0 shift of the step 1 cells, so a sizer that centres it lands outside f0_tt.
+     - high
+     - The sizer runs the ac bench at tt on the sized netlist and adjusts the R1 and R3 unit value and the R2 and R4 unit count until f0 is within 1 % and Q within 2 %.
+     - The model's prediction within 2 % of ngspice at tt, beside the 10 % prediction proof, and f0_tt after extraction.
+     - Open, step 4a.
+   * - S1
+     - An overloaded filter drives the switch input toward VDD, where the boosted gate exceeds 5.5 V, outside the input range of the planned stress row.
+     - high
+     - The boosted gate is held within 5.5 V above the substrate for any switch input from VSS to VDD.
+     - Own binding row of the largest device voltage, with the stress bench sweeping the input from VSS to VDD at 3.6 V and through a clocked power-up.
+     - Not built, step 9. The rule stands in the reason of the pending row samplechain:cell:sample_hold.
+   * - S2
+     - A full-scale stopband signal can clip V1 or a Z copy inside a filter whose rows all pass.
+     - medium
+     - K is measured at +/-55 uA across the Z window. In step 1 the output and copy cascodes were drawn at L = 3 um, because at L = 2 um impact ionization took K out of its limits at ff_hot_high in the schematic of that cell. The repair shortens them (L = 2 um NMOS, 1 um PMOS) for speed, and K holds at the new sizes. The copies keep their saturation voltage within 55 % of the headroom per device at ss_cold_low. V1 and V2 distortion becomes a row at 1.9 MHz and 5 MHz.
+     - Rows ccii_pos_k_55_min and ccii_pos_k_55_max at the three corners after extraction, and own stopband rows (at most -40 dB) at the three corners.
+     - K rows met, 0.9940 to 1.0021 for the step 1 cell (step 1 sign-off) and 0.99336 to 1.0030 for the redrawn cell (repair sign-off). Stopband rows open, step 4b.
+   * - S3
+     - The follower's overshoot was measured without the sample-and-hold's 1 pF on X4.
+     - high
+     - The load at X4 changed. The sample-and-hold is driven by its own buffer from V3, because a 1 pF load inside the loop cannot be compensated without spreading Q (finding R16). The stretch row ccii_pos_overshoot_1p with 1 pF is replaced by the binding row ccii_pos_overshoot with R1 and 0.3 pF.
+     - ccii_pos_overshoot at the three corners after extraction (figures under R5), and the sample-and-hold benches driven through the buffer from the transistor-level filter in step 9.
+     - Fixed for ccii_pos. With 1 pF the step 1 cell overshoots 41 % to 52 % (step 1 schematic, 1 pF) and 43 % to 57 % (step 1 sign-off). With its load inside the loop the redrawn cell overshoots 0.5 % to 5.6 % (repair sign-off). The buffer of the sample-and-hold is not built yet, step 9.
 
-The sample-and-hold switch is not built yet, so the case is still open. Its stress bench must sweep the switch input from VSS to VDD at 3.6 V, clocked power-up included, and the boosted gate must stay within 5.5 V above the substrate for any of these inputs. This rule is recorded in the reason of the pending row ``samplechain:cell:sample_hold``. A pending row of its own, such as ``sample_hold:spec:sh_stress_overload``, cannot be added yet, because the locked pending list holds no such row and ``signoff run`` fails on a pending row outside it. The row will be written when the switch configuration is built.
+Runs
+----
 
-S2. Stopband clipping inside the filter
----------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 40 14
 
-At 5 MHz and the full-scale input current, the highpass node V1 swings by +/-0.71 V while the Z copies carry 38 uA to 53 uA peak. The headroom budget counts neither the drop across the source degeneration nor the rise in Z current. The K row is measured without any current at X. A stopband interferer can therefore clip inside a filter that has been signed off.
-
-The conveyor's share of the case is built. K is measured with +/-55 uA at X at the bottom, middle and top of the Z window (VCM - 0.75 V, VCM, VCM + 0.75 V), in the rows ``ccii_pos_k_55_min`` and ``ccii_pos_k_55_max`` of the biquad configuration. They are met at every corner after extraction, from 0.9940 to 1.0021 (``signoff run signoff/biquad_class1a.toml``). With the output and copy cascodes at L = 2 um, K at ff_hot_high left its limits in the schematic, because of impact ionization in the cascodes near the top of the Z window. The cascodes are drawn at L = 3 um for that reason, and the copies are sized so that their saturation voltage at the full-scale current plus the quiescent current stays within 55 % of the headroom per device at ss_cold_low. The distortion rows for the stopband cases at 1.9 MHz and 5 MHz will be added with the biquad benches in step 4b.
-
-S3. Sample-and-hold load at X4
-------------------------------
-
-X4 drives the sample-and-hold, which presents about 1 pF in track mode. No bench placed this load at X4, so the follower's overshoot row could pass with the output unloaded and still fail with the switch attached.
-
-The case holds for the current design. The overshoot of a 50 mV step at X, loaded by R1 (13.3 kOhm) and 1 pF to VCM, is 41 % to 52 % in the schematic (``signoff sim signoff/biquad_class1a.toml ccii --schematic``) and 43 % to 57 % after extraction (``signoff run signoff/biquad_class1a.toml``) over the three corners. It is printed by the stretch row ``ccii_pos_overshoot_1p``, which does not gate sign-off in step 1, because the locked pending list has no row for it. The Miller compensation (two 16 um by 16 um MIM capacitors) is to be redesigned in step 2, where the overshoot row gates at every corner.
+   * - run
+     - command
+     - cell and load
+     - corners
+   * - step 1 sign-off
+     - ``signoff run`` on the biquad configuration
+     - step 1 ccii_pos after R+C extraction, overshoot with R1 and 1 pF at X
+     - tt, ss_cold_low, ff_hot_high
+   * - step 1 schematic, 1 pF
+     - ``signoff sim`` of the ccii bench with ``--schematic``
+     - step 1 netlist, R1 and 1 pF at X
+     - tt, ss_cold_low, ff_hot_high
+   * - step 1 schematic, filter load
+     - ``signoff sim`` of the ccii bench with ``--schematic``
+     - step 1 netlist with the loads of the repair, R1 and 0.3 pF at X, and R1 at X with Z at VCM for the noise
+     - tt, ss_cold_low, ff_hot_high
+   * - sizer, step 1
+     - the conveyor sizer's own ngspice run
+     - step 1 netlist, least Rz printed in the netlist header
+     - ff_hot_high
+   * - repair sign-off
+     - ``signoff run`` on the biquad configuration
+     - redrawn ccii_pos after R+C extraction with the loads of the repair
+     - tt, ss_cold_low, ff_hot_high
+   * - compensation attempts
+     - ``python3 -m samplechain.conveyor --characterise`` on each netlist of ``cells/attempts`` and on the cell
+     - schematic, the loads of the repair
+     - tt, ss_cold_low, ff_hot_high

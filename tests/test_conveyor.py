@@ -155,23 +155,31 @@ def test_output_resistance_against_small_signal(sized):
 
 
 def test_quiescent_expression_by_hand(sized):
-    # pb = IB/5 feeds MPB, which mirrors 2 + 1 + 1 + 5/2 + 5/2 times pb; MNS2 and MNS3 take IB/5 each
+    # pb = IB/5 feeds MPB, which mirrors 3 + 1/2 + 1/2 + 11/4 + 11/4 times pb; MNS2 and MNS3 take IB/10 each
     _, groups, _, _ = sized
     expression, (bias, output) = conveyor.quiescent_expression(groups)
-    assert expression.coeff(bias) == pytest.approx(1 / 5 * (1 + 9) + 2 / 5)
+    assert expression.coeff(bias) == pytest.approx(1 / 5 * (1 + 9.5) + 2 / 10)
     assert expression.coeff(output) == 2
 
 
 CASES = Path(__file__).resolve().parent / "cases"
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "ccii.sp"
-FIGURES = ["b", "b_low", "b_high", "rx", "k", "k55_min", "k55_max", "overshoot_pct"]
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+FIGURES = {
+    "ccii": ["b", "b_low", "b_high", "rx", "k", "k55_min", "k55_max"],
+    "ccii_step": ["overshoot_pct", "lag_deg"],
+    "ccii_noise": ["z_noise_narms", "z_noise_1k", "z_noise_10k", "z_noise_100k", "z_noise_1meg"],
+}
+BOLTZMANN = 1.380649e-23
 
 
 def bench_on_model(folder, kslope):
     model = (CASES / "ccii_model.spice").read_text().replace(".param kslope=0.004", f".param kslope={kslope}")
-    title, body = BENCH.read_text().split("\n", 1)
-    deck = f"{title}\n{spice.header('tt')}{model}\n{body}"
-    return spice.run(deck, folder, FIGURES)
+    figures = {}
+    for bench, names in FIGURES.items():
+        title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
+        deck = f"{title}\n{spice.header('tt')}{model}\n{body}"
+        figures.update(spice.run(deck, folder / bench, names))
+    return figures
 
 
 @pytest.mark.parametrize("kslope", [0.004, -0.004])
@@ -188,9 +196,107 @@ def test_bench_figures_against_hand_values(tmp_path, kslope):
     zeta = 0.5
     assert figures["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), abs=1.0)
 
+    # second-order lag at 1 MHz plus the rx divider into 13.3 kOhm and 0.3 pF
+    ratio = 1e6 / 20e6
+    second_order = math.degrees(math.atan2(2 * zeta * ratio, 1 - ratio ** 2))
+    divider = math.degrees(2 * math.pi * 1e6 * 0.3e-12 * (50 * 13.3e3 / (50 + 13.3e3)))
+    assert figures["lag_deg"] == pytest.approx(second_order + divider, abs=0.01)
+
+    # rx and the load in series: 4kT / (13.3k + 50), white from 1 kHz to 1 MHz
+    density = math.sqrt(4 * BOLTZMANN * 300.15 / (13.3e3 + 50))
+    for name in ("z_noise_1k", "z_noise_10k", "z_noise_100k", "z_noise_1meg"):
+        assert figures[name] == pytest.approx(density * 1e12, rel=1e-3)
+    assert figures["z_noise_narms"] == pytest.approx(density * math.sqrt(1e6 - 1e3) * 1e9, rel=1e-3)
+
 
 @pytest.mark.parametrize("low, high", [(6e6, 4e6), (4e6, 6e6)])
 def test_output_resistance_takes_the_lesser_half(monkeypatch, tmp_path, low, high):
     spec = conveyor.load_spec(write(tmp_path, SPEC))
     monkeypatch.setattr(spice, "run", lambda deck, workdir, expect: {"rz_low": low, "rz_high": high})
     assert conveyor.output_resistance("", spec, tmp_path) == 4e6
+
+
+def corner_figures(changes=None):
+    figures = {corner: {"iq_ua": 30.0, "overshoot_pct": 5.0, "lag_deg": 1.0, "z_noise_narms": 3.0}
+               for corner in spice.CORNERS}
+    for (corner, figure), value in (changes or {}).items():
+        figures[corner][figure] = value
+    return figures
+
+
+def test_rows_met_at_their_limits():
+    figures = corner_figures({("tt", "iq_ua"): 40.0, ("ff_hot_high", "overshoot_pct"): 10.0,
+                                ("ss_cold_low", "lag_deg"): 2.0, ("tt", "z_noise_narms"): 4.0})
+    assert conveyor.misses(figures) == []
+    assert conveyor.check_rows(figures) == []
+
+
+@pytest.mark.parametrize("row, figure, value", [
+    ("ccii_pos_overshoot", "overshoot_pct", 10.01),
+    ("ccii_pos_z_noise", "z_noise_narms", 4.001),
+    ("ccii_pos_iq", "iq_ua", 40.01),
+])
+def test_row_just_past_its_limit_is_refused(row, figure, value):
+    corner = "tt"
+    figures = corner_figures({(corner, figure): value})
+    assert [miss[0] for miss in conveyor.misses(figures)] == [row]
+    with pytest.raises(conveyor.SizingError, match=row):
+        conveyor.check_rows(figures)
+
+
+def test_open_row_just_past_its_limit_is_reported_not_refused():
+    figures = corner_figures({("ff_hot_high", "lag_deg"): 2.01})
+    assert "ccii_pos_lag" in conveyor.OPEN_ROWS
+    assert conveyor.check_rows(figures) == [("ccii_pos_lag", "lag_deg", 2.01, "ff_hot_high", 2.0)]
+
+
+@pytest.mark.parametrize("first, second", [(12.0, 15.0), (15.0, 12.0)])
+def test_miss_names_the_worst_corner(first, second):
+    figures = corner_figures({("tt", "overshoot_pct"): first, ("ss_cold_low", "overshoot_pct"): second})
+    (row, figure, worst, corner, limit), = conveyor.misses(figures)
+    assert worst == 15.0
+    assert corner == ("tt" if first > second else "ss_cold_low")
+
+
+def test_iq_row_reads_only_the_typical_corner():
+    figures = corner_figures({("ff_hot_high", "iq_ua"): 45.0})
+    assert conveyor.misses(figures) == []
+
+
+def test_missing_figure_is_refused():
+    figures = corner_figures()
+    del figures["ss_cold_low"]["z_noise_narms"]
+    with pytest.raises(conveyor.SizingError, match="no z_noise_narms at ss_cold_low"):
+        conveyor.misses(figures)
+    del figures["ff_hot_high"]
+    with pytest.raises(conveyor.SizingError):
+        conveyor.misses(figures)
+
+
+def test_nan_figure_is_refused():
+    figures = corner_figures({("tt", "lag_deg"): math.nan})
+    with pytest.raises(conveyor.SizingError, match="nan"):
+        conveyor.misses(figures)
+
+
+def test_missing_bench_output_fails(monkeypatch, tmp_path):
+    # a bench folder whose first bench prints nothing the sizer reads
+    bench = tmp_path / "ccii.sp"
+    bench.write_text("empty bench\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho nothing\n.endc\n.end\n")
+    monkeypatch.setattr(conveyor, "BENCH_FOLDER", tmp_path)
+    with pytest.raises(spice.SpiceError, match="printed no"):
+        conveyor.characterise(".subckt ccii_pos Y X Z IB VDD VSS\nr1 Y X 1k\n.ends ccii_pos\n", tmp_path / "run")
+
+
+def test_missing_bench_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(conveyor, "BENCH_FOLDER", tmp_path)
+    with pytest.raises(conveyor.SizingError, match="missing"):
+        conveyor.characterise("", tmp_path / "run")
+
+
+def test_written_cell_names_its_open_rows(sized):
+    _, _, out, _ = sized
+    text = out.read_text()
+    opened = re.findall(r"^\* open row (\w+): lag_deg ([\d.]+) at (\w+), limit 2$", text, re.M)
+    assert [row for row, _, _ in opened] == ["ccii_pos_lag"]
+    assert float(opened[0][1]) > 2

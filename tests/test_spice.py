@@ -22,8 +22,10 @@ print half
 
 def test_corners_equal_locked_limits():
     limits = tomllib.loads((ROOT / "signoff" / "biquad_class1a.limits.toml").read_text())
-    locked = {c["name"]: (c["process"], float(c["vdd"]), float(c["temp"])) for c in limits["corner"]}
+    locked = {c["name"]: (c["process"], float(c["vdd"]), float(c["temp"]), c.get("res", "nom"))
+              for c in limits["corner"]}
     assert spice.CORNERS == locked
+    assert all(c.get("res", "nom") == c.get("cap", "nom") for c in limits["corner"])
 
 
 def test_run_reads_figures(tmp_path):

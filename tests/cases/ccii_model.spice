@@ -1,10 +1,12 @@
 * test input: a behavioural stand-in for ccii_pos with known figures, for the ccii bench
 * rx = 50 ohm, k = 1 + kslope * (v(z) - 1.5) / 0.75, and a second-order follower with
 * zeta = 0.5 and fn = 20 MHz, whose step overshoot is exp(-pi zeta / sqrt(1 - zeta^2)) = 16.3 %
+* and whose lag at 1 MHz is atan(0.05 / 0.9975) = 2.87 degrees; rs is noiseless, so rx and the
+* bench's load resistor are the only noise sources
 .param kslope=0.004
 .subckt ccii_pos Y X Z IB VDD VSS
 ein n1 VSS Y VSS 1
-rs n1 n2 {2 * 0.5 * sqrt(lf / cf)}
+rs n1 n2 {2 * 0.5 * sqrt(lf / cf)} noisy=0
 lf1 n2 n3 {lf}
 cf1 n3 VSS {cf}
 eout n4 VSS n3 VSS 1

@@ -1,8 +1,8 @@
 # ccii_pos
 
-ccii_pos is the non-inverting second-generation current conveyor (K = +1) of the biquad. A complementary folded-cascode input stage drives a push-pull output whose class-AB bias is set by two floating sources (MPAB and MNAB) and their replicas. X is the follower's output and Z carries a cascoded copy of the output current. Miller capacitors of 16 um by 16 um (MIM) run from each output gate to X.
+ccii_pos is the non-inverting second-generation current conveyor (K = +1) of the biquad. A complementary folded-cascode input stage drives a push-pull output whose class-AB bias is set by two floating sources (MPAB and MNAB) and their replicas. X is the follower's output and Z carries a cascoded copy of the output current. The follower is Miller-compensated by two 25 um by 25 um MIM capacitors from the output gates to X, each in series with a triode transistor (MRP and MRN) that moves the right-half-plane zero of the Miller capacitor into the left half-plane.
 
-The netlist `cells/ccii_pos.spice` is written by `python3 -m samplechain.conveyor specs/biquad_class1a.toml OUT` and the layout by `python3 -m samplechain.layout.cell cells/ccii_pos.spice ccii_pos OUT.gds`. The sizer measures the saturation voltage of the output devices with ngspice at ss_cold_low and takes the least number of 10 um fingers whose saturation voltage at the full-scale current plus the output quiescent current stays within 55 % of the headroom per device. It then measures the Z output resistance at ff_hot_high and refuses a design under 5 MOhm.
+The netlist `cells/ccii_pos.spice` is written by `python3 -m samplechain.conveyor specs/biquad_class1a.toml OUT` and the layout by `python3 -m samplechain.layout.cell cells/ccii_pos.spice ccii_pos OUT.gds`. The sizer measures the saturation voltage of the output devices with ngspice at ss_cold_low and takes the least number of 10 um fingers whose saturation voltage at the full-scale current plus the output quiescent current stays within 55 % of the headroom per device. It then measures the Z output resistance at ff_hot_high and refuses a design under 5 MOhm. Last, it runs the three conveyor testbenches on the schematic at every corner and refuses a design that misses the overshoot, Z noise or quiescent-current row. The lag row is open (section Compensation), so its worst value is written into the netlist header instead of being refused.
 
 ## Ports
 
@@ -15,19 +15,57 @@ The netlist `cells/ccii_pos.spice` is written by `python3 -m samplechain.conveyo
 | VDD | supply | 3.0 V to 3.6 V |
 | VSS | supply | ground and substrate |
 
+## Testbenches
+
+Every bench feeds IB with 10 uA and holds VCM at 1.5 V. The load at X is the conveyor's load inside the filter loop, R1 (13.3 kOhm) to VCM and, where the speed is measured, 0.3 pF. The sample-and-hold is driven by a buffer of its own from the lowpass node, so no 1 pF switch load sits on an X node.
+
+| bench | figures |
+|---|---|
+| `benches/ccii.sp` | quiescent current, B at VCM and at VCM +/- 0.75 V, Rx and K at +/-1 uA, K at +/-55 uA over the Z window |
+| `benches/ccii_step.sp` | overshoot of a 50 mV step at Y, phase lag of Vx/Vy at 1 MHz from the complex ac response |
+| `benches/ccii_noise.sp` | Z output noise current from 1 kHz to 1 MHz with Z held at VCM and read through a zero-volt source, and its spot densities at 1 kHz, 10 kHz, 100 kHz and 1 MHz |
+
+The overshoot is the peak over the final value, or the swing left between 2.5 us and 2.9 us if that is larger, so a follower that still rings 1.5 us after the step cannot pass on a lucky final value. The noise bench returns to the sparse solver for its noise analysis, because the KLU solver that the configuration selects for the extracted netlists has none.
+
 ## Figures
 
-After extraction with R and C (`signoff run signoff/biquad_class1a.toml`, bench `benches/ccii.sp`), over tt, ss_cold_low and ff_hot_high:
+After extraction with R and C (`signoff run signoff/biquad_class1a.toml`), over tt, ss_cold_low and ff_hot_high:
 
 | figure | condition | least | greatest | limit |
 |---|---|---|---|---|
-| B | VCM = 1.5 V, X loaded by 13.3 kOhm to VCM | 0.99986 | 0.99995 | 0.995 to 1.0 |
-| B | VCM - 0.75 V, same load | 0.99972 | 0.99987 | 0.995 to 1.0 |
-| B | VCM + 0.75 V, same load | 0.99985 | 0.99999 | 0.995 to 1.0 |
-| K | +/-1 uA at X, Z at VCM | 0.99983 | 0.99987 | 0.99 to 1.01 |
-| K | +/-55 uA at X, Z at VCM and VCM +/- 0.75 V | 0.99399 | 1.0021 | 0.99 to 1.01 |
-| Rx | +/-1 uA at X | 0.69 Ohm | 1.91 Ohm | at most 100 Ohm |
-| quiescent current | tt, without IB | 34.4 uA | 34.4 uA | at most 40 uA |
-| overshoot | 50 mV step, 13.3 kOhm and 1 pF at X | 43 % | 57 % | at most 10 % (not met) |
+| B | VCM = 1.5 V | 0.99933 | 0.99972 | 0.995 to 1.0 |
+| B | VCM - 0.75 V | 0.99991 | 0.99993 | 0.995 to 1.0 |
+| B | VCM + 0.75 V | 0.99965 | 0.99990 | 0.995 to 1.0 |
+| K | +/-1 uA at X, Z at VCM | 0.99979 | 0.99983 | 0.99 to 1.01 |
+| K | +/-55 uA at X, Z at VCM and VCM +/- 0.75 V | 0.99336 | 1.0030 | 0.99 to 1.01 |
+| Rx | +/-1 uA at X | 3.7 Ohm | 9.0 Ohm | at most 100 Ohm |
+| quiescent current | tt, without IB | 30.8 uA | 30.8 uA | at most 40 uA |
+| overshoot | 50 mV step | 0.5 % | 5.6 % | at most 10 % |
+| lag at 1 MHz | | 11.8 degrees | 18.0 degrees | at most 2 degrees (not met) |
+| Z noise, 1 kHz to 1 MHz | | 3.35 nArms | 3.87 nArms | at most 4.0 nArms |
+| area | bounding box | 4,847 um2 | 4,847 um2 | at most 4,500 um2 (not met) |
 
-B is measured with X loaded, because the unloaded follower's B lies within 1e-5 of 1.0 and its sign is not defined by the design. The overshoot limit is not met, and the row is printed as a stretch row until the compensation is redesigned in step 2. The cell measures about 17,600 um2 (area figure of the same run).
+The Z noise densities at tt, from the same run, are 19.9, 7.6, 3.8 and 3.1 pA/rtHz at 1 kHz, 10 kHz, 100 kHz and 1 MHz, of which 1.1 pA/rtHz is the white noise of R1 itself. The least Z output resistance in the schematic is 371 MOhm at ff_hot_high (sizer run, written in the netlist header).
+
+## Compensation
+
+The lag row asks for a closed-loop bandwidth of about 30 MHz, because the lag of a follower whose loop crosses unity at fu is close to f/fu radians. The output and copy devices are sized for the full-scale current of 55 uA at 0.2 V of saturation voltage and L = 2 um, so each output gate carries 0.3 pF to 0.5 pF, while the output quiescent current, which sets their transconductance, is held near 5 uA by the Z noise row. The second pole of the loop therefore stays near 20 MHz, and a unity-gain crossover above about 7 MHz leaves too little phase margin for the overshoot row at some corner.
+
+Four compensations were simulated on the schematic with the three testbenches (`python3 -m samplechain.conveyor --characterise NETLIST`, netlists in `cells/attempts/`). The figures below are the least and greatest over tt, ss_cold_low and ff_hot_high.
+
+| compensation | overshoot | lag at 1 MHz | Z noise | quiescent current at tt |
+|---|---|---|---|---|
+| step 1 cell, 16 um by 16 um Miller capacitors at the output gates | 28 % to 39 % | 8.7 to 11.1 degrees | 3.45 to 4.50 nArms | 34.2 uA |
+| 8 um by 8 um capacitors from X into the folded-cascode sources (`ccii_pos_indirect`) | oscillates near 20 MHz, over 100 % | 2.1 to 3.5 degrees | 3.27 to 3.82 nArms | 30.6 uA |
+| input tails at 12 uA, 12 um by 12 um Miller capacitors with triode resistors (`ccii_pos_wide_input`) | oscillates, 99 % to 120 % | 1.7 to 3.1 degrees | 3.51 to 4.08 nArms | 44.0 uA |
+| input tails at 6 uA, 25 um by 25 um Miller capacitors with triode resistors (the cell) | 0 % to 2.0 % | 11.5 to 16.9 degrees | 3.29 to 3.83 nArms | 30.6 uA |
+
+The cell keeps the overshoot, noise and current rows and gives up the lag. Compensation into the folded-cascode sources removes the right-half-plane zero, but the cascodes carry only about 1.7 uA, so their source impedance in series with the capacitor forms a complex pole pair near 20 MHz. Doubling the input tails halves the lag and the first-stage noise, but the quiescent current exceeds its row and the loop still oscillates at every corner. The crossover frequency also moves widely over the corners, because the input pairs run in weak inversion, where gm falls with temperature, so the lag is worst at ff_hot_high and the overshoot at ss_cold_low.
+
+The output cascodes are short (PMOS L = 1 um, NMOS L = 2 um) to keep their poles above the crossover. K at +/-55 uA stays within its limits after extraction with the NMOS cascode at 2 um. The triode resistors were set from runs of the step testbench on the extracted netlist of the drawn cell with their widths varied. The NMOS side (W = 1 um, L = 2 um) sets the overshoot at ff_hot_high and the PMOS side (W = 1.3 um, L = 1 um) the overshoot at ss_cold_low.
+
+## Layout
+
+All PMOS share one N-well inside one N-tap ring, and all NMOS sit in one P-tap ring, with the devices abutted at the diffusion and poly spacing rules. Matched groups (the input pairs, the folded sources and cascodes, the floating sources, the output and copy pairs and their cascodes) are interdigitated with a dummy finger at each end, whose gate and diffusions are tied to one net. Routing uses local interconnect, metal 1 and metal 2 only, so metal 3 and above stay free over the transistors. The two Miller capacitors stand in a column at the right end of the cell, and the ports are labelled on metal 1 or metal 2 at the cell edge. The gates of the input pair on the X side are joined to the X port by a wire of their own, so that the output current does not flow through the path that the follower senses.
+
+The bounding box is 87.2 um by 55.6 um (4,847 um2), of which the capacitor column takes about 1,500 um2. DRC (Magic and KLayout), LVS and extraction pass in the same sign-off run.
