@@ -124,6 +124,7 @@ RULES = {
     "licon.7": 0.12,
     "licon.8": 0.05,
     "licon.8a": 0.08,
+    "licon.9": 0.11,
     "licon.11": 0.055,
     "licon.13": 0.09,
     "licon.14": 0.19,
@@ -184,5 +185,9 @@ RULES = {
     "capm.4": 0.14,
     "capm.5": 0.14,
     "capm.6": 20.0,
+    "capm.8": 0.10,
     "capm.11": 0.5,
+    # latch-up: diffusion within this distance of a tap of the other type
+    "lu.2": 15.0,
+    "lu.3": 15.0,
 }

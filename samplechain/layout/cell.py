@@ -1,13 +1,14 @@
+import itertools
 import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
-import numpy
 
-from samplechain.kit import GRID, LAYERS, RULES, KitError, check_device
-from samplechain.layout import primitives
+from samplechain.kit import LAYERS, RULES, KitError, check_device
+from samplechain.layout import primitives as prim
+from samplechain.layout.router import M1, M2, Net, Router, RoutingError
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -106,16 +107,22 @@ def _instance(tokens, where):
     )
 
 
-def read_subckt(path, name):
+def _read(path, name):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such netlist")
     ports = None
     instances = []
+    matches = []
     for number, text in _logical_lines(path):
         where = f"{path}:{number}"
         tokens = text.split()
-        if not tokens or tokens[0].startswith("*"):
+        if not tokens:
+            continue
+        if tokens[0].startswith("*"):
+            words = (" ".join(tokens)[1:]).split()
+            if ports is not None and words and words[0].lower() == "match":
+                matches.append((where, words[1:]))
             continue
         keyword = tokens[0].lower()
         if ports is None:
@@ -141,294 +148,361 @@ def read_subckt(path, name):
         raise ValueError(f"{path}: subckt {name} has no .ends")
     if not instances:
         raise ValueError(f"{path}: subckt {name} holds no device")
+    return ports, instances, matches
+
+
+def read_subckt(path, name):
+    ports, instances, _ = _read(path, name)
     return ports, instances
 
 
-# wiring rules
-VIA1 = RULES["via.1a"]
-VIA1_METAL = max(RULES["via.5a"], RULES["m2.5"])
-VIA2 = RULES["via2.1a"]
-VIA2_M2_SIDE = RULES["via2.4"]
-VIA2_M2_END = RULES["via2.5"]
-VIA2_M3 = RULES["m3.4"]
-VIA3 = RULES["via3.1"]
-VIA3_M3 = RULES["via3.5"]
-VIA3_M4 = RULES["m4.5"]
-M2_SPACE = RULES["m2.2"]
-M3_SPACE = RULES["m3.2"]
-MIM_CLEAR = RULES["capm.2b"] + RULES["capm.3"]
+def read_matches(path, name):
+    """The matched groups of the subckt's '* match A B' lines, each checked for equal fingers."""
+    _, instances, lines = _read(path, name)
+    return matched_groups(instances, lines)
 
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
+def matched_groups(instances, lines):
+    by_name = {instance.name.lower(): instance for instance in instances}
+    seen = set()
+    groups = []
+    for where, names in lines:
+        if len(names) < 2:
+            raise ValueError(f"{where}: a match line names two devices at least")
+        group = []
+        for text in names:
+            instance = by_name.get(text.lower()) or by_name.get("x" + text.lower())
+            if instance is None:
+                raise ValueError(f"{where}: match names {text}, which is not in the subckt")
+            if instance.model not in (NFET, PFET):
+                raise ValueError(f"{where}: {instance.name} is not a transistor")
+            if instance.name in seen:
+                raise ValueError(f"{where}: {instance.name} is matched twice")
+            seen.add(instance.name)
+            group.append(instance)
+        first = group[0]
+        for other in group[1:]:
+            if (other.model != first.model or abs(other.l - first.l) > 1e-9 or other.nf != first.nf
+                    or abs(other.w / other.nf - first.w / first.nf) > 1e-9):
+                raise ValueError(f"{where}: {other.name} differs from {first.name} in model, l, finger width or nf")
+        groups.append(tuple(group))
+    return groups
 
 
-def snap_up(value):
-    return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
+# chains of fingers
+def _units(instance):
+    return [(instance, 2)] * (instance.nf // 2) + ([(instance, 1)] if instance.nf % 2 else [])
 
 
-TRACK_WIDTH = snap_up(max(RULES["m3.1"], VIA2 + 2 * VIA2_M3))
-TRACK_PITCH = snap_up(TRACK_WIDTH + M3_SPACE)
-# supply tracks carry the output currents; under 3 um, clear of the wide-metal spacing m3.3cd
-SUPPLY_WIDTH = 2.5
-SUPPLIES = ("VDD", "VSS")
-COLUMN_WIDTH = snap_up(VIA2 + 2 * VIA2_M2_SIDE)
-CHANNEL_MARGIN = 0.5
-STRIP_BOTTOM = 0.4
-MIM_LANDING = 0.5
+def _turns(instance, size):
+    s, d = instance.nets["s"], instance.nets["d"]
+    if size == 2:
+        return [(s, d, s), (d, s, d)]
+    return [(s, d), (d, s)]
 
 
-def box(cell, layer, x0, y0, x1, y1):
-    number, datatype = LAYERS[layer]
-    lower = (snap(min(x0, x1)), snap(min(y0, y1)))
-    upper = (snap(max(x0, x1)), snap(max(y0, y1)))
-    cell.add(gdstk.rectangle(lower, upper, layer=number, datatype=datatype))
+BREAK_COST = 10
 
 
-def cut(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+def _islands(units):
+    """Turn each unit so that neighbours share diffusion, sources outside, and split where they cannot."""
+    options = [_turns(instance, size) for instance, size in units]
 
+    def outside(index, nets):
+        source = units[index][0].nets["s"]
+        return (nets[0] != source) + (nets[-1] != source)
 
-def label(cell, layer, text, x, y):
-    number, datatype = LAYERS[layer]
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+    best = [[outside(0, nets) + (nets[0] != units[0][0].nets["s"]) for nets in options[0]]]
+    back = [[None] * len(options[0])]
+    for index in range(1, len(units)):
+        row, links = [], []
+        for nets in options[index]:
+            costs = [best[-1][p] + (BREAK_COST if options[index - 1][p][-1] != nets[0] else 0)
+                     for p in range(len(options[index - 1]))]
+            choice = min(range(len(costs)), key=lambda p: (costs[p], p))
+            row.append(costs[choice] + outside(index, nets))
+            links.append(choice)
+        best.append(row)
+        back.append(links)
+    last = len(units) - 1
+    final = [best[last][o] + (options[last][o][-1] != units[last][0].nets["s"]) for o in range(len(options[last]))]
+    turn = min(range(len(final)), key=lambda o: (final[o], o))
+    turns = [turn]
+    for index in range(last, 0, -1):
+        turn = back[index][turn]
+        turns.append(turn)
+    turns.reverse()
 
-
-def bounds(rects):
-    return (
-        (min(r[0][0] for r in rects), min(r[0][1] for r in rects)),
-        (max(r[1][0] for r in rects), max(r[1][1] for r in rects)),
-    )
-
-
-@dataclass
-class Placed:
-    instance: Instance
-    device: object
-    x: float = 0.0
-    y: float = 0.0
-    mirror: bool = False
-
-    def rect(self, rect):
-        (x0, y0), (x1, y1) = rect
-        if self.mirror:
-            y0, y1 = -y1, -y0
-        return ((snap(x0 + self.x), snap(y0 + self.y)), (snap(x1 + self.x), snap(y1 + self.y)))
-
-    @property
-    def bbox(self):
-        return self.rect(self.device.bbox)
-
-    def pins(self, terminal):
-        return [self.rect(r) for r in self.device.pins[terminal]]
-
-    def layer_bounds(self, layer):
-        number, datatype = LAYERS[layer]
-        polygons = self.device.cell.get_polygons(layer=number, datatype=datatype)
-        if not polygons:
-            raise ValueError(f"{self.instance.name}: device has no {layer}")
-        points = numpy.vstack([p.points for p in polygons])
-        low, high = points.min(axis=0), points.max(axis=0)
-        return self.rect(((float(low[0]), float(low[1])), (float(high[0]), float(high[1]))))
-
-
-@dataclass
-class Column:
-    net: str
-    x0: float
-    x1: float
-    end: float
-    up: bool
-    pad: tuple = None
-
-    @property
-    def center(self):
-        return snap((self.pad[0] + self.pad[1]) / 2 if self.pad else (self.x0 + self.x1) / 2)
-
-    def clashes(self, other):
-        # room for a widened via pad on either side
-        grow = max(0.0, COLUMN_WIDTH - (self.x1 - self.x0)) + max(0.0, COLUMN_WIDTH - (other.x1 - other.x0))
-        return self.x0 < other.x1 + M2_SPACE + grow and other.x0 < self.x1 + M2_SPACE + grow
-
-
-def _column(net, rects, up):
-    pin = max(rects, key=lambda r: r[1][1]) if up else min(rects, key=lambda r: r[0][1])
-    (x0, y0), (x1, y1) = pin
-    if x1 - x0 < RULES["m2.1"]:
-        raise ValueError(f"met2 pin of {net} is narrower than {RULES['m2.1']} um")
-    return Column(net, snap(x0), snap(x1), y0 if up else y1, up)
-
-
-def _fit_pads(columns):
-    """A pin narrower than a via2 pad gets its pad widened toward the side with more room."""
-    for column in columns:
-        extra = snap_up(COLUMN_WIDTH - (column.x1 - column.x0))
-        if extra <= 0:
-            column.pad = (column.x0, column.x1)
-            continue
-        left = min((column.x0 - other.x1 for other in columns if other.x1 <= column.x0), default=math.inf)
-        right = min((other.x0 - column.x1 for other in columns if other.x0 >= column.x1), default=math.inf)
-        if max(left, right) < M2_SPACE + extra:
-            raise ValueError(f"no room for a via2 pad on the met2 column of {column.net} at x={column.x0}")
-        if left >= right:
-            column.pad = (snap(column.x0 - extra), column.x1)
+    islands = []
+    for (instance, size), turn in zip(units, turns):
+        nets = list(_turns(instance, size)[turn])
+        fingers = [prim.Finger(instance.nets["g"], instance.name) for _ in range(size)]
+        if islands and islands[-1].nets[-1] == nets[0]:
+            islands[-1].nets.extend(nets[1:])
+            islands[-1].fingers.extend(fingers)
         else:
-            column.pad = (column.x0, snap(column.x1 + extra))
+            islands.append(prim.Island(nets, fingers))
+    return islands
 
 
-def _mos_columns(placed, up):
-    columns = []
-    for terminal in ("d", "g", "s", "b"):
-        if terminal in placed.device.pins:
-            columns.append(_column(placed.instance.nets[terminal], placed.pins(terminal), up))
-    return columns
+def _kind(instance):
+    return "n" if instance.model == NFET else "p"
 
 
-def _mim_columns(placed, cell):
-    """Bring both plates of a bottom-row MIM to met2 landings under the channel."""
-    instance = placed.instance
-    capm = placed.layer_bounds("capm")
-    top = bounds(placed.pins("top"))
-    plate = bounds(placed.pins("bot"))
-    landing = -MIM_LANDING
-
-    # top plate up through met4, via3 and via2
-    x = snap(capm[0][0] + 0.5)
-    pad = VIA3 / 2 + VIA3_M3
-    box(cell, "met4", x - VIA3 / 2 - VIA3_M4, top[1][1] - 0.5, x + VIA3 / 2 + VIA3_M4, landing + VIA3 / 2 + VIA3_M4)
-    cut(cell, "via3", x, landing, VIA3)
-    step = snap(VIA3 / 2 + RULES["via3.2"] + VIA2 / 2 + 0.05)
-    box(cell, "met3", x - pad, landing - pad, x + step + pad, landing + pad)
-    cut(cell, "via2", x + step, landing, VIA2)
-    top_column = Column(instance.nets["top"], snap(x + step - COLUMN_WIDTH / 2), snap(x + step + COLUMN_WIDTH / 2),
-                        landing - VIA2 / 2 - VIA2_M2_END, True)
-
-    # bottom plate up through a met3 tab and via2
-    x = snap(capm[1][0] - 0.5)
-    box(cell, "met3", x - pad, plate[1][1] - 0.5, x + pad, landing + pad)
-    cut(cell, "via2", x, landing, VIA2)
-    bottom_column = Column(instance.nets["bot"], snap(x - COLUMN_WIDTH / 2), snap(x + COLUMN_WIDTH / 2),
-                           landing - VIA2 / 2 - VIA2_M2_END, True)
-    if top_column.x1 + pad + M3_SPACE > bottom_column.x0 - pad:
-        raise ValueError(f"{instance.name}: MIM of {instance.w} um is too narrow for both plate taps")
-    return [top_column, bottom_column]
+def matched_chain(group):
+    """Units of two fingers taken in turn from each device, with a dummy finger at both ends."""
+    queues = [_units(instance) for instance in group]
+    units = []
+    for index in range(max(len(queue) for queue in queues)):
+        units += [queue[index] for queue in queues if index < len(queue)]
+    islands = _islands(units)
+    first, last = islands[0], islands[-1]
+    first.nets.insert(0, first.nets[0])
+    first.fingers.insert(0, prim.Finger(first.nets[0]))
+    last.nets.append(last.nets[-1])
+    last.fingers.append(prim.Finger(last.nets[-1]))
+    lead = group[0]
+    name = "_".join(instance.name for instance in group)
+    return prim.Chain(name, _kind(lead), lead.l, prim.snap(lead.w / lead.nf), islands,
+                      devices=[instance.name for instance in group])
 
 
-def _ring_margin():
-    probe = primitives.ptap_ring(0, 0, 20, 20, "probe")
-    return snap_up(max(probe.inner[0][0], probe.inner[0][1]) + 0.3)
-
-
-def _gap(left, right):
-    if hasattr(primitives, "device_gap"):
-        return primitives.device_gap(left.device, right.device)
-    return primitives.DEVICE_SPACING
-
-
-def _build(instance, name):
+def single_chain(instance):
     if instance.m != 1:
         raise ValueError(f"{instance.name}: m={instance.m} cannot be drawn, use nf or more instances")
-    cell_name = f"{name}_{instance.name}"
-    if instance.model == NFET:
-        return Placed(instance, primitives.mos("n", instance.w, instance.l, instance.nf, cell_name))
-    if instance.model == PFET:
-        return Placed(instance, primitives.mos("p", instance.w, instance.l, instance.nf, cell_name), mirror=True)
-    if instance.model == MIM:
-        return Placed(instance, primitives.mim(instance.w, instance.l, cell_name))
-    raise ValueError(f"{instance.name}: no layout for {instance.model}")
+    islands = _islands(_units(instance))
+    width = prim.snap(instance.w / instance.nf)
+    if abs(width * instance.nf - instance.w) > 1e-6:
+        raise KitError(f"{instance.name}: w={instance.w} over nf={instance.nf} is off the grid")
+    return prim.Chain(instance.name, _kind(instance), instance.l, width, islands, devices=[instance.name])
 
 
-def _row_starts(row):
-    """Each device with the least left edge after its placed neighbour; read after the caller sets x."""
-    previous = None
-    cursor = 0.0
-    for placed in row:
-        if previous is not None:
-            cursor = snap_up(previous.bbox[1][0] + _gap(previous, placed))
-        yield placed, cursor
-        previous = placed
+def build_chains(instances, groups):
+    matched = {instance.name for group in groups for instance in group}
+    for group in groups:
+        for instance in group:
+            if instance.m != 1:
+                raise ValueError(f"{instance.name}: m={instance.m} cannot be drawn, use nf or more instances")
+    chains = [matched_chain(group) for group in groups]
+    chains += [single_chain(i) for i in instances if i.model in (NFET, PFET) and i.name not in matched]
+    return chains
 
 
-def _place_bottom_row(row, cell):
-    """Bottom row hangs below y = 0 with every device top at 0."""
-    columns = []
-    for placed, cursor in _row_starts(row):
-        (x0, _), (_, y1) = placed.device.bbox
-        placed.x = snap(cursor - x0)
-        if placed.instance.model == MIM:
-            capm = placed.layer_bounds("capm")
-            top_limit = -MIM_LANDING - VIA3 / 2 - VIA3_M3 - MIM_CLEAR - 0.1
-            placed.y = snap(min(top_limit - capm[1][1], -y1))
-            columns += _mim_columns(placed, cell)
+# placement
+CHAIN_GAP = prim.to_pitch(2 * prim.DIFF_END + prim.DIFF_SPACE)
+FIRST_STRIP = prim.to_pitch(prim.TAP_WIDTH / 2 + prim.TAP_CLEAR + prim.DIFF_END)
+# latch-up distance less a margin for the contact rows along the tap
+LATCHUP = min(RULES["lu.2"], RULES["lu.3"]) - 1.0
+WELL_GAP = prim.to_pitch(prim.TAP_WIDTH + prim.TAPS_APART)
+# outer edge of a ring beyond its centre line: hvi around a p-tap, nwell around an n-tap
+RING_OUTER = {"n": prim.TAP_WIDTH / 2 + RULES["difftap.22"], "p": prim.TAP_WIDTH / 2 + prim.WELL_ENCLOSURE}
+CAP_GAP = prim.to_pitch(prim.MIM_CLEAR)
+
+
+def _height(chain):
+    low, high = chain.outline()[1], chain.outline()[3]
+    return high - low
+
+
+def pack(chains, limit):
+    """First fit by decreasing height into rows whose first and last strips are at most limit apart."""
+    rows = []
+    for chain in sorted(chains, key=lambda c: (-round(_height(c), 3), -c.span, c.name)):
+        if chain.span > limit + 1e-9:
+            raise ValueError(f"{chain.name}: {chain.span} um is longer than the row limit {limit} um")
+        for row in rows:
+            if row[-1] + CHAIN_GAP + chain.span <= limit + 1e-9:
+                row[0].append(chain)
+                row[-1] = round(row[-1] + CHAIN_GAP + chain.span, 3)
+                break
         else:
-            placed.y = snap(-y1)
-            columns += _mos_columns(placed, True)
-    return columns
+            rows.append([[chain], chain.span])
+    return [row[0] for row in rows]
 
 
-def _free_x(own, others, start):
-    """Least offset at or above start at which no column of own clashes with others."""
-    blocked = []
-    for mine in own:
-        for other in others:
-            grow = max(0.0, COLUMN_WIDTH - (mine.x1 - mine.x0)) + max(0.0, COLUMN_WIDTH - (other.x1 - other.x0))
-            reach = M2_SPACE + grow
-            blocked.append((other.x0 - reach - mine.x1, other.x1 + reach - mine.x0))
-    x = snap_up(start)
-    while True:
-        inside = [high for low, high in blocked if low - GRID < x < high]
-        if not inside:
-            return x
-        x = snap_up(max(inside) + GRID)
+@dataclass
+class Region:
+    kind: str
+    placements: list
+    right: float
+    top: float
+    strips: list
+    bands: list
+
+    @property
+    def outer(self):
+        margin = RING_OUTER[self.kind]
+        return (-margin, -margin, self.right + margin, self.top + margin)
 
 
-def _place_top_row(row, bottom_columns, base):
-    """Top row is mirrored so its pins face down, with every device bottom at base."""
-    columns = []
-    for placed, cursor in _row_starts(row):
-        (x0, _), (_, y1) = placed.device.bbox
-        placed.x = 0.0
-        placed.y = snap(base + y1)
-        own = _mos_columns(placed, False)
-        shift = _free_x(own, bottom_columns, snap(cursor - x0))
-        placed.x = shift
-        own = _mos_columns(placed, False)
-        if any(mine.clashes(other) for mine in own for other in bottom_columns):
-            raise ValueError(f"{placed.instance.name}: no clear place for its met2 columns")
-        columns += own
-    return columns
+def _place_row(row, base):
+    placed = []
+    x = FIRST_STRIP
+    for chain in row:
+        low = chain.outline()[1]
+        y0 = base - low
+        contact = prim.to_pitch(y0 + chain.top_contact)
+        placed.append((chain, round(x, 3), round(contact - chain.top_contact, 3)))
+        x = x + chain.span + CHAIN_GAP
+    return placed
 
 
-def _track_order(columns):
-    nets = {}
-    for column in columns:
-        nets.setdefault(column.net, []).append(column.up)
-    return sorted(nets, key=lambda net: (-sum(nets[net]) / len(nets[net]), net))
+def _row_top(placed):
+    return max(y0 + chain.outline()[3] for chain, _, y0 in placed)
 
 
-def _substrate_net(instances, ports):
-    bodies = {instance.nets["b"] for instance in instances if instance.model == NFET}
+def lay_region(kind, rows):
+    """Rows stacked inside a tap ring with centre lines at x = 0 and y = 0, strips added for latch-up."""
+    start = prim.TAP_WIDTH / 2 + prim.TAP_CLEAR
+    placements, strips, bands = [], [], []
+    tap = 0.0
+    uncovered = None
+    base = start
+    previous = None
+    band = []
+    for row in rows:
+        placed = _place_row(row, base)
+        low = min(y0 for _, _, y0 in placed)
+        high = max(y0 + chain.width for chain, _, y0 in placed)
+        pending = uncovered
+        if high - tap > LATCHUP and pending is None:
+            pending = max(low, tap + LATCHUP)
+        closing = prim.to_pitch(_row_top(placed) + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
+        if pending is not None and closing - pending > LATCHUP and previous is not None:
+            tap = prim.to_pitch(previous + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
+            strips.append(tap)
+            bands.append(band)
+            band = []
+            base = tap + start
+            placed = _place_row(row, base)
+            low = min(y0 for _, _, y0 in placed)
+            high = max(y0 + chain.width for chain, _, y0 in placed)
+            uncovered = max(low, tap + LATCHUP) if high - tap > LATCHUP else None
+            closing = prim.to_pitch(_row_top(placed) + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
+            if uncovered is not None and closing - uncovered > LATCHUP:
+                raise ValueError(f"row of {placed[0][0].name} is too tall for the latch-up distance")
+        else:
+            uncovered = pending
+            if uncovered is not None and closing - uncovered > LATCHUP:
+                raise ValueError(f"row of {placed[0][0].name} is too tall for the latch-up distance")
+        placements += placed
+        band += placed
+        previous = _row_top(placed)
+        base = previous + prim.ROW_SPACE
+    bands.append(band)
+    top = prim.to_pitch(previous + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
+    right = prim.to_pitch(max(x + chain.span for chain, x, _ in placements) + prim.DIFF_END
+                          + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
+    return Region(kind, placements, right, top, strips, bands)
+
+
+def _limits(chains, count=24):
+    low = max(chain.span for chain in chains)
+    high = sum(chain.span for chain in chains) + CHAIN_GAP * (len(chains) - 1)
+    values = {round(low, 3), round(high, 3)}
+    for index in range(1, count):
+        values.add(round(low + (high - low) * index / count, 3))
+    values |= {round(chain.span, 3) for chain in chains}
+    return sorted(v for v in values if low - 1e-9 <= v <= high + 1e-9)
+
+
+@dataclass
+class Caps:
+    instances: list
+    columns: int
+    frames: list = None
+
+    def __post_init__(self):
+        self.frames = [prim.mim_frame(i.w, i.l) for i in self.instances]
+        width = max(frame["plate"][2] for frame in self.frames)
+        self.pitch_x = prim.to_pitch(width + prim.MIM_CLEAR - prim.MIM_EDGE)
+        island = min(frame["via_y"] for frame in self.frames) - prim.VIA3_LANDING
+        height = max(frame["plate"][3] for frame in self.frames)
+        self.pitch_y = prim.to_pitch(height - prim.MIM_EDGE + prim.MIM_CLEAR - island)
+        self.positions = []
+        rows = math.ceil(len(self.instances) / self.columns)
+        for index in range(len(self.instances)):
+            row, column = divmod(index, self.columns)
+            self.positions.append((round(column * self.pitch_x, 3), round((rows - 1 - row) * self.pitch_y, 3)))
+        boxes = [(x + f["outline"][0], y + f["outline"][1], x + f["outline"][2], y + f["outline"][3])
+                 for (x, y), f in zip(self.positions, self.frames)]
+        self.box = (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                    max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def _arrangements(n_region, p_region, caps):
+    """Every way to set the regions and the capacitor block side by side; each gives offsets and a box."""
+    regions = [r for r in (n_region, p_region) if r is not None]
+    stack = []
+    y = 0.0
+    for region in regions:
+        if stack:
+            y = prim.to_pitch(stack[-1][1] + stack[-1][0].top + WELL_GAP)
+        stack.append((region, y))
+    offsets = {region.kind: (0.0, y) for region, y in stack}
+    outers = [(r.outer[0], y + r.outer[1], r.outer[2], y + r.outer[3]) for r, y in stack]
+    box = (min(o[0] for o in outers), min(o[1] for o in outers), max(o[2] for o in outers), max(o[3] for o in outers))
+    if caps is None:
+        return [(box, offsets, None)]
+    cw = caps.box[2] - caps.box[0]
+    ch = caps.box[3] - caps.box[1]
+    found = []
+
+    def put(x, y):
+        x, y = prim.to_pitch(x - caps.box[0]), prim.to_pitch(y - caps.box[1])
+        cap_box = (x + caps.box[0], y + caps.box[1], x + caps.box[2], y + caps.box[3])
+        whole = (min(box[0], cap_box[0]), min(box[1], cap_box[1]), max(box[2], cap_box[2]), max(box[3], cap_box[3]))
+        found.append((whole, offsets, (x, y)))
+
+    put(box[2] + CAP_GAP, box[1])
+    put(box[0], box[3] + CAP_GAP)
+    for outer in outers:
+        put(outer[2] + CAP_GAP, outer[1])
+        put(outer[2] + CAP_GAP, outer[3] - ch)
+    return found
+
+
+def _area(box):
+    return (box[2] - box[0]) * (box[3] - box[1])
+
+
+def plan(chains, caps_instances):
+    """Row limits and capacitor block side that give the least bounding box."""
+    kinds = {kind: [c for c in chains if c.kind == kind] for kind in ("n", "p")}
+    choices = {}
+    for kind, members in kinds.items():
+        if not members:
+            choices[kind] = [None]
+            continue
+        regions = {}
+        for limit in _limits(members):
+            region = lay_region(kind, pack(members, limit))
+            regions[(region.right, region.top)] = region
+        choices[kind] = list(regions.values())
+    cap_options = [None]
+    if caps_instances:
+        cap_options = [Caps(caps_instances, columns) for columns in range(1, len(caps_instances) + 1)]
+    best = None
+    for n_region, p_region, caps in itertools.product(choices["n"], choices["p"], cap_options):
+        for box, offsets, cap_at in _arrangements(n_region, p_region, caps):
+            key = (round(_area(box), 3), abs((box[2] - box[0]) - (box[3] - box[1])))
+            if best is None or key < best[0]:
+                best = (key, n_region, p_region, caps, box, offsets, cap_at)
+    return best[1:]
+
+
+def _body_net(instances, model, ports, what):
+    bodies = {instance.nets["b"] for instance in instances if instance.model == model}
     if len(bodies) > 1:
-        raise ValueError(f"NMOS bodies on several nets ({', '.join(sorted(bodies))}), one substrate tie only")
-    net = bodies.pop() if bodies else "VSS"
-    if net not in ports:
-        raise ValueError(f"substrate net {net} is not a port")
+        raise ValueError(f"{what} bodies on several nets ({', '.join(sorted(bodies))}), one tap ring only")
+    net = bodies.pop() if bodies else None
+    if net is not None and net not in ports:
+        raise ValueError(f"{what} body net {net} is not a port")
     return net
 
 
-def _add_cells(library, cell, known):
-    for item in [cell] + list(cell.dependencies(True)):
-        if item.name in known:
-            if known[item.name] is not item:
-                raise ValueError(f"two different cells are named {item.name}")
-            continue
-        known[item.name] = item
-        library.add(item)
-
-
 def _current_order(instances, ports):
-    """Devices in the drain-source path of a signal port first, nearest first, so that
-    output currents leave the supply tracks before they pass the bias and input devices."""
+    """Devices in the drain-source path of a signal port first, nearest first."""
     signal = [port for port in ports if port not in SUPPLIES and any(
         instance.nets.get(t) == port for instance in instances for t in ("d", "s"))]
     depth = {}
@@ -449,93 +523,183 @@ def _current_order(instances, ports):
     return sorted(instances, key=lambda i: (depth.get(i.name, level), rank[i.name]))
 
 
-def draw_cell(ports, instances, name):
-    substrate = _substrate_net(instances, ports)
+SUPPLIES = ("VDD", "VSS")
+
+
+def _box(drawing, layer, box):
+    drawing.rect(layer, *box)
+
+
+def _grow(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
+def _draw_region(drawing, region, dx, dy, net):
+    """Chains, the tap ring with its strips, implants and the thick-oxide n marker of one region."""
+    pins = []
+    for chain, x, y in region.placements:
+        pins += chain.draw(drawing, round(dx + x, 3), round(dy + y, 3))
+    strips = [round(dy + y, 3) for y in region.strips]
+    tap = "p" if region.kind == "n" else "n"
+    ring = prim.tap_ring(drawing, tap, dx, dy, round(dx + region.right, 3), round(dy + region.top, 3), net, strips)
+    pins.append(ring)
+
+    # implants between the taps, abutting the taps' own
+    inset = prim.TAP_WIDTH / 2 + prim.TAP_IMPLANT
+    stops = [dy] + strips + [round(dy + region.top, 3)]
+    implant = "nsdm" if region.kind == "n" else "psdm"
+    for (low, high), band in zip(zip(stops, stops[1:]), region.bands):
+        drawing.rect(implant, dx + inset, low + inset, dx + region.right - inset, high - inset)
+        if region.kind == "n" and band:
+            margin = RULES["hvntm.3"]
+            x0 = min(x - prim.DIFF_END for _, x, _ in band)
+            x1 = max(x + chain.span + prim.DIFF_END for chain, x, _ in band)
+            y0 = min(y for _, _, y in band)
+            y1 = max(y + chain.width for chain, _, y in band)
+            drawing.rect("hvntm", dx + x0 - margin, dy + y0 - margin, dx + x1 + margin, dy + y1 + margin)
+    if region.kind == "p":
+        well = prim.TAP_WIDTH / 2 + prim.WELL_ENCLOSURE
+        drawing.rect("nwell", dx - well, dy - well, dx + region.right + well, dy + region.top + well)
+    return pins
+
+
+def _fill_holes(router, owner, limit=6):
+    """Fill small empty pockets that one net closes on a layer, which would be metal holes under met1.7."""
+    nx, ny = router.nx, router.ny
+    for layer in (M1, M2):
+        grid = owner[layer]
+        seen = bytearray(nx * ny)
+        for start in range(nx * ny):
+            if grid[start] != -1 or seen[start]:
+                continue
+            pocket = [start]
+            seen[start] = 1
+            bounding = set()
+            open_edge = False
+            index = 0
+            while index < len(pocket):
+                node = pocket[index]
+                index += 1
+                j, i = divmod(node, nx)
+                if i in (0, nx - 1) or j in (0, ny - 1):
+                    open_edge = True
+                for other in (node - 1 if i > 0 else -1, node + 1 if i < nx - 1 else -1,
+                              node - nx if j > 0 else -1, node + nx if j < ny - 1 else -1):
+                    if other < 0:
+                        continue
+                    if grid[other] == -1:
+                        if not seen[other]:
+                            seen[other] = 1
+                            pocket.append(other)
+                    else:
+                        bounding.add(grid[other])
+            if not open_edge and len(bounding) == 1 and len(pocket) <= limit:
+                net = bounding.pop()
+                for node in pocket:
+                    grid[node] = net
+
+
+def _extra_mcons(router, result, pins):
+    """More mcons wherever a pin's own met1 already lies on it, for less contact resistance."""
+    counts = [0] * router.size
+    for node in result.mcons:
+        for other in router._neighbourhood(node):
+            counts[other] += 1
+    for number, nodes in pins:
+        for node in nodes:
+            if result.owner[M1][node] == number and node not in result.mcons and counts[node] == 0:
+                result.mcons[node] = number
+                for other in router._neighbourhood(node):
+                    counts[other] += 1
+
+
+def draw_cell(ports, instances, name, groups=()):
+    substrate = _body_net(instances, NFET, ports, "NMOS")
+    well = _body_net(instances, PFET, ports, "PMOS")
+    if substrate is None:
+        substrate = "VSS" if "VSS" in ports else None
+    for instance in instances:
+        if instance.model not in (NFET, PFET, MIM):
+            raise ValueError(f"{instance.name}: no layout for {instance.model}")
+        if instance.m != 1:
+            raise ValueError(f"{instance.name}: m={instance.m} cannot be drawn, use nf or more instances")
+    order = {instance.name: index for index, instance in enumerate(_current_order(instances, ports))}
+    chains = build_chains(sorted(instances, key=lambda i: order[i.name]), groups)
+    caps = [instance for instance in instances if instance.model == MIM]
+    n_region, p_region, cap_block, box, offsets, cap_at = plan(chains, caps)
+
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    top = library.new_cell(name)
-    known = {name: top}
+    drawing = prim.Drawing(name)
+    library.add(drawing.cell)
 
-    placed = [_build(instance, name) for instance in _current_order(instances, ports)]
-    bottom = [p for p in placed if p.instance.model == NFET] + [p for p in placed if p.instance.model == MIM]
-    upper = [p for p in placed if p.instance.model == PFET]
+    # devices, taps and wells
+    pins = []
+    if n_region is not None:
+        if substrate is None:
+            raise ValueError("no substrate port for the p-tap ring")
+        pins += _draw_region(drawing, n_region, *offsets["n"], substrate)
+    if p_region is not None:
+        pins += _draw_region(drawing, p_region, *offsets["p"], well)
+    landings = {}
+    if cap_block is not None:
+        for instance, (x, y) in zip(cap_block.instances, cap_block.positions):
+            found = prim.mim(drawing, round(cap_at[0] + x, 3), round(cap_at[1] + y, 3), instance.w, instance.l,
+                             instance.nets["top"], instance.nets["bot"])
+            for net, nodes in found:
+                landings.setdefault(net, []).append(nodes)
+    whole = (box[0], box[1], box[2], box[3])
+    _box(drawing, "hvi", whole)
 
-    # rows and columns
-    bottom_columns = _place_bottom_row(bottom, top)
-    order = _track_order(bottom_columns + [c for p in upper for c in _mos_columns(p, False)])
-    width = {net: SUPPLY_WIDTH if net in SUPPLIES else TRACK_WIDTH for net in order}
-    track_y = {}
-    y = CHANNEL_MARGIN
-    for net in order:
-        track_y[net] = snap(y + width[net] / 2)
-        y = snap(y + width[net] + M3_SPACE)
-    channel_top = snap_up(y - M3_SPACE + CHANNEL_MARGIN)
-    top_columns = _place_top_row(upper, bottom_columns, channel_top)
-    columns = bottom_columns + top_columns
-
-    for item in placed:
-        _add_cells(library, item.device.cell, known)
-        top.add(gdstk.Reference(item.device.cell, (item.x, item.y), x_reflection=item.mirror))
-
-    # met2 columns into the channel
-    _fit_pads(columns)
-    for column in columns:
-        y = track_y[column.net]
-        reach = VIA2 / 2 + VIA2_M2_END
-        low, high = (column.end, y + reach) if column.up else (y - reach, column.end)
-        box(top, "met2", column.x0, low, column.x1, high)
-        box(top, "met2", column.pad[0], y - reach, column.pad[1], y + reach)
-        cut(top, "via2", column.center, y, VIA2)
-
-    # met3 tracks
-    extent = {}
-    for column in columns:
-        low, high = extent.get(column.net, (column.center, column.center))
-        extent[column.net] = (min(low, column.center), max(high, column.center))
-    for net in extent:
-        low, high = extent[net]
-        extent[net] = (low, max(high, snap(low + 1.0)))
-    reach = VIA2 / 2 + VIA3_M3
-    tracks = {net: ((extent[net][0] - reach, track_y[net] - width[net] / 2),
-                    (extent[net][1] + reach, track_y[net] + width[net] / 2)) for net in track_y}
-
-    # ring and substrate tie
-    content = bounds([p.bbox for p in placed] + list(tracks.values()))
-    margin = _ring_margin()
-    ring = primitives.ptap_ring(
-        snap(content[0][0] - margin), snap(content[0][1] - margin),
-        snap(content[1][0] + margin), snap(content[1][1] + margin), f"{name}_ring")
-    _add_cells(library, ring.cell, known)
-    top.add(gdstk.Reference(ring.cell, (0, 0)))
-    # p-tap along the channel's lower edge, joined to the ring's sides, for latch-up (LU.2)
-    strip = primitives.ptap_strip(snap(content[0][0] - margin), snap(content[1][0] + margin),
-                                  STRIP_BOTTOM, f"{name}_strip")
-    _add_cells(library, strip.cell, known)
-    top.add(gdstk.Reference(strip.cell, (0, 0)))
-    leg = min(ring.pins["b"], key=lambda r: (r[0][0], -(r[1][1] - r[0][1])))
-    ring_x = snap((leg[0][0] + leg[1][0]) / 2)
-    if substrate in tracks:
-        (x0, y0), (x1, y1) = tracks[substrate]
-        tracks[substrate] = ((ring_x - reach, y0), (x1, y1))
-        extent[substrate] = (ring_x, extent[substrate][1])
-        y = track_y[substrate]
-        tie = y + snap_up(VIA2 / 2 + VIA2_M2_END + M2_SPACE / 2 + VIA1 / 2 + VIA1_METAL)
-        cut(top, "via2", ring_x, y, VIA2)
-        box(top, "met2", ring_x - VIA1 / 2 - VIA1_METAL, y - VIA2 / 2 - VIA2_M2_END,
-            ring_x + VIA1 / 2 + VIA1_METAL, tie + VIA1 / 2 + VIA1_METAL)
-        cut(top, "via", ring_x, tie, VIA1)
-    for (x0, y0), (x1, y1) in tracks.values():
-        box(top, "met3", x0, y0, x1, y1)
-
-    # port labels
+    # routing grid inside the box
+    half = prim.SQUARE / 2
+    x0 = prim.to_pitch(whole[0] + half)
+    y0 = prim.to_pitch(whole[1] + half)
+    nx = int(math.floor((whole[2] - half - x0) / prim.PITCH + 1e-6)) + 1
+    ny = int(math.floor((whole[3] - half - y0) / prim.PITCH + 1e-6)) + 1
+    router = Router(x0, y0, nx, ny)
+    nets = {}
+    for pin in pins:
+        nets.setdefault(pin.net, Net(pin.net)).pins.append([router.index(x, y) for x, y in pin.nodes])
+    for net, groups in landings.items():
+        for nodes in groups:
+            nets.setdefault(net, Net(net)).landings.append([router.index(x, y) for x, y in nodes])
     for port in ports:
-        if port in track_y:
-            # at the track's left end, where the output devices stand
-            label(top, "met3.label", port, extent[port][0], track_y[port])
-        elif port == substrate:
-            rect = ring.pins["b"][0]
-            label(top, f"{ring.pin_layer['b']}.label", port, (rect[0][0] + rect[1][0]) / 2, (rect[0][1] + rect[1][1]) / 2)
-        else:
+        if port not in nets:
             raise ValueError(f"port {port} connects to no device")
+        nets[port].port = True
+    numbers = {}
+    for net in nets.values():
+        numbers[net.name] = len(router.nets)
+        router.add(net)
+    try:
+        result = router.route()
+    except RoutingError as error:
+        raise ValueError(f"routing: {error}") from None
+    _fill_holes(router, result.owner)
+    _extra_mcons(router, result, [(numbers[pin.net], [router.index(x, y) for x, y in pin.nodes]) for pin in pins])
+
+    # metal
+    for layer, metal in ((M1, "met1"), (M2, "met2")):
+        for node, owner in enumerate(result.owner[layer]):
+            if owner >= 0:
+                x, y = router.point(node)
+                drawing.square(metal, x, y, prim.SQUARE)
+    for node in result.mcons:
+        x, y = router.point(node)
+        drawing.square("mcon", x, y, RULES["ct.1"])
+    for node in result.vias:
+        x, y = router.point(node)
+        drawing.square("via", x, y, RULES["via.1a"])
+
+    # port labels on met2 at the cell edge
+    for port in ports:
+        x, y = result.ports[port]
+        if abs(y - router.y0) < 1e-6:
+            drawing.rect("met2", x - half, whole[1], x + half, y)
+            drawing.label("met2.label", port, x, whole[1] + half)
+        else:
+            drawing.rect("met2", x - half, y, x + half, whole[3])
+            drawing.label("met2.label", port, x, whole[3] - half)
     return library
 
 
@@ -546,8 +710,8 @@ def main(argv=None):
         return 2
     netlist, name, out = argv
     try:
-        ports, instances = read_subckt(netlist, name)
-        library = draw_cell(ports, instances, name)
+        ports, instances, lines = _read(netlist, name)
+        library = draw_cell(ports, instances, name, matched_groups(instances, lines))
         Path(out).parent.mkdir(parents=True, exist_ok=True)
         library.write_gds(out)
     except (ValueError, OSError) as error:

@@ -1,0 +1,294 @@
+import heapq
+from dataclasses import dataclass, field
+
+from samplechain.layout.primitives import PITCH
+
+M1, M2 = 0, 1
+LAYER_NAMES = ("met1", "met2")
+
+# costs in tenths of a grid step
+STEP = 10
+ACROSS = 20
+VIA = 30
+MCON = 20
+LI_STEP = 30
+CROWD = 15
+FREE, MIXED = -1, -2
+
+
+class RoutingError(ValueError):
+    pass
+
+
+@dataclass
+class Net:
+    name: str
+    pins: list = field(default_factory=list)
+    landings: list = field(default_factory=list)
+    port: bool = False
+
+
+@dataclass
+class Result:
+    owner: list
+    mcons: dict
+    vias: dict
+    ports: dict
+
+
+class Router:
+    """Grid router on met1 (horizontal first) and met2 (vertical first), entering pins of local interconnect by mcon."""
+
+    def __init__(self, x0, y0, nx, ny, port_rows=None):
+        self.x0, self.y0, self.nx, self.ny = x0, y0, nx, ny
+        self.size = nx * ny
+        self.port_rows = port_rows if port_rows is not None else (0, ny - 1)
+        self.nets = []
+
+    def index(self, x, y):
+        i = round((x - self.x0) / PITCH)
+        j = round((y - self.y0) / PITCH)
+        if abs(self.x0 + i * PITCH - x) > 1e-6 or abs(self.y0 + j * PITCH - y) > 1e-6:
+            raise RoutingError(f"point ({x}, {y}) is off the routing grid")
+        if not (0 <= i < self.nx and 0 <= j < self.ny):
+            raise RoutingError(f"point ({x}, {y}) is outside the routing grid")
+        return j * self.nx + i
+
+    def point(self, node):
+        j, i = divmod(node % self.size, self.nx)
+        return (round(self.x0 + i * PITCH, 3), round(self.y0 + j * PITCH, 3))
+
+    def add(self, net):
+        self.nets.append(net)
+
+    def route(self, tries=8):
+        order = sorted(range(len(self.nets)), key=self._span)
+        failed = []
+        for attempt in range(tries):
+            for number in reversed(failed):
+                order.remove(number)
+                order.insert(0, number)
+            failed = self._route_all(order)
+            if not failed:
+                return self._result()
+        names = ", ".join(self.nets[number].name for number in failed)
+        raise RoutingError(f"no route for {names} after {tries} orders")
+
+    def _span(self, number):
+        net = self.nets[number]
+        nodes = [node for group in net.pins + net.landings for node in group]
+        if not nodes:
+            return (0, number)
+        xs = [node % self.nx for node in nodes]
+        ys = [node // self.nx for node in nodes]
+        return (max(xs) - min(xs) + max(ys) - min(ys), number)
+
+    def _setup(self):
+        size = self.size
+        self.owner = [[FREE] * size, [FREE] * size]
+        self.near = [[FREE] * size, [FREE] * size]
+        self.mcon_count = [0] * size
+        self.via_count = [0] * size
+        self.mcons = {}
+        self.vias = {}
+        self.ports = {}
+        self.li_net = {}
+        self.li_pin = {}
+        self.access = [FREE] * size
+        for number, net in enumerate(self.nets):
+            for index, pin in enumerate(net.pins):
+                for node in pin:
+                    if node in self.li_net and self.li_net[node] != number:
+                        raise RoutingError(f"pins of {net.name} and {self.nets[self.li_net[node]].name} share a node")
+                    self.li_net[node] = number
+                    self.li_pin[node] = (number, index)
+                    self.access[node] = number if self.access[node] in (FREE, number) else MIXED
+            for group in net.landings:
+                for node in group:
+                    self._take(M2, node, number)
+
+    def _neighbourhood(self, node):
+        j, i = divmod(node, self.nx)
+        for dj in (-1, 0, 1):
+            jj = j + dj
+            if 0 <= jj < self.ny:
+                for di in (-1, 0, 1):
+                    ii = i + di
+                    if 0 <= ii < self.nx:
+                        yield jj * self.nx + ii
+
+    def _take(self, layer, node, number):
+        if self.owner[layer][node] == number:
+            return
+        if self.owner[layer][node] != FREE or self.near[layer][node] not in (FREE, number):
+            raise RoutingError(f"node {self.point(node)} on {LAYER_NAMES[layer]} is taken twice")
+        self.owner[layer][node] = number
+        near = self.near[layer]
+        for other in self._neighbourhood(node):
+            near[other] = number if near[other] in (FREE, number) else MIXED
+
+    def _cut(self, counts, cuts, node, number):
+        if node in cuts:
+            return
+        cuts[node] = number
+        for other in self._neighbourhood(node):
+            counts[other] += 1
+
+    def _route_all(self, order):
+        self._setup()
+        failed = []
+        for number in order:
+            if not self._route_net(number):
+                failed.append(number)
+        return failed
+
+    def _route_net(self, number):
+        net = self.nets[number]
+        groups = [self._pin_states(pin) for pin in net.pins]
+        groups += [{self.size + node for node in group} for group in net.landings]
+        if not groups:
+            return True
+        tree = set(groups.pop(0))
+        while groups:
+            targets = {}
+            for index, group in enumerate(groups):
+                for state in group:
+                    targets[state] = index
+            path = self._search(number, tree, targets, [self._box(group) for group in groups])
+            if path is None:
+                return False
+            group = groups.pop(targets[path[-1]])
+            self._commit(number, path)
+            tree |= set(path) | group
+        if net.port:
+            path = self._search(number, tree, None, None)
+            if path is None:
+                return False
+            self._commit(number, path)
+            self.ports[net.name] = self.point(path[-1])
+        return True
+
+    def _pin_states(self, pin):
+        return {2 * self.size + node for node in pin}
+
+    def _box(self, group):
+        nodes = [state % self.size for state in group]
+        xs = [node % self.nx for node in nodes]
+        ys = [node // self.nx for node in nodes]
+        return (min(xs), min(ys), max(xs), max(ys))
+
+    def _search(self, number, sources, targets, boxes):
+        """A* from every state of the tree to the nearest target state, or to a port row when targets is None."""
+        nx, ny, size = self.nx, self.ny, self.size
+        li_base = 2 * size
+        near = self.near
+        access = self.access
+        li_net = self.li_net
+        mcon_count, via_count, mcons, vias = self.mcon_count, self.via_count, self.mcons, self.vias
+        port_rows = self.port_rows
+
+        if targets is None:
+            def estimate(i, j):
+                return STEP * min(abs(j - row) for row in port_rows)
+        else:
+            def estimate(i, j):
+                best = None
+                for x0, y0, x1, y1 in boxes:
+                    d = (x0 - i if i < x0 else i - x1 if i > x1 else 0) + (y0 - j if j < y0 else j - y1 if j > y1 else 0)
+                    if best is None or d < best:
+                        best = d
+                return STEP * best
+
+        def free(layer, node):
+            n = near[layer][node]
+            return n == FREE or n == number
+
+        cost = {}
+        previous = {}
+        heap = []
+        for state in sources:
+            cost[state] = 0
+            previous[state] = None
+            node = state % size
+            j, i = divmod(node, nx)
+            heap.append((estimate(i, j), 0, state))
+        heapq.heapify(heap)
+        while heap:
+            _, g, state = heapq.heappop(heap)
+            if g > cost.get(state, g):
+                continue
+            if targets is not None:
+                if state in targets and previous[state] is not None:
+                    return self._path(previous, state)
+            elif size <= state < li_base and (state - size) // nx in port_rows:
+                return self._path(previous, state)
+            node = state % size
+            j, i = divmod(node, nx)
+            moves = []
+            if state >= li_base:
+                for other in (node - 1 if i > 0 else -1, node + 1 if i < nx - 1 else -1,
+                              node - nx if j > 0 else -1, node + nx if j < ny - 1 else -1):
+                    if other >= 0 and li_net.get(other) == number and self.li_pin[other] == self.li_pin[node]:
+                        moves.append((li_base + other, LI_STEP))
+                if free(M1, node) and (mcons.get(node) == number or mcon_count[node] == 0):
+                    moves.append((node, MCON))
+            else:
+                layer = 0 if state < size else 1
+                base = layer * size
+                horizontal = STEP if layer == M1 else ACROSS
+                vertical = ACROSS if layer == M1 else STEP
+                if i > 0:
+                    moves.append((base + node - 1, horizontal))
+                if i < nx - 1:
+                    moves.append((base + node + 1, horizontal))
+                if j > 0:
+                    moves.append((base + node - nx, vertical))
+                if j < ny - 1:
+                    moves.append((base + node + nx, vertical))
+                other_layer = 1 - layer
+                if free(other_layer, node) and (vias.get(node) == number or via_count[node] == 0):
+                    moves.append((other_layer * size + node, VIA))
+                if layer == M1 and li_net.get(node) == number and (mcons.get(node) == number or mcon_count[node] == 0):
+                    moves.append((li_base + node, MCON))
+            for target, step in moves:
+                if target < li_base:
+                    layer, other = divmod(target, size)
+                    if not free(layer, other):
+                        continue
+                    if layer == M1 and access[other] not in (FREE, number):
+                        step += CROWD
+                else:
+                    other = target - li_base
+                total = g + step
+                if total < cost.get(target, 1 << 60):
+                    cost[target] = total
+                    previous[target] = state
+                    oj, oi = divmod(other, nx)
+                    heapq.heappush(heap, (total + estimate(oi, oj), total, target))
+        return None
+
+    def _path(self, previous, state):
+        path = []
+        while state is not None:
+            path.append(state)
+            state = previous[state]
+        path.reverse()
+        return path
+
+    def _commit(self, number, path):
+        size = self.size
+        li_base = 2 * size
+        for state, following in zip(path, path[1:] + [None]):
+            if state < li_base:
+                layer, node = divmod(state, size)
+                self._take(layer, node, number)
+            if following is None:
+                continue
+            a, b = sorted((state, following))
+            if b >= li_base and a < size and b - li_base == a:
+                self._cut(self.mcon_count, self.mcons, a, number)
+            elif a < size and size <= b < li_base and b - size == a:
+                self._cut(self.via_count, self.vias, a, number)
+
+    def _result(self):
+        return Result(owner=self.owner, mcons=dict(self.mcons), vias=dict(self.vias), ports=dict(self.ports))
