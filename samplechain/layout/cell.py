@@ -249,42 +249,62 @@ def _kind(instance):
     return "n" if instance.model == NFET else "p"
 
 
-def matched_chain(group):
-    """Units of two fingers taken in turn from each device, with a dummy finger at both ends."""
+def _interleaved(group):
     queues = [_units(instance) for instance in group]
     units = []
     for index in range(max(len(queue) for queue in queues)):
         units += [queue[index] for queue in queues if index < len(queue)]
+    return units
+
+
+def _chain(name, units, dummies):
     islands = _islands(units)
-    first, last = islands[0], islands[-1]
-    first.nets.insert(0, first.nets[0])
-    first.fingers.insert(0, prim.Finger(first.nets[0]))
-    last.nets.append(last.nets[-1])
-    last.fingers.append(prim.Finger(last.nets[-1]))
-    lead = group[0]
-    name = "_".join(instance.name for instance in group)
-    return prim.Chain(name, _kind(lead), lead.l, prim.snap(lead.w / lead.nf), islands,
-                      devices=[instance.name for instance in group])
+    if dummies:
+        first, last = islands[0], islands[-1]
+        first.nets.insert(0, first.nets[0])
+        first.fingers.insert(0, prim.Finger(first.nets[0]))
+        last.nets.append(last.nets[-1])
+        last.fingers.append(prim.Finger(last.nets[-1]))
+    lead = units[0][0]
+    width = prim.snap(lead.w / lead.nf)
+    if abs(width * lead.nf - lead.w) > 1e-6:
+        raise KitError(f"{lead.name}: w={lead.w} over nf={lead.nf} is off the grid")
+    devices = list(dict.fromkeys(instance.name for instance, _ in units))
+    return prim.Chain(name, _kind(lead), lead.l, width, islands, devices=devices)
 
 
-def single_chain(instance):
+def _pieces(name, units, dummies, limit):
+    """The chain, or its units cut into the fewest rows no longer than limit, each row a chain of its own."""
+    for count in range(1, len(units) + 1):
+        size = math.ceil(len(units) / count)
+        parts = [units[index:index + size] for index in range(0, len(units), size)]
+        label = (lambda index: name) if len(parts) == 1 else (lambda index: f"{name}_{index}")
+        chains = [_chain(label(index), part, dummies) for index, part in enumerate(parts)]
+        if limit is None or max(chain.span for chain in chains) <= limit + 1e-9 or size == 1:
+            return chains
+    raise AssertionError("unreachable")
+
+
+def matched_chain(group, limit=None):
+    """Units of two fingers taken in turn from each device, with a dummy finger at both ends of each row."""
+    return _pieces("_".join(instance.name for instance in group), _interleaved(group), True, limit)
+
+
+def single_chain(instance, limit=None):
     if instance.m != 1:
         raise ValueError(f"{instance.name}: m={instance.m} cannot be drawn, use nf or more instances")
-    islands = _islands(_units(instance))
-    width = prim.snap(instance.w / instance.nf)
-    if abs(width * instance.nf - instance.w) > 1e-6:
-        raise KitError(f"{instance.name}: w={instance.w} over nf={instance.nf} is off the grid")
-    return prim.Chain(instance.name, _kind(instance), instance.l, width, islands, devices=[instance.name])
+    return _pieces(instance.name, _units(instance), False, limit)
 
 
-def build_chains(instances, groups):
+def build_chains(instances, groups, limit=None):
     matched = {instance.name for group in groups for instance in group}
     for group in groups:
         for instance in group:
             if instance.m != 1:
                 raise ValueError(f"{instance.name}: m={instance.m} cannot be drawn, use nf or more instances")
-    chains = [matched_chain(group) for group in groups]
-    chains += [single_chain(i) for i in instances if i.model in (NFET, PFET) and i.name not in matched]
+    chains = [chain for group in groups for chain in matched_chain(group, limit)]
+    chains += [chain for i in instances if i.model in (NFET, PFET) and i.name not in matched
+               for chain in single_chain(i, limit)]
     return chains
 
 
@@ -335,16 +355,30 @@ class Region:
         return (-margin, -margin, self.right + margin, self.top + margin)
 
 
-def _place_row(row, base):
+def _place_row(row, base, below=()):
     placed = []
     x = FIRST_STRIP
     for chain in row:
         low = chain.outline()[1]
         y0 = base - low
-        contact = prim.to_pitch(y0 + chain.top_contact)
-        placed.append((chain, round(x, 3), round(contact - chain.top_contact, 3)))
+        y0 = round(prim.to_pitch(y0 + chain.top_contact) - chain.top_contact, 3)
+        while chain.kind == "n" and _marker_gap(chain, x, y0, below):
+            y0 = round(y0 + prim.PITCH, 3)
+        placed.append((chain, round(x, 3), y0))
         x = x + chain.span + CHAIN_GAP
     return placed
+
+
+def _marker_gap(chain, x, y0, below):
+    """True where two n diffusions stand just too far apart for the hvntm that Magic grows around them."""
+    # Magic grows hvntm.3 around each diffusion and closes gaps under 0.69 um, which leaves a
+    # window of about 0.01 um below hvntm.2
+    reach = 2 * RULES["hvntm.3"] + RULES["hvntm.2"]
+    for other, ox, oy in below:
+        if ox - prim.DIFF_END < x + chain.span + prim.DIFF_END and x - prim.DIFF_END < ox + other.span + prim.DIFF_END:
+            if reach - 0.015 <= y0 - (oy + other.width) < reach + 0.005:
+                return True
+    return False
 
 
 def _row_top(placed):
@@ -360,8 +394,9 @@ def lay_region(kind, rows):
     base = start
     previous = None
     band = []
+    below = []
     for row in rows:
-        placed = _place_row(row, base)
+        placed = _place_row(row, base, below)
         low = min(y0 for _, _, y0 in placed)
         high = max(y0 + chain.width for chain, _, y0 in placed)
         pending = uncovered
@@ -387,6 +422,7 @@ def lay_region(kind, rows):
                 raise ValueError(f"row of {placed[0][0].name} is too tall for the latch-up distance")
         placements += placed
         band += placed
+        below = placed
         previous = _row_top(placed)
         base = previous + prim.ROW_SPACE
     bands.append(band)
@@ -396,14 +432,12 @@ def lay_region(kind, rows):
     return Region(kind, placements, right, top, strips, bands)
 
 
-def _limits(chains, count=24):
-    low = max(chain.span for chain in chains)
+def _limits(chains, step=0.92):
+    """Row limits from a short row up to one row holding every chain."""
+    low = min(max(chain.span for chain in chains), 10.0)
     high = sum(chain.span for chain in chains) + CHAIN_GAP * (len(chains) - 1)
-    values = {round(low, 3), round(high, 3)}
-    for index in range(1, count):
-        values.add(round(low + (high - low) * index / count, 3))
-    values |= {round(chain.span, 3) for chain in chains}
-    return sorted(v for v in values if low - 1e-9 <= v <= high + 1e-9)
+    count = max(1, math.ceil((high - low) / step))
+    return sorted({round(min(high, low + index * step), 3) for index in range(count + 1)})
 
 
 @dataclass
@@ -466,18 +500,22 @@ def _area(box):
     return (box[2] - box[0]) * (box[3] - box[1])
 
 
-def plan(chains, caps_instances):
-    """Row limits and capacitor block side that give the least bounding box."""
-    kinds = {kind: [c for c in chains if c.kind == kind] for kind in ("n", "p")}
+def plan(instances, groups, caps_instances):
+    """Row limits, rows cut from long chains and the capacitor block's side that give the least bounding box."""
     choices = {}
-    for kind, members in kinds.items():
+    for kind, model in (("n", NFET), ("p", PFET)):
+        members = [i for i in instances if i.model == model]
+        kept = [group for group in groups if group[0].model == model]
         if not members:
             choices[kind] = [None]
             continue
         regions = {}
-        for limit in _limits(members):
-            region = lay_region(kind, pack(members, limit))
-            regions[(region.right, region.top)] = region
+        for limit in _limits(build_chains(members, kept)):
+            chains = build_chains(members, kept, limit)
+            if max(chain.span for chain in chains) > limit + 1e-9:
+                continue
+            for region in (lay_region(kind, pack(chains, limit)),):
+                regions.setdefault((region.right, region.top), region)
         choices[kind] = list(regions.values())
     cap_options = [None]
     if caps_instances:
@@ -623,10 +661,9 @@ def draw_cell(ports, instances, name, groups=()):
             raise ValueError(f"{instance.name}: no layout for {instance.model}")
         if instance.m != 1:
             raise ValueError(f"{instance.name}: m={instance.m} cannot be drawn, use nf or more instances")
-    order = {instance.name: index for index, instance in enumerate(_current_order(instances, ports))}
-    chains = build_chains(sorted(instances, key=lambda i: order[i.name]), groups)
+    ordered = _current_order(instances, ports)
     caps = [instance for instance in instances if instance.model == MIM]
-    n_region, p_region, cap_block, box, offsets, cap_at = plan(chains, caps)
+    n_region, p_region, cap_block, box, offsets, cap_at = plan(ordered, groups, caps)
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     drawing = prim.Drawing(name)

@@ -13,6 +13,9 @@ VIA = 30
 MCON = 20
 LI_STEP = 30
 CROWD = 15
+# a trial route may cross other nets at this price; the nets it crosses are torn up
+TRESPASS = 400
+HISTORY = 40
 FREE, MIXED = -1, -2
 
 
@@ -37,7 +40,8 @@ class Result:
 
 
 class Router:
-    """Grid router on met1 (horizontal first) and met2 (vertical first), entering pins of local interconnect by mcon."""
+    """Grid router on met1 (horizontal first) and met2 (vertical first), entering pins of local interconnect
+    by mcon. A net that finds no way tears up the nets in its way, which are routed again after it."""
 
     def __init__(self, x0, y0, nx, ny, port_rows=None):
         self.x0, self.y0, self.nx, self.ny = x0, y0, nx, ny
@@ -61,18 +65,28 @@ class Router:
     def add(self, net):
         self.nets.append(net)
 
-    def route(self, tries=8):
-        order = sorted(range(len(self.nets)), key=self._span)
-        failed = []
-        for attempt in range(tries):
-            for number in reversed(failed):
-                order.remove(number)
-                order.insert(0, number)
-            failed = self._route_all(order)
-            if not failed:
-                return self._result()
-        names = ", ".join(self.nets[number].name for number in failed)
-        raise RoutingError(f"no route for {names} after {tries} orders")
+    def route(self, limit=200):
+        self._setup()
+        queue = sorted(range(len(self.nets)), key=self._span)
+        tears = 0
+        while queue:
+            number = queue.pop(0)
+            if self._route_net(number):
+                continue
+            self._tear(number)
+            crossed = self._route_net(number, trial=True)
+            if crossed is None:
+                raise RoutingError(f"no route for {self.nets[number].name} even across other nets")
+            tears += 1
+            if tears > limit:
+                raise RoutingError(f"no route for {self.nets[number].name} after tearing up {limit} nets")
+            for other in sorted(crossed):
+                self._tear(other)
+            if not self._route_net(number):
+                self._tear(number)
+                queue.insert(0, number)
+            queue += [other for other in sorted(crossed) if other not in queue]
+        return Result(owner=self.owner, mcons=dict(self.mcons), vias=dict(self.vias), ports=dict(self.ports))
 
     def _span(self, number):
         net = self.nets[number]
@@ -87,6 +101,7 @@ class Router:
         size = self.size
         self.owner = [[FREE] * size, [FREE] * size]
         self.near = [[FREE] * size, [FREE] * size]
+        self.history = [[0] * size, [0] * size]
         self.mcon_count = [0] * size
         self.via_count = [0] * size
         self.mcons = {}
@@ -95,6 +110,8 @@ class Router:
         self.li_net = {}
         self.li_pin = {}
         self.access = [FREE] * size
+        self.used = [set() for _ in self.nets]
+        self.fixed = set()
         for number, net in enumerate(self.nets):
             for index, pin in enumerate(net.pins):
                 for node in pin:
@@ -106,6 +123,8 @@ class Router:
             for group in net.landings:
                 for node in group:
                     self._take(M2, node, number)
+                    self.fixed.add((M2, node))
+        self.pinned = [list(self.near[M1]), list(self.near[M2])]
 
     def _neighbourhood(self, node):
         j, i = divmod(node, self.nx)
@@ -123,53 +142,89 @@ class Router:
         if self.owner[layer][node] != FREE or self.near[layer][node] not in (FREE, number):
             raise RoutingError(f"node {self.point(node)} on {LAYER_NAMES[layer]} is taken twice")
         self.owner[layer][node] = number
+        self.used[number].add(("metal", layer, node))
         near = self.near[layer]
         for other in self._neighbourhood(node):
             near[other] = number if near[other] in (FREE, number) else MIXED
 
-    def _cut(self, counts, cuts, node, number):
+    def _cut(self, kind, node, number):
+        counts, cuts = (self.mcon_count, self.mcons) if kind == "mcon" else (self.via_count, self.vias)
         if node in cuts:
             return
         cuts[node] = number
+        self.used[number].add((kind, 0, node))
         for other in self._neighbourhood(node):
             counts[other] += 1
 
-    def _route_all(self, order):
-        self._setup()
-        failed = []
-        for number in order:
-            if not self._route_net(number):
-                failed.append(number)
-        return failed
+    def _tear(self, number):
+        """Take a net's route away, all but its landings."""
+        touched = {M1: set(), M2: set()}
+        for kind, layer, node in self.used[number]:
+            if kind == "metal":
+                if (layer, node) in self.fixed:
+                    continue
+                self.owner[layer][node] = FREE
+                touched[layer].update(self._neighbourhood(node))
+            else:
+                counts, cuts = (self.mcon_count, self.mcons) if kind == "mcon" else (self.via_count, self.vias)
+                del cuts[node]
+                for other in self._neighbourhood(node):
+                    counts[other] -= 1
+        self.used[number] = {item for item in self.used[number] if item[0] == "metal" and (item[1], item[2]) in self.fixed}
+        self.ports.pop(self.nets[number].name, None)
+        for layer, nodes in touched.items():
+            owner, near = self.owner[layer], self.near[layer]
+            for node in nodes:
+                found = FREE
+                for other in self._neighbourhood(node):
+                    mine = owner[other]
+                    if mine != FREE:
+                        found = mine if found in (FREE, mine) else MIXED
+                near[node] = found
 
-    def _route_net(self, number):
+    def _route_net(self, number, trial=False):
+        """Route one net; a trial crosses other nets and gives back the nets it crossed, committing nothing."""
         net = self.nets[number]
-        groups = [self._pin_states(pin) for pin in net.pins]
+        groups = [{2 * self.size + node for node in pin} for pin in net.pins]
         groups += [{self.size + node for node in group} for group in net.landings]
-        if not groups:
-            return True
-        tree = set(groups.pop(0))
+        crossed = set()
+        if groups:
+            tree = set(groups.pop(0))
+        else:
+            tree = set()
         while groups:
             targets = {}
             for index, group in enumerate(groups):
                 for state in group:
                     targets[state] = index
-            path = self._search(number, tree, targets, [self._box(group) for group in groups])
+            path = self._search(number, tree, targets, [self._box(group) for group in groups], trial)
             if path is None:
-                return False
+                return None if trial else False
             group = groups.pop(targets[path[-1]])
-            self._commit(number, path)
+            self._settle(number, path, trial, crossed)
             tree |= set(path) | group
         if net.port:
-            path = self._search(number, tree, None, None)
+            path = self._search(number, tree, None, None, trial)
             if path is None:
-                return False
-            self._commit(number, path)
-            self.ports[net.name] = self.point(path[-1])
-        return True
+                return None if trial else False
+            self._settle(number, path, trial, crossed)
+            if not trial:
+                self.ports[net.name] = self.point(path[-1])
+        return crossed if trial else True
 
-    def _pin_states(self, pin):
-        return {2 * self.size + node for node in pin}
+    def _settle(self, number, path, trial, crossed):
+        if not trial:
+            self._commit(number, path)
+            return
+        for state in path:
+            if state < 2 * self.size:
+                layer, node = divmod(state, self.size)
+                history = self.history[layer]
+                for other in self._neighbourhood(node):
+                    owner = self.owner[layer][other]
+                    if owner not in (FREE, number):
+                        crossed.add(owner)
+                        history[other] += HISTORY
 
     def _box(self, group):
         nodes = [state % self.size for state in group]
@@ -177,15 +232,17 @@ class Router:
         ys = [node // self.nx for node in nodes]
         return (min(xs), min(ys), max(xs), max(ys))
 
-    def _search(self, number, sources, targets, boxes):
+    def _search(self, number, sources, targets, boxes, trial=False):
         """A* from every state of the tree to the nearest target state, or to a port row when targets is None."""
         nx, ny, size = self.nx, self.ny, self.size
         li_base = 2 * size
         near = self.near
+        history = self.history
         access = self.access
-        li_net = self.li_net
+        li_net, li_pin = self.li_net, self.li_pin
         mcon_count, via_count, mcons, vias = self.mcon_count, self.via_count, self.mcons, self.vias
         port_rows = self.port_rows
+        pinned = self.pinned
 
         if targets is None:
             def estimate(i, j):
@@ -199,9 +256,15 @@ class Router:
                         best = d
                 return STEP * best
 
-        def free(layer, node):
+        def price(layer, node):
+            """Extra cost of standing on a node, None where the net may not go."""
             n = near[layer][node]
-            return n == FREE or n == number
+            extra = history[layer][node]
+            if n != FREE and n != number:
+                if not trial or pinned[layer][node] not in (FREE, number):
+                    return None
+                extra += TRESPASS
+            return extra
 
         cost = {}
         previous = {}
@@ -228,9 +291,9 @@ class Router:
             if state >= li_base:
                 for other in (node - 1 if i > 0 else -1, node + 1 if i < nx - 1 else -1,
                               node - nx if j > 0 else -1, node + nx if j < ny - 1 else -1):
-                    if other >= 0 and li_net.get(other) == number and self.li_pin[other] == self.li_pin[node]:
+                    if other >= 0 and li_net.get(other) == number and li_pin[other] == li_pin[node]:
                         moves.append((li_base + other, LI_STEP))
-                if free(M1, node) and (mcons.get(node) == number or mcon_count[node] == 0):
+                if mcons.get(node) == number or mcon_count[node] == 0 or trial:
                     moves.append((node, MCON))
             else:
                 layer = 0 if state < size else 1
@@ -245,16 +308,18 @@ class Router:
                     moves.append((base + node - nx, vertical))
                 if j < ny - 1:
                     moves.append((base + node + nx, vertical))
-                other_layer = 1 - layer
-                if free(other_layer, node) and (vias.get(node) == number or via_count[node] == 0):
-                    moves.append((other_layer * size + node, VIA))
-                if layer == M1 and li_net.get(node) == number and (mcons.get(node) == number or mcon_count[node] == 0):
+                if vias.get(node) == number or via_count[node] == 0 or trial:
+                    moves.append(((1 - layer) * size + node, VIA))
+                if layer == M1 and li_net.get(node) == number and (
+                        mcons.get(node) == number or mcon_count[node] == 0 or trial):
                     moves.append((li_base + node, MCON))
             for target, step in moves:
                 if target < li_base:
                     layer, other = divmod(target, size)
-                    if not free(layer, other):
+                    extra = price(layer, other)
+                    if extra is None:
                         continue
+                    step += extra
                     if layer == M1 and access[other] not in (FREE, number):
                         step += CROWD
                 else:
@@ -286,9 +351,6 @@ class Router:
                 continue
             a, b = sorted((state, following))
             if b >= li_base and a < size and b - li_base == a:
-                self._cut(self.mcon_count, self.mcons, a, number)
+                self._cut("mcon", a, number)
             elif a < size and size <= b < li_base and b - size == a:
-                self._cut(self.via_count, self.vias, a, number)
-
-    def _result(self):
-        return Result(owner=self.owner, mcons=dict(self.mcons), vias=dict(self.vias), ports=dict(self.ports))
+                self._cut("via", a, number)
