@@ -3,8 +3,10 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from samplechain.kit import LAYERS
+from samplechain.kit import LAYERS, RULES
 from samplechain.layout import cell
+from samplechain.layout import primitives as prim
+from samplechain.layout.router import Net, Result, Router
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -15,17 +17,96 @@ def write(tmp_path, body, ports="A B VDD VSS"):
     return path
 
 
-def test_follower_is_drawn_with_every_port_labelled(tmp_path):
-    ports, instances = cell.read_subckt(CASES / "follower.spice", "follower")
-    library = cell.draw_cell(ports, instances, "follower")
-    out = tmp_path / "follower.gds"
+def drawn(case, name, tmp_path):
+    ports, instances, lines = cell._read(CASES / case, name)
+    library = cell.draw_cell(ports, instances, name, cell.matched_groups(instances, lines))
+    out = tmp_path / f"{name}.gds"
     library.write_gds(out)
     top = gdstk.read_gds(out).top_level()
-    assert [c.name for c in top] == ["follower"]
-    texts = {label.text for label in top[0].labels}
+    assert [c.name for c in top] == [name]
+    return ports, top[0]
+
+
+def layer(top, name):
+    number, datatype = LAYERS[name]
+    return top.get_polygons(layer=number, datatype=datatype)
+
+
+def merged(polygons):
+    return gdstk.boolean(polygons, [], "or")
+
+
+@pytest.fixture(scope="module")
+def miller(tmp_path_factory):
+    return drawn("miller.spice", "miller", tmp_path_factory.mktemp("miller"))
+
+
+def test_follower_is_drawn_with_every_port_labelled(tmp_path):
+    ports, top = drawn("follower.spice", "follower", tmp_path)
+    texts = {label.text for label in top.labels}
     assert texts == set(ports)
-    layers = {(label.layer, label.texttype) for label in top[0].labels}
-    assert layers <= {LAYERS["met3.label"], LAYERS["met1.label"]}
+
+
+def test_port_labels_on_met1_or_met2_at_the_edge(miller):
+    ports, top = miller
+    (x0, y0), (x1, y1) = top.bounding_box()
+    assert {label.text for label in top.labels} == set(ports)
+    for label in top.labels:
+        kind = {LAYERS["met1.label"]: "met1", LAYERS["met2.label"]: "met2"}.get((label.layer, label.texttype))
+        assert kind is not None, label.text
+        x, y = label.origin
+        assert min(x - x0, x1 - x, y - y0, y1 - y) <= prim.SQUARE, label.text
+        assert any(gdstk.inside([(x, y)], polygon)[0] for polygon in layer(top, kind)), label.text
+
+
+def test_one_shared_nwell_around_every_pmos(miller):
+    _, top = miller
+    wells = merged(layer(top, "nwell"))
+    assert len(wells) == 1
+    p_diff = gdstk.boolean(layer(top, "diff"), layer(top, "psdm"), "and")
+    assert p_diff
+    assert gdstk.boolean(p_diff, wells, "not") == []
+    n_taps = merged(gdstk.boolean(layer(top, "tap"), layer(top, "nsdm"), "and"))
+    assert len(n_taps) == 1
+    assert gdstk.boolean(n_taps, wells, "not") == []
+    n_diff = gdstk.boolean(layer(top, "diff"), layer(top, "nsdm"), "and")
+    assert gdstk.boolean(n_diff, wells, "and") == []
+
+
+def test_one_closed_ptap_ring_around_every_nmos(miller):
+    _, top = miller
+    p_taps = merged(gdstk.boolean(layer(top, "tap"), layer(top, "psdm"), "and"))
+    assert len(p_taps) == 1
+    ring = p_taps[0]
+    (rx0, ry0), (rx1, ry1) = ring.bounding_box()
+    hull = gdstk.rectangle((rx0, ry0), (rx1, ry1))
+    holes = gdstk.boolean([hull], [ring], "not")
+    assert holes
+    n_diff = gdstk.boolean(layer(top, "diff"), layer(top, "nsdm"), "and")
+    assert n_diff and gdstk.boolean(n_diff, holes, "not") == []
+
+
+def test_thick_oxide_covers_diffusion_and_taps(miller):
+    _, top = miller
+    active = layer(top, "diff") + layer(top, "tap")
+    assert gdstk.boolean(active, layer(top, "hvi"), "not") == []
+
+
+def test_no_met3_or_met4_over_any_transistor(miller):
+    _, top = miller
+    upper = layer(top, "met3") + layer(top, "met4") + layer(top, "capm")
+    assert upper
+    diffusion = merged(layer(top, "diff"))
+    assert gdstk.boolean(upper, diffusion, "and") == []
+    wells = merged(layer(top, "nwell"))
+    assert gdstk.boolean(upper, wells, "and") == []
+
+
+def test_half_size_conveyor_fits_its_area(tmp_path):
+    ports, top = drawn("ccii_pos_half.spice", "ccii_pos", tmp_path)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    assert (x1 - x0) * (y1 - y0) <= 4500
+    assert {label.text for label in top.labels} == set(ports)
 
 
 def test_current_order_puts_the_output_path_first():
@@ -50,6 +131,32 @@ def test_garbled_netlist_refused(tmp_path, body, message):
         cell.read_subckt(write(tmp_path, body), "c")
 
 
+PAIR = ("XM1 A B S VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=2\n"
+        "XM2 B A S VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=2\n"
+        "XM3 S A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2\n"
+        "XC1 A B sky130_fd_pr__cap_mim_m3_1 w=4 l=4")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("* match M1", "two devices at least"),
+    ("* match M1 M9", "M9, which is not in the subckt"),
+    ("* match M1 C1", "not a transistor"),
+    ("* match M1 M3", "differs from XM1"),
+    ("* match M1 M2\n* match M2 M1", "matched twice"),
+])
+def test_garbled_match_refused(tmp_path, line, message):
+    with pytest.raises(ValueError, match=message):
+        cell.read_matches(write(tmp_path, PAIR + "\n" + line), "c")
+
+
+def test_match_lines_name_devices_with_or_without_the_prefix(tmp_path):
+    groups = cell.read_matches(write(tmp_path, PAIR + "\n* match M1 XM2"), "c")
+    assert [[i.name for i in group] for group in groups] == [["XM1", "XM2"]]
+    assert cell.read_matches(write(tmp_path, PAIR), "c") == []
+    groups = cell.read_matches(CASES / "ccii_pos_half.spice", "ccii_pos")
+    assert len(groups) == 10
+
+
 def test_missing_netlist_and_subckt_refused(tmp_path):
     with pytest.raises(ValueError, match="no such netlist"):
         cell.read_subckt(tmp_path / "absent.spice", "c")
@@ -68,18 +175,128 @@ def test_main_fails_with_status_2(tmp_path, capsys):
     assert "no such netlist" in capsys.readouterr().err
 
 
-def column(x0, x1):
-    return cell.Column("n", x0, x1, 0.0, True)
+def mos(name, d, g, s, w=8.0, nf=4, l=2.0, model=cell.NFET):
+    return cell.Instance(name, model, {"d": d, "g": g, "s": s, "b": "VSS"}, w, l, nf)
 
 
-def test_free_x_clears_every_column_in_any_order():
-    own = [column(0.0, 0.3), column(2.0, 2.3)]
-    others = [column(0.2, 0.5), column(2.6, 2.9)]
-    for listed in (others, list(reversed(others))):
-        x = cell._free_x(own, listed, 0.0)
-        assert x > 0
-        moved = [column(c.x0 + x, c.x1 + x) for c in own]
-        assert not any(a.clashes(b) for a in moved for b in listed)
-        # the least shift but one grid step of margin: two steps less clashes
-        back = [column(c.x0 + x - 0.01, c.x1 + x - 0.01) for c in own]
-        assert any(a.clashes(b) for a in back for b in listed)
+def order(chain):
+    return [finger.device for island in chain.islands for finger in island.fingers]
+
+
+def test_interdigitation_order_of_a_matched_group():
+    a, b = mos("XMA", "DA", "G", "S"), mos("XMB", "DB", "G", "S")
+    chain, = cell.matched_chain((a, b))
+    assert order(chain) == [None, "XMA", "XMA", "XMB", "XMB", "XMA", "XMA", "XMB", "XMB", None]
+    assert len(chain.islands) == 1
+    assert chain.islands[0].nets == ["S", "S", "DA", "S", "DB", "S", "DA", "S", "DB", "S", "S"]
+    chain, = cell.matched_chain((b, a))
+    assert order(chain) == [None, "XMB", "XMB", "XMA", "XMA", "XMB", "XMB", "XMA", "XMA", None]
+
+
+def test_odd_finger_counts_interdigitate_with_a_break():
+    a, b = mos("XMA", "DA", "G", "S", 6.0, 3), mos("XMB", "DB", "G", "S", 6.0, 3)
+    chain, = cell.matched_chain((a, b))
+    fingers = order(chain)
+    assert fingers.count("XMA") == 3 and fingers.count("XMB") == 3
+    assert fingers[1:3] == ["XMA", "XMA"] and fingers[3:5] == ["XMB", "XMB"]
+    assert chain.islands[0].nets[0] == "S" and chain.islands[-1].nets[-1] == "S"
+
+
+def test_matched_devices_without_a_shared_node_break_the_diffusion():
+    a, b = mos("XMA", "DA", "G", "SA"), mos("XMB", "DB", "G", "SB")
+    chain, = cell.matched_chain((a, b))
+    assert [island.nets for island in chain.islands] == [
+        ["SA", "SA", "DA", "SA"], ["SB", "DB", "SB"], ["SA", "DA", "SA"], ["SB", "DB", "SB", "SB"]]
+
+
+def test_dummies_at_both_ends_are_shorted_to_their_strip():
+    a, b = mos("XMA", "DA", "GA", "S"), mos("XMB", "DB", "GB", "S")
+    for group in ((a, b), (b, a)):
+        chain, = cell.matched_chain(group)
+        first, last = chain.islands[0], chain.islands[-1]
+        assert first.fingers[0].dummy and last.fingers[-1].dummy
+        assert first.fingers[0].gate == first.nets[0] == first.nets[1] == "S"
+        assert last.fingers[-1].gate == last.nets[-1] == last.nets[-2] == "S"
+        assert sum(f.dummy for island in chain.islands for f in island.fingers) == 2
+        assert {chain.top_gate, chain.bottom_gate} == {"GA", "GB"}
+
+
+def test_long_groups_are_cut_into_rows_with_their_own_dummies():
+    a, b = mos("XMA", "DA", "G", "S", 16.0, 8), mos("XMB", "DB", "G", "S", 16.0, 8)
+    whole, = cell.matched_chain((a, b))
+    limit = (whole.span + 2 * whole.pitch) / 2
+    rows = cell.matched_chain((a, b), limit)
+    assert len(rows) == 2
+    for chain in rows:
+        assert chain.span <= limit
+        fingers = order(chain)
+        assert fingers[0] is None and fingers[-1] is None
+        assert fingers.count("XMA") == fingers.count("XMB") == 4
+
+
+def test_pack_keeps_rows_under_the_limit_in_any_order():
+    chains = [cell.single_chain(mos(f"XM{index}", "D", "G", "S", width, nf))[0]
+              for index, (width, nf) in enumerate([(8.0, 4), (3.0, 1), (6.0, 2), (4.0, 2)])]
+    limit = chains[0].span + cell.CHAIN_GAP + chains[1].span
+    for listed in (chains, list(reversed(chains))):
+        rows = cell.pack(listed, limit)
+        assert sorted(c.name for row in rows for c in row) == sorted(c.name for c in chains)
+        for row in rows:
+            assert sum(c.span for c in row) + cell.CHAIN_GAP * (len(row) - 1) <= limit + 1e-9
+        heights = [max(cell._height(c) for c in row) for row in rows]
+        assert heights == sorted(heights, reverse=True)
+    with pytest.raises(ValueError, match="longer than the row limit"):
+        cell.pack(chains, chains[0].span - 1)
+
+
+def test_plan_takes_the_least_box_whatever_the_order(tmp_path):
+    ports, instances, lines = cell._read(CASES / "miller.spice", "miller")
+    groups = cell.matched_groups(instances, lines)
+    caps = [i for i in instances if i.model == cell.MIM]
+    boxes = []
+    for listed in (instances, list(reversed(instances))):
+        *_, box, _, _ = cell.plan(listed, groups, caps)
+        boxes.append(round(cell._area(box), 3))
+    assert boxes[0] == boxes[1]
+    n_rows = [i for i in instances if i.model == cell.NFET]
+    one_row = cell.lay_region("n", cell.pack(cell.build_chains(n_rows, []), 1000.0))
+    assert boxes[0] <= (one_row.right + 20) * (one_row.top + 40)
+
+
+def test_latchup_strips_keep_every_diffusion_near_a_tap():
+    chains = [cell.single_chain(mos(f"XM{index}", "D", "G", "S", 40.0, 4))[0] for index in range(3)]
+    region = cell.lay_region("n", [[chain] for chain in chains])
+    assert region.strips
+    taps = [0.0] + region.strips + [region.top]
+    for chain, _, y in region.placements:
+        for point in (y, y + chain.width):
+            assert min(abs(point - tap) for tap in taps) <= RULES["lu.2"]
+
+
+def test_marker_gap_window():
+    chain, = cell.single_chain(mos("XM1", "D", "G", "S", 4.0, 2))
+    below = [(chain, 0.0, 0.0)]
+    reach = 2 * RULES["hvntm.3"] + RULES["hvntm.2"]
+    assert cell._marker_gap(chain, 0.0, chain.width + reach - 0.01, below)
+    assert not cell._marker_gap(chain, 0.0, chain.width + reach + 0.2, below)
+    assert not cell._marker_gap(chain, 0.0, chain.width + 0.5, below)
+    assert not cell._marker_gap(chain, 100.0, chain.width + reach - 0.01, below)
+
+
+def test_split_nets_finds_an_open():
+    router = Router(0.0, 0.0, 12, 6)
+    router.add(Net("A", pins=[[router.index(0.23, 0.46)], [router.index(2.3, 0.46)]]))
+    router.add(Net("B", pins=[[router.index(0.23, 0.92)]], port=True))
+    result = router.route()
+    assert cell.split_nets(router, result) == []
+    j, i = divmod(router.index(1.15, 0.46), router.nx)
+    broken = Result([list(result.owner[0]), list(result.owner[1])], dict(result.mcons), dict(result.vias),
+                    dict(result.ports))
+    for layer in (0, 1):
+        for di in range(-1, 2):
+            node = j * router.nx + i + di
+            if broken.owner[layer][node] == 0:
+                broken.owner[layer][node] = -1
+    assert cell.split_nets(router, broken) == ["A"]
+    del broken.ports["B"]
+    assert cell.split_nets(router, broken) == ["A", "B"]

@@ -651,6 +651,47 @@ def _extra_mcons(router, result, pins):
                     counts[other] += 1
 
 
+def split_nets(router, result):
+    """Names of the nets whose pins, landings and port do not meet in one piece of drawn metal."""
+    parent = {}
+
+    def find(item):
+        while parent.setdefault(item, item) != item:
+            parent[item] = parent[parent[item]]
+            item = parent[item]
+        return item
+
+    def join(a, b):
+        parent[find(a)] = find(b)
+
+    for layer in (M1, M2):
+        owner = result.owner[layer]
+        for node, number in enumerate(owner):
+            if number < 0:
+                continue
+            j, i = divmod(node, router.nx)
+            for other in (node + 1 if i < router.nx - 1 else -1, node + router.nx if j < router.ny - 1 else -1):
+                if other >= 0 and owner[other] == number:
+                    join((layer, node), (layer, other))
+    for node, number in result.vias.items():
+        if result.owner[M1][node] == number and result.owner[M2][node] == number:
+            join((M1, node), (M2, node))
+    split = []
+    for number, net in enumerate(router.nets):
+        for index, pin in enumerate(net.pins):
+            for node in pin:
+                if result.mcons.get(node) == number and result.owner[M1][node] == number:
+                    join(("pin", number, index), (M1, node))
+        pieces = {find(("pin", number, index)) for index in range(len(net.pins))}
+        pieces |= {find((M2, group[0])) for group in net.landings}
+        if net.port:
+            port = result.ports.get(net.name)
+            pieces.add(find((M2, router.index(*port))) if port else None)
+        if len(pieces) > 1:
+            split.append(net.name)
+    return split
+
+
 def draw_cell(ports, instances, name, groups=()):
     substrate = _body_net(instances, NFET, ports, "NMOS")
     well = _body_net(instances, PFET, ports, "PMOS")
@@ -712,6 +753,9 @@ def draw_cell(ports, instances, name, groups=()):
         result = router.route()
     except RoutingError as error:
         raise ValueError(f"routing: {error}") from None
+    broken = split_nets(router, result)
+    if broken:
+        raise ValueError(f"routing left {', '.join(broken)} in pieces")
     _fill_holes(router, result.owner)
     _extra_mcons(router, result, [(numbers[pin.net], [router.index(x, y) for x, y in pin.nodes]) for pin in pins])
 
