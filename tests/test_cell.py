@@ -107,6 +107,9 @@ def test_half_size_conveyor_fits_its_area(tmp_path):
     (x0, y0), (x1, y1) = top.bounding_box()
     assert (x1 - x0) * (y1 - y0) <= 4500
     assert {label.text for label in top.labels} == set(ports)
+    upper = layer(top, "met3") + layer(top, "met4")
+    assert gdstk.boolean(upper, merged(layer(top, "diff")), "and") == []
+    assert gdstk.boolean(upper, merged(layer(top, "nwell")), "and") == []
 
 
 def test_current_order_puts_the_output_path_first():
@@ -234,19 +237,36 @@ def test_long_groups_are_cut_into_rows_with_their_own_dummies():
         assert fingers.count("XMA") == fingers.count("XMB") == 4
 
 
-def test_pack_keeps_rows_under_the_limit_in_any_order():
+def footprint(chain, x, y):
+    low, high = chain.outline()[1], chain.outline()[3]
+    return (x, y + low, x + chain.span + cell.CHAIN_GAP, y + high + prim.ROW_SPACE)
+
+
+def test_skyline_keeps_chains_apart_and_under_the_limit_in_any_order():
     chains = [cell.single_chain(mos(f"XM{index}", "D", "G", "S", width, nf))[0]
-              for index, (width, nf) in enumerate([(8.0, 4), (3.0, 1), (6.0, 2), (4.0, 2)])]
+              for index, (width, nf) in enumerate([(8.0, 4), (3.0, 1), (6.0, 2), (4.0, 2), (2.0, 1)])]
     limit = chains[0].span + cell.CHAIN_GAP + chains[1].span
     for listed in (chains, list(reversed(chains))):
-        rows = cell.pack(listed, limit)
-        assert sorted(c.name for row in rows for c in row) == sorted(c.name for c in chains)
-        for row in rows:
-            assert sum(c.span for c in row) + cell.CHAIN_GAP * (len(row) - 1) <= limit + 1e-9
-        heights = [max(cell._height(c) for c in row) for row in rows]
-        assert heights == sorted(heights, reverse=True)
+        for order in cell.ORDERS:
+            region = cell.lay_region("n", listed, limit, order)
+            assert sorted(c.name for c, _, _ in region.placements) == sorted(c.name for c in chains)
+            boxes = [footprint(*placed) for placed in region.placements]
+            for index, a in enumerate(boxes):
+                assert a[0] >= cell.FIRST_STRIP - 1e-9 and a[2] <= cell.FIRST_STRIP + limit + cell.CHAIN_GAP + 1e-9
+                for b in boxes[index + 1:]:
+                    assert not cell._overlap(a, b)
+            for chain, x, y in region.placements:
+                assert prim.on_pitch(x) and prim.on_pitch(y + chain.top_contact)
     with pytest.raises(ValueError, match="longer than the row limit"):
-        cell.pack(chains, chains[0].span - 1)
+        cell.lay_region("n", chains, chains[0].span - 1)
+
+
+def test_skyline_sets_the_tallest_first_lowest():
+    tall, short = (cell.single_chain(mos(name, "D", "G", "S", width, 2))[0] for name, width in (("XT", 12.0), ("XS", 2.0)))
+    for listed in ([tall, short], [short, tall]):
+        region = cell.lay_region("n", listed, tall.span, "height")
+        placed = {c.name: y for c, _, y in region.placements}
+        assert placed["XT"] < placed["XS"]
 
 
 def test_plan_takes_the_least_box_whatever_the_order(tmp_path):
@@ -258,14 +278,14 @@ def test_plan_takes_the_least_box_whatever_the_order(tmp_path):
         *_, box, _, _ = cell.plan(listed, groups, caps)
         boxes.append(round(cell._area(box), 3))
     assert boxes[0] == boxes[1]
-    n_rows = [i for i in instances if i.model == cell.NFET]
-    one_row = cell.lay_region("n", cell.pack(cell.build_chains(n_rows, []), 1000.0))
+    n_chains = cell.build_chains([i for i in instances if i.model == cell.NFET], [])
+    one_row = cell.lay_region("n", n_chains, 1000.0)
     assert boxes[0] <= (one_row.right + 20) * (one_row.top + 40)
 
 
 def test_latchup_strips_keep_every_diffusion_near_a_tap():
     chains = [cell.single_chain(mos(f"XM{index}", "D", "G", "S", 40.0, 4))[0] for index in range(3)]
-    region = cell.lay_region("n", [[chain] for chain in chains])
+    region = cell.lay_region("n", chains, chains[0].span)
     assert region.strips
     taps = [0.0] + region.strips + [region.top]
     for chain, _, y in region.placements:

@@ -324,22 +324,6 @@ def _height(chain):
     return high - low
 
 
-def pack(chains, limit):
-    """First fit by decreasing height into rows whose first and last strips are at most limit apart."""
-    rows = []
-    for chain in sorted(chains, key=lambda c: (-round(_height(c), 3), -c.span, c.name)):
-        if chain.span > limit + 1e-9:
-            raise ValueError(f"{chain.name}: {chain.span} um is longer than the row limit {limit} um")
-        for row in rows:
-            if row[-1] + CHAIN_GAP + chain.span <= limit + 1e-9:
-                row[0].append(chain)
-                row[-1] = round(row[-1] + CHAIN_GAP + chain.span, 3)
-                break
-        else:
-            rows.append([[chain], chain.span])
-    return [row[0] for row in rows]
-
-
 @dataclass
 class Region:
     kind: str
@@ -355,18 +339,82 @@ class Region:
         return (-margin, -margin, self.right + margin, self.top + margin)
 
 
-def _place_row(row, base, below=()):
-    placed = []
-    x = FIRST_STRIP
-    for chain in row:
-        low = chain.outline()[1]
-        y0 = base - low
-        y0 = round(prim.to_pitch(y0 + chain.top_contact) - chain.top_contact, 3)
-        while chain.kind == "n" and _marker_gap(chain, x, y0, below):
+ORDERS = {
+    "height": lambda c: (-round(_height(c), 3), -c.span, c.name),
+    "area": lambda c: (-round(_height(c) * c.span, 3), c.name),
+    "length": lambda c: (-c.span, -round(_height(c), 3), c.name),
+}
+
+
+def lay_region(kind, chains, limit, order="height"):
+    """Chains set lowest first on a skyline no wider than limit between the first and last strips, in bands
+    between taps that keep every diffusion within the latch-up distance; ring centre lines at x = 0 and y = 0."""
+    start = prim.TAP_WIDTH / 2 + prim.TAP_CLEAR
+    reach = round(FIRST_STRIP + limit + CHAIN_GAP, 3)
+    tap = 0.0
+    skyline = [(FIRST_STRIP, reach, start)]
+    placements, strips, bands, band = [], [], [], []
+    for chain in sorted(chains, key=ORDERS[order]):
+        if chain.span > limit + 1e-9:
+            raise ValueError(f"{chain.name}: {chain.span} um is longer than the row limit {limit} um")
+        spot = _spot(chain, skyline, reach, tap, band)
+        if spot is None and band:
+            top = max(y + c.outline()[3] for c, _, y in band)
+            tap = prim.to_pitch(top + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
+            strips.append(tap)
+            bands.append(band)
+            band = []
+            skyline = [(FIRST_STRIP, reach, round(tap + start, 3))]
+            spot = _spot(chain, skyline, reach, tap, band)
+        if spot is None:
+            raise ValueError(f"{chain.name} is too tall for the latch-up distance")
+        x, y = spot
+        band.append((chain, x, y))
+        placements.append((chain, x, y))
+        skyline = _raise(skyline, x, round(x + chain.span + CHAIN_GAP, 3), round(y + chain.outline()[3] + prim.ROW_SPACE, 3))
+    bands.append(band)
+    top = prim.to_pitch(max(y + c.outline()[3] for c, _, y in band) + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
+    right = prim.to_pitch(max(x + chain.span for chain, x, _ in placements) + prim.DIFF_END
+                          + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
+    return Region(kind, placements, right, top, strips, bands)
+
+
+def _spot(chain, skyline, reach, tap, band):
+    """The place on the skyline where the chain's top ends lowest, leftmost among equals."""
+    width = chain.span + CHAIN_GAP
+    low, high = chain.outline()[1], chain.outline()[3]
+    best = None
+    for x, _, _ in skyline:
+        if x + width > reach + 1e-9:
+            continue
+        base = max(y for a, b, y in skyline if a < x + width - 1e-9 and b > x + 1e-9)
+        y0 = round(prim.to_pitch(base - low + chain.top_contact) - chain.top_contact, 3)
+        while chain.kind == "n" and _marker_gap(chain, x, y0, band):
             y0 = round(y0 + prim.PITCH, 3)
-        placed.append((chain, round(x, 3), y0))
-        x = x + chain.span + CHAIN_GAP
-    return placed
+        if prim.to_pitch(y0 + high + prim.TAP_CLEAR + prim.TAP_WIDTH / 2) - tap > 2 * LATCHUP + 1e-9:
+            continue
+        key = (round(y0 + high, 3), x)
+        if best is None or key < best[0]:
+            best = (key, (x, y0))
+    return best[1] if best else None
+
+
+def _raise(skyline, a, b, y):
+    pieces = []
+    for x0, x1, height in skyline:
+        if x0 < a:
+            pieces.append((x0, min(x1, a), height))
+        if x1 > b:
+            pieces.append((max(x0, b), x1, height))
+    pieces.append((a, b, y))
+    pieces.sort()
+    merged = [pieces[0]]
+    for piece in pieces[1:]:
+        if abs(piece[2] - merged[-1][2]) < 1e-9 and abs(piece[0] - merged[-1][1]) < 1e-9:
+            merged[-1] = (merged[-1][0], piece[1], piece[2])
+        else:
+            merged.append(piece)
+    return merged
 
 
 def _marker_gap(chain, x, y0, below):
@@ -379,57 +427,6 @@ def _marker_gap(chain, x, y0, below):
             if reach - 0.015 <= y0 - (oy + other.width) < reach + 0.005:
                 return True
     return False
-
-
-def _row_top(placed):
-    return max(y0 + chain.outline()[3] for chain, _, y0 in placed)
-
-
-def lay_region(kind, rows):
-    """Rows stacked inside a tap ring with centre lines at x = 0 and y = 0, strips added for latch-up."""
-    start = prim.TAP_WIDTH / 2 + prim.TAP_CLEAR
-    placements, strips, bands = [], [], []
-    tap = 0.0
-    uncovered = None
-    base = start
-    previous = None
-    band = []
-    below = []
-    for row in rows:
-        placed = _place_row(row, base, below)
-        low = min(y0 for _, _, y0 in placed)
-        high = max(y0 + chain.width for chain, _, y0 in placed)
-        pending = uncovered
-        if high - tap > LATCHUP and pending is None:
-            pending = max(low, tap + LATCHUP)
-        closing = prim.to_pitch(_row_top(placed) + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
-        if pending is not None and closing - pending > LATCHUP and previous is not None:
-            tap = prim.to_pitch(previous + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
-            strips.append(tap)
-            bands.append(band)
-            band = []
-            base = tap + start
-            placed = _place_row(row, base)
-            low = min(y0 for _, _, y0 in placed)
-            high = max(y0 + chain.width for chain, _, y0 in placed)
-            uncovered = max(low, tap + LATCHUP) if high - tap > LATCHUP else None
-            closing = prim.to_pitch(_row_top(placed) + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
-            if uncovered is not None and closing - uncovered > LATCHUP:
-                raise ValueError(f"row of {placed[0][0].name} is too tall for the latch-up distance")
-        else:
-            uncovered = pending
-            if uncovered is not None and closing - uncovered > LATCHUP:
-                raise ValueError(f"row of {placed[0][0].name} is too tall for the latch-up distance")
-        placements += placed
-        band += placed
-        below = placed
-        previous = _row_top(placed)
-        base = previous + prim.ROW_SPACE
-    bands.append(band)
-    top = prim.to_pitch(previous + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
-    right = prim.to_pitch(max(x + chain.span for chain, x, _ in placements) + prim.DIFF_END
-                          + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
-    return Region(kind, placements, right, top, strips, bands)
 
 
 def _limits(chains, step=0.92):
@@ -464,6 +461,10 @@ class Caps:
                     max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
+def _grow(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
 def _arrangements(n_region, p_region, caps):
     """Every way to set the regions and the capacitor block side by side; each gives offsets and a box."""
     regions = [r for r in (n_region, p_region) if r is not None]
@@ -485,6 +486,8 @@ def _arrangements(n_region, p_region, caps):
     def put(x, y):
         x, y = prim.to_pitch(x - caps.box[0]), prim.to_pitch(y - caps.box[1])
         cap_box = (x + caps.box[0], y + caps.box[1], x + caps.box[2], y + caps.box[3])
+        if any(_overlap(_grow(outer, CAP_GAP - 1e-6), cap_box) for outer in outers):
+            return
         whole = (min(box[0], cap_box[0]), min(box[1], cap_box[1]), max(box[2], cap_box[2]), max(box[3], cap_box[3]))
         found.append((whole, offsets, (x, y)))
 
@@ -494,6 +497,10 @@ def _arrangements(n_region, p_region, caps):
         put(outer[2] + CAP_GAP, outer[1])
         put(outer[2] + CAP_GAP, outer[3] - ch)
     return found
+
+
+def _overlap(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
 
 
 def _area(box):
@@ -514,7 +521,8 @@ def plan(instances, groups, caps_instances):
             chains = build_chains(members, kept, limit)
             if max(chain.span for chain in chains) > limit + 1e-9:
                 continue
-            for region in (lay_region(kind, pack(chains, limit)),):
+            for order in ORDERS:
+                region = lay_region(kind, chains, limit, order)
                 regions.setdefault((region.right, region.top), region)
         choices[kind] = list(regions.values())
     cap_options = [None]
@@ -566,10 +574,6 @@ SUPPLIES = ("VDD", "VSS")
 
 def _box(drawing, layer, box):
     drawing.rect(layer, *box)
-
-
-def _grow(box, margin):
-    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
 
 
 def _draw_region(drawing, region, dx, dy, net):
