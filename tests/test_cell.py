@@ -301,6 +301,11 @@ def test_marker_gap_window():
     assert not cell._marker_gap(chain, 0.0, chain.width + reach + 0.2, below)
     assert not cell._marker_gap(chain, 0.0, chain.width + 0.5, below)
     assert not cell._marker_gap(chain, 100.0, chain.width + reach - 0.01, below)
+    # beside at the chain gap: a long face is closed, a short one leaves a neck
+    beside = chain.span + cell.CHAIN_GAP
+    assert not cell._marker_gap(chain, beside, 0.3, below)
+    assert cell._marker_gap(chain, beside, chain.width + 0.3, below)
+    assert not cell._marker_gap(chain, beside, chain.width + reach + 0.1, below)
 
 
 def test_split_nets_finds_an_open():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from samplechain.kit import LAYERS, RULES, KitError, check_device
+from samplechain.kit import RULES, KitError, check_device
 from samplechain.layout import primitives as prim
 from samplechain.layout.router import M1, M2, Net, Router, RoutingError
 
@@ -367,7 +367,8 @@ def lay_region(kind, chains, limit, order="height"):
             skyline = [(FIRST_STRIP, reach, round(tap + start, 3))]
             spot = _spot(chain, skyline, reach, tap, band)
         if spot is None:
-            raise ValueError(f"{chain.name} is too tall for the latch-up distance")
+            raise ValueError(f"{chain.name}: fingers {chain.width} um wide leave diffusion more than {LATCHUP:g} um"
+                             " from both taps of a band (latch-up); draw more, narrower fingers")
         x, y = spot
         band.append((chain, x, y))
         placements.append((chain, x, y))
@@ -418,13 +419,30 @@ def _raise(skyline, a, b, y):
 
 
 def _marker_gap(chain, x, y0, below):
-    """True where two n diffusions stand just too far apart for the hvntm that Magic grows around them."""
-    # Magic grows hvntm.3 around each diffusion and closes gaps under 0.69 um, which leaves a
-    # window of about 0.01 um below hvntm.2
-    reach = 2 * RULES["hvntm.3"] + RULES["hvntm.2"]
+    """True where an n diffusion of the chain would leave the hvntm that Magic grows around every n
+    diffusion with a neck or a gap under hvntm.1 and hvntm.2 against a diffusion already placed."""
+    # Magic grows hvntm.3 around each diffusion, bridges corners and closes gaps under 0.69 um:
+    # neighbours must be far apart or face each other along at least hvntm.1
+    grow = RULES["hvntm.3"]
+    far = RULES["hvntm.2"]
+    broad = RULES["hvntm.1"]
+    # Magic's tech file closes the grown layer by 0.345 um from each side
+    closed = 2 * 0.345
+    mine = [(x + a - grow, y0 + b - grow, x + c + grow, y0 + d + grow) for a, b, c, d in chain.diffusions()]
     for other, ox, oy in below:
-        if ox - prim.DIFF_END < x + chain.span + prim.DIFF_END and x - prim.DIFF_END < ox + other.span + prim.DIFF_END:
-            if reach - 0.015 <= y0 - (oy + other.width) < reach + 0.005:
+        for a, b, c, d in other.diffusions():
+            theirs = (ox + a - grow, oy + b - grow, ox + c + grow, oy + d + grow)
+            for box in mine:
+                along_x = min(box[2], theirs[2]) - max(box[0], theirs[0])
+                along_y = min(box[3], theirs[3]) - max(box[1], theirs[1])
+                if -along_x >= far - 1e-9 or -along_y >= far - 1e-9:
+                    continue
+                if along_x > 0 and along_y > 0:
+                    continue
+                if along_y > 0 and -along_x < closed - 1e-9 and along_y >= broad - 1e-9:
+                    continue
+                if along_x > 0 and -along_y < closed - 1e-9 and along_x >= broad - 1e-9:
+                    continue
                 return True
     return False
 
@@ -479,7 +497,6 @@ def _arrangements(n_region, p_region, caps):
     box = (min(o[0] for o in outers), min(o[1] for o in outers), max(o[2] for o in outers), max(o[3] for o in outers))
     if caps is None:
         return [(box, offsets, None)]
-    cw = caps.box[2] - caps.box[0]
     ch = caps.box[3] - caps.box[1]
     found = []
 

@@ -152,8 +152,10 @@ class Chain:
             raise KitError(f"{self.name}: l={self.length} or finger width {self.width} is off the {GRID} um grid")
         if self.length < R["poly.13"]:
             raise KitError(f"{self.name}: l={self.length} um is under the thick-oxide minimum {R['poly.13']} um")
-        if self.width < R["difftap.14"]:
-            raise KitError(f"{self.name}: finger width {self.width} um is under {R['difftap.14']} um")
+        # an n finger also needs room for the hvntm that Magic grows around it
+        least = R["difftap.14"] if self.kind == "p" else max(R["difftap.14"], R["hvntm.1"] - 2 * R["hvntm.3"])
+        if self.width < least - 1e-9:
+            raise KitError(f"{self.name}: finger width {self.width} um is under {least:g} um")
         gates = [f.gate for island in self.islands for f in island.fingers if not f.dummy]
         distinct = list(dict.fromkeys(gates))
         if len(distinct) > 2:
@@ -204,6 +206,14 @@ class Chain:
     def span(self):
         return self.strips[-1][0]
 
+    def diffusions(self):
+        """Each island's diffusion around the first strip at x = 0 and the diffusion bottom at y = 0."""
+        boxes = []
+        for index in range(len(self.islands)):
+            xs = [x for x, _, island in self.strips if island == index]
+            boxes.append((xs[0] - DIFF_END, 0.0, xs[-1] + DIFF_END, self.width))
+        return boxes
+
     def outline(self):
         """Extent of the chain around its first strip at x = 0 and its diffusion bottom at y = 0."""
         low = self.bottom_contact - NPC_HALF if self.bottom_contact is not None else min(-R["poly.8"], self.li_low)
@@ -220,9 +230,8 @@ class Chain:
         pins = []
 
         # diffusion islands
-        for index in range(len(self.islands)):
-            xs = [x for x, _, island in self.strips if island == index]
-            drawing.rect("diff", x0 + xs[0] - DIFF_END, y0, x0 + xs[-1] + DIFF_END, y0 + w)
+        for a, b, c, d in self.diffusions():
+            drawing.rect("diff", x0 + a, y0 + b, x0 + c, y0 + d)
 
         # source and drain strips
         for x, net, _ in self.strips:
