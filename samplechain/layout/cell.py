@@ -317,6 +317,7 @@ WELL_GAP = prim.to_pitch(prim.TAP_WIDTH + prim.TAPS_APART)
 # outer edge of a ring beyond its centre line: hvi around a p-tap, nwell around an n-tap
 RING_OUTER = {"n": prim.TAP_WIDTH / 2 + RULES["difftap.22"], "p": prim.TAP_WIDTH / 2 + prim.WELL_ENCLOSURE}
 CAP_GAP = prim.to_pitch(prim.MIM_CLEAR)
+SLACK = 0.01
 
 
 def _height(chain):
@@ -545,13 +546,18 @@ def plan(instances, groups, caps_instances):
     cap_options = [None]
     if caps_instances:
         cap_options = [Caps(caps_instances, columns) for columns in range(1, len(caps_instances) + 1)]
-    best = None
+    found = []
     for n_region, p_region, caps in itertools.product(choices["n"], choices["p"], cap_options):
         for box, offsets, cap_at in _arrangements(n_region, p_region, caps):
-            key = (round(_area(box), 3), abs((box[2] - box[0]) - (box[3] - box[1])))
-            if best is None or key < best[0]:
-                best = (key, n_region, p_region, caps, box, offsets, cap_at)
-    return best[1:]
+            found.append((round(_area(box), 3), _aspect(box), len(found), (n_region, p_region, caps, box, offsets, cap_at)))
+    # the squarest of the boxes within SLACK of the least, for the floorplan's two rows
+    least = min(item[0] for item in found)
+    return min((item for item in found if item[0] <= least * (1 + SLACK)), key=lambda item: item[1:3])[3]
+
+
+def _aspect(box):
+    width, height = box[2] - box[0], box[3] - box[1]
+    return round(max(width / height, height / width), 3)
 
 
 def _body_net(instances, model, ports, what):
