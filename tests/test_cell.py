@@ -235,6 +235,10 @@ def test_long_groups_are_cut_into_rows_with_their_own_dummies():
         fingers = order(chain)
         assert fingers[0] is None and fingers[-1] is None
         assert fingers.count("XMA") == fingers.count("XMB") == 4
+    a, b = mos("XMA", "DA", "G", "S", 4.0, 2), mos("XMB", "DB", "G", "S", 4.0, 2)
+    for group in ((a, b), (b, a)):
+        rows = cell.matched_chain(group, 1.0)
+        assert len(rows) == 1 and set(order(rows[0])) == {None, "XMA", "XMB"}
 
 
 def footprint(chain, x, y):

@@ -274,15 +274,20 @@ def _chain(name, units, dummies):
 
 
 def _pieces(name, units, dummies, limit):
-    """The chain, or its units cut into the fewest rows no longer than limit, each row a chain of its own."""
+    """The chain, or its units cut into the fewest rows no longer than limit, each row a chain of its own;
+    a matched group is never cut into rows that miss one of its devices."""
+    devices = {instance.name for instance, _ in units}
+    chains = None
     for count in range(1, len(units) + 1):
         size = math.ceil(len(units) / count)
         parts = [units[index:index + size] for index in range(0, len(units), size)]
-        label = (lambda index: name) if len(parts) == 1 else (lambda index: f"{name}_{index}")
-        chains = [_chain(label(index), part, dummies) for index, part in enumerate(parts)]
-        if limit is None or max(chain.span for chain in chains) <= limit + 1e-9 or size == 1:
+        if chains is not None and dummies and any({i.name for i, _ in part} != devices for part in parts):
             return chains
-    raise AssertionError("unreachable")
+        chains = [_chain(name if len(parts) == 1 else f"{name}_{index}", part, dummies)
+                  for index, part in enumerate(parts)]
+        if limit is None or max(chain.span for chain in chains) <= limit + 1e-9:
+            return chains
+    return chains
 
 
 def matched_chain(group, limit=None):
