@@ -46,7 +46,7 @@ def pitch_points(low, high):
 
 CONTACT = R["licon.1"]
 CONTACT_PITCH = R["licon.1"] + R["licon.2"]
-# one grid step of slack keeps a centred gate on the manufacturing grid
+# two steps of slack keep a centred gate on the manufacturing grid
 SD_MIN = 2 * R["licon.11"] + R["licon.1"] + 2 * GRID
 DIFF_END = R["licon.1"] / 2 + R["licon.5a"]
 # 0.02 um past li.5 keeps a one-contact strip above the li.6 area
@@ -59,7 +59,6 @@ TAP_LI = R["licon.1"] + 2 * R["licon.5a"]
 TAP_IMPLANT = R["nsd.5a"]
 # diffusion and gate contacts kept this far from a tap
 TAP_CLEAR = max(R["difftap.20"], R["difftap.15b"], R["hvntm.6a"] + R["hvntm.3"])
-# n-tap ring in the well, p-tap outside: the well edge sits between them
 WELL_ENCLOSURE = R["difftap.19"]
 WELL_TO_PTAP = R["difftap.11"]
 # an n-tap in its well and a p-tap outside
@@ -104,7 +103,6 @@ class Pin:
     """A piece of local interconnect of one net, reached by mcon at any of its nodes."""
     net: str
     nodes: list
-    layer: str = "li1"
 
 
 def contact_rows(length, size=CONTACT, pitch=CONTACT_PITCH, margin=R["licon.5c"]):
@@ -218,9 +216,6 @@ class Chain:
         """Extent of the chain around its first strip at x = 0 and its diffusion bottom at y = 0."""
         low = self.bottom_contact - NPC_HALF if self.bottom_contact is not None else min(-R["poly.8"], self.li_low)
         return (-DIFF_END, low, self.span + DIFF_END, self.top_contact + NPC_HALF)
-
-    def fingers(self, device):
-        return [finger for _, finger, _, _ in self.gates if finger.device == device]
 
     def draw(self, drawing, x0, y0):
         """Draw with the first strip at x0 and the diffusion bottom at y0; returns the pins."""
