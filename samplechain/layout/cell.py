@@ -669,6 +669,26 @@ def _fill_holes(router, owner, limit=6):
                     grid[node] = net
 
 
+def _reinforce(router, result, pins):
+    """Run each source or drain strip's own met1 along it as far as other nets allow, so that the
+    current of a tall finger does not flow the length of its local interconnect."""
+    for number, nodes in pins:
+        if len(nodes) < 3 or len({node % router.nx for node in nodes}) != 1:
+            continue
+        column = sorted(nodes)
+        owned = [index for index, node in enumerate(column) if result.owner[M1][node] == number]
+        if not owned:
+            continue
+        for step in (1, -1):
+            index = owned[-1] if step == 1 else owned[0]
+            while 0 <= index + step < len(column):
+                node = column[index + step]
+                if result.owner[M1][node] != -1 or router.near[M1][node] not in (-1, number):
+                    break
+                router._take(M1, node, number)
+                index += step
+
+
 def _extra_mcons(router, result, pins):
     """More mcons wherever a pin's own met1 already lies on it, for less contact resistance."""
     counts = [0] * router.size
@@ -788,8 +808,10 @@ def draw_cell(ports, instances, name, groups=()):
     broken = split_nets(router, result)
     if broken:
         raise ValueError(f"routing left {', '.join(broken)} in pieces")
+    indexed = [(numbers[pin.net], [router.index(x, y) for x, y in pin.nodes]) for pin in pins]
+    _reinforce(router, result, indexed)
     _fill_holes(router, result.owner)
-    _extra_mcons(router, result, [(numbers[pin.net], [router.index(x, y) for x, y in pin.nodes]) for pin in pins])
+    _extra_mcons(router, result, indexed)
 
     # metal
     for layer, metal in ((M1, "met1"), (M2, "met2")):
