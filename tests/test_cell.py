@@ -329,3 +329,17 @@ def test_split_nets_finds_an_open():
     assert cell.split_nets(router, broken) == ["A"]
     del broken.ports["B"]
     assert cell.split_nets(router, broken) == ["A", "B"]
+
+
+def test_reinforce_runs_met1_along_a_strip_until_another_net():
+    router = Router(0.0, 0.0, 12, 12)
+    column = [router.index(0.92, 0.23 * j) for j in range(1, 11)]
+    router.add(Net("A", pins=[column, [router.index(0.92 + 0.23 * 5, 0.23)]]))
+    router.add(Net("B", pins=[[router.index(0.23, 0.23 * 8)], [router.index(1.61, 0.23 * 8)]]))
+    result = router.route()
+    cell._reinforce(router, result, [(0, column)])
+    owned = [result.owner[0][node] == 0 for node in column]
+    assert all(owned[:6])
+    if result.owner[0][router.index(0.92, 0.23 * 8)] == 1:
+        assert not any(owned[6:9])
+    assert cell.split_nets(router, result) == []
