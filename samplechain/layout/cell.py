@@ -600,10 +600,6 @@ def _current_order(instances, ports):
 SUPPLIES = ("VDD", "VSS")
 
 
-def _box(drawing, layer, box):
-    drawing.rect(layer, *box)
-
-
 def _draw_region(drawing, region, dx, dy, net):
     """Chains, the tap ring with its strips, implants and the thick-oxide n marker of one region."""
     pins = []
@@ -745,6 +741,8 @@ def split_nets(router, result):
 
 
 def draw_cell(ports, instances, name, groups=()):
+    """One flat cell: n and p regions in their rings, the capacitors at one end, met1 and met2 routing,
+    and every port labelled on met2 at the top or bottom edge."""
     substrate = _body_net(instances, NFET, ports, "NMOS")
     well = _body_net(instances, PFET, ports, "PMOS")
     if substrate is None:
@@ -777,21 +775,20 @@ def draw_cell(ports, instances, name, groups=()):
                              instance.nets["top"], instance.nets["bot"])
             for net, nodes in found:
                 landings.setdefault(net, []).append(nodes)
-    whole = (box[0], box[1], box[2], box[3])
-    _box(drawing, "hvi", whole)
+    drawing.rect("hvi", *box)
 
     # routing grid inside the box
     half = prim.SQUARE / 2
-    x0 = prim.to_pitch(whole[0] + half)
-    y0 = prim.to_pitch(whole[1] + half)
-    nx = int(math.floor((whole[2] - half - x0) / prim.PITCH + 1e-6)) + 1
-    ny = int(math.floor((whole[3] - half - y0) / prim.PITCH + 1e-6)) + 1
+    x0 = prim.to_pitch(box[0] + half)
+    y0 = prim.to_pitch(box[1] + half)
+    nx = int(math.floor((box[2] - half - x0) / prim.PITCH + 1e-6)) + 1
+    ny = int(math.floor((box[3] - half - y0) / prim.PITCH + 1e-6)) + 1
     router = Router(x0, y0, nx, ny)
     nets = {}
     for pin in pins:
         nets.setdefault(pin.net, Net(pin.net)).pins.append([router.index(x, y) for x, y in pin.nodes])
-    for net, groups in landings.items():
-        for nodes in groups:
+    for net, pairs in landings.items():
+        for nodes in pairs:
             nets.setdefault(net, Net(net)).landings.append([router.index(x, y) for x, y in nodes])
     for port in ports:
         if port not in nets:
@@ -830,11 +827,11 @@ def draw_cell(ports, instances, name, groups=()):
     for port in ports:
         x, y = result.ports[port]
         if abs(y - router.y0) < 1e-6:
-            drawing.rect("met2", x - half, whole[1], x + half, y)
-            drawing.label("met2.label", port, x, whole[1] + half)
+            drawing.rect("met2", x - half, box[1], x + half, y)
+            drawing.label("met2.label", port, x, box[1] + half)
         else:
-            drawing.rect("met2", x - half, y, x + half, whole[3])
-            drawing.label("met2.label", port, x, whole[3] - half)
+            drawing.rect("met2", x - half, y, x + half, box[3])
+            drawing.label("met2.label", port, x, box[3] - half)
     return library
 
 
