@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 from samplechain.kit import RULES, KitError, check_device
-from samplechain.layout import primitives as prim
+from samplechain.layout import primitives
 from samplechain.layout.router import M1, M2, Net, Router, RoutingError
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -236,12 +236,12 @@ def _islands(units):
     islands = []
     for (instance, size), turn in zip(units, turns):
         nets = list(_turns(instance, size)[turn])
-        fingers = [prim.Finger(instance.nets["g"], instance.name) for _ in range(size)]
+        fingers = [primitives.Finger(instance.nets["g"], instance.name) for _ in range(size)]
         if islands and islands[-1].nets[-1] == nets[0]:
             islands[-1].nets.extend(nets[1:])
             islands[-1].fingers.extend(fingers)
         else:
-            islands.append(prim.Island(nets, fingers))
+            islands.append(primitives.Island(nets, fingers))
     return islands
 
 
@@ -262,15 +262,15 @@ def _chain(name, units, dummies):
     if dummies:
         first, last = islands[0], islands[-1]
         first.nets.insert(0, first.nets[0])
-        first.fingers.insert(0, prim.Finger(first.nets[0]))
+        first.fingers.insert(0, primitives.Finger(first.nets[0]))
         last.nets.append(last.nets[-1])
-        last.fingers.append(prim.Finger(last.nets[-1]))
+        last.fingers.append(primitives.Finger(last.nets[-1]))
     lead = units[0][0]
-    width = prim.snap(lead.w / lead.nf)
+    width = primitives.snap(lead.w / lead.nf)
     if abs(width * lead.nf - lead.w) > 1e-6:
         raise KitError(f"{lead.name}: w={lead.w} over nf={lead.nf} is off the grid")
     devices = list(dict.fromkeys(instance.name for instance, _ in units))
-    return prim.Chain(name, _kind(lead), lead.l, width, islands, devices=devices)
+    return primitives.Chain(name, _kind(lead), lead.l, width, islands, devices=devices)
 
 
 def _pieces(name, units, dummies, limit):
@@ -314,14 +314,14 @@ def build_chains(instances, groups, limit=None):
 
 
 # placement
-CHAIN_GAP = prim.to_pitch(2 * prim.DIFF_END + prim.DIFF_SPACE)
-FIRST_STRIP = prim.to_pitch(prim.TAP_WIDTH / 2 + prim.TAP_CLEAR + prim.DIFF_END)
+CHAIN_GAP = primitives.to_pitch(2 * primitives.DIFF_END + primitives.DIFF_SPACE)
+FIRST_STRIP = primitives.to_pitch(primitives.TAP_WIDTH / 2 + primitives.TAP_CLEAR + primitives.DIFF_END)
 # latch-up distance less a margin for the contact rows along the tap
 LATCHUP = min(RULES["lu.2"], RULES["lu.3"]) - 1.0
-WELL_GAP = prim.to_pitch(prim.TAP_WIDTH + prim.TAPS_APART)
+WELL_GAP = primitives.to_pitch(primitives.TAP_WIDTH + primitives.TAPS_APART)
 # outer edge of a ring beyond its centre line: hvi around a p-tap, nwell around an n-tap
-RING_OUTER = {"n": prim.TAP_WIDTH / 2 + RULES["difftap.22"], "p": prim.TAP_WIDTH / 2 + prim.WELL_ENCLOSURE}
-CAP_GAP = prim.to_pitch(prim.MIM_CLEAR)
+RING_OUTER = {"n": primitives.TAP_WIDTH / 2 + RULES["difftap.22"], "p": primitives.TAP_WIDTH / 2 + primitives.WELL_ENCLOSURE}
+CAP_GAP = primitives.to_pitch(primitives.MIM_CLEAR)
 SLACK = 0.01
 
 
@@ -355,7 +355,7 @@ ORDERS = {
 def lay_region(kind, chains, limit, order="height"):
     """Chains set lowest first on a skyline no wider than limit between the first and last strips, in bands
     between taps that keep every diffusion within the latch-up distance; ring centre lines at x = 0 and y = 0."""
-    start = prim.TAP_WIDTH / 2 + prim.TAP_CLEAR
+    start = primitives.TAP_WIDTH / 2 + primitives.TAP_CLEAR
     reach = round(FIRST_STRIP + limit + CHAIN_GAP, 3)
     tap = 0.0
     skyline = [(FIRST_STRIP, reach, start)]
@@ -366,7 +366,7 @@ def lay_region(kind, chains, limit, order="height"):
         spot = _spot(chain, skyline, reach, tap, band)
         if spot is None and band:
             top = max(y + c.outline()[3] for c, _, y in band)
-            tap = prim.to_pitch(top + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
+            tap = primitives.to_pitch(top + primitives.TAP_CLEAR + primitives.TAP_WIDTH / 2)
             strips.append(tap)
             bands.append(band)
             band = []
@@ -378,11 +378,11 @@ def lay_region(kind, chains, limit, order="height"):
         x, y = spot
         band.append((chain, x, y))
         placements.append((chain, x, y))
-        skyline = _raise(skyline, x, round(x + chain.span + CHAIN_GAP, 3), round(y + chain.outline()[3] + prim.ROW_SPACE, 3))
+        skyline = _raise(skyline, x, round(x + chain.span + CHAIN_GAP, 3), round(y + chain.outline()[3] + primitives.ROW_SPACE, 3))
     bands.append(band)
-    top = prim.to_pitch(max(y + c.outline()[3] for c, _, y in band) + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
-    right = prim.to_pitch(max(x + chain.span for chain, x, _ in placements) + prim.DIFF_END
-                          + prim.TAP_CLEAR + prim.TAP_WIDTH / 2)
+    top = primitives.to_pitch(max(y + c.outline()[3] for c, _, y in band) + primitives.TAP_CLEAR + primitives.TAP_WIDTH / 2)
+    right = primitives.to_pitch(max(x + chain.span for chain, x, _ in placements) + primitives.DIFF_END
+                          + primitives.TAP_CLEAR + primitives.TAP_WIDTH / 2)
     return Region(kind, placements, right, top, strips, bands)
 
 
@@ -395,10 +395,10 @@ def _spot(chain, skyline, reach, tap, band):
         if x + width > reach + 1e-9:
             continue
         base = max(y for a, b, y in skyline if a < x + width - 1e-9 and b > x + 1e-9)
-        y0 = round(prim.to_pitch(base - low + chain.top_contact) - chain.top_contact, 3)
+        y0 = round(primitives.to_pitch(base - low + chain.top_contact) - chain.top_contact, 3)
         while chain.kind == "n" and _marker_gap(chain, x, y0, band):
-            y0 = round(y0 + prim.PITCH, 3)
-        if prim.to_pitch(y0 + high + prim.TAP_CLEAR + prim.TAP_WIDTH / 2) - tap > 2 * LATCHUP + 1e-9:
+            y0 = round(y0 + primitives.PITCH, 3)
+        if primitives.to_pitch(y0 + high + primitives.TAP_CLEAR + primitives.TAP_WIDTH / 2) - tap > 2 * LATCHUP + 1e-9:
             continue
         key = (round(y0 + high, 3), x)
         if best is None or key < best[0]:
@@ -435,9 +435,9 @@ def _marker_gap(chain, x, y0, below):
     # Magic's tech file closes the grown layer by 0.345 um from each side
     closed = 2 * 0.345
     mine = [(x + a - grow, y0 + b - grow, x + c + grow, y0 + d + grow) for a, b, c, d in chain.diffusions()]
-    for other, ox, oy in below:
+    for other, other_x, other_y in below:
         for a, b, c, d in other.diffusions():
-            theirs = (ox + a - grow, oy + b - grow, ox + c + grow, oy + d + grow)
+            theirs = (other_x + a - grow, other_y + b - grow, other_x + c + grow, other_y + d + grow)
             for box in mine:
                 along_x = min(box[2], theirs[2]) - max(box[0], theirs[0])
                 along_y = min(box[3], theirs[3]) - max(box[1], theirs[1])
@@ -468,12 +468,12 @@ class Caps:
     frames: list = None
 
     def __post_init__(self):
-        self.frames = [prim.mim_frame(i.w, i.l) for i in self.instances]
+        self.frames = [primitives.mim_frame(i.w, i.l) for i in self.instances]
         width = max(frame["plate"][2] for frame in self.frames)
-        self.pitch_x = prim.to_pitch(width + prim.MIM_CLEAR - prim.MIM_EDGE)
-        island = min(frame["via_y"] for frame in self.frames) - prim.VIA3_LANDING
+        self.pitch_x = primitives.to_pitch(width + primitives.MIM_CLEAR - primitives.MIM_EDGE)
+        island = min(frame["via_y"] for frame in self.frames) - primitives.VIA3_LANDING
         height = max(frame["plate"][3] for frame in self.frames)
-        self.pitch_y = prim.to_pitch(height - prim.MIM_EDGE + prim.MIM_CLEAR - island)
+        self.pitch_y = primitives.to_pitch(height - primitives.MIM_EDGE + primitives.MIM_CLEAR - island)
         self.positions = []
         rows = math.ceil(len(self.instances) / self.columns)
         for index in range(len(self.instances)):
@@ -496,18 +496,18 @@ def _arrangements(n_region, p_region, caps):
     y = 0.0
     for region in regions:
         if stack:
-            y = prim.to_pitch(stack[-1][1] + stack[-1][0].top + WELL_GAP)
+            y = primitives.to_pitch(stack[-1][1] + stack[-1][0].top + WELL_GAP)
         stack.append((region, y))
     offsets = {region.kind: (0.0, y) for region, y in stack}
     outers = [(r.outer[0], y + r.outer[1], r.outer[2], y + r.outer[3]) for r, y in stack]
     box = (min(o[0] for o in outers), min(o[1] for o in outers), max(o[2] for o in outers), max(o[3] for o in outers))
     if caps is None:
         return [(box, offsets, None)]
-    ch = caps.box[3] - caps.box[1]
+    height = caps.box[3] - caps.box[1]
     found = []
 
     def put(x, y):
-        x, y = prim.to_pitch(x - caps.box[0]), prim.to_pitch(y - caps.box[1])
+        x, y = primitives.to_pitch(x - caps.box[0]), primitives.to_pitch(y - caps.box[1])
         cap_box = (x + caps.box[0], y + caps.box[1], x + caps.box[2], y + caps.box[3])
         if any(_overlap(_grow(outer, CAP_GAP - 1e-6), cap_box) for outer in outers):
             return
@@ -518,7 +518,7 @@ def _arrangements(n_region, p_region, caps):
     put(box[0], box[3] + CAP_GAP)
     for outer in outers:
         put(outer[2] + CAP_GAP, outer[1])
-        put(outer[2] + CAP_GAP, outer[3] - ch)
+        put(outer[2] + CAP_GAP, outer[3] - height)
     return found
 
 
@@ -607,24 +607,24 @@ def _draw_region(drawing, region, dx, dy, net):
         pins += chain.draw(drawing, round(dx + x, 3), round(dy + y, 3))
     strips = [round(dy + y, 3) for y in region.strips]
     tap = "p" if region.kind == "n" else "n"
-    ring = prim.tap_ring(drawing, tap, dx, dy, round(dx + region.right, 3), round(dy + region.top, 3), net, strips)
+    ring = primitives.tap_ring(drawing, tap, dx, dy, round(dx + region.right, 3), round(dy + region.top, 3), net, strips)
     pins.append(ring)
 
     # implants between the taps, abutting the taps' own
-    inset = prim.TAP_WIDTH / 2 + prim.TAP_IMPLANT
+    inset = primitives.TAP_WIDTH / 2 + primitives.TAP_IMPLANT
     stops = [dy] + strips + [round(dy + region.top, 3)]
     implant = "nsdm" if region.kind == "n" else "psdm"
     for (low, high), band in zip(zip(stops, stops[1:]), region.bands):
         drawing.rect(implant, dx + inset, low + inset, dx + region.right - inset, high - inset)
         if region.kind == "n" and band:
             margin = RULES["hvntm.3"]
-            x0 = min(x - prim.DIFF_END for _, x, _ in band)
-            x1 = max(x + chain.span + prim.DIFF_END for chain, x, _ in band)
+            x0 = min(x - primitives.DIFF_END for _, x, _ in band)
+            x1 = max(x + chain.span + primitives.DIFF_END for chain, x, _ in band)
             y0 = min(y for _, _, y in band)
             y1 = max(y + chain.width for chain, _, y in band)
             drawing.rect("hvntm", dx + x0 - margin, dy + y0 - margin, dx + x1 + margin, dy + y1 + margin)
     if region.kind == "p":
-        well = prim.TAP_WIDTH / 2 + prim.WELL_ENCLOSURE
+        well = primitives.TAP_WIDTH / 2 + primitives.WELL_ENCLOSURE
         drawing.rect("nwell", dx - well, dy - well, dx + region.right + well, dy + region.top + well)
     return pins
 
@@ -757,7 +757,7 @@ def draw_cell(ports, instances, name, groups=()):
     n_region, p_region, cap_block, box, offsets, cap_at = plan(ordered, groups, caps)
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    drawing = prim.Drawing(name)
+    drawing = primitives.Drawing(name)
     library.add(drawing.cell)
 
     # devices, taps and wells
@@ -771,18 +771,18 @@ def draw_cell(ports, instances, name, groups=()):
     landings = {}
     if cap_block is not None:
         for instance, (x, y) in zip(cap_block.instances, cap_block.positions):
-            found = prim.mim(drawing, round(cap_at[0] + x, 3), round(cap_at[1] + y, 3), instance.w, instance.l,
+            found = primitives.mim(drawing, round(cap_at[0] + x, 3), round(cap_at[1] + y, 3), instance.w, instance.l,
                              instance.nets["top"], instance.nets["bot"])
             for net, nodes in found:
                 landings.setdefault(net, []).append(nodes)
     drawing.rect("hvi", *box)
 
     # routing grid inside the box
-    half = prim.SQUARE / 2
-    x0 = prim.to_pitch(box[0] + half)
-    y0 = prim.to_pitch(box[1] + half)
-    nx = int(math.floor((box[2] - half - x0) / prim.PITCH + 1e-6)) + 1
-    ny = int(math.floor((box[3] - half - y0) / prim.PITCH + 1e-6)) + 1
+    half = primitives.SQUARE / 2
+    x0 = primitives.to_pitch(box[0] + half)
+    y0 = primitives.to_pitch(box[1] + half)
+    nx = int(math.floor((box[2] - half - x0) / primitives.PITCH + 1e-6)) + 1
+    ny = int(math.floor((box[3] - half - y0) / primitives.PITCH + 1e-6)) + 1
     router = Router(x0, y0, nx, ny)
     nets = {}
     for pin in pins:
@@ -815,7 +815,7 @@ def draw_cell(ports, instances, name, groups=()):
         for node, owner in enumerate(result.owner[layer]):
             if owner >= 0:
                 x, y = router.point(node)
-                drawing.square(metal, x, y, prim.SQUARE)
+                drawing.square(metal, x, y, primitives.SQUARE)
     for node in result.mcons:
         x, y = router.point(node)
         drawing.square("mcon", x, y, RULES["ct.1"])

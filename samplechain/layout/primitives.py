@@ -319,13 +319,13 @@ def tap_ring(drawing, kind, x0, y0, x1, y1, net, strips=()):
         for position in contact_rows(b - a, margin=R["licon.7"]):
             xy = (a + position, fixed) if horizontal else (fixed, a + position)
             drawing.square("licon1", xy[0], xy[1], CONTACT)
-    lih = TAP_LI / 2
+    half_li = TAP_LI / 2
     nodes = set()
     for y in (y0, y1, *strips):
-        drawing.rect("li1", x0 - lih, y - lih, x1 + lih, y + lih)
+        drawing.rect("li1", x0 - half_li, y - half_li, x1 + half_li, y + half_li)
         nodes |= {(x, snap(y)) for x in pitch_points(x0, x1)}
     for x in (x0, x1):
-        drawing.rect("li1", x - lih, y0 - lih, x + lih, y1 + lih)
+        drawing.rect("li1", x - half_li, y0 - half_li, x + half_li, y1 + half_li)
         nodes |= {(snap(x), y) for y in pitch_points(y0, y1)}
     return Pin(net, sorted(nodes))
 
@@ -370,8 +370,8 @@ def mim(drawing, x0, y0, w, l, top_net, bottom_net):
     via_y = y0 + frame["via_y"]
     arm = x0 + frame["arm_x"]
     top = x0 + frame["top_x"]
-    arm_half = R["via3.1"] / 2 + max(R["m4.3"], 0.1)
-    drawing.rect("met4", arm - arm_half, via_y - arm_half, arm + arm_half, y0 + edge + min(l, 1.0))
+    arm_half = max(R["m4.1"] / 2, R["via3.1"] / 2 + R["m4.3"])
+    drawing.rect("met4", arm - arm_half, via_y - arm_half, arm + arm_half, y0 + edge + R["m4.1"])
     drawing.square("via3", arm, via_y, R["via3.1"])
     drawing.rect("met3", arm - VIA3_LANDING, via_y - VIA3_LANDING,
                  top + R["via2.1a"] / 2 + R["m3.4"], via_y + VIA3_LANDING)
@@ -379,7 +379,7 @@ def mim(drawing, x0, y0, w, l, top_net, bottom_net):
 
     # bottom plate: a tab of the plate down to its via2
     bottom = x0 + frame["bottom_x"]
-    tab = R["via2.1a"] / 2 + R["m3.4"] + 0.035
+    tab = max(R["m3.1"] / 2, R["via2.1a"] / 2 + R["m3.4"])
     drawing.rect("met3", bottom - tab, via_y - tab, bottom + tab, y0 + edge)
     drawing.square("via2", bottom, via_y, R["via2.1a"])
 

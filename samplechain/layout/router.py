@@ -11,7 +11,6 @@ STEP = 10
 ACROSS = 20
 VIA = 30
 MCON = 20
-LI_STEP = 30
 CROWD = 15
 # a trial route may cross other nets at this price; the nets it crosses are torn up
 TRESPASS = 400
@@ -108,7 +107,6 @@ class Router:
         self.vias = {}
         self.ports = {}
         self.li_net = {}
-        self.li_pin = {}
         self.access = [FREE] * size
         self.used = [set() for _ in self.nets]
         self.fixed = set()
@@ -118,7 +116,6 @@ class Router:
                     if node in self.li_net and self.li_net[node] != number:
                         raise RoutingError(f"pins of {net.name} and {self.nets[self.li_net[node]].name} share a node")
                     self.li_net[node] = number
-                    self.li_pin[node] = (number, index)
                     self.access[node] = number if self.access[node] in (FREE, number) else MIXED
             for group in net.landings:
                 for node in group:
@@ -188,10 +185,8 @@ class Router:
         groups = [{2 * self.size + node for node in pin} for pin in net.pins]
         groups += [{self.size + node for node in group} for group in net.landings]
         crossed = set()
-        if groups:
-            tree = set(groups.pop(0))
-        else:
-            tree = set()
+        tree = set(groups.pop(0)) if groups else set()
+        first = True
         while groups:
             targets = {}
             for index, group in enumerate(groups):
@@ -202,7 +197,11 @@ class Router:
                 return None if trial else False
             group = groups.pop(targets[path[-1]])
             self._settle(number, path, trial, crossed)
-            tree |= set(path) | group
+            # a pin is entered once: later paths leave from metal, so no current runs along local interconnect
+            if first:
+                tree = {state for state in tree if state < 2 * self.size}
+                first = False
+            tree |= set(path) | {state for state in group if state < 2 * self.size}
         if net.port:
             path = self._search(number, tree, None, None, trial)
             if path is None:
@@ -239,7 +238,7 @@ class Router:
         near = self.near
         history = self.history
         access = self.access
-        li_net, li_pin = self.li_net, self.li_pin
+        li_net = self.li_net
         mcon_count, via_count, mcons, vias = self.mcon_count, self.via_count, self.mcons, self.vias
         port_rows = self.port_rows
         pinned = self.pinned
@@ -289,10 +288,6 @@ class Router:
             j, i = divmod(node, nx)
             moves = []
             if state >= li_base:
-                for other in (node - 1 if i > 0 else -1, node + 1 if i < nx - 1 else -1,
-                              node - nx if j > 0 else -1, node + nx if j < ny - 1 else -1):
-                    if other >= 0 and li_net.get(other) == number and li_pin[other] == li_pin[node]:
-                        moves.append((li_base + other, LI_STEP))
                 if mcons.get(node) == number or mcon_count[node] == 0 or trial:
                     moves.append((node, MCON))
             else:
@@ -328,8 +323,8 @@ class Router:
                 if total < cost.get(target, 1 << 60):
                     cost[target] = total
                     previous[target] = state
-                    oj, oi = divmod(other, nx)
-                    heapq.heappush(heap, (total + estimate(oi, oj), total, target))
+                    row, column = divmod(other, nx)
+                    heapq.heappush(heap, (total + estimate(column, row), total, target))
         return None
 
     def _path(self, previous, state):
