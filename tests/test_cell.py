@@ -343,3 +343,28 @@ def test_reinforce_runs_met1_along_a_strip_until_another_net():
     if result.owner[0][router.index(0.92, 0.23 * 8)] == 1:
         assert not any(owned[6:9])
     assert cell.split_nets(router, result) == []
+
+
+def test_corner_touch_is_filled_and_a_blocked_one_refused():
+    router = Router(0.0, 0.0, 10, 10)
+    router.add(Net("A"))
+    router.add(Net("B"))
+    result = router.route()
+    at = lambda i, j: router.index(0.23 * i, 0.23 * j)
+    router._take(0, at(4, 4), 0)
+    router._take(0, at(5, 5), 0)
+    cell._join_corners(router, result)
+    assert result.owner[0][at(5, 4)] == 0 or result.owner[0][at(4, 5)] == 0
+    router._take(1, at(2, 2), 0)
+    router._take(1, at(3, 3), 0)
+    router._take(1, at(4, 1), 1)
+    router._take(1, at(1, 4), 1)
+    with pytest.raises(ValueError, match="A touches itself at a corner"):
+        cell._join_corners(router, result)
+
+
+def test_port_goes_to_the_nearest_edge():
+    router = Router(0.0, 0.0, 20, 10)
+    for point, node in (((0.3, 1.2), (0, 5)), ((4.2, 1.2), (19, 5)), ((2.0, 0.1), (9, 0)), ((2.0, 2.0), (9, 9))):
+        j, i = divmod(cell._edge_node(router, point), router.nx)
+        assert (i, j) == node

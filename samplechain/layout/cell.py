@@ -685,6 +685,68 @@ def _reinforce(router, result, pins):
                 index += step
 
 
+def _widen(router, result, numbers):
+    """Grow the given nets by one node on met1 and met2 wherever no other net is near, and put vias
+    wherever both layers of a net overlap, so that output and supply currents see less resistance."""
+    nx = router.nx
+    for number in numbers:
+        for layer in (M1, M2):
+            owner = result.owner[layer]
+            edge = set()
+            for node, mine in enumerate(owner):
+                if mine != number:
+                    continue
+                j, i = divmod(node, nx)
+                for other in (node - 1 if i > 0 else -1, node + 1 if i < nx - 1 else -1,
+                              node - nx if j > 0 else -1, node + nx if j < router.ny - 1 else -1):
+                    if other >= 0 and owner[other] == -1:
+                        edge.add(other)
+            for node in sorted(edge):
+                if owner[node] == -1 and router.near[layer][node] in (-1, number):
+                    router._take(layer, node, number)
+    counts = [0] * router.size
+    for node in result.vias:
+        for other in router._neighbourhood(node):
+            counts[other] += 1
+    for number in numbers:
+        for node in range(router.size):
+            if (result.owner[M1][node] == number and result.owner[M2][node] == number
+                    and node not in result.vias and counts[node] == 0):
+                result.vias[node] = number
+                for other in router._neighbourhood(node):
+                    counts[other] += 1
+
+
+def _join_corners(router, result):
+    """Two squares of one net that touch only at a corner leave a neck under m1.1 or m2.1: fill one of
+    the two nodes beside them, or refuse the cell."""
+    nx, ny = router.nx, router.ny
+    changed = True
+    while changed:
+        changed = False
+        for layer in (M1, M2):
+            owner = result.owner[layer]
+            for node in range(router.size):
+                number = owner[node]
+                if number < 0:
+                    continue
+                j, i = divmod(node, nx)
+                for step in (-1, 1):
+                    if not (0 <= i + step < nx and j + 1 < ny):
+                        continue
+                    beside = (node + step, node + nx)
+                    if owner[node + nx + step] != number or any(owner[other] == number for other in beside):
+                        continue
+                    for other in beside:
+                        if owner[other] == -1 and router.near[layer][other] in (-1, number):
+                            router._take(layer, other, number)
+                            changed = True
+                            break
+                    else:
+                        x, y = router.point(node)
+                        raise ValueError(f"{router.nets[number].name} touches itself at a corner near ({x}, {y})")
+
+
 def _extra_mcons(router, result, pins):
     """More mcons wherever a pin's own met1 already lies on it, for less contact resistance."""
     counts = [0] * router.size
@@ -785,7 +847,7 @@ def draw_cell(ports, instances, name, groups=()):
     ny = int(math.floor((box[3] - half - y0) / primitives.PITCH + 1e-6)) + 1
     router = Router(x0, y0, nx, ny)
     nets = {}
-    for pin in pins:
+    for pin in _current_first(pins):
         nets.setdefault(pin.net, Net(pin.net)).pins.append([router.index(x, y) for x, y in pin.nodes])
     for net, pairs in landings.items():
         for nodes in pairs:
@@ -794,6 +856,7 @@ def draw_cell(ports, instances, name, groups=()):
         if port not in nets:
             raise ValueError(f"port {port} connects to no device")
         nets[port].port = True
+        nets[port].toward = _edge_node(router, _middle([pin for pin in pins if pin.net == port]))
     numbers = {}
     for net in nets.values():
         numbers[net.name] = len(router.nets)
@@ -807,7 +870,10 @@ def draw_cell(ports, instances, name, groups=()):
         raise ValueError(f"routing left {', '.join(broken)} in pieces")
     indexed = [(numbers[pin.net], [router.index(x, y) for x, y in pin.nodes]) for pin in pins]
     _reinforce(router, result, indexed)
+    carriers = {pin.net for pin in pins if pin.net in ports and pin.current}
+    _widen(router, result, sorted(numbers[net] for net in carriers))
     _fill_holes(router, result.owner)
+    _join_corners(router, result)
     _extra_mcons(router, result, indexed)
 
     # metal
@@ -824,15 +890,60 @@ def draw_cell(ports, instances, name, groups=()):
         drawing.square("via", x, y, RULES["via.1a"])
 
     # port labels on met2 at the cell edge
+    last_x = round(router.x0 + (router.nx - 1) * primitives.PITCH, 3)
+    last_y = round(router.y0 + (router.ny - 1) * primitives.PITCH, 3)
     for port in ports:
         x, y = result.ports[port]
         if abs(y - router.y0) < 1e-6:
             drawing.rect("met2", x - half, box[1], x + half, y)
             drawing.label("met2.label", port, x, box[1] + half)
-        else:
+        elif abs(y - last_y) < 1e-6:
             drawing.rect("met2", x - half, y, x + half, box[3])
             drawing.label("met2.label", port, x, box[3] - half)
+        elif abs(x - router.x0) < 1e-6:
+            drawing.rect("met2", box[0], y - half, x, y + half)
+            drawing.label("met2.label", port, box[0] + half, y)
+        else:
+            drawing.rect("met2", x, y - half, box[2], y + half)
+            drawing.label("met2.label", port, box[2] - half, y)
     return library
+
+
+def _middle(pins):
+    """Middle of the source and drain strips among the pins, or of all of them where there are none."""
+    chosen = [pin for pin in pins if pin.current] or pins
+    nodes = [node for pin in chosen for node in pin.nodes]
+    return (sum(x for x, _ in nodes) / len(nodes), sum(y for _, y in nodes) / len(nodes))
+
+
+def _edge_node(router, point):
+    """The grid node on the nearest edge of the grid to a point."""
+    i = min(max(round((point[0] - router.x0) / primitives.PITCH), 0), router.nx - 1)
+    j = min(max(round((point[1] - router.y0) / primitives.PITCH), 0), router.ny - 1)
+    sides = {"left": i, "right": router.nx - 1 - i, "bottom": j, "top": router.ny - 1 - j}
+    side = min(sides, key=lambda name: (sides[name], name))
+    i = {"left": 0, "right": router.nx - 1}.get(side, i)
+    j = {"bottom": 0, "top": router.ny - 1}.get(side, j)
+    return j * router.nx + i
+
+
+def _current_first(pins):
+    """Pins of each net with its source and drain strips first, nearest the middle of them first,
+    so that a port leaves from where the net's current flows."""
+    middle = {}
+    for pin in pins:
+        if pin.current:
+            middle.setdefault(pin.net, []).extend(pin.nodes)
+    for net, nodes in middle.items():
+        middle[net] = (sum(x for x, _ in nodes) / len(nodes), sum(y for _, y in nodes) / len(nodes))
+
+    def key(pin):
+        if pin.net not in middle:
+            return (1, 0.0)
+        cx, cy = middle[pin.net]
+        return (0 if pin.current else 1, min(abs(x - cx) + abs(y - cy) for x, y in pin.nodes))
+
+    return sorted(pins, key=key)
 
 
 def main(argv=None):

@@ -103,6 +103,7 @@ class Pin:
     """A piece of local interconnect of one net, reached by mcon at any of its nodes."""
     net: str
     nodes: list
+    current: bool = False
 
 
 def contact_rows(length, size=CONTACT, pitch=CONTACT_PITCH, margin=R["licon.5c"]):
@@ -235,7 +236,7 @@ class Chain:
             drawing.rect("li1", x0 + x - CONTACT / 2, y0 + self.li_low, x0 + x + CONTACT / 2, y0 + self.li_high)
             nodes = [(snap(x0 + x), y) for y in pitch_points(y0 + self.li_low + CONTACT / 2,
                                                              y0 + self.li_high - CONTACT / 2)]
-            pins.append(Pin(net, nodes))
+            pins.append(Pin(net, nodes, current=True))
 
         # gates and straps
         contacts = {"top": [], "bottom": []}

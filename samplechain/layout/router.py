@@ -16,6 +16,7 @@ CROWD = 15
 TRESPASS = 400
 HISTORY = 40
 FREE, MIXED = -1, -2
+SINK = -1
 
 
 class RoutingError(ValueError):
@@ -28,6 +29,8 @@ class Net:
     pins: list = field(default_factory=list)
     landings: list = field(default_factory=list)
     port: bool = False
+    # node nearest which the port should sit on the edge
+    toward: int = None
 
 
 @dataclass
@@ -42,10 +45,9 @@ class Router:
     """Grid router on met1 (horizontal first) and met2 (vertical first), entering pins of local interconnect
     by mcon. A net that finds no way tears up the nets in its way, which are routed again after it."""
 
-    def __init__(self, x0, y0, nx, ny, port_rows=None):
+    def __init__(self, x0, y0, nx, ny):
         self.x0, self.y0, self.nx, self.ny = x0, y0, nx, ny
         self.size = nx * ny
-        self.port_rows = port_rows if port_rows is not None else (0, ny - 1)
         self.nets = []
 
     def index(self, x, y):
@@ -187,6 +189,16 @@ class Router:
         crossed = set()
         tree = set(groups.pop(0)) if groups else set()
         first = True
+        # the port leaves from the first pin, which the caller puts where the net's current is
+        if net.port and tree:
+            path = self._search(number, tree, None, None, trial)
+            if path is None:
+                return None if trial else False
+            self._settle(number, path, trial, crossed)
+            if not trial:
+                self.ports[net.name] = self.point(path[-1])
+            tree = set(path)
+            first = False
         while groups:
             targets = {}
             for index, group in enumerate(groups):
@@ -202,13 +214,6 @@ class Router:
                 tree = {state for state in tree if state < 2 * self.size}
                 first = False
             tree |= set(path) | {state for state in group if state < 2 * self.size}
-        if net.port:
-            path = self._search(number, tree, None, None, trial)
-            if path is None:
-                return None if trial else False
-            self._settle(number, path, trial, crossed)
-            if not trial:
-                self.ports[net.name] = self.point(path[-1])
         return crossed if trial else True
 
     def _settle(self, number, path, trial, crossed):
@@ -240,12 +245,18 @@ class Router:
         access = self.access
         li_net = self.li_net
         mcon_count, via_count, mcons, vias = self.mcon_count, self.via_count, self.mcons, self.vias
-        port_rows = self.port_rows
+        last_column, last_row = nx - 1, ny - 1
         pinned = self.pinned
 
+        toward = self.nets[number].toward
         if targets is None:
+            aim_row, aim_column = divmod(toward, nx) if toward is not None else (None, None)
+
             def estimate(i, j):
-                return STEP * min(abs(j - row) for row in port_rows)
+                edge = min(i, last_column - i, j, last_row - j)
+                if aim_row is None:
+                    return STEP * edge
+                return STEP * max(edge, abs(i - aim_column) + abs(j - aim_row))
         else:
             def estimate(i, j):
                 best = None
@@ -282,8 +293,17 @@ class Router:
             if targets is not None:
                 if state in targets and previous[state] is not None:
                     return self._path(previous, state)
-            elif size <= state < li_base and (state - size) // nx in port_rows:
-                return self._path(previous, state)
+            elif state == SINK:
+                return self._path(previous, previous[SINK])
+            elif size <= state < li_base:
+                j, i = divmod(state - size, nx)
+                if i in (0, last_column) or j in (0, last_row):
+                    # the edge is reached; the port's cost grows with its distance from where it should sit
+                    extra = 0 if aim_row is None else STEP * (abs(i - aim_column) + abs(j - aim_row))
+                    if g + extra < cost.get(SINK, 1 << 60):
+                        cost[SINK] = g + extra
+                        previous[SINK] = state
+                        heapq.heappush(heap, (g + extra, g + extra, SINK))
             node = state % size
             j, i = divmod(node, nx)
             moves = []
@@ -293,8 +313,8 @@ class Router:
             else:
                 layer = 0 if state < size else 1
                 base = layer * size
-                horizontal = STEP if layer == M1 else ACROSS
-                vertical = ACROSS if layer == M1 else STEP
+                horizontal = ACROSS if layer == M1 else STEP
+                vertical = STEP if layer == M1 else ACROSS
                 if i > 0:
                     moves.append((base + node - 1, horizontal))
                 if i < nx - 1:
