@@ -368,3 +368,20 @@ def test_port_goes_to_the_nearest_edge():
     for point, node in (((0.3, 1.2), (0, 5)), ((4.2, 1.2), (19, 5)), ((2.0, 0.1), (9, 0)), ((2.0, 2.0), (9, 9))):
         j, i = divmod(cell._edge_node(router, point), router.nx)
         assert (i, j) == node
+
+
+def test_sense_pins_meet_the_net_only_at_its_port():
+    router = Router(0.0, 0.0, 30, 20)
+    column = lambda i, rows: [router.index(0.23 * i, 0.23 * j) for j in rows]
+    net = Net("X", pins=[column(10, range(5, 9)), column(20, range(5, 9))],
+              sense=[[router.index(0.23 * i, 0.23 * 15) for i in range(14, 17)]], port=True)
+    net.toward = router.index(0.0, 0.23 * 10)
+    router.add(net)
+    result = router.route()
+    assert cell.split_nets(router, result) == []
+    port = router.index(*result.ports["X"])
+    assert router.kept
+    close = {far for near in router._neighbourhood(port) for far in router._neighbourhood(near)}
+    rest = {node for layer in (0, 1) for node, owner in enumerate(result.owner[layer]) if owner == 0} - router.kept
+    for node in router.kept - close:
+        assert not set(router._neighbourhood(node)) & (rest - close)

@@ -672,6 +672,8 @@ def _reinforce(router, result, pins):
         if len(nodes) < 3 or len({node % router.nx for node in nodes}) != 1:
             continue
         column = sorted(nodes)
+        kept = {other for node in router.kept for other in router._neighbourhood(node)}
+        column = [node for node in column if node not in kept]
         owned = [index for index, node in enumerate(column) if result.owner[M1][node] == number]
         if not owned:
             continue
@@ -689,6 +691,7 @@ def _widen(router, result, numbers):
     """Grow the given nets by one node on met1 and met2 wherever no other net is near, and put vias
     wherever both layers of a net overlap, so that output and supply currents see less resistance."""
     nx = router.nx
+    kept = {other for node in router.kept for other in router._neighbourhood(node)}
     for number in numbers:
         for layer in (M1, M2):
             owner = result.owner[layer]
@@ -701,7 +704,7 @@ def _widen(router, result, numbers):
                               node - nx if j > 0 else -1, node + nx if j < router.ny - 1 else -1):
                     if other >= 0 and owner[other] == -1:
                         edge.add(other)
-            for node in sorted(edge):
+            for node in sorted(edge - kept):
                 if owner[node] == -1 and router.near[layer][node] in (-1, number):
                     router._take(layer, node, number)
     counts = [0] * router.size
@@ -788,11 +791,12 @@ def split_nets(router, result):
             join((M1, node), (M2, node))
     split = []
     for number, net in enumerate(router.nets):
-        for index, pin in enumerate(net.pins):
+        pins = net.pins + net.sense
+        for index, pin in enumerate(pins):
             for node in pin:
                 if result.mcons.get(node) == number and result.owner[M1][node] == number:
                     join(("pin", number, index), (M1, node))
-        pieces = {find(("pin", number, index)) for index in range(len(net.pins))}
+        pieces = {find(("pin", number, index)) for index in range(len(pins))}
         pieces |= {find((M2, group[0])) for group in net.landings}
         if net.port:
             port = result.ports.get(net.name)
@@ -847,8 +851,15 @@ def draw_cell(ports, instances, name, groups=()):
     ny = int(math.floor((box[3] - half - y0) / primitives.PITCH + 1e-6)) + 1
     router = Router(x0, y0, nx, ny)
     nets = {}
+    ringed = {pin.net for pin in pins if pin.ring}
+    carrying = {pin.net for pin in pins if pin.current}
     for pin in _current_first(pins):
-        nets.setdefault(pin.net, Net(pin.net)).pins.append([router.index(x, y) for x, y in pin.nodes])
+        net = nets.setdefault(pin.net, Net(pin.net))
+        nodes = [router.index(x, y) for x, y in pin.nodes]
+        if pin.net in ports and pin.net in carrying and pin.net not in ringed and not pin.current:
+            net.sense.append(nodes)
+        else:
+            net.pins.append(nodes)
     for net, pairs in landings.items():
         for nodes in pairs:
             nets.setdefault(net, Net(net)).landings.append([router.index(x, y) for x, y in nodes])

@@ -104,6 +104,7 @@ class Pin:
     net: str
     nodes: list
     current: bool = False
+    ring: bool = False
 
 
 def contact_rows(length, size=CONTACT, pitch=CONTACT_PITCH, margin=R["licon.5c"]):
@@ -328,7 +329,7 @@ def tap_ring(drawing, kind, x0, y0, x1, y1, net, strips=()):
     for x in (x0, x1):
         drawing.rect("li1", x - half_li, y0 - half_li, x + half_li, y1 + half_li)
         nodes |= {(snap(x), y) for y in pitch_points(y0, y1)}
-    return Pin(net, sorted(nodes))
+    return Pin(net, sorted(nodes), ring=True)
 
 
 def mim_frame(w, l):

@@ -31,6 +31,8 @@ class Net:
     port: bool = False
     # node nearest which the port should sit on the edge
     toward: int = None
+    # pins that carry no current, joined to the port apart from the rest (Kelvin)
+    sense: list = field(default_factory=list)
 
 
 @dataclass
@@ -91,7 +93,7 @@ class Router:
 
     def _span(self, number):
         net = self.nets[number]
-        nodes = [node for group in net.pins + net.landings for node in group]
+        nodes = [node for group in net.pins + net.sense + net.landings for node in group]
         if not nodes:
             return (0, number)
         xs = [node % self.nx for node in nodes]
@@ -111,9 +113,11 @@ class Router:
         self.li_net = {}
         self.access = [FREE] * size
         self.used = [set() for _ in self.nets]
+        # nodes of sense paths, which nothing may later widen into
+        self.kept = set()
         self.fixed = set()
         for number, net in enumerate(self.nets):
-            for index, pin in enumerate(net.pins):
+            for index, pin in enumerate(net.pins + net.sense):
                 for node in pin:
                     if node in self.li_net and self.li_net[node] != number:
                         raise RoutingError(f"pins of {net.name} and {self.nets[self.li_net[node]].name} share a node")
@@ -171,6 +175,7 @@ class Router:
                     counts[other] -= 1
         self.used[number] = {item for item in self.used[number] if item[0] == "metal" and (item[1], item[2]) in self.fixed}
         self.ports.pop(self.nets[number].name, None)
+        self.kept -= {node for kind, _, node in self.used[number]}
         for layer, nodes in touched.items():
             owner, near = self.owner[layer], self.near[layer]
             for node in nodes:
@@ -184,8 +189,11 @@ class Router:
     def _route_net(self, number, trial=False):
         """Route one net; a trial crosses other nets and gives back the nets it crossed, committing nothing."""
         net = self.nets[number]
+        kelvin = net.port and net.sense and not trial
         groups = [{2 * self.size + node for node in pin} for pin in net.pins]
         groups += [{self.size + node for node in group} for group in net.landings]
+        if not kelvin:
+            groups += [{2 * self.size + node for node in pin} for pin in net.sense]
         crossed = set()
         tree = set(groups.pop(0)) if groups else set()
         first = True
@@ -214,7 +222,36 @@ class Router:
                 tree = {state for state in tree if state < 2 * self.size}
                 first = False
             tree |= set(path) | {state for state in group if state < 2 * self.size}
+        if kelvin:
+            return self._sense(number, tree)
         return crossed if trial else True
+
+    def _sense(self, number, tree):
+        """Join each sense pin to the port node by a path of its own, clear of the rest of the net,
+        so that no current flows between the port and the point the pins sense; join it to the net
+        anywhere where there is no such path."""
+        net = self.nets[number]
+        port = self.index(*self.ports[net.name])
+        close = set(self._neighbourhood(port))
+        close = {far for near in close for far in self._neighbourhood(near)}
+        avoid = set()
+        for kind, layer, node in self.used[number]:
+            if kind == "metal":
+                avoid |= {layer * self.size + other for other in self._neighbourhood(node) if other not in close}
+        own = {self.size + port}
+        for pin in net.sense:
+            group = {2 * self.size + node for node in pin}
+            path = self._search(number, own, dict.fromkeys(group, 0), [self._box(group)], avoid=avoid)
+            if path is None:
+                path = self._search(number, tree, dict.fromkeys(group, 0), [self._box(group)])
+                if path is None:
+                    return False
+                tree |= set(path)
+            else:
+                own |= set(path)
+                self.kept |= {state % self.size for state in path if state < 2 * self.size}
+            self._commit(number, path)
+        return True
 
     def _settle(self, number, path, trial, crossed):
         if not trial:
@@ -236,7 +273,7 @@ class Router:
         ys = [node // self.nx for node in nodes]
         return (min(xs), min(ys), max(xs), max(ys))
 
-    def _search(self, number, sources, targets, boxes, trial=False):
+    def _search(self, number, sources, targets, boxes, trial=False, avoid=()):
         """A* from every state of the tree to the nearest target state, or to a port row when targets is None."""
         nx, ny, size = self.nx, self.ny, self.size
         li_base = 2 * size
@@ -270,6 +307,8 @@ class Router:
             """Extra cost of standing on a node, None where the net may not go."""
             n = near[layer][node]
             extra = history[layer][node]
+            if avoid and layer * size + node in avoid:
+                return None
             if n != FREE and n != number:
                 if not trial or pinned[layer][node] not in (FREE, number):
                     return None
