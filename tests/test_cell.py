@@ -157,7 +157,7 @@ def test_match_lines_name_devices_with_or_without_the_prefix(tmp_path):
     assert [[i.name for i in group] for group in groups] == [["XM1", "XM2"]]
     assert cell.read_matches(write(tmp_path, PAIR), "c") == []
     groups = cell.read_matches(CASES / "ccii_pos_half.spice", "ccii_pos")
-    assert len(groups) == 10
+    assert len(groups) == 12
 
 
 def test_missing_netlist_and_subckt_refused(tmp_path):

@@ -321,7 +321,8 @@ LATCHUP = min(RULES["lu.2"], RULES["lu.3"]) - 1.0
 WELL_GAP = primitives.to_pitch(primitives.TAP_WIDTH + primitives.TAPS_APART)
 # outer edge of a ring beyond its centre line: hvi around a p-tap, nwell around an n-tap
 RING_OUTER = {"n": primitives.TAP_WIDTH / 2 + RULES["difftap.22"], "p": primitives.TAP_WIDTH / 2 + primitives.WELL_ENCLOSURE}
-CAP_GAP = primitives.to_pitch(primitives.MIM_CLEAR)
+# the capacitors stand clear of the rings and wells, which keep the transistors further off
+CAP_GAP = primitives.to_pitch(RULES["m3.2"])
 SLACK = 0.01
 
 

@@ -58,7 +58,7 @@ TAP_WIDTH = R["licon.1"] + 2 * R["licon.7"]
 TAP_LI = R["licon.1"] + 2 * R["licon.5a"]
 TAP_IMPLANT = R["nsd.5a"]
 # diffusion and gate contacts kept this far from a tap
-TAP_CLEAR = max(R["difftap.20"], R["difftap.15b"], R["hvntm.6a"] + R["hvntm.3"])
+TAP_CLEAR = max(R["difftap.15b"], R["hvntm.6a"] + R["hvntm.3"])
 WELL_ENCLOSURE = R["difftap.19"]
 WELL_TO_PTAP = R["difftap.11"]
 # an n-tap in its well and a p-tap outside
