@@ -9,19 +9,21 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cells test clean
 
-all: build/cells/ccii_pos.spice build/gds/ccii_pos.gds
+CONVEYORS := ccii_pos ccii_neg
 
-build/cells/ccii_pos.spice: $(SOURCES) $(SPECS) $(wildcard benches/ccii*.sp)
+all: $(CONVEYORS:%=build/cells/%.spice) $(CONVEYORS:%=build/gds/%.gds)
+
+build/cells/%.spice: $(SOURCES) $(SPECS) benches/%_dc.sp benches/%_step.sp benches/%_noise.sp
 	@mkdir -p $(@D)
-	$(PYTHON) -m samplechain.conveyor $(SPEC) $@
+	$(PYTHON) -m samplechain.conveyor $(SPEC) $* $@
 
 # the gds is drawn from the committed netlist, which sign-off checks against the rebuilt one
-build/gds/ccii_pos.gds: cells/ccii_pos.spice $(SOURCES) $(LAYOUT_SOURCES)
+build/gds/%.gds: cells/%.spice $(SOURCES) $(LAYOUT_SOURCES)
 	@mkdir -p $(@D)
-	$(PYTHON) -m samplechain.layout.cell cells/ccii_pos.spice ccii_pos $@
+	$(PYTHON) -m samplechain.layout.cell cells/$*.spice $* $@
 
-cells: build/cells/ccii_pos.spice
-	cp build/cells/*.spice cells/
+cells: $(CONVEYORS:%=build/cells/%.spice)
+	cp $^ cells/
 
 test: all
 	$(PYTHON) -m pytest -q tests

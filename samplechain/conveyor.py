@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -21,30 +22,31 @@ FLOATING_LENGTH = 6.0
 HEADROOM_SHARE = 0.55
 # the floating sources run below the replica's current density, so 0.4 gives about 5 uA
 REPLICA_RATIO = 0.4
-MILLER_SIDE = 25.0
+# the inverting cell also drives the input buffer position, whose light dc load needs more compensation
+MILLER_SIDE = {"ccii_pos": 25.0, "ccii_neg": 30.0}
+# lengths of the triode resistors in series with the miller capacitors, pmos then nmos
+ZERO_LENGTHS = {"ccii_pos": (1.0, 2.0), "ccii_neg": (1.3, 2.6)}
 SIZING_CORNER = "ss_cold_low"
 RZ_CORNER = "ff_hot_high"
 RZ_MIN = 5e6
 # c of the filter at the design point; x is loaded by r1 = 1 / (w0 c)
 FILTER_CAPACITANCE = 12e-12
 
+CELLS = ("ccii_pos", "ccii_neg")
+# bench suffix and the figures the sizer reads from it
 BENCHES = {
-    "ccii": ("iq_ua",),
-    "ccii_step": ("overshoot_pct", "lag_deg"),
-    "ccii_noise": ("z_noise_narms",),
+    "dc": ("iq_ua",),
+    "step": ("overshoot_pct", "lag_deg"),
+    "noise": ("z_noise_narms",),
 }
 BENCH_FOLDER = Path(__file__).resolve().parents[1] / "benches"
 BENCH_FIGURES = tuple(figure for figures in BENCHES.values() for figure in figures)
-# row, bench figure, greatest value and the corners it holds at
-ROWS = (
-    ("ccii_pos_overshoot", "overshoot_pct", 10.0, tuple(spice.CORNERS)),
-    ("ccii_pos_lag", "lag_deg", 2.0, tuple(spice.CORNERS)),
-    ("ccii_pos_z_noise", "z_noise_narms", 4.0, tuple(spice.CORNERS)),
-    ("ccii_pos_iq", "iq_ua", 40.0, ("tt",)),
-)
+QUIESCENT_LIMIT = {"ccii_pos": 40.0, "ccii_neg": 45.0}
 # rows that stay open in signoff/pending, printed in the netlist rather than refused
 OPEN_ROWS = {
     "ccii_pos_lag": "the output stage at 5 uA sets the second pole near 20 MHz, so a 2 degree lag cannot meet the overshoot row",
+    "ccii_neg_lag": "as ccii_pos, with more compensation for the input buffer position",
+    "ccii_neg_z_noise": "the two mirrors add four devices at the output current, whose white noise alone nears the limit",
 }
 
 CONVEYOR_KEYS = {"bias_current", "window", "full_scale_current", "output_quiescent_current"}
@@ -53,6 +55,28 @@ FILTER_KEYS = {"f0_hz", "q", "vdd", "vdd_min"}
 
 class SizingError(ValueError):
     pass
+
+
+def check_cell(cell):
+    if cell not in CELLS:
+        raise SizingError(f"cell {cell!r} is not a conveyor; the sizer writes {' and '.join(CELLS)}")
+    return cell
+
+
+def rows(cell):
+    """Row, bench figure, greatest value and the corners it holds at."""
+    check_cell(cell)
+    every = tuple(spice.CORNERS)
+    return (
+        (f"{cell}_overshoot", "overshoot_pct", 10.0, every),
+        (f"{cell}_lag", "lag_deg", 2.0, every),
+        (f"{cell}_z_noise", "z_noise_narms", 4.0, every),
+        (f"{cell}_iq", "iq_ua", QUIESCENT_LIMIT[cell], ("tt",)),
+    )
+
+
+def open_row(row):
+    return row in OPEN_ROWS
 
 
 @dataclass
@@ -129,7 +153,8 @@ def output_width(kind, current, budget, workdir):
     raise SizingError(f"no {kind}-type output device up to 32 fingers holds {current * 1e6:.0f} uA in {budget:.3f} V")
 
 
-def size(spec, workdir):
+def size(spec, workdir, cell="ccii_pos"):
+    check_cell(cell)
     conveyor = spec["conveyor"]
     budget = headroom(spec)
     peak = conveyor["full_scale_current"] + conveyor["output_quiescent_current"]
@@ -137,6 +162,10 @@ def size(spec, workdir):
     wp = output_width("p", peak, budget, Path(workdir) / "pout")
     nfn, nfp = round(wn / FINGER_WIDTH), round(wp / FINGER_WIDTH)
     wn_replica, wp_replica = REPLICA_RATIO * wn, REPLICA_RATIO * wp
+
+    # the inverting cell turns each copy round in a cascoded mirror of the other type
+    inverting = cell == "ccii_neg"
+    source_copy, sink_copy = ("MIN", "MIP") if inverting else ("Z", "Z")
 
     def n(name, d, g, s, w, l, nf=1):
         return Device(name, (d, g, s, "VSS"), NFET, w, l, nf)
@@ -191,18 +220,30 @@ def size(spec, workdir):
             n("MNO", "XN", "NG", "VSS", wn, COPY_LENGTH, nfn),
             n("MNOC", "X", "VCN", "XN", wn, NMOS_CASCODE_LENGTH, nfn),
             p("MPZ", "ZP", "PG", "VDD", wp, COPY_LENGTH, nfp),
-            p("MPZC", "Z", "VCP", "ZP", wp / 2, PMOS_CASCODE_LENGTH, nfp),
+            p("MPZC", source_copy, "VCP", "ZP", wp / 2, PMOS_CASCODE_LENGTH, nfp),
             n("MNZ", "ZN", "NG", "VSS", wn, COPY_LENGTH, nfn),
-            n("MNZC", "Z", "VCN", "ZN", wn, NMOS_CASCODE_LENGTH, nfn),
+            n("MNZC", sink_copy, "VCN", "ZN", wn, NMOS_CASCODE_LENGTH, nfn),
         ],
         # triode devices in series with the miller capacitors move the right-half-plane zero
         "miller": [
-            p("MRP", "PGR", "VSS", "PG", 1.3, 1),
-            n("MRN", "NGR", "VDD", "NG", 1, 2),
-            Device("CP", ("PGR", "X"), MIM, MILLER_SIDE, MILLER_SIDE),
-            Device("CN", ("NGR", "X"), MIM, MILLER_SIDE, MILLER_SIDE),
+            p("MRP", "PGR", "VSS", "PG", 1.3, ZERO_LENGTHS[cell][0]),
+            n("MRN", "NGR", "VDD", "NG", 1, ZERO_LENGTHS[cell][1]),
+            Device("CP", ("PGR", "X"), MIM, MILLER_SIDE[cell], MILLER_SIDE[cell]),
+            Device("CN", ("NGR", "X"), MIM, MILLER_SIDE[cell], MILLER_SIDE[cell]),
         ],
     }
+    if inverting:
+        # wide-swing mirrors: the bottom gates hang on the input cascode's drain
+        groups["z mirrors"] = [
+            n("MNM", "MNI", "MIN", "VSS", wn, COPY_LENGTH, nfn),
+            n("MNMC", "MIN", "VCN", "MNI", wn, NMOS_CASCODE_LENGTH, nfn),
+            n("MNZM", "MNO2", "MIN", "VSS", wn, COPY_LENGTH, nfn),
+            n("MNZMC", "Z", "VCN", "MNO2", wn, NMOS_CASCODE_LENGTH, nfn),
+            p("MPM", "MPI", "MIP", "VDD", wp, COPY_LENGTH, nfp),
+            p("MPMC", "MIP", "VCP", "MPI", wp / 2, PMOS_CASCODE_LENGTH, nfp),
+            p("MPZM", "MPO2", "MIP", "VDD", wp, COPY_LENGTH, nfp),
+            p("MPZMC", "Z", "VCP", "MPO2", wp / 2, PMOS_CASCODE_LENGTH, nfp),
+        ]
     return groups
 
 
@@ -221,6 +262,17 @@ MATCHED = (
     ("MPF", "MPAB"),
     ("MNF", "MNAB"),
 )
+MIRRORS = (
+    ("MNM", "MNZM"),
+    ("MNMC", "MNZMC"),
+    ("MPM", "MPZM"),
+    ("MPMC", "MPZMC"),
+)
+
+
+def matched(groups):
+    names = {device.name for group in groups.values() for device in group}
+    return MATCHED + tuple(pair for pair in MIRRORS if set(pair) <= names)
 
 
 def quiescent_expression(groups):
@@ -234,7 +286,9 @@ def quiescent_expression(groups):
 
     pb = bias * ratio("MNS1", "MNB")
     pmos = sum(ratio(name, "MPB") for name in ("MPT", "MPS2", "MPS3", "MP3", "MP4"))
-    return pb * (1 + pmos) + bias * (ratio("MNS2", "MNB") + ratio("MNS3", "MNB")) + 2 * output, (bias, output)
+    # output and z copy branches, and two more through the mirrors of the inverting cell
+    branches = 4 if "MNZM" in devices else 2
+    return pb * (1 + pmos) + bias * (ratio("MNS2", "MNB") + ratio("MNS3", "MNB")) + branches * output, (bias, output)
 
 
 def predicted_quiescent(spec, groups):
@@ -243,20 +297,21 @@ def predicted_quiescent(spec, groups):
     return float(expression.subs({bias: conveyor["bias_current"], output: conveyor["output_quiescent_current"]}))
 
 
-def netlist(spec_path, groups, quiescent):
+def netlist(spec_path, groups, quiescent, cell="ccii_pos"):
+    check_cell(cell)
     expression, _ = quiescent_expression(groups)
     lines = [f"* generated by samplechain.conveyor from {spec_path}; edit the generator, not this file",
              f"* predicted quiescent current at tt: {expression} = {quiescent * 1e6:.1f} uA",
-             ".subckt ccii_pos Y X Z IB VDD VSS"]
+             f".subckt {cell} Y X Z IB VDD VSS"]
     for group, devices in groups.items():
         lines.append(f"* {group}")
         lines.extend(device.line() for device in devices)
-    lines.extend(f"* match {' '.join(group)}" for group in MATCHED)
-    lines.append(".ends ccii_pos")
+    lines.extend(f"* match {' '.join(group)}" for group in matched(groups))
+    lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
 
 
-def output_resistance(text, spec, workdir):
+def output_resistance(text, spec, workdir, cell="ccii_pos"):
     """Least Z output resistance over the two halves of the Z window, at RZ_CORNER."""
     vcm = common_mode(spec)
     window = spec["conveyor"]["window"]
@@ -264,7 +319,7 @@ def output_resistance(text, spec, workdir):
     deck = (f"z output resistance\n{spice.header(RZ_CORNER)}{text}"
             f"vdd vdd 0 {{vdd}}\nib vdd ib {spec['conveyor']['bias_current']:g}\n"
             f"vy y 0 {vcm:g}\nrl x r {1 / (2 * math.pi * spec['filter']['f0_hz'] * FILTER_CAPACITANCE):.4g}\nvr r 0 {vcm:g}\n"
-            f"vz z 0 {vcm:g}\nxdut y x z ib vdd 0 ccii_pos\n"
+            f"vz z 0 {vcm:g}\nxdut y x z ib vdd 0 {check_cell(cell)}\n"
             f".control\ndc vz {low:g} {high:g} {window:g}\n"
             f"let rz_low = -{window:g} / (i(vz)[1] - i(vz)[0])\n"
             f"let rz_high = -{window:g} / (i(vz)[2] - i(vz)[1])\n"
@@ -279,10 +334,12 @@ def check_output_resistance(rz):
     return rz
 
 
-def characterise(text, workdir):
-    """Figures of the ccii benches on the schematic at every corner."""
+def characterise(text, workdir, cell="ccii_pos"):
+    """Figures of the cell's benches on the schematic at every corner."""
+    check_cell(cell)
     figures = {corner: {} for corner in spice.CORNERS}
-    for bench, names in BENCHES.items():
+    for suffix, names in BENCHES.items():
+        bench = f"{cell}_{suffix}"
         path = BENCH_FOLDER / f"{bench}.sp"
         if not path.is_file():
             raise SizingError(f"bench {path} is missing")
@@ -293,10 +350,10 @@ def characterise(text, workdir):
     return figures
 
 
-def misses(figures):
+def misses(figures, cell="ccii_pos"):
     """Each row over its limit, with the worst corner and its value."""
     found = []
-    for row, figure, limit, corners in ROWS:
+    for row, figure, limit, corners in rows(cell):
         values = []
         for corner in corners:
             if corner not in figures or figure not in figures[corner]:
@@ -311,25 +368,26 @@ def misses(figures):
     return found
 
 
-def check_rows(figures):
+def check_rows(figures, cell="ccii_pos"):
     """Refuse a design that misses a row not listed as open; return the open misses."""
-    found = misses(figures)
-    refused = [miss for miss in found if miss[0] not in OPEN_ROWS]
+    found = misses(figures, cell)
+    refused = [miss for miss in found if not open_row(miss[0])]
     if refused:
         row, figure, worst, corner, limit = refused[0]
         raise SizingError(f"row {row}: {figure} {worst:.3g} at {corner} is over {limit:g}")
-    return [miss for miss in found if miss[0] in OPEN_ROWS]
+    return [miss for miss in found if open_row(miss[0])]
 
 
-def write_cell(spec_path, out, workdir="build/sizing"):
+def write_cell(spec_path, out, cell="ccii_pos", workdir="build/sizing"):
     spec = load_spec(spec_path)
-    groups = size(spec, workdir)
+    workdir = Path(workdir) / check_cell(cell)
+    groups = size(spec, workdir, cell)
     quiescent = predicted_quiescent(spec, groups)
-    draft = netlist(Path(spec_path).as_posix(), groups, quiescent)
-    rz = check_output_resistance(output_resistance(draft, spec, Path(workdir) / "rz"))
-    figures = characterise(draft, Path(workdir) / "bench")
+    draft = netlist(Path(spec_path).as_posix(), groups, quiescent, cell)
+    rz = check_output_resistance(output_resistance(draft, spec, workdir / "rz", cell))
+    figures = characterise(draft, workdir / "bench", cell)
     notes = [f"* least z output resistance at {RZ_CORNER}: {rz / 1e6:.0f} MOhm"]
-    for row, figure, worst, corner, limit in check_rows(figures):
+    for row, figure, worst, corner, limit in check_rows(figures, cell):
         notes.append(f"* open row {row}: {figure} {worst:.2f} at {corner}, limit {limit:g}")
     text = draft.replace("\n.subckt", "\n" + "\n".join(notes) + "\n.subckt", 1)
     out = Path(out)
@@ -338,30 +396,41 @@ def write_cell(spec_path, out, workdir="build/sizing"):
     return groups
 
 
+def subcircuit(text):
+    """The conveyor that a netlist defines, from its .subckt line."""
+    names = re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
+    if len(names) != 1:
+        raise SizingError(f"a conveyor netlist defines one subcircuit, this one {len(names)}")
+    return check_cell(names[0])
+
+
 def report(netlist_path, workdir="build/characterise"):
     """Bench figures of a netlist at every corner, for comparing compensation attempts."""
     path = Path(netlist_path)
     if not path.is_file():
         raise SizingError(f"{path}: no such netlist")
-    figures = characterise(path.read_text(), Path(workdir) / path.stem)
+    text = path.read_text()
+    cell = subcircuit(text)
+    figures = characterise(text, Path(workdir) / path.stem, cell)
     lines = [f"{corner:12s} " + " ".join(f"{name}={values[name]:.4g}" for name in BENCH_FIGURES)
              for corner, values in figures.items()]
     lines += [f"over: {row} {figure} {worst:.3g} at {corner}, limit {limit:g}"
-              for row, figure, worst, corner, limit in misses(figures)]
+              for row, figure, worst, corner, limit in misses(figures, cell)]
     return "\n".join(lines)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m samplechain.conveyor SPEC OUT.spice\n"
-              "       python3 -m samplechain.conveyor --characterise NETLIST", file=sys.stderr)
+    usage = ("usage: python3 -m samplechain.conveyor SPEC CELL OUT.spice\n"
+             "       python3 -m samplechain.conveyor --characterise NETLIST")
+    if not (len(argv) == 2 and argv[0] == "--characterise") and not (len(argv) == 3 and argv[0] != "--characterise"):
+        print(usage, file=sys.stderr)
         return 2
     try:
         if argv[0] == "--characterise":
             print(report(argv[1]))
         else:
-            write_cell(argv[0], argv[1])
+            write_cell(argv[0], argv[2], argv[1])
     except (ValueError, OSError, spice.SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -1,12 +1,13 @@
-ccii_pos characterisation: z output noise current
-.param vcm=1.5 rload=13.3k
+ccii_pos characterisation: z output noise current at the filter positions
+.param vcm=1.5 r1=13.26k
 
-* z noise current: x loaded by r1, z held at vcm and read through vz
+* x2 and x4 both drive 13.26 kOhm (r1 = r3), so one instance holds both positions;
+* z is held at vcm and its current read through vz
 vdd vdd 0 {vdd}
 ib vdd ib 10u
 vy y 0 dc {vcm} ac 1
 vr r 0 {vcm}
-rl x r {rload}
+rl x r {r1}
 vz z 0 {vcm}
 hz zn 0 vz 1
 x y x z ib vdd 0 ccii_pos

@@ -1,0 +1,80 @@
+ccii_neg characterisation: step response, phase lag and x capacitance at the filter positions
+.param vcm=1.5 r2=18.76k r3=13.26k riso=10k csensor=1p rsensor=10meg cwire=0.3p vstep=0.05
+
+* x0 (input buffer ccii0) reaches the sensor through the isolation resistor,
+* x1 (summer ccii1) drives r3 and x3 (integrator ccii3) drives r2, each with its wiring
+vdd vdd 0 {vdd}
+ib0 vdd ib0 10u
+ib1 vdd ib1 10u
+ib3 vdd ib3 10u
+vy y 0 dc {vcm} ac 1 pulse({vcm} {vcm+vstep} 1u 1n 1n 2u 4u)
+vr r 0 {vcm}
+ri0 x0 s0 {riso}
+cs0 s0 0 {csensor}
+rs0 s0 r {rsensor}
+vz0 z0 0 {vcm}
+x0 y x0 z0 ib0 vdd 0 ccii_neg
+rl1 x1 r {r3}
+cl1 x1 0 {cwire}
+vz1 z1 0 {vcm}
+x1 y x1 z1 ib1 vdd 0 ccii_neg
+rl3 x3 r {r2}
+cl3 x3 0 {cwire}
+vz3 z3 0 {vcm}
+x3 y x3 z3 ib3 vdd 0 ccii_neg
+
+* cx: x loaded by r3 alone, its conveyed current read at z
+ibc vdd ibc 10u
+rlc xc r {r3}
+vzc zc 0 {vcm}
+xc y xc zc ibc vdd 0 ccii_neg
+
+* k at 1 MHz: unit current forced into x, y still
+ibk vdd ibk 10u
+vyk yk 0 {vcm}
+ixk 0 xk dc 0 ac 1
+vzk zk 0 {vcm}
+xk yk xk zk ibk vdd 0 ccii_neg
+
+.control
+set numdgt=8
+option reltol=1e-6 abstol=1e-14 vntol=1e-9
+
+* a response still ringing 1.5 us after the step counts its late swing as overshoot
+tran 2n 3u
+foreach x x0 x1 x3
+  meas tran vstart find v($x) at=0.99u
+  meas tran vpeak max v($x) from=1u to=3u
+  meas tran vfinal avg v($x) from=2.5u to=2.9u
+  meas tran vlate_max max v($x) from=2.5u to=2.9u
+  meas tran vlate_min min v($x) from=2.5u to=2.9u
+  let overshoot = 100 * max(vpeak - vfinal, vlate_max - vlate_min) / (vfinal - vstart)
+  set overshoot_$x = "$&overshoot"
+end
+let overshoot_x0 = $overshoot_x0
+let overshoot_x1 = $overshoot_x1
+let overshoot_x3 = $overshoot_x3
+let overshoot_pct = max(overshoot_x0, max(overshoot_x1, overshoot_x3))
+print overshoot_x0
+print overshoot_x1
+print overshoot_x3
+print overshoot_pct
+
+ac lin 1 1meg 1meg
+let lag_x0 = -180 / pi * ph(v(x0))
+let lag_x1 = -180 / pi * ph(v(x1))
+let lag_x3 = -180 / pi * ph(v(x3))
+let lag_deg = max(lag_x0, max(lag_x1, lag_x3))
+print lag_x0
+print lag_x1
+print lag_x3
+print lag_deg
+
+* x admittance over the conveyed transfer leaves 1 / r3 + j w cx
+let kac = -i(vzk)
+let yx = i(vzc) / v(xc) / kac
+let cx_pf = imag(yx) / (2 * pi * 1meg) * 1e12
+print cx_pf
+
+.endc
+.end
