@@ -16,7 +16,8 @@ CROWD = 15
 TRESPASS = 400
 HISTORY = 40
 FREE, MIXED = -1, -2
-SINK = -1
+# the state that every edge node of a port search leads to
+SINK = -3
 
 
 class RoutingError(ValueError):
@@ -44,8 +45,8 @@ class Result:
 
 
 class Router:
-    """Grid router on met1 (horizontal first) and met2 (vertical first), entering pins of local interconnect
-    by mcon. A net that finds no way tears up the nets in its way, which are routed again after it."""
+    """Grid router on met1 (vertical first, along the source and drain strips) and met2 (horizontal first),
+    entering pins of local interconnect by mcon. A net that finds no way tears up the nets in its way, which are routed again after it."""
 
     def __init__(self, x0, y0, nx, ny):
         self.x0, self.y0, self.nx, self.ny = x0, y0, nx, ny
