@@ -7,9 +7,9 @@ LAYOUT_SOURCES := $(wildcard samplechain/layout/*.py)
 SPECS := $(wildcard specs/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells test clean
+.PHONY: all cells tables test clean
 
-all: build/cells/ccii_pos.spice build/gds/ccii_pos.gds
+all: build/cells/ccii_pos.spice build/gds/ccii_pos.gds build/tables/gmid.csv
 
 build/cells/ccii_pos.spice: $(SOURCES) $(SPECS) $(wildcard benches/ccii*.sp)
 	@mkdir -p $(@D)
@@ -22,6 +22,13 @@ build/gds/ccii_pos.gds: cells/ccii_pos.spice $(SOURCES) $(LAYOUT_SOURCES)
 
 cells: build/cells/ccii_pos.spice
 	cp build/cells/*.spice cells/
+
+build/tables/gmid.csv: samplechain/gmid.py samplechain/spice.py samplechain/kit.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m samplechain.gmid $@
+
+tables: build/tables/gmid.csv
+	cp build/tables/gmid.csv samplechain/tables/
 
 test: all
 	$(PYTHON) -m pytest -q tests

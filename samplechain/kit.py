@@ -191,3 +191,10 @@ RULES = {
     "lu.2": 15.0,
     "lu.3": 15.0,
 }
+
+
+# gm/id tables
+TRANSISTORS = DEVICES[:2]
+TABLE_LENGTHS = (1.0, 2.0, 3.0, 6.0, 8.0, 16.0)
+TABLE_COLUMNS = ("device", "corner", "length_um", "density_a_per_um", "vgs_v", "gm_id_per_v", "vdsat_v",
+                 "gds_id_per_v", "sid_1khz_a2_per_hz_um", "sid_1mhz_a2_per_hz_um")
