@@ -1,3 +1,12 @@
+import functools
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from samplechain import spice
+
 KIT = "sky130"
 PDK_PATH = "/opt/pdk/sky130A"
 GRID = 0.005
@@ -198,3 +207,186 @@ TRANSISTORS = DEVICES[:2]
 TABLE_LENGTHS = (1.0, 2.0, 3.0, 6.0, 8.0, 16.0)
 TABLE_COLUMNS = ("device", "corner", "length_um", "density_a_per_um", "vgs_v", "gm_id_per_v", "vdsat_v",
                  "gds_id_per_v", "sid_1khz_a2_per_hz_um", "sid_1mhz_a2_per_hz_um")
+TABLE_PATH = Path(__file__).resolve().parent / "tables" / "gmid.csv"
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    vgs: float
+    gm: float
+    gds: float
+    vdsat: float
+    noise_1khz: float
+    noise_1mhz: float
+
+
+@dataclass(frozen=True)
+class Curve:
+    name: str
+    density: numpy.ndarray
+    vgs: numpy.ndarray
+    gm_id: numpy.ndarray
+    vdsat: numpy.ndarray
+    gds_id: numpy.ndarray
+    sid_1khz: numpy.ndarray
+    sid_1mhz: numpy.ndarray
+
+    def position(self, density):
+        low, high = self.density[0], self.density[-1]
+        if not (math.isfinite(density) and low * (1 - 1e-9) <= density <= high * (1 + 1e-9)):
+            raise KitError(f"current density {density:.4g} A/um is outside {low:.4g} to {high:.4g} A/um "
+                           f"for {self.name}")
+        return math.log(density)
+
+    def at(self, density, values, logarithmic=True):
+        x = self.position(density)
+        grid = numpy.log(self.density)
+        if logarithmic:
+            return math.exp(numpy.interp(x, grid, numpy.log(values)))
+        return float(numpy.interp(x, grid, values))
+
+    def crossing(self, values, limit):
+        # largest density whose value stays within the limit, found on the log-log segments
+        inside = numpy.nonzero(values <= limit)[0]
+        if len(inside) == 0:
+            return None
+        index = inside[-1]
+        if index == len(values) - 1:
+            return float(self.density[index])
+        share = math.log(limit / values[index]) / math.log(values[index + 1] / values[index])
+        return float(self.density[index] * (self.density[index + 1] / self.density[index]) ** share)
+
+
+class GmIdTable:
+    def __init__(self, curves):
+        self.curves = curves
+
+    def curve(self, device, corner, length):
+        if device not in TRANSISTORS:
+            raise KitError(f"device {device!r} has no gm/ID table, only {', '.join(TRANSISTORS)}")
+        if corner not in spice.CORNERS:
+            raise KitError(f"unknown corner {corner!r}, the table holds {', '.join(spice.CORNERS)}")
+        if length not in TABLE_LENGTHS:
+            raise KitError(f"length {length!r} um is not in the gm/ID table "
+                           f"({', '.join(f'{value:g}' for value in TABLE_LENGTHS)} um)")
+        return self.curves[device, corner, float(length)]
+
+    def operating_point(self, device, corner, length, width, current):
+        curve = self.curve(device, corner, length)
+        if not (width > 0 and current > 0 and math.isfinite(width) and math.isfinite(current)):
+            raise KitError(f"width {width!r} um and current {current!r} A must be positive")
+        density = current / width
+        return OperatingPoint(vgs=curve.at(density, curve.vgs, logarithmic=False),
+                              gm=curve.at(density, curve.gm_id) * current,
+                              gds=curve.at(density, curve.gds_id) * current,
+                              vdsat=curve.at(density, curve.vdsat),
+                              noise_1khz=curve.at(density, curve.sid_1khz) * width,
+                              noise_1mhz=curve.at(density, curve.sid_1mhz) * width)
+
+    def largest_density(self, device, corner, length, vdsat_max):
+        curve = self.curve(device, corner, length)
+        density = curve.crossing(curve.vdsat, vdsat_max)
+        if density is None:
+            raise KitError(f"no current density of {curve.name} holds vdsat within {vdsat_max:.4g} V "
+                           f"(least {curve.vdsat.min():.4g} V)")
+        return density
+
+    def flicker_width(self, device, corner, length, current, noise_max):
+        curve = self.curve(device, corner, length)
+        if not (current > 0 and noise_max > 0):
+            raise KitError(f"current {current!r} A and noise {noise_max!r} A^2/Hz must be positive")
+
+        # the 1 khz drain noise of a device carrying the current falls with its width
+        density = curve.crossing(curve.sid_1khz * current / curve.density, noise_max)
+        if density is None:
+            raise KitError(f"no width of {curve.name} brings the 1 kHz drain noise of {current:.4g} A "
+                           f"under {noise_max:.4g} A^2/Hz")
+        return current / density
+
+    def flicker_area(self, device, corner, current, noise_max, vdsat_max=None):
+        choices = []
+        for length in TABLE_LENGTHS:
+            try:
+                width = self.flicker_width(device, corner, length, current, noise_max)
+                if vdsat_max is not None:
+                    width = max(width, current / self.largest_density(device, corner, length, vdsat_max))
+                point = self.operating_point(device, corner, length, width, current)
+            except KitError:
+                continue
+            if point.noise_1khz <= noise_max * (1 + 1e-9) and (
+                    vdsat_max is None or point.vdsat <= vdsat_max * (1 + 1e-9)):
+                choices.append((width, length))
+        if not choices:
+            raise KitError(f"no length of {device} at {corner} brings the 1 kHz drain noise of {current:.4g} A "
+                           f"under {noise_max:.4g} A^2/Hz" + ("" if vdsat_max is None else
+                                                             f" with vdsat within {vdsat_max:.4g} V"))
+        return min(choices, key=lambda choice: choice[0] * choice[1])
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"gm/ID table not found: {path}")
+    rows = {}
+    header = None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = [field.strip() for field in line.split(",")]
+        if header is None:
+            if tuple(fields) != TABLE_COLUMNS:
+                raise KitError(f"{path}:{number}: header is not {','.join(TABLE_COLUMNS)}")
+            header = fields
+            continue
+        if len(fields) != len(TABLE_COLUMNS):
+            raise KitError(f"{path}:{number}: {len(fields)} columns, expected {len(TABLE_COLUMNS)}")
+        device, corner = fields[:2]
+        if device not in TRANSISTORS or corner not in spice.CORNERS:
+            raise KitError(f"{path}:{number}: unknown device {device!r} or corner {corner!r}")
+        try:
+            numbers = [float(field) for field in fields[2:]]
+        except ValueError:
+            raise KitError(f"{path}:{number}: a field is not a number") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise KitError(f"{path}:{number}: a field is not finite")
+        if numbers[0] not in TABLE_LENGTHS:
+            raise KitError(f"{path}:{number}: length {fields[2]} um is not a table length")
+        if min(numbers[1], *numbers[3:]) <= 0:
+            raise KitError(f"{path}:{number}: density, gm/ID, vdsat, gds/ID and noise must be positive")
+        rows.setdefault((device, corner, numbers[0]), []).append(numbers[1:])
+    if header is None:
+        raise KitError(f"{path}: no header line")
+
+    curves = {}
+    for device in TRANSISTORS:
+        for corner in spice.CORNERS:
+            for length in TABLE_LENGTHS:
+                name = f"{device} at {corner}, L = {length:g} um"
+                if len(rows.get((device, corner, length), ())) < 2:
+                    raise KitError(f"{path}: fewer than two rows for {name}")
+                data = numpy.array(sorted(rows[device, corner, length]))
+                if numpy.any(numpy.diff(data[:, 0]) <= 0):
+                    raise KitError(f"{path}: repeated current density for {name}")
+                curves[device, corner, length] = Curve(name, *data.T)
+    return GmIdTable(curves)
+
+
+@functools.cache
+def gmid_table():
+    return read_table(TABLE_PATH)
+
+
+def operating_point(device, corner, length, width, current):
+    return gmid_table().operating_point(device, corner, length, width, current)
+
+
+def largest_density(device, corner, length, vdsat_max):
+    return gmid_table().largest_density(device, corner, length, vdsat_max)
+
+
+def flicker_width(device, corner, length, current, noise_max):
+    return gmid_table().flicker_width(device, corner, length, current, noise_max)
+
+
+def flicker_area(device, corner, current, noise_max, vdsat_max=None):
+    return gmid_table().flicker_area(device, corner, current, noise_max, vdsat_max)
