@@ -7,13 +7,14 @@ LAYOUT_SOURCES := $(wildcard samplechain/layout/*.py)
 SPECS := $(wildcard specs/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells test clean
+.PHONY: all cells tables test clean
 
 CONVEYORS := ccii_pos ccii_neg
 
-all: $(CONVEYORS:%=build/cells/%.spice) $(CONVEYORS:%=build/gds/%.gds)
+all: $(CONVEYORS:%=build/cells/%.spice) $(CONVEYORS:%=build/gds/%.gds) build/tables/gmid.csv
 
-build/cells/%.spice: $(SOURCES) $(SPECS) benches/%_dc.sp benches/%_step.sp benches/%_noise.sp
+# the sizer reads the committed gm/ID table, which sign-off checks against the rebuilt one
+build/cells/%.spice: $(SOURCES) $(SPECS) samplechain/tables/gmid.csv benches/%_dc.sp benches/%_step.sp benches/%_noise.sp
 	@mkdir -p $(@D)
 	$(PYTHON) -m samplechain.conveyor $(SPEC) $* $@
 
@@ -24,6 +25,13 @@ build/gds/%.gds: cells/%.spice $(SOURCES) $(LAYOUT_SOURCES)
 
 cells: $(CONVEYORS:%=build/cells/%.spice)
 	cp $^ cells/
+
+build/tables/gmid.csv: samplechain/gmid.py samplechain/spice.py samplechain/kit.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m samplechain.gmid $@
+
+tables: build/tables/gmid.csv
+	cp build/tables/gmid.csv samplechain/tables/
 
 test: all
 	$(PYTHON) -m pytest -q tests
