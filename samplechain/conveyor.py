@@ -7,7 +7,7 @@ from pathlib import Path
 
 import sympy
 
-from samplechain import spice
+from samplechain import kit, spice
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -132,25 +132,15 @@ def headroom(spec):
     return budget
 
 
-def saturation_voltage(kind, width, length, current, workdir):
-    fingers = max(1, round(width / FINGER_WIDTH))
+def output_width(kind, current, budget, corner=None):
+    """Least whole-finger width whose saturation voltage at the peak current fits its share of the headroom."""
     model = NFET if kind == "n" else PFET
-    if kind == "n":
-        device = f"xm gate gate 0 0 {model} w={width:g} l={length:g} nf={fingers}\nib 0 gate {current:g}"
-    else:
-        device = f"xm gate gate vdd vdd {model} w={width:g} l={length:g} nf={fingers}\nib gate 0 {current:g}"
-    deck = (f"device saturation voltage\n{spice.header(SIZING_CORNER)}vdd vdd 0 {{vdd}}\n{device}\n"
-            f".control\nop\nlet vdsat = abs(@m.xm.m{model}[vdsat])\nprint vdsat\n.endc\n.end\n")
-    return spice.run(deck, workdir, ["vdsat"])["vdsat"]
-
-
-def output_width(kind, current, budget, workdir):
-    for fingers in range(1, 33):
-        width = fingers * FINGER_WIDTH
-        vdsat = saturation_voltage(kind, width, COPY_LENGTH, current, Path(workdir) / f"{kind}{fingers}")
-        if vdsat <= HEADROOM_SHARE * budget:
-            return width
-    raise SizingError(f"no {kind}-type output device up to 32 fingers holds {current * 1e6:.0f} uA in {budget:.3f} V")
+    corner = corner or SIZING_CORNER
+    density = kit.largest_density(model, corner, COPY_LENGTH, HEADROOM_SHARE * budget)
+    fingers = max(1, math.ceil(current / density / FINGER_WIDTH - 1e-9))
+    if fingers > 32:
+        raise SizingError(f"no {kind}-type output device up to 32 fingers holds {current * 1e6:.0f} uA in {budget:.3f} V")
+    return fingers * FINGER_WIDTH
 
 
 def size(spec, workdir, cell="ccii_pos"):
@@ -158,8 +148,8 @@ def size(spec, workdir, cell="ccii_pos"):
     conveyor = spec["conveyor"]
     budget = headroom(spec)
     peak = conveyor["full_scale_current"] + conveyor["output_quiescent_current"]
-    wn = output_width("n", peak, budget, Path(workdir) / "nout")
-    wp = output_width("p", peak, budget, Path(workdir) / "pout")
+    wn = output_width("n", peak, budget)
+    wp = output_width("p", peak, budget)
     nfn, nfp = round(wn / FINGER_WIDTH), round(wp / FINGER_WIDTH)
     wn_replica, wp_replica = REPLICA_RATIO * wn, REPLICA_RATIO * wp
 

@@ -1,3 +1,4 @@
+import cmath
 import math
 import re
 from pathlib import Path
@@ -32,8 +33,20 @@ def sized(tmp_path_factory):
     path = folder / "spec.toml"
     path.write_text(SPEC)
     out = folder / "ccii_pos.spice"
-    groups = conveyor.write_cell(path, out, folder / "work")
+    groups = conveyor.write_cell(path, out, "ccii_pos", folder / "work")
     return conveyor.load_spec(path), groups, out, folder
+
+
+@pytest.fixture(scope="module")
+def inverting(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("inverting")
+    path = folder / "spec.toml"
+    path.write_text(SPEC)
+    spec = conveyor.load_spec(path)
+    groups = conveyor.size(spec, folder, "ccii_neg")
+    out = folder / "ccii_neg.spice"
+    out.write_text(conveyor.netlist("spec.toml", groups, conveyor.predicted_quiescent(spec, groups), "ccii_neg"))
+    return spec, groups, out, folder
 
 
 def test_spec_loads(tmp_path):
@@ -71,19 +84,45 @@ def test_headroom_just_inside_and_past():
         conveyor.headroom(spec)
 
 
-def test_output_width_takes_first_width_within_share(monkeypatch, tmp_path):
-    budget = 0.4
-    limit = conveyor.HEADROOM_SHARE * budget
-    # 1 finger just past the share, 2 fingers just inside
-    table = {10.0: limit + 1e-4, 20.0: limit - 1e-4, 30.0: limit - 0.05}
-    monkeypatch.setattr(conveyor, "saturation_voltage", lambda kind, w, l, i, wd: table[w])
-    assert conveyor.output_width("n", 60e-6, budget, tmp_path) == 20.0
+@pytest.mark.parametrize("density, fingers", [(60e-6 / 20 + 1e-12, 2), (60e-6 / 20 - 1e-12, 3)])
+def test_output_width_takes_least_whole_fingers(monkeypatch, density, fingers):
+    # 20 um holds 60 uA exactly at the largest density; just under it needs a third finger
+    seen = {}
+
+    def largest(model, corner, length, vdsat_max):
+        seen.update(model=model, corner=corner, length=length, vdsat_max=vdsat_max)
+        return density
+
+    monkeypatch.setattr(conveyor.kit, "largest_density", largest)
+    assert conveyor.output_width("n", 60e-6, 0.4) == fingers * conveyor.FINGER_WIDTH
+    assert seen == {"model": conveyor.NFET, "corner": conveyor.SIZING_CORNER, "length": conveyor.COPY_LENGTH,
+                    "vdsat_max": pytest.approx(conveyor.HEADROOM_SHARE * 0.4)}
 
 
-def test_output_width_refused_when_no_width_fits(monkeypatch, tmp_path):
-    monkeypatch.setattr(conveyor, "saturation_voltage", lambda kind, w, l, i, wd: 1.0)
+def test_output_width_refused_when_no_width_fits(monkeypatch):
+    monkeypatch.setattr(conveyor.kit, "largest_density", lambda *args: 60e-6 / 321)
     with pytest.raises(conveyor.SizingError, match="32 fingers"):
-        conveyor.output_width("p", 60e-6, 0.375, tmp_path)
+        conveyor.output_width("p", 60e-6, 0.375)
+
+
+def test_output_width_from_the_table_against_ngspice(tmp_path):
+    # second simulation at the table's bias (|vds| = 1 V): the chosen pmos at the peak current sits
+    # within its share of the headroom, one finger less does not
+    budget, current = 0.375, 60e-6
+    width = conveyor.output_width("p", current, budget)
+
+    def vdsat(w):
+        # a high-gain loop moves the gate until the drain, held near vdd - 1 V, takes the forced current
+        deck = (f"vdsat\n{spice.header(conveyor.SIZING_CORNER)}vdd vdd 0 {{vdd}}\n"
+                f"xm d g vdd vdd {conveyor.PFET} w={w:g} l={conveyor.COPY_LENGTH:g} nf={round(w / 10)}\n"
+                f"ib d 0 {current:g}\nvref ref 0 {{vdd - 1.0}}\nvmid mid 0 {{vdd - 1.4}}\neg g mid d ref 1000\n"
+                ".option reltol=1e-6\n"
+                f".control\nop\nlet vdsat = abs(@m.xm.m{conveyor.PFET}[vdsat])\nprint vdsat\n.endc\n.end\n")
+        return spice.run(deck, tmp_path / f"w{w:g}", ["vdsat"])["vdsat"]
+
+    limit = conveyor.HEADROOM_SHARE * budget
+    assert vdsat(width) <= limit
+    assert vdsat(width - conveyor.FINGER_WIDTH) > limit
 
 
 def test_output_resistance_limit():
@@ -128,19 +167,6 @@ def test_z_output_resistance_meets_rule(sized):
     assert re.search(r"least z output resistance at ff_hot_high: (\d+) MOhm", out.read_text())
 
 
-def test_saturation_voltage_against_overdrive(tmp_path):
-    # second figure from the same kind of operating point: vgs - vth of the diode-connected device
-    width, length, current = 30.0, 2.0, 60e-6
-    vdsat = conveyor.saturation_voltage("n", width, length, current, tmp_path / "vdsat")
-    model = conveyor.NFET
-    deck = (f"overdrive\n{spice.header(conveyor.SIZING_CORNER)}vdd vdd 0 {{vdd}}\n"
-            f"xm gate gate 0 0 {model} w={width:g} l={length:g} nf=3\nib 0 gate {current:g}\n"
-            f".control\nop\nlet overdrive = v(gate) - @m.xm.m{model}[vth]\nprint overdrive\n.endc\n.end\n")
-    overdrive = spice.run(deck, tmp_path / "vov", ["overdrive"])["overdrive"]
-    assert 0.05 < vdsat < 0.4
-    assert vdsat == pytest.approx(overdrive, rel=0.4)
-
-
 def test_output_resistance_against_small_signal(sized):
     # second simulation: 1/|y| of an ac source at z, 10 Hz, at the window centre
     spec, _, out, folder = sized
@@ -165,48 +191,104 @@ def test_quiescent_expression_by_hand(sized):
 CASES = Path(__file__).resolve().parent / "cases"
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 FIGURES = {
-    "ccii": ["b", "b_low", "b_high", "rx", "k", "k55_min", "k55_max"],
-    "ccii_step": ["overshoot_pct", "lag_deg"],
-    "ccii_noise": ["z_noise_narms", "z_noise_1k", "z_noise_10k", "z_noise_100k", "z_noise_1meg"],
+    "dc": ["b", "b_low", "b_high", "rx", "k", "k55_min", "k55_max", "rz_mohm"],
+    "step": ["overshoot_pct", "lag_deg", "cx_pf"],
+    "noise": ["z_noise_narms", "z_noise_1k", "z_noise_10k", "z_noise_100k", "z_noise_1meg"],
 }
 BOLTZMANN = 1.380649e-23
+# position loads: series resistor, then a shunt resistor and capacitor to ground
+R1 = R3 = 13.26e3
+R2 = 18.76e3
+POSITIONS = {
+    "ccii_pos": {"x2": (0, R1, 0.3e-12), "x4": (0, R3, 0.3e-12)},
+    "ccii_neg": {"x0": (10e3, 10e6, 1e-12), "x1": (0, R3, 0.3e-12), "x3": (0, R2, 0.3e-12)},
+}
 
 
-def bench_on_model(folder, kslope):
-    model = (CASES / "ccii_model.spice").read_text().replace(".param kslope=0.004", f".param kslope={kslope}")
+def model(cell, kslope=0.004, cx=0.0):
+    text = (CASES / "ccii_model.spice").read_text()
+    text = text.replace(".param kslope=0.004 ksign=1 cx=0",
+                        f".param kslope={kslope} ksign={1 if cell == 'ccii_pos' else -1} cx={cx}")
+    return text.replace("ccii_pos", cell)
+
+
+def bench_on_model(folder, cell, text, benches=FIGURES, swap=None):
     figures = {}
-    for bench, names in FIGURES.items():
-        title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
-        deck = f"{title}\n{spice.header('tt')}{model}\n{body}"
-        figures.update(spice.run(deck, folder / bench, names))
+    for suffix, names in benches.items():
+        title, body = (BENCHES / f"{cell}_{suffix}.sp").read_text().split("\n", 1)
+        if swap:
+            assert swap[0] in body
+            body = body.replace(*swap)
+        deck = f"{title}\n{spice.header('tt')}{text}\n{body}"
+        figures.update(spice.run(deck, folder / suffix, names))
     return figures
 
 
-@pytest.mark.parametrize("kslope", [0.004, -0.004])
-def test_bench_figures_against_hand_values(tmp_path, kslope):
-    figures = bench_on_model(tmp_path, kslope)
-    loaded = 13.3e3 / (13.3e3 + 50)
+def divider_lag(series, shunt, capacitance, rx=50.0, frequency=1e6):
+    load = series + 1 / (1 / shunt + 2j * math.pi * frequency * capacitance)
+    return -math.degrees(cmath.phase(load / (load + rx)))
+
+
+def follower_lag(zeta=0.5, ratio=1 / 20):
+    return math.degrees(math.atan2(2 * zeta * ratio, 1 - ratio ** 2))
+
+
+@pytest.mark.parametrize("cell, kslope", [("ccii_pos", 0.004), ("ccii_pos", -0.004),
+                                          ("ccii_neg", 0.004), ("ccii_neg", -0.004)])
+def test_bench_figures_against_hand_values(tmp_path, cell, kslope):
+    figures = bench_on_model(tmp_path, cell, model(cell, kslope))
+    loaded = R1 / (R1 + 50)
     for name in ("b", "b_low", "b_high"):
         assert figures[name] == pytest.approx(loaded, abs=1e-6)
     assert figures["rx"] == pytest.approx(50, rel=1e-4)
+    # k is printed as a magnitude, so a conveyor of the wrong sign reads -1
     assert figures["k"] == pytest.approx(1, abs=1e-6)
-    # least and greatest over the z window, whichever end holds them
     assert figures["k55_min"] == pytest.approx(1 - abs(kslope), abs=1e-6)
     assert figures["k55_max"] == pytest.approx(1 + abs(kslope), abs=1e-6)
+    assert figures["rz_mohm"] == pytest.approx(100, rel=1e-4)
     zeta = 0.5
     assert figures["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), abs=1.0)
+    worst = max(divider_lag(*load) for load in POSITIONS[cell].values())
+    assert figures["lag_deg"] == pytest.approx(follower_lag() + worst, abs=0.01)
+    assert abs(figures["cx_pf"]) < 1e-3
 
-    # second-order lag at 1 MHz plus the rx divider into 13.3 kOhm and 0.3 pF
-    ratio = 1e6 / 20e6
-    second_order = math.degrees(math.atan2(2 * zeta * ratio, 1 - ratio ** 2))
-    divider = math.degrees(2 * math.pi * 1e6 * 0.3e-12 * (50 * 13.3e3 / (50 + 13.3e3)))
-    assert figures["lag_deg"] == pytest.approx(second_order + divider, abs=0.01)
-
-    # rx and the load in series: 4kT / (13.3k + 50), white from 1 kHz to 1 MHz
-    density = math.sqrt(4 * BOLTZMANN * 300.15 / (13.3e3 + 50))
+    # the least x resistance: rx and r1 (r3) in series, white from 1 kHz to 1 MHz
+    density = math.sqrt(4 * BOLTZMANN * 300.15 / (R1 + 50))
     for name in ("z_noise_1k", "z_noise_10k", "z_noise_100k", "z_noise_1meg"):
         assert figures[name] == pytest.approx(density * 1e12, rel=1e-3)
     assert figures["z_noise_narms"] == pytest.approx(density * math.sqrt(1e6 - 1e3) * 1e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("cell", ["ccii_pos", "ccii_neg"])
+def test_conveyed_x_capacitance_against_its_value(tmp_path, cell):
+    # the forced current of the k instance also charges cx through rx, which reads as cx (1 + rx / r)
+    figures = bench_on_model(tmp_path, cell, model(cell, cx=2e-12), {"step": ["cx_pf", "lag_deg"]})
+    load = R1 if cell == "ccii_pos" else R3
+    assert figures["cx_pf"] == pytest.approx(2.0 * (1 + 50 / load), rel=1e-4)
+
+
+@pytest.mark.parametrize("swap, worst_lag, worst_noise", [
+    (None, "x0", "x1"),
+    (("r2=18.76k r3=13.26k riso=10k csensor=1p", "r2=13.26k r3=18.76k riso=10k csensor=1f"), "x1", "x3"),
+])
+def test_inverting_bench_takes_the_worst_position_in_either_order(tmp_path, swap, worst_lag, worst_noise):
+    figures = bench_on_model(tmp_path, "ccii_neg", model("ccii_neg"),
+                             {"step": ["lag_deg", "lag_x0", "lag_x1", "lag_x3"],
+                              "noise": ["z_noise_narms", "z_noise_x0", "z_noise_x1", "z_noise_x3", "z_noise_1k"]},
+                             swap)
+    r_x1, r_x3, csensor = (R3, R2, 1e-12) if swap is None else (R2, R3, 1e-15)
+    hand = {"x0": divider_lag(10e3, 10e6, csensor), "x1": divider_lag(0, r_x1, 0.3e-12),
+            "x3": divider_lag(0, r_x3, 0.3e-12)}
+    lags = {x: figures[f"lag_{x}"] for x in hand}
+    for x in hand:
+        assert lags[x] == pytest.approx(follower_lag() + hand[x], abs=0.002)
+    assert max(lags, key=lags.get) == max(hand, key=hand.get) == worst_lag
+    assert figures["lag_deg"] == max(lags.values())
+    noises = {x: figures[f"z_noise_{x}"] for x in hand}
+    assert max(noises, key=noises.get) == worst_noise
+    assert figures["z_noise_narms"] == pytest.approx(max(noises.values()), rel=1e-5)
+    # spot densities follow x1 whichever position is the worst
+    assert figures["z_noise_1k"] == pytest.approx(math.sqrt(4 * BOLTZMANN * 300.15 / (r_x1 + 50)) * 1e12, rel=1e-3)
 
 
 @pytest.mark.parametrize("low, high", [(6e6, 4e6), (4e6, 6e6)])
@@ -231,23 +313,45 @@ def test_rows_met_at_their_limits():
     assert conveyor.check_rows(figures) == []
 
 
-@pytest.mark.parametrize("row, figure, value", [
-    ("ccii_pos_overshoot", "overshoot_pct", 10.01),
-    ("ccii_pos_z_noise", "z_noise_narms", 4.001),
-    ("ccii_pos_iq", "iq_ua", 40.01),
+@pytest.mark.parametrize("cell, row, figure, value", [
+    ("ccii_pos", "ccii_pos_overshoot", "overshoot_pct", 10.01),
+    ("ccii_pos", "ccii_pos_z_noise", "z_noise_narms", 4.001),
+    ("ccii_pos", "ccii_pos_iq", "iq_ua", 40.01),
+    ("ccii_neg", "ccii_neg_overshoot", "overshoot_pct", 10.01),
+    ("ccii_neg", "ccii_neg_iq", "iq_ua", 45.01),
 ])
-def test_row_just_past_its_limit_is_refused(row, figure, value):
+def test_row_just_past_its_limit_is_refused(cell, row, figure, value):
     corner = "tt"
     figures = corner_figures({(corner, figure): value})
-    assert [miss[0] for miss in conveyor.misses(figures)] == [row]
+    assert [miss[0] for miss in conveyor.misses(figures, cell)] == [row]
     with pytest.raises(conveyor.SizingError, match=row):
-        conveyor.check_rows(figures)
+        conveyor.check_rows(figures, cell)
 
 
-def test_open_row_just_past_its_limit_is_reported_not_refused():
-    figures = corner_figures({("ff_hot_high", "lag_deg"): 2.01})
-    assert "ccii_pos_lag" in conveyor.OPEN_ROWS
-    assert conveyor.check_rows(figures) == [("ccii_pos_lag", "lag_deg", 2.01, "ff_hot_high", 2.0)]
+def test_inverting_quiescent_limit_is_its_own():
+    figures = corner_figures({("tt", "iq_ua"): 45.0})
+    assert conveyor.misses(figures, "ccii_neg") == []
+    assert [miss[0] for miss in conveyor.misses(figures, "ccii_pos")] == ["ccii_pos_iq"]
+
+
+@pytest.mark.parametrize("cell, row, figure", [
+    ("ccii_pos", "ccii_pos_lag", "lag_deg"),
+    ("ccii_neg", "ccii_neg_lag", "lag_deg"),
+    ("ccii_neg", "ccii_neg_z_noise", "z_noise_narms"),
+])
+def test_open_row_just_past_its_limit_is_reported_not_refused(cell, row, figure):
+    limit = {"lag_deg": 2.0, "z_noise_narms": 4.0}[figure]
+    figures = corner_figures({("ff_hot_high", figure): limit + 0.01})
+    assert row in conveyor.OPEN_ROWS
+    assert conveyor.check_rows(figures, cell) == [(row, figure, limit + 0.01, "ff_hot_high", limit)]
+
+
+def test_unknown_cell_refused():
+    with pytest.raises(conveyor.SizingError, match="nokit_ccii"):
+        conveyor.rows("nokit_ccii")
+    with pytest.raises(conveyor.SizingError, match="one subcircuit"):
+        conveyor.subcircuit(".subckt ccii_pos Y X Z IB VDD VSS\n.ends\n.subckt ccii_neg Y X Z IB VDD VSS\n.ends\n")
+    assert conveyor.subcircuit(".SUBCKT ccii_neg Y X Z IB VDD VSS\n.ends\n") == "ccii_neg"
 
 
 @pytest.mark.parametrize("first, second", [(12.0, 15.0), (15.0, 12.0)])
@@ -281,7 +385,9 @@ def test_nan_figure_is_refused():
 
 def test_missing_bench_output_fails(monkeypatch, tmp_path):
     # a bench folder whose first bench prints nothing the sizer reads
-    bench = tmp_path / "ccii.sp"
+    for suffix in ("step", "noise"):
+        (tmp_path / f"ccii_pos_{suffix}.sp").write_text("unused\n")
+    bench = tmp_path / "ccii_pos_dc.sp"
     bench.write_text("empty bench\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho nothing\n.endc\n.end\n")
     monkeypatch.setattr(conveyor, "BENCH_FOLDER", tmp_path)
     with pytest.raises(spice.SpiceError, match="printed no"):
@@ -300,3 +406,31 @@ def test_written_cell_names_its_open_rows(sized):
     opened = re.findall(r"^\* open row (\w+): lag_deg ([\d.]+) at (\w+), limit 2$", text, re.M)
     assert [row for row, _, _ in opened] == ["ccii_pos_lag"]
     assert float(opened[0][1]) > 2
+
+
+def test_inverting_cell_turns_both_copies_round(inverting):
+    _, groups, out, _ = inverting
+    devices = {d.name: d for group in groups.values() for d in group}
+    # copies feed the mirror inputs, and only the mirror outputs reach z
+    assert devices["MPZC"].nodes[0] == "MIN" and devices["MNZC"].nodes[0] == "MIP"
+    assert {name for name, d in devices.items() if d.nodes[0] == "Z"} == {"MNZMC", "MPZMC"}
+    for mirror, copy in (("MNM", "MNZ"), ("MNZM", "MNZ"), ("MPM", "MPZ"), ("MPZM", "MPZ")):
+        assert (devices[mirror].w, devices[mirror].l, devices[mirror].nf) == (devices[copy].w, devices[copy].l, devices[copy].nf)
+    text = out.read_text()
+    for pair in conveyor.MIRRORS:
+        assert f"* match {' '.join(pair)}" in text
+    assert ".subckt ccii_neg Y X Z IB VDD VSS" in text
+
+
+def test_inverting_quiescent_against_ngspice(inverting):
+    # the mirrors add two branches at the output quiescent current
+    spec, groups, out, folder = inverting
+    expression, (bias, output) = conveyor.quiescent_expression(groups)
+    assert expression.coeff(output) == 4
+    predicted = conveyor.predicted_quiescent(spec, groups)
+    deck = (f"quiescent\n{spice.header('tt')}.include {out}\n"
+            "vdd vdd 0 {vdd}\nib vdd ib 10u\nvy y 0 1.5\nrl x r 13.26k\nvr r 0 1.5\nvz z 0 1.5\n"
+            "xdut y x z ib vdd 0 ccii_neg\n"
+            ".control\nop\nlet iq = -i(vdd) - 10u\nprint iq\n.endc\n.end\n")
+    measured = spice.run(deck, folder / "op", ["iq"])["iq"]
+    assert measured == pytest.approx(predicted, rel=0.10)
