@@ -7,7 +7,7 @@ LAYOUT_SOURCES := $(wildcard samplechain/layout/*.py)
 SPECS := $(wildcard specs/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells test clean
+.PHONY: all cells test clean conveyors-sheet
 
 all: build/cells/ccii_pos.spice build/gds/ccii_pos.gds
 
@@ -41,6 +41,11 @@ test: all
 	done; \
 	[ -n "$(CONFIGS)" ] || { echo "no sign-off configuration in signoff/"; status=1; }; \
 	exit $$status
+
+# reads the output of the last full sign-off run
+conveyors-sheet:
+	commit=$$(git rev-parse --short HEAD) && \
+	$(PYTHON) -m samplechain.datasheet conveyors signoff/biquad_class1a.toml build/signoff/biquad_class1a doc/conveyors.md --commit $$commit
 
 clean:
 	rm -rf build
