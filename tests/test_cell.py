@@ -385,3 +385,29 @@ def test_sense_pins_meet_the_net_only_at_its_port():
     rest = {node for layer in (0, 1) for node, owner in enumerate(result.owner[layer]) if owner == 0} - router.kept
     for node in router.kept - close:
         assert not set(router._neighbourhood(node)) & (rest - close)
+
+
+def test_flush_side_clears_a_marker_neck_that_the_left_end_meets():
+    placed, = cell.single_chain(mos("XMA", "D", "G", "S", 4.0, 2))
+    chain, = cell.single_chain(mos("XMB", "D", "G", "S", 4.0, 2))
+    band = [(placed, cell.FIRST_STRIP, 0.0)]
+    step = round(cell.FIRST_STRIP + placed.span + cell.CHAIN_GAP, 3)
+    width = chain.span + cell.CHAIN_GAP
+    # the step's floor sets the chain's diffusion just above the placed one's, short of hvntm.1 along it
+    floor = placed.width + 0.3 + chain.outline()[1]
+    spots = {}
+    for extra in (2, 3):
+        reach = round(step + width + extra * prim.PITCH, 3)
+        skyline = [(cell.FIRST_STRIP, step, 50.0), (step, reach, floor)]
+        spots[extra] = [cell._spot(chain, skyline, reach, 0.0, band, side) for side in cell.SIDES]
+    left, flush = spots[2]
+    assert left == flush == (step, left[1])
+    left, flush = spots[3]
+    assert left[0] == step and flush[1] < left[1]
+    assert prim.on_pitch(flush[0]) and flush[0] + width <= step + width + 3 * prim.PITCH + 1e-9
+
+
+def test_unknown_side_refused():
+    chain, = cell.single_chain(mos("XM1", "D", "G", "S", 4.0, 2))
+    with pytest.raises(ValueError, match="side 'middle'"):
+        cell.lay_region("n", [chain], chain.span, "height", "middle")

@@ -353,9 +353,15 @@ ORDERS = {
 }
 
 
-def lay_region(kind, chains, limit, order="height"):
+SIDES = ("left", "flush")
+
+
+def lay_region(kind, chains, limit, order="height", side="left"):
     """Chains set lowest first on a skyline no wider than limit between the first and last strips, in bands
-    between taps that keep every diffusion within the latch-up distance; ring centre lines at x = 0 and y = 0."""
+    between taps that keep every diffusion within the latch-up distance; ring centre lines at x = 0 and y = 0.
+    A chain goes to the left end of a skyline step, or with side "flush" also against its right end."""
+    if side not in SIDES:
+        raise ValueError(f"side {side!r} is neither of {', '.join(SIDES)}")
     start = primitives.TAP_WIDTH / 2 + primitives.TAP_CLEAR
     reach = round(FIRST_STRIP + limit + CHAIN_GAP, 3)
     tap = 0.0
@@ -364,7 +370,7 @@ def lay_region(kind, chains, limit, order="height"):
     for chain in sorted(chains, key=ORDERS[order]):
         if chain.span > limit + 1e-9:
             raise ValueError(f"{chain.name}: {chain.span} um is longer than the row limit {limit} um")
-        spot = _spot(chain, skyline, reach, tap, band)
+        spot = _spot(chain, skyline, reach, tap, band, side)
         if spot is None and band:
             top = max(y + c.outline()[3] for c, _, y in band)
             tap = primitives.to_pitch(top + primitives.TAP_CLEAR + primitives.TAP_WIDTH / 2)
@@ -372,7 +378,7 @@ def lay_region(kind, chains, limit, order="height"):
             bands.append(band)
             band = []
             skyline = [(FIRST_STRIP, reach, round(tap + start, 3))]
-            spot = _spot(chain, skyline, reach, tap, band)
+            spot = _spot(chain, skyline, reach, tap, band, side)
         if spot is None:
             raise ValueError(f"{chain.name}: fingers {chain.width} um wide leave diffusion more than {LATCHUP:g} um"
                              " from both taps of a band (latch-up); draw more, narrower fingers")
@@ -387,13 +393,16 @@ def lay_region(kind, chains, limit, order="height"):
     return Region(kind, placements, right, top, strips, bands)
 
 
-def _spot(chain, skyline, reach, tap, band):
+def _spot(chain, skyline, reach, tap, band, side="left"):
     """The place on the skyline where the chain's top ends lowest, leftmost among equals."""
     width = chain.span + CHAIN_GAP
     low, high = chain.outline()[1], chain.outline()[3]
+    places = {x for x, _, _ in skyline}
+    if side == "flush":
+        places |= {_pitch_below(end - width) for _, end, _ in skyline}
     best = None
-    for x, _, _ in skyline:
-        if x + width > reach + 1e-9:
+    for x in sorted(places):
+        if x < FIRST_STRIP - 1e-9 or x + width > reach + 1e-9:
             continue
         base = max(y for a, b, y in skyline if a < x + width - 1e-9 and b > x + 1e-9)
         y0 = round(primitives.to_pitch(base - low + chain.top_contact) - chain.top_contact, 3)
@@ -405,6 +414,10 @@ def _spot(chain, skyline, reach, tap, band):
         if best is None or key < best[0]:
             best = (key, (x, y0))
     return best[1] if best else None
+
+
+def _pitch_below(value):
+    return round(math.floor(value / primitives.PITCH + 1e-6) * primitives.PITCH, 3)
 
 
 def _raise(skyline, a, b, y):
@@ -545,8 +558,8 @@ def plan(instances, groups, caps_instances):
             chains = build_chains(members, kept, limit)
             if max(chain.span for chain in chains) > limit + 1e-9:
                 continue
-            for order in ORDERS:
-                region = lay_region(kind, chains, limit, order)
+            for order, side in itertools.product(ORDERS, SIDES):
+                region = lay_region(kind, chains, limit, order, side)
                 regions.setdefault((region.right, region.top), region)
         choices[kind] = list(regions.values())
     cap_options = [None]
