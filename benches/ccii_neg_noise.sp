@@ -1,28 +1,19 @@
 ccii_neg characterisation: z output noise current at the filter positions
 .param vcm=1.5 r2=18.76k r3=13.26k riso=10k csensor=1p rsensor=10meg
+.param rseries=1m rshunt={r3} cshunt=1e-18
 
-* x0 reaches the sensor through the isolation resistor, x1 drives r3 and x3 drives r2;
-* each z is held at vcm and its current read through its own source
+* one instance, its x load switched between the positions: x0 reaches the sensor through the
+* isolation resistor, x1 drives r3 and x3 drives r2; z is held at vcm and its current read through vz
 vdd vdd 0 {vdd}
-ib0 vdd ib0 10u
-ib1 vdd ib1 10u
-ib3 vdd ib3 10u
+ib vdd ib 10u
 vy y 0 dc {vcm} ac 1
 vr r 0 {vcm}
-ri0 x0 s0 {riso}
-cs0 s0 0 {csensor}
-rs0 s0 r {rsensor}
-vz0 z0 0 {vcm}
-hz0 znx0 0 vz0 1
-x0 y x0 z0 ib0 vdd 0 ccii_neg
-rl1 x1 r {r3}
-vz1 z1 0 {vcm}
-hz1 znx1 0 vz1 1
-x1 y x1 z1 ib1 vdd 0 ccii_neg
-rl3 x3 r {r2}
-vz3 z3 0 {vcm}
-hz3 znx3 0 vz3 1
-x3 y x3 z3 ib3 vdd 0 ccii_neg
+rser x s {rseries}
+rsh s r {rshunt}
+csh s 0 {cshunt}
+vz z 0 {vcm}
+hz zn 0 vz 1
+x y x z ib vdd 0 ccii_neg
 
 .control
 set numdgt=8
@@ -30,10 +21,25 @@ option reltol=1e-6 abstol=1e-14 vntol=1e-9
 
 * klu has no noise analysis, so this bench goes back to the sparse solver
 option sparse
-foreach x x0 x3 x1
-  noise v(zn$x) vy dec 20 1k 1meg
-  set noise_$x = "$&onoise_total"
-end
+alterparam rseries = {riso}
+alterparam rshunt = {rsensor}
+alterparam cshunt = {csensor}
+reset
+option sparse
+noise v(zn) vy dec 20 1k 1meg
+set noise_x0 = "$&onoise_total"
+alterparam rseries = 1m
+alterparam rshunt = {r2}
+alterparam cshunt = 1e-18
+reset
+option sparse
+noise v(zn) vy dec 20 1k 1meg
+set noise_x3 = "$&onoise_total"
+alterparam rshunt = {r3}
+reset
+option sparse
+noise v(zn) vy dec 20 1k 1meg
+set noise_x1 = "$&onoise_total"
 let z_noise_x0 = $noise_x0 * 1e9
 let z_noise_x1 = $noise_x1 * 1e9
 let z_noise_x3 = $noise_x3 * 1e9

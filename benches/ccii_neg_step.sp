@@ -23,12 +23,6 @@ cl3 x3 0 {cwire}
 vz3 z3 0 {vcm}
 x3 y x3 z3 ib3 vdd 0 ccii_neg
 
-* cx: x loaded by r3 alone, its conveyed current read at z
-ibc vdd ibc 10u
-rlc xc r {r3}
-vzc zc 0 {vcm}
-xc y xc zc ibc vdd 0 ccii_neg
-
 * k at 1 MHz: unit current forced into x, y still
 ibk vdd ibk 10u
 vyk yk 0 {vcm}
@@ -70,10 +64,10 @@ print lag_x1
 print lag_x3
 print lag_deg
 
-* x admittance over the conveyed transfer leaves 1 / r3 + j w cx
+* x1's admittance over the conveyed transfer leaves 1 / r3 + j w (cx + cwire), cwire being 0.3 pF
 let kac = -i(vzk)
-let yx = i(vzc) / v(xc) / kac
-let cx_pf = imag(yx) / (2 * pi * 1meg) * 1e12
+let yx = i(vz1) / v(x1) / kac
+let cx_pf = imag(yx) / (2 * pi * 1meg) * 1e12 - 0.3
 print cx_pf
 
 .endc

@@ -16,12 +16,6 @@ cl4 x4 0 {cwire}
 vz4 z4 0 {vcm}
 x4 y x4 z4 ib4 vdd 0 ccii_pos
 
-* cx: x loaded by r1 alone, its conveyed current read at z
-ibc vdd ibc 10u
-rlc xc r {r1}
-vzc zc 0 {vcm}
-xc y xc zc ibc vdd 0 ccii_pos
-
 * k at 1 MHz: unit current forced into x, y still
 ibk vdd ibk 10u
 vyk yk 0 {vcm}
@@ -59,10 +53,10 @@ print lag_x2
 print lag_x4
 print lag_deg
 
-* x admittance over the conveyed transfer leaves 1 / r1 + j w cx
+* x2's admittance over the conveyed transfer leaves 1 / r1 + j w (cx + cwire), cwire being 0.3 pF
 let kac = -i(vzk)
-let yx = i(vzc) / v(xc) / kac
-let cx_pf = imag(yx) / (2 * pi * 1meg) * 1e12
+let yx = i(vz2) / v(x2) / kac
+let cx_pf = imag(yx) / (2 * pi * 1meg) * 1e12 - 0.3
 print cx_pf
 
 .endc

@@ -2,7 +2,7 @@
 
 samplechain is the anti-alias stage of a 3.3 V sensor read-out on SKY130. The sensor current enters a current-driven, voltage-output CCII biquad of class I, type A ("Mixed-mode biquad circuits", Soliman, 1996), and the lowpass voltage is handed to a bootstrapped NMOS sample-and-hold switch. The filter is placed at f0 = 1 MHz and Q = 0.707 and must run from 3.0 V to 3.6 V and from -40 °C to 125 °C with the thick-oxide devices of the sky130A kit.
 
-The `samplechain` Python package sizes the stage from a specification and writes its views. So far it sizes and draws the non-inverting conveyor ccii_pos (see `doc/ccii_pos.md`). The netlist is written by the sizer from ngspice operating points on the kit models and is characterised with the conveyor testbench at every corner before it is written. The GDS is drawn with the package's own gdstk device primitives. The other cells, the LEF, the Verilog-A model and the datasheet are not built yet, and each stands as a row in `signoff/pending`. The committed netlist is held equal to the rebuilt one by sign-off. Sign-off itself is done by the `signoff` command on the configurations in `signoff/`.
+The `samplechain` Python package sizes the stage from a specification and writes its views. So far it sizes and draws the two current conveyors, the non-inverting ccii_pos and the inverting ccii_neg (see `doc/ccii_pos.md` and `doc/ccii_neg.md`, and the datasheet table of both in `doc/conveyors.md`). The sizer reads gm/ID, VGS, saturation-voltage and noise tables of the two thick-oxide transistors, which `python3 -m samplechain.gmid` measures with ngspice at the three corners, and characterises each netlist with its conveyor testbenches at every corner before it is written. The GDS is drawn with the package's own gdstk device primitives. The other cells, the LEF, the Verilog-A model and the full datasheet are not built yet, and each stands as a row in `signoff/pending`. Sign-off holds the committed netlists and the committed gm/ID table equal to the rebuilt ones. Sign-off itself is done by the `signoff` command on the configurations in `signoff/`.
 
 ## Set-up
 
@@ -18,6 +18,8 @@ A conveyor netlist can be characterised on its own, at the three corners, with t
 ```
 python3 -m samplechain.conveyor --characterise cells/attempts/ccii_pos_indirect.spice
 ```
+
+The datasheet table of both conveyors is generated from the last sign-off run with `make conveyors-sheet`, which writes `doc/conveyors.md`.
 
 ## Tools
 
@@ -35,12 +37,12 @@ python3 -m samplechain.conveyor --characterise cells/attempts/ccii_pos_indirect.
 
 | path | contents |
 |---|---|
-| `cells/` | committed cell netlists; `cells/attempts/` holds the compensation attempts of ccii_pos |
-| `benches/` | ngspice testbenches and their measurement scripts |
+| `cells/` | committed cell netlists; `cells/attempts/` holds the design attempts of both conveyors |
+| `benches/` | ngspice testbenches, three for each conveyor (`_dc`, `_step`, `_noise`) |
 | `specs/` | design specifications in TOML |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `samplechain/` | the sizer, netlist and layout writers |
-| `tests/cases/` | test inputs: a netlist for the cell drawer and a behavioural conveyor for the bench |
+| `samplechain/` | the sizer, netlist and layout writers, the gm/ID tables (`samplechain/tables/`) and the datasheet generator |
+| `tests/cases/` | test inputs: netlists for the cell drawer, a behavioural conveyor for the benches and a small sign-off output for the datasheet |
 | `doc/` | cell datasheets and the design review |
 
 `signoff/pending` lists the rows that are not met or not built yet, one row each with its reason. CI prints it at the end of every run.
