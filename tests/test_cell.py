@@ -411,3 +411,51 @@ def test_unknown_side_refused():
     chain, = cell.single_chain(mos("XM1", "D", "G", "S", 4.0, 2))
     with pytest.raises(ValueError, match="side 'middle'"):
         cell.lay_region("n", [chain], chain.span, "height", "middle")
+
+
+def kelvin_grid(riser):
+    """Port path on met2 along row 2 to a current strip at column 8, and a sense path on met1 along
+    row 4 to a gate strap at column 6, dropping to row 2 at the given column."""
+    router = Router(0.0, 0.0, 12, 6)
+    at = lambda i, j: j * router.nx + i
+    net = Net("X", pins=[[at(8, j) for j in range(4)]], sense=[[at(6, 4), at(7, 4)]], port=True)
+    router.add(net)
+    size = router.size
+    owner = [[-1] * size, [-1] * size]
+    for i in range(9):
+        owner[1][at(i, 2)] = 0
+    owner[0][at(8, 2)] = 0
+    sense = {(1, at(riser, 3)), (0, at(riser, 3))} | {(0, at(i, 4)) for i in range(riser, 7)}
+    for layer, node in sense:
+        owner[layer][node] = 0
+    router.sense_metal = sense
+    router.kept = {node for _, node in sense}
+    vias = {at(8, 2): 0, at(riser, 3): 0}
+    mcons = {at(8, 2): 0, at(6, 4): 0}
+    return router, Result(owner, mcons, vias, {"X": (0.0, 0.46)}), at
+
+
+def test_sense_may_meet_its_net_only_next_to_the_port():
+    router, result, _ = kelvin_grid(1)
+    assert cell.kelvin_breaks(router, result) == []
+    router, result, _ = kelvin_grid(2)
+    assert cell.kelvin_breaks(router, result) == ["X"]
+
+
+def test_a_cut_between_sense_and_the_net_is_refused():
+    router, result, at = kelvin_grid(1)
+    result.owner[1][at(4, 4)] = 0
+    result.owner[1][at(4, 3)] = 0
+    assert cell.kelvin_breaks(router, result) == []
+    result.vias[at(4, 4)] = 0
+    assert cell.kelvin_breaks(router, result) == ["X"]
+
+
+def test_extra_mcons_keep_sense_and_current_apart():
+    router, result, at = kelvin_grid(1)
+    result.owner[0][at(8, 0)] = 0
+    router.sense_metal.add((0, at(8, 0)))
+    router.kept.add(at(8, 0))
+    cell._extra_mcons(router, result, [(0, router.nets[0].pins[0]), (0, router.nets[0].sense[0])])
+    assert at(8, 0) not in result.mcons and at(7, 4) not in result.mcons
+    assert cell.kelvin_breaks(router, result) == []

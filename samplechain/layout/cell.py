@@ -725,10 +725,11 @@ def _widen(router, result, numbers):
     for node in result.vias:
         for other in router._neighbourhood(node):
             counts[other] += 1
+    # a sense path that crosses its own net on the other layer must stay apart there
     for number in numbers:
         for node in range(router.size):
             if (result.owner[M1][node] == number and result.owner[M2][node] == number
-                    and node not in result.vias and counts[node] == 0):
+                    and node not in result.vias and counts[node] == 0 and node not in router.kept):
                 result.vias[node] = number
                 for other in router._neighbourhood(node):
                     counts[other] += 1
@@ -770,8 +771,12 @@ def _extra_mcons(router, result, pins):
     for node in result.mcons:
         for other in router._neighbourhood(node):
             counts[other] += 1
+    sensed = {node for net in router.nets for pin in net.sense for node in pin}
     for number, nodes in pins:
         for node in nodes:
+            # sense metal reaches sense pins only, and the rest of the net never reaches them
+            if ((M1, node) in router.sense_metal) != (node in sensed):
+                continue
             if result.owner[M1][node] == number and node not in result.mcons and counts[node] == 0:
                 result.mcons[node] = number
                 for other in router._neighbourhood(node):
@@ -818,6 +823,50 @@ def split_nets(router, result):
         if len(pieces) > 1:
             split.append(net.name)
     return split
+
+
+def kelvin_breaks(router, result):
+    """Names of the nets whose sense paths and sense pins meet the rest of the net in drawn metal
+    or by a cut anywhere outside the zone around the port."""
+    broken = []
+    for number, net in enumerate(router.nets):
+        if not (net.port and net.sense) or net.name not in result.ports:
+            continue
+        zone = router.port_zone(router.index(*result.ports[net.name]))
+        parent = {}
+
+        def find(item):
+            while parent.setdefault(item, item) != item:
+                parent[item] = parent[parent[item]]
+                item = parent[item]
+            return item
+
+        def join(a, b):
+            parent[find(a)] = find(b)
+
+        # squares one step apart overlap, diagonal ones included
+        metal = {(layer, node) for layer in (M1, M2) for node, owner in enumerate(result.owner[layer])
+                 if owner == number and node not in zone}
+        for layer, node in metal:
+            for other in router._neighbourhood(node):
+                if (layer, other) in metal:
+                    join((layer, node), (layer, other))
+        for node, owner in result.vias.items():
+            if owner == number and (M1, node) in metal and (M2, node) in metal:
+                join((M1, node), (M2, node))
+        kinds = [("sense", pin) for pin in net.sense] + [("rest", pin) for pin in net.pins]
+        for index, (_, pin) in enumerate(kinds):
+            for node in pin:
+                if result.mcons.get(node) == number and (M1, node) in metal:
+                    join(("pin", index), (M1, node))
+        sensing = {find(("pin", index)) for index, (kind, _) in enumerate(kinds) if kind == "sense"}
+        sensing |= {find(item) for item in router.sense_metal & metal}
+        rest = {find(("pin", index)) for index, (kind, _) in enumerate(kinds) if kind == "rest"}
+        rest |= {find(item) for item in metal - router.sense_metal}
+        rest |= {find((M2, node)) for group in net.landings for node in group if (M2, node) in metal}
+        if sensing & rest:
+            broken.append(net.name)
+    return broken
 
 
 def draw_cell(ports, instances, name, groups=()):
@@ -900,6 +949,9 @@ def draw_cell(ports, instances, name, groups=()):
     _fill_holes(router, result.owner)
     _join_corners(router, result)
     _extra_mcons(router, result, indexed)
+    broken = kelvin_breaks(router, result)
+    if broken:
+        raise ValueError(f"sense paths of {', '.join(broken)} meet the net away from its port")
 
     # metal
     for layer, metal in ((M1, "met1"), (M2, "met2")):

@@ -114,8 +114,9 @@ class Router:
         self.li_net = {}
         self.access = [FREE] * size
         self.used = [set() for _ in self.nets]
-        # nodes of sense paths, which nothing may later widen into
+        # nodes of sense paths, which nothing may later widen into, and their metal by layer
         self.kept = set()
+        self.sense_metal = set()
         self.fixed = set()
         for number, net in enumerate(self.nets):
             for index, pin in enumerate(net.pins + net.sense):
@@ -174,9 +175,10 @@ class Router:
                 del cuts[node]
                 for other in self._neighbourhood(node):
                     counts[other] -= 1
+        self.kept -= {node for kind, _, node in self.used[number]}
+        self.sense_metal -= {(layer, node) for kind, layer, node in self.used[number] if kind == "metal"}
         self.used[number] = {item for item in self.used[number] if item[0] == "metal" and (item[1], item[2]) in self.fixed}
         self.ports.pop(self.nets[number].name, None)
-        self.kept -= {node for kind, _, node in self.used[number]}
         for layer, nodes in touched.items():
             owner, near = self.owner[layer], self.near[layer]
             for node in nodes:
@@ -198,6 +200,7 @@ class Router:
         crossed = set()
         tree = set(groups.pop(0)) if groups else set()
         first = True
+        clear = ()
         # the port leaves from the first pin, which the caller puts where the net's current is
         if net.port and tree:
             path = self._search(number, tree, None, None, trial)
@@ -208,12 +211,18 @@ class Router:
                 self.ports[net.name] = self.point(path[-1])
             tree = set(path)
             first = False
+            if kelvin:
+                # the rest of the net joins the port path short of the port, so that only the
+                # port's own current flows where the sense paths meet it
+                clear = {layer * self.size + node for node in self.port_zone(path[-1] - self.size, 3)
+                         for layer in (M1, M2)}
+                tree -= clear
         while groups:
             targets = {}
             for index, group in enumerate(groups):
                 for state in group:
                     targets[state] = index
-            path = self._search(number, tree, targets, [self._box(group) for group in groups], trial)
+            path = self._search(number, tree, targets, [self._box(group) for group in groups], trial, avoid=clear)
             if path is None:
                 return None if trial else False
             group = groups.pop(targets[path[-1]])
@@ -227,14 +236,20 @@ class Router:
             return self._sense(number, tree)
         return crossed if trial else True
 
+    def port_zone(self, port, reach=1):
+        """Grid nodes within reach steps of a port node, where a sense path may meet its net."""
+        zone = {port}
+        for _ in range(reach):
+            zone = {far for near in zone for far in self._neighbourhood(near)}
+        return zone
+
     def _sense(self, number, tree):
         """Join each sense pin to the port node by a path of its own, clear of the rest of the net,
-        so that no current flows between the port and the point the pins sense; join it to the net
-        anywhere where there is no such path."""
+        so that no current flows between the port and the point the pins sense. A pin without
+        such a path fails the net, which is then torn up and routed again."""
         net = self.nets[number]
         port = self.index(*self.ports[net.name])
-        close = set(self._neighbourhood(port))
-        close = {far for near in close for far in self._neighbourhood(near)}
+        close = self.port_zone(port)
         avoid = set()
         for kind, layer, node in self.used[number]:
             if kind == "metal":
@@ -244,13 +259,11 @@ class Router:
             group = {2 * self.size + node for node in pin}
             path = self._search(number, own, dict.fromkeys(group, 0), [self._box(group)], avoid=avoid)
             if path is None:
-                path = self._search(number, tree, dict.fromkeys(group, 0), [self._box(group)])
-                if path is None:
-                    return False
-                tree |= set(path)
-            else:
-                own |= set(path)
-                self.kept |= {state % self.size for state in path if state < 2 * self.size}
+                return False
+            own |= set(path)
+            metal = [divmod(state, self.size) for state in path if state < 2 * self.size]
+            self.kept |= {node for _, node in metal}
+            self.sense_metal |= set(metal)
             self._commit(number, path)
         return True
 
