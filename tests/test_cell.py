@@ -429,7 +429,6 @@ def kelvin_grid(riser):
     for layer, node in sense:
         owner[layer][node] = 0
     router.sense_metal = sense
-    router.kept = {node for _, node in sense}
     vias = {at(8, 2): 0, at(riser, 3): 0}
     mcons = {at(8, 2): 0, at(6, 4): 0}
     return router, Result(owner, mcons, vias, {"X": (0.0, 0.46)}), at
@@ -455,7 +454,6 @@ def test_extra_mcons_keep_sense_and_current_apart():
     router, result, at = kelvin_grid(1)
     result.owner[0][at(8, 0)] = 0
     router.sense_metal.add((0, at(8, 0)))
-    router.kept.add(at(8, 0))
     cell._extra_mcons(router, result, [(0, router.nets[0].pins[0]), (0, router.nets[0].sense[0])])
     assert at(8, 0) not in result.mcons and at(7, 4) not in result.mcons
     assert cell.kelvin_breaks(router, result) == []

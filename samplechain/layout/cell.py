@@ -705,7 +705,8 @@ def _widen(router, result, numbers):
     """Grow the given nets by one node on met1 and met2 wherever no other net is near, and put vias
     wherever both layers of a net overlap, so that output and supply currents see less resistance."""
     nx = router.nx
-    kept = {other for node in router.kept for other in router._neighbourhood(node)}
+    sensing = router.kept
+    kept = {other for node in sensing for other in router._neighbourhood(node)}
     for number in numbers:
         for layer in (M1, M2):
             owner = result.owner[layer]
@@ -729,7 +730,7 @@ def _widen(router, result, numbers):
     for number in numbers:
         for node in range(router.size):
             if (result.owner[M1][node] == number and result.owner[M2][node] == number
-                    and node not in result.vias and counts[node] == 0 and node not in router.kept):
+                    and node not in result.vias and counts[node] == 0 and node not in sensing):
                 result.vias[node] = number
                 for other in router._neighbourhood(node):
                     counts[other] += 1

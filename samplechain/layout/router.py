@@ -114,8 +114,7 @@ class Router:
         self.li_net = {}
         self.access = [FREE] * size
         self.used = [set() for _ in self.nets]
-        # nodes of sense paths, which nothing may later widen into, and their metal by layer
-        self.kept = set()
+        # metal of sense paths by layer, whose nodes nothing may later widen into
         self.sense_metal = set()
         self.fixed = set()
         for number, net in enumerate(self.nets):
@@ -130,6 +129,10 @@ class Router:
                     self._take(M2, node, number)
                     self.fixed.add((M2, node))
         self.pinned = [list(self.near[M1]), list(self.near[M2])]
+
+    @property
+    def kept(self):
+        return {node for _, node in self.sense_metal}
 
     def _neighbourhood(self, node):
         j, i = divmod(node, self.nx)
@@ -175,7 +178,6 @@ class Router:
                 del cuts[node]
                 for other in self._neighbourhood(node):
                     counts[other] -= 1
-        self.kept -= {node for kind, _, node in self.used[number]}
         self.sense_metal -= {(layer, node) for kind, layer, node in self.used[number] if kind == "metal"}
         self.used[number] = {item for item in self.used[number] if item[0] == "metal" and (item[1], item[2]) in self.fixed}
         self.ports.pop(self.nets[number].name, None)
@@ -262,7 +264,6 @@ class Router:
                 return False
             own |= set(path)
             metal = [divmod(state, self.size) for state in path if state < 2 * self.size]
-            self.kept |= {node for _, node in metal}
             self.sense_metal |= set(metal)
             self._commit(number, path)
         return True
