@@ -60,10 +60,22 @@ class Row:
         return "none"
 
 
-def number_text(value):
-    text = f"{value:#.4g}"
+def number_text(value, digits=4):
+    text = f"{value:#.{digits}g}"
     mantissa, _, exponent = text.partition("e")
     return mantissa.rstrip(".") + ("e" + exponent if exponent else "")
+
+
+def row_value_text(value, row):
+    """Enough digits to show the distance to the nearest limit, so a value just past it never reads as the limit."""
+    limits = [limit for limit in (row.minimum, row.maximum) if limit is not None]
+    distance = min((abs(value - limit) for limit in limits), default=0.0)
+    digits = 4
+    if value and distance:
+        digits = max(digits, 2 + math.ceil(math.log10(abs(value) / distance)))
+    elif value and limits:
+        digits = 8
+    return number_text(value, min(digits, 8))
 
 
 # configuration
@@ -207,7 +219,7 @@ def row_line(row, by_corner, corners, on_schematic):
         every = [value for values in by_corner.values() for value in values]
         status = "met" if row.margin(row.worst(every)) >= 0 else "missed"
     status += " on the schematic" * on_schematic + " (stretch)" * row.stretch
-    cells = [number_text(worst[corner]) if corner in worst else "" for corner in corners]
+    cells = [row_value_text(worst[corner], row) if corner in worst else "" for corner in corners]
     about = (row.about or row.name).replace("|", r"\|")
     return "| " + " | ".join([about, row.limit_text(), *cells, row.unit, status]) + " |"
 

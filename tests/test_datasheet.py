@@ -103,10 +103,10 @@ def test_row_held_at_tt_leaves_other_corners_empty(case):
     ("max", 10, 7.0, 5.0, "7.000", "met"),
     ("max", 10, 5.0, 12.0, "12.00", "missed"),
     ("max", 10, 12.0, 5.0, "12.00", "missed"),
-    ("min", 0.99, 0.995, 0.992, "0.9920", "met"),
-    ("min", 0.99, 0.992, 0.995, "0.9920", "met"),
-    ("min", 0.99, 0.995, 0.985, "0.9850", "missed"),
-    ("min", 0.99, 0.985, 0.995, "0.9850", "missed"),
+    ("min", 0.99, 0.995, 0.992, "0.99200", "met"),
+    ("min", 0.99, 0.992, 0.995, "0.99200", "met"),
+    ("min", 0.99, 0.995, 0.985, "0.98500", "missed"),
+    ("min", 0.99, 0.985, 0.995, "0.98500", "missed"),
 ])
 def test_worst_value_at_a_corner_is_shown(case, bar, limit, first, second, shown, status):
     config, folder, out = case
@@ -240,3 +240,15 @@ def test_refuses_a_commit_that_is_no_hash(case, capsys):
     assert datasheet.main(argv) == 2
     assert "is not a commit hash" in capsys.readouterr().err
     assert not out.exists()
+
+
+@pytest.mark.parametrize("value, limits, text", [
+    (1.000027, (0.995, 1.0), "1.000027"),
+    (0.999967, (0.995, 1.0), "0.9999670"),
+    (10.5, (None, 10.0), "10.50"),
+    (1.0, (0.995, 1.0), "1.0000000"),
+    (3.2, (None, None), "3.200"),
+])
+def test_row_values_keep_the_digits_that_separate_them_from_a_limit(value, limits, text):
+    row = datasheet.Row("r", "bench.r", limits[0], limits[1], "", "", ("tt",), "bench", False)
+    assert datasheet.row_value_text(value, row) == text

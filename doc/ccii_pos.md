@@ -2,7 +2,7 @@
 
 ccii_pos is the non-inverting second-generation current conveyor (K = +1) of the biquad. A complementary folded-cascode input stage drives a push-pull output whose class-AB bias is set by two floating sources (MPAB and MNAB) and their replicas. X is the follower's output and Z carries a cascoded copy of the output current. The follower is Miller-compensated by two 25 um by 25 um MIM capacitors from the output gates to X, each in series with a triode transistor (MRP and MRN) that moves the right-half-plane zero of the Miller capacitor into the left half-plane.
 
-The netlist `cells/ccii_pos.spice` is written by `python3 -m samplechain.conveyor specs/biquad_class1a.toml OUT` and the layout by `python3 -m samplechain.layout.cell cells/ccii_pos.spice ccii_pos OUT.gds`. The sizer measures the saturation voltage of the output devices with ngspice at ss_cold_low and takes the least number of 10 um fingers whose saturation voltage at the full-scale current plus the output quiescent current stays within 55 % of the headroom per device. It then measures the Z output resistance at ff_hot_high and refuses a design under 5 MOhm. Last, it runs the three conveyor testbenches on the schematic at every corner and refuses a design that misses the overshoot, Z noise or quiescent-current row. The lag row is open (section Compensation), so its worst value is written into the netlist header instead of being refused.
+The netlist `cells/ccii_pos.spice` is written by `python3 -m samplechain.conveyor specs/biquad_class1a.toml ccii_pos OUT` and the layout by `python3 -m samplechain.layout.cell cells/ccii_pos.spice ccii_pos OUT.gds`. The sizer reads the saturation voltage of the output devices from the gm/ID table of the kit transistors at ss_cold_low (`samplechain/tables/gmid.csv`, measured at a drain-source voltage of 1 V) and takes the least number of 10 um fingers whose saturation voltage at the full-scale current plus the output quiescent current stays within 55 % of the headroom per device. This gives 30 um for the NMOS and 90 um for the PMOS output, copy and mirror devices. The PMOS needs 80.9 um by the table, one finger more than the 80 um that the earlier direct ngspice runs gave, because their diode-connected device sat at a larger drain-source voltage. It then measures the Z output resistance at ff_hot_high and refuses a design under 5 MOhm. Last, it runs the three conveyor testbenches on the schematic at every corner and refuses a design that misses the overshoot, Z noise or quiescent-current row. The lag row is open (section Compensation), so its worst value is written into the netlist header instead of being refused.
 
 ## Ports
 
@@ -17,35 +17,21 @@ The netlist `cells/ccii_pos.spice` is written by `python3 -m samplechain.conveyo
 
 ## Testbenches
 
-Every bench feeds IB with 10 uA and holds VCM at 1.5 V. The load at X is the conveyor's load inside the filter loop, R1 (13.3 kOhm) to VCM and, where the speed is measured, 0.3 pF. The sample-and-hold is driven by a buffer of its own from the lowpass node, so no 1 pF switch load sits on an X node.
+Every bench feeds IB with 10 uA and holds VCM at 1.5 V. ccii_pos takes two positions in the filter, the integrator CCII2, whose X drives R1, and the follower CCII4, whose X drives R3. Both resistors are 13.26 kOhm at C = 12 pF, and where the speed is measured each position has 0.3 pF of wiring at X. The sample-and-hold is driven by a buffer of its own from the lowpass node, so no 1 pF switch load sits on an X node.
 
 | bench | figures |
 |---|---|
-| `benches/ccii.sp` | quiescent current, B at VCM and at VCM +/- 0.75 V, Rx and K at +/-1 uA, K at +/-55 uA over the Z window |
-| `benches/ccii_step.sp` | overshoot of a 50 mV step at Y, phase lag of Vx/Vy at 1 MHz from the complex ac response |
-| `benches/ccii_noise.sp` | Z output noise current from 1 kHz to 1 MHz with Z held at VCM and read through a zero-volt source, and its spot densities at 1 kHz, 10 kHz, 100 kHz and 1 MHz |
+| `benches/ccii_pos_dc.sp` | quiescent current; B at VCM and at VCM +/- 0.75 V, Rx and K from the small-signal transfer at 1 Hz; Rz at both ends of the Z window; K at +/-55 uA over the Z window |
+| `benches/ccii_pos_step.sp` | overshoot of a 50 mV step at Y and phase lag of Vx/Vy at 1 MHz at X2 and X4 and their worst; Cx |
+| `benches/ccii_pos_noise.sp` | Z output noise current from 1 kHz to 1 MHz with Z held at VCM and read through a zero-volt source, and its spot densities at 1 kHz, 10 kHz, 100 kHz and 1 MHz |
+
+Cx is the imaginary part of the Z current over Vx at 1 MHz at X2, divided by the conveyed transfer that a unit current forced into X gives at the same frequency, less the 0.3 pF of wiring.
 
 The overshoot is the peak over the final value, or the swing left between 2.5 us and 2.9 us if that is larger, so a follower that still rings 1.5 us after the step cannot pass on a lucky final value. The noise bench returns to the sparse solver for its noise analysis, because the KLU solver that the configuration selects for the extracted netlists has none.
 
 ## Figures
 
-After extraction with R and C (`signoff run signoff/biquad_class1a.toml`), over tt, ss_cold_low and ff_hot_high:
-
-| figure | condition | least | greatest | limit |
-|---|---|---|---|---|
-| B | VCM = 1.5 V | 0.99933 | 0.99972 | 0.995 to 1.0 |
-| B | VCM - 0.75 V | 0.99991 | 0.99993 | 0.995 to 1.0 |
-| B | VCM + 0.75 V | 0.99965 | 0.99990 | 0.995 to 1.0 |
-| K | +/-1 uA at X, Z at VCM | 0.99979 | 0.99983 | 0.99 to 1.01 |
-| K | +/-55 uA at X, Z at VCM and VCM +/- 0.75 V | 0.99336 | 1.0030 | 0.99 to 1.01 |
-| Rx | +/-1 uA at X | 3.7 Ohm | 9.0 Ohm | at most 100 Ohm |
-| quiescent current | tt, without IB | 30.8 uA | 30.8 uA | at most 40 uA |
-| overshoot | 50 mV step | 0.5 % | 5.6 % | at most 10 % |
-| lag at 1 MHz | | 11.8 degrees | 18.0 degrees | at most 2 degrees (not met) |
-| Z noise, 1 kHz to 1 MHz | | 3.35 nArms | 3.87 nArms | at most 4.0 nArms |
-| area | bounding box | 4,847 um2 | 4,847 um2 | at most 4,500 um2 (not met) |
-
-The Z noise densities at tt, from the same run, are 19.9, 7.6, 3.8 and 3.1 pA/rtHz at 1 kHz, 10 kHz, 100 kHz and 1 MHz, of which 1.1 pA/rtHz is the white noise of R1 itself. The least Z output resistance in the schematic is 371 MOhm at ff_hot_high (sizer run, written in the netlist header).
+The figures of both conveyors after extraction at every corner are in the conveyor datasheet (`doc/conveyors.md`), generated from the sign-off run. The least Z output resistance in the schematic is 365 MOhm at ff_hot_high (sizer run, written in the netlist header).
 
 ## Compensation
 
@@ -58,7 +44,7 @@ Four compensations were simulated on the schematic with the three testbenches (`
 | step 1 cell, 16 um by 16 um Miller capacitors at the output gates | 28 % to 39 % | 8.7 to 11.1 degrees | 3.45 to 4.50 nArms | 34.2 uA |
 | 8 um by 8 um capacitors from X into the folded-cascode sources (`ccii_pos_indirect`) | oscillates near 20 MHz, over 100 % | 2.1 to 3.5 degrees | 3.27 to 3.82 nArms | 30.6 uA |
 | input tails at 12 uA, 12 um by 12 um Miller capacitors with triode resistors (`ccii_pos_wide_input`) | oscillates, 99 % to 120 % | 1.7 to 3.1 degrees | 3.51 to 4.08 nArms | 44.0 uA |
-| input tails at 6 uA, 25 um by 25 um Miller capacitors with triode resistors (the cell) | 0 % to 2.0 % | 11.5 to 16.9 degrees | 3.29 to 3.83 nArms | 30.6 uA |
+| input tails at 6 uA, 25 um by 25 um Miller capacitors with triode resistors (the cell) | 0 % to 2.0 % | 11.6 to 16.9 degrees | 3.30 to 3.84 nArms | 30.6 uA |
 
 The cell keeps the overshoot, noise and current rows and gives up the lag. Compensation into the folded-cascode sources removes the right-half-plane zero, but the cascodes carry only about 1.7 uA, so their source impedance in series with the capacitor forms a complex pole pair near 20 MHz. Doubling the input tails halves the lag and the first-stage noise, but the quiescent current exceeds its row and the loop still oscillates at every corner. The crossover frequency also moves widely over the corners, because the input pairs run in weak inversion, where gm falls with temperature, so the lag is worst at ff_hot_high and the overshoot at ss_cold_low.
 
