@@ -457,3 +457,68 @@ def test_extra_mcons_keep_sense_and_current_apart():
     cell._extra_mcons(router, result, [(0, router.nets[0].pins[0]), (0, router.nets[0].sense[0])])
     assert at(8, 0) not in result.mcons and at(7, 4) not in result.mcons
     assert cell.kelvin_breaks(router, result) == []
+
+
+def follower_with_copy():
+    return [
+        mos("XMB", "IB", "IB", "VSS", 2.0, 1),
+        mos("XMT", "T", "IB", "VSS", 2.0, 1),
+        mos("XM1", "F", "X", "T", 2.0, 1),
+        mos("XM2", "G", "Y", "T", 2.0, 1),
+        mos("XMO", "XC", "G", "VSS", 4.0, 2),
+        mos("XMOC", "X", "VC", "XC", 4.0, 2),
+        mos("XMZ", "ZC", "G", "VSS", 4.0, 2),
+        mos("XMZC", "M", "VC", "ZC", 4.0, 2),
+        mos("XMM", "M", "M", "VSS", 4.0, 2),
+        mos("XMMZ", "Z", "M", "VSS", 4.0, 2),
+        mos("XMC", "VC", "VC", "VSS", 1.0, 1),
+        mos("XMS", "S", "IB", "VSS", 1.0, 1),
+        mos("XMSC", "Z", "VC", "S", 1.0, 1),
+    ]
+
+
+def test_output_devices_follow_copies_and_mirrors():
+    instances = follower_with_copy()
+    found = cell.output_devices(instances, ["Y", "X", "Z", "IB", "VDD", "VSS"])
+    assert found == {"XMO", "XMOC", "XMZ", "XMZC", "XMM", "XMMZ", "XMS", "XMSC"}
+
+
+def test_a_diode_at_a_port_is_a_bias_input():
+    instances = follower_with_copy()
+    assert "XMB" not in cell.output_devices(instances, ["Y", "X", "Z", "IB", "VDD", "VSS"])
+    # the same device with its gate off its drain drives the port, so it is an output
+    instances[0] = mos("XMB", "IB", "T", "VSS", 2.0, 1)
+    assert "XMB" in cell.output_devices(instances, ["Y", "X", "Z", "IB", "VDD", "VSS"])
+
+
+def test_supply_pins_split_into_output_strips_and_the_rest():
+    ring = prim.Pin("VSS", [(0.0, 0.0)], ring=True)
+    out = prim.Pin("VSS", [(1.0, 0.0)], current=True, devices=("XMO",))
+    shared = prim.Pin("VSS", [(2.0, 0.0)], current=True, devices=("XMT", "XMO"))
+    bias = prim.Pin("VSS", [(3.0, 0.0)], current=True, devices=("XMT",))
+    gate = prim.Pin("X", [(4.0, 0.0)])
+    drain = prim.Pin("X", [(5.0, 0.0)], current=True, devices=("XMOC",))
+    quiet = cell.quiet_pins([ring, out, shared, bias, gate, drain], ["X", "VSS"], {"XMO", "XMOC"})
+    assert [pin.nodes[0][0] for pin in quiet] == [0.0, 3.0, 4.0]
+
+
+def test_a_supply_without_output_devices_stays_whole():
+    ring = prim.Pin("VSS", [(0.0, 0.0)], ring=True)
+    bias = prim.Pin("VSS", [(1.0, 0.0)], current=True, devices=("XMT",))
+    assert cell.quiet_pins([ring, bias], ["VSS"], set()) == []
+    assert cell.quiet_pins([ring, bias], ["VSS"], {"XMT"}) == [ring]
+
+
+def test_a_quiet_supply_strap_that_meets_the_output_strap_is_refused():
+    router, result, at = kelvin_grid(1)
+    router.nets[0].name = "VSS"
+    result.ports = {"VSS": result.ports.pop("X")}
+    assert cell.kelvin_breaks(router, result) == []
+    result.owner[0][at(5, 3)] = 0
+    assert cell.kelvin_breaks(router, result) == ["VSS"]
+
+
+def test_drawn_supply_straps_meet_only_at_their_ports(tmp_path):
+    ports, instances, lines = cell._read(CASES / "follower.spice", "follower")
+    assert cell.output_devices(instances, ports) == {"XM1", "XM2", "XM3"}
+    cell.draw_cell(ports, instances, "follower", cell.matched_groups(instances, lines))

@@ -195,3 +195,13 @@ def test_limits_refused():
             prim.Finger("G1", "M1"), prim.Finger("G2", "M2"), prim.Finger("G3", "M3")])])
     with pytest.raises(KitError, match="off the routing grid"):
         device().draw(prim.Drawing("off"), 0.1, 0.0)
+
+
+def test_strip_devices_name_the_fingers_beside_each_strip():
+    fingers = [prim.Finger("G", "XMA"), prim.Finger("G", "XMB")]
+    island = prim.Island(["S", "D", "S"], fingers)
+    chain = prim.Chain("pair", "n", 2.0, 4.0, [island], devices=["XMA", "XMB"])
+    assert chain.strip_devices() == [("XMA",), ("XMA", "XMB"), ("XMB",)]
+    dummy = prim.Island(["S", "S", "D", "S", "S"], [prim.Finger("S")] + [prim.Finger("G", "XMA")] * 2 + [prim.Finger("S")])
+    chain = prim.Chain("single", "n", 2.0, 4.0, [dummy], devices=["XMA"])
+    assert chain.strip_devices() == [("XMA",)] * 5

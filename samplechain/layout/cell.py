@@ -614,6 +614,56 @@ def _current_order(instances, ports):
 SUPPLIES = ("VDD", "VSS")
 
 
+def output_devices(instances, ports):
+    """Names of the transistors that carry the load current or a copy of it: those in the drain-source
+    path of an output port, those that share the gate of such a device with its source on a supply,
+    and the paths of these in turn. The drain of a diode is a bias line, which is neither an output port
+    nor a gate that makes a copy."""
+    transistors = [instance for instance in instances if instance.model in (NFET, PFET)]
+    diodes = {instance.nets["d"] for instance in transistors if instance.nets["d"] == instance.nets["g"]}
+    nets = {port for port in ports if port not in SUPPLIES and port not in diodes}
+    found = set()
+    changed = True
+    while changed:
+        changed = False
+        gates = {instance.nets["g"] for instance in transistors
+                 if instance.name in found and instance.nets["s"] in SUPPLIES} - diodes
+        for instance in transistors:
+            if instance.name in found:
+                continue
+            ends = {instance.nets["d"], instance.nets["s"]}
+            if ends & nets or (instance.nets["s"] in SUPPLIES and instance.nets["g"] in gates):
+                found.add(instance.name)
+                nets |= ends - set(SUPPLIES)
+                changed = True
+    return found
+
+
+def quiet_pins(pins, ports, loud, split=True):
+    """Pins joined to their port apart from the rest of the net. On a signal port that carries current
+    these are its gates (the Kelvin sense of X and IB). On a supply they are every pin but the strips
+    of the output devices, so that the load current drops on a strap of its own and never where the
+    tap ring, inputs, tails, folded sources and bias sense the supply."""
+    ringed = {pin.net for pin in pins if pin.ring}
+    carrying = {pin.net for pin in pins if pin.current}
+    quiet = []
+    for pin in pins:
+        if pin.net not in ports or pin.net not in carrying:
+            continue
+        if pin.net not in ringed:
+            if not pin.current:
+                quiet.append(pin)
+        elif split and pin.net in SUPPLIES and not any(device in loud for device in pin.devices):
+            quiet.append(pin)
+    # a supply that feeds no output device keeps all its pins together
+    count = {}
+    for pin in pins:
+        count[pin.net] = count.get(pin.net, 0) + 1
+    for pin in quiet:
+        count[pin.net] -= 1
+    return [pin for pin in quiet if count[pin.net] > 0]
+
+
 def _draw_region(drawing, region, dx, dy, net):
     """Chains, the tap ring with its strips, implants and the thick-oxide n marker of one region."""
     pins = []
@@ -913,33 +963,37 @@ def draw_cell(ports, instances, name, groups=()):
     y0 = primitives.to_pitch(box[1] + half)
     nx = int(math.floor((box[2] - half - x0) / primitives.PITCH + 1e-6)) + 1
     ny = int(math.floor((box[3] - half - y0) / primitives.PITCH + 1e-6)) + 1
-    router = Router(x0, y0, nx, ny)
-    nets = {}
-    ringed = {pin.net for pin in pins if pin.ring}
-    carrying = {pin.net for pin in pins if pin.current}
-    for pin in _current_first(pins):
-        net = nets.setdefault(pin.net, Net(pin.net))
-        nodes = [router.index(x, y) for x, y in pin.nodes]
-        if pin.net in ports and pin.net in carrying and pin.net not in ringed and not pin.current:
-            net.sense.append(nodes)
-        else:
-            net.pins.append(nodes)
-    for net, pairs in landings.items():
-        for nodes in pairs:
-            nets.setdefault(net, Net(net)).landings.append([router.index(x, y) for x, y in nodes])
-    for port in ports:
-        if port not in nets:
-            raise ValueError(f"port {port} connects to no device")
-        nets[port].port = True
-        nets[port].toward = _edge_node(router, _middle([pin for pin in pins if pin.net == port]))
-    numbers = {}
-    for net in nets.values():
-        numbers[net.name] = len(router.nets)
-        router.add(net)
-    try:
-        result = router.route()
-    except RoutingError as error:
-        raise ValueError(f"routing: {error}") from None
+    # a cell too crowded for separate supply straps is routed with each supply whole
+    for split in (True, False):
+        router = Router(x0, y0, nx, ny)
+        nets = {}
+        quiet = quiet_pins(pins, ports, output_devices(instances, ports), split)
+        for pin in _current_first(pins, quiet):
+            net = nets.setdefault(pin.net, Net(pin.net))
+            nodes = [router.index(x, y) for x, y in pin.nodes]
+            if any(pin is other for other in quiet):
+                net.sense.append(nodes)
+            else:
+                net.pins.append(nodes)
+        for net, pairs in landings.items():
+            for nodes in pairs:
+                nets.setdefault(net, Net(net)).landings.append([router.index(x, y) for x, y in nodes])
+        for port in ports:
+            if port not in nets:
+                raise ValueError(f"port {port} connects to no device")
+            nets[port].port = True
+            nets[port].toward = _edge_node(router, _middle([pin for pin in pins if pin.net == port
+                                                            and not any(pin is other for other in quiet)]))
+        numbers = {}
+        for net in nets.values():
+            numbers[net.name] = len(router.nets)
+            router.add(net)
+        try:
+            result = router.route()
+            break
+        except RoutingError as error:
+            if not split:
+                raise ValueError(f"routing: {error}") from None
     broken = split_nets(router, result)
     if broken:
         raise ValueError(f"routing left {', '.join(broken)} in pieces")
@@ -1005,12 +1059,12 @@ def _edge_node(router, point):
     return j * router.nx + i
 
 
-def _current_first(pins):
+def _current_first(pins, quiet=()):
     """Pins of each net with its source and drain strips first, nearest the middle of them first,
-    so that a port leaves from where the net's current flows."""
+    so that a port leaves from where the net's current flows. Quiet pins take no part in the middle."""
     middle = {}
     for pin in pins:
-        if pin.current:
+        if pin.current and not any(pin is other for other in quiet):
             middle.setdefault(pin.net, []).extend(pin.nodes)
     for net, nodes in middle.items():
         middle[net] = (sum(x for x, _ in nodes) / len(nodes), sum(y for _, y in nodes) / len(nodes))

@@ -105,6 +105,8 @@ class Pin:
     nodes: list
     current: bool = False
     ring: bool = False
+    # devices whose fingers border a source or drain strip
+    devices: tuple = ()
 
 
 def contact_rows(length, size=CONTACT, pitch=CONTACT_PITCH, margin=R["licon.5c"]):
@@ -206,6 +208,16 @@ class Chain:
     def span(self):
         return self.strips[-1][0]
 
+    def strip_devices(self):
+        """Devices on either side of each strip, a strip between dummies taking the chain's devices."""
+        found = []
+        for island in self.islands:
+            for position in range(len(island.nets)):
+                beside = island.fingers[max(position - 1, 0):position + 1]
+                devices = tuple(dict.fromkeys(f.device for f in beside if not f.dummy))
+                found.append(devices or tuple(self.devices))
+        return found
+
     def diffusions(self):
         """Each island's diffusion around the first strip at x = 0 and the diffusion bottom at y = 0."""
         boxes = []
@@ -231,13 +243,13 @@ class Chain:
             drawing.rect("diff", x0 + a, y0 + b, x0 + c, y0 + d)
 
         # source and drain strips
-        for x, net, _ in self.strips:
+        for (x, net, _), devices in zip(self.strips, self.strip_devices()):
             for y in self.rows:
                 drawing.square("licon1", x0 + x, y0 + y, CONTACT)
             drawing.rect("li1", x0 + x - CONTACT / 2, y0 + self.li_low, x0 + x + CONTACT / 2, y0 + self.li_high)
             nodes = [(snap(x0 + x), y) for y in pitch_points(y0 + self.li_low + CONTACT / 2,
                                                              y0 + self.li_high - CONTACT / 2)]
-            pins.append(Pin(net, nodes, current=True))
+            pins.append(Pin(net, nodes, current=True, devices=devices))
 
         # gates and straps
         contacts = {"top": [], "bottom": []}
