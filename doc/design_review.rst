@@ -42,7 +42,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - medium
      - A step overshoot of at most 10 % with the load of each position inside the loop.
      - Binding rows ccii_pos_overshoot (X2 and X4, 13.26 kOhm and 0.3 pF) and ccii_neg_overshoot (X0, 10 kOhm to the sensor's 1 pF and 10 MOhm; X1, 13.26 kOhm and 0.3 pF; X3, 18.76 kOhm and 0.3 pF), each the worst of its positions, at the three corners after extraction.
-     - Met for ccii_pos, 0.5 % to 6.0 % (step 2 sign-off). Not met for ccii_neg, in the pending list: 1.5 % to 22.8 % (step 2 sign-off), set by X0, while X1 and X3 stay under 4 %. In the schematic the cell meets the row (0 % to 7.9 %, ccii_neg attempts). Larger Miller capacitors bring the extracted X0 overshoot to 10.0 % to 12.7 % at the cost of 5 degrees of lag at the in-loop positions (ccii_neg extracted compensation), and the cell keeps the smaller ones (ccii_neg datasheet, section Compensation).
+     - Met for ccii_pos, 0.4 % to 5.8 % (step 2 sign-off). Not met for ccii_neg, in the pending list: 0.02 % to 22.7 % (step 2 sign-off), set by X0, while X1 and X3 stay under 4 %. In the schematic the cell meets the row (0 % to 7.9 %, ccii_neg attempts). Larger Miller capacitors bring the extracted X0 overshoot to 10.0 % to 12.7 % at the cost of 5 degrees of lag at the in-loop positions (ccii_neg extracted compensation), and the cell keeps the smaller ones (ccii_neg datasheet, section Compensation).
    * - R6
      - With a constant-gm bias the supply current spreads toward ff_hot_high and fails idd.
      - high
@@ -54,7 +54,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - medium
      - A complementary input pair holds the window VCM +/- 0.75 V at 3.0 V and -40 °C.
      - Rows ccii_pos_b_low, ccii_pos_b_high, ccii_neg_b_low and ccii_neg_b_high (B at VCM - 0.75 V and VCM + 0.75 V) at the three corners after extraction, and the stopband tran cases at 1.9 MHz and 5 MHz.
-     - Window part met. B over the window is 0.99972 to 0.99999 for the step 1 cell (step 1 sign-off) and 0.99933 to 0.99993 for the redrawn cell (repair sign-off). A sign-off run of an earlier drawing of the redrawn cell gave 1.0005 at the window top at tt, from the resistance of the X wiring, and the X-side input gates now sense X through a wire of their own. Tran part open, step 4b.
+     - Window part met. B over the window is 0.99972 to 0.99999 for the step 1 cell (step 1 sign-off) and 0.99933 to 0.99993 for the redrawn cell (repair sign-off). A sign-off run of an earlier drawing of the redrawn cell gave 1.0005 at the window top at tt, from the resistance of the X wiring, and the X-side input gates now sense X through a wire of their own. In step 2 B rose above 1 again after extraction (up to 1.0008 for ccii_neg) for two reasons found by removing the wiring resistance of one net at a time from the extracted netlists. Vias and contacts added to widen X had joined the sense wire to the X trunk away from the port, and the load current of the output stage returned partly through the tap ring, which carries the bodies of every device, and through the supply wiring of the input, tail and bias devices. The drawer now refuses a sense wire that meets its net away from the port, and the output, copy and mirror sources reach each supply port on a strap of their own. B is 0.99957 to 0.99999 for both cells over the window (step 2 sign-off). Tran part open, step 4b.
    * - R8
      - A start-up run proves nothing if the core also starts without its start-up branch.
      - medium
@@ -96,25 +96,25 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - medium
      - Z copies and mirror outputs are cascoded. Rz of at least 5 MOhm at ff_hot_high is a sizing rule, and THD is budgeted per corner.
      - The sizer refuses an Rz under 5 MOhm (conveyor tests), the Rz row of the ccii bench at the three corners, and thd_lp at ff_hot_high.
-     - Rz part met. Rows ccii_pos_rz and ccii_neg_rz (small-signal Z output resistance at both ends of the Z window, at least 5 MOhm) hold at every corner after extraction, least 74 MOhm and 73 MOhm at ff_hot_high (step 2 sign-off). The mirror outputs of ccii_neg are cascoded like the copies. thd_lp open, step 4b.
+     - Rz part met. Rows ccii_pos_rz and ccii_neg_rz (small-signal Z output resistance at both ends of the Z window, at least 5 MOhm) hold at every corner after extraction, least 71 MOhm and 69 MOhm at ff_hot_high (step 2 sign-off). The mirror outputs of ccii_neg are cascoded like the copies. thd_lp open, step 4b.
    * - R15
      - The Z noise of the step 1 cell, flicker and mirror pairs included, puts the lowpass noise over 150 uVrms at ff_hot_high.
      - high
      - Binding row ccii_pos_z_noise (Z noise current from 1 kHz to 1 MHz, 13.3 kOhm at X, Z at VCM, at most 4.0 nArms). The NMOS gate area is a sizing variable, and the noise model gains flicker and mirror-pair terms.
      - ccii_pos_z_noise and ccii_neg_z_noise (the worst of the positions) at the three corners after extraction, with the spot densities at 1 kHz, 10 kHz, 100 kHz and 1 MHz printed. The noise model against the noise bench at the four frequencies in step 4b.
-     - Row met for ccii_pos. The step 1 cell gives 3.45 to 4.50 nArms, 3.94 nArms at tt, and 22.1, 8.5, 4.3 and 3.4 pA/rtHz at tt (step 1 schematic, filter load). The redrawn cell gives 3.35 to 3.87 nArms after extraction, and 19.9, 7.6, 3.8 and 3.1 pA/rtHz at tt (repair sign-off). The folded NMOS sources run at a lower gm/ID (W = 8 um, L = 3 um), and the input tails run at 6 uA. ccii_pos gives 3.33 to 3.87 nArms (step 2 sign-off). The ccii_neg row is not met and is in the pending list: 4.17 to 4.56 nArms (step 2 sign-off), because the two mirrors add four devices at the output quiescent current. Four changes were simulated (ccii_neg attempts): more NMOS gate area cuts the flicker part (3.99 to 4.46 nArms with larger mirrors, 3.83 to 4.29 nArms with a larger input pair as well, whose overshoot reaches 12.2 %), and only a lower output current cuts the white part (3.51 to 4.02 nArms), which breaks the overshoot row (up to 20.5 %). The noise model, step 4b.
+     - Row met for ccii_pos. The step 1 cell gives 3.45 to 4.50 nArms, 3.94 nArms at tt, and 22.1, 8.5, 4.3 and 3.4 pA/rtHz at tt (step 1 schematic, filter load). The redrawn cell gives 3.35 to 3.87 nArms after extraction, and 19.9, 7.6, 3.8 and 3.1 pA/rtHz at tt (repair sign-off). The folded NMOS sources run at a lower gm/ID (W = 8 um, L = 3 um), and the input tails run at 6 uA. ccii_pos gives 3.38 to 3.89 nArms (step 2 sign-off). The ccii_neg row is not met and is in the pending list: 4.28 to 4.62 nArms (step 2 sign-off), because the two mirrors add four devices at the output quiescent current. Four changes were simulated (ccii_neg attempts): more NMOS gate area cuts the flicker part (3.99 to 4.46 nArms with larger mirrors, 3.83 to 4.29 nArms with a larger input pair as well, whose overshoot reaches 12.2 %), and only a lower output current cuts the white part (3.51 to 4.02 nArms), which breaks the overshoot row (up to 20.5 %). The noise model, step 4b.
    * - R16
      - A 1 pF switch load inside the follower loop forces a compensation that spreads Q over the corners.
      - high
      - Each conveyor is sized for its load inside the loop, which is its resistor and 0.3 pF. The sample-and-hold gets its own buffer from V3. The bandwidth target becomes a phase lag of at most 2 degrees at 1 MHz.
      - Binding rows ccii_pos_lag and ccii_neg_lag (lag of Vx/Vy at 1 MHz from the complex ac response, the worst of the positions, at most 2 degrees) with the overshoot rows at the three corners after extraction. Sample-and-hold benches driven through the buffer in step 9.
-     - Not met, in the pending list with its best figure. The step 1 cell lags 8.7 to 11.1 degrees (step 1 schematic, filter load). The redrawn cell lags 11.8 to 18.0 degrees after extraction (repair sign-off) with the overshoot row met. Three other compensations were simulated (compensation attempts). The two that reach 1.7 to 3.5 degrees oscillate, because the output stage at about 5 uA puts the second pole near 20 MHz. At the position loads ccii_pos lags 12.0 to 18.3 degrees and ccii_neg 14.4 to 24.3 degrees (step 2 sign-off), both in the pending list.
+     - Not met, in the pending list with its best figure. The step 1 cell lags 8.7 to 11.1 degrees (step 1 schematic, filter load). The redrawn cell lags 11.8 to 18.0 degrees after extraction (repair sign-off) with the overshoot row met. Three other compensations were simulated (compensation attempts). The two that reach 1.7 to 3.5 degrees oscillate, because the output stage at about 5 uA puts the second pole near 20 MHz. At the position loads ccii_pos lags 11.8 to 18.0 degrees and ccii_neg 13.9 to 23.6 degrees (step 2 sign-off), both in the pending list.
    * - R17
      - Raising the output current to stabilise a 1 pF load breaks the current row, the supply budget and the noise row.
      - high
      - The output current is raised only with the 1 pF out of the loop. The sizer evaluates the noise model, the conveyor current rows and the supply budget at the output current it picks, and refuses a failing design, naming the row.
      - ccii_pos_iq (at most 40 uA at tt) and ccii_neg_iq (at most 45 uA at tt) with the lag, overshoot and Z noise rows. One refused case per budget in the sizer's tests.
-     - Current row met for ccii_pos together with the overshoot and Z noise rows, but not with the lag row (R16). The step 1 cell draws 34.4 uA at tt (step 1 sign-off), and the redrawn cell 30.8 uA at tt (repair sign-off). ccii_pos draws 30.8 uA and ccii_neg 40.4 uA at tt (step 2 sign-off). The conveyor sizer refuses a cell that misses a row not listed as open (conveyor tests). Budget refusals of the filter open, step 4b.
+     - Current row met for ccii_pos together with the overshoot and Z noise rows, but not with the lag row (R16). The step 1 cell draws 34.4 uA at tt (step 1 sign-off), and the redrawn cell 30.8 uA at tt (repair sign-off). ccii_pos draws 31.1 uA and ccii_neg 41.6 uA at tt (step 2 sign-off). The conveyor sizer refuses a cell that misses a row not listed as open (conveyor tests). Budget refusals of the filter open, step 4b.
    * - R18
      - A one-pole conveyor model predicts less than half the f0 shift of the step 1 cells, so a sizer that centres it lands outside f0_tt.
      - high
@@ -132,7 +132,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - medium
      - K is measured at +/-55 uA across the Z window. In step 1 the output and copy cascodes were drawn at L = 3 um, because at L = 2 um impact ionization took K out of its limits at ff_hot_high in the schematic of that cell. The repair shortens them (L = 2 um NMOS, 1 um PMOS) for speed, and K holds at the new sizes. The copies keep their saturation voltage within 55 % of the headroom per device at ss_cold_low. V1 and V2 distortion becomes a row at 1.9 MHz and 5 MHz.
      - Rows ccii_pos_k_55_min, ccii_pos_k_55_max, ccii_neg_k_55_min and ccii_neg_k_55_max at the three corners after extraction, and own stopband rows (at most -40 dB) at the three corners.
-     - K rows met, 0.9940 to 1.0021 for the step 1 cell (step 1 sign-off), 0.99336 to 1.0030 for the redrawn cell (repair sign-off), and 0.9955 to 1.001 for ccii_pos and 0.9975 to 1.004 for ccii_neg (step 2 sign-off). Stopband rows open, step 4b.
+     - K rows met, 0.9940 to 1.0021 for the step 1 cell (step 1 sign-off), 0.99336 to 1.0030 for the redrawn cell (repair sign-off), and 0.9960 to 1.0021 for ccii_pos and 0.9986 to 1.0056 for ccii_neg (step 2 sign-off). Stopband rows open, step 4b.
    * - S3
      - The follower's overshoot was measured without the sample-and-hold's 1 pF on X4.
      - high

@@ -55,7 +55,7 @@ The ss_cold_low overshoot falls with a shorter PMOS resistor and the ff_hot_high
 
 ## Z noise
 
-The Z noise is 4.1 to 4.5 nArms over the corners at X1, against a limit of 4.0 nArms. Each mirror device adds the drain noise of a device at the output quiescent current of about 5 uA, so the Z current carries the noise of four NMOS devices (MNO, MNZ, MNM, MNZM) and four PMOS devices where ccii_pos carries two of each. At tt each NMOS of the output path gives 1.5 nArms (1.2 nArms white and 0.9 nArms flicker) and each PMOS 0.8 nArms (ngspice noise contributions at X1, in the schematic as it was before the output widths were taken from the gm/ID table, with 80 um PMOS devices). The white part of these eight devices alone puts the 1 MHz density near 3.7 pA/rtHz at tt and 4.0 pA/rtHz at ff_hot_high. Four changes were simulated on the schematic (`cells/attempts/`), with the least and greatest figure over the three corners.
+The Z noise is 4.28 to 4.62 nArms over the corners at X1 after extraction, against a limit of 4.0 nArms (conveyor datasheet). Each mirror device adds the drain noise of a device at the output quiescent current of about 5 uA, so the Z current carries the noise of four NMOS devices (MNO, MNZ, MNM, MNZM) and four PMOS devices where ccii_pos carries two of each. At tt each NMOS of the output path gives 1.5 nArms (1.2 nArms white and 0.9 nArms flicker) and each PMOS 0.8 nArms (ngspice noise contributions at X1, in the schematic as it was before the output widths were taken from the gm/ID table, with 80 um PMOS devices). The white part of these eight devices alone puts the 1 MHz density near 3.7 pA/rtHz at tt and 4.0 pA/rtHz at ff_hot_high. Four changes were simulated on the schematic (`cells/attempts/`), with the least and greatest figure over the three corners.
 
 | netlist | overshoot | lag at 1 MHz | Z noise | quiescent current at tt |
 |---|---|---|---|---|
@@ -69,4 +69,4 @@ More gate area cuts only the flicker part. Only a lower output current cuts the 
 
 ## Layout
 
-The layout follows the rules of ccii_pos: one N-well with one N-tap ring for every PMOS, one P-tap ring for every NMOS, interdigitated matched groups with a shorted dummy finger at each end (the mirror pairs are matched groups too), local interconnect, metal 1 and metal 2 only, the Miller capacitors in a column at one end and the ports on metal 1 or metal 2 at the edge. The area row of 5,500 um2 is out of reach in this style, because the transistor chains with their spacings take about 3,800 um2 and the capacitor column about 2,000 um2 before any tap ring.
+The layout follows the rules of ccii_pos: one N-well with one N-tap ring for every PMOS, one P-tap ring for every NMOS, interdigitated matched groups with a shorted dummy finger at each end (the mirror pairs are matched groups too), local interconnect, metal 1 and metal 2 only, the Miller capacitors in a column at one end and the ports on metal 1 or metal 2 at the edge. The X-side input gates sense X through a wire that meets the X net only at the port, and the output, copy and mirror sources reach each supply port on a strap of their own, apart from the tap rings and the other sources (ccii_pos datasheet, section Layout). The bounding box is 80.5 um by 90.0 um (7,245 um2). The area row of 5,500 um2 is out of reach in this style, because the transistor chains with their spacings take about 3,800 um2 and the capacitor column about 2,000 um2 before any tap ring.
