@@ -834,18 +834,26 @@ def _extra_mcons(router, result, pins):
                     counts[other] += 1
 
 
-def split_nets(router, result):
-    """Names of the nets whose pins, landings and port do not meet in one piece of drawn metal."""
-    parent = {}
+class Pieces:
+    """Union-find over drawn items: squares of metal, pins and ports."""
 
-    def find(item):
-        while parent.setdefault(item, item) != item:
-            parent[item] = parent[parent[item]]
-            item = parent[item]
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, item):
+        while self.parent.setdefault(item, item) != item:
+            self.parent[item] = self.parent[self.parent[item]]
+            item = self.parent[item]
         return item
 
-    def join(a, b):
-        parent[find(a)] = find(b)
+    def join(self, a, b):
+        self.parent[self.find(a)] = self.find(b)
+
+
+def split_nets(router, result):
+    """Names of the nets whose pins, landings and port do not meet in one piece of drawn metal."""
+    pieces_of = Pieces()
+    find, join = pieces_of.find, pieces_of.join
 
     for layer in (M1, M2):
         owner = result.owner[layer]
@@ -884,16 +892,8 @@ def kelvin_breaks(router, result):
         if not (net.port and net.sense) or net.name not in result.ports:
             continue
         zone = router.port_zone(router.index(*result.ports[net.name]))
-        parent = {}
-
-        def find(item):
-            while parent.setdefault(item, item) != item:
-                parent[item] = parent[parent[item]]
-                item = parent[item]
-            return item
-
-        def join(a, b):
-            parent[find(a)] = find(b)
+        pieces_of = Pieces()
+        find, join = pieces_of.find, pieces_of.join
 
         # squares one step apart overlap, diagonal ones included
         metal = {(layer, node) for layer in (M1, M2) for node, owner in enumerate(result.owner[layer])
