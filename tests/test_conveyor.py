@@ -151,15 +151,18 @@ def test_fingers_and_width_agree(sized):
         assert devices[name].nodes[0] == "Z"
 
 
+def measured_quiescent(out, cell, folder):
+    deck = (f"quiescent\n{spice.header('tt')}.include {out}\n"
+            "vdd vdd 0 {vdd}\nib vdd ib 10u\nvy y 0 1.5\nrl x r 13.26k\nvr r 0 1.5\nvz z 0 1.5\n"
+            f"xdut y x z ib vdd 0 {cell}\n"
+            ".control\nop\nlet iq = -i(vdd) - 10u\nprint iq\n.endc\n.end\n")
+    return spice.run(deck, folder / "op", ["iq"])["iq"]
+
+
 def test_predicted_quiescent_against_ngspice(sized):
     spec, groups, out, folder = sized
     predicted = conveyor.predicted_quiescent(spec, groups)
-    deck = (f"quiescent\n{spice.header('tt')}.include {out}\n"
-            "vdd vdd 0 {vdd}\nib vdd ib 10u\nvy y 0 1.5\nrl x r 13.3k\nvr r 0 1.5\nvz z 0 1.5\n"
-            "xdut y x z ib vdd 0 ccii_pos\n"
-            ".control\nop\nlet iq = -i(vdd) - 10u\nprint iq\n.endc\n.end\n")
-    measured = spice.run(deck, folder / "op", ["iq"])["iq"]
-    assert measured == pytest.approx(predicted, rel=0.10)
+    assert measured_quiescent(out, "ccii_pos", folder) == pytest.approx(predicted, rel=0.10)
 
 
 def test_z_output_resistance_meets_rule(sized):
@@ -428,9 +431,4 @@ def test_inverting_quiescent_against_ngspice(inverting):
     expression, (bias, output) = conveyor.quiescent_expression(groups)
     assert expression.coeff(output) == 4
     predicted = conveyor.predicted_quiescent(spec, groups)
-    deck = (f"quiescent\n{spice.header('tt')}.include {out}\n"
-            "vdd vdd 0 {vdd}\nib vdd ib 10u\nvy y 0 1.5\nrl x r 13.26k\nvr r 0 1.5\nvz z 0 1.5\n"
-            "xdut y x z ib vdd 0 ccii_neg\n"
-            ".control\nop\nlet iq = -i(vdd) - 10u\nprint iq\n.endc\n.end\n")
-    measured = spice.run(deck, folder / "op", ["iq"])["iq"]
-    assert measured == pytest.approx(predicted, rel=0.10)
+    assert measured_quiescent(out, "ccii_neg", folder) == pytest.approx(predicted, rel=0.10)

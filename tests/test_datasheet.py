@@ -11,11 +11,18 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
+def copy_signoff_folder(folder):
+    # the committed run logs end in .out, because the repository keeps no .log files
+    shutil.copytree(CASES / "datasheet_small", folder)
+    for log in folder.glob("spec/*/*/run.out"):
+        log.rename(log.with_name("run.log"))
+
+
 @pytest.fixture
 def case(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     folder = tmp_path / "signoff"
-    shutil.copytree(CASES / "datasheet_small", folder)
+    copy_signoff_folder(folder)
     config = tmp_path / "datasheet_small.toml"
     shutil.copy(CASES / "datasheet_small.toml", config)
     return config, folder, tmp_path / "sheet.md"
@@ -52,8 +59,14 @@ def edit(path, old, new):
 
 # exact output
 
-def test_small_case_matches_the_written_table(case):
+def test_small_case_matches_the_written_table(case, monkeypatch):
     config, folder, out = case
+    # the same relative paths as in the committed tree, in a copy whose logs are named as sign-off names them
+    root = out.parent / "root"
+    copy_signoff_folder(root / "tests" / "cases" / "datasheet_small")
+    for name in ("datasheet_small.toml", "datasheet_small.limits.toml"):
+        shutil.copy(CASES / name, root / "tests" / "cases" / name)
+    monkeypatch.chdir(root)
     relative = ["conveyors", "tests/cases/datasheet_small.toml", "tests/cases/datasheet_small", str(out),
                 "--commit", "abc1234", "--cell", "ccii_pos"]
     assert datasheet.main(relative) == 0
