@@ -42,7 +42,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - medium
      - A step overshoot of at most 10 % with the load of each position inside the loop.
      - Binding rows ccii_pos_overshoot (X2 and X4, 13.26 kOhm and 0.3 pF) and ccii_neg_overshoot (X0, 10 kOhm to the sensor's 1 pF and 10 MOhm; X1, 13.26 kOhm and 0.3 pF; X3, 18.76 kOhm and 0.3 pF), each the worst of its positions, at the three corners after extraction.
-     - Met for ccii_pos, 0.4 % to 5.8 % (step 2 sign-off). Not met for ccii_neg, in the pending list: 0.02 % to 22.7 % (step 2 sign-off), set by X0, while X1 and X3 stay under 4 %. In the schematic the cell meets the row (0 % to 7.9 %, ccii_neg attempts). Larger Miller capacitors bring the extracted X0 overshoot to 10.0 % to 12.7 % at the cost of 5 degrees of lag at the in-loop positions (ccii_neg extracted compensation), and the cell keeps the smaller ones (ccii_neg datasheet, section Compensation).
+     - Met for ccii_pos, 0.4 % to 5.8 % (step 2 sign-off). Not met for ccii_neg, in the pending list: 0.02 % to 22.7 % (step 2 sign-off), set by X0, while X1 and X3 stay under 4 %. In the schematic the cell meets the row (0 % to 7.9 %, ccii_neg attempts). Larger Miller capacitors bring the extracted X0 overshoot down to 10.01 % at best on the signed-off drawing, at the cost of 5 degrees of lag at the in-loop positions (ccii_neg extracted compensation), and the cell keeps the smaller ones (ccii_neg datasheet, section Compensation).
    * - R6
      - With a constant-gm bias the supply current spreads toward ff_hot_high and fails idd.
      - high
@@ -184,6 +184,6 @@ Runs
      - schematic, the loads of the ccii_neg positions
      - tt, ss_cold_low, ff_hot_high
    * - ccii_neg extracted compensation
-     - the step bench of ccii_neg on the extracted netlist of an earlier drawing, with the Miller capacitors and triode lengths changed in that netlist
+     - the step bench of ccii_neg on the extracted netlists of an earlier drawing and of the signed-off drawing, with the Miller capacitors and triode lengths changed in the netlist
      - R+C extraction, the loads of the ccii_neg positions
      - tt, ss_cold_low, ff_hot_high

@@ -41,15 +41,18 @@ The figures of both conveyors after extraction at every corner are in the convey
 
 The X0 position sets the compensation. Its load carries almost no DC current, so the output stage's small-signal conductance is low and the second pole of the follower loop sits lower than with a resistive load, while the sensor's 1 pF through 10 kOhm adds load capacitance near the crossover. With the compensation of ccii_pos (25 um by 25 um Miller capacitors, triode resistors of 1 um and 2 um), the X0 step overshoots 14 % at tt and 32 % at ff_hot_high in the schematic, while X1 and X3 stay under 4 %. ccii_neg therefore has 30 um by 30 um Miller capacitors and longer triode resistors (PMOS 1.3 um, NMOS 2.6 um), which meet the overshoot row in the schematic at the price of about 5 degrees more lag.
 
-After extraction the X0 overshoot rises at ss_cold_low and ff_hot_high. The step bench was run on the extracted netlist of an earlier drawing of the cell, with the capacitors and the triode lengths changed in that netlist. None of the settings met 10 % at both corners.
+After extraction the X0 overshoot rises at ss_cold_low and ff_hot_high. The step bench was run on the extracted netlist of an earlier drawing of the cell, and two settings again on the extracted netlist of the drawing that was signed off, with the capacitors and the triode lengths changed in the netlist. None of the settings met 10 % at both corners.
 
 | Miller capacitors | triode lengths, PMOS and NMOS | X0 overshoot, ss_cold_low | X0 overshoot, ff_hot_high | lag at 1 MHz |
 |---|---|---|---|---|
-| 30 um | 1.3 um, 2.6 um (the cell) | 22.8 % | 16.6 % | 14.4 to 24.2 degrees |
+| 30 um | 1.3 um, 2.6 um (the cell's values) | 22.8 % | 16.6 % | 14.4 to 24.2 degrees |
 | 34 um | 1.3 um, 2.6 um | 17.3 % | 5.6 % | 16.4 to 29.1 degrees |
 | 34 um | 1.15 um, 2.6 um | 12.7 % | 8.2 % | 17.0 to 29.4 degrees |
 | 34 um | 1.15 um, 2.3 um | 10.0 % | 11.2 % | 17.3 to 29.5 degrees |
 | 32 um | 1.1 um, 2.6 um | 13.7 % | 14.1 % | 16.2 to 27.0 degrees |
+| 30 um, signed-off drawing (the cell) | 1.3 um, 2.6 um | 22.7 % | 14.0 % | 13.9 to 23.6 degrees |
+| 34 um, signed-off drawing | 1.15 um, 2.6 um | 13.0 % | 5.9 % | 16.5 to 28.6 degrees |
+| 34 um, signed-off drawing | 1.15 um, 2.3 um | 10.01 % | 8.8 % | 16.7 to 28.7 degrees |
 
 The ss_cold_low overshoot falls with a shorter PMOS resistor and the ff_hot_high overshoot with a longer NMOS one, as in ccii_pos, but the larger capacitors that both need add 5 degrees of lag at X1 and X3, which sit inside the filter loop. The input buffer sits outside the loop, and its ringing lies near the follower's crossover, far above f0, so the cell keeps the 30 um capacitors and the overshoot row stays open for the X0 position.
 
