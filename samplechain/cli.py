@@ -7,20 +7,21 @@ def write(spec_path, out_dir):
     from samplechain import conveyor
     from samplechain.layout import cell
 
-    netlist = out_dir / "cells" / "ccii_pos.spice"
-    gds = out_dir / "gds" / "ccii_pos.gds"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    conveyor.write_cell(spec_path, netlist)
-    status = cell.main([str(netlist), "ccii_pos", str(gds)])
-    if status:
-        raise RuntimeError(f"layout of ccii_pos failed with status {status}")
+    for name in conveyor.CELLS:
+        netlist = out_dir / "cells" / f"{name}.spice"
+        gds = out_dir / "gds" / f"{name}.gds"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        conveyor.write_cell(spec_path, netlist, name)
+        status = cell.main([str(netlist), name, str(gds)])
+        if status:
+            raise RuntimeError(f"layout of {name} failed with status {status}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="samplechain")
     commands = parser.add_subparsers(dest="command", required=True)
-    write_parser = commands.add_parser("write", help="size the cell and write its netlist and GDS")
+    write_parser = commands.add_parser("write", help="size the conveyors and write their netlists and GDS")
     write_parser.add_argument("spec", type=Path)
     write_parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)

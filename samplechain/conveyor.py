@@ -132,18 +132,17 @@ def headroom(spec):
     return budget
 
 
-def output_width(kind, current, budget, corner=None):
+def output_width(kind, current, budget):
     """Least whole-finger width whose saturation voltage at the peak current fits its share of the headroom."""
     model = NFET if kind == "n" else PFET
-    corner = corner or SIZING_CORNER
-    density = kit.largest_density(model, corner, COPY_LENGTH, HEADROOM_SHARE * budget)
+    density = kit.largest_density(model, SIZING_CORNER, COPY_LENGTH, HEADROOM_SHARE * budget)
     fingers = max(1, math.ceil(current / density / FINGER_WIDTH - 1e-9))
     if fingers > 32:
         raise SizingError(f"no {kind}-type output device up to 32 fingers holds {current * 1e6:.0f} uA in {budget:.3f} V")
     return fingers * FINGER_WIDTH
 
 
-def size(spec, workdir, cell="ccii_pos"):
+def size(spec, cell="ccii_pos"):
     check_cell(cell)
     conveyor = spec["conveyor"]
     budget = headroom(spec)
@@ -371,7 +370,7 @@ def check_rows(figures, cell="ccii_pos"):
 def write_cell(spec_path, out, cell="ccii_pos", workdir="build/sizing"):
     spec = load_spec(spec_path)
     workdir = Path(workdir) / check_cell(cell)
-    groups = size(spec, workdir, cell)
+    groups = size(spec, cell)
     quiescent = predicted_quiescent(spec, groups)
     draft = netlist(Path(spec_path).as_posix(), groups, quiescent, cell)
     rz = check_output_resistance(output_resistance(draft, spec, workdir / "rz", cell))

@@ -43,7 +43,7 @@ def inverting(tmp_path_factory):
     path = folder / "spec.toml"
     path.write_text(SPEC)
     spec = conveyor.load_spec(path)
-    groups = conveyor.size(spec, folder, "ccii_neg")
+    groups = conveyor.size(spec, "ccii_neg")
     out = folder / "ccii_neg.spice"
     out.write_text(conveyor.netlist("spec.toml", groups, conveyor.predicted_quiescent(spec, groups), "ccii_neg"))
     return spec, groups, out, folder
