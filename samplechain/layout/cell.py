@@ -964,14 +964,15 @@ def draw_cell(ports, instances, name, groups=()):
     nx = int(math.floor((box[2] - half - x0) / primitives.PITCH + 1e-6)) + 1
     ny = int(math.floor((box[3] - half - y0) / primitives.PITCH + 1e-6)) + 1
     # a cell too crowded for separate supply straps is routed with each supply whole
+    loud = output_devices(instances, ports)
     for split in (True, False):
         router = Router(x0, y0, nx, ny)
         nets = {}
-        quiet = quiet_pins(pins, ports, output_devices(instances, ports), split)
+        quiet = {id(pin) for pin in quiet_pins(pins, ports, loud, split)}
         for pin in _current_first(pins, quiet):
             net = nets.setdefault(pin.net, Net(pin.net))
             nodes = [router.index(x, y) for x, y in pin.nodes]
-            if any(pin is other for other in quiet):
+            if id(pin) in quiet:
                 net.sense.append(nodes)
             else:
                 net.pins.append(nodes)
@@ -983,7 +984,7 @@ def draw_cell(ports, instances, name, groups=()):
                 raise ValueError(f"port {port} connects to no device")
             nets[port].port = True
             nets[port].toward = _edge_node(router, _middle([pin for pin in pins if pin.net == port
-                                                            and not any(pin is other for other in quiet)]))
+                                                            and id(pin) not in quiet]))
         numbers = {}
         for net in nets.values():
             numbers[net.name] = len(router.nets)
@@ -1059,12 +1060,13 @@ def _edge_node(router, point):
     return j * router.nx + i
 
 
-def _current_first(pins, quiet=()):
+def _current_first(pins, quiet=frozenset()):
     """Pins of each net with its source and drain strips first, nearest the middle of them first,
-    so that a port leaves from where the net's current flows. Quiet pins take no part in the middle."""
+    so that a port leaves from where the net's current flows. Quiet pins (given by id) take no part
+    in the middle."""
     middle = {}
     for pin in pins:
-        if pin.current and not any(pin is other for other in quiet):
+        if pin.current and id(pin) not in quiet:
             middle.setdefault(pin.net, []).extend(pin.nodes)
     for net, nodes in middle.items():
         middle[net] = (sum(x for x, _ in nodes) / len(nodes), sum(y for _, y in nodes) / len(nodes))
