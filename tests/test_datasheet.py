@@ -185,18 +185,6 @@ REFUSALS = {
 }
 
 
-@pytest.mark.parametrize("name", REFUSALS)
-def test_refusal(case, capsys, name):
-    config, folder, out = case
-    change, where, words = REFUSALS[name]
-    change(config, folder)
-    assert make(config, folder, out) == 2
-    message = capsys.readouterr().err.strip().splitlines()
-    assert len(message) == 1
-    assert where in message[0] and words in message[0]
-    assert not out.exists()
-
-
 @pytest.mark.parametrize("cells", [(), ("ccii_neg",), ("ccii_pos", "ccii_neg")])
 def test_refuses_a_cell_with_no_rows(case, capsys, cells):
     config, folder, out = case
@@ -235,10 +223,11 @@ CONFIG_REFUSALS = {
 }
 
 
-@pytest.mark.parametrize("name", CONFIG_REFUSALS)
-def test_configuration_refusal(case, capsys, name):
+# refusals of the sign-off output and of the configuration, each one line and no sheet
+@pytest.mark.parametrize("name", [*REFUSALS, *CONFIG_REFUSALS])
+def test_refusal(case, capsys, name):
     config, folder, out = case
-    change, where, words = CONFIG_REFUSALS[name]
+    change, where, words = {**REFUSALS, **CONFIG_REFUSALS}[name]
     change(config, folder)
     assert make(config, folder, out) == 2
     message = capsys.readouterr().err.strip().splitlines()
