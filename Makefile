@@ -11,19 +11,24 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CONVEYORS := ccii_pos ccii_neg
 
-all: $(CONVEYORS:%=build/cells/%.spice) $(CONVEYORS:%=build/gds/%.gds) build/tables/gmid.csv
+all: $(CONVEYORS:%=build/cells/%.spice) $(CONVEYORS:%=build/cells/%.figures.toml) $(CONVEYORS:%=build/gds/%.gds) \
+     build/tables/gmid.csv
 
 # the sizer reads the committed gm/ID table, which sign-off checks against the rebuilt one
 build/cells/%.spice: $(SOURCES) $(SPECS) samplechain/tables/gmid.csv benches/%_dc.sp benches/%_step.sp benches/%_noise.sp
 	@mkdir -p $(@D)
 	$(PYTHON) -m samplechain.conveyor $(SPEC) $* $@
 
+# written beside the netlist by the same run
+build/cells/%.figures.toml: build/cells/%.spice
+	@test -f $@
+
 # the gds is drawn from the committed netlist, which sign-off checks against the rebuilt one
 build/gds/%.gds: cells/%.spice $(SOURCES) $(LAYOUT_SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) -m samplechain.layout.cell cells/$*.spice $* $@
 
-cells: $(CONVEYORS:%=build/cells/%.spice)
+cells: $(CONVEYORS:%=build/cells/%.spice) $(CONVEYORS:%=build/cells/%.figures.toml)
 	cp $^ cells/
 
 build/tables/gmid.csv: samplechain/gmid.py samplechain/spice.py samplechain/kit.py

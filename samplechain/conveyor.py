@@ -1,13 +1,12 @@
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import sympy
 
-from samplechain import kit, spice
+from samplechain import equations, kit, spec as specification, spice
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -29,8 +28,6 @@ ZERO_LENGTHS = {"ccii_pos": (1.0, 2.0), "ccii_neg": (1.3, 2.6)}
 SIZING_CORNER = "ss_cold_low"
 RZ_CORNER = "ff_hot_high"
 RZ_MIN = 5e6
-# c of the filter at the design point; x is loaded by r1 = 1 / (w0 c)
-FILTER_CAPACITANCE = 12e-12
 
 CELLS = ("ccii_pos", "ccii_neg")
 # bench suffix and the figures the sizer reads from it
@@ -41,6 +38,11 @@ BENCHES = {
 }
 BENCH_FOLDER = Path(__file__).resolve().parents[1] / "benches"
 BENCH_FIGURES = tuple(figure for figures in BENCHES.values() for figure in figures)
+# filter positions of each cell in its step bench
+POSITIONS = {"ccii_pos": ("x2", "x4"), "ccii_neg": ("x0", "x1", "x3")}
+# figures at tt that the biquad model reads, with the digits written for each
+MODEL_FIGURES = {"dc": (("b", 6), ("k", 6), ("rx", 4), ("rz_mohm", 4)), "step": (("cx_pf", 4),)}
+MODEL_CORNER = "tt"
 QUIESCENT_LIMIT = {"ccii_pos": 40.0, "ccii_neg": 45.0}
 # rows that stay open in signoff/pending, printed in the netlist rather than refused
 OPEN_ROWS = {
@@ -48,10 +50,6 @@ OPEN_ROWS = {
     "ccii_neg_lag": "as ccii_pos, with more compensation for the input buffer position",
     "ccii_neg_z_noise": "the two mirrors add four devices at the output current, whose white noise alone nears the limit",
 }
-
-CONVEYOR_KEYS = {"bias_current", "window", "full_scale_current", "output_quiescent_current"}
-FILTER_KEYS = {"f0_hz", "q", "vdd", "vdd_min"}
-
 
 class SizingError(ValueError):
     pass
@@ -94,39 +92,14 @@ class Device:
         return f"X{self.name} {' '.join(self.nodes)} {self.model} w={self.w:g} l={self.l:g} nf={self.nf}"
 
 
-def load_spec(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path}: no such specification")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from error
-    for table, keys in (("filter", FILTER_KEYS), ("conveyor", CONVEYOR_KEYS)):
-        section = data.get(table)
-        if not isinstance(section, dict):
-            raise SizingError(f"{path}: table [{table}] is missing")
-        unknown = set(section) - keys
-        if unknown:
-            raise SizingError(f"{path}: [{table}] has unknown key {sorted(unknown)[0]}")
-        for key in keys:
-            value = section.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise SizingError(f"{path}: [{table}] {key} must be a number")
-            if not math.isfinite(value) or value <= 0:
-                raise SizingError(f"{path}: [{table}] {key} must be finite and above zero")
-    return data
-
-
 def common_mode(spec):
-    # balanced z windows at the lowest supply
-    return spec["filter"]["vdd_min"] / 2
+    return spec.filter.vcm
 
 
 def headroom(spec):
     vcm = common_mode(spec)
-    window = spec["conveyor"]["window"]
-    budget = min(vcm - window, spec["filter"]["vdd_min"] - vcm - window) / 2
+    window = spec.conveyor.window
+    budget = min(vcm - window, spec.filter.vdd_min - vcm - window) / 2
     if budget <= 0.1:
         raise SizingError(f"z window of +/-{window} V leaves {budget:.3f} V a device at {vcm} V")
     return budget
@@ -144,9 +117,8 @@ def output_width(kind, current, budget):
 
 def size(spec, cell="ccii_pos"):
     check_cell(cell)
-    conveyor = spec["conveyor"]
     budget = headroom(spec)
-    peak = conveyor["full_scale_current"] + conveyor["output_quiescent_current"]
+    peak = spec.conveyor.full_scale_current + spec.conveyor.output_quiescent_current
     wn = output_width("n", peak, budget)
     wp = output_width("p", peak, budget)
     nfn, nfp = round(wn / FINGER_WIDTH), round(wp / FINGER_WIDTH)
@@ -282,8 +254,8 @@ def quiescent_expression(groups):
 
 def predicted_quiescent(spec, groups):
     expression, (bias, output) = quiescent_expression(groups)
-    conveyor = spec["conveyor"]
-    return float(expression.subs({bias: conveyor["bias_current"], output: conveyor["output_quiescent_current"]}))
+    conveyor = spec.conveyor
+    return float(expression.subs({bias: conveyor.bias_current, output: conveyor.output_quiescent_current}))
 
 
 def netlist(spec_path, groups, quiescent, cell="ccii_pos"):
@@ -303,11 +275,11 @@ def netlist(spec_path, groups, quiescent, cell="ccii_pos"):
 def output_resistance(text, spec, workdir, cell="ccii_pos"):
     """Least Z output resistance over the two halves of the Z window, at RZ_CORNER."""
     vcm = common_mode(spec)
-    window = spec["conveyor"]["window"]
+    window = spec.conveyor.window
     low, high = vcm - window, vcm + window
     deck = (f"z output resistance\n{spice.header(RZ_CORNER)}{text}"
-            f"vdd vdd 0 {{vdd}}\nib vdd ib {spec['conveyor']['bias_current']:g}\n"
-            f"vy y 0 {vcm:g}\nrl x r {1 / (2 * math.pi * spec['filter']['f0_hz'] * FILTER_CAPACITANCE):.4g}\nvr r 0 {vcm:g}\n"
+            f"vdd vdd 0 {{vdd}}\nib vdd ib {spec.conveyor.bias_current:g}\n"
+            f"vy y 0 {vcm:g}\nrl x r {1 / (2 * math.pi * spec.filter.f0_hz * spec.filter.capacitance):.4g}\nvr r 0 {vcm:g}\n"
             f"vz z 0 {vcm:g}\nxdut y x z ib vdd 0 {check_cell(cell)}\n"
             f".control\ndc vz {low:g} {high:g} {window:g}\n"
             f"let rz_low = -{window:g} / (i(vz)[1] - i(vz)[0])\n"
@@ -323,11 +295,19 @@ def check_output_resistance(rz):
     return rz
 
 
+def model_figures(cell):
+    """Figure names of the biquad model per bench, and the digits each is written with."""
+    lags = tuple((f"lag_{position}", 4) for position in POSITIONS[check_cell(cell)])
+    return {"dc": MODEL_FIGURES["dc"], "step": MODEL_FIGURES["step"] + lags}
+
+
 def characterise(text, workdir, cell="ccii_pos"):
     """Figures of the cell's benches on the schematic at every corner."""
     check_cell(cell)
+    extra = model_figures(cell)
     figures = {corner: {} for corner in spice.CORNERS}
-    for suffix, names in BENCHES.items():
+    for suffix, rows_read in BENCHES.items():
+        names = rows_read + tuple(name for name, _ in extra.get(suffix, ()))
         bench = f"{cell}_{suffix}"
         path = BENCH_FOLDER / f"{bench}.sp"
         if not path.is_file():
@@ -368,7 +348,8 @@ def check_rows(figures, cell="ccii_pos"):
 
 
 def write_cell(spec_path, out, cell="ccii_pos", workdir="build/sizing"):
-    spec = load_spec(spec_path)
+    spec = specification.load(spec_path)
+    equations.check_loop_signs(spec.filter.k1, spec.filter.k2, spec.filter.k3)
     workdir = Path(workdir) / check_cell(cell)
     groups = size(spec, cell)
     quiescent = predicted_quiescent(spec, groups)
@@ -382,7 +363,25 @@ def write_cell(spec_path, out, cell="ccii_pos", workdir="build/sizing"):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
+    figures_path(out).write_text(figures_text(Path(spec_path).as_posix(), cell, figures))
     return groups
+
+
+def figures_path(netlist_path):
+    return Path(netlist_path).with_suffix(".figures.toml")
+
+
+def figures_text(spec_path, cell, figures):
+    lines = [f"# generated by samplechain.conveyor from {spec_path}; edit the generator, not this file",
+             f"# schematic figures at {MODEL_CORNER} for the biquad model",
+             f'cell = "{check_cell(cell)}"']
+    values = figures[MODEL_CORNER]
+    for bench in model_figures(cell).values():
+        for name, digits in bench:
+            if name not in values or not math.isfinite(values[name]):
+                raise SizingError(f"no finite {name} at {MODEL_CORNER} for the figures of {cell}")
+            lines.append(f"{name} = {values[name]:.{digits}g}")
+    return "\n".join(lines) + "\n"
 
 
 def subcircuit(text):

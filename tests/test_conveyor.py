@@ -1,24 +1,16 @@
 import cmath
+import dataclasses
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from samplechain import conveyor, spice
+from samplechain import conveyor, equations, spec as specification, spice
 
-SPEC = """[filter]
-f0_hz = 1.0e6
-q = 0.707
-vdd = 3.3
-vdd_min = 3.0
-
-[conveyor]
-bias_current = 10e-6
-window = 0.75
-full_scale_current = 55e-6
-output_quiescent_current = 5e-6
-"""
+SPEC_PATH = Path(__file__).resolve().parents[1] / "specs" / "biquad_class1a.toml"
+SPEC = SPEC_PATH.read_text()
 
 
 def write(tmp_path, text):
@@ -34,7 +26,7 @@ def sized(tmp_path_factory):
     path.write_text(SPEC)
     out = folder / "ccii_pos.spice"
     groups = conveyor.write_cell(path, out, "ccii_pos", folder / "work")
-    return conveyor.load_spec(path), groups, out, folder
+    return specification.load(path), groups, out, folder
 
 
 @pytest.fixture(scope="module")
@@ -42,7 +34,7 @@ def inverting(tmp_path_factory):
     folder = tmp_path_factory.mktemp("inverting")
     path = folder / "spec.toml"
     path.write_text(SPEC)
-    spec = conveyor.load_spec(path)
+    spec = specification.load(path)
     groups = conveyor.size(spec, "ccii_neg")
     out = folder / "ccii_neg.spice"
     out.write_text(conveyor.netlist("spec.toml", groups, conveyor.predicted_quiescent(spec, groups), "ccii_neg"))
@@ -50,38 +42,26 @@ def inverting(tmp_path_factory):
 
 
 def test_spec_loads(tmp_path):
-    spec = conveyor.load_spec(write(tmp_path, SPEC))
-    assert spec["conveyor"]["window"] == 0.75
+    spec = specification.load(write(tmp_path, SPEC))
+    assert spec.conveyor.window == 0.75
     assert conveyor.common_mode(spec) == 1.5
 
 
-@pytest.mark.parametrize("change, message", [
-    (("window = 0.75", "window = 0.75\nspare = 1"), "unknown key spare"),
-    (("bias_current = 10e-6", "bias_current = \"10u\""), "bias_current must be a number"),
-    (("bias_current = 10e-6", "bias_current = true"), "bias_current must be a number"),
-    (("f0_hz = 1.0e6", "f0_hz = nan"), "f0_hz must be finite"),
-    (("f0_hz = 1.0e6", "f0_hz = inf"), "f0_hz must be finite"),
-    (("q = 0.707", "q = 0"), "q must be finite and above zero"),
-    (("q = 0.707", "q = -0.707"), "q must be finite and above zero"),
-    (("[conveyor]", "[buffer]"), r"\[conveyor\] is missing"),
-    (("window = 0.75", "window = "), "spec.toml"),
-])
-def test_spec_refused(tmp_path, change, message):
-    with pytest.raises(conveyor.SizingError, match=message):
-        conveyor.load_spec(write(tmp_path, SPEC.replace(*change)))
-
-
-def test_missing_spec_refused(tmp_path):
-    with pytest.raises(conveyor.SizingError, match="no such specification"):
-        conveyor.load_spec(tmp_path / "absent.toml")
+def test_flipped_loop_sign_writes_no_netlist(tmp_path):
+    path = write(tmp_path, SPEC.replace("k3 = -1", "k3 = 1"))
+    out = tmp_path / "ccii_pos.spice"
+    with pytest.raises(equations.LoopSignError, match="K1 K2 K3 > 0"):
+        conveyor.write_cell(path, out, "ccii_pos", tmp_path / "work")
+    assert not out.exists() and not conveyor.figures_path(out).exists()
 
 
 def test_headroom_just_inside_and_past():
-    spec = {"filter": {"vdd_min": 3.0}, "conveyor": {"window": 1.29}}
-    assert conveyor.headroom(spec) == pytest.approx(0.105)
-    spec["conveyor"]["window"] = 1.30
+    spec = specification.load(SPEC_PATH)
+    narrow = dataclasses.replace(spec, conveyor=dataclasses.replace(spec.conveyor, window=1.29))
+    assert conveyor.headroom(narrow) == pytest.approx(0.105)
+    narrow = dataclasses.replace(spec, conveyor=dataclasses.replace(spec.conveyor, window=1.30))
     with pytest.raises(conveyor.SizingError, match="leaves"):
-        conveyor.headroom(spec)
+        conveyor.headroom(narrow)
 
 
 @pytest.mark.parametrize("density, fingers", [(60e-6 / 20 + 1e-12, 2), (60e-6 / 20 - 1e-12, 3)])
@@ -296,7 +276,7 @@ def test_inverting_bench_takes_the_worst_position_in_either_order(tmp_path, swap
 
 @pytest.mark.parametrize("low, high", [(6e6, 4e6), (4e6, 6e6)])
 def test_output_resistance_takes_the_lesser_half(monkeypatch, tmp_path, low, high):
-    spec = conveyor.load_spec(write(tmp_path, SPEC))
+    spec = specification.load(write(tmp_path, SPEC))
     monkeypatch.setattr(spice, "run", lambda deck, workdir, expect: {"rz_low": low, "rz_high": high})
     assert conveyor.output_resistance("", spec, tmp_path) == 4e6
 
@@ -432,3 +412,23 @@ def test_inverting_quiescent_against_ngspice(inverting):
     assert expression.coeff(output) == 4
     predicted = conveyor.predicted_quiescent(spec, groups)
     assert measured_quiescent(out, "ccii_neg", folder) == pytest.approx(predicted, rel=0.10)
+
+
+def test_written_cell_has_its_model_figures(sized):
+    _, _, out, _ = sized
+    figures = tomllib.loads(conveyor.figures_path(out).read_text())
+    assert figures["cell"] == "ccii_pos"
+    assert set(figures) == {"cell", "b", "k", "rx", "rz_mohm", "cx_pf", "lag_x2", "lag_x4"}
+    assert 0.99 < figures["b"] <= 1.0 and 0.99 < figures["k"] < 1.01
+    assert 0 < figures["lag_x2"] < 90
+
+
+@pytest.mark.parametrize("value", [None, math.nan])
+def test_model_figures_refuse_a_missing_or_nan_value(value):
+    figures = {"tt": {"b": 1.0, "k": 1.0, "rx": 1.0, "rz_mohm": 100.0, "cx_pf": 2.0, "lag_x2": 10.0, "lag_x4": 10.0}}
+    if value is None:
+        del figures["tt"]["lag_x4"]
+    else:
+        figures["tt"]["lag_x4"] = value
+    with pytest.raises(conveyor.SizingError, match="lag_x4"):
+        conveyor.figures_text("spec.toml", "ccii_pos", figures)
