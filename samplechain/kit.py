@@ -1,5 +1,6 @@
 import functools
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -390,3 +391,421 @@ def flicker_width(device, corner, length, current, noise_max):
 
 def flicker_area(device, corner, current, noise_max, vdsat_max=None):
     return gmid_table().flicker_area(device, corner, current, noise_max, vdsat_max)
+
+
+# unit values from the kit's model expressions
+MODEL_FILES = ("parameters_fet_{process}", "parameters_res_{passives}", "parameters_cap_{passives}",
+               "models_global", "models_resistors", "models_capacitors")
+RESISTOR = DEVICES[2]
+CAPACITOR = DEVICES[3]
+LONGEST = 1000.0
+
+# ngspice's nominal temperature, used by a resistor model without tnom
+NOMINAL_TEMPERATURE = 27.0
+
+TOKEN = re.compile(r"\s*(?:(?P<number>(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+                   r"|(?P<name>[A-Za-z_]\w*)|(?P<symbol>[-+*/(),]))")
+ASSIGNMENT = re.compile(r"(?<![\w.])([A-Za-z_]\w*)\s*=(?!=)")
+
+
+def square_root(value):
+    if value < 0:
+        raise KitError(f"square root of {value:.6g}")
+    return math.sqrt(value)
+
+
+# gauss and agauss give their nominal value. Every draw in the kit is multiplied by a
+# Monte Carlo switch, and model_kit refuses a header in which a switch is not zero.
+FUNCTIONS = {
+    "max": ((2,), max),
+    "min": ((2,), min),
+    "floor": ((1,), math.floor),
+    "sqrt": ((1,), square_root),
+    "gauss": ((2, 3), lambda nominal, *spread: nominal),
+    "agauss": ((2, 3), lambda nominal, *spread: nominal),
+}
+
+
+class Parser:
+    def __init__(self, text, names):
+        self.text = text
+        self.names = names
+        self.tokens = []
+        position, end = 0, len(text.rstrip())
+        while position < end:
+            match = TOKEN.match(text, position)
+            if match is None:
+                raise KitError(f"garbled expression {text!r} at {text[position:].strip()!r}")
+            self.tokens.append((match.lastgroup, match.group(match.lastgroup)))
+            position = match.end()
+        self.position = 0
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else (None, None)
+
+    def take(self, symbol=None):
+        kind, value = self.peek()
+        if kind is None or (symbol is not None and value != symbol):
+            wanted = repr(symbol) if symbol else "more"
+            raise KitError(f"garbled expression {self.text!r}, {wanted} expected")
+        self.position += 1
+        return kind, value
+
+    def whole(self):
+        value = self.sum()
+        if self.peek()[0] is not None:
+            raise KitError(f"garbled expression {self.text!r} at {self.peek()[1]!r}")
+        return value
+
+    def sum(self):
+        value = self.product()
+        while self.peek()[1] in ("+", "-"):
+            if self.take()[1] == "+":
+                value += self.product()
+            else:
+                value -= self.product()
+        return value
+
+    def product(self):
+        value = self.unary()
+        while self.peek()[1] in ("*", "/"):
+            if self.take()[1] == "*":
+                value *= self.unary()
+                continue
+            divisor = self.unary()
+            if divisor == 0:
+                raise KitError(f"division by zero in {self.text!r}")
+            value /= divisor
+        return value
+
+    def unary(self):
+        if self.peek()[1] in ("+", "-"):
+            sign = -1 if self.take()[1] == "-" else 1
+            return sign * self.unary()
+        return self.atom()
+
+    def atom(self):
+        kind, value = self.take()
+        if kind == "number":
+            return float(value)
+        if value == "(":
+            inner = self.sum()
+            self.take(")")
+            return inner
+        if kind != "name":
+            raise KitError(f"garbled expression {self.text!r} at {value!r}")
+        name = value.lower()
+        if self.peek()[1] != "(":
+            try:
+                return self.names[name]
+            except KeyError:
+                raise KitError(f"unknown name {name!r}") from None
+        if name not in FUNCTIONS:
+            raise KitError(f"unknown function {name!r}")
+        self.take("(")
+        arguments = [self.sum()]
+        while self.peek()[1] == ",":
+            self.take(",")
+            arguments.append(self.sum())
+        self.take(")")
+        counts, function = FUNCTIONS[name]
+        if len(arguments) not in counts:
+            raise KitError(f"{name} takes {' or '.join(map(str, counts))} arguments, not {len(arguments)}")
+        return float(function(*arguments))
+
+
+def evaluate(text, names):
+    """Value of a kit expression with its names looked up in names."""
+    text = text.replace("{", "(").replace("}", ")")
+    if not text.strip():
+        raise KitError("empty expression")
+    return Parser(text, names).whole()
+
+
+class Scope:
+    def __init__(self, expressions, parent=None):
+        self.expressions = expressions
+        self.parent = parent
+        self.values = {}
+        self.pending = set()
+
+    def __getitem__(self, name):
+        if name in self.values:
+            return self.values[name]
+        if name not in self.expressions:
+            if self.parent is None:
+                raise KeyError(name)
+            return self.parent[name]
+        if name in self.pending:
+            raise KitError(f"{name} depends on itself")
+        text, origin = self.expressions[name]
+        self.pending.add(name)
+        try:
+            self.values[name] = self.figure(text, origin, name)
+        finally:
+            self.pending.discard(name)
+        return self.values[name]
+
+    def figure(self, text, origin, name):
+        try:
+            return evaluate(text, self)
+        except KitError as error:
+            raise KitError(f"{origin}: {name} = {text.strip()}: {error}") from None
+
+
+def assignments(text, origin):
+    """Leading words and the name = expression pairs of one SPICE statement."""
+    marks = []
+    for match in ASSIGNMENT.finditer(text):
+        before = text[:match.start()]
+        depth = before.count("(") + before.count("{") - before.count(")") - before.count("}")
+        if depth == 0 and before.count("'") % 2 == 0:
+            marks.append(match)
+    words = (text[:marks[0].start()] if marks else text).split()
+    pairs = {}
+    for mark, following in zip(marks, marks[1:] + [None]):
+        value = text[mark.end():following.start() if following else len(text)]
+        pairs[mark.group(1)] = (value.replace("'", " ").strip(), origin)
+    return words, pairs
+
+
+def statements(path):
+    if not path.is_file():
+        raise KitError(f"model file not found: {path}")
+    lines = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise KitError(f"{path.name}:{number}: continuation without a statement")
+            lines[-1][1] += " " + line[1:]
+        else:
+            lines.append([f"{path.name}:{number}", line])
+    return [(origin, line.lower()) for origin, line in lines]
+
+
+@dataclass(frozen=True)
+class ModelKit:
+    corner: str
+    temperature: float
+    scope: Scope
+    subcircuits: dict
+
+
+@functools.lru_cache(maxsize=None)
+def read_kit(corner, header):
+    process, _, _, passives = spice.CORNERS[corner]
+    wanted = [name.format(process=process, passives=passives) + ".spice" for name in MODEL_FILES]
+
+    # header
+    expressions, includes, temperature = {}, [], None
+    for number, line in enumerate(header.splitlines(), 1):
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            expressions.update(assignments(line.lower()[len(".param"):], f"header:{number}")[1])
+        elif words and words[0].lower() == ".include":
+            includes.append(Path(line.split(None, 1)[1].strip()))
+        elif words and words[0].lower() == ".temp":
+            temperature = evaluate(" ".join(words[1:]), {})
+    if temperature is None:
+        raise KitError(f"the {corner} header sets no .temp")
+    missing = [name for name in wanted if not any(path.name == name and path.parent.name == "continuous"
+                                                  for path in includes)]
+    if missing:
+        raise KitError(f"the {corner} header includes no continuous/{', continuous/'.join(missing)}")
+
+    # model files, in the header's order so that a later .param wins as in ngspice
+    subcircuits, body = {}, None
+    for path in includes:
+        if path.name not in wanted or path.parent.name != "continuous":
+            continue
+        for origin, line in statements(path):
+            keyword = line.split()[0]
+            if keyword == ".subckt":
+                if body is not None:
+                    raise KitError(f"{origin}: .subckt inside a .subckt")
+                name = line.split()[1] if len(line.split()) > 1 else ""
+                if name in subcircuits:
+                    raise KitError(f"{origin}: .subckt {name!r} is defined twice")
+                body = subcircuits[name] = [(origin, line)]
+            elif keyword == ".ends":
+                if body is None:
+                    raise KitError(f"{origin}: .ends without .subckt")
+                body = None
+            elif body is not None:
+                body.append((origin, line))
+            elif keyword == ".param":
+                expressions.update(assignments(line[len(".param"):], origin)[1])
+        if body is not None:
+            raise KitError(f"{path.name}: .subckt {body[0][1].split()[1]} has no .ends")
+
+    scope = Scope(expressions)
+    for switch in ("mc_mm_switch", "mc_pr_switch"):
+        if scope[switch] != 0:
+            raise KitError(f"the {corner} header sets {switch} to {scope[switch]:g}, unit values need it at 0")
+    return ModelKit(corner, temperature, scope, subcircuits)
+
+
+def model_kit(corner):
+    if corner not in spice.CORNERS:
+        raise KitError(f"unknown corner {corner!r}, the kit is read at {', '.join(spice.CORNERS)}")
+    try:
+        header = spice.header(corner)
+    except spice.SpiceError as error:
+        raise KitError(str(error)) from None
+    return read_kit(corner, header)
+
+
+@dataclass(frozen=True)
+class Element:
+    name: str
+    nodes: tuple
+    model: str
+    parameters: dict
+    origin: str
+
+
+def unit(device, corner, **sizes):
+    """The device's subcircuit elements and models, with a scope holding the unit's sizes."""
+    kit = model_kit(corner)
+    if device not in kit.subcircuits:
+        raise KitError(f"the {corner} model files hold no .subckt {device}")
+    lines = kit.subcircuits[device]
+
+    words, defaults = assignments(lines[0][1], lines[0][0])
+    ports = tuple(words[2:])
+    local, models, elements = {}, {}, []
+    for origin, line in lines[1:]:
+        words, pairs = assignments(line, origin)
+        if not words:
+            raise KitError(f"{origin}: statement without a name")
+        if words[0] == ".param":
+            local.update(pairs)
+        elif words[0] == ".model":
+            if len(words) != 3:
+                raise KitError(f"{origin}: .model is not written as .model name type parameters")
+            models[words[1]] = (words[2], pairs, origin)
+        elif words[0][0] in "rc":
+            if len(words) not in (3, 4):
+                raise KitError(f"{origin}: element {words[0]} is not written as name, two nodes and a model")
+            elements.append(Element(words[0], tuple(words[1:3]), words[3] if len(words) == 4 else None,
+                                    pairs, origin))
+        elif words[0][0] != "x":
+            raise KitError(f"{origin}: statement {words[0]!r} is not understood")
+    for name in sizes:
+        if name not in defaults:
+            raise KitError(f"{device} has no parameter {name}")
+
+    instance = {name: (repr(float(value)), f"{device} instance") for name, value in sizes.items()}
+    return ports, models, elements, Scope({**local, **defaults, **instance}, kit.scope), kit.temperature
+
+
+def check_positive(value, what):
+    if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise KitError(f"{what} {value!r} must be a positive number")
+    return float(value)
+
+
+def unknown_parameters(parameters, known, origin, owner):
+    unknown = sorted(set(parameters) - set(known))
+    if unknown:
+        raise KitError(f"{origin}: {owner} parameter {', '.join(unknown)} is not understood")
+
+
+def resistance(element, models, scope, temperature):
+    unknown_parameters(element.parameters, ("w", "l"), element.origin, element.name)
+    if element.model not in models or models[element.model][0] != "r":
+        raise KitError(f"{element.origin}: {element.name} has no resistor model {element.model!r}")
+    _, parameters, origin = models[element.model]
+    unknown_parameters(parameters, ("rsh", "tc1", "tc2", "tnom"), origin, element.model)
+
+    def value(pairs, name, default=None):
+        if name not in pairs:
+            if default is None:
+                raise KitError(f"{origin}: {element.name} needs {name}")
+            return default
+        return scope.figure(*pairs[name], name)
+
+    width = value(element.parameters, "w")
+    if width <= 0:
+        raise KitError(f"{element.origin}: {element.name} has effective width {width:.6g} um at or below zero")
+    difference = temperature - value(parameters, "tnom", NOMINAL_TEMPERATURE)
+    factor = 1 + value(parameters, "tc1", 0.0) * difference + value(parameters, "tc2", 0.0) * difference ** 2
+    return value(parameters, "rsh") * value(element.parameters, "l") / width * factor
+
+
+def resistor_value(width, length, corner="tt"):
+    """Ohms of one res_high_po unit of drawn width and length in um."""
+    width = check_positive(width, "width")
+    length = check_positive(length, "length")
+    ports, models, elements, scope, temperature = unit(RESISTOR, corner, w=width, l=length)
+
+    # the x calls are the poly-to-substrate capacitors, open at dc
+    left = [element for element in elements if element.name[0] == "r"]
+    node, total = ports[0], 0.0
+    while node != ports[1]:
+        touching = [element for element in left if node in element.nodes]
+        if len(touching) != 1:
+            raise KitError(f"the resistors of {RESISTOR} do not form one series path from {ports[0]} to {ports[1]}")
+        element = touching[0]
+        left.remove(element)
+        node = element.nodes[1] if element.nodes[0] == node else element.nodes[0]
+        total += resistance(element, models, scope, temperature)
+    if left:
+        raise KitError(f"resistor {left[0].name} of {RESISTOR} is off the path from {ports[0]} to {ports[1]}")
+    if not (total > 0 and math.isfinite(total)):
+        raise KitError(f"{RESISTOR} gives {total:.6g} Ohm at w = {width:g} um, l = {length:g} um")
+    return total
+
+
+def capacitor_value(width, length, corner="tt"):
+    """Farads of one cap_mim_m3_1 unit of drawn width and length in um."""
+    width = check_positive(width, "width")
+    length = check_positive(length, "length")
+    ports, models, elements, scope, _ = unit(CAPACITOR, corner, w=width, l=length)
+
+    total = 0.0
+    for element in elements:
+        if element.name[0] != "c" or element.model is not None or set(element.nodes) != set(ports[:2]):
+            raise KitError(f"{element.origin}: {element.name} is not a plain capacitor from "
+                           f"{ports[0]} to {ports[1]}")
+        unknown_parameters(element.parameters, ("c",), element.origin, element.name)
+        if "c" not in element.parameters:
+            raise KitError(f"{element.origin}: {element.name} has no c")
+        total += scope.figure(*element.parameters["c"], "c")
+    if not (total > 0 and math.isfinite(total)):
+        raise KitError(f"{CAPACITOR} gives {total:.6g} F at w = {width:g} um, l = {length:g} um")
+    return total
+
+
+def nearest_size(value, target, what):
+    """Grid size whose value is nearest to target, for a value that rises with the size."""
+    target = check_positive(target, what)
+    low, high = GRID / 2, LONGEST
+    if value(low) > target:
+        raise KitError(f"{what} {target:.6g} is below the value at half a grid step")
+    if value(high) < target:
+        raise KitError(f"{what} {target:.6g} is above the value at {LONGEST:g} um")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if value(middle) < target:
+            low = middle
+        else:
+            high = middle
+    steps = max(1, round(high / GRID))
+    best = min((count for count in (steps - 1, steps, steps + 1) if 1 <= count <= round(LONGEST / GRID)),
+               key=lambda count: abs(value(count * GRID) - target))
+    return round(best * GRID, 3)
+
+
+def resistor_length(width, ohms, corner="tt"):
+    """Drawn length in um, on the grid, of the res_high_po unit nearest to ohms."""
+    width = check_positive(width, "width")
+    return nearest_size(lambda length: resistor_value(width, length, corner), ohms, "resistance")
+
+
+def capacitor_side(farads, corner="tt"):
+    """Side in um, on the grid, of the square cap_mim_m3_1 unit nearest to farads."""
+    return nearest_size(lambda side: capacitor_value(side, side, corner), farads, "capacitance")
