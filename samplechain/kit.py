@@ -398,6 +398,8 @@ MODEL_FILES = ("parameters_fet_{process}", "parameters_res_{passives}", "paramet
                "models_global", "models_resistors", "models_capacitors")
 RESISTOR = DEVICES[2]
 CAPACITOR = DEVICES[3]
+
+# longest unit side searched, in um
 LONGEST = 1000.0
 
 # ngspice's nominal temperature, used by a resistor model without tnom
@@ -588,64 +590,78 @@ def statements(path):
 
 @dataclass(frozen=True)
 class ModelKit:
-    corner: str
     temperature: float
     scope: Scope
     subcircuits: dict
 
 
-@functools.lru_cache(maxsize=None)
-def read_kit(corner, header):
-    process, _, _, passives = spice.CORNERS[corner]
-    wanted = [name.format(process=process, passives=passives) + ".spice" for name in MODEL_FILES]
+def add_parameters(expressions, pairs):
+    for name, (text, origin) in pairs.items():
+        if name in expressions:
+            raise KitError(f"{origin}: {name} is already set at {expressions[name][1]}")
+        expressions[name] = (text, origin)
 
-    # header
+
+def read_header(corner, header):
     expressions, includes, temperature = {}, [], None
     for number, line in enumerate(header.splitlines(), 1):
-        words = line.split()
-        if words and words[0].lower() == ".param":
-            expressions.update(assignments(line.lower()[len(".param"):], f"header:{number}")[1])
-        elif words and words[0].lower() == ".include":
-            includes.append(Path(line.split(None, 1)[1].strip()))
-        elif words and words[0].lower() == ".temp":
+        words = line.lower().split()
+        if words[:1] == [".param"]:
+            add_parameters(expressions, assignments(line.lower()[len(".param"):], f"header:{number}")[1])
+        elif words[:1] == [".include"] and len(words) == 2:
+            includes.append(Path(line.split()[1]))
+        elif words[:1] == [".temp"]:
             temperature = evaluate(" ".join(words[1:]), {})
     if temperature is None:
         raise KitError(f"the {corner} header sets no .temp")
-    missing = [name for name in wanted if not any(path.name == name and path.parent.name == "continuous"
-                                                  for path in includes)]
-    if missing:
-        raise KitError(f"the {corner} header includes no continuous/{', continuous/'.join(missing)}")
+    return expressions, includes, temperature
 
-    # model files, in the header's order so that a later .param wins as in ngspice
+
+def read_models(paths, expressions):
     subcircuits, body = {}, None
-    for path in includes:
-        if path.name not in wanted or path.parent.name != "continuous":
-            continue
+    for path in paths:
         for origin, line in statements(path):
-            keyword = line.split()[0]
-            if keyword == ".subckt":
+            words = line.split()
+            if words[0] == ".subckt":
                 if body is not None:
                     raise KitError(f"{origin}: .subckt inside a .subckt")
-                name = line.split()[1] if len(line.split()) > 1 else ""
+                name = words[1] if len(words) > 1 else ""
                 if name in subcircuits:
                     raise KitError(f"{origin}: .subckt {name!r} is defined twice")
                 body = subcircuits[name] = [(origin, line)]
-            elif keyword == ".ends":
+            elif words[0] == ".ends":
                 if body is None:
                     raise KitError(f"{origin}: .ends without .subckt")
                 body = None
             elif body is not None:
                 body.append((origin, line))
-            elif keyword == ".param":
-                expressions.update(assignments(line[len(".param"):], origin)[1])
+            elif words[0] == ".param":
+                add_parameters(expressions, assignments(line[len(".param"):], origin)[1])
         if body is not None:
             raise KitError(f"{path.name}: .subckt {body[0][1].split()[1]} has no .ends")
+    return subcircuits
+
+
+# keyed on the header text, which holds the model folder, so that another PDK_ROOT is read afresh
+@functools.lru_cache(maxsize=None)
+def read_kit(corner, header):
+    expressions, includes, temperature = read_header(corner, header)
+
+    process, _, _, passives = spice.CORNERS[corner]
+    paths = []
+    for name in MODEL_FILES:
+        name = name.format(process=process, passives=passives) + ".spice"
+        found = [path for path in includes if path.name == name and path.parent.name == "continuous"]
+        if len(found) != 1:
+            raise KitError(f"the {corner} header includes continuous/{name} {len(found)} times, not once")
+        paths.append(found[0])
+    subcircuits = read_models(sorted(paths, key=includes.index), expressions)
 
     scope = Scope(expressions)
     for switch in ("mc_mm_switch", "mc_pr_switch"):
         if scope[switch] != 0:
             raise KitError(f"the {corner} header sets {switch} to {scope[switch]:g}, unit values need it at 0")
-    return ModelKit(corner, temperature, scope, subcircuits)
+    return ModelKit(temperature, scope, subcircuits)
 
 
 def model_kit(corner):
