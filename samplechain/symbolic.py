@@ -58,7 +58,7 @@ class _Network:
         self.source[row] = self.source.get(row, 0) + current
 
     def conveyor(self, name, y, x, z, follower, conveyed, series=0, pole=None):
-        # i_y = 0, v_x = B v_y + Rx i_x, i_z = K i_x, currents into the terminals
+        # eq. (1) of "Mixed-mode biquad circuits" (Soliman) with Rx added, currents into the terminals
         current = f"i_{name}"
         self.unknown(current)
         self.stamp(x, current, 1)
