@@ -2,6 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
+CELL_FOLDER = Path(__file__).resolve().parents[1] / "cells"
+
 
 def write(spec_path, out_dir):
     from samplechain import conveyor
@@ -18,18 +20,32 @@ def write(spec_path, out_dir):
             raise RuntimeError(f"layout of {name} failed with status {status}")
 
 
+def size(spec_path, figures_folder):
+    from samplechain import equations, spec
+
+    loaded = spec.load(spec_path)
+    design = equations.design(loaded)
+    return equations.report(loaded, design, equations.read_figures(figures_folder))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="samplechain")
     commands = parser.add_subparsers(dest="command", required=True)
+    size_parser = commands.add_parser("size", help="size the passives and predict f0 and Q")
+    size_parser.add_argument("spec", type=Path)
+    size_parser.add_argument("--figures", type=Path, default=CELL_FOLDER,
+                             help="folder of the conveyors' figure files (default: the committed cells)")
     write_parser = commands.add_parser("write", help="size the conveyors and write their netlists and GDS")
     write_parser.add_argument("spec", type=Path)
     write_parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
 
     try:
-        if args.command == "write":
-            if not args.spec.is_file():
-                raise OSError(f"specification not found: {args.spec}")
+        if not args.spec.is_file():
+            raise OSError(f"specification not found: {args.spec}")
+        if args.command == "size":
+            print(size(args.spec, args.figures))
+        elif args.command == "write":
             write(args.spec, args.out)
     except (ValueError, OSError, RuntimeError, ImportError) as error:
         message = " ".join(str(error).split()) or type(error).__name__

@@ -1,5 +1,7 @@
 import math
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 from samplechain import kit
 
@@ -91,3 +93,103 @@ def design(spec, corner="tt"):
     length = kit.resistor_length(RESISTOR_WIDTH, r13 / r13_units, corner)
     unit = kit.resistor_value(RESISTOR_WIDTH, length, corner)
     return Design(kind, capacitor_units, side, capacitance, RESISTOR_WIDTH, length, unit, r13_units, r24_units)
+
+
+# read-out assumptions of every bench
+SENSOR_CAPACITANCE = 1e-12
+SENSOR_RESISTANCE = 10e6
+ISOLATION_RESISTANCE = 10e3
+# frequency at which the step benches measure the follower lag
+LAG_FREQUENCY = 1e6
+CELL_OF_SIGN = {1: "ccii_pos", -1: "ccii_neg"}
+FIGURE_NAMES = {"b", "k", "rx", "rz_mohm", "cx_pf"}
+
+
+def read_figures(folder):
+    """Schematic figures at tt of both conveyors, as their netlists were written."""
+    figures = {}
+    for cell in CELL_OF_SIGN.values():
+        path = Path(folder) / f"{cell}.figures.toml"
+        if not path.is_file():
+            raise ValueError(f"{path}: no such figure file")
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"{path}: {error}") from error
+        if data.pop("cell", None) != cell:
+            raise ValueError(f"{path}: cell must be {cell}")
+        lags = {key for key in data if key.startswith("lag_x")}
+        missing = sorted(FIGURE_NAMES - set(data))
+        unknown = sorted(set(data) - FIGURE_NAMES - lags)
+        if missing or unknown or not lags:
+            raise ValueError(f"{path}: {'missing ' + missing[0] if missing else 'unknown ' + unknown[0] if unknown else 'no lag'}")
+        for key, value in data.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"{path}: {key} must be a finite number")
+        figures[cell] = data
+    return figures
+
+
+def conveyor_values(spec, figures):
+    """Model values of CCII0 to CCII4 from the figures of the cell at each position."""
+    f = spec.filter
+    cells = {0: -1, 1: f.k1, 2: f.k2, 3: f.k3, 4: 1}
+    values = {}
+    for index, sign in cells.items():
+        cell = CELL_OF_SIGN[sign]
+        known = figures[cell]
+        lag = known.get(f"lag_x{index}")
+        if lag is None:
+            raise ValueError(f"{cell} has no lag figure at X{index}, the position of CCII{index}")
+        if not 0 <= lag < 90:
+            raise ValueError(f"{cell} lag {lag:g} degrees at X{index} is outside 0 to 90")
+        # z capacitance is not measured yet, and the follower's z is tied to vcm
+        values.update({f"B{index}": known["b"], f"Rx{index}": known["rx"], f"Cx{index}": known["cx_pf"] * 1e-12,
+                       f"fp{index}": LAG_FREQUENCY / math.tan(math.radians(lag)) if lag > 0 else math.inf})
+        if index != 4:
+            values.update({f"K{index}": sign * known["k"], f"Cz{index}": 0.0, f"Rz{index}": known["rz_mohm"] * 1e6})
+    return values
+
+
+def passive_values(design):
+    r1, r2, r3, r4 = design.resistors
+    return {"R1": r1, "R2": r2, "R3": r3, "R4": r4, "C1": design.capacitance, "C2": design.capacitance,
+            "Cs": SENSOR_CAPACITANCE, "Rs": SENSOR_RESISTANCE, "Riso": ISOLATION_RESISTANCE}
+
+
+def predicted(spec, design, figures, buffer=True):
+    """f0 and Q of the sized design with the conveyors' figures, from the sympy model."""
+    from samplechain import symbolic
+
+    return symbolic.predict({**passive_values(design), **conveyor_values(spec, figures)}, "I", buffer)
+
+
+def report(spec, design, figures):
+    """The sized passives and the predicted f0 and Q, as `samplechain size` prints them."""
+    f, devices = spec.filter, spec.devices
+    signs, transfer = SIGN_TABLE[design.kind]
+    mark = lambda value: "+" if value > 0 else "-"
+    r1, r2, _, _ = design.resistors
+    unit_c = design.capacitance / design.capacitor_units
+    rows = [
+        ("C1 = C2", f"{design.capacitance * 1e12:.4f} pF",
+         f"{design.capacitor_units} units of {devices.capacitor}, "
+         f"{design.capacitor_side:.3f} um x {design.capacitor_side:.3f} um, {unit_c * 1e15:.2f} fF each"),
+        ("R1 = R3", f"{r1 / 1e3:.4f} kOhm",
+         f"{design.r13_units} units of {devices.resistor}, "
+         f"{design.resistor_width:.3f} um x {design.resistor_length:.3f} um, {design.resistor_unit:.2f} Ohm each"),
+        ("R2 = R4", f"{r2 / 1e3:.4f} kOhm", f"{design.r24_units} units of the same resistor"),
+    ]
+    ideal_f0, ideal_q = design.ideal_response
+    buffered = predicted(spec, design, figures, True)
+    bare = predicted(spec, design, figures, False)
+    lines = [f"class I, type {design.kind}: K1 = {f.k1:+d}, K2 = {f.k2:+d}, K3 = {f.k3:+d}; "
+             f"HP {mark(transfer[0])}, BP {mark(transfer[1])}, LP {mark(transfer[2])}",
+             f"design point: f0 = {f.f0_hz / 1e6:.4f} MHz, Q = {f.q:.4f}, C = {f.capacitance * 1e12:.2f} pF", ""]
+    lines += [f"{name:9s}{value:>14s}   {note}" for name, value, note in rows]
+    lines += ["", f"{'predicted':42s}{'f0 (MHz)':>10s}{'Q':>9s}"]
+    for name, (f0, q) in (("ideal conveyors, eqs. (7) and (8)", (ideal_f0, ideal_q)),
+                          ("conveyor figures at tt, input buffer", buffered),
+                          ("conveyor figures at tt, no input buffer", bare)):
+        lines.append(f"{name:42s}{f0 / 1e6:10.4f}{q:9.4f}")
+    return "\n".join(lines)

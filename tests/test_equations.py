@@ -1,9 +1,12 @@
+import dataclasses
 import itertools
 import math
+import re
+from pathlib import Path
 
 import pytest
 
-from samplechain import equations
+from samplechain import equations, kit, spec as specification
 
 VALID = {(-1, 1, -1): "A", (1, -1, -1): "B"}
 
@@ -69,3 +72,144 @@ def test_ratio_units_just_inside_and_past_the_budget():
     assert equations.ratio_units(0.5 * 1.0019) == (4, 8)
     with pytest.raises(ValueError, match="no unit counts up to 40"):
         equations.ratio_units(0.5 * 1.0021)
+
+
+SPEC_PATH = Path(__file__).resolve().parents[1] / "specs" / "biquad_class1a.toml"
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+IDEAL_FIGURES = {"b": 1.0, "k": 1.0, "rx": 0.0, "rz_mohm": 1e9, "cx_pf": 0.0}
+
+
+@pytest.fixture(scope="module")
+def design_point():
+    spec = specification.load(SPEC_PATH)
+    return spec, equations.design(spec)
+
+
+def test_design_of_the_specification(design_point):
+    spec, design = design_point
+    assert design.kind == "A"
+    assert design.capacitor_units == 12
+    assert design.capacitance == pytest.approx(12e-12, rel=1e-3)
+    assert design.capacitance == pytest.approx(12 * kit.capacitor_value(design.capacitor_side, design.capacitor_side))
+    assert design.resistor_unit == pytest.approx(kit.resistor_value(design.resistor_width, design.resistor_length))
+    assert (design.r13_units, design.r24_units) == (12, 17)
+    r1, r2, r3, r4 = design.resistors
+    assert r1 == r3 and r2 == r4
+    # r1 from the drawn c, to within one 5 nm step of the unit's length
+    assert r1 == pytest.approx(equations.ideal(1e6, 0.707, design.capacitance)[0], rel=5e-4)
+    f0, q = design.ideal_response
+    assert f0 == pytest.approx(1e6, rel=5e-4)
+    assert q == pytest.approx(12 / 17, rel=1e-12)
+
+
+def test_design_refuses_a_flipped_sign(design_point):
+    spec, _ = design_point
+    flipped = dataclasses.replace(spec, filter=dataclasses.replace(spec.filter, k3=1))
+    with pytest.raises(equations.LoopSignError, match="K1 K2 K3 > 0"):
+        equations.design(flipped)
+
+
+def figure_folder(tmp_path, pos=None, neg=None):
+    texts = {
+        "ccii_pos": 'cell = "ccii_pos"\n' + "".join(f"{k} = {v}\n" for k, v in {**IDEAL_FIGURES, "lag_x2": 0.0,
+                                                                                   "lag_x4": 0.0, **(pos or {})}.items()),
+        "ccii_neg": 'cell = "ccii_neg"\n' + "".join(f"{k} = {v}\n" for k, v in {**IDEAL_FIGURES, "lag_x0": 0.0,
+                                                                                   "lag_x1": 0.0, "lag_x3": 0.0,
+                                                                                   **(neg or {})}.items()),
+    }
+    for cell, text in texts.items():
+        (tmp_path / f"{cell}.figures.toml").write_text(text)
+    return tmp_path
+
+
+def test_committed_figures_read():
+    figures = equations.read_figures(CELLS)
+    assert set(figures) == {"ccii_pos", "ccii_neg"}
+    assert {"lag_x2", "lag_x4"} <= set(figures["ccii_pos"])
+    assert {"lag_x0", "lag_x1", "lag_x3"} <= set(figures["ccii_neg"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (("ccii_pos", 'cell = "ccii_pos"', 'cell = "ccii_neg"'), "cell must be ccii_pos"),
+    (("ccii_neg", "cx_pf = 0.0\n", ""), "missing cx_pf"),
+    (("ccii_neg", "b = 1.0", "b = 1.0\nspare = 2"), "unknown spare"),
+    (("ccii_pos", "k = 1.0", "k = nan"), "k must be a finite number"),
+    (("ccii_pos", "k = 1.0", "k = true"), "k must be a finite number"),
+    (("ccii_pos", "rx = 0.0", "rx = "), "ccii_pos.figures.toml"),
+    (("ccii_pos", "lag_x2 = 0.0\nlag_x4 = 0.0\n", ""), "no lag"),
+])
+def test_garbled_figures_refused(tmp_path, change, message):
+    folder = figure_folder(tmp_path)
+    cell, old, new = change
+    path = folder / f"{cell}.figures.toml"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(ValueError, match=message):
+        equations.read_figures(folder)
+
+
+def test_missing_figure_file_refused(tmp_path):
+    folder = figure_folder(tmp_path)
+    (folder / "ccii_neg.figures.toml").unlink()
+    with pytest.raises(ValueError, match="no such figure file"):
+        equations.read_figures(folder)
+
+
+def test_conveyor_values_by_hand(tmp_path, design_point):
+    spec, _ = design_point
+    figures = equations.read_figures(figure_folder(tmp_path, {"lag_x2": 45.0, "lag_x4": 0.0},
+                                                   {"lag_x1": 30.0, "lag_x3": 60.0, "k": 0.99}))
+    values = equations.conveyor_values(spec, figures)
+    # one pole at 1 MHz gives 45 degrees of lag there
+    assert values["fp2"] == pytest.approx(1e6)
+    assert values["fp1"] == pytest.approx(1e6 * math.sqrt(3))
+    assert values["fp3"] == pytest.approx(1e6 / math.sqrt(3))
+    assert values["fp4"] == math.inf
+    assert values["K0"] == values["K1"] == values["K3"] == -0.99 and values["K2"] == 1.0
+    assert "K4" not in values and "Rz4" not in values
+    assert values["Rz2"] == 1e15
+
+
+@pytest.mark.parametrize("lag", [-0.01, 90.0])
+def test_lag_outside_a_quarter_turn_refused(tmp_path, design_point, lag):
+    spec, _ = design_point
+    figures = equations.read_figures(figure_folder(tmp_path, {"lag_x4": lag}))
+    with pytest.raises(ValueError, match="outside 0 to 90"):
+        equations.conveyor_values(spec, figures)
+
+
+def test_type_b_has_no_figures_at_its_positions(tmp_path, design_point):
+    spec, _ = design_point
+    type_b = dataclasses.replace(spec, filter=dataclasses.replace(spec.filter, k1=1, k2=-1, k3=-1))
+    with pytest.raises(ValueError, match="ccii_pos has no lag figure at X1"):
+        equations.conveyor_values(type_b, equations.read_figures(figure_folder(tmp_path)))
+
+
+def test_prediction_with_ideal_figures_meets_eqs_7_and_8(tmp_path, design_point):
+    spec, design = design_point
+    figures = equations.read_figures(figure_folder(tmp_path))
+    f0, q = design.ideal_response
+    for buffer in (True, False):
+        predicted = equations.predicted(spec, design, figures, buffer)
+        if buffer:
+            assert predicted.f0 == pytest.approx(f0, rel=1e-6) and predicted.q == pytest.approx(q, rel=1e-6)
+        else:
+            # the sensor's 1 pF at X1, by hand: f0 over and Q times sqrt(1 + R4 Cs / (C1 R1))
+            r1, _, _, r4 = design.resistors
+            factor = math.sqrt(1 + r4 * 1e-12 / (design.capacitance * r1))
+            assert predicted.f0 == pytest.approx(f0 / factor, rel=2e-3)
+            assert predicted.q == pytest.approx(q * factor, rel=2e-3)
+
+
+def test_report_names_every_value(design_point):
+    spec, design = design_point
+    text = equations.report(spec, design, equations.read_figures(CELLS))
+    assert "class I, type A: K1 = -1, K2 = +1, K3 = -1; HP +, BP +, LP -" in text
+    assert re.search(r"^C1 = C2 +11\.99\d\d pF +12 units of sky130_fd_pr__cap_mim_m3_1", text, re.M)
+    assert re.search(r"^R1 = R3 +13\.2\d+ kOhm +12 units of sky130_fd_pr__res_high_po", text, re.M)
+    assert re.search(r"^R2 = R4 +18\.\d+ kOhm +17 units", text, re.M)
+    predicted = re.findall(r"^(ideal conveyors|conveyor figures at tt, (?:no )?input buffer).*?([\d.]+) +([\d.]+)$",
+                           text, re.M)
+    assert [name for name, _, _ in predicted] == ["ideal conveyors", "conveyor figures at tt, input buffer",
+                                                   "conveyor figures at tt, no input buffer"]
+    assert float(predicted[0][1]) == pytest.approx(1.0, rel=1e-3)
