@@ -18,19 +18,19 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - high
      - An input buffer CCII0 (ccii_neg with Y at VCM) holds the sensor node and delivers its current into X1. The sympy model carries Cs.
      - The model's f0 and Q shift with and without the buffer, against one ac run without the buffer in a pytest case. Every bench keeps the 1 pF sensor.
-     - Open. Model part in step 3, ac run in step 4a.
+     - Model part done. The sympy model carries Cs (with Rs) at X1 or behind CCII0 and its 10 kOhm isolation resistor. At C = 5 pF without the buffer it gives f0 times 1/1.1326 and Q times 1.1326 with Cs alone, the hand value sqrt(1 + R4 Cs/(C1 R1)) within 0.1 %, and +12.9 % in Q with Rs, and no shift behind the buffer (symbolic model tests). At the design point with the conveyor figures at tt it predicts 1.0893 MHz and Q = 0.7814 with the buffer and 0.9881 MHz and Q = 0.8064 without it (sizing, step 3). The ac run without the buffer is open, step 4a.
    * - R2
      - Resistor and capacitor units taken from sheet values miss the kit's head, width and perimeter terms and put f0 below f0_tt.
      - high
      - The kit module computes each unit from the kit's own model expressions.
      - One res_high_po and one cap_mim_m3_1 unit, the sizer's value against an ngspice operating point within 0.5 %.
-     - Open, step 3.
+     - Done. ``kit.resistor_value`` and ``kit.capacitor_value`` evaluate the expressions of the kit's model files at the corner. Two resistor units (1.41 um by 3.6 um and 2.85 um by 8 um) and two MIM units (22.2 um square and 10 um by 20 um) agree with ngspice to its printed digits at the three corners, well inside 0.5 % (unit tests of the kit's units). The error of sheet values is larger than the finding says for this filter's unit: +33 % for the 1.41 um by 3.6 um resistor (1107.0 Ohm with a 221.0 Ohm head, against 829.8 Ohm) and +1.4 % to +2.3 % for the MIM units. The kit's MIM model has a width offset and no separate perimeter term.
    * - R3
      - Each conveyor's X capacitance is conveyed to its Z node, adds to C1 and C2 and lowers f0.
      - high
      - Cx is measured and carried into the model and the sizer. Cc is kept small and C is raised to 12 pF.
      - Figure cx_pf of the step benches of both cells (X admittance at 1 MHz over the conveyed transfer, less the 0.3 pF of wiring), checked against a behavioural conveyor with a known Cx (conveyor tests). The prediction test with Cx included in step 4a.
-     - Measured part done. Cx is 2.4 to 2.9 pF for ccii_pos and 3.4 to 3.7 pF for ccii_neg after extraction (step 2 sign-off, conveyor datasheet), larger than planned because the Miller capacitors sit at X. Model part open, steps 3 and 4a.
+     - Measured part done. Cx is 2.4 to 2.9 pF for ccii_pos and 3.4 to 3.7 pF for ccii_neg after extraction (step 2 sign-off, conveyor datasheet), larger than planned because the Miller capacitors sit at X. The sympy model carries Cx at every X node, conveyed to Z (step 3). It shows that Cx does not add to C1 and C2 as the finding assumes: at X1 it acts as the sensor's capacitance does, at X2 it adds R4 Cx/(C1 R3) to the s^2 term (1.41 Cx at the design point) and lowers Q, and at X3 it lowers Q only (symbolic model tests). With the Cx of the schematic at tt alone the model gives 0.767 MHz and Q = 0.655 (sizing, step 3). The prediction test against ngspice is open, step 4a.
    * - R4
      - The noise budget leaves out the drain noise of the Z copies and mirrors, which puts the lowpass noise over 150 uVrms.
      - high
@@ -72,7 +72,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - medium
      - The loader refuses nan, inf, and f0 or Q at or below zero, naming the field.
      - One refused specification per case in the loader's tests.
-     - Open, step 3.
+     - Done. ``samplechain.spec`` refuses an unknown key or table, a wrong type, nan, inf, f0 or Q at or below zero, a value outside its range, a device outside the four and a device in the wrong role, each with one line that names the file, the field and the rule. The tests hold one case per refusal class, and every ranged field just inside and just past both ends (specification tests). ``samplechain size`` exits with status 2 and one line on stderr (command-line tests).
    * - R11
      - With low passives at -40 °C, f0 leaves the +/-30 % stretch row.
      - medium
@@ -120,7 +120,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - high
      - The sizer runs the ac bench at tt on the sized netlist and adjusts the R1 and R3 unit value and the R2 and R4 unit count until f0 is within 1 % and Q within 2 %.
      - The model's prediction within 2 % of ngspice at tt, beside the 10 % prediction proof, and f0_tt after extraction.
-     - Open, step 4a.
+     - Open, step 4a. The sympy model of step 3 carries one pole per follower, taken from the lag at 1 MHz of each position. The direction of the shift depends on the conveyor: a 30 MHz pole raises f0 and lowers Q at CCII1, raises f0 only at CCII2 and raises Q only at CCII3 and CCII4 (symbolic model tests). With the lags of the schematic at tt (11.6 to 18.3 degrees) alone the model gives 1.281 MHz and Q = 2.28, and with every figure 1.0893 MHz and Q = 0.7814 (sizing, step 3).
    * - S1
      - An overloaded filter drives the switch input toward VDD, where the boosted gate exceeds 5.5 V, outside the input range of the planned stress row.
      - high
@@ -183,6 +183,10 @@ Runs
      - ``python3 -m samplechain.conveyor --characterise`` on each ``ccii_neg_*`` netlist of ``cells/attempts`` and on the cell
      - schematic, the loads of the ccii_neg positions
      - tt, ss_cold_low, ff_hot_high
+   * - sizing, step 3
+     - ``samplechain size specs/biquad_class1a.toml`` and the sympy model with one group of conveyor figures at a time (Biquad sizing, section Sized design)
+     - the sympy model with the schematic figures at tt of both conveyors
+     - tt
    * - ccii_neg extracted compensation
      - the step bench of ccii_neg on the extracted netlists of an earlier drawing and of the signed-off drawing, with the Miller capacitors and triode lengths changed in the netlist
      - R+C extraction, the loads of the ccii_neg positions

@@ -1,0 +1,88 @@
+# Biquad sizing
+
+The filter is the class I, type A biquad of "Mixed-mode biquad circuits" (Soliman), section 2 and Fig. 2. `samplechain size SPEC` reads a specification, checks the conveyor signs against the loop-sign conditions, sizes C1, C2 and R1 to R4 from eqs. (9) to (11) with unit values taken from the kit's own model expressions, and predicts f0 and Q with ideal conveyors and with the conveyors' measured figures. Errors go to stderr as one line, with exit status 2.
+
+## Specification
+
+`specs/biquad_class1a.toml` holds the design point. Every key below must be present, and an unknown key or table is refused.
+
+| table | key | design point | accepted |
+|---|---|---|---|
+| filter | f0_hz | 1e6 | above zero, 1 kHz to 10 MHz |
+| filter | q | 0.707 | above zero, 0.3 to 3 |
+| filter | vdd, vdd_min, vdd_max | 3.3, 3.0, 3.6 V | 1.8 V to 5.5 V, with vdd_min <= vdd <= vdd_max |
+| filter | vcm | 1.5 V | window < vcm < vdd_min - window |
+| filter | swing_vpp | 1.0 V | 0.01 V to 3 V, at most twice the window |
+| filter | noise_uvrms | 150 uVrms | 1 uV to 10 mV |
+| filter | noise_low_hz, noise_high_hz | 1 kHz, 1 MHz | 1 Hz to 100 MHz, low below high |
+| filter | capacitance | 12 pF | 1 pF to 20 pF (C1 = C2) |
+| filter | k1, k2, k3 | -1, 1, -1 | the integer 1 or -1 |
+| switch | sample_rate_hz | 2e6 | 1 kHz to 100 MHz |
+| switch | noise_uvrms | 100 uVrms | 1 uV to 10 mV |
+| switch | boost_v | 3.0 V | 0.5 V to 5.5 V |
+| switch | terminal_max_v | 5.5 V | 1.8 V to 5.5 V, at least vdd_max |
+| devices | nmos, pmos, resistor, capacitor | the four kit devices | exactly sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5, sky130_fd_pr__res_high_po and sky130_fd_pr__cap_mim_m3_1, each in its own role |
+| conveyor | bias_current | 10 uA | 1 uA to 100 uA |
+| conveyor | window | 0.75 V | 0.1 V to 1.5 V |
+| conveyor | full_scale_current | 55 uA | 1 uA to 1 mA |
+| conveyor | output_quiescent_current | 5 uA | 0.1 uA to 100 uA |
+
+A number must be an integer or a float (not a boolean or a string). nan and inf are refused for every number, and f0 and Q at or below zero are refused before their range is read. The refusal names the file, the table, the key and the rule, for example `specs/x.toml: [filter] q: is nan`.
+
+## Signs and design equations
+
+The stability of eq. (6) needs K1 K2 K3 > 0 and K1 K2 < 0. A sign set that breaks either condition is refused before any netlist is written, by `samplechain size`, `samplechain write` and the conveyor writer, with a message that names the condition (`loop-sign condition K1 K2 K3 > 0 fails`). The two sets that pass are the class I rows of Table 1.
+
+| type | K1 | K2 | K3 | HP | BP | LP |
+|---|---|---|---|---|---|---|
+| A | - | + | - | + | + | - |
+| B | + | - | - | - | + | - |
+
+With C1 = C2 = C (eq. (9)), R1 = R3 = 1/(w0 C) (eq. (10)) and R2 = R4 = 1/(Q w0 C) (eq. (11)), Q is the ratio R1/R2. Both resistors are strings of one res_high_po unit, and the sizer takes the least unit count of R1 (from 4 to 40) whose nearest R2 count gives Q within 0.2 %. At Q = 0.707 this is 12 and 17 units (Q = 0.7059). C is made of whole MIM units of at most 1 pF.
+
+## Unit values
+
+The value of one unit comes from the model expressions of the kit's continuous models at the corner, read from the kit's files (`kit.resistor_value`, `kit.capacitor_value`). For res_high_po these are the head resistance, the width offset, the length offset and the body's temperature coefficients. For cap_mim_m3_1 the model has a width offset on both sides and no separate perimeter term. A unit test holds each against an ngspice operating point (resistor) or ac run (capacitor) within 0.5 % at the three corners.
+
+Sheet values alone are far off for the small resistor units of this filter. At tt the 1.41 um by 3.6 um unit is 1107.0 Ohm (a 221.0 Ohm head and an 886.0 Ohm body) against 829.8 Ohm from 325 Ohm/sq, which is +33 %. The 22.2 um by 22.2 um MIM unit is 0.9990 pF against 0.9857 pF, which is +1.4 % (unit tests of the kit's units).
+
+## Sized design
+
+`samplechain size specs/biquad_class1a.toml` at commit a9f89bf prints:
+
+| value | units | unit |
+|---|---|---|
+| C1 = C2 = 11.9993 pF | 12 | cap_mim_m3_1, 22.210 um x 22.210 um, 999.94 fF |
+| R1 = R3 = 13.2701 kOhm | 12 | res_high_po, 1.410 um x 3.595 um, 1105.85 Ohm |
+| R2 = R4 = 18.7994 kOhm | 17 | the same unit |
+
+| prediction | f0 | Q |
+|---|---|---|
+| ideal conveyors, eqs. (7) and (8) | 0.9995 MHz | 0.7059 |
+| conveyor figures at tt, input buffer | 1.0893 MHz | 0.7814 |
+| conveyor figures at tt, no input buffer | 0.9881 MHz | 0.8064 |
+
+The conveyor figures are the schematic figures at tt that the conveyor writer puts beside each netlist (`cells/ccii_pos.figures.toml`, `cells/ccii_neg.figures.toml`). Sign-off holds both equal to the rebuilt ones. Each conveyor of the model takes the figures of its cell at its own position (CCII0 at X0, CCII1 at X1 and so on). The follower lag at 1 MHz becomes one pole, fp = 1 MHz / tan(lag). Z capacitance and wiring are not measured yet and are left out.
+
+The spread between the ideal and the non-ideal prediction is set by two figures that pull against each other. With only the conveyor poles (the open lag rows, 11.6 to 18.3 degrees at tt) the model gives 1.281 MHz and Q = 2.28. With only Cx (2.5 pF and 3.5 pF) it gives 0.767 MHz and Q = 0.655. B, K, Rx and Rz each move f0 and Q by less than 0.03 %. These figures come from the same model with one group of figures at a time. The closed-loop sizing on the transistor netlist is the next step. The model remains the first guess for it.
+
+## Symbolic model
+
+`samplechain/symbolic.py` builds the biquad by nodal analysis from the CCII matrix of eq. (1), with every current taken into its terminal, and solves it with sympy. The equations of the reference are never typed into the model. The tests compare the derived V1/Ii, V2/Ii, V3/Ii and D(s) with eqs. (3) to (6), and w0 and Q with eqs. (7) and (8), for class I and class II.
+
+The tests read Table 1, Table 2 and the passive sensitivity sentence of section 2 from the copy of the reference text in `tests/fixtures/` (`symbolic.read_reference`) and compare every entry with the model:
+
+- Table 1, both classes and both types: the stable sign sets of the model and their HP, BP and LP signs,
+- Table 2, both classes: the 28 sensitivities of w0 and Q to K1 to K3 and B1 to B4 at B = 1,
+- the passive sensitivities of w0 and Q to R1 to R4, C1 and C2, each of magnitude 1/2 with the signs of eqs. (7) and (8).
+
+Every entry matches, so no misprint of the reference was found. A missing, cut or garbled table in the text is refused.
+
+For a sized design, `symbolic.predict` gives f0 and Q of the dominant complex pole pair of V3/Ii with, per conveyor, B, K, Rx (in series with X), Cx (from X to ground, conveyed to Z), Cz and Rz (from Z to ground) and one pole on the follower. It carries the sensor (Cs = 1 pF with Rs = 10 MOhm) either at X1 or behind the input buffer CCII0 and its 10 kOhm isolation resistor. At C = 5 pF without the buffer the sensor's 1 pF lowers f0 by the factor 1/sqrt(1 + R4 Cs/(C1 R1)) and raises Q by the same factor (-11.7 % and +13.3 %, +12.9 % in Q with Rs included), and behind the buffer it has no effect (symbolic model tests).
+
+The model shows two effects that a first estimate misses:
+
+- Cx does not simply add to C1 and C2. Cx at X1 acts as the sensor's capacitance does. Cx at X2 adds R4 Cx/(C1 R3) to the s^2 term (1.41 Cx at the design point) and lowers Q. Cx at X3 leaves f0 unchanged and lowers Q only.
+- The direction of the shift from a follower pole depends on the conveyor. On the ideal design point, a 30 MHz pole at CCII1 raises f0 by 2.6 % and lowers Q by 2.4 %, at CCII2 it raises f0 by 2.5 % and leaves Q, and at CCII3 or CCII4 it raises Q by 2.5 % and leaves f0 (symbolic model, one pole at a time).
+
+The model's pole sits on each follower only. The bandwidth of the current copy to Z is not modelled, so a pole of the input buffer's current path has no effect on the prediction.
