@@ -1,0 +1,136 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+MINIMUM_POINTS = 10
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_wrdata(path, names):
+    """Frequency and one complex array per name from ngspice's wrdata of complex ac vectors.
+
+    Every vector takes three columns (frequency, real, imaginary), so a line holds
+    3 * len(names) numbers and no header.
+    """
+    path = Path(path)
+    names = list(names)
+    if not names:
+        raise MeasureError(f"{path}: no vector names given")
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    columns = 3 * len(names)
+
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns where {', '.join(names)} "
+                               f"take {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value not finite in {line.strip()!r}")
+        scales = values[0::3]
+        if any(scale != scales[0] for scale in scales):
+            raise MeasureError(f"{path}:{number}: frequency columns differ {scales}")
+        if rows and scales[0] <= rows[-1][0]:
+            raise MeasureError(f"{path}:{number}: frequency {scales[0]:g} does not rise "
+                               f"from {rows[-1][0]:g}")
+        rows.append(values)
+
+    if len(rows) < MINIMUM_POINTS:
+        raise MeasureError(f"{path}: {len(rows)} points, fewer than {MINIMUM_POINTS}")
+    table = np.array(rows)
+    frequency = table[:, 0]
+    if frequency[0] <= 0:
+        raise MeasureError(f"{path}:1: frequency {frequency[0]:g} is not positive")
+    vectors = {name: table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2]
+               for index, name in enumerate(names)}
+    return frequency, vectors
+
+
+def _check(frequency, *responses):
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or len(frequency) < 3:
+        raise MeasureError(f"{len(frequency)} frequency points, fewer than 3")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("frequencies are not positive and strictly rising")
+    magnitudes = []
+    for response in responses:
+        magnitude = np.abs(np.asarray(response))
+        if magnitude.shape != frequency.shape:
+            raise MeasureError(f"{magnitude.shape[0]} response points for {len(frequency)} frequencies")
+        if not np.all(np.isfinite(magnitude)):
+            raise MeasureError("response not finite")
+        magnitudes.append(magnitude)
+    return frequency, magnitudes
+
+
+def _crossing(x, level_db, decibels, inside, outside):
+    # linear in dB against log frequency between the last sample above and the first below
+    fraction = (decibels[inside] - level_db) / (decibels[inside] - decibels[outside])
+    return 10 ** (x[inside] + fraction * (x[outside] - x[inside]))
+
+
+def resonance(frequency, bandpass):
+    """f0 and Q of a bandpass response sampled at rising frequencies."""
+    frequency, (magnitude,) = _check(frequency, bandpass)
+    count = len(frequency)
+    top = int(np.argmax(magnitude))
+    if top == 0 or top == count - 1:
+        raise MeasureError(f"bandpass peak at the end of the sweep ({frequency[top]:g} Hz)")
+    if magnitude[top] <= 0:
+        raise MeasureError("bandpass response is zero")
+
+    # peak: parabola through three samples, dB against log frequency
+    x = np.log10(frequency)
+    with np.errstate(divide="ignore"):
+        decibels = 20 * np.log10(magnitude)
+    x0, x1, x2 = x[top - 1:top + 2]
+    y0, y1, y2 = decibels[top - 1:top + 2]
+    if not (np.isfinite(y0) and np.isfinite(y2)):
+        raise MeasureError(f"bandpass response is zero beside the peak at {frequency[top]:g} Hz")
+    slope_low = (y1 - y0) / (x1 - x0)
+    slope_high = (y2 - y1) / (x2 - x1)
+    curvature = (slope_high - slope_low) / (x2 - x0)
+    vertex = (x0 + x1) / 2 - slope_low / (2 * curvature)
+    peak_db = y1 + slope_low * (vertex - x1) + curvature * (vertex - x0) * (vertex - x1)
+    f0 = 10 ** vertex
+    peak = 10 ** (peak_db / 20)
+
+    # one region above -3 dB that rises to the peak and falls after it
+    level_db = peak_db - 20 * math.log10(math.sqrt(2))
+    above = decibels >= level_db
+    low = top
+    while low > 0 and above[low - 1]:
+        low -= 1
+    high = top
+    while high < count - 1 and above[high + 1]:
+        high += 1
+    if low == 0:
+        raise MeasureError(f"no lower -3 dB crossing above {frequency[0]:g} Hz")
+    if high == count - 1:
+        raise MeasureError(f"no upper -3 dB crossing below {frequency[-1]:g} Hz")
+    others = np.flatnonzero(above[:low]).tolist() + (high + 1 + np.flatnonzero(above[high + 1:])).tolist()
+    if others:
+        raise MeasureError(f"second bandpass peak above -3 dB at {frequency[others[0]]:g} Hz")
+    if np.any(np.diff(magnitude[low:top + 1]) < 0) or np.any(np.diff(magnitude[top:high + 1]) > 0):
+        raise MeasureError(f"second bandpass peak above -3 dB between {frequency[low]:g} "
+                           f"and {frequency[high]:g} Hz")
+
+    f_low = _crossing(x, level_db, decibels, low, low - 1)
+    f_high = _crossing(x, level_db, decibels, high, high + 1)
+    return {"f0_hz": f0, "q": f0 / (f_high - f_low), "peak": peak,
+            "f_low_hz": f_low, "f_high_hz": f_high}
+
+
+def gains(frequency, lowpass, highpass):
+    """|LP| at the lowest and |HP| at the highest swept frequency."""
+    frequency, (low, high) = _check(frequency, lowpass, highpass)
+    return {"lowpass": float(low[0]), "highpass": float(high[-1])}
