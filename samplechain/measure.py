@@ -85,8 +85,6 @@ def resonance(frequency, bandpass):
     top = int(np.argmax(magnitude))
     if top == 0 or top == count - 1:
         raise MeasureError(f"bandpass peak at the end of the sweep ({frequency[top]:g} Hz)")
-    if magnitude[top] <= 0:
-        raise MeasureError("bandpass response is zero")
 
     # peak: parabola through three samples, dB against log frequency
     x = np.log10(frequency)

@@ -1,0 +1,452 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from samplechain import spice
+from samplechain.measure import MINIMUM_POINTS, MeasureError, gains, read_wrdata, resonance
+
+ROOT = Path(__file__).resolve().parents[1]
+NAMES = ["v(bp)", "v(lp)", "v(hp)"]
+FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$")
+LEVEL = 1 / math.sqrt(2)
+
+
+def sweep():
+    # ac dec 200 10k 100meg
+    return np.logspace(4, 8, 801)
+
+
+def second_order(frequency, f0, q, bp_gain=15e3, lp_gain=13.3e3, hp_gain=18.8e3):
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * f0
+    denominator = s * s + (w0 / q) * s + w0 * w0
+    return (bp_gain * (w0 / q) * s / denominator, lp_gain * w0 * w0 / denominator,
+            hp_gain * s * s / denominator)
+
+
+def bump(frequency, centre, height, width):
+    # a gaussian in log frequency is a parabola in dB, so its peak is found exactly
+    return height * np.exp(-((np.log10(frequency) - math.log10(centre)) / width) ** 2)
+
+
+def wrdata_text(frequency, vectors):
+    lines = []
+    for index, value in enumerate(frequency):
+        fields = []
+        for vector in vectors:
+            fields += [value, vector[index].real, vector[index].imag]
+        lines.append("".join(f"{field: .8e} " for field in fields))
+    return "\n".join(lines) + "\n"
+
+
+def write_wrdata(folder, frequency, vectors):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ac.dat").write_text(wrdata_text(frequency, vectors))
+    return folder / "ac.dat"
+
+
+def post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment.pop("PYTHONPATH", None)
+    return subprocess.run([sys.executable, "benches/ac_post.py"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def figures(folder):
+    result = post(folder)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    matches = [FIGURE.match(line) for line in lines]
+    assert all(matches), lines
+    return {match.group(1): float(match.group(2)) for match in matches}
+
+
+def refused(folder, pattern):
+    result = post(folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert re.search(pattern, result.stderr), result.stderr
+
+
+# hand-computed second-order responses
+
+@pytest.mark.parametrize("f0, q", [(1e6, 0.707), (0.9e6, 0.5), (1.13e6, 2.0), (1.04e6, 0.6363)])
+def test_second_order_through_post(tmp_path, f0, q):
+    frequency = sweep()
+    write_wrdata(tmp_path, frequency, second_order(frequency, f0, q))
+    measured = figures(tmp_path)
+    assert sorted(measured) == ["bp_peak_kohm", "f0_hz", "hp_gain_kohm", "lp_gain_kohm", "q"]
+    _, lowpass, _ = second_order(frequency[:1], f0, q)
+    _, _, highpass = second_order(frequency[-1:], f0, q)
+    assert measured["f0_hz"] == pytest.approx(f0, rel=1e-3)
+    assert measured["q"] == pytest.approx(q, rel=1e-3)
+    assert measured["bp_peak_kohm"] == pytest.approx(15.0, rel=1e-3)
+    assert measured["lp_gain_kohm"] == pytest.approx(abs(lowpass[0]) / 1e3, rel=1e-3)
+    assert measured["hp_gain_kohm"] == pytest.approx(abs(highpass[0]) / 1e3, rel=1e-3)
+
+
+def test_printed_lines(tmp_path):
+    frequency = sweep()
+    vectors = second_order(frequency, 1.13e6, 2.0)
+    write_wrdata(tmp_path, frequency, vectors)
+    read, columns = read_wrdata(tmp_path / "ac.dat", NAMES)
+    peak = resonance(read, columns["v(bp)"])
+    ends = gains(read, columns["v(lp)"], columns["v(hp)"])
+    assert post(tmp_path).stdout.splitlines() == [
+        f"f0_hz = {peak['f0_hz']:.8g}", f"q = {peak['q']:.8g}",
+        f"lp_gain_kohm = {ends['lowpass'] / 1e3:.8g}", f"hp_gain_kohm = {ends['highpass'] / 1e3:.8g}",
+        f"bp_peak_kohm = {peak['peak'] / 1e3:.8g}"]
+
+
+def test_design_gains(tmp_path):
+    frequency = sweep()
+    write_wrdata(tmp_path, frequency, second_order(frequency, 1e6, 0.707))
+    measured = figures(tmp_path)
+    assert measured["lp_gain_kohm"] == pytest.approx(13.3, rel=1e-3)
+    assert measured["hp_gain_kohm"] == pytest.approx(18.8, rel=1e-3)
+
+
+# ngspice: parallel R, L, C driven by 1 A
+
+RLC = """parallel rlc
+i1 0 bp dc 0 ac 1
+r1 bp 0 {r}
+l1 bp 0 {l}
+c1 bp 0 {c}
+i2 0 lp dc 0 ac 1
+r2 lp 0 13.3k
+c2 lp 0 12p
+i3 0 hp dc 0 ac 1
+r3 hp 0 18.8k
+l3 hp 0 3m
+.control
+ac dec 200 10k 100meg
+wrdata ac.dat v(bp) v(lp) v(hp)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("r, l, c", [(150.0, 10e-6, 2.5e-9), (56.0, 10e-6, 2.7e-9)])
+def test_ngspice_rlc(tmp_path, r, l, c):
+    spice.run(RLC.format(r=r, l=l, c=c), tmp_path, [])
+    measured = figures(tmp_path)
+    assert measured["f0_hz"] == pytest.approx(1 / (2 * math.pi * math.sqrt(l * c)), rel=1e-3)
+    assert measured["q"] == pytest.approx(r * math.sqrt(c / l), rel=1e-3)
+    assert measured["bp_peak_kohm"] == pytest.approx(r / 1e3, rel=1e-3)
+
+    frequency, _ = read_wrdata(tmp_path / "ac.dat", NAMES)
+    assert frequency[0] == pytest.approx(1e4) and frequency[-1] == pytest.approx(1e8)
+    lowpass = 13.3e3 / abs(1 + 2j * math.pi * frequency[0] * 13.3e3 * 12e-12)
+    omega_l = 2j * math.pi * frequency[-1] * 3e-3
+    highpass = abs(18.8e3 * omega_l / (18.8e3 + omega_l))
+    assert measured["lp_gain_kohm"] == pytest.approx(lowpass / 1e3, rel=1e-3)
+    assert measured["hp_gain_kohm"] == pytest.approx(highpass / 1e3, rel=1e-3)
+
+
+def test_ngspice_layout(tmp_path):
+    spice.run(RLC.format(r=150.0, l=10e-6, c=2.5e-9), tmp_path, [])
+    lines = (tmp_path / "ac.dat").read_text().splitlines()
+    assert len(lines) == 801
+    fields = lines[0].split()
+    assert len(fields) == 9
+    assert fields[0] == fields[3] == fields[6]
+
+
+# refusals through the post script
+
+def test_missing_file(tmp_path):
+    refused(tmp_path, "no such file")
+    with pytest.raises(MeasureError, match="ac.dat: no such file"):
+        read_wrdata(tmp_path / "ac.dat", NAMES)
+
+
+def test_unset_folder():
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    result = subprocess.run([sys.executable, "benches/ac_post.py"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+
+def test_swapped_order(tmp_path):
+    frequency = sweep()
+    bandpass, lowpass, highpass = second_order(frequency, 1e6, 0.707)
+    write_wrdata(tmp_path, frequency, [lowpass, bandpass, highpass])
+    refused(tmp_path, "peak at the end")
+    with pytest.raises(MeasureError, match="peak at the end"):
+        resonance(frequency, lowpass)
+
+
+def test_sweep_stops_below_upper_crossing(tmp_path):
+    frequency = sweep()
+    vectors = second_order(frequency, 1e6, 0.707)
+    keep = frequency < 1.5e6
+    write_wrdata(tmp_path, frequency[keep], [vector[keep] for vector in vectors])
+    refused(tmp_path, "no upper -3 dB crossing")
+    with pytest.raises(MeasureError, match="no upper"):
+        resonance(frequency[keep], vectors[0][keep])
+
+
+def test_garbled_line(tmp_path):
+    frequency = sweep()
+    path = write_wrdata(tmp_path, frequency, second_order(frequency, 1e6, 0.707))
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e", "x", 2)
+    path.write_text("\n".join(lines) + "\n")
+    refused(tmp_path, r"ac.dat:301: not a number")
+    with pytest.raises(MeasureError, match=r"ac.dat:301: not a number"):
+        read_wrdata(path, NAMES)
+
+
+def test_frequency_columns_disagree(tmp_path):
+    frequency = sweep()
+    path = write_wrdata(tmp_path, frequency, second_order(frequency, 1e6, 0.707))
+    lines = path.read_text().splitlines()
+    fields = lines[500].split()
+    fields[3] = f"{float(fields[3]) * 1.001:.8e}"
+    lines[500] = " " + "  ".join(fields) + " "
+    path.write_text("\n".join(lines) + "\n")
+    refused(tmp_path, r"ac.dat:501: frequency columns differ")
+    with pytest.raises(MeasureError, match=r"ac.dat:501: frequency columns differ"):
+        read_wrdata(path, NAMES)
+
+
+# reader refusals
+
+def damaged(tmp_path, edit):
+    frequency = sweep()[:40]
+    path = write_wrdata(tmp_path, frequency, second_order(frequency, 1e5, 0.707))
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+    return path
+
+
+def test_reads_own_layout(tmp_path):
+    frequency = sweep()[:40]
+    vectors = second_order(frequency, 1e5, 0.707)
+    read, columns = read_wrdata(write_wrdata(tmp_path, frequency, vectors), NAMES)
+    assert np.allclose(read, frequency, rtol=1e-8)
+    for name, vector in zip(NAMES, vectors):
+        assert np.allclose(columns[name], vector, rtol=1e-7)
+
+
+def test_short_line(tmp_path):
+    path = damaged(tmp_path, lambda lines: lines[:7] + [" ".join(lines[7].split()[:8])] + lines[8:])
+    with pytest.raises(MeasureError, match=r":8: 8 columns"):
+        read_wrdata(path, NAMES)
+
+
+def test_blank_line(tmp_path):
+    path = damaged(tmp_path, lambda lines: lines[:20] + [""] + lines[20:])
+    with pytest.raises(MeasureError, match=r":21: 0 columns"):
+        read_wrdata(path, NAMES)
+
+
+def test_header_line(tmp_path):
+    # wrdata with wr_vecnames set writes the names first
+    path = damaged(tmp_path, lambda lines: [" frequency v(bp) frequency v(lp) frequency v(hp)"] + lines)
+    with pytest.raises(MeasureError, match=r":1: 6 columns"):
+        read_wrdata(path, NAMES)
+
+
+def test_names_do_not_match_columns(tmp_path):
+    path = damaged(tmp_path, lambda lines: lines)
+    with pytest.raises(MeasureError, match=r":1: 9 columns where v\(bp\), v\(lp\) take 6"):
+        read_wrdata(path, NAMES[:2])
+    with pytest.raises(MeasureError, match="take 12"):
+        read_wrdata(path, NAMES + ["v(iin)"])
+
+
+def test_real_vectors_refused(tmp_path):
+    # a real vector takes two columns, and three of them fill six
+    path = damaged(tmp_path, lambda lines: [" ".join(line.split()[:6]) for line in lines])
+    with pytest.raises(MeasureError, match="6 columns"):
+        read_wrdata(path, NAMES)
+
+
+def test_frequency_not_rising(tmp_path):
+    path = damaged(tmp_path, lambda lines: lines[:11] + [lines[10]] + lines[12:])
+    with pytest.raises(MeasureError, match=r":12: frequency .* does not rise"):
+        read_wrdata(path, NAMES)
+    path = damaged(tmp_path, lambda lines: lines[::-1])
+    with pytest.raises(MeasureError, match=r":2: frequency .* does not rise"):
+        read_wrdata(path, NAMES)
+
+
+def test_non_finite(tmp_path):
+    for text in ("nan", "inf", "-inf"):
+        def edit(lines):
+            fields = lines[5].split()
+            fields[4] = text
+            return lines[:5] + [" ".join(fields)] + lines[6:]
+        with pytest.raises(MeasureError, match=r":6: value not finite"):
+            read_wrdata(damaged(tmp_path, edit), NAMES)
+
+
+def test_minimum_points(tmp_path):
+    frequency = sweep()[:MINIMUM_POINTS]
+    vectors = second_order(frequency, 1e5, 0.707)
+    assert len(read_wrdata(write_wrdata(tmp_path, frequency, vectors), NAMES)[0]) == MINIMUM_POINTS
+    write_wrdata(tmp_path, frequency[1:], [vector[1:] for vector in vectors])
+    with pytest.raises(MeasureError, match=f"{MINIMUM_POINTS - 1} points, fewer than"):
+        read_wrdata(tmp_path / "ac.dat", NAMES)
+
+
+def test_empty_file(tmp_path):
+    (tmp_path / "ac.dat").write_text("")
+    refused(tmp_path, "0 points")
+
+
+# limits of the peak and the crossings
+
+def test_peak_at_last_and_first_sample():
+    frequency = sweep()
+    centre = int(np.argmin(abs(frequency - 1e6)))
+    bandpass = second_order(frequency, frequency[centre], 50.0)[0]
+    assert np.all(abs(bandpass[[centre - 1, centre + 1]]) < LEVEL * abs(bandpass[centre]))
+
+    whole = resonance(frequency, bandpass)
+    assert whole["f0_hz"] == pytest.approx(frequency[centre], rel=1e-9)
+
+    # at 200 points a decade a Q of 50 spans one sample, so the crossings come out coarse
+    # and the cut sweeps are held to the whole one
+    with pytest.raises(MeasureError, match="peak at the end"):
+        resonance(frequency[:centre + 1], bandpass[:centre + 1])
+    assert resonance(frequency[:centre + 2], bandpass[:centre + 2]) == pytest.approx(whole, rel=1e-12)
+
+    with pytest.raises(MeasureError, match="peak at the end"):
+        resonance(frequency[centre:], bandpass[centre:])
+    assert resonance(frequency[centre - 1:], bandpass[centre - 1:]) == pytest.approx(whole, rel=1e-12)
+
+
+def test_peak_at_end_through_post(tmp_path):
+    frequency = sweep()
+    centre = int(np.argmin(abs(frequency - 1e6)))
+    vectors = second_order(frequency, frequency[centre], 50.0)
+    write_wrdata(tmp_path / "last", frequency[:centre + 1], [v[:centre + 1] for v in vectors])
+    refused(tmp_path / "last", "peak at the end")
+    write_wrdata(tmp_path / "inside", frequency[:centre + 2], [v[:centre + 2] for v in vectors])
+    assert figures(tmp_path / "inside")["f0_hz"] == pytest.approx(frequency[centre], rel=1e-3)
+
+
+def crossing_sample(frequency, bandpass, side):
+    magnitude = abs(bandpass)
+    top = int(np.argmax(magnitude))
+    below = np.flatnonzero(magnitude < LEVEL * magnitude[top])
+    return below[below < top][-1] if side == "low" else below[below > top][0]
+
+
+def test_lower_crossing_inside_and_outside():
+    frequency = sweep()
+    bandpass = second_order(frequency, 1e6, 0.707)[0]
+    whole = resonance(frequency, bandpass)
+    first = crossing_sample(frequency, bandpass, "low")
+
+    measured = resonance(frequency[first:], bandpass[first:])
+    assert measured["f_low_hz"] == pytest.approx(whole["f_low_hz"], rel=1e-12)
+    assert measured["q"] == pytest.approx(0.707, rel=1e-3)
+    with pytest.raises(MeasureError, match="no lower -3 dB crossing"):
+        resonance(frequency[first + 1:], bandpass[first + 1:])
+
+
+def test_upper_crossing_inside_and_outside():
+    frequency = sweep()
+    bandpass = second_order(frequency, 1.13e6, 2.0)[0]
+    whole = resonance(frequency, bandpass)
+    last = crossing_sample(frequency, bandpass, "high")
+
+    measured = resonance(frequency[:last + 1], bandpass[:last + 1])
+    assert measured["f_high_hz"] == pytest.approx(whole["f_high_hz"], rel=1e-12)
+    assert measured["q"] == pytest.approx(2.0, rel=1e-3)
+    with pytest.raises(MeasureError, match="no upper -3 dB crossing"):
+        resonance(frequency[:last], bandpass[:last])
+
+
+def test_lower_crossing_through_post(tmp_path):
+    frequency = sweep()
+    vectors = second_order(frequency, 1e6, 0.707)
+    first = crossing_sample(frequency, vectors[0], "low")
+    write_wrdata(tmp_path / "inside", frequency[first:], [v[first:] for v in vectors])
+    assert figures(tmp_path / "inside")["q"] == pytest.approx(0.707, rel=1e-3)
+    write_wrdata(tmp_path / "outside", frequency[first + 1:], [v[first + 1:] for v in vectors])
+    refused(tmp_path / "outside", "no lower -3 dB crossing")
+
+
+# picking the peak
+
+@pytest.mark.parametrize("fraction", [0.4, 0.5, 0.6])
+def test_top_between_two_samples(fraction):
+    frequency = sweep()
+    centre = frequency[400] * (frequency[401] / frequency[400]) ** fraction
+    measured = resonance(frequency, bump(frequency, centre, 2.0, 0.1))
+    assert measured["f0_hz"] == pytest.approx(centre, rel=1e-9)
+    assert measured["peak"] == pytest.approx(2.0, rel=1e-9)
+    half = 0.1 * math.sqrt(math.log(math.sqrt(2)))
+    assert measured["q"] == pytest.approx(1 / (10 ** half - 10 ** -half), rel=1e-3)
+
+
+@pytest.mark.parametrize("taller, shorter", [(1e6, 8e6), (8e6, 1e6)])
+def test_taller_of_two_peaks(taller, shorter):
+    frequency = sweep()
+    response = bump(frequency, taller, 1.0, 0.1) + bump(frequency, shorter, 0.69, 0.1)
+    assert resonance(frequency, response)["f0_hz"] == pytest.approx(taller, rel=1e-9)
+
+
+@pytest.mark.parametrize("taller, shorter", [(1e6, 8e6), (8e6, 1e6)])
+def test_second_peak_above_level(taller, shorter):
+    frequency = sweep()
+    response = bump(frequency, taller, 1.0, 0.1) + bump(frequency, shorter, 0.72, 0.1)
+    with pytest.raises(MeasureError, match="second bandpass peak"):
+        resonance(frequency, response)
+
+
+@pytest.mark.parametrize("heights", [(1.0, 0.95), (0.95, 1.0)])
+def test_dip_above_level(heights):
+    frequency = sweep()
+    response = bump(frequency, 1e6, heights[0], 0.05) + bump(frequency, 10 ** 6.09, heights[1], 0.05)
+    with pytest.raises(MeasureError, match="second bandpass peak .* between"):
+        resonance(frequency, response)
+
+
+def test_second_peak_through_post(tmp_path):
+    frequency = sweep()
+    bandpass, lowpass, highpass = second_order(frequency, 1e6, 2.0)
+    write_wrdata(tmp_path, frequency, [bandpass + bump(frequency, 20e6, 12e3, 0.1), lowpass, highpass])
+    refused(tmp_path, "second bandpass peak")
+
+
+# gains and argument checks
+
+def test_gains_take_the_ends():
+    frequency = sweep()[:20]
+    lowpass = np.linspace(3.0, 1.0, 20) * (1 + 1j)
+    highpass = np.linspace(1.0, 4.0, 20) * 1j
+    assert gains(frequency, lowpass, highpass) == {"lowpass": pytest.approx(3 * math.sqrt(2)),
+                                                   "highpass": pytest.approx(4.0)}
+
+
+def test_lengths_must_match():
+    frequency = sweep()
+    with pytest.raises(MeasureError, match="800 response points for 801"):
+        resonance(frequency, second_order(frequency, 1e6, 0.707)[0][:-1])
+    with pytest.raises(MeasureError, match="response points"):
+        gains(frequency, np.ones(801), np.ones(800))
+
+
+def test_zero_response():
+    with pytest.raises(MeasureError):
+        resonance(sweep(), np.zeros(801))
+
+
+def test_zero_beside_peak():
+    response = np.zeros(801)
+    response[400] = 1.0
+    with pytest.raises(MeasureError, match="zero beside the peak"):
+        resonance(sweep(), response)
