@@ -47,13 +47,14 @@ def natural(r1, r2, r3, r4, c1, c2):
     return w0 / (2 * math.pi), math.sqrt(c1 * r1 * r3 / (c2 * r2 * r4))
 
 
-def ratio_units(q):
-    """Least unit counts of R1 and R2 whose ratio, the Q of eq. (8), is within RATIO_ERROR of q."""
+def ratio_units(r13, r24):
+    """Least unit counts of R1 and R2 whose ratio, the Q of eq. (8), is within RATIO_ERROR of r13 / r24."""
+    target = r13 / r24
     for units in RATIO_UNITS:
-        other = max(1, round(units / q))
-        if abs(units / (other * q) - 1) <= RATIO_ERROR:
+        other = max(1, round(units / target))
+        if abs(units / (other * target) - 1) <= RATIO_ERROR:
             return units, other
-    raise ValueError(f"no unit counts up to {RATIO_UNITS[-1]} give 1/Q = {1 / q:.4f} within {RATIO_ERROR:.1%}")
+    raise ValueError(f"no unit counts up to {RATIO_UNITS[-1]} give R2/R1 = {1 / target:.4f} within {RATIO_ERROR:.1%}")
 
 
 @dataclass(frozen=True)
@@ -88,8 +89,8 @@ def design(spec, corner="tt"):
     side = kit.capacitor_side(f.capacitance / capacitor_units, corner)
     capacitance = capacitor_units * kit.capacitor_value(side, side, corner)
 
-    r13, _ = ideal(f.f0_hz, f.q, capacitance)
-    r13_units, r24_units = ratio_units(f.q)
+    r13, r24 = ideal(f.f0_hz, f.q, capacitance)
+    r13_units, r24_units = ratio_units(r13, r24)
     length = kit.resistor_length(RESISTOR_WIDTH, r13 / r13_units, corner)
     unit = kit.resistor_value(RESISTOR_WIDTH, length, corner)
     return Design(kind, capacitor_units, side, capacitance, RESISTOR_WIDTH, length, unit, r13_units, r24_units)

@@ -132,3 +132,29 @@ def gains(frequency, lowpass, highpass):
     """|LP| at the lowest and |HP| at the highest swept frequency."""
     frequency, (low, high) = _check(frequency, lowpass, highpass)
     return {"lowpass": float(low[0]), "highpass": float(high[-1])}
+
+
+def lowpass_fit(frequency, lowpass, top):
+    """f0 and Q of the second-order lowpass that fits the response up to top.
+
+    Poles and zeros far above top are folded into the fitted pair, so this is an
+    equivalent second-order response, not the exact dominant pole pair.
+    """
+    frequency, (magnitude,) = _check(frequency, lowpass)
+    if not np.all(magnitude > 0):
+        raise MeasureError("lowpass response is zero")
+    response = np.asarray(lowpass, dtype=complex)
+    band = frequency <= top
+    if band.sum() < MINIMUM_POINTS:
+        raise MeasureError(f"fewer than {MINIMUM_POINTS} lowpass points up to {top:g} Hz")
+
+    # 1/LP = a0 + a1 s + a2 s^2 with real coefficients, s scaled to the band's top
+    s = 1j * frequency[band] / top
+    inverse = 1 / response[band]
+    columns = np.stack([np.ones_like(s), s, s * s], axis=1)
+    system = np.vstack([columns.real, columns.imag])
+    a0, a1, a2 = np.linalg.lstsq(system, np.concatenate([inverse.real, inverse.imag]), rcond=None)[0]
+    if not (a0 * a2 > 0 and a0 * a1 > 0):
+        raise MeasureError(f"the lowpass fit up to {top:g} Hz has no stable complex or real pole pair "
+                           f"(a0 {a0:.4g}, a1 {a1:.4g}, a2 {a2:.4g})")
+    return {"f0_hz": top * math.sqrt(a0 / a2), "q": math.sqrt(a0 * a2) / abs(a1), "dc": 1 / a0}

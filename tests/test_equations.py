@@ -64,14 +64,14 @@ def test_ideal_values_meet_the_design_point():
 
 def test_ratio_units_of_the_design_point():
     # 12 and 17 units give Q = 0.7059 for 0.707
-    assert equations.ratio_units(0.707) == (12, 17)
-    assert equations.ratio_units(1.0) == (4, 4)
+    assert equations.ratio_units(1.0, 1 / 0.707) == (12, 17)
+    assert equations.ratio_units(13.26e3, 13.26e3) == (4, 4)
 
 
 def test_ratio_units_just_inside_and_past_the_budget():
-    assert equations.ratio_units(0.5 * 1.0019) == (4, 8)
+    assert equations.ratio_units(0.5 * 1.0019, 1.0) == (4, 8)
     with pytest.raises(ValueError, match="no unit counts up to 40"):
-        equations.ratio_units(0.5 * 1.0021)
+        equations.ratio_units(0.5 * 1.0021, 1.0)
 
 
 SPEC_PATH = Path(__file__).resolve().parents[1] / "specs" / "biquad_class1a.toml"

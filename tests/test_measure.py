@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from samplechain import spice
+from samplechain import measure, spice
 from samplechain.measure import MINIMUM_POINTS, MeasureError, gains, read_wrdata, resonance
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -450,3 +450,38 @@ def test_zero_beside_peak():
     response[400] = 1.0
     with pytest.raises(MeasureError, match="zero beside the peak"):
         resonance(sweep(), response)
+
+
+@pytest.mark.parametrize("f0, q", [(1e6, 0.707), (1.17e6, 0.77), (0.9e6, 2.0)])
+def test_lowpass_fit_of_a_second_order_lowpass(f0, q):
+    frequency = sweep()
+    _, lowpass, _ = second_order(frequency, f0, q)
+    for top in (0.5e6, 1.0e6, 2.0e6):
+        pair = measure.lowpass_fit(frequency, -lowpass, top)
+        assert pair["f0_hz"] == pytest.approx(f0, rel=1e-6)
+        assert pair["q"] == pytest.approx(q, rel=1e-6)
+        assert pair["dc"] == pytest.approx(-13.3e3, rel=1e-6)
+
+
+def test_lowpass_fit_folds_a_far_pole_in():
+    # a third pole at 20 MHz adds about f0 / (q 20 MHz) = 7 % to the s^2 term, so f0 reads 3.4 % low
+    frequency = sweep()
+    _, lowpass, _ = second_order(frequency, 1e6, 0.707)
+    lowpass = lowpass / (1 + 1j * frequency / 20e6)
+    pair = measure.lowpass_fit(frequency, lowpass, 1e6)
+    assert pair["f0_hz"] == pytest.approx(1e6 / math.sqrt(1 + 1 / (0.707 * 20)), rel=2e-3)
+    assert 0.707 < pair["q"] < 0.707 * 1.03
+
+
+def test_lowpass_fit_refusals():
+    frequency = sweep()
+    _, lowpass, _ = second_order(frequency, 1e6, 0.707)
+    with pytest.raises(measure.MeasureError, match="fewer than"):
+        measure.lowpass_fit(frequency, lowpass, frequency[8])
+    assert measure.lowpass_fit(frequency, lowpass, frequency[9])["q"] > 0
+    with pytest.raises(measure.MeasureError, match="zero"):
+        measure.lowpass_fit(frequency, lowpass * 0, 1e6)
+    # a right-half-plane pair
+    s = 1j * frequency / 1e6
+    with pytest.raises(measure.MeasureError, match="no stable"):
+        measure.lowpass_fit(frequency, 1 / (1 - s / 0.707 + s * s), 1e6)
