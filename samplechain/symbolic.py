@@ -85,11 +85,11 @@ class _Network:
         return conductance, capacitance, source
 
 
-def _circuit(cls, buffer, values):
+def _circuit(cls, buffer, values, net=None):
     if cls not in CLASSES:
         raise ModelError(f"class {cls!r} is not one of {CLASSES}")
     get = lambda name: values.get(name, 0)
-    net = _Network()
+    net = _Network() if net is None else net
 
     # input, either straight into X1 or through the CCII0 current buffer
     if buffer:
@@ -452,3 +452,94 @@ def predict(values, cls="I", buffer=True):
     scaled, omega = _scaled(_checked(values, buffer))
     pole = _dominant(_poles(_circuit(cls, buffer, scaled)), cls)
     return Prediction(float(abs(pole) * omega / (2 * math.pi)), float(abs(pole) / (2 * abs(pole.real))))
+
+
+# numeric model with measured conveyor matrices
+
+# wrdata writes nine digits, so a grid read back is off the exact one by up to 5e-9
+GRID_TOLERANCE = 1e-7
+
+
+class _Terminals(_Network):
+    # conveyors are kept out of the pencil, their terminals noted for a stamp at each frequency
+
+    def __init__(self):
+        super().__init__()
+        self.terminals = {}
+
+    def conveyor(self, name, y, x, z, *parameters, **options):
+        self.terminals[name] = (y, x, z)
+        for node in (y, x, z):
+            if node is not None:
+                self.unknown(node)
+
+
+def _measured_inputs(values, matrices, frequency, buffer):
+    kinds = {**_PASSIVES, **({"Riso": "positive"} if buffer else {})}
+    unknown = sorted(set(values) - set(kinds))
+    if unknown:
+        raise ModelError(f"unknown values {unknown}")
+    missing = sorted(set(kinds) - set(values))
+    if missing:
+        raise ModelError(f"missing values {missing}")
+    checked = {}
+    for name, kind in kinds.items():
+        try:
+            number = float(values[name])
+        except (TypeError, ValueError):
+            raise ModelError(f"value {name} = {values[name]!r} is not a number") from None
+        if not _KINDS[kind](number):
+            raise ModelError(f"value {name} = {values[name]!r} is not {'above zero' if kind == 'open' else kind}")
+        checked[name] = number
+
+    frequency = numpy.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or not numpy.all(numpy.isfinite(frequency)) \
+            or frequency[0] <= 0 or numpy.any(numpy.diff(frequency) <= 0):
+        raise ModelError("frequencies are not positive, finite and strictly rising")
+    expected = [str(index) for index in range(0 if buffer else 1, 5)]
+    if sorted(matrices) != expected:
+        raise ModelError(f"conveyor matrices {sorted(matrices)} where the network has {expected}")
+    stamps = {}
+    for name in expected:
+        grid, matrix = (numpy.asarray(part) for part in matrices[name])
+        if grid.shape != frequency.shape or not numpy.allclose(grid, frequency, rtol=GRID_TOLERANCE, atol=0):
+            start = f" from {grid.flat[0]:g} Hz" if grid.size else ""
+            raise ModelError(f"the matrix of CCII{name} is sampled on another frequency grid "
+                             f"({grid.size} points{start}) than the model "
+                             f"({frequency.size} points from {frequency[0]:g} Hz)")
+        if matrix.shape != (frequency.size, 3, 3):
+            raise ModelError(f"the matrix of CCII{name} has shape {matrix.shape}, not ({frequency.size}, 3, 3)")
+        if not numpy.all(numpy.isfinite(matrix)):
+            point = numpy.argwhere(~numpy.isfinite(matrix))[0]
+            raise ModelError(f"the matrix of CCII{name} is not finite at {frequency[point[0]]:g} Hz")
+        stamps[name] = matrix.astype(complex)
+    return checked, stamps, frequency
+
+
+def measured_response(values, matrices, frequency, cls="I", buffer=True):
+    """HP, BP and LP over Ii at each frequency, each conveyor stamped by its measured y, x, z admittance matrix.
+
+    values holds R1 to R4, C1, C2, Cs, Rs and, with the buffer, Riso in ohms and farads; matrices maps
+    the conveyor index ("0" to "4") to its frequencies and its matrix of currents into y, x and z.
+    """
+    values, stamps, frequency = _measured_inputs(values, matrices, frequency, buffer)
+    placeholders = {f"{name}{index}": 1.0 for index in range(5) for name in ("B", "K")}
+    network = {**values, **placeholders, "Ii": 1.0, "Gs": 1 / values["Rs"]}
+    net = _circuit(cls, buffer, network, _Terminals())
+    conductance, capacitance, source = net.matrices(0.0, float)
+    omega = 2 * math.pi * frequency
+    pencil = numpy.array(conductance)[None] + 1j * omega[:, None, None] * numpy.array(capacitance)[None]
+
+    # measured stamps, currents into the terminals
+    for name, matrix in stamps.items():
+        rows = [None if node is None else net.unknowns[node] for node in net.terminals[name]]
+        for i, row in enumerate(rows):
+            for j, column in enumerate(rows):
+                if row is not None and column is not None:
+                    pencil[:, row, column] += matrix[:, i, j]
+    try:
+        solution = numpy.linalg.solve(pencil, numpy.broadcast_to(numpy.array(source, dtype=complex)[:, None],
+                                                                 (frequency.size, len(source), 1)))
+    except numpy.linalg.LinAlgError:
+        raise ModelError("the nodal matrix with the measured conveyors is singular") from None
+    return {response: solution[:, net.unknowns[node.lower()], 0] for node, response in RESPONSES.items()}
