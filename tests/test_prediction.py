@@ -177,7 +177,7 @@ def test_measured_matrices_predict_the_shift_without_the_buffer(predicted, simul
 
 @pytest.mark.xfail(strict=True, reason=(
     "the one-pole model moves f0 by -9.29 % and Q by +3.21 % without the buffer, "
-    "the ac bench by -5.27 % and -2.45 % (errors -4.24 % and +5.80 % in the ratios)"))
+    "the ac bench by -5.26 % and -2.45 % (errors -4.25 % and +5.81 % in the ratios)"))
 def test_one_pole_model_predicts_the_shift_without_the_buffer(spec, design, simulated, simulated_unbuffered):
     figures = equations.read_figures(ROOT / "cells")
     with_buffer, without = (equations.predicted(spec, design, figures, buffer) for buffer in (True, False))
