@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVEYORS := ccii_pos ccii_neg
 
 all: $(CONVEYORS:%=build/cells/%.spice) $(CONVEYORS:%=build/cells/%.figures.toml) $(CONVEYORS:%=build/gds/%.gds) \
-     build/tables/gmid.csv
+     build/cells/biquad_class1a.spice build/tables/gmid.csv
 
 # the sizer reads the committed gm/ID table, which sign-off checks against the rebuilt one
 build/cells/%.spice: $(SOURCES) $(SPECS) samplechain/tables/gmid.csv benches/%_dc.sp benches/%_step.sp benches/%_noise.sp
@@ -28,7 +28,13 @@ build/gds/%.gds: cells/%.spice $(SOURCES) $(LAYOUT_SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) -m samplechain.layout.cell cells/$*.spice $* $@
 
-cells: $(CONVEYORS:%=build/cells/%.spice) $(CONVEYORS:%=build/cells/%.figures.toml)
+# closed on the ac bench at tt with the committed conveyors, which sign-off holds equal to the rebuilt ones
+build/cells/biquad_class1a.spice: $(SOURCES) $(SPECS) $(CONVEYORS:%=cells/%.spice) $(CONVEYORS:%=cells/%.figures.toml) \
+                                  benches/ac.sp
+	@mkdir -p $(@D)
+	$(PYTHON) -m samplechain.biquad $(SPEC) $@
+
+cells: $(CONVEYORS:%=build/cells/%.spice) $(CONVEYORS:%=build/cells/%.figures.toml) build/cells/biquad_class1a.spice
 	cp $^ cells/
 
 build/tables/gmid.csv: samplechain/gmid.py samplechain/spice.py samplechain/kit.py

@@ -4,7 +4,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from samplechain.measure import MeasureError, gains, read_wrdata, resonance  # noqa: E402
+from samplechain.measure import MeasureError, gains, lowpass_fit, peak, read_wrdata, resonance  # noqa: E402
+
+# top of the lowpass fit, the design point's f0
+FIT_TOP = 1e6
 
 
 def main():
@@ -14,17 +17,25 @@ def main():
         return 1
     try:
         frequency, vectors = read_wrdata(Path(folder) / "ac.dat", ["v(bp)", "v(lp)", "v(hp)"])
-        peak = resonance(frequency, vectors["v(bp)"])
+        top = peak(frequency, vectors["v(bp)"])
         ends = gains(frequency, vectors["v(lp)"], vectors["v(hp)"])
+        fit = lowpass_fit(frequency, vectors["v(lp)"], FIT_TOP)
     except MeasureError as error:
         print(f"ac_post: {error}", file=sys.stderr)
         return 1
-
-    figures = {"f0_hz": peak["f0_hz"], "q": peak["q"],
+    figures = {"f0_hz": top["f0_hz"], "bp_peak_kohm": top["peak"] / 1e3,
                "lp_gain_kohm": ends["lowpass"] / 1e3, "hp_gain_kohm": ends["highpass"] / 1e3,
-               "bp_peak_kohm": peak["peak"] / 1e3}
+               "fit_f0_hz": fit["f0_hz"], "fit_q": fit["q"]}
     for name, value in figures.items():
         print(f"{name} = {value:.8g}")
+
+    # a bandpass without one region above -3 dB has no q; the rows that read q then fail as not measured
+    try:
+        width = resonance(frequency, vectors["v(bp)"])
+    except MeasureError as error:
+        print(f"ac_post: no q: {error}", file=sys.stderr)
+        return 0
+    print(f"q = {width['q']:.8g}")
     return 0
 
 

@@ -69,6 +69,14 @@ def netlist(spec, design, source="specs/biquad_class1a.toml", notes=()):
     return "\n".join(lines) + "\n"
 
 
+def supply_current(spec, figures, corner):
+    """Predicted supply current: the five conveyors' quiescent currents at the corner and their bias inputs."""
+    if corner not in spice.CORNERS:
+        raise BiquadError(f"unknown corner {corner!r}")
+    conveyors = sum(figures[cell][f"iq_ua_{corner}"] * 1e-6 for cell in cells(spec).values())
+    return conveyors + len(CONVEYORS) * spec.conveyor.bias_current
+
+
 # closed-loop sizing on the transistor netlist at tt
 SIZING_CORNER = "tt"
 F0_TOLERANCE = 0.01
@@ -76,6 +84,8 @@ Q_TOLERANCE = 0.02
 CORRECTION_BOUND = 0.10
 ITERATIONS = 6
 MODEL_ITERATIONS = 20
+# q error of the unit counts while the loop corrects q, a quarter of its tolerance
+RATIO_BUDGET = Q_TOLERANCE / 4
 CONVEYOR_NETLISTS = ("cells/ccii_pos.spice", "cells/ccii_neg.spice")
 AC_BENCH = "benches/ac.sp"
 AC_VECTORS = ("v(bp)", "v(lp)", "v(hp)")
@@ -90,62 +100,71 @@ def ac_response(spec, design, workdir, corner=SIZING_CORNER, root=ROOT):
     deck = f"{title}\n{spice.header(corner)}{conveyors}{netlist(spec, design)}{body}"
     spice.run(deck, workdir, [])
     frequency, vectors = measure.read_wrdata(Path(workdir) / "ac.dat", AC_VECTORS)
-    try:
-        peak = measure.resonance(frequency, vectors["v(bp)"])
-    except measure.MeasureError:
-        peak = {"f0_hz": math.nan, "q": math.nan}
-    fit = measure.lowpass_fit(frequency, vectors["v(lp)"], spec.filter.f0_hz)
-    return {"f0_hz": peak["f0_hz"], "q": peak["q"], "fit_f0_hz": fit["f0_hz"], "fit_q": fit["q"]}
+    return measure.figures(frequency, vectors["v(bp)"], vectors["v(lp)"], spec.filter.f0_hz)
 
 
 def nearest_units(ratio):
-    """Unit counts of R1 and R2 whose ratio is nearest to ratio, the fewer units on a tie."""
+    """The fewest unit counts of R1 and R2 within RATIO_BUDGET of ratio, else the nearest pair."""
     pairs = [(units, max(1, round(units / ratio))) for units in equations.RATIO_UNITS]
-    return min(pairs, key=lambda pair: (round(abs(pair[0] / pair[1] / ratio - 1), 6), pair[0]))
+    error = lambda pair: abs(pair[0] / pair[1] / ratio - 1)
+    inside = [pair for pair in pairs if error(pair) <= RATIO_BUDGET]
+    return inside[0] if inside else min(pairs, key=lambda pair: (round(error(pair), 6), pair[0]))
 
 
 def resized(design, unit_scale, ratio, corner=SIZING_CORNER):
-    """The design with R1/R2 near ratio in whole units and the unit value scaled, f0 kept for the count change."""
+    """The design with R1/R2 near ratio in whole units, and R1 (which alone sets f0 of eq. (7)) scaled."""
     r13_units, r24_units = nearest_units(ratio)
-    spread = math.sqrt(design.r13_units * design.r24_units / (r13_units * r24_units))
-    target = design.resistor_unit * unit_scale * spread
+    target = design.resistor_unit * unit_scale * design.r13_units / r13_units
     length = equations.kit.resistor_length(design.resistor_width, target, corner)
     unit = equations.kit.resistor_value(design.resistor_width, length, corner)
     return dataclasses.replace(design, resistor_length=length, resistor_unit=unit,
                                r13_units=r13_units, r24_units=r24_units)
 
 
-def close_loop(spec, figures, workdir, log=print):
-    """Eqs. (9) to (11), corrected first on the sympy model and then on ac runs at tt, until f0 and Q land."""
+def close_loop(spec, workdir, log=print):
+    """Eqs. (9) to (11), corrected first on the model with measured conveyors and then on ac runs at tt.
+
+    The loop lands f0 and Q of the second-order fit to the lowpass up to f0. The bandpass of this
+    design carries a second hump near 6 MHz from the conveyors' lag, which moves the bandpass peak
+    and leaves no single -3 dB width, so the bandpass figures cannot steer it.
+    """
+    from samplechain import prediction
+
     f = spec.filter
+    workdir = Path(workdir)
     design = equations.design(spec)
-    model = equations.predicted(spec, design, figures)
-    log(f"model for the design of eqs. (9) to (11): f0 {model.f0 / 1e6:.4f} MHz, Q {model.q:.4f}")
+
+    def model_of(design):
+        predicted = prediction.predict_measured(spec, design, SIZING_CORNER, workdir / "model")
+        return predicted["fit_f0_hz"], predicted["fit_q"]
+
+    model = model_of(design)
+    log(f"model for the design of eqs. (9) to (11): f0 {model[0] / 1e6:.4f} MHz, Q {model[1]:.4f}")
 
     # the model's shift is taken off the ideal response of the same design, never off the
     # specification, so that a wrong design equation still reaches the ac bench and is refused there
     ideal = design.ideal_response
     for _ in range(MODEL_ITERATIONS):
-        f0_error, q_error = model.f0 / ideal[0] - 1, model.q / ideal[1] - 1
+        f0_error, q_error = model[0] / ideal[0] - 1, model[1] / ideal[1] - 1
         if abs(f0_error) <= F0_TOLERANCE / 4 and abs(q_error) <= Q_TOLERANCE / 4:
             break
         design = resized(design, 1 + f0_error, design.r13_units / design.r24_units / (1 + q_error))
-        model = equations.predicted(spec, design, figures)
-    log(f"model after its correction: f0 {model.f0 / 1e6:.4f} MHz, Q {model.q:.4f}")
+        model = model_of(design)
+    log(f"model after its correction: f0 {model[0] / 1e6:.4f} MHz, Q {model[1]:.4f}")
 
     history = []
     for iteration in range(ITERATIONS):
-        measured = ac_response(spec, design, Path(workdir) / f"ac{iteration}")
+        measured = ac_response(spec, design, workdir / f"ac{iteration}")
         f0_error = measured["fit_f0_hz"] / f.f0_hz - 1
         q_error = measured["fit_q"] / f.q - 1
         history.append((design, measured))
         log(f"ac {iteration}: R1 {design.r13_units} x {design.resistor_unit:.2f} Ohm, R2 {design.r24_units} units, "
-            f"lowpass fit f0 {measured['fit_f0_hz'] / 1e6:.4f} MHz, Q {measured['fit_q']:.4f}, "
-            f"bandpass f0 {measured['f0_hz'] / 1e6:.4f} MHz, Q {measured['q']:.4f}")
+            f"bandpass f0 {measured['f0_hz'] / 1e6:.4f} MHz, Q {measured['q']:.4f}, "
+            f"lowpass fit f0 {measured['fit_f0_hz'] / 1e6:.4f} MHz, Q {measured['fit_q']:.4f}")
         if iteration == 0 and max(abs(f0_error), abs(q_error)) > CORRECTION_BOUND:
             raise BiquadError(
                 f"the ac bench at {SIZING_CORNER} gives f0 {measured['fit_f0_hz'] / 1e6:.4f} MHz and Q "
-                f"{measured['fit_q']:.4f} where the model predicts {model.f0 / 1e6:.4f} MHz and {model.q:.4f}; "
+                f"{measured['fit_q']:.4f} where the model predicts {model[0] / 1e6:.4f} MHz and {model[1]:.4f}; "
                 f"a correction of {f0_error:+.1%} in f0 and {q_error:+.1%} in Q is refused "
                 f"(the bound is {CORRECTION_BOUND:.0%})")
         if abs(f0_error) <= F0_TOLERANCE and abs(q_error) <= Q_TOLERANCE:
@@ -162,8 +181,9 @@ def write(spec_path, out, figures_folder=ROOT / "cells", workdir="build/sizing/b
     equations.check_loop_signs(spec.filter.k1, spec.filter.k2, spec.filter.k3)
     figures = equations.read_figures(figures_folder)
     lines = []
-    design, measured, history = close_loop(spec, figures, workdir, lines.append)
-    notes = lines + [f"design: C1 = C2 = {design.capacitor_units} x {design.capacitor_side:g} um, "
+    design, measured, history = close_loop(spec, workdir, lines.append)
+    supply = ", ".join(f"{corner} {supply_current(spec, figures, corner) * 1e6:.1f} uA" for corner in spice.CORNERS)
+    notes = lines + [f"predicted supply current with the bias inputs: {supply}",f"design: C1 = C2 = {design.capacitor_units} x {design.capacitor_side:g} um, "
                      f"R1 = R3 = {design.r13_units} and R2 = R4 = {design.r24_units} units of "
                      f"{design.resistor_width:g} um x {design.resistor_length:g} um"]
     out = Path(out)

@@ -19,6 +19,11 @@ def write(spec_path, out_dir):
         if status:
             raise RuntimeError(f"layout of {name} failed with status {status}")
 
+    # closed on the committed conveyors, whose figures it reads
+    from samplechain import biquad
+
+    biquad.write(spec_path, out_dir / "cells" / f"{biquad.CELL}.spice", workdir=out_dir / "sizing" / biquad.CELL)
+
 
 def size(spec_path, figures_folder):
     from samplechain import equations, spec
@@ -35,7 +40,7 @@ def main(argv=None):
     size_parser.add_argument("spec", type=Path)
     size_parser.add_argument("--figures", type=Path, default=CELL_FOLDER,
                              help="folder of the conveyors' figure files (default: the committed cells)")
-    write_parser = commands.add_parser("write", help="size the conveyors and write their netlists and GDS")
+    write_parser = commands.add_parser("write", help="size the conveyors and the biquad and write their netlists and GDS")
     write_parser.add_argument("spec", type=Path)
     write_parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)

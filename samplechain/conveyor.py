@@ -381,6 +381,12 @@ def figures_text(spec_path, cell, figures):
             if name not in values or not math.isfinite(values[name]):
                 raise SizingError(f"no finite {name} at {MODEL_CORNER} for the figures of {cell}")
             lines.append(f"{name} = {values[name]:.{digits}g}")
+    lines.append("# quiescent current at every corner, bias input excluded")
+    for corner in spice.CORNERS:
+        value = figures.get(corner, {}).get("iq_ua")
+        if value is None or not math.isfinite(value):
+            raise SizingError(f"no finite iq_ua at {corner} for the figures of {cell}")
+        lines.append(f"iq_ua_{corner} = {value:.4g}")
     return "\n".join(lines) + "\n"
 
 

@@ -104,6 +104,7 @@ ISOLATION_RESISTANCE = 10e3
 LAG_FREQUENCY = 1e6
 CELL_OF_SIGN = {1: "ccii_pos", -1: "ccii_neg"}
 FIGURE_NAMES = {"b", "k", "rx", "rz_mohm", "cx_pf"}
+CURRENT_NAMES = {"iq_ua_tt", "iq_ua_ss_cold_low", "iq_ua_ff_hot_high"}
 
 
 def read_figures(folder):
@@ -120,8 +121,8 @@ def read_figures(folder):
         if data.pop("cell", None) != cell:
             raise ValueError(f"{path}: cell must be {cell}")
         lags = {key for key in data if key.startswith("lag_x")}
-        missing = sorted(FIGURE_NAMES - set(data))
-        unknown = sorted(set(data) - FIGURE_NAMES - lags)
+        missing = sorted((FIGURE_NAMES | CURRENT_NAMES) - set(data))
+        unknown = sorted(set(data) - FIGURE_NAMES - CURRENT_NAMES - lags)
         if missing or unknown or not lags:
             raise ValueError(f"{path}: {'missing ' + missing[0] if missing else 'unknown ' + unknown[0] if unknown else 'no lag'}")
         for key, value in data.items():

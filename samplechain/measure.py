@@ -78,9 +78,14 @@ def _crossing(x, level_db, decibels, inside, outside):
     return 10 ** (x[inside] + fraction * (x[outside] - x[inside]))
 
 
-def resonance(frequency, bandpass):
-    """f0 and Q of a bandpass response sampled at rising frequencies."""
-    frequency, (magnitude,) = _check(frequency, bandpass)
+def peak(frequency, bandpass):
+    """f0 and magnitude of the bandpass peak, refined on a parabola in dB against log frequency."""
+    found = _peak(*_check(frequency, bandpass))
+    return {"f0_hz": found[0], "peak": found[1]}
+
+
+def _peak(frequency, magnitudes):
+    (magnitude,) = magnitudes
     count = len(frequency)
     top = int(np.argmax(magnitude))
     if top == 0 or top == count - 1:
@@ -99,8 +104,14 @@ def resonance(frequency, bandpass):
     curvature = (slope_high - slope_low) / (x2 - x0)
     vertex = (x0 + x1) / 2 - slope_low / (2 * curvature)
     peak_db = y1 + slope_low * (vertex - x1) + curvature * (vertex - x0) * (vertex - x1)
-    f0 = 10 ** vertex
-    peak = 10 ** (peak_db / 20)
+    return 10 ** vertex, 10 ** (peak_db / 20), top, x, decibels, peak_db
+
+
+def resonance(frequency, bandpass):
+    """f0 and Q of a bandpass response sampled at rising frequencies."""
+    frequency, (magnitude,) = _check(frequency, bandpass)
+    count = len(frequency)
+    f0, peak, top, x, decibels, peak_db = _peak(frequency, (magnitude,))
 
     # one region above -3 dB that rises to the peak and falls after it
     level_db = peak_db - 20 * math.log10(math.sqrt(2))
@@ -158,3 +169,14 @@ def lowpass_fit(frequency, lowpass, top):
         raise MeasureError(f"the lowpass fit up to {top:g} Hz has no stable complex or real pole pair "
                            f"(a0 {a0:.4g}, a1 {a1:.4g}, a2 {a2:.4g})")
     return {"f0_hz": top * math.sqrt(a0 / a2), "q": math.sqrt(a0 * a2) / abs(a1), "dc": 1 / a0}
+
+
+def figures(frequency, bandpass, lowpass, fit_top):
+    """Bandpass f0 and Q (Q is nan where the bandpass has no single region above -3 dB) and the lowpass fit."""
+    top = peak(frequency, bandpass)
+    try:
+        q = resonance(frequency, bandpass)["q"]
+    except MeasureError:
+        q = math.nan
+    fit = lowpass_fit(frequency, lowpass, fit_top)
+    return {"f0_hz": top["f0_hz"], "q": q, "fit_f0_hz": fit["f0_hz"], "fit_q": fit["q"]}

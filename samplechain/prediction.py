@@ -148,12 +148,7 @@ def response(spec, design, corner, workdir, buffer=True, root=ROOT):
 def predict_measured(spec, design, corner, workdir, buffer=True, root=ROOT):
     """Bandpass f0 and Q and the lowpass-fit f0 and Q of the model with measured conveyors, as the ac bench gives them."""
     frequency, responses = response(spec, design, corner, workdir, buffer, root)
-    try:
-        peak = measure.resonance(frequency, responses["BP"])
-    except measure.MeasureError:
-        peak = {"f0_hz": math.nan, "q": math.nan}
-    fit = measure.lowpass_fit(frequency, responses["LP"], spec.filter.f0_hz)
-    return {"f0_hz": peak["f0_hz"], "q": peak["q"], "fit_f0_hz": fit["f0_hz"], "fit_q": fit["q"]}
+    return measure.figures(frequency, responses["BP"], responses["LP"], spec.filter.f0_hz)
 
 
 def compare(predicted, simulated, tolerance, names=FIGURES):

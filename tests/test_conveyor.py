@@ -418,7 +418,9 @@ def test_written_cell_has_its_model_figures(sized):
     _, _, out, _ = sized
     figures = tomllib.loads(conveyor.figures_path(out).read_text())
     assert figures["cell"] == "ccii_pos"
-    assert set(figures) == {"cell", "b", "k", "rx", "rz_mohm", "cx_pf", "lag_x2", "lag_x4"}
+    assert set(figures) == {"cell", "b", "k", "rx", "rz_mohm", "cx_pf", "lag_x2", "lag_x4",
+                            "iq_ua_tt", "iq_ua_ss_cold_low", "iq_ua_ff_hot_high"}
+    assert 20 < figures["iq_ua_tt"] < 40
     assert 0.99 < figures["b"] <= 1.0 and 0.99 < figures["k"] < 1.01
     assert 0 < figures["lag_x2"] < 90
 
@@ -426,9 +428,18 @@ def test_written_cell_has_its_model_figures(sized):
 @pytest.mark.parametrize("value", [None, math.nan])
 def test_model_figures_refuse_a_missing_or_nan_value(value):
     figures = {"tt": {"b": 1.0, "k": 1.0, "rx": 1.0, "rz_mohm": 100.0, "cx_pf": 2.0, "lag_x2": 10.0, "lag_x4": 10.0}}
+    figures.update({corner: {"iq_ua": 30.0} for corner in ("ss_cold_low", "ff_hot_high")})
+    figures["tt"]["iq_ua"] = 30.0
     if value is None:
         del figures["tt"]["lag_x4"]
     else:
         figures["tt"]["lag_x4"] = value
     with pytest.raises(conveyor.SizingError, match="lag_x4"):
+        conveyor.figures_text("spec.toml", "ccii_pos", figures)
+
+
+def test_model_figures_refuse_a_missing_corner_current():
+    figures = {corner: {"iq_ua": 30.0} for corner in ("tt", "ss_cold_low")}
+    figures["tt"].update({"b": 1.0, "k": 1.0, "rx": 1.0, "rz_mohm": 100.0, "cx_pf": 2.0, "lag_x2": 1.0, "lag_x4": 1.0})
+    with pytest.raises(conveyor.SizingError, match="iq_ua at ff_hot_high"):
         conveyor.figures_text("spec.toml", "ccii_pos", figures)

@@ -76,7 +76,8 @@ def test_ratio_units_just_inside_and_past_the_budget():
 
 SPEC_PATH = Path(__file__).resolve().parents[1] / "specs" / "biquad_class1a.toml"
 CELLS = Path(__file__).resolve().parents[1] / "cells"
-IDEAL_FIGURES = {"b": 1.0, "k": 1.0, "rx": 0.0, "rz_mohm": 1e9, "cx_pf": 0.0}
+IDEAL_FIGURES = {"b": 1.0, "k": 1.0, "rx": 0.0, "rz_mohm": 1e9, "cx_pf": 0.0,
+                 "iq_ua_tt": 30.0, "iq_ua_ss_cold_low": 25.0, "iq_ua_ff_hot_high": 35.0}
 
 
 @pytest.fixture(scope="module")
@@ -132,6 +133,7 @@ def test_committed_figures_read():
 @pytest.mark.parametrize("change, message", [
     (("ccii_pos", 'cell = "ccii_pos"', 'cell = "ccii_neg"'), "cell must be ccii_pos"),
     (("ccii_neg", "cx_pf = 0.0\n", ""), "missing cx_pf"),
+    (("ccii_neg", "iq_ua_ff_hot_high = 35.0\n", ""), "missing iq_ua_ff_hot_high"),
     (("ccii_neg", "b = 1.0", "b = 1.0\nspare = 2"), "unknown spare"),
     (("ccii_pos", "k = 1.0", "k = nan"), "k must be a finite number"),
     (("ccii_pos", "k = 1.0", "k = true"), "k must be a finite number"),

@@ -68,11 +68,23 @@ def figures(folder):
     return {match.group(1): float(match.group(2)) for match in matches}
 
 
+def without_q(folder, pattern):
+    # the bandpass has no q; the other figures stand and the q rows fail as not measured
+    result = post(folder)
+    assert result.returncode == 0, result.stderr
+    assert not re.search(r"^q = ", result.stdout, re.M)
+    assert re.search(r"^f0_hz = ", result.stdout, re.M)
+    assert re.search("no q: " + pattern, result.stderr), result.stderr
+    return result
+
+
 def refused(folder, pattern):
     result = post(folder)
     assert result.returncode != 0
-    assert result.stdout == ""
+    # figures measured before the refusal may stand, q never does
+    assert not re.search(r"^q = ", result.stdout, re.M)
     assert re.search(pattern, result.stderr), result.stderr
+    return result
 
 
 # hand-computed second-order responses
@@ -82,7 +94,9 @@ def test_second_order_through_post(tmp_path, f0, q):
     frequency = sweep()
     write_wrdata(tmp_path, frequency, second_order(frequency, f0, q))
     measured = figures(tmp_path)
-    assert sorted(measured) == ["bp_peak_kohm", "f0_hz", "hp_gain_kohm", "lp_gain_kohm", "q"]
+    assert sorted(measured) == ["bp_peak_kohm", "f0_hz", "fit_f0_hz", "fit_q", "hp_gain_kohm", "lp_gain_kohm", "q"]
+    assert measured["fit_f0_hz"] == pytest.approx(f0, rel=1e-6)
+    assert measured["fit_q"] == pytest.approx(q, rel=1e-6)
     _, lowpass, _ = second_order(frequency[:1], f0, q)
     _, _, highpass = second_order(frequency[-1:], f0, q)
     assert measured["f0_hz"] == pytest.approx(f0, rel=1e-3)
@@ -99,10 +113,11 @@ def test_printed_lines(tmp_path):
     read, columns = read_wrdata(tmp_path / "ac.dat", NAMES)
     peak = resonance(read, columns["v(bp)"])
     ends = gains(read, columns["v(lp)"], columns["v(hp)"])
+    fit = measure.lowpass_fit(read, columns["v(lp)"], 1e6)
     assert post(tmp_path).stdout.splitlines() == [
-        f"f0_hz = {peak['f0_hz']:.8g}", f"q = {peak['q']:.8g}",
+        f"f0_hz = {peak['f0_hz']:.8g}", f"bp_peak_kohm = {peak['peak'] / 1e3:.8g}",
         f"lp_gain_kohm = {ends['lowpass'] / 1e3:.8g}", f"hp_gain_kohm = {ends['highpass'] / 1e3:.8g}",
-        f"bp_peak_kohm = {peak['peak'] / 1e3:.8g}"]
+        f"fit_f0_hz = {fit['f0_hz']:.8g}", f"fit_q = {fit['q']:.8g}", f"q = {peak['q']:.8g}"]
 
 
 def test_design_gains(tmp_path):
@@ -120,9 +135,10 @@ i1 0 bp dc 0 ac 1
 r1 bp 0 {r}
 l1 bp 0 {l}
 c1 bp 0 {c}
-i2 0 lp dc 0 ac 1
+i2 0 la dc 0 ac 1
+c2 la 0 16.926p
+l2 la lp 1.4966m
 r2 lp 0 13.3k
-c2 lp 0 12p
 i3 0 hp dc 0 ac 1
 r3 hp 0 18.8k
 l3 hp 0 3m
@@ -144,7 +160,12 @@ def test_ngspice_rlc(tmp_path, r, l, c):
 
     frequency, _ = read_wrdata(tmp_path / "ac.dat", NAMES)
     assert frequency[0] == pytest.approx(1e4) and frequency[-1] == pytest.approx(1e8)
-    lowpass = 13.3e3 / abs(1 + 2j * math.pi * frequency[0] * 13.3e3 * 12e-12)
+    # the inductor's current through 13.3 kOhm: 1 MHz and Q = 0.707
+    s = 2j * math.pi * frequency[0]
+    lowpass = 13.3e3 / abs(1 + s * 13.3e3 * 16.926e-12 + s * s * 1.4966e-3 * 16.926e-12)
+    assert measured["fit_f0_hz"] == pytest.approx(1 / (2 * math.pi * math.sqrt(1.4966e-3 * 16.926e-12)), rel=1e-4)
+    assert measured["fit_q"] == pytest.approx(math.sqrt(1.4966e-3 / 16.926e-12) / 13.3e3, rel=1e-4)
+    assert measured["fit_q"] == pytest.approx(0.707, rel=1e-3)
     omega_l = 2j * math.pi * frequency[-1] * 3e-3
     highpass = abs(18.8e3 * omega_l / (18.8e3 + omega_l))
     assert measured["lp_gain_kohm"] == pytest.approx(lowpass / 1e3, rel=1e-3)
@@ -190,7 +211,7 @@ def test_sweep_stops_below_upper_crossing(tmp_path):
     vectors = second_order(frequency, 1e6, 0.707)
     keep = frequency < 1.5e6
     write_wrdata(tmp_path, frequency[keep], [vector[keep] for vector in vectors])
-    refused(tmp_path, "no upper -3 dB crossing")
+    without_q(tmp_path, "no upper -3 dB crossing")
     with pytest.raises(MeasureError, match="no upper"):
         resonance(frequency[keep], vectors[0][keep])
 
@@ -376,7 +397,7 @@ def test_lower_crossing_through_post(tmp_path):
     write_wrdata(tmp_path / "inside", frequency[first:], [v[first:] for v in vectors])
     assert figures(tmp_path / "inside")["q"] == pytest.approx(0.707, rel=1e-3)
     write_wrdata(tmp_path / "outside", frequency[first + 1:], [v[first + 1:] for v in vectors])
-    refused(tmp_path / "outside", "no lower -3 dB crossing")
+    without_q(tmp_path / "outside", "no lower -3 dB crossing")
 
 
 # picking the peak
@@ -419,7 +440,7 @@ def test_second_peak_through_post(tmp_path):
     frequency = sweep()
     bandpass, lowpass, highpass = second_order(frequency, 1e6, 2.0)
     write_wrdata(tmp_path, frequency, [bandpass + bump(frequency, 20e6, 12e3, 0.1), lowpass, highpass])
-    refused(tmp_path, "second bandpass peak")
+    without_q(tmp_path, "second bandpass peak")
 
 
 # gains and argument checks
@@ -485,3 +506,17 @@ def test_lowpass_fit_refusals():
     s = 1j * frequency / 1e6
     with pytest.raises(measure.MeasureError, match="no stable"):
         measure.lowpass_fit(frequency, 1 / (1 - s / 0.707 + s * s), 1e6)
+
+
+def test_hump_leaves_f0_and_the_fit_but_no_q(tmp_path):
+    # a second bandpass hump above -3 dB, as the biquad shows near 6 MHz
+    frequency = sweep()
+    bandpass, lowpass, highpass = second_order(frequency, 1e6, 0.707)
+    bandpass = bandpass + bump(frequency, 6e6, 12e3, 0.15)
+    write_wrdata(tmp_path, frequency, (bandpass, lowpass, highpass))
+    result = without_q(tmp_path, "second bandpass peak")
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["f0_hz"]) == pytest.approx(1e6, rel=0.01)
+    assert float(printed["fit_q"]) == pytest.approx(0.707, rel=1e-6)
+    found = measure.figures(frequency, bandpass, lowpass, 1e6)
+    assert math.isnan(found["q"]) and found["fit_q"] == pytest.approx(0.707, rel=1e-6)

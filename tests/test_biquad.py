@@ -1,0 +1,139 @@
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from samplechain import biquad, equations, kit, prediction, spec as specification, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = specification.load(ROOT / "specs" / "biquad_class1a.toml")
+DESIGN = equations.design(SPEC)
+FIGURES = equations.read_figures(ROOT / "cells")
+
+
+def test_netlist_of_the_design_point():
+    text = biquad.netlist(SPEC, DESIGN)
+    assert re.search(r"^\.subckt biquad_class1a IIN VCM HP BP LP IB0 IB1 IB2 IB3 IB4 VDD VSS$", text, re.M)
+    conveyors = re.findall(r"^XCCII(\d) (\S+) (\S+) (\S+) (IB\d) VDD VSS (\S+)$", text, re.M)
+    assert conveyors == [("0", "VCM", "X0", "X1", "IB0", "ccii_neg"), ("1", "BP", "X1", "HP", "IB1", "ccii_neg"),
+                         ("2", "HP", "X2", "BP", "IB2", "ccii_pos"), ("3", "BP", "X3", "LP", "IB3", "ccii_neg"),
+                         ("4", "LP", "X4", "VCM", "IB4", "ccii_pos")]
+    for name, units in (("R1", 12), ("R2", 17), ("R3", 12), ("R4", 17), ("RISO", 9), ("C1", 12), ("C2", 12)):
+        assert len(re.findall(rf"^X{name}_\d+ ", text, re.M)) == units
+    # every other line is a comment, a conveyor or a kit resistor or capacitor
+    body = [line for line in text.splitlines() if line and not line.startswith(("*", ".subckt", ".ends", "XCCII"))]
+    assert all(line.split()[4] in (kit.DEVICES[2], kit.DEVICES[3]) or line.split()[3] == kit.DEVICES[3]
+               for line in body)
+    assert not re.search(r"\bm\s*=", text)
+
+
+def test_resistor_strings_run_end_to_end():
+    text = biquad.netlist(SPEC, DESIGN)
+    for name, start, end in (("R1", "X2", "VCM"), ("R2", "X3", "VCM"), ("R3", "X1", "X4"), ("R4", "HP", "VCM"),
+                             ("RISO", "IIN", "X0")):
+        links = re.findall(rf"^X{name}_\d+ (\S+) (\S+) VSS ", text, re.M)
+        assert links[0][0] == start and links[-1][1] == end
+        assert all(a[1] == b[0] for a, b in zip(links, links[1:]))
+
+
+def test_isolation_resistor_near_ten_kilohm():
+    units = biquad.isolation_units(DESIGN)
+    assert units == 9
+    assert units * DESIGN.resistor_unit == pytest.approx(10e3, rel=0.06)
+
+
+@pytest.mark.parametrize("ratio, pair", [(12 / 17, (12, 17)), (0.5, (4, 8)), (1.0, (4, 4))])
+def test_nearest_units(ratio, pair):
+    assert biquad.nearest_units(ratio) == pair
+
+
+def test_nearest_units_takes_the_lesser_error_in_either_order():
+    # 0.7 lies between 7/10 (exact) and 12/17; a little above 0.7 prefers 7/10 still
+    assert biquad.nearest_units(0.7) == (7, 10)
+    assert biquad.nearest_units(12 / 17 * 1.0001) == (12, 17)
+    assert biquad.nearest_units(0.7 * 0.9999) == (7, 10)
+
+
+def test_resized_scales_f0_through_the_unit_value():
+    f0, q = DESIGN.ideal_response
+    slower = biquad.resized(DESIGN, 1.1, DESIGN.r13_units / DESIGN.r24_units)
+    assert (slower.r13_units, slower.r24_units) == (12, 17)
+    assert slower.ideal_response[0] == pytest.approx(f0 / 1.1, rel=5e-4)
+    other = biquad.resized(DESIGN, 1.0, 0.7)
+    assert (other.r13_units, other.r24_units) == (7, 10)
+    assert other.ideal_response[0] == pytest.approx(f0, rel=1e-3)
+    assert other.ideal_response[1] == pytest.approx(0.7, rel=1e-12)
+
+
+def test_supply_current_against_the_op_bench():
+    title, body = (ROOT / "benches" / "op.sp").read_text().split("\n", 1)
+    conveyors = "".join((ROOT / path).read_text() for path in biquad.CONVEYOR_NETLISTS)
+    for corner in spice.CORNERS:
+        deck = f"{title}\n{spice.header(corner)}{conveyors}{biquad.netlist(SPEC, DESIGN)}{body}"
+        measured = spice.run(deck, Path("build/test_biquad/op") / corner, ["idd_ua"])["idd_ua"]
+        assert biquad.supply_current(SPEC, FIGURES, corner) * 1e6 == pytest.approx(measured, rel=0.10)
+
+
+def test_supply_current_by_hand():
+    # two ccii_pos and three ccii_neg, and five bias inputs of 10 uA
+    hand = 2 * FIGURES["ccii_pos"]["iq_ua_tt"] + 3 * FIGURES["ccii_neg"]["iq_ua_tt"] + 50.0
+    assert biquad.supply_current(SPEC, FIGURES, "tt") * 1e6 == pytest.approx(hand)
+    with pytest.raises(biquad.BiquadError, match="nokit"):
+        biquad.supply_current(SPEC, FIGURES, "nokit")
+
+
+def fake_bench(monkeypatch, f0_factor, q_factor, model=(1.0, 1.0)):
+    # the circuit as a fixed error on the ideal response of whatever design it is given
+    calls = []
+
+    def predicted(spec, design, corner, workdir, buffer=True, root=None):
+        f0, q = design.ideal_response
+        return {"f0_hz": math.nan, "q": math.nan, "fit_f0_hz": f0 * model[0], "fit_q": q * model[1]}
+
+    def ac_response(spec, design, workdir, corner=biquad.SIZING_CORNER, root=biquad.ROOT):
+        f0, q = design.ideal_response
+        factor = f0_factor(len(calls)) if callable(f0_factor) else f0_factor
+        calls.append(design)
+        return {"f0_hz": math.nan, "q": math.nan, "fit_f0_hz": f0 * factor, "fit_q": q * q_factor}
+
+    monkeypatch.setattr(prediction, "predict_measured", predicted)
+    monkeypatch.setattr(biquad, "ac_response", ac_response)
+    return calls
+
+
+def test_closed_loop_lands_f0_and_q(monkeypatch, tmp_path):
+    calls = fake_bench(monkeypatch, 1.08, 0.95, model=(1.05, 1.03))
+    design, measured, history = biquad.close_loop(SPEC, tmp_path, lambda line: None)
+    assert measured["fit_f0_hz"] == pytest.approx(1e6, rel=biquad.F0_TOLERANCE)
+    assert measured["fit_q"] == pytest.approx(0.707, rel=biquad.Q_TOLERANCE)
+    assert 1 < len(calls) <= biquad.ITERATIONS
+
+
+@pytest.mark.parametrize("f0_factor, q_factor, refused", [
+    (1.099, 1.0, False), (1.101, 1.0, True), (0.901, 1.0, False), (0.899, 1.0, True),
+    (1.0, 1.099, False), (1.0, 1.103, True),
+])
+def test_closed_loop_bound_just_inside_and_past(monkeypatch, tmp_path, f0_factor, q_factor, refused):
+    fake_bench(monkeypatch, f0_factor, q_factor)
+    if refused:
+        with pytest.raises(biquad.BiquadError, match=r"where the model predicts .* is refused \(the bound is 10%\)"):
+            biquad.close_loop(SPEC, tmp_path, lambda line: None)
+    else:
+        biquad.close_loop(SPEC, tmp_path, lambda line: None)
+
+
+def test_closed_loop_refuses_when_it_does_not_land(monkeypatch, tmp_path):
+    # a circuit that swings about the target by 5 % on every run
+    fake_bench(monkeypatch, lambda run: 1.05 if run % 2 == 0 else 0.95, 1.0)
+    with pytest.raises(biquad.BiquadError, match="did not land within 1% and 2% in 6 ac runs"):
+        biquad.close_loop(SPEC, tmp_path, lambda line: None)
+
+
+def test_wrong_design_equation_is_refused_not_corrected(monkeypatch, tmp_path):
+    # eq. (11) with Q in place of 1/Q: the model follows the same values, so only the bench sees the error
+    fake_bench(monkeypatch, 1.0, 1.0, model=(1.02, 1.05))
+    monkeypatch.setattr(equations, "ideal", lambda f0, q, c: (1 / (2 * math.pi * f0 * c), q / (2 * math.pi * f0 * c)))
+    with pytest.raises(biquad.BiquadError, match=r"Q is refused"):
+        biquad.close_loop(SPEC, tmp_path, lambda line: None)
