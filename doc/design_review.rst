@@ -18,7 +18,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - high
      - An input buffer CCII0 (ccii_neg with Y at VCM) holds the sensor node and delivers its current into X1. The sympy model carries Cs.
      - The model's f0 and Q shift with and without the buffer, against one ac run without the buffer in a pytest case. Every bench keeps the 1 pF sensor.
-     - Model part done. The sympy model carries Cs (with Rs) at X1 or behind CCII0 and its 10 kOhm isolation resistor. At C = 5 pF without the buffer it gives f0 times 1/1.1326 and Q times 1.1326 with Cs alone, the hand value sqrt(1 + R4 Cs/(C1 R1)) within 0.1 %, and +12.9 % in Q with Rs, and no shift behind the buffer (symbolic model tests). At the design point with the conveyor figures at tt it predicts 1.0893 MHz and Q = 0.7814 with the buffer and 0.9881 MHz and Q = 0.8064 without it (sizing, step 3). The ac run without the buffer is open, step 4a.
+     - Model part done. The sympy model carries Cs (with Rs) at X1 or behind CCII0 and its 10 kOhm isolation resistor. At C = 5 pF without the buffer it gives f0 times 1/1.1326 and Q times 1.1326 with Cs alone, the hand value sqrt(1 + R4 Cs/(C1 R1)) within 0.1 %, and +12.9 % in Q with Rs, and no shift behind the buffer (symbolic model tests). At the design point with the conveyor figures at tt it predicts 1.0893 MHz and Q = 0.7814 with the buffer and 0.9881 MHz and Q = 0.8064 without it (sizing, step 3). Ac run done in step 4a: without the buffer the transistor-level biquad shifts the lowpass-fit f0 by -5.26 % and Q by -2.45 % at tt. The model with the conveyors' measured matrices predicts -5.35 % and -1.86 %, within 0.6 % of the ratios. The one-pole model predicts -9.29 % and +3.21 % and misses, a listed miss of the prediction tests (prediction tests).
    * - R2
      - Resistor and capacitor units taken from sheet values miss the kit's head, width and perimeter terms and put f0 below f0_tt.
      - high
@@ -30,7 +30,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - high
      - Cx is measured and carried into the model and the sizer. Cc is kept small and C is raised to 12 pF.
      - Figure cx_pf of the step benches of both cells (X admittance at 1 MHz over the conveyed transfer, less the 0.3 pF of wiring), checked against a behavioural conveyor with a known Cx (conveyor tests). The prediction test with Cx included in step 4a.
-     - Measured part done. Cx is 2.4 to 2.9 pF for ccii_pos and 3.4 to 3.7 pF for ccii_neg after extraction (step 2 sign-off, conveyor datasheet), larger than planned because the Miller capacitors sit at X. The sympy model carries Cx at every X node, conveyed to Z (step 3). It shows that Cx does not add to C1 and C2 as the finding assumes: at X1 it acts as the sensor's capacitance does, at X2 it adds R4 Cx/(C1 R3) to the s^2 term (1.41 Cx at the design point) and lowers Q, and at X3 it lowers Q only (symbolic model tests). With the Cx of the schematic at tt alone the model gives 0.767 MHz and Q = 0.655 (sizing, step 3). The prediction test against ngspice is open, step 4a.
+     - Measured part done. Cx is 2.4 to 2.9 pF for ccii_pos and 3.4 to 3.7 pF for ccii_neg after extraction (step 2 sign-off, conveyor datasheet), larger than planned because the Miller capacitors sit at X. The sympy model carries Cx at every X node, conveyed to Z (step 3). It shows that Cx does not add to C1 and C2 as the finding assumes: at X1 it acts as the sensor's capacitance does, at X2 it adds R4 Cx/(C1 R3) to the s^2 term (1.41 Cx at the design point) and lowers Q, and at X3 it lowers Q only (symbolic model tests). With the Cx of the schematic at tt alone the model gives 0.767 MHz and Q = 0.655 (sizing, step 3). In step 4a the sizer's model takes each conveyor's measured small-signal matrix of its Y, X and Z terminals, which carries the conveyed Miller current at every frequency, and predicts the lowpass-fit f0 and Q of the transistor-level biquad within 1.4 % and 1.9 % at the three corners (prediction tests).
    * - R4
      - The noise budget leaves out the drain noise of the Z copies and mirrors, which puts the lowpass noise over 150 uVrms.
      - high
@@ -48,7 +48,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - high
      - The budget is set at the worst corner (about 220 uA at tt, at most 360 uA anywhere), and the bias topology is chosen by its measured spread.
      - The sizer's predicted supply current against the op bench within 10 % at the three corners.
-     - Open. Prediction test in step 4a, bias topology in step 4b.
+     - Prediction done. The sizer adds the conveyors' quiescent currents at each corner, from their characterisation, and the five bias inputs. On the schematic of the design of eqs. (9) to (11) the op bench gives 231.8 uA, 223.2 uA and 240.9 uA at tt, ss_cold_low and ff_hot_high, within 0.002 % of the prediction (biquad tests), with the bias inputs fed from VDD by the bench. Bias topology open, step 4b.
    * - R7
      - V1 and V2 swing below the input window of an NMOS pair at ss_cold_low, so the follower clips.
      - medium
@@ -120,7 +120,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - high
      - The sizer runs the ac bench at tt on the sized netlist and adjusts the R1 and R3 unit value and the R2 and R4 unit count until f0 is within 1 % and Q within 2 %.
      - The model's prediction within 2 % of ngspice at tt, beside the 10 % prediction proof, and f0_tt after extraction.
-     - Open, step 4a. The sympy model of step 3 carries one pole per follower, taken from the lag at 1 MHz of each position. The direction of the shift depends on the conveyor: a 30 MHz pole raises f0 and lowers Q at CCII1, raises f0 only at CCII2 and raises Q only at CCII3 and CCII4 (symbolic model tests). With the lags of the schematic at tt (11.6 to 18.3 degrees) alone the model gives 1.281 MHz and Q = 2.28, and with every figure 1.0893 MHz and Q = 0.7814 (sizing, step 3).
+     - Done at schematic level, with a miss in the bandpass figures. The sympy model of step 3 carries one pole per follower, taken from the lag at 1 MHz of each position. The direction of the shift depends on the conveyor: a 30 MHz pole raises f0 and lowers Q at CCII1, raises f0 only at CCII2 and raises Q only at CCII3 and CCII4 (symbolic model tests). With the lags of the schematic at tt (11.6 to 18.3 degrees) alone the model gives 1.281 MHz and Q = 2.28, and with every figure 1.0893 MHz and Q = 0.7814 (sizing, step 3). At tt the one-pole model is 8.5 % low in f0 against the ac bench. The sizer therefore takes each conveyor's measured terminal matrix into the same network, which is within 1.4 % in f0 and 1.9 % in Q of the lowpass fit at every corner and within 2 % at tt (prediction tests). The closed loop corrects the design on that model and then on the ac bench at tt, and lands the lowpass fit at 1.0013 MHz and Q = 0.7154 in two ac runs (biquad netlist header). The bandpass carries a second hump near 6 MHz, set by the conveyors' inductive X impedance and current peaking (their open lag rows), so the bandpass peak sits at 0.889 MHz and has no single -3 dB width at tt. f0_tt and the Q rows on the schematic are open in the pending list (schematic sign-off, step 4a).
    * - S1
      - An overloaded filter drives the switch input toward VDD, where the boosted gate exceeds 5.5 V, outside the input range of the planned stress row.
      - high
@@ -187,6 +187,14 @@ Runs
      - ``samplechain size specs/biquad_class1a.toml`` and the sympy model with one group of conveyor figures at a time (Biquad sizing, section Sized design)
      - the sympy model with the schematic figures at tt of both conveyors
      - tt
+   * - prediction tests
+     - ``pytest tests/test_prediction.py``, the ac bench against the model with measured conveyor matrices and the one-pole model (Prediction from measured conveyor matrices, section Accuracy)
+     - the biquad of eqs. (9) to (11) on the schematic, with and without the input buffer
+     - tt, ss_cold_low, ff_hot_high
+   * - schematic sign-off, step 4a
+     - ``signoff run`` on the biquad configuration, rows f0_tt, q_corners, q_mismatch and idd on the schematic
+     - the closed-loop biquad netlist with the committed conveyor netlists
+     - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
    * - ccii_neg extracted compensation
      - the step bench of ccii_neg on the extracted netlists of an earlier drawing and of the signed-off drawing, with the Miller capacitors and triode lengths changed in the netlist
      - R+C extraction, the loads of the ccii_neg positions

@@ -86,3 +86,22 @@ The model shows two effects that a first estimate misses:
 - The direction of the shift from a follower pole depends on the conveyor. On the ideal design point, a 30 MHz pole at CCII1 raises f0 by 2.6 % and lowers Q by 2.4 %, at CCII2 it raises f0 by 2.5 % and leaves Q, and at CCII3 or CCII4 it raises Q by 2.5 % and leaves f0 (symbolic model, one pole at a time).
 
 The model's pole sits on each follower only. The bandwidth of the current copy to Z is not modelled, so a pole of the input buffer's current path has no effect on the prediction.
+
+## Closed loop
+
+`python3 -m samplechain.biquad SPEC OUT` (run by make and by `samplechain write`) starts from the design of eqs. (9) to (11) and corrects it in two stages. The ratio R1/R2 and the unit value are changed, with R1 = R3 and R2 = R4 in whole units.
+
+1. The model with each conveyor's measured terminal matrix (Prediction from measured conveyor matrices) gives the shift of f0 and Q from the ideal response of the same design, and the design is moved against that shift until the model agrees within a quarter of the tolerances. The shift is taken from the ideal response of the design and never from the specification, so an error in a design equation is not corrected here.
+2. The ac testbench runs at tt on the transistor netlist. A first result more than 10 % from the design point in f0 or Q is refused with the model's prediction in the message. Otherwise the design is corrected and the bench is run again, at most six times, until f0 is within 1 % and Q within 2 %.
+
+The loop lands f0 and Q of the second-order fit to the lowpass response up to 1 MHz. The bandpass cannot steer it, because it carries a second hump near 6 MHz that moves its peak and leaves no single -3 dB width (see below). For the specification the loop ends in two ac runs, with R1 = R3 = 25 and R2 = R4 = 33 units of 1.41 um by 1.575 um (640.63 Ohm) and C1 = C2 = 12 units. The lowpass fit is then 1.0013 MHz and Q = 0.7154 at tt (header of `cells/biquad_class1a.spice`).
+
+| corner | bandpass f0 | bandpass Q | lowpass-fit f0 | lowpass-fit Q |
+|---|---|---|---|---|
+| tt | 0.889 MHz | no single -3 dB width | 1.001 MHz | 0.715 |
+| ss_cold_low | 0.658 MHz | 0.471 | 0.823 MHz | 0.622 |
+| ff_hot_high | 1.340 MHz | 0.574 | 1.157 MHz | 0.988 |
+
+These figures come from `signoff sim` of the ac testbench on the schematic (the same runs as the schematic rows of sign-off). The f0_tt row reads the bandpass peak (0.889 MHz, limit 0.95 MHz to 1.05 MHz) and the Q rows the bandpass width, so all three rows miss on the schematic. The hump comes from the conveyors: their X impedance is inductive (about 212 uH for ccii_pos and 259 uH for ccii_neg at 1 MHz) and their conveyed current peaks near 10 MHz, which lifts the highpass output to about 2.8 times R4 there. These are the open lag and overshoot rows of the conveyors. No choice of the passives removes the hump.
+
+The supply current is predicted from the conveyors' quiescent currents at each corner (`cells/*.figures.toml`) and the five bias inputs of 10 uA, which the testbenches feed from VDD until the bias generator exists: 231.8 uA, 223.2 uA and 240.9 uA at tt, ss_cold_low and ff_hot_high. The op testbench agrees within 0.002 % (biquad tests).
