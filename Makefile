@@ -29,10 +29,11 @@ build/gds/%.gds: cells/%.spice $(SOURCES) $(LAYOUT_SOURCES)
 	$(PYTHON) -m samplechain.layout.cell cells/$*.spice $* $@
 
 # closed on the ac bench at tt with the committed conveyors, which sign-off holds equal to the rebuilt ones
+# its log also gives the predicted bounding box, from the drawn conveyors
 build/cells/biquad_class1a.spice: $(SOURCES) $(SPECS) $(CONVEYORS:%=cells/%.spice) $(CONVEYORS:%=cells/%.figures.toml) \
-                                  benches/ac.sp
+                                  benches/ac.sp $(CONVEYORS:%=build/gds/%.gds)
 	@mkdir -p $(@D)
-	$(PYTHON) -m samplechain.biquad $(SPEC) $@
+	$(PYTHON) -m samplechain.biquad $(SPEC) $@ --gds build/gds
 
 cells: $(CONVEYORS:%=build/cells/%.spice) $(CONVEYORS:%=build/cells/%.figures.toml) build/cells/biquad_class1a.spice
 	cp $^ cells/

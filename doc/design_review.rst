@@ -90,7 +90,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - medium
      - C is capped by area near 13 pF (12 pF planned). The MIM array lies over the conveyors, and each conveyor has an area budget. The noise budget is given per corner, and the Z noise is cut at its source.
      - Row ccii_pos_area (sign-off's ccii_pos.area_um2, at most 4,500 um2), the noise model at the three corners against the noise bench, and the sizer's predicted bounding box against sign-off's area figure.
-     - Open. The step 1 cell measures 17,603 um2 (step 1 sign-off), and the redrawn cell 4,847 um2 (repair sign-off) and 5,171 um2 with the 90 um PMOS devices that the gm/ID table gives (step 2 sign-off). ccii_neg measures 7,245 um2 against 5,500 um2 (step 2 sign-off); its transistor chains take about 3,800 um2 and its capacitor column about 2,000 um2. Both area rows stay in the pending list. Noise part in step 4b, bounding box in steps 4a and 6.
+     - Open. The step 1 cell measures 17,603 um2 (step 1 sign-off), and the redrawn cell 4,847 um2 (repair sign-off) and 5,171 um2 with the 90 um PMOS devices that the gm/ID table gives (step 2 sign-off). ccii_neg measures 7,245 um2 against 5,500 um2 (step 2 sign-off); its transistor chains take about 3,800 um2 and its capacitor column about 2,000 um2. Both area rows stay in the pending list. Noise part in step 4b, bounding box in steps 4a and 6. The sizer predicts the bounding box from the drawn conveyors: 39,374 um2 against the 40,000 um2 limit, with the conveyors at 32,076 um2 of it (Biquad sizing, section Floorplan). Sign-off's area figure comes with the layout, step 6.
    * - R14
      - The output conductance of an uncascoded Z copy adds HD2 at the lowpass node up to the thd_lp limit.
      - medium

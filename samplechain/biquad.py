@@ -77,6 +77,54 @@ def supply_current(spec, figures, corner):
     return conveyors + len(CONVEYORS) * spec.conveyor.bias_current
 
 
+# floorplan parts without a drawing yet, from the architecture's budgets
+BIAS_AREA = 1500.0
+CHANNEL_AREA = 4500.0
+# assumed until the resistor primitive is drawn: the unit's pitch across and its two contact heads
+RESISTOR_PITCH_EXTRA = 1.3
+RESISTOR_HEADS = 2.0
+RESISTOR_DUMMIES = 2
+
+
+def floorplan(design, conveyor_areas):
+    """Predicted bounding box of the biquad: the MIM array sits over the floor of conveyors, bias and resistors."""
+    positions = {"ccii_pos": 2, "ccii_neg": 3}
+    for cell, area in conveyor_areas.items():
+        if cell not in positions or not (math.isfinite(area) and area > 0):
+            raise BiquadError(f"conveyor area {cell} = {area!r} is not a drawn cell's positive area")
+    missing = sorted(set(positions) - set(conveyor_areas))
+    if missing:
+        raise BiquadError(f"no drawn area for {missing[0]}")
+    units = 2 * design.r13_units + 2 * design.r24_units + isolation_units(design) + RESISTOR_DUMMIES
+    resistors = units * (design.resistor_width + RESISTOR_PITCH_EXTRA) * (design.resistor_length + RESISTOR_HEADS)
+    conveyors = sum(count * conveyor_areas[cell] for cell, count in positions.items())
+    floor = conveyors + BIAS_AREA + resistors + CHANNEL_AREA
+
+    # c1 and c2 interleaved in the smallest square, with a ring of dummy units
+    across = math.ceil(math.sqrt(2 * design.capacitor_units)) + 2
+    pitch = design.capacitor_side + equations.kit.RULES["capm.2a"] + 2 * equations.kit.RULES["capm.3"]
+    mim = (across * pitch) ** 2
+    return {"conveyors": conveyors, "resistors": resistors, "floor": floor, "mim": mim, "box": max(floor, mim)}
+
+
+def drawn_areas(folder):
+    """Bounding-box areas of the drawn conveyors, as sign-off measures them."""
+    import gdstk
+
+    areas = {}
+    for cell in ("ccii_pos", "ccii_neg"):
+        path = Path(folder) / f"{cell}.gds"
+        if not path.is_file():
+            raise BiquadError(f"{path}: no drawn conveyor")
+        tops = [top for top in gdstk.read_gds(str(path)).top_level() if top.name == cell]
+        box = tops[0].bounding_box() if tops else None
+        if box is None:
+            raise BiquadError(f"{path}: no top cell {cell} with a drawing")
+        (x0, y0), (x1, y1) = box
+        areas[cell] = (x1 - x0) * (y1 - y0)
+    return areas
+
+
 # closed-loop sizing on the transistor netlist at tt
 SIZING_CORNER = "tt"
 F0_TOLERANCE = 0.01
@@ -176,7 +224,7 @@ def close_loop(spec, workdir, log=print):
                       f"Q {measured['fit_q']:.4f}")
 
 
-def write(spec_path, out, figures_folder=ROOT / "cells", workdir="build/sizing/biquad"):
+def write(spec_path, out, figures_folder=ROOT / "cells", workdir="build/sizing/biquad", gds_folder=None):
     spec = specification.load(spec_path)
     equations.check_loop_signs(spec.filter.k1, spec.filter.k2, spec.filter.k3)
     figures = equations.read_figures(figures_folder)
@@ -189,16 +237,24 @@ def write(spec_path, out, figures_folder=ROOT / "cells", workdir="build/sizing/b
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(netlist(spec, design, Path(spec_path).as_posix(), notes))
+
+    # kept out of the netlist, because the drawn areas come from a build of their own
+    if gds_folder is not None:
+        plan = floorplan(design, drawn_areas(gds_folder))
+        print(", ".join(f"{part} {area:,.0f} um2" for part, area in plan.items()))
     return design, measured
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    gds = None
+    if len(argv) == 4 and argv[2] == "--gds":
+        argv, gds = argv[:2], argv[3]
     if len(argv) != 2:
-        print("usage: python3 -m samplechain.biquad SPEC OUT.spice", file=sys.stderr)
+        print("usage: python3 -m samplechain.biquad SPEC OUT.spice [--gds FOLDER]", file=sys.stderr)
         return 2
     try:
-        write(argv[0], argv[1])
+        write(argv[0], argv[1], gds_folder=gds)
     except (ValueError, OSError, spice.SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

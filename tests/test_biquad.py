@@ -137,3 +137,32 @@ def test_wrong_design_equation_is_refused_not_corrected(monkeypatch, tmp_path):
     monkeypatch.setattr(equations, "ideal", lambda f0, q, c: (1 / (2 * math.pi * f0 * c), q / (2 * math.pi * f0 * c)))
     with pytest.raises(biquad.BiquadError, match=r"Q is refused"):
         biquad.close_loop(SPEC, tmp_path, lambda line: None)
+
+
+def test_floorplan_by_hand():
+    areas = {"ccii_pos": 5000.0, "ccii_neg": 7000.0}
+    plan = biquad.floorplan(DESIGN, areas)
+    # 12 + 17 units twice, 9 for the isolation string and 2 dummies
+    units = 2 * 12 + 2 * 17 + 9 + 2
+    resistors = units * (1.41 + 1.3) * (DESIGN.resistor_length + 2.0)
+    assert plan["resistors"] == pytest.approx(resistors)
+    assert plan["floor"] == pytest.approx(2 * 5000 + 3 * 7000 + 1500 + resistors + 4500)
+    # 24 units in a 5 x 5 square and a dummy ring: 7 x 7 pitches
+    assert plan["mim"] == pytest.approx((7 * (DESIGN.capacitor_side + 0.84 + 0.28)) ** 2)
+    assert plan["box"] == max(plan["floor"], plan["mim"])
+
+
+@pytest.mark.parametrize("areas, message", [
+    ({"ccii_pos": 5000.0}, "no drawn area for ccii_neg"),
+    ({"ccii_pos": 5000.0, "ccii_neg": math.nan}, "ccii_neg = nan"),
+    ({"ccii_pos": 0.0, "ccii_neg": 7000.0}, "ccii_pos = 0.0"),
+    ({"ccii_pos": 5000.0, "ccii_neg": 7000.0, "nokit_conveyor": 1.0}, "nokit_conveyor"),
+])
+def test_floorplan_refusals(areas, message):
+    with pytest.raises(biquad.BiquadError, match=message):
+        biquad.floorplan(DESIGN, areas)
+
+
+def test_drawn_areas_refuse_a_missing_drawing(tmp_path):
+    with pytest.raises(biquad.BiquadError, match="no drawn conveyor"):
+        biquad.drawn_areas(tmp_path)

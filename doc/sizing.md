@@ -105,3 +105,17 @@ The loop lands f0 and Q of the second-order fit to the lowpass response up to 1 
 These figures come from `signoff sim` of the ac testbench on the schematic (the same runs as the schematic rows of sign-off). The f0_tt row reads the bandpass peak (0.889 MHz, limit 0.95 MHz to 1.05 MHz) and the Q rows the bandpass width, so all three rows miss on the schematic. The hump comes from the conveyors: their X impedance is inductive (about 212 uH for ccii_pos and 259 uH for ccii_neg at 1 MHz) and their conveyed current peaks near 10 MHz, which lifts the highpass output to about 2.8 times R4 there. These are the open lag and overshoot rows of the conveyors. No choice of the passives removes the hump.
 
 The supply current is predicted from the conveyors' quiescent currents at each corner (`cells/*.figures.toml`) and the five bias inputs of 10 uA, which the testbenches feed from VDD until the bias generator exists: 231.8 uA, 223.2 uA and 240.9 uA at tt, ss_cold_low and ff_hot_high. The op testbench agrees within 0.002 % (biquad tests).
+
+## Floorplan
+
+The sizer predicts the bounding box of the biquad for its layout step. The MIM array is placed over the floor of conveyors, bias generator and resistors, so the box is the larger of the two. The conveyor areas are the bounding boxes of the drawn cells. The bias generator (1,500 um2) and the routing channels with the guard ring (4,500 um2) take their budgets from the architecture. The resistor units are counted with two dummies, with an assumed pitch of the unit width plus 1.3 um across and of its length plus 2 um for the two contact heads, until the resistor primitive exists. The MIM units of C1 and C2 fill the smallest square with a ring of dummy units.
+
+| part | area |
+|---|---|
+| two ccii_pos and three ccii_neg | 32,076 um2 |
+| resistor units (25, 33 and 9 units, two dummies) | 1,298 um2 |
+| floor with bias generator and channels | 39,374 um2 |
+| MIM array, 7 by 7 units | 26,670 um2 |
+| predicted bounding box | 39,374 um2 (limit 40,000 um2) |
+
+The figures are printed by `python3 -m samplechain.biquad specs/biquad_class1a.toml OUT --gds build/gds` (make). The conveyors, drawn at 5,171 um2 and 7,245 um2 against budgets of 4,500 um2 and 5,500 um2, leave the box only 1.6 % under the limit.
