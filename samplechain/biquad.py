@@ -77,6 +77,20 @@ def supply_current(spec, figures, corner):
     return conveyors + len(CONVEYORS) * spec.conveyor.bias_current
 
 
+# the filter's share of the idd row at its worst corner, leaving room for the sample-and-hold buffer
+SUPPLY_BUDGET = 360e-6
+
+
+def check_supply(spec, figures):
+    """Predicted supply current at every corner, refused over SUPPLY_BUDGET with the row named."""
+    supply = {corner: supply_current(spec, figures, corner) for corner in spice.CORNERS}
+    corner = max(supply, key=supply.get)
+    if supply[corner] > SUPPLY_BUDGET:
+        raise BiquadError(f"row idd: the predicted supply current is {supply[corner] * 1e6:.1f} uA at {corner}, "
+                          f"over the filter's budget of {SUPPLY_BUDGET * 1e6:.0f} uA")
+    return supply
+
+
 # floorplan parts without a drawing yet, from the architecture's budgets
 BIAS_AREA = 1500.0
 CHANNEL_AREA = 4500.0
@@ -228,12 +242,15 @@ def write(spec_path, out, figures_folder=ROOT / "cells", workdir="build/sizing/b
     spec = specification.load(spec_path)
     equations.check_loop_signs(spec.filter.k1, spec.filter.k2, spec.filter.k3)
     figures = equations.read_figures(figures_folder)
+    supply = check_supply(spec, figures)
     lines = []
     design, measured, history = close_loop(spec, workdir, lines.append)
-    supply = ", ".join(f"{corner} {supply_current(spec, figures, corner) * 1e6:.1f} uA" for corner in spice.CORNERS)
-    notes = lines + [f"predicted supply current with the bias inputs: {supply}",f"design: C1 = C2 = {design.capacitor_units} x {design.capacitor_side:g} um, "
-                     f"R1 = R3 = {design.r13_units} and R2 = R4 = {design.r24_units} units of "
-                     f"{design.resistor_width:g} um x {design.resistor_length:g} um"]
+    notes = lines + [
+        "predicted supply current with the bias inputs: "
+        + ", ".join(f"{corner} {current * 1e6:.1f} uA" for corner, current in supply.items()),
+        f"design: C1 = C2 = {design.capacitor_units} x {design.capacitor_side:g} um, "
+        f"R1 = R3 = {design.r13_units} and R2 = R4 = {design.r24_units} units of "
+        f"{design.resistor_width:g} um x {design.resistor_length:g} um"]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(netlist(spec, design, Path(spec_path).as_posix(), notes))

@@ -166,3 +166,23 @@ def test_floorplan_refusals(areas, message):
 def test_drawn_areas_refuse_a_missing_drawing(tmp_path):
     with pytest.raises(biquad.BiquadError, match="no drawn conveyor"):
         biquad.drawn_areas(tmp_path)
+
+
+def figures_with_currents(tt, ss, ff):
+    changed = {cell: dict(values) for cell, values in FIGURES.items()}
+    for cell in changed:
+        changed[cell].update(iq_ua_tt=tt, iq_ua_ss_cold_low=ss, iq_ua_ff_hot_high=ff)
+    return changed
+
+
+@pytest.mark.parametrize("worst", ["tt", "ss_cold_low", "ff_hot_high"])
+def test_supply_budget_just_inside_and_past(worst):
+    # five conveyors at the same current and 50 uA of bias inputs: 62 uA each reaches 360 uA
+    for current, refused in ((61.99, False), (62.01, True)):
+        values = {corner: (current if corner == worst else 40.0) for corner in spice.CORNERS}
+        figures = figures_with_currents(values["tt"], values["ss_cold_low"], values["ff_hot_high"])
+        if refused:
+            with pytest.raises(biquad.BiquadError, match=f"row idd: .* at {worst}, over the filter's budget of 360 uA"):
+                biquad.check_supply(SPEC, figures)
+        else:
+            assert max(biquad.check_supply(SPEC, figures).values()) < 360e-6
