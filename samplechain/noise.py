@@ -323,6 +323,8 @@ class Model:
     corner: str
     frequency: np.ndarray
     terms: dict
+    values: dict
+    matrices: dict
     transfers: dict
     sources: dict
 
@@ -437,7 +439,7 @@ def model(corner, workdir, root=ROOT):
                 for part in term:
                     term[part] = term[part] + outputs[output][part] * gain
             terms[(f"CCII{index}", group)] = term
-    return Model(corner, frequency, terms, transfers, sources)
+    return Model(corner, frequency, terms, values, matrices, transfers, sources)
 
 
 # the bench per term
