@@ -30,7 +30,7 @@ BENCH_ELEMENTS = ("rsensor", "rref")
 # model nodes of each conveyor position: z, and the far end of its x resistor where that
 # resistor leads to another conveyor rather than to vcm
 POSITIONS = {0: ("x1", None), 1: ("v1", "x4"), 2: ("v2", None), 3: ("v3", None), 4: (None, "x1")}
-FAR_RESISTOR = {1: "R3", 4: "R3"}
+X_LOADS = {1: "R3", 2: "R1", 3: "R2", 4: "R3"}
 
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5")
 # a device's density, and each of its generators' (id, rd, 1overf and so on) under a suffix
@@ -253,6 +253,7 @@ BENCH_FIGURES = ("lp_noise_uvrms", "dr_db", "rsensor_noise_uvrms", "rref_noise_u
 def run_bench(corner, workdir, root=ROOT):
     """The bench's printed figures and the spectrum with every source's density at the lowpass output."""
     workdir = Path(workdir)
+    (workdir / "noise.raw").unlink(missing_ok=True)
     figures = spice.run(bench_deck(corner, root, "noise.raw"), workdir, BENCH_FIGURES)
     frequency, vectors = spectra(workdir / "noise.raw")
     return figures, frequency, vectors
@@ -266,10 +267,10 @@ def position_deck(cell, text, corner, index, values):
     if index == 0:
         lines += [f"rload x s {values['Riso']:.9g}", f"csensor s r {values['Cs']:.9g}",
                   f"rsensor s r {values['Rs']:.9g}"]
-    elif index in FAR_RESISTOR:
-        lines += [f"rload x far {values[FAR_RESISTOR[index]]:.9g}", "vfar far r 0", "hfar farn 0 vfar 1"]
+    elif POSITIONS[index][1] is not None:
+        lines += [f"rload x far {values[X_LOADS[index]]:.9g}", "vfar far r 0", "hfar farn 0 vfar 1"]
     else:
-        lines += [f"rload x r {values[{2: 'R1', 3: 'R2'}[index]]:.9g}"]
+        lines += [f"rload x r {values[X_LOADS[index]]:.9g}"]
     lines.append(f"xdut y x z ib vdd 0 {cell}")
 
     lines += [".control", "option sparse"]
@@ -356,6 +357,7 @@ def conveyor_matrices(positions, corner, workdir, root=ROOT):
         if deck.count(prediction.SWEEP) != 1:
             raise NoiseError(f"the matrix deck of {cell} has no sweep line {prediction.SWEEP!r}")
         folder = Path(workdir) / f"matrix_{cell}"
+        (folder / "matrix.dat").unlink(missing_ok=True)
         spice.run(deck.replace(prediction.SWEEP, f"ac {SWEEP}"), folder, [])
         found[cell] = prediction.read_matrix(folder / "matrix.dat")
     return {str(index): found[cell] for index, cell in positions.items()}
@@ -399,6 +401,8 @@ def conveyor_sources(positions, values, corner, workdir, root=ROOT):
     for index, cell in positions.items():
         deck, outputs = position_deck(cell, (root / "cells" / f"{cell}.spice").read_text(), corner, index, values)
         folder = workdir / f"ccii{index}"
+        for output in outputs:
+            (folder / f"{output}.raw").unlink(missing_ok=True)
         spice.run(deck, folder, [])
         for output in outputs:
             grid, vectors = spectra(folder / f"{output}.raw")
