@@ -145,7 +145,7 @@ Two hand calculations hold the absolute level. The current of R2 enters X3 and i
 
 ## Run times
 
-With a load average of 2 to 5 on the machine, one model evaluation takes 4.5 s to 5.6 s per corner (two matrix runs and five conveyor runs), and one bench run takes 2.3 s to 3.1 s. `pytest tests/test_noise.py` takes 20 s to 26 s.
+With a load average of 2 to 5 on the machine, one model evaluation takes 4.0 s to 5.6 s per corner (two matrix runs and five conveyor runs), and one bench run takes 2.3 s to 3.1 s. `pytest tests/test_noise.py` takes 20 s to 26 s.
 
 ## Limits of the model
 
