@@ -91,6 +91,19 @@ def check_supply(spec, figures):
     return supply
 
 
+def check_noise(spec, netlist_path, workdir):
+    """Lowpass noise of the noise model at every corner, refused over the specification's budget with the row named."""
+    from samplechain import noise
+
+    found = {corner: noise.model(corner, workdir, netlist=netlist_path).integrated() for corner in spice.CORNERS}
+    corner = max(found, key=found.get)
+    limit = spec.filter.noise_uvrms * 1e-6
+    if not found[corner] <= limit:
+        raise BiquadError(f"row noise_lp: the noise model gives {found[corner] * 1e6:.1f} uVrms at {corner}, "
+                          f"over {spec.filter.noise_uvrms:g} uVrms")
+    return found
+
+
 # floorplan parts without a drawing yet, from the architecture's budgets
 BIAS_AREA = 1500.0
 CHANNEL_AREA = 4500.0
@@ -253,7 +266,12 @@ def write(spec_path, out, figures_folder=ROOT / "cells", workdir="build/sizing/b
         f"{design.resistor_width:g} um x {design.resistor_length:g} um"]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(netlist(spec, design, Path(spec_path).as_posix(), notes))
+    text = netlist(spec, design, Path(spec_path).as_posix(), notes)
+    draft = Path(workdir) / "draft.spice"
+    draft.parent.mkdir(parents=True, exist_ok=True)
+    draft.write_text(text)
+    check_noise(spec, draft, Path(workdir) / "noise")
+    out.write_text(text)
 
     # kept out of the netlist, because the drawn areas come from a build of their own
     if gds_folder is not None:

@@ -415,10 +415,10 @@ def conveyor_sources(positions, values, corner, workdir, root=ROOT):
     return frequency, sources
 
 
-def model(corner, workdir, root=ROOT):
+def model(corner, workdir, root=ROOT, netlist=None):
     """Lowpass output noise power of each resistor and each conveyor group, white and flicker, at a corner."""
     root, workdir = Path(root), Path(workdir)
-    positions, design = read_biquad(root / NETLIST)
+    positions, design = read_biquad(Path(netlist) if netlist is not None else root / NETLIST)
     values = prediction.passive_values(design, corner)
     frequency, sources = conveyor_sources(positions, values, corner, workdir / corner, root)
     matrices = conveyor_matrices(positions, corner, workdir / corner, root)

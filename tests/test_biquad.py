@@ -186,3 +186,33 @@ def test_supply_budget_just_inside_and_past(worst):
                 biquad.check_supply(SPEC, figures)
         else:
             assert max(biquad.check_supply(SPEC, figures).values()) < 360e-6
+
+
+class FakeNoise:
+    def __init__(self, total):
+        self.total = total
+
+    def integrated(self):
+        return self.total
+
+
+@pytest.mark.parametrize("worst", ["ss_cold_low", "ff_hot_high"])
+def test_noise_budget_just_inside_and_past(monkeypatch, tmp_path, worst):
+    from samplechain import noise
+
+    for total, refused in ((149.99e-6, False), (150.01e-6, True)):
+        levels = {corner: (total if corner == worst else 120e-6) for corner in spice.CORNERS}
+        monkeypatch.setattr(noise, "model", lambda corner, workdir, netlist=None: FakeNoise(levels[corner]))
+        if refused:
+            with pytest.raises(biquad.BiquadError, match=f"row noise_lp: .* 150.0 uVrms at {worst}, over 150 uVrms"):
+                biquad.check_noise(SPEC, tmp_path / "x.spice", tmp_path)
+        else:
+            assert biquad.check_noise(SPEC, tmp_path / "x.spice", tmp_path)[worst] == total
+
+
+def test_noise_budget_refuses_a_nan_total(monkeypatch, tmp_path):
+    from samplechain import noise
+
+    monkeypatch.setattr(noise, "model", lambda corner, workdir, netlist=None: FakeNoise(math.nan))
+    with pytest.raises(biquad.BiquadError, match="row noise_lp"):
+        biquad.check_noise(SPEC, tmp_path / "x.spice", tmp_path)
