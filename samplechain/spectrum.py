@@ -1,0 +1,168 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+MINIMUM_POINTS = 10
+# largest time step allowed in the window, as samples per period of the highest harmonic
+SAMPLES_PER_HARMONIC = 8
+# a window may miss a whole number of periods by this fraction of a period
+PERIOD_TOLERANCE = 1e-9
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+def read_waveform(path, names):
+    """Time and one real array per name from ngspice's wrdata of real tran vectors.
+
+    Every vector takes two columns (time, value), so a line holds 2 * len(names)
+    numbers and no header, and the time columns of a line must agree.
+    """
+    path = Path(path)
+    names = list(names)
+    if not names:
+        raise SpectrumError(f"{path}: no vector names given")
+    if not path.is_file():
+        raise SpectrumError(f"{path}: no such file")
+    columns = 2 * len(names)
+
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != columns:
+            raise SpectrumError(f"{path}:{number}: {len(fields)} columns where {', '.join(names)} "
+                                f"take {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SpectrumError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SpectrumError(f"{path}:{number}: value not finite in {line.strip()!r}")
+        times = values[0::2]
+        if any(time != times[0] for time in times):
+            raise SpectrumError(f"{path}:{number}: time columns differ {times}")
+        if rows and times[0] <= rows[-1][0]:
+            raise SpectrumError(f"{path}:{number}: time {times[0]:g} does not rise from {rows[-1][0]:g}")
+        rows.append(values)
+
+    if len(rows) < MINIMUM_POINTS:
+        raise SpectrumError(f"{path}: {len(rows)} points, fewer than {MINIMUM_POINTS}")
+    table = np.array(rows)
+    return table[:, 0], {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def window(time, values, frequency, periods, count=1):
+    """The samples of the last `periods` periods of the record, from the sample before the window's start.
+
+    Refuses a window that is not a whole number of periods, is longer than the record,
+    or has a time step longer than a period of harmonic `count` over SAMPLES_PER_HARMONIC.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.shape != time.shape:
+        raise SpectrumError(f"{values.size} values for {time.size} time points")
+    if len(time) < MINIMUM_POINTS:
+        raise SpectrumError(f"{len(time)} points, fewer than {MINIMUM_POINTS}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise SpectrumError("waveform not finite")
+    if np.any(np.diff(time) <= 0):
+        raise SpectrumError("time does not rise strictly")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise SpectrumError(f"frequency {frequency!r} is not positive and finite")
+    whole = round(periods) if math.isfinite(periods) else 0
+    if whole < 1 or abs(periods - whole) > PERIOD_TOLERANCE:
+        raise SpectrumError(f"a window of {periods!r} periods is not a whole number of periods")
+
+    length = whole / frequency
+    end = time[-1]
+    start = end - length
+    if start < time[0] - PERIOD_TOLERANCE / frequency:
+        raise SpectrumError(f"a window of {whole} periods ({length:.6g} s) is longer than the record "
+                            f"({end - time[0]:.6g} s)")
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    step = np.max(np.diff(time[first:]))
+    longest = 1 / (frequency * count * SAMPLES_PER_HARMONIC)
+    if step > longest * (1 + 1e-9):
+        raise SpectrumError(f"time step {step:.4g} s in the window, longer than {longest:.4g} s "
+                            f"({SAMPLES_PER_HARMONIC} samples per period of harmonic {count})")
+    return start, time[first:], values[first:]
+
+
+def _spectrum(time, values, frequency, periods, count):
+    """One-sided amplitude spectrum of the window, resampled linearly onto a uniform grid.
+
+    The grid covers exactly the window, which ends at the last sample, and holds a whole
+    number of points per period, so harmonic k falls on bin k * periods.
+    """
+    if count < 2 or count != int(count):
+        raise SpectrumError(f"harmonic count {count!r} is not a whole number of at least 2")
+    count = int(count)
+    start, inside, part = window(time, values, frequency, periods, count)
+    whole = round(periods)
+
+    # at least as many points as the record has in the window, and 4 per period of the top harmonic
+    per_period = max(-(-int(np.count_nonzero(inside >= start)) // whole), 4 * count)
+    points = per_period * whole
+    grid = start + (inside[-1] - start) * np.arange(1, points + 1) / points
+    spectrum = 2 * np.abs(np.fft.rfft(np.interp(grid, inside, part))) / points
+    return spectrum, whole
+
+
+def harmonics(time, values, frequency, periods, count):
+    """Amplitudes of the fundamental and of harmonics 2 to `count`, from an FFT of the last `periods` periods."""
+    spectrum, whole = _spectrum(time, values, frequency, periods, count)
+    return spectrum[whole * np.arange(1, count + 1)]
+
+
+def nonharmonic_db(time, values, frequency, periods, count):
+    """Everything in the window that is not DC or a harmonic, root-sum-square, below the fundamental in dB.
+
+    A waveform that repeats at the input's period gives numerical noise only, and an
+    oscillation of the circuit's own shows here, where no harmonic bin would catch it.
+    """
+    spectrum, whole = _spectrum(time, values, frequency, periods, count)
+    if whole < 2:
+        raise SpectrumError("a window of one period has no bins between the harmonics")
+    fundamental = spectrum[whole]
+    if not fundamental > 0:
+        raise SpectrumError("no fundamental")
+    rest = np.delete(spectrum, np.arange(0, len(spectrum), whole))
+    rest_power = float(np.sum(np.square(rest)))
+    if rest_power <= 0:
+        raise SpectrumError("no content between the harmonics, not even numerical noise")
+    return 10 * math.log10(rest_power) - 20 * math.log10(fundamental)
+
+
+def extremes(time, values, frequency, periods):
+    """Least and greatest sample in the last `periods` periods of the record."""
+    start, inside, part = window(time, values, frequency, periods)
+    kept = part[inside >= start]
+    return float(kept.min()), float(kept.max())
+
+
+def level_db(amplitudes, order):
+    """Harmonic `order` below the fundamental, in dB."""
+    fundamental = amplitudes[0]
+    if not fundamental > 0:
+        raise SpectrumError("no fundamental")
+    if amplitudes[order - 1] <= 0:
+        raise SpectrumError(f"harmonic {order} is exactly zero")
+    return 20 * math.log10(amplitudes[order - 1] / fundamental)
+
+
+def distortion_db(amplitudes):
+    """Harmonics 2 and up, root-sum-square, below the fundamental in dB."""
+    fundamental = amplitudes[0]
+    if not fundamental > 0:
+        raise SpectrumError("no fundamental")
+    rest = math.sqrt(float(np.sum(np.square(amplitudes[1:]))))
+    if rest <= 0:
+        raise SpectrumError("harmonics are exactly zero")
+    return 20 * math.log10(rest / fundamental)
+
+
+def thd_db(time, values, frequency, periods, count):
+    """Total harmonic distortion over harmonics 2 to `count`, in dB."""
+    return distortion_db(harmonics(time, values, frequency, periods, count))
