@@ -1,0 +1,33 @@
+biquad_class1a stopband swing of the highpass and bandpass nodes at full-scale input
+* the sensor and the reference as in the ac bench; the sine's amplitude is set in the control block
+vdd vdd 0 {vdd}
+vref ref 0 1.5
+rref ref vcm 100
+iin vcm iin dc 0 ac 1 sin(0 1u 1.9meg)
+csensor iin vcm 1p
+rsensor iin vcm 10meg
+ib0 vdd ib0 10u
+ib1 vdd ib1 10u
+ib2 vdd ib2 10u
+ib3 vdd ib3 10u
+ib4 vdd ib4 10u
+xdut iin vcm hp bp lp ib0 ib1 ib2 ib3 ib4 vdd 0 biquad_class1a
+
+.control
+* full-scale input, 0.5 V over this corner's lowpass transimpedance at 1 kHz
+ac lin 1 1k 1k
+let iin_full_scale = 0.5 / abs(v(lp))
+let iin_full_scale_ua = iin_full_scale * 1e6
+print iin_full_scale_ua
+set full_scale = "$&iin_full_scale"
+
+* 5 us to settle, then 19 periods at 1.9 MHz and 25 periods at 5 MHz for stopband_post.py
+alter @iin[sin] = [ 0 $full_scale 1.9meg ]
+tran 2n 15u 0 2n
+wrdata stopband_1m9.dat v(hp) v(bp) v(vcm)
+
+alter @iin[sin] = [ 0 $full_scale 5meg ]
+tran 2n 10u 0 2n
+wrdata stopband_5m.dat v(hp) v(bp) v(vcm)
+.endc
+.end
