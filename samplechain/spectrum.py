@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,9 @@ MINIMUM_POINTS = 10
 SAMPLES_PER_HARMONIC = 8
 # a window may miss a whole number of periods by this fraction of a period
 PERIOD_TOLERANCE = 1e-9
+# least fundamental, against the largest bin of the spectrum (DC included)
+FUNDAMENTAL_FLOOR = 1e-6
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SpectrumError(ValueError):
@@ -113,7 +117,11 @@ def _spectrum(time, values, frequency, periods, count):
 def harmonics(time, values, frequency, periods, count):
     """Amplitudes of the fundamental and of harmonics 2 to `count`, from an FFT of the last `periods` periods."""
     spectrum, whole = _spectrum(time, values, frequency, periods, count)
-    return spectrum[whole * np.arange(1, count + 1)]
+    amplitudes = spectrum[whole * np.arange(1, count + 1)]
+    # rounding alone leaves about 1e-16 of the waveform in every bin
+    if amplitudes[0] <= FUNDAMENTAL_FLOOR * np.max(spectrum):
+        raise SpectrumError(f"no fundamental: {amplitudes[0]:.3g} against {np.max(spectrum):.3g} in the largest bin")
+    return amplitudes
 
 
 def nonharmonic_db(time, values, frequency, periods, count):
@@ -166,3 +174,29 @@ def distortion_db(amplitudes):
 def thd_db(time, values, frequency, periods, count):
     """Total harmonic distortion over harmonics 2 to `count`, in dB."""
     return distortion_db(harmonics(time, values, frequency, periods, count))
+
+
+def read_fourier(text, vector):
+    """THD in percent and the magnitude of each harmonic (0 for DC) from ngspice's fourier output for one vector."""
+    header = re.search(rf"^Fourier analysis for {re.escape(vector)}:\s*\n\s*No\. Harmonics: (\d+), "
+                       rf"THD: ({NUMBER}) %", text, re.M)
+    if not header:
+        raise SpectrumError(f"no fourier analysis for {vector}")
+    count = int(header.group(1))
+    lines = text[header.end():].splitlines()
+    rule = next((index for index, line in enumerate(lines) if line.startswith("--------")), None)
+    if rule is None:
+        raise SpectrumError(f"fourier analysis for {vector} has no table")
+    magnitudes = []
+    for number, line in enumerate(lines[rule + 1:rule + 1 + count]):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SpectrumError(f"fourier table of {vector}: not a number in {line.strip()!r}") from None
+        if len(values) != 6 or values[0] != number:
+            raise SpectrumError(f"fourier table of {vector}: {line.strip()!r} is not harmonic {number}")
+        magnitudes.append(values[2])
+    if len(magnitudes) != count:
+        raise SpectrumError(f"fourier table of {vector}: {len(magnitudes)} rows for {count} harmonics")
+    return float(header.group(2)), np.array(magnitudes)
