@@ -111,17 +111,23 @@ def _spectrum(time, values, frequency, periods, count):
     points = per_period * whole
     grid = start + (inside[-1] - start) * np.arange(1, points + 1) / points
     spectrum = 2 * np.abs(np.fft.rfft(np.interp(grid, inside, part))) / points
+    spectrum[0] /= 2
     return spectrum, whole
+
+
+def _fundamental(spectrum, whole):
+    # rounding alone leaves about 1e-16 of the waveform in every bin
+    fundamental = spectrum[whole]
+    if fundamental <= FUNDAMENTAL_FLOOR * np.max(spectrum):
+        raise SpectrumError(f"no fundamental: {fundamental:.3g} against {np.max(spectrum):.3g} in the largest bin")
+    return fundamental
 
 
 def harmonics(time, values, frequency, periods, count):
     """Amplitudes of the fundamental and of harmonics 2 to `count`, from an FFT of the last `periods` periods."""
     spectrum, whole = _spectrum(time, values, frequency, periods, count)
-    amplitudes = spectrum[whole * np.arange(1, count + 1)]
-    # rounding alone leaves about 1e-16 of the waveform in every bin
-    if amplitudes[0] <= FUNDAMENTAL_FLOOR * np.max(spectrum):
-        raise SpectrumError(f"no fundamental: {amplitudes[0]:.3g} against {np.max(spectrum):.3g} in the largest bin")
-    return amplitudes
+    _fundamental(spectrum, whole)
+    return spectrum[whole * np.arange(1, int(count) + 1)]
 
 
 def nonharmonic_db(time, values, frequency, periods, count):
@@ -133,9 +139,7 @@ def nonharmonic_db(time, values, frequency, periods, count):
     spectrum, whole = _spectrum(time, values, frequency, periods, count)
     if whole < 2:
         raise SpectrumError("a window of one period has no bins between the harmonics")
-    fundamental = spectrum[whole]
-    if not fundamental > 0:
-        raise SpectrumError("no fundamental")
+    fundamental = _fundamental(spectrum, whole)
     rest = np.delete(spectrum, np.arange(0, len(spectrum), whole))
     rest_power = float(np.sum(np.square(rest)))
     if rest_power <= 0:

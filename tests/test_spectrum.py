@@ -61,6 +61,7 @@ def test_known_harmonics_within_a_tenth_of_a_db():
     assert spectrum.level_db(amplitudes, 3) == pytest.approx(HD3_DB, abs=0.1)
     assert spectrum.thd_db(time, values, FREQUENCY, 2, 9) == pytest.approx(THD_DB, abs=0.1)
     assert spectrum.thd_db(time, values, FREQUENCY, 3, 5) == pytest.approx(THD_DB, abs=0.1)
+    assert spectrum.thd_db(time, values, FREQUENCY, 2.0, 9.0) == spectrum.thd_db(time, values, FREQUENCY, 2, 9)
 
 
 def test_harmonics_above_count_are_left_out():
@@ -102,6 +103,8 @@ def test_content_between_harmonics():
     # 150 kHz sits on bin 3 of a two-period window, between harmonics 1 and 2
     spur = values + 0.05 * np.sin(2 * np.pi * 150e3 * time)
     assert spectrum.nonharmonic_db(time, spur, FREQUENCY, 2, 9) == pytest.approx(-20.0, abs=0.1)
+    with pytest.raises(SpectrumError, match="no fundamental"):
+        spectrum.nonharmonic_db(time, np.full_like(time, 1.5), FREQUENCY, 2, 9)
     with pytest.raises(SpectrumError, match="one period"):
         spectrum.nonharmonic_db(time, values, FREQUENCY, 1, 9)
 
@@ -177,6 +180,11 @@ def test_other_refusals():
         spectrum.thd_db(time, np.full_like(time, 1.5), FREQUENCY, 2, 9)
     with pytest.raises(SpectrumError, match="no fundamental"):
         spectrum.thd_db(time, 1.5 + 1e-7 * np.sin(2 * np.pi * 150e3 * time), FREQUENCY, 2, 9)
+    # the floor is 1e-6 of the largest bin, here the 1.5 V of dc
+    faint = tone(time, FREQUENCY, 2e-6)
+    assert spectrum.thd_db(time, faint, FREQUENCY, 2, 9) == pytest.approx(THD_DB, abs=0.5)
+    with pytest.raises(SpectrumError, match="no fundamental"):
+        spectrum.thd_db(time, tone(time, FREQUENCY, 1e-6), FREQUENCY, 2, 9)
     with pytest.raises(SpectrumError, match="exactly zero"):
         spectrum.distortion_db(np.array([0.5, 0.0, 0.0]))
     with pytest.raises(SpectrumError, match="harmonic 2 is exactly zero"):
