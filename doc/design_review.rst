@@ -36,7 +36,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - high
      - C = 12 pF, copies and mirrors in strong inversion with source degeneration, and a noise model with one term per resistor and per conveyor device group.
      - The noise model against the noise bench, term by term within 20 %.
-     - Open, step 4b.
+     - Model and bench done in step 4b. The noise model has one term per resistor and per conveyor device group, white and flicker, with each group's Z current measured on the conveyor at its position and carried to LP through the model with measured terminal matrices. It agrees with ngspice's per-source contributions within 20 % per group at 1 kHz, 10 kHz, 100 kHz and 1 MHz and within 1 % in total at tt and ff_hot_high (noise tests). The schematic gives 123.8 uVrms at tt, 125.1 uVrms at ss_cold_low and 132.4 uVrms at ff_hot_high, 11.8 % under 150 uVrms there (Lowpass noise, section Results). The bias generator's own noise is not counted yet.
    * - R5
      - The follower can ring with its real load at X and raise Q.
      - medium
@@ -54,7 +54,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - medium
      - A complementary input pair holds the window VCM +/- 0.75 V at 3.0 V and -40 °C.
      - Rows ccii_pos_b_low, ccii_pos_b_high, ccii_neg_b_low and ccii_neg_b_high (B at VCM - 0.75 V and VCM + 0.75 V) at the three corners after extraction, and the stopband tran cases at 1.9 MHz and 5 MHz.
-     - Window part met. B over the window is 0.99972 to 0.99999 for the step 1 cell (step 1 sign-off) and 0.99933 to 0.99993 for the redrawn cell (repair sign-off). A sign-off run of an earlier drawing of the redrawn cell gave 1.0005 at the window top at tt, from the resistance of the X wiring, and the X-side input gates now sense X through a wire of their own. In step 2 B rose above 1 again after extraction (up to 1.0008 for ccii_neg) for two reasons found by removing the wiring resistance of one net at a time from the extracted netlists. Vias and contacts added to widen X had joined the sense wire to the X trunk away from the port, and the load current of the output stage returned partly through the tap ring, which carries the bodies of every device, and through the supply wiring of the input, tail and bias devices. The drawer now refuses a sense wire that meets its net away from the port, and the output, copy and mirror sources reach each supply port on a strap of their own. B is 0.99957 to 0.99999 for both cells over the window (step 2 sign-off). Tran part open, step 4b.
+     - Window part met. B over the window is 0.99972 to 0.99999 for the step 1 cell (step 1 sign-off) and 0.99933 to 0.99993 for the redrawn cell (repair sign-off). A sign-off run of an earlier drawing of the redrawn cell gave 1.0005 at the window top at tt, from the resistance of the X wiring, and the X-side input gates now sense X through a wire of their own. In step 2 B rose above 1 again after extraction (up to 1.0008 for ccii_neg) for two reasons found by removing the wiring resistance of one net at a time from the extracted netlists. Vias and contacts added to widen X had joined the sense wire to the X trunk away from the port, and the load current of the output stage returned partly through the tap ring, which carries the bodies of every device, and through the supply wiring of the input, tail and bias devices. The drawer now refuses a sense wire that meets its net away from the port, and the output, copy and mirror sources reach each supply port on a strap of their own. B is 0.99957 to 0.99999 for both cells over the window (step 2 sign-off). Tran part open, step 4b. Tran part run in step 4b, not met. At full-scale input current the stopband cases give V1 distortion of -13 dB to -23 dB and V2 distortion of -4 dB to -26 dB over the corners, against the own rows' -40 dB. The highpass gain of this schematic peaks near 8.5 MHz (65 kOhm at tt) instead of settling at R4, so V1 leaves the window, and the filter falls into a rail-to-rail oscillation near 200 kHz that outlasts the input (schematic sign-off, step 4b). The cause is the conveyors' lag, the same open rows as under R16 and R18.
    * - R8
      - A start-up run proves nothing if the core also starts without its start-up branch.
      - medium
@@ -96,13 +96,13 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - medium
      - Z copies and mirror outputs are cascoded. Rz of at least 5 MOhm at ff_hot_high is a sizing rule, and THD is budgeted per corner.
      - The sizer refuses an Rz under 5 MOhm (conveyor tests), the Rz row of the ccii bench at the three corners, and thd_lp at ff_hot_high.
-     - Rz part met. Rows ccii_pos_rz and ccii_neg_rz (small-signal Z output resistance at both ends of the Z window, at least 5 MOhm) hold at every corner after extraction, least 71 MOhm and 69 MOhm at ff_hot_high (step 2 sign-off). The mirror outputs of ccii_neg are cascoded like the copies. thd_lp open, step 4b.
+     - Rz part met. Rows ccii_pos_rz and ccii_neg_rz (small-signal Z output resistance at both ends of the Z window, at least 5 MOhm) hold at every corner after extraction, least 71 MOhm and 69 MOhm at ff_hot_high (step 2 sign-off). The mirror outputs of ccii_neg are cascoded like the copies. thd_lp open, step 4b. thd_lp run in step 4b on the schematic: -46.8 dB at tt, -50.6 dB at ss_cold_low and -44.8 dB at ff_hot_high against -50 dB. HD2, the term that this finding budgets, is -62 dB at every corner. HD3 leads (-48.5 dB at tt), from odd-order errors of the followers at X0 and X4 at +/-30 uA, likely the crossover of the class-AB output stages (tran tests). thd_lp is open in the pending list.
    * - R15
      - The Z noise of the step 1 cell, flicker and mirror pairs included, puts the lowpass noise over 150 uVrms at ff_hot_high.
      - high
      - Binding row ccii_pos_z_noise (Z noise current from 1 kHz to 1 MHz, 13.3 kOhm at X, Z at VCM, at most 4.0 nArms). The NMOS gate area is a sizing variable, and the noise model gains flicker and mirror-pair terms.
      - ccii_pos_z_noise and ccii_neg_z_noise (the worst of the positions) at the three corners after extraction, with the spot densities at 1 kHz, 10 kHz, 100 kHz and 1 MHz printed. The noise model against the noise bench at the four frequencies in step 4b.
-     - Row met for ccii_pos. The step 1 cell gives 3.45 to 4.50 nArms, 3.94 nArms at tt, and 22.1, 8.5, 4.3 and 3.4 pA/rtHz at tt (step 1 schematic, filter load). The redrawn cell gives 3.35 to 3.87 nArms after extraction, and 19.9, 7.6, 3.8 and 3.1 pA/rtHz at tt (repair sign-off). The folded NMOS sources run at a lower gm/ID (W = 8 um, L = 3 um), and the input tails run at 6 uA. ccii_pos gives 3.38 to 3.89 nArms (step 2 sign-off). The ccii_neg row is not met and is in the pending list: 4.28 to 4.62 nArms (step 2 sign-off), because the two mirrors add four devices at the output quiescent current. Four changes were simulated (ccii_neg attempts): more NMOS gate area cuts the flicker part (3.99 to 4.46 nArms with larger mirrors, 3.83 to 4.29 nArms with a larger input pair as well, whose overshoot reaches 12.2 %), and only a lower output current cuts the white part (3.51 to 4.02 nArms), which breaks the overshoot row (up to 20.5 %). The noise model, step 4b.
+     - Row met for ccii_pos. The step 1 cell gives 3.45 to 4.50 nArms, 3.94 nArms at tt, and 22.1, 8.5, 4.3 and 3.4 pA/rtHz at tt (step 1 schematic, filter load). The redrawn cell gives 3.35 to 3.87 nArms after extraction, and 19.9, 7.6, 3.8 and 3.1 pA/rtHz at tt (repair sign-off). The folded NMOS sources run at a lower gm/ID (W = 8 um, L = 3 um), and the input tails run at 6 uA. ccii_pos gives 3.38 to 3.89 nArms (step 2 sign-off). The ccii_neg row is not met and is in the pending list: 4.28 to 4.62 nArms (step 2 sign-off), because the two mirrors add four devices at the output quiescent current. Four changes were simulated (ccii_neg attempts): more NMOS gate area cuts the flicker part (3.99 to 4.46 nArms with larger mirrors, 3.83 to 4.29 nArms with a larger input pair as well, whose overshoot reaches 12.2 %), and only a lower output current cuts the white part (3.51 to 4.02 nArms), which breaks the overshoot row (up to 20.5 %). The noise model, step 4b. Noise model done in step 4b (figures under R4). Flicker takes about a third of the power at tt, and the largest terms are the output, copy and mirror groups of CCII3 at about 51 uV each at tt (Lowpass noise).
    * - R16
      - A 1 pF switch load inside the follower loop forces a compensation that spreads Q over the corners.
      - high
@@ -114,7 +114,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - high
      - The output current is raised only with the 1 pF out of the loop. The sizer evaluates the noise model, the conveyor current rows and the supply budget at the output current it picks, and refuses a failing design, naming the row.
      - ccii_pos_iq (at most 40 uA at tt) and ccii_neg_iq (at most 45 uA at tt) with the lag, overshoot and Z noise rows. One refused case per budget in the sizer's tests.
-     - Current row met for ccii_pos together with the overshoot and Z noise rows, but not with the lag row (R16). The step 1 cell draws 34.4 uA at tt (step 1 sign-off), and the redrawn cell 30.8 uA at tt (repair sign-off). ccii_pos draws 31.1 uA and ccii_neg 41.6 uA at tt (step 2 sign-off). The conveyor sizer refuses a cell that misses a row not listed as open (conveyor tests). Budget refusals of the filter open, step 4b.
+     - Current row met for ccii_pos together with the overshoot and Z noise rows, but not with the lag row (R16). The step 1 cell draws 34.4 uA at tt (step 1 sign-off), and the redrawn cell 30.8 uA at tt (repair sign-off). ccii_pos draws 31.1 uA and ccii_neg 41.6 uA at tt (step 2 sign-off). The conveyor sizer refuses a cell that misses a row not listed as open (conveyor tests). Budget refusals of the filter open, step 4b. Filter part done in step 4b. The biquad sizer refuses a design whose predicted supply current exceeds the filter's 360 uA at any corner (row idd) or whose noise model exceeds 150 uVrms at any corner (row noise_lp), each with a case just inside and just past the limit in the biquad tests. The conveyor rows are refused by the conveyor sizer as before.
    * - R18
      - A one-pole conveyor model predicts less than half the f0 shift of the step 1 cells, so a sizer that centres it lands outside f0_tt.
      - high
@@ -132,7 +132,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - medium
      - K is measured at +/-55 uA across the Z window. In step 1 the output and copy cascodes were drawn at L = 3 um, because at L = 2 um impact ionization took K out of its limits at ff_hot_high in the schematic of that cell. The repair shortens them (L = 2 um NMOS, 1 um PMOS) for speed, and K holds at the new sizes. The copies keep their saturation voltage within 55 % of the headroom per device at ss_cold_low. V1 and V2 distortion becomes a row at 1.9 MHz and 5 MHz.
      - Rows ccii_pos_k_55_min, ccii_pos_k_55_max, ccii_neg_k_55_min and ccii_neg_k_55_max at the three corners after extraction, and own stopband rows (at most -40 dB) at the three corners.
-     - K rows met, 0.9940 to 1.0021 for the step 1 cell (step 1 sign-off), 0.99336 to 1.0030 for the redrawn cell (repair sign-off), and 0.9960 to 1.0021 for ccii_pos and 0.9986 to 1.0056 for ccii_neg (step 2 sign-off). Stopband rows open, step 4b.
+     - K rows met, 0.9940 to 1.0021 for the step 1 cell (step 1 sign-off), 0.99336 to 1.0030 for the redrawn cell (repair sign-off), and 0.9960 to 1.0021 for ccii_pos and 0.9986 to 1.0056 for ccii_neg (step 2 sign-off). Stopband rows open, step 4b. Stopband cases built in step 4b (figures under R7): the rows are not met, and the full-scale input drives the filter into a sustained oscillation.
    * - S3
      - The follower's overshoot was measured without the sample-and-hold's 1 pF on X4.
      - high
@@ -195,6 +195,18 @@ Runs
      - ``signoff run`` on the biquad configuration, rows f0_tt, q_corners, q_mismatch and idd on the schematic
      - the closed-loop biquad netlist with the committed conveyor netlists
      - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
+   * - noise tests
+     - ``pytest tests/test_noise.py``, the noise model against ngspice's per-source contributions of the noise bench
+     - the closed-loop biquad netlist on the schematic
+     - tt, ff_hot_high (the bench at every corner)
+   * - tran tests
+     - ``pytest tests/test_tran.py`` and ``signoff sim`` of the tran and stopband benches, with ngspice's ``fourier`` on the same runs
+     - the closed-loop biquad netlist on the schematic
+     - tt, ss_cold_low, ff_hot_high
+   * - schematic sign-off, step 4b
+     - ``signoff run`` on the biquad configuration with the noise, tran and stopband benches
+     - the closed-loop biquad netlist with the committed conveyor netlists
+     - tt, ss_cold_low, ff_hot_high
    * - ccii_neg extracted compensation
      - the step bench of ccii_neg on the extracted netlists of an earlier drawing and of the signed-off drawing, with the Miller capacitors and triode lengths changed in the netlist
      - R+C extraction, the loads of the ccii_neg positions

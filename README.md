@@ -44,7 +44,7 @@ The datasheet table of both conveyors is generated from the last sign-off run wi
 | path | contents |
 |---|---|
 | `cells/` | committed cell netlists with the schematic figures at tt that the biquad model reads (`*.figures.toml`); `cells/attempts/` holds the design attempts of both conveyors |
-| `benches/` | ngspice testbenches, three for each conveyor (`_dc`, `_step`, `_noise`), and the biquad's `ac` (with its post script `ac_post.py`) and `op` |
+| `benches/` | ngspice testbenches, three for each conveyor (`_dc`, `_step`, `_noise`), and the biquad's `ac`, `op`, `noise`, `tran` and `stopband` (the last two and `ac` with post scripts that measure their output) |
 | `specs/` | design specifications in TOML |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `samplechain/` | the specification loader, the design equations, the sympy model, the sizer, netlist and layout writers, the gm/ID tables (`samplechain/tables/`) and the datasheet generator |
