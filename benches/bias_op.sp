@@ -35,5 +35,12 @@ print ib_ua
 print ib_max_ua
 print own_ua
 print idd_ua
+
+* supply from 3.0 V to 3.6 V at the corner's process and temperature
+dc vdd 3.0 3.6 0.3
+let line_pct = 100 * (i(vm0)[2] - i(vm0)[0]) / i(vm0)[1]
+let ib_33_ua = i(vm0)[1] * 1e6
+print line_pct
+print ib_33_ua
 .endc
 .end

@@ -164,7 +164,7 @@ def test_pull_up_prediction_by_hand():
 
 @pytest.fixture(scope="module")
 def op_runs():
-    expect = ["ib_ua", "ib_max_ua", "own_ua", "idd_ua"]
+    expect = ["ib_ua", "ib_max_ua", "own_ua", "idd_ua", "line_pct", "ib_33_ua"]
     return {topology: bias.run_bench(CELLS[topology].read_text(), OP_BENCH, expect, WORK / "op" / topology)
             for topology in bias.TOPOLOGIES}
 
@@ -190,6 +190,14 @@ def test_outputs_agree_and_the_supply_adds_up(op_runs):
         for corner, figures in runs.items():
             assert figures["ib_max_ua"] == pytest.approx(figures["ib_ua"], rel=1e-3)
             assert figures["idd_ua"] == pytest.approx(figures["own_ua"] + 5 * figures["ib_ua"], rel=1e-3)
+
+
+def test_supply_sweep_reads_its_middle_point_at_3v3(op_runs):
+    # at tt the op runs at 3.3 V, the sweep's middle point
+    for topology, runs in op_runs.items():
+        assert runs["tt"]["ib_33_ua"] == pytest.approx(runs["tt"]["ib_ua"], rel=1e-6)
+        print(topology, {corner: round(figures["line_pct"], 2) for corner, figures in runs.items()})
+        assert all(abs(figures["line_pct"]) < 5.0 for figures in runs.values())
 
 
 def test_own_current_within_the_budget_at_tt(op_runs):
