@@ -10,7 +10,8 @@ OUTPUTS = 5
 PORTS = tuple(f"IB{index}" for index in range(OUTPUTS)) + ("VDD", "VSS")
 NMOS, PMOS, RESISTOR = kit.DEVICES[:3]
 TOPOLOGIES = ("threshold", "beta_multiplier")
-# kept for the smaller spread of the biquad's supply current over the corners (doc/bias.md)
+# kept for the smaller spread of the biquad's supply current over the corners (Bias generator,
+# section Choice of the core)
 CHOSEN = "threshold"
 SIZING_CORNER = "tt"
 ROOT = Path(__file__).resolve().parents[1]
@@ -48,14 +49,9 @@ class BiasError(ValueError):
 class Design:
     topology: str
     output_current: float
-    core_current: float
     resistor_units: int
     resistor_length: float
     resistor_unit: float
-
-    @property
-    def resistance(self):
-        return self.resistor_units * self.resistor_unit
 
 
 def check_topology(topology):
@@ -131,7 +127,7 @@ def size(spec, topology=CHOSEN):
         core = output * BETA_SHARE
         ohms = vsg_difference(core, SIZING_CORNER) / core
     units, length, unit = resistor_string(ohms)
-    return Design(topology, output, core, units, length, unit)
+    return Design(topology, output, units, length, unit)
 
 
 def predict(design, corner):
@@ -295,7 +291,7 @@ def choose(spreads):
     return ranked[0][0]
 
 
-def compare(spec, workdir, bench, root=ROOT):
+def compare(spec, workdir, bench):
     """Supply current of the biquad with each topology in place of the ideal bias inputs."""
     results = {}
     for topology in TOPOLOGIES:
