@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVEYORS := ccii_pos ccii_neg
 
 all: $(CONVEYORS:%=build/cells/%.spice) $(CONVEYORS:%=build/cells/%.figures.toml) $(CONVEYORS:%=build/gds/%.gds) \
-     build/cells/biquad_class1a.spice build/tables/gmid.csv
+     build/cells/bias_gen.spice build/cells/biquad_class1a.spice build/tables/gmid.csv
 
 # the sizer reads the committed gm/ID table, which sign-off checks against the rebuilt one
 build/cells/%.spice: $(SOURCES) $(SPECS) samplechain/tables/gmid.csv benches/%_dc.sp benches/%_step.sp benches/%_noise.sp
@@ -28,14 +28,21 @@ build/gds/%.gds: cells/%.spice $(SOURCES) $(LAYOUT_SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) -m samplechain.layout.cell cells/$*.spice $* $@
 
-# closed on the ac bench at tt with the committed conveyors, which sign-off holds equal to the rebuilt ones
-# its log also gives the predicted bounding box, from the drawn conveyors
+# sized from the gm/ID table and the kit's resistor model
+build/cells/bias_gen.spice: $(SOURCES) $(SPECS) samplechain/tables/gmid.csv
+	@mkdir -p $(@D)
+	$(PYTHON) -m samplechain.bias $(SPEC) $@
+
+# closed on the ac bench at tt with the committed conveyors and bias generator, which sign-off holds equal to the
+# rebuilt ones; its log also gives the predicted bounding box, from the drawn conveyors
 build/cells/biquad_class1a.spice: $(SOURCES) $(SPECS) $(CONVEYORS:%=cells/%.spice) $(CONVEYORS:%=cells/%.figures.toml) \
-                                  benches/ac.sp $(CONVEYORS:%=build/gds/%.gds)
+                                  cells/bias_gen.spice benches/ac.sp benches/noise.sp benches/bias_op.sp \
+                                  $(CONVEYORS:%=build/gds/%.gds)
 	@mkdir -p $(@D)
 	$(PYTHON) -m samplechain.biquad $(SPEC) $@ --gds build/gds
 
-cells: $(CONVEYORS:%=build/cells/%.spice) $(CONVEYORS:%=build/cells/%.figures.toml) build/cells/biquad_class1a.spice
+cells: $(CONVEYORS:%=build/cells/%.spice) $(CONVEYORS:%=build/cells/%.figures.toml) build/cells/bias_gen.spice \
+       build/cells/biquad_class1a.spice
 	cp $^ cells/
 
 build/tables/gmid.csv: samplechain/gmid.py samplechain/spice.py samplechain/kit.py

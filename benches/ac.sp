@@ -6,12 +6,7 @@ rref ref vcm 100
 iin vcm iin dc 0 ac 1
 csensor iin vcm 1p
 rsensor iin vcm 10meg
-ib0 vdd ib0 10u
-ib1 vdd ib1 10u
-ib2 vdd ib2 10u
-ib3 vdd ib3 10u
-ib4 vdd ib4 10u
-xdut iin vcm hp bp lp ib0 ib1 ib2 ib3 ib4 vdd 0 biquad_class1a
+xdut iin vcm hp bp lp vdd 0 biquad_class1a
 
 .control
 ac dec 200 10k 100meg

@@ -1,19 +1,13 @@
 biquad_class1a lowpass output noise from 1 kHz to 1 MHz and the dynamic range
-* the figure counts every noise source of the deck: the biquad, the sensor's 10 MOhm, which belongs
-* to the read-out's bench, and the 100 Ohm of the vcm reference. ngspice's independent sources are
-* noiseless, so the ib inputs add nothing here; the bias generator that replaces them adds its own.
+* the figure counts every noise source of the deck: the biquad with its bias generator, the sensor's
+* 10 MOhm, which belongs to the read-out's bench, and the 100 Ohm of the vcm reference
 vdd vdd 0 {vdd}
 vref ref 0 1.5
 rref ref vcm 100
 iin vcm iin dc 0 ac 1
 csensor iin vcm 1p
 rsensor iin vcm 10meg
-ib0 vdd ib0 10u
-ib1 vdd ib1 10u
-ib2 vdd ib2 10u
-ib3 vdd ib3 10u
-ib4 vdd ib4 10u
-xdut iin vcm hp bp lp ib0 ib1 ib2 ib3 ib4 vdd 0 biquad_class1a
+xdut iin vcm hp bp lp vdd 0 biquad_class1a
 
 .control
 set numdgt=8

@@ -149,9 +149,9 @@ def supply_current(spec, figures, design, corner):
     """Predicted supply current of the biquad fed by the generator: the conveyors' quiescent currents
     scaled by the predicted bias current, the five bias inputs and the generator's own current."""
     predicted = predict(design, corner)
-    ideal = spec.conveyor.bias_current
-    conveyors = biquad.supply_current(spec, figures, corner) - len(biquad.CONVEYORS) * ideal
-    return conveyors * predicted["output"] / ideal + len(biquad.CONVEYORS) * predicted["output"] + predicted["own"]
+    conveyors = sum(figures[cell][f"iq_ua_{corner}"] * 1e-6 for cell in biquad.cells(spec).values())
+    scale = predicted["output"] / spec.conveyor.bias_current
+    return conveyors * scale + len(biquad.CONVEYORS) * predicted["output"] + predicted["own"]
 
 
 # netlist
@@ -254,6 +254,7 @@ def notes_of(design):
 
 # testbench runs
 CONVEYOR_NETLISTS = ("cells/ccii_pos.spice", "cells/ccii_neg.spice")
+# the biquad instantiates bias_gen, which the deck then takes from the topology under test
 BIQUAD_NETLIST = "cells/biquad_class1a.spice"
 
 

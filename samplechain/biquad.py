@@ -6,7 +6,7 @@ from pathlib import Path
 from samplechain import equations, spec as specification, spice
 
 CELL = "biquad_class1a"
-PORTS = ("IIN", "VCM", "HP", "BP", "LP", "IB0", "IB1", "IB2", "IB3", "IB4", "VDD", "VSS")
+PORTS = ("IIN", "VCM", "HP", "BP", "LP", "VDD", "VSS")
 # conveyor index, y, x, z; the follower's z is tied to vcm
 CONVEYORS = (
     (0, "VCM", "X0", "X1"),
@@ -56,6 +56,8 @@ def netlist(spec, design, source="specs/biquad_class1a.toml", notes=()):
     lines.append("* conveyors")
     for index, y, x, z in CONVEYORS:
         lines.append(f"XCCII{index} {y} {x} {z} IB{index} VDD VSS {positions[index]}")
+    lines.append("* bias")
+    lines.append(f"XBIAS {' '.join(f'IB{index}' for index, *_ in CONVEYORS)} VDD VSS bias_gen")
     lines.append("* resistors")
     lines += string("R1", "X2", "VCM", design.r13_units, design)
     lines += string("R2", "X3", "VCM", design.r24_units, design)
@@ -70,11 +72,13 @@ def netlist(spec, design, source="specs/biquad_class1a.toml", notes=()):
 
 
 def supply_current(spec, figures, corner):
-    """Predicted supply current: the five conveyors' quiescent currents at the corner and their bias inputs."""
+    """Predicted supply current: the conveyors' quiescent currents scaled by the bias generator's output, the
+    five bias inputs and the generator's own current."""
+    from samplechain import bias
+
     if corner not in spice.CORNERS:
         raise BiquadError(f"unknown corner {corner!r}")
-    conveyors = sum(figures[cell][f"iq_ua_{corner}"] * 1e-6 for cell in cells(spec).values())
-    return conveyors + len(CONVEYORS) * spec.conveyor.bias_current
+    return bias.supply_current(spec, figures, bias.size(spec), corner)
 
 
 # the filter's share of the idd row at its worst corner, leaving room for the sample-and-hold buffer
@@ -161,7 +165,7 @@ ITERATIONS = 6
 MODEL_ITERATIONS = 20
 # q error of the unit counts while the loop corrects q, a quarter of its tolerance
 RATIO_BUDGET = Q_TOLERANCE / 4
-CONVEYOR_NETLISTS = ("cells/ccii_pos.spice", "cells/ccii_neg.spice")
+CELL_NETLISTS = ("cells/ccii_pos.spice", "cells/ccii_neg.spice", "cells/bias_gen.spice")
 AC_BENCH = "benches/ac.sp"
 AC_VECTORS = ("v(bp)", "v(lp)", "v(hp)")
 
@@ -171,7 +175,7 @@ def ac_response(spec, design, workdir, corner=SIZING_CORNER, root=ROOT):
     from samplechain import measure
 
     title, body = (root / AC_BENCH).read_text().split("\n", 1)
-    conveyors = "".join((root / path).read_text() for path in CONVEYOR_NETLISTS)
+    conveyors = "".join((root / path).read_text() for path in CELL_NETLISTS)
     deck = f"{title}\n{spice.header(corner)}{conveyors}{netlist(spec, design)}{body}"
     spice.run(deck, workdir, [])
     frequency, vectors = measure.read_wrdata(Path(workdir) / "ac.dat", AC_VECTORS)
@@ -259,7 +263,7 @@ def write(spec_path, out, figures_folder=ROOT / "cells", workdir="build/sizing/b
     lines = []
     design, measured, history = close_loop(spec, workdir, lines.append)
     notes = lines + [
-        "predicted supply current with the bias inputs: "
+        "predicted supply current: "
         + ", ".join(f"{corner} {current * 1e6:.1f} uA" for corner, current in supply.items()),
         f"design: C1 = C2 = {design.capacitor_units} x {design.capacitor_side:g} um, "
         f"R1 = R3 = {design.r13_units} and R2 = R4 = {design.r24_units} units of "

@@ -36,6 +36,9 @@ MOSFET = re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5")
 # a device's density, and each of its generators' (id, rd, 1overf and so on) under a suffix
 DEVICE = re.compile(r"onoise\.m\.xdut\.(\w+)\.msky130_fd_pr__[np]fet_g5v0d10v5(?:\.(\w+))?")
 BIQUAD_DEVICE = re.compile(r"onoise\.m\.xdut\.xccii(\d)\.(\w+)\.msky130_fd_pr__[np]fet_g5v0d10v5(?:\.(\w+))?")
+BIAS_SOURCE = re.compile(r"onoise(?:\.m|_r)\.xdut\.xbias\.\S+?(?:\.msky130_fd_pr__[np]fet_g5v0d10v5(?:\.(\w+))?"
+                         r"|\.(?:rbody|rhead)(?:_(thermal|1overf))?)")
+BIAS = "BIAS"
 BIQUAD_RESISTOR = re.compile(r"onoise_r\.xdut\.x(r[1-4]|riso)_\d+\.(?:rbody|rhead)(?:_(thermal|1overf))?")
 FLICKER = "1overf"
 # ngspice sums the generators of a device from densities printed to 16 digits
@@ -237,8 +240,7 @@ def bench_deck(corner, root=ROOT, keep=None):
     """The noise bench on the committed cells; keep names an ascii raw file for the spectrum plot."""
     root = Path(root)
     title, body = (root / BENCH).read_text().split("\n", 1)
-    cells = "".join((root / "cells" / f"{cell}.spice").read_text() for cell in CELLS)
-    cells += (root / NETLIST).read_text()
+    cells = "".join((root / path).read_text() for path in biquad.CELL_NETLISTS + (NETLIST,))
     if keep is not None:
         if body.count(".endc") != 1:
             raise NoiseError(f"{root / BENCH}: not one .endc")
@@ -443,6 +445,8 @@ def model(corner, workdir, root=ROOT, netlist=None):
                 for part in term:
                     term[part] = term[part] + outputs[output][part] * gain
             terms[(f"CCII{index}", group)] = term
+    # the bias generator's noise is not modelled; its term stands at zero so that the bench's share shows
+    terms[BIAS] = {"white": np.zeros_like(frequency), "flicker": np.zeros_like(frequency)}
     return Model(corner, frequency, terms, values, matrices, transfers, sources)
 
 
@@ -462,12 +466,19 @@ def bench_terms(vectors, positions, root=ROOT):
                 for suffix, part in (("_thermal", "white"), ("_1overf", "flicker"))}
     for name, density in vectors.items():
         match = BIQUAD_RESISTOR.fullmatch(name)
+        bias = BIAS_SOURCE.fullmatch(name)
         if match and match[2]:
             key, part = match[1].upper(), "white" if match[2] == "thermal" else "flicker"
+        elif bias:
+            generator = bias[1] or bias[2]
+            if generator is None or (bias[0].startswith("onoise_r") and bias[2] is None):
+                continue
+            key, part = BIAS, "flicker" if generator == FLICKER else "white"
         elif name in elements:
             key, part = elements[name]
         elif ".xdut." in name and not match and not BIQUAD_DEVICE.fullmatch(name):
-            raise NoiseError(f"noise source {name} is neither a conveyor transistor nor a filter resistor")
+            raise NoiseError(f"noise source {name} is neither a conveyor transistor, a filter resistor "
+                             f"nor a part of the bias generator")
         else:
             continue
         entry = terms.setdefault(key, {"white": 0, "flicker": 0})

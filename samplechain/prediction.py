@@ -15,6 +15,8 @@ FIGURES = ("fit_f0_hz", "fit_q", "f0_hz", "q")
 COUPLING = 1.0
 # drive that leaves another port's voltage further than this from 0 V, or its own from 1 V
 PORT_SPREAD = 0.1
+BIAS_NETLIST = "cells/bias_gen.spice"
+BIAS_BENCH = "benches/bias_op.sp"
 
 
 class PredictionError(ValueError):
@@ -90,18 +92,37 @@ def read_matrix(path):
 
 
 _MATRICES = {}
+_GENERATOR = {}
 
 
-def conveyor_matrix(cell, corner, workdir, root=ROOT):
-    """The measured matrix of a committed conveyor cell, measured once per cell, corner and netlist."""
+def generator_current(corner, workdir, root=ROOT):
+    """Output current of the committed bias generator into the conveyors' bias diodes at corner, the mean of
+    its least and greatest output on its op bench, measured once per corner and netlist."""
+    from samplechain import bias
+
+    netlist = Path(root) / BIAS_NETLIST
+    if not netlist.is_file():
+        raise PredictionError(f"{netlist}: no such cell netlist")
+    key = (corner, netlist.read_text())
+    if key not in _GENERATOR:
+        deck = bias.deck(key[1], Path(root) / BIAS_BENCH, corner, root)
+        figures = spice.run(deck, Path(workdir) / f"bias_{corner}", ["ib_ua", "ib_max_ua"])
+        _GENERATOR[key] = (figures["ib_ua"] + figures["ib_max_ua"]) / 2 * 1e-6
+    return _GENERATOR[key]
+
+
+def conveyor_matrix(cell, corner, workdir, root=ROOT, bias_current=10e-6):
+    """The measured matrix of a committed conveyor cell, measured once per cell, corner, bias current and
+    netlist."""
     if cell not in CELLS:
         raise PredictionError(f"cell {cell!r} is not one of {CELLS}")
     netlist = Path(root) / "cells" / f"{cell}.spice"
     if not netlist.is_file():
         raise PredictionError(f"{netlist}: no such cell netlist")
-    key = (cell, corner, netlist.read_text())
+    key = (cell, corner, bias_current, netlist.read_text())
     if key not in _MATRICES:
-        _MATRICES[key] = measure_matrix(cell, corner, Path(workdir) / f"{cell}_{corner}", netlist)
+        _MATRICES[key] = measure_matrix(cell, corner, Path(workdir) / f"{cell}_{corner}_{bias_current * 1e9:.0f}n",
+                                        netlist, bias_current=bias_current)
     return _MATRICES[key]
 
 
@@ -138,7 +159,9 @@ def passive_values(design, corner, buffer=True):
 
 def response(spec, design, corner, workdir, buffer=True, root=ROOT):
     """Frequencies and the HP, BP and LP transimpedances of the model with measured conveyors."""
-    matrices = {str(index): conveyor_matrix(cell, corner, workdir, root)
+    # each conveyor at the current that the bias generator gives it
+    current = generator_current(corner, workdir, root)
+    matrices = {str(index): conveyor_matrix(cell, corner, workdir, root, current)
                 for index, cell in biquad.cells(spec).items() if buffer or index != 0}
     frequency = sweep_grid()
     responses = symbolic.measured_response(passive_values(design, corner, buffer), matrices, frequency, "I", buffer)
@@ -159,7 +182,7 @@ def compare(predicted, simulated, tolerance, names=FIGURES):
         errors[name] = error
         if not abs(error) <= tolerance:
             misses.append(f"{name}: predicted {predicted[name]:.6g} against {simulated[name]:.6g} simulated "
-                          f"({error:+.2%}, the limit is {tolerance:.0%})")
+                          f"({error * 100:+.2f} %, the limit is {tolerance * 100:g} %)")
     return errors, misses
 
 

@@ -16,7 +16,8 @@ CELLS = {"threshold": ROOT / "cells" / "bias_gen.spice",
          "beta_multiplier": ROOT / "cells" / "attempts" / "bias_gen_beta_multiplier.spice"}
 OP_BENCH = ROOT / "benches" / "bias_op.sp"
 STARTUP_BENCH = ROOT / "benches" / "startup.sp"
-BIQUAD_BENCH = ROOT / "tests" / "cases" / "bias" / "biquad_op.sp"
+BIQUAD_BENCH = ROOT / "benches" / "op.sp"
+IDEAL_BIAS = ROOT / "tests" / "cases" / "bias" / "ideal_bias.spice"
 FAULT = ROOT / "tests" / "faults" / "startup_removed.patch"
 WORK = ROOT / "build" / "test_bias"
 TARGET_UA = SPEC.conveyor.bias_current * 1e6
@@ -273,7 +274,7 @@ def test_chosen_topology_tt_within_the_budget(comparison):
 def test_biquad_supply_by_a_second_simulation(comparison, op_runs):
     # the ideal bench's current with the conveyors scaled to the generator's output, plus its own current
     for corner in spice.CORNERS:
-        ideal = spice.run(bias.deck("", ROOT / "benches" / "op.sp", corner, biquad=True),
+        ideal = spice.run(bias.deck(IDEAL_BIAS.read_text(), BIQUAD_BENCH, corner, biquad=True),
                           WORK / "ideal" / corner, ["idd_ua"])["idd_ua"]
         figures = op_runs[bias.CHOSEN][corner]
         expected = ideal * figures["ib_ua"] / TARGET_UA + figures["own_ua"]

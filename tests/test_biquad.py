@@ -15,7 +15,8 @@ FIGURES = equations.read_figures(ROOT / "cells")
 
 def test_netlist_of_the_design_point():
     text = biquad.netlist(SPEC, DESIGN)
-    assert re.search(r"^\.subckt biquad_class1a IIN VCM HP BP LP IB0 IB1 IB2 IB3 IB4 VDD VSS$", text, re.M)
+    assert re.search(r"^\.subckt biquad_class1a IIN VCM HP BP LP VDD VSS$", text, re.M)
+    assert re.findall(r"^XBIAS (.*) bias_gen$", text, re.M) == ["IB0 IB1 IB2 IB3 IB4 VDD VSS"]
     conveyors = re.findall(r"^XCCII(\d) (\S+) (\S+) (\S+) (IB\d) VDD VSS (\S+)$", text, re.M)
     assert conveyors == [("0", "VCM", "X0", "X1", "IB0", "ccii_neg"), ("1", "BP", "X1", "HP", "IB1", "ccii_neg"),
                          ("2", "HP", "X2", "BP", "IB2", "ccii_pos"), ("3", "BP", "X3", "LP", "IB3", "ccii_neg"),
@@ -23,7 +24,8 @@ def test_netlist_of_the_design_point():
     for name, units in (("R1", 12), ("R2", 17), ("R3", 12), ("R4", 17), ("RISO", 9), ("C1", 12), ("C2", 12)):
         assert len(re.findall(rf"^X{name}_\d+ ", text, re.M)) == units
     # every other line is a comment, a conveyor or a kit resistor or capacitor
-    body = [line for line in text.splitlines() if line and not line.startswith(("*", ".subckt", ".ends", "XCCII"))]
+    body = [line for line in text.splitlines()
+            if line and not line.startswith(("*", ".subckt", ".ends", "XCCII", "XBIAS"))]
     assert all(line.split()[4] in (kit.DEVICES[2], kit.DEVICES[3]) or line.split()[3] == kit.DEVICES[3]
                for line in body)
     assert not re.search(r"\bm\s*=", text)
@@ -69,7 +71,7 @@ def test_resized_scales_f0_through_the_unit_value():
 
 def test_supply_current_against_the_op_bench():
     title, body = (ROOT / "benches" / "op.sp").read_text().split("\n", 1)
-    conveyors = "".join((ROOT / path).read_text() for path in biquad.CONVEYOR_NETLISTS)
+    conveyors = "".join((ROOT / path).read_text() for path in biquad.CELL_NETLISTS)
     for corner in spice.CORNERS:
         deck = f"{title}\n{spice.header(corner)}{conveyors}{biquad.netlist(SPEC, DESIGN)}{body}"
         measured = spice.run(deck, Path("build/test_biquad/op") / corner, ["idd_ua"])["idd_ua"]
@@ -77,9 +79,15 @@ def test_supply_current_against_the_op_bench():
 
 
 def test_supply_current_by_hand():
-    # two ccii_pos and three ccii_neg, and five bias inputs of 10 uA
-    hand = 2 * FIGURES["ccii_pos"]["iq_ua_tt"] + 3 * FIGURES["ccii_neg"]["iq_ua_tt"] + 50.0
-    assert biquad.supply_current(SPEC, FIGURES, "tt") * 1e6 == pytest.approx(hand)
+    # two ccii_pos and three ccii_neg scaled to the generator's output, five outputs and its own current
+    from samplechain import bias
+
+    generator = bias.predict(bias.size(SPEC), "tt")
+    scale = generator["output"] / 10e-6
+    hand = (2 * FIGURES["ccii_pos"]["iq_ua_tt"] + 3 * FIGURES["ccii_neg"]["iq_ua_tt"]) * 1e-6 * scale \
+        + 5 * generator["output"] + generator["own"]
+    assert biquad.supply_current(SPEC, FIGURES, "tt") == pytest.approx(hand)
+    assert 9.5e-6 < generator["output"] < 10.5e-6
     with pytest.raises(biquad.BiquadError, match="nokit"):
         biquad.supply_current(SPEC, FIGURES, "nokit")
 
@@ -177,8 +185,13 @@ def figures_with_currents(tt, ss, ff):
 
 @pytest.mark.parametrize("worst", ["tt", "ss_cold_low", "ff_hot_high"])
 def test_supply_budget_just_inside_and_past(worst):
-    # five conveyors at the same current and 50 uA of bias inputs: 62 uA each reaches 360 uA
-    for current, refused in ((61.99, False), (62.01, True)):
+    # the conveyor current at which five equal conveyors, the generator's outputs and its own current reach 360 uA
+    from samplechain import bias
+
+    generator = bias.predict(bias.size(SPEC), worst)
+    scale = generator["output"] / 10e-6
+    edge = (360e-6 - 5 * generator["output"] - generator["own"]) / (5 * scale) * 1e6
+    for current, refused in ((edge * 0.9999, False), (edge * 1.0001, True)):
         values = {corner: (current if corner == worst else 40.0) for corner in spice.CORNERS}
         figures = figures_with_currents(values["tt"], values["ss_cold_low"], values["ff_hot_high"])
         if refused:

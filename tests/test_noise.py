@@ -78,6 +78,16 @@ def test_integrated_total_within_ten_percent(corner, modelled, bench):
 
 
 @pytest.mark.parametrize("corner", COMPARED)
+def test_bias_generator_share_is_read_and_small(corner, bench):
+    # the model has no term for the generator; its share of the bench's power must be read and negligible
+    _, frequency, _, terms = bench(corner)
+    total = sum(noise.integrate(frequency, part) for parts in terms.values() for part in parts.values())
+    share = sum(noise.integrate(frequency, part) for part in terms[noise.BIAS].values()) / total
+    print(f"{corner}: bias generator share {share:.2e} of the output noise power")
+    assert 0 < share < 1e-3
+
+
+@pytest.mark.parametrize("corner", COMPARED)
 def test_spot_totals_within_twenty_percent(corner, modelled, bench):
     figures = bench(corner)[0]
     densities = modelled(corner).densities()
@@ -299,12 +309,12 @@ def test_group_powers_refusals(extra, groups, message):
 
 def test_read_biquad_of_the_committed_netlist():
     assert POSITIONS == {0: "ccii_neg", 1: "ccii_neg", 2: "ccii_pos", 3: "ccii_neg", 4: "ccii_pos"}
-    assert (DESIGN.r13_units, DESIGN.r24_units, DESIGN.capacitor_units) == (25, 33, 12)
+    assert (DESIGN.r13_units, DESIGN.r24_units, DESIGN.capacitor_units) == (22, 29, 12)
     assert DESIGN.r13_units * DESIGN.resistor_unit == pytest.approx(16.2e3, rel=0.02)
 
 
 @pytest.mark.parametrize("change, message", [
-    (("XR3_25 R3_24 X4", "* XR3_25 R3_24 X4"), "differ"),
+    (("XR3_22 R3_21 X4", "* XR3_22 R3_21 X4"), "differ"),
     (("XCCII2 HP X2 BP", "XCCII2 HP X2 LP"), "CCII2"),
     (("XC2_12 LP VSS sky130_fd_pr__cap_mim_m3_1 w=22.21", "XC2_12 LP VSS sky130_fd_pr__cap_mim_m3_1 w=22.2"),
      "one size"),

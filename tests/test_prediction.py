@@ -131,7 +131,7 @@ OWN_CASES = [
     "fit_q",
     "f0_hz",
     pytest.param("q", marks=pytest.mark.xfail(strict=True, reason=(
-        "bandpass Q at tt: 0.1957 from the measured matrices against 0.1903 from the ac bench (+2.84 %), "
+        "bandpass Q at tt: 0.1925 from the measured matrices against 0.1869 from the ac bench (+2.96 %), "
         "where the bench's -3 dB width takes in the highpass peaking near 10 MHz"))),
 ]
 
@@ -177,7 +177,7 @@ def test_measured_matrices_predict_the_shift_without_the_buffer(predicted, simul
 
 @pytest.mark.xfail(strict=True, reason=(
     "the one-pole model moves f0 by -9.29 % and Q by +3.21 % without the buffer, "
-    "the ac bench by -5.26 % and -2.45 % (errors -4.25 % and +5.81 % in the ratios)"))
+    "the ac bench by -5.27 % and -2.41 % (errors -4.24 % and +5.76 % in the ratios)"))
 def test_one_pole_model_predicts_the_shift_without_the_buffer(spec, design, simulated, simulated_unbuffered):
     figures = equations.read_figures(ROOT / "cells")
     with_buffer, without = (equations.predicted(spec, design, figures, buffer) for buffer in (True, False))
@@ -289,6 +289,16 @@ def test_missing_cell_netlist_is_refused(tmp_path):
         prediction.measure_matrix("ccii_neg", "tt", tmp_path / "run", tmp_path / "ccii_neg.spice")
     with pytest.raises(PredictionError, match="not one of"):
         prediction.conveyor_matrix("ccii_nokit", "tt", tmp_path / "run")
+
+
+def test_missing_bias_netlist_is_refused(tmp_path):
+    with pytest.raises(PredictionError, match="bias_gen.spice: no such cell netlist"):
+        prediction.generator_current("tt", tmp_path / "run", root=tmp_path)
+
+
+def test_generator_current_is_the_op_bench_output(folder):
+    # the op bench gives 10.04 uA into each conveyor's bias diode at tt (Bias generator, currents per corner)
+    assert prediction.generator_current("tt", folder / "generator") == pytest.approx(10.04e-6, abs=0.02e-6)
 
 
 def test_netlist_without_the_cell_is_refused(tmp_path):

@@ -10,7 +10,7 @@ import pytest
 from samplechain import spice, spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("cells/ccii_pos.spice", "cells/ccii_neg.spice", "cells/biquad_class1a.spice")
+CELLS = ("cells/ccii_pos.spice", "cells/ccii_neg.spice", "cells/bias_gen.spice", "cells/biquad_class1a.spice")
 FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$")
 # lowpass dc transimpedance of the schematic at tt, from the ac bench
 R3 = 16.2e3

@@ -58,16 +58,16 @@ The rows are `ib_ua` within 10 % of 10 uA and `startup_ua` below 1 uA. The fault
 
 ## Choice of the core
 
-Both cores were placed in the biquad, in place of the five ideal 10 uA sources of the benches, and the supply current of the filter was taken at the operating point of every corner. The deck is `tests/cases/bias/biquad_op.sp`, whose wrapper joins IB0 to IB4 of `biquad_class1a` and `bias_gen`. The core whose current spreads less from the least to the greatest corner is kept.
+Each core was placed in the biquad as its `bias_gen` (instance XBIAS, which feeds IB0 to IB4), and the supply current of the filter was taken by the biquad's op bench `benches/op.sp` at every corner. The core whose current spreads less from the least to the greatest corner is kept.
 
 | core | tt | ss_cold_low | ff_hot_high | worst over tt | greatest over least |
 |---|---|---|---|---|---|
 | threshold (VGS/R), kept | 247.1 uA | 234.2 uA | 255.8 uA | 1.035 | 1.092 |
 | beta multiplier | 260.2 uA | 180.4 uA | 392.4 uA | 1.508 | 2.176 |
 
-The beta multiplier sets gm = 2(1 - 1/sqrt(K))/R, so to first order its current follows 1/(mobility R^2) and climbs with temperature and with low resistors. It misses the 360 uA limit at ff_hot_high. The kept core holds the worst corner at 255.8 uA. With the ideal sources the filter draws 231.8 uA, 223.2 uA and 240.9 uA. Scaled by the generator's output and added to its own current, these give the kept core's figures within 0.2 %, which checks the wrapper deck by a second simulation.
+The beta multiplier sets gm = 2(1 - 1/sqrt(K))/R, so to first order its current follows 1/(mobility R^2) and climbs with temperature and with low resistors. It misses the 360 uA limit at ff_hot_high. The kept core holds the worst corner at 255.8 uA. With an ideal 10 uA source on each bias input in place of the generator (`tests/cases/bias/ideal_bias.spice`) the filter draws 231.8 uA, 223.2 uA and 240.9 uA. Scaled by the generator's output and added to its own current, these give the kept core's figures within 0.2 %, which checks the biquad deck by a second simulation.
 
-The beta multiplier is drawn as a PMOS core with K = 4. MP2 is four fingers of 10 um with the resistor string from VDD to its source and its body tied to its source in a well of its own. The cascodes, outputs and start-up branch follow the kept cell. All figures of this section and the next come from `pytest -s tests/test_bias.py` at commit e17959e.
+The beta multiplier is drawn as a PMOS core with K = 4. MP2 is four fingers of 10 um with the resistor string from VDD to its source and its body tied to its source in a well of its own. The cascodes, outputs and start-up branch follow the kept cell. The figures of the table above come from `pytest -s tests/test_bias.py` on the step 4b tree with the generator wired into the biquad; they equal those of the earlier wrapper deck at commit e17959e. The figures of the next section come from `pytest -s tests/test_bias.py` at commit e17959e.
 
 ## Currents per corner
 
@@ -82,11 +82,14 @@ The sizer predicts the reference current from the resistor value at the corner (
 | beta multiplier | ss_cold_low | 28.86 kOhm | 7.06 uA | 7.39 uA | 8.37 uA | 8.55 uA | +2.80 % |
 | beta multiplier | ff_hot_high | 23.92 kOhm | 14.58 uA | 16.04 uA | 16.95 uA | 18.35 uA | +2.63 % |
 
-Every prediction is within 10 % of the op bench, which finding R6 of the design review asks for. The largest errors are the kept core's own current at ff_hot_high (-5.8 %, mostly the impact-ionisation current of MP2) and the beta multiplier's output at ff_hot_high (-9.1 %). `bias.supply_current` predicts the filter's supply current with the kept core as 246.1 uA, 232.6 uA and 250.2 uA, within 2.2 % of the wrapper deck.
+Every prediction is within 10 % of the op bench, which finding R6 of the design review asks for. The largest errors are the kept core's own current at ff_hot_high (-5.8 %, mostly the impact-ionisation current of MP2) and the beta multiplier's output at ff_hot_high (-9.1 %). `bias.supply_current` predicts the filter's supply current with the kept core as 246.1 uA, 232.6 uA and 250.2 uA, within 2.2 % of the op bench. The sizer's supply check (`biquad.check_supply`) and the header of `cells/biquad_class1a.spice` use this prediction.
+
+## Sign-off
+
+`signoff/biquad_class1a.toml` lists `bias_gen` as a schematic cell, runs `benches/startup.sp` as the bench `startup`, and holds its figures in two rows of the project's own configuration at every corner: `bias_startup_ib` (`ib_ua` from 9 uA to 11 uA) and `bias_startup_branch` (`startup_ua` at most 1 uA). The [[fault]] `startup_removed` applies `tests/faults/startup_removed.patch` to a copy and must fail `bias_startup_ib`. The committed `cells/bias_gen.spice` is held equal to the generator's output by a [[rebuilt]] entry. The biquad instantiates the generator, so its ac, op, noise and tran benches all run with it.
 
 ## Not done
 
 - The bias generator has no layout yet, which comes with the passive primitives. The resistor string alone takes about 1,200 um2 at the pitch that the biquad floorplan assumes for resistor units, against 1,500 um2 for the whole generator in the area budget.
 - The filter draws 247.1 uA at tt with the generator, above the 230 uA that the supply budget gives the five conveyors and the bias at tt. The generator's own 14.4 uA is within its 15 uA, and the excess is the conveyors' current. A test holds this as a listed miss.
 - The start-up bench reads device currents by their schematic names, so it cannot run on an extracted netlist as it stands.
-- The sign-off configuration, the make rule and the biquad's own benches still use the ideal sources. The rows and the fault entry of this page are to be added there.

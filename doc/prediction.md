@@ -36,26 +36,28 @@ One call at tt takes 1.7 s to 2.2 s when both matrices are measured, and 6 ms to
 
 ## Accuracy
 
-The design is `equations.design(spec)` for `specs/biquad_class1a.toml`: C1 = C2 = 12 units of 999.94 fF, R1 = R3 = 12 and R2 = R4 = 17 units of 1105.85 Ohm at tt. The simulated figures come from the ac bench on the transistor netlist. Every figure must be within 10 % at every corner (the proof of the specification) and within 2 % at tt (the own check of finding R18 of the design review). All values are from `pytest -s tests/test_prediction.py` at commit 7b56b02.
+The design is `equations.design(spec)` for `specs/biquad_class1a.toml`: C1 = C2 = 12 units of 999.94 fF, R1 = R3 = 12 and R2 = R4 = 17 units of 1105.85 Ohm at tt. The simulated figures come from the ac bench on the transistor netlist, with the biquad's own bias generator. Every figure must be within 10 % at every corner (the proof of the specification) and within 2 % at tt (the own check of finding R18 of the design review). All values are from `pytest -s tests/test_prediction.py` on the step 4b tree, in which the biquad draws its bias from `bias_gen`.
+
+Each conveyor's matrix is measured at the bias current that the generator gives it: the mean of the least and greatest output of the generator's op bench (`benches/bias_op.sp`, 10.04 uA at tt). The bandpass Q is sensitive to it. With the matrices measured at the 10 uA of the specification, the same tests gave +2.05 % in bandpass Q for the stiff-reference case below (limit 0.5 %) and +2.15 % in bandpass f0 at tt (limit 2 %).
 
 | corner | figure | measured matrices | ac bench | error |
 |---|---|---|---|---|
-| tt | lowpass-fit f0 | 1.2059 MHz | 1.1901 MHz | +1.33 % |
-| tt | lowpass-fit Q | 0.7521 | 0.7657 | -1.78 % |
-| tt | bandpass f0 | 1.3113 MHz | 1.2863 MHz | +1.94 % |
-| tt | bandpass Q | 0.1957 | 0.1903 | +2.84 % |
-| ss_cold_low | lowpass-fit f0 | 0.9794 MHz | 0.9678 MHz | +1.21 % |
-| ss_cold_low | lowpass-fit Q | 0.6560 | 0.6661 | -1.53 % |
-| ss_cold_low | bandpass f0 | 0.8802 MHz | 0.8745 MHz | +0.66 % |
-| ss_cold_low | bandpass Q | 0.3946 | 0.4139 | -4.67 % |
+| tt | lowpass-fit f0 | 1.2068 MHz | 1.1909 MHz | +1.33 % |
+| tt | lowpass-fit Q | 0.7496 | 0.7632 | -1.78 % |
+| tt | bandpass f0 | 1.3084 MHz | 1.2837 MHz | +1.93 % |
+| tt | bandpass Q | 0.1925 | 0.1869 | +2.96 % |
+| ss_cold_low | lowpass-fit f0 | 0.9776 MHz | 0.9660 MHz | +1.20 % |
+| ss_cold_low | lowpass-fit Q | 0.6607 | 0.6710 | -1.53 % |
+| ss_cold_low | bandpass f0 | 0.8843 MHz | 0.8784 MHz | +0.68 % |
+| ss_cold_low | bandpass Q | 0.3969 | 0.4165 | -4.70 % |
 | ff_hot_high | lowpass-fit f0 | 1.3834 MHz | 1.3680 MHz | +1.13 % |
-| ff_hot_high | lowpass-fit Q | 1.0632 | 1.0834 | -1.86 % |
+| ff_hot_high | lowpass-fit Q | 1.0632 | 1.0833 | -1.86 % |
 | ff_hot_high | bandpass f0 | 1.6517 MHz | 1.6191 MHz | +2.01 % |
-| ff_hot_high | bandpass Q | 1.2671 | 1.3098 | -3.26 % |
+| ff_hot_high | bandpass Q | 1.2668 | 1.3095 | -3.26 % |
 
-The one-pole model (`equations.predicted`, the dominant pole pair with the figures of the cells at tt) gives 1.0893 MHz and Q = 0.7814 at tt, which is -8.47 % in f0 and +2.05 % in Q against the lowpass fit of the bench. Its figures exist at tt only, so it has no rows at the other corners.
+The one-pole model (`equations.predicted`, the dominant pole pair with the figures of the cells at tt) gives 1.0893 MHz and Q = 0.7814 at tt, which is -8.53 % in f0 and +2.38 % in Q against the lowpass fit of the bench. Its figures exist at tt only, so it has no rows at the other corners.
 
-The remaining error at tt is set by the bench's VCM reference, which is driven through 100 Ohm while the model holds VCM at ac ground. With the reference driven through 1 mOhm the bench gives 1.2060 MHz and Q = 0.7521 for the lowpass fit, and the errors become -0.01 % and -0.01 % (bandpass -0.11 % in f0 and +0.38 % in Q). The test holds this case within 0.5 %.
+The remaining error at tt is set by the bench's VCM reference, which is driven through 100 Ohm while the model holds VCM at ac ground. With the reference driven through 1 mOhm the bench gives 1.2068 MHz and Q = 0.7497 for the lowpass fit, and the errors become -0.01 % and -0.01 % (bandpass -0.11 % in f0 and +0.36 % in Q). The test holds this case within 0.5 %.
 
 ## Input buffer
 
@@ -63,13 +65,13 @@ One ac run at tt on a copy of the netlist without CCII0 and the isolation string
 
 | source | f0 with buffer | f0 without | f0 shift | Q with buffer | Q without | Q shift | error in the ratios |
 |---|---|---|---|---|---|---|---|
-| ac bench | 1.1901 MHz | 1.1274 MHz | -5.26 % | 0.7657 | 0.7469 | -2.45 % | |
-| measured matrices | 1.2059 MHz | 1.1414 MHz | -5.35 % | 0.7521 | 0.7381 | -1.86 % | -0.09 % and +0.61 % |
-| one-pole model | 1.0893 MHz | 0.9881 MHz | -9.29 % | 0.7814 | 0.8064 | +3.21 % | -4.25 % and +5.81 % |
+| ac bench | 1.1909 MHz | 1.1281 MHz | -5.27 % | 0.7632 | 0.7448 | -2.41 % | |
+| measured matrices | 1.2068 MHz | 1.1421 MHz | -5.36 % | 0.7496 | 0.7360 | -1.82 % | -0.09 % and +0.61 % |
+| one-pole model | 1.0893 MHz | 0.9881 MHz | -9.29 % | 0.7814 | 0.8064 | +3.21 % | -4.24 % and +5.76 % |
 
 ## Not met
 
-- The bandpass Q at tt is 2.84 % off the bench, past the 2 % own check. It is a listed miss of the tests. The bench's bandpass Q at tt is 0.19 because the upper -3 dB point lies at 7.4 MHz, held up by the highpass peaking near 10 MHz, so this figure does not describe the filter's pole pair.
+- The bandpass Q at tt is 2.96 % off the bench, past the 2 % own check. It is a listed miss of the tests. The bench's bandpass Q at tt is 0.19 because the upper -3 dB point lies at 7.4 MHz, held up by the highpass peaking near 10 MHz, so this figure does not describe the filter's pole pair.
 - The one-pole model's shift for the buffer misses the 2 % check in both f0 and Q, and is a listed miss of the tests.
-- The one-pole model is 8.47 % off in f0 at tt. It is recorded, not checked.
-- The lowpass-fit Q at tt is within 2 % by 0.22 %, and the bandpass f0 at tt by 0.06 %.
+- The one-pole model is 8.53 % off in f0 at tt. It is recorded, not checked.
+- The lowpass-fit Q at tt is within 2 % by 0.22 %, and the bandpass f0 at tt by 0.07 %.
