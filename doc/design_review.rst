@@ -36,7 +36,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - high
      - C = 12 pF, copies and mirrors in strong inversion with source degeneration, and a noise model with one term per resistor and per conveyor device group.
      - The noise model against the noise bench, term by term within 20 %.
-     - Model and bench done in step 4b. The noise model has one term per resistor and per conveyor device group, white and flicker, with each group's Z current measured on the conveyor at its position and carried to LP through the model with measured terminal matrices. It agrees with ngspice's per-source contributions within 20 % per group at 1 kHz, 10 kHz, 100 kHz and 1 MHz and within 1 % in total at tt and ff_hot_high (noise tests). The schematic gives 123.8 uVrms at tt, 125.1 uVrms at ss_cold_low and 132.4 uVrms at ff_hot_high, 11.8 % under 150 uVrms there (Lowpass noise, section Results). The bias generator's own noise is not counted yet.
+     - Model and bench done in step 4b. The noise model has one term per resistor and per conveyor device group, white and flicker, with each group's Z current measured on the conveyor at its position and carried to LP through the model with measured terminal matrices. It agrees with ngspice's per-source contributions within 20 % per group at 1 kHz, 10 kHz, 100 kHz and 1 MHz and within 1 % in total at tt and ff_hot_high (noise tests). With the biquad's own bias generator the schematic gives 124.0 uVrms at tt, 124.9 uVrms at ss_cold_low and 132.6 uVrms at ff_hot_high, 11.6 % under 150 uVrms there (schematic sign-off, step 4b with bias generator). The generator adds about 2e-6 of the output power at tt (Lowpass noise, section Testbench).
    * - R5
      - The follower can ring with its real load at X and raise Q.
      - medium
@@ -48,19 +48,19 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - high
      - The budget is set at the worst corner (about 220 uA at tt, at most 360 uA anywhere), and the bias topology is chosen by its measured spread.
      - The sizer's predicted supply current against the op bench within 10 % at the three corners.
-     - Prediction done. The sizer adds the conveyors' quiescent currents at each corner, from their characterisation, and the five bias inputs. On the schematic of the design of eqs. (9) to (11) the op bench gives 231.8 uA, 223.2 uA and 240.9 uA at tt, ss_cold_low and ff_hot_high, within 0.002 % of the prediction (biquad tests), with the bias inputs fed from VDD by the bench. Bias topology open, step 4b.
+     - Prediction done. The sizer adds the conveyors' quiescent currents at each corner, from their characterisation, and the five bias inputs. On the schematic of the design of eqs. (9) to (11) the op bench gives 231.8 uA, 223.2 uA and 240.9 uA at tt, ss_cold_low and ff_hot_high, within 0.002 % of the prediction (biquad tests), with the bias inputs fed from VDD by the bench. Bias topology chosen in step 4b. With each core as the biquad's bias_gen, the op bench gives 247.1 uA, 234.2 uA and 255.8 uA for the threshold-referenced core (greatest over least 1.092) and 260.2 uA, 180.4 uA and 392.4 uA for a beta multiplier (2.176), so the threshold core is kept (Bias generator, section Choice of the core). The sizer now predicts 246.1 uA, 232.6 uA and 250.2 uA with the generator, within 2.2 % of the op bench (bias tests). Worst corner met; the 247.1 uA at tt is above the about 220 uA of the finding, a listed miss of the bias tests.
    * - R7
      - V1 and V2 swing below the input window of an NMOS pair at ss_cold_low, so the follower clips.
      - medium
      - A complementary input pair holds the window VCM +/- 0.75 V at 3.0 V and -40 °C.
      - Rows ccii_pos_b_low, ccii_pos_b_high, ccii_neg_b_low and ccii_neg_b_high (B at VCM - 0.75 V and VCM + 0.75 V) at the three corners after extraction, and the stopband tran cases at 1.9 MHz and 5 MHz.
-     - Window part met. B over the window is 0.99972 to 0.99999 for the step 1 cell (step 1 sign-off) and 0.99933 to 0.99993 for the redrawn cell (repair sign-off). A sign-off run of an earlier drawing of the redrawn cell gave 1.0005 at the window top at tt, from the resistance of the X wiring, and the X-side input gates now sense X through a wire of their own. In step 2 B rose above 1 again after extraction (up to 1.0008 for ccii_neg) for two reasons found by removing the wiring resistance of one net at a time from the extracted netlists. Vias and contacts added to widen X had joined the sense wire to the X trunk away from the port, and the load current of the output stage returned partly through the tap ring, which carries the bodies of every device, and through the supply wiring of the input, tail and bias devices. The drawer now refuses a sense wire that meets its net away from the port, and the output, copy and mirror sources reach each supply port on a strap of their own. B is 0.99957 to 0.99999 for both cells over the window (step 2 sign-off). Tran part open, step 4b. Tran part run in step 4b, not met. At full-scale input current the stopband cases give V1 distortion of -13 dB to -23 dB and V2 distortion of -4 dB to -26 dB over the corners, against the own rows' -40 dB. The highpass gain of this schematic peaks near 8.5 MHz (65 kOhm at tt) instead of settling at R4, so V1 leaves the window, and the filter falls into a rail-to-rail oscillation near 200 kHz that outlasts the input (schematic sign-off, step 4b). The cause is the conveyors' lag, the same open rows as under R16 and R18.
+     - Window part met. B over the window is 0.99972 to 0.99999 for the step 1 cell (step 1 sign-off) and 0.99933 to 0.99993 for the redrawn cell (repair sign-off). A sign-off run of an earlier drawing of the redrawn cell gave 1.0005 at the window top at tt, from the resistance of the X wiring, and the X-side input gates now sense X through a wire of their own. In step 2 B rose above 1 again after extraction (up to 1.0008 for ccii_neg) for two reasons found by removing the wiring resistance of one net at a time from the extracted netlists. Vias and contacts added to widen X had joined the sense wire to the X trunk away from the port, and the load current of the output stage returned partly through the tap ring, which carries the bodies of every device, and through the supply wiring of the input, tail and bias devices. The drawer now refuses a sense wire that meets its net away from the port, and the output, copy and mirror sources reach each supply port on a strap of their own. B is 0.99957 to 0.99999 for both cells over the window (step 2 sign-off). Tran part open, step 4b. Tran part run in step 4b, not met. At full-scale input current the stopband cases give V1 distortion of -14 dB to -26 dB and V2 distortion of -4 dB to -17 dB over the corners, against the own rows' -40 dB (schematic sign-off, step 4b with bias generator). The highpass gain of this schematic peaks near 8.5 MHz (65 kOhm at tt) instead of settling at R4, so V1 leaves the window, and the filter falls into a rail-to-rail oscillation near 200 kHz that outlasts the input (schematic sign-off, step 4b). The cause is the conveyors' lag, the same open rows as under R16 and R18.
    * - R8
      - A start-up run proves nothing if the core also starts without its start-up branch.
      - medium
      - The supply ramps from 0 V over at least 100 us, and the start-up branch current after settling is a figure.
      - Fault startup_removed must fail the start-up row.
-     - Open, step 4b.
+     - Built in step 4b. benches/startup.sp ramps VDD from 0 V over 100 us and reads the least output current and the start-up branch current over the last 50 us, with rows bias_startup_ib (9 uA to 11 uA) and bias_startup_branch (at most 1 uA) of the project's own configuration. The bias tests give 10.04 uA, 9.85 uA and 10.00 uA and 0.52 uA, 0.44 uA and 0.58 uA at tt, ss_cold_low and ff_hot_high. With the start-up branch removed the core stays off at ss_cold_low and ff_hot_high, so startup_removed fails bias_startup_ib (bias tests); the sign-off result is in the run schematic sign-off, step 4b with bias generator.
    * - R9
      - A boost capacitor charged from VDD puts the switch gate over 5.5 V, and the charge injection gives a pedestal over 2 mV.
      - medium
@@ -90,13 +90,13 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - medium
      - C is capped by area near 13 pF (12 pF planned). The MIM array lies over the conveyors, and each conveyor has an area budget. The noise budget is given per corner, and the Z noise is cut at its source.
      - Row ccii_pos_area (sign-off's ccii_pos.area_um2, at most 4,500 um2), the noise model at the three corners against the noise bench, and the sizer's predicted bounding box against sign-off's area figure.
-     - Open. The step 1 cell measures 17,603 um2 (step 1 sign-off), and the redrawn cell 4,847 um2 (repair sign-off) and 5,171 um2 with the 90 um PMOS devices that the gm/ID table gives (step 2 sign-off). ccii_neg measures 7,245 um2 against 5,500 um2 (step 2 sign-off); its transistor chains take about 3,800 um2 and its capacitor column about 2,000 um2. Both area rows stay in the pending list. Noise part in step 4b, bounding box in steps 4a and 6. The sizer predicts the bounding box from the drawn conveyors: 39,374 um2 against the 40,000 um2 limit, with the conveyors at 32,076 um2 of it (Biquad sizing, section Floorplan). Sign-off's area figure comes with the layout, step 6.
+     - Open. The step 1 cell measures 17,603 um2 (step 1 sign-off), and the redrawn cell 4,847 um2 (repair sign-off) and 5,171 um2 with the 90 um PMOS devices that the gm/ID table gives (step 2 sign-off). ccii_neg measures 7,245 um2 against 5,500 um2 (step 2 sign-off); its transistor chains take about 3,800 um2 and its capacitor column about 2,000 um2. Both area rows stay in the pending list. Noise part done in step 4b: at C = 12 pF the schematic meets noise_lp at every corner with 11.6 % margin at ff_hot_high (figures under R4). The sizer predicts the bounding box from the drawn conveyors: 39,343 um2 against the 40,000 um2 limit, with the conveyors at 32,076 um2 of it (Biquad sizing, section Floorplan). Sign-off's area figure comes with the layout, step 6.
    * - R14
      - The output conductance of an uncascoded Z copy adds HD2 at the lowpass node up to the thd_lp limit.
      - medium
      - Z copies and mirror outputs are cascoded. Rz of at least 5 MOhm at ff_hot_high is a sizing rule, and THD is budgeted per corner.
      - The sizer refuses an Rz under 5 MOhm (conveyor tests), the Rz row of the ccii bench at the three corners, and thd_lp at ff_hot_high.
-     - Rz part met. Rows ccii_pos_rz and ccii_neg_rz (small-signal Z output resistance at both ends of the Z window, at least 5 MOhm) hold at every corner after extraction, least 71 MOhm and 69 MOhm at ff_hot_high (step 2 sign-off). The mirror outputs of ccii_neg are cascoded like the copies. thd_lp open, step 4b. thd_lp run in step 4b on the schematic: -46.8 dB at tt, -50.6 dB at ss_cold_low and -44.8 dB at ff_hot_high against -50 dB. HD2, the term that this finding budgets, is -62 dB at every corner. HD3 leads (-48.5 dB at tt), from odd-order errors of the followers at X0 and X4 at +/-30 uA, likely the crossover of the class-AB output stages (tran tests). thd_lp is open in the pending list.
+     - Rz part met. Rows ccii_pos_rz and ccii_neg_rz (small-signal Z output resistance at both ends of the Z window, at least 5 MOhm) hold at every corner after extraction, least 71 MOhm and 69 MOhm at ff_hot_high (step 2 sign-off). The mirror outputs of ccii_neg are cascoded like the copies. thd_lp open, step 4b. thd_lp run in step 4b on the schematic with the bias generator: -46.8 dB at tt, -50.4 dB at ss_cold_low and -44.9 dB at ff_hot_high against -50 dB (schematic sign-off, step 4b with bias generator). HD2, the term that this finding budgets, is -62 dB to -64 dB over the corners. HD3 leads (-48.6 dB at tt), from odd-order errors of the followers at X0 and X4 at +/-30 uA, likely the crossover of the class-AB output stages (tran tests). thd_lp is open in the pending list.
    * - R15
      - The Z noise of the step 1 cell, flicker and mirror pairs included, puts the lowpass noise over 150 uVrms at ff_hot_high.
      - high
@@ -120,7 +120,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - high
      - The sizer runs the ac bench at tt on the sized netlist and adjusts the R1 and R3 unit value and the R2 and R4 unit count until f0 is within 1 % and Q within 2 %.
      - The model's prediction within 2 % of ngspice at tt, beside the 10 % prediction proof, and f0_tt after extraction.
-     - Done at schematic level, with a miss in the bandpass figures. The sympy model of step 3 carries one pole per follower, taken from the lag at 1 MHz of each position. The direction of the shift depends on the conveyor: a 30 MHz pole raises f0 and lowers Q at CCII1, raises f0 only at CCII2 and raises Q only at CCII3 and CCII4 (symbolic model tests). With the lags of the schematic at tt (11.6 to 18.3 degrees) alone the model gives 1.281 MHz and Q = 2.28, and with every figure 1.0893 MHz and Q = 0.7814 (sizing, step 3). At tt the one-pole model is 8.5 % low in f0 against the ac bench. The sizer therefore takes each conveyor's measured terminal matrix into the same network, which is within 1.4 % in f0 and 1.9 % in Q of the lowpass fit at every corner and within 2 % at tt (prediction tests). The closed loop corrects the design on that model and then on the ac bench at tt, and lands the lowpass fit at 1.0013 MHz and Q = 0.7154 in two ac runs (biquad netlist header). The bandpass carries a second hump near 6 MHz, set by the conveyors' inductive X impedance and current peaking (their open lag rows), so the bandpass peak sits at 0.889 MHz and has no single -3 dB width at tt. f0_tt and the Q rows on the schematic are open in the pending list (schematic sign-off, step 4a).
+     - Done at schematic level, with a miss in the bandpass figures. The sympy model of step 3 carries one pole per follower, taken from the lag at 1 MHz of each position. The direction of the shift depends on the conveyor: a 30 MHz pole raises f0 and lowers Q at CCII1, raises f0 only at CCII2 and raises Q only at CCII3 and CCII4 (symbolic model tests). With the lags of the schematic at tt (11.6 to 18.3 degrees) alone the model gives 1.281 MHz and Q = 2.28, and with every figure 1.0893 MHz and Q = 0.7814 (sizing, step 3). At tt the one-pole model is 8.5 % low in f0 against the ac bench. The sizer therefore takes each conveyor's measured terminal matrix into the same network, which is within 1.4 % in f0 and 1.9 % in Q of the lowpass fit at every corner and within 2 % at tt (prediction tests). The closed loop corrects the design on that model and then on the ac bench at tt, and lands the lowpass fit at 1.0000 MHz and Q = 0.7136 in two ac runs (biquad netlist header), with each conveyor's matrix measured at the bias generator's output current. The bandpass carries a second hump near 6 MHz, set by the conveyors' inductive X impedance and current peaking (their open lag rows), so the bandpass peak sits at 0.884 MHz and has no single -3 dB width at tt. f0_tt and the Q rows on the schematic are open in the pending list (schematic sign-off, step 4b with bias generator).
    * - S1
      - An overloaded filter drives the switch input toward VDD, where the boosted gate exceeds 5.5 V, outside the input range of the planned stress row.
      - high
@@ -207,6 +207,14 @@ Runs
      - ``signoff run`` on the biquad configuration with the noise, tran and stopband benches
      - the closed-loop biquad netlist with the committed conveyor netlists
      - tt, ss_cold_low, ff_hot_high
+   * - bias tests
+     - ``pytest tests/test_bias.py``, the op and start-up benches of both cores and the biquad's op bench with each core as its bias generator
+     - cells/bias_gen.spice and the beta multiplier attempt, schematic
+     - tt, ss_cold_low, ff_hot_high
+   * - schematic sign-off, step 4b with bias generator
+     - ``signoff run`` on the biquad configuration with the start-up bench, its rows and the fault startup_removed
+     - the closed-loop biquad netlist with its own bias generator and the committed conveyor netlists
+     - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
    * - ccii_neg extracted compensation
      - the step bench of ccii_neg on the extracted netlists of an earlier drawing and of the signed-off drawing, with the Miller capacitors and triode lengths changed in the netlist
      - R+C extraction, the loads of the ccii_neg positions

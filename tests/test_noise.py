@@ -138,7 +138,7 @@ def test_r2_by_hand_at_one_kilohertz(modelled, bench):
     # so the integrator balances it with V3 / R2 and the density is sqrt(4 k T R2)
     resistance = prediction.passive_values(DESIGN, "tt")["R2"]
     hand = math.sqrt(4 * noise.BOLTZMANN * (27 + noise.KELVIN) * resistance)
-    assert resistance == pytest.approx(33 * 640.63, rel=0.001)
+    assert resistance == pytest.approx(29 * 729.29, rel=0.001)
     _, frequency, _, terms = bench("tt")
     index = noise.spot_indices(frequency)["1k"]
     assert math.sqrt(terms["R2"]["white"][index]) == pytest.approx(hand, rel=0.01)

@@ -94,17 +94,17 @@ The model's pole sits on each follower only. The bandwidth of the current copy t
 1. The model with each conveyor's measured terminal matrix (Prediction from measured conveyor matrices) gives the shift of f0 and Q from the ideal response of the same design, and the design is moved against that shift until the model agrees within a quarter of the tolerances. The shift is taken from the ideal response of the design and never from the specification, so an error in a design equation is not corrected here.
 2. The ac testbench runs at tt on the transistor netlist. A first result more than 10 % from the design point in f0 or Q is refused with the model's prediction in the message. Otherwise the design is corrected and the bench is run again, at most six times, until f0 is within 1 % and Q within 2 %.
 
-The loop lands f0 and Q of the second-order fit to the lowpass response up to 1 MHz. The bandpass cannot steer it, because it carries a second hump near 6 MHz that moves its peak and leaves no single -3 dB width (see below). For the specification the loop ends in two ac runs, with R1 = R3 = 25 and R2 = R4 = 33 units of 1.41 um by 1.575 um (640.63 Ohm) and C1 = C2 = 12 units. The lowpass fit is then 1.0013 MHz and Q = 0.7154 at tt (header of `cells/biquad_class1a.spice`).
+The loop lands f0 and Q of the second-order fit to the lowpass response up to 1 MHz. The bandpass cannot steer it, because it carries a second hump near 6 MHz that moves its peak and leaves no single -3 dB width (see below). The model takes each conveyor's matrix at the current that the biquad's bias generator delivers at the corner (Prediction from measured conveyor matrices). For the specification the loop ends in two ac runs, with R1 = R3 = 22 and R2 = R4 = 29 units of 1.41 um by 1.96 um (729.29 Ohm) and C1 = C2 = 12 units. The lowpass fit is then 1.0000 MHz and Q = 0.7136 at tt (header of `cells/biquad_class1a.spice`, written by make).
 
 | corner | bandpass f0 | bandpass Q | lowpass-fit f0 | lowpass-fit Q |
 |---|---|---|---|---|
-| tt | 0.889 MHz | no single -3 dB width | 1.001 MHz | 0.715 |
-| ss_cold_low | 0.658 MHz | 0.471 | 0.823 MHz | 0.622 |
-| ff_hot_high | 1.340 MHz | 0.574 | 1.157 MHz | 0.988 |
+| tt | 0.884 MHz | no single -3 dB width | 1.000 MHz | 0.714 |
+| ss_cold_low | 0.659 MHz | 0.473 | 0.821 MHz | 0.627 |
+| ff_hot_high | 1.333 MHz | 0.564 | 1.154 MHz | 0.987 |
 
-These figures come from `signoff sim` of the ac testbench on the schematic (the same runs as the schematic rows of sign-off). The f0_tt row reads the bandpass peak (0.889 MHz, limit 0.95 MHz to 1.05 MHz) and the Q rows the bandpass width, so all three rows miss on the schematic. The hump comes from the conveyors: their X impedance is inductive (about 212 uH for ccii_pos and 259 uH for ccii_neg at 1 MHz) and their conveyed current peaks near 10 MHz, which lifts the highpass output to about 2.8 times R4 there. These are the open lag and overshoot rows of the conveyors. No choice of the passives removes the hump.
+These figures come from the ac testbench of `signoff run` on the schematic with the biquad's own bias generator (schematic sign-off, step 4b with bias generator). The f0_tt row reads the bandpass peak (0.884 MHz, limit 0.95 MHz to 1.05 MHz) and the Q rows the bandpass width, so all three rows miss on the schematic. The hump comes from the conveyors: their X impedance is inductive (about 212 uH for ccii_pos and 259 uH for ccii_neg at 1 MHz) and their conveyed current peaks near 10 MHz, which lifts the highpass output to about 2.8 times R4 there. These are the open lag and overshoot rows of the conveyors. No choice of the passives removes the hump.
 
-The supply current is predicted from the conveyors' quiescent currents at each corner (`cells/*.figures.toml`) and the five bias inputs of 10 uA, which the testbenches feed from VDD until the bias generator exists: 231.8 uA, 223.2 uA and 240.9 uA at tt, ss_cold_low and ff_hot_high. The op testbench agrees within 0.002 % (biquad tests).
+The biquad draws its bias from its own generator `bias_gen` (Bias generator). The supply current is predicted from the conveyors' quiescent currents at each corner (`cells/*.figures.toml`), scaled by the generator's predicted output, plus the five outputs and the generator's own current: 246.1 uA, 232.6 uA and 250.2 uA at tt, ss_cold_low and ff_hot_high. The op testbench gives 247.1 uA, 234.2 uA and 255.8 uA, so the prediction is within 2.2 % (`pytest -s tests/test_bias.py` on the step 4b tree).
 
 ## Floorplan
 
@@ -113,9 +113,9 @@ The sizer predicts the bounding box of the biquad for its layout step. The MIM a
 | part | area |
 |---|---|
 | two ccii_pos and three ccii_neg | 32,076 um2 |
-| resistor units (25, 33 and 9 units, two dummies) | 1,298 um2 |
-| floor with bias generator and channels | 39,374 um2 |
+| resistor units (22, 29 and 9 units, two dummies) | 1,266 um2 |
+| floor with bias generator and channels | 39,343 um2 |
 | MIM array, 7 by 7 units | 26,670 um2 |
-| predicted bounding box | 39,374 um2 (limit 40,000 um2) |
+| predicted bounding box | 39,343 um2 (limit 40,000 um2) |
 
 The figures are printed by `python3 -m samplechain.biquad specs/biquad_class1a.toml OUT --gds build/gds` (make). The conveyors, drawn at 5,171 um2 and 7,245 um2 against budgets of 4,500 um2 and 5,500 um2, leave the box only 1.6 % under the limit.
