@@ -114,7 +114,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - high
      - The output current is raised only with the 1 pF out of the loop. The sizer evaluates the noise model, the conveyor current rows and the supply budget at the output current it picks, and refuses a failing design, naming the row.
      - ccii_pos_iq (at most 40 uA at tt) and ccii_neg_iq (at most 45 uA at tt) with the lag, overshoot and Z noise rows. One refused case per budget in the sizer's tests.
-     - Current row met for ccii_pos together with the overshoot and Z noise rows, but not with the lag row (R16). The step 1 cell draws 34.4 uA at tt (step 1 sign-off), and the redrawn cell 30.8 uA at tt (repair sign-off). ccii_pos draws 31.1 uA and ccii_neg 41.6 uA at tt (step 2 sign-off). The conveyor sizer refuses a cell that misses a row not listed as open (conveyor tests). Budget refusals of the filter open, step 4b. Filter part done in step 4b. The biquad sizer refuses a design whose predicted supply current exceeds the filter's 360 uA at any corner (row idd) or whose noise model exceeds 150 uVrms at any corner (row noise_lp), each with a case just inside and just past the limit in the biquad tests. The conveyor rows are refused by the conveyor sizer as before.
+     - Current row met for ccii_pos together with the overshoot and Z noise rows, but not with the lag row (R16). The step 1 cell draws 34.4 uA at tt (step 1 sign-off), and the redrawn cell 30.8 uA at tt (repair sign-off). ccii_pos draws 31.1 uA and ccii_neg 41.6 uA at tt (step 2 sign-off). The conveyor sizer refuses a cell that misses a row not listed as open (conveyor tests). Budget refusals of the filter open, step 4b. Filter part done in step 4b. The biquad sizer refuses a design whose predicted supply current exceeds the filter's 360 uA at any corner (row idd) or whose noise model exceeds 150 uVrms at any corner (row noise_lp), each with a case just inside and just past the limit in the biquad tests. The conveyor rows are refused by the conveyor sizer as before. The biquad sizer also refuses a conveyor cell whose K at 10 kHz leaves the rows ccii_pos_k and ccii_neg_k or has the wrong sign, with a case just inside and just past each limit (biquad tests). The fault k2_mirror_halved, whose halved Z copies give K = 0.536, is caught by this refusal (schematic sign-off, step 4b with bias generator).
    * - R18
      - A one-pole conveyor model predicts less than half the f0 shift of the step 1 cells, so a sizer that centres it lands outside f0_tt.
      - high

@@ -108,6 +108,39 @@ def check_noise(spec, netlist_path, workdir):
     return found
 
 
+# rows ccii_pos_k and ccii_neg_k, the magnitude of K at low frequency
+K_ROW = (0.99, 1.01)
+SIGN_OF_CELL = {"ccii_pos": 1, "ccii_neg": -1}
+
+
+def judge_k(cell, k, frequency):
+    """Refuse a conveyor whose K at the given frequency breaks its row or has the wrong sign."""
+    if not (math.isfinite(k.real) and math.isfinite(k.imag)):
+        raise BiquadError(f"row {cell}_k: the measured K of {cell} at {frequency:g} Hz is not a number")
+    if cell not in SIGN_OF_CELL:
+        raise BiquadError(f"row {cell}_k: {cell!r} is not one of {tuple(SIGN_OF_CELL)}")
+    if math.copysign(1, k.real) != SIGN_OF_CELL[cell]:
+        raise BiquadError(f"row {cell}_k: the measured K of {cell} at {frequency:g} Hz is {k.real:+.4f}, "
+                          f"of the wrong sign")
+    if not K_ROW[0] <= abs(k) <= K_ROW[1]:
+        raise BiquadError(f"row {cell}_k: the measured K of {cell} at {frequency:g} Hz is {abs(k):.4f} in "
+                          f"magnitude, outside {K_ROW[0]:g} to {K_ROW[1]:g}")
+    return abs(k)
+
+
+def check_conveyors(spec, workdir, root=ROOT):
+    """K of every conveyor cell at the lowest swept frequency at tt, with the bias generator's current."""
+    from samplechain import prediction
+
+    current = prediction.generator_current(SIZING_CORNER, workdir, root)
+    found = {}
+    for cell in sorted(set(cells(spec).values())):
+        frequency, matrix = prediction.conveyor_matrix(cell, SIZING_CORNER, workdir, root, current)
+        k = prediction.conveyor_figures(frequency, matrix, at=frequency[0])["k"]
+        found[cell] = judge_k(cell, complex(k), frequency[0])
+    return found
+
+
 # floorplan parts without a drawing yet, from the architecture's budgets
 BIAS_AREA = 1500.0
 CHANNEL_AREA = 4500.0
@@ -217,6 +250,7 @@ def close_loop(spec, workdir, log=print):
         predicted = prediction.predict_measured(spec, design, SIZING_CORNER, workdir / "model")
         return predicted["fit_f0_hz"], predicted["fit_q"]
 
+    check_conveyors(spec, workdir / "model")
     model = model_of(design)
     log(f"model for the design of eqs. (9) to (11): f0 {model[0] / 1e6:.4f} MHz, Q {model[1]:.4f}")
 

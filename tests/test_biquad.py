@@ -108,6 +108,7 @@ def fake_bench(monkeypatch, f0_factor, q_factor, model=(1.0, 1.0)):
 
     monkeypatch.setattr(prediction, "predict_measured", predicted)
     monkeypatch.setattr(biquad, "ac_response", ac_response)
+    monkeypatch.setattr(biquad, "check_conveyors", lambda spec, workdir: {})
     return calls
 
 
@@ -145,6 +146,60 @@ def test_wrong_design_equation_is_refused_not_corrected(monkeypatch, tmp_path):
     monkeypatch.setattr(equations, "ideal", lambda f0, q, c: (1 / (2 * math.pi * f0 * c), q / (2 * math.pi * f0 * c)))
     with pytest.raises(biquad.BiquadError, match=r"Q is refused"):
         biquad.close_loop(SPEC, tmp_path, lambda line: None)
+
+
+# conveyor K rows
+
+def test_k_row_is_the_configuration_rows():
+    import tomllib
+
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "biquad_class1a.toml").read_text())["spec"]}
+    for cell in biquad.SIGN_OF_CELL:
+        assert (rows[f"{cell}_k"]["min"], rows[f"{cell}_k"]["max"]) == biquad.K_ROW
+
+
+@pytest.mark.parametrize("cell", ["ccii_pos", "ccii_neg"])
+@pytest.mark.parametrize("magnitude, refused", [(0.9899, True), (0.9901, False), (1.0099, False), (1.0101, True)])
+def test_k_just_inside_and_past_its_row(cell, magnitude, refused):
+    k = complex(biquad.SIGN_OF_CELL[cell] * magnitude, 0.001)
+    if refused:
+        with pytest.raises(biquad.BiquadError, match=rf"row {cell}_k: .* outside 0.99 to 1.01"):
+            biquad.judge_k(cell, k, 1e4)
+    else:
+        assert biquad.judge_k(cell, k, 1e4) == pytest.approx(abs(k))
+
+
+@pytest.mark.parametrize("cell, k, message", [
+    ("ccii_pos", complex(-1.0, 0), "wrong sign"),
+    ("ccii_neg", complex(1.0, 0), "wrong sign"),
+    ("ccii_pos", complex(math.nan, 0), "not a number"),
+    ("ccii_neg", complex(-1.0, math.inf), "not a number"),
+    ("ccii_nokit", complex(1.0, 0), "not one of"),
+])
+def test_k_refusals(cell, k, message):
+    with pytest.raises(biquad.BiquadError, match=message):
+        biquad.judge_k(cell, k, 1e4)
+
+
+def test_committed_conveyors_meet_their_k_rows(tmp_path):
+    found = biquad.check_conveyors(SPEC, tmp_path)
+    assert set(found) == {"ccii_pos", "ccii_neg"}
+    assert all(abs(k - 1) < 1e-3 for k in found.values())
+
+
+def test_halved_z_copies_are_refused_before_any_ac_run(tmp_path):
+    # the fault k2_mirror_halved, applied to a copy of the cells
+    import shutil
+    import subprocess
+
+    root = tmp_path / "root"
+    for folder in ("cells", "benches"):
+        shutil.copytree(ROOT / folder, root / folder)
+    fault = ROOT / "tests" / "faults" / "k2_mirror_halved.patch"
+    assert fault.read_text().startswith("deliberate test bug")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(fault)], cwd=root, check=True)
+    with pytest.raises(biquad.BiquadError, match=r"row ccii_pos_k: .* is 0\.5\d+ in magnitude"):
+        biquad.check_conveyors(SPEC, tmp_path / "run", root)
 
 
 def test_floorplan_by_hand():

@@ -91,8 +91,11 @@ The model's pole sits on each follower only. The bandwidth of the current copy t
 
 `python3 -m samplechain.biquad SPEC OUT` (run by make and by `samplechain write`) starts from the design of eqs. (9) to (11) and corrects it in two stages. The ratio R1/R2 and the unit value are changed, with R1 = R3 and R2 = R4 in whole units.
 
+1. Each conveyor cell's terminal matrix is measured at tt with the bias generator's output current, and its K at 10 kHz must have the cell's sign and a magnitude from 0.99 to 1.01 (the rows ccii_pos_k and ccii_neg_k). A cell outside its row is refused with the row named, before any ac run.
 1. The model with each conveyor's measured terminal matrix (Prediction from measured conveyor matrices) gives the shift of f0 and Q from the ideal response of the same design, and the design is moved against that shift until the model agrees within a quarter of the tolerances. The shift is taken from the ideal response of the design and never from the specification, so an error in a design equation is not corrected here.
 2. The ac testbench runs at tt on the transistor netlist. A first result more than 10 % from the design point in f0 or Q is refused with the model's prediction in the message. Otherwise the design is corrected and the bench is run again, at most six times, until f0 is within 1 % and Q within 2 %.
+
+Two faults of the sign-off configuration run this command on a patched copy and must see a refusal. In eq11_q_for_inverse_q, eq. (11) takes Q in place of 1/Q, which doubles the Q of the sized design. The model is corrected against the ideal response of that same design, so it finds nothing wrong, and the first ac run is refused by the 10 % bound. In k2_mirror_halved, the Z copies of ccii_pos (the cell of CCII2) are halved, so K2 falls to 0.536 at 10 kHz and the K check refuses the cell (biquad tests). Without the check, the model would take in the halved mirror and move the resistors to make up for it. The rows f0_tt and q_corners already fail on the schematic, so this fault cannot turn either of them from passing to failing.
 
 The loop lands f0 and Q of the second-order fit to the lowpass response up to 1 MHz. The bandpass cannot steer it, because it carries a second hump near 6 MHz that moves its peak and leaves no single -3 dB width (see below). The model takes each conveyor's matrix at the current that the biquad's bias generator delivers at the corner (Prediction from measured conveyor matrices). For the specification the loop ends in two ac runs, with R1 = R3 = 22 and R2 = R4 = 29 units of 1.41 um by 1.96 um (729.29 Ohm) and C1 = C2 = 12 units. The lowpass fit is then 1.0000 MHz and Q = 0.7136 at tt (header of `cells/biquad_class1a.spice`, written by make).
 
