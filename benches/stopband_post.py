@@ -1,10 +1,10 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from samplechain.spectrum import SpectrumError, extremes, nonharmonic_db, read_waveform, thd_db  # noqa: E402
+from samplechain.spectrum import (SpectrumError, extremes, nonharmonic_db, post_main, read_waveform,  # noqa: E402
+                                  thd_db)
 
 # the windows of stopband.sp: 5 us to settle, then a whole number of periods to the end of each run
 CASES = (("1m9", "stopband_1m9.dat", 1.9e6, 19), ("5m", "stopband_5m.dat", 5e6, 25))
@@ -31,20 +31,5 @@ def measure(folder):
     return figures
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("stopband_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(folder)
-    except SpectrumError as error:
-        print(f"stopband_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.8g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post_main("stopband_post", measure))

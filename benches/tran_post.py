@@ -1,11 +1,10 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from samplechain.spectrum import (SpectrumError, distortion_db, extremes, harmonics, level_db,  # noqa: E402
-                                  nonharmonic_db, read_waveform)
+                                  nonharmonic_db, post_main, read_waveform)
 
 # the window of tran.sp: one period to settle, then two periods
 FREQUENCY = 100e3
@@ -29,20 +28,5 @@ def measure(folder):
             "lp_nonharmonic_db": nonharmonic_db(time, lowpass, FREQUENCY, PERIODS, COUNT)}
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("tran_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(folder)
-    except SpectrumError as error:
-        print(f"tran_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.8g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post_main("tran_post", measure))

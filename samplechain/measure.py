@@ -10,43 +10,50 @@ class MeasureError(ValueError):
     pass
 
 
-def read_wrdata(path, names):
-    """Frequency and one complex array per name from ngspice's wrdata of complex ac vectors.
+def read_columns(path, names, width, axis="frequency", error=MeasureError):
+    """The rows of ngspice's wrdata, `width` columns per vector with the swept axis first, as one array.
 
-    Every vector takes three columns (frequency, real, imaginary), so a line holds
-    3 * len(names) numbers and no header.
+    A line holds width * len(names) numbers and no header. The axis columns of a line must agree and rise
+    from line to line, and a failure is raised as `error`.
     """
     path = Path(path)
     names = list(names)
     if not names:
-        raise MeasureError(f"{path}: no vector names given")
+        raise error(f"{path}: no vector names given")
     if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    columns = 3 * len(names)
+        raise error(f"{path}: no such file")
+    columns = width * len(names)
 
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
         if len(fields) != columns:
-            raise MeasureError(f"{path}:{number}: {len(fields)} columns where {', '.join(names)} "
-                               f"take {columns}")
+            raise error(f"{path}:{number}: {len(fields)} columns where {', '.join(names)} take {columns}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            raise error(f"{path}:{number}: not a number in {line.strip()!r}") from None
         if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: value not finite in {line.strip()!r}")
-        scales = values[0::3]
+            raise error(f"{path}:{number}: value not finite in {line.strip()!r}")
+        scales = values[0::width]
         if any(scale != scales[0] for scale in scales):
-            raise MeasureError(f"{path}:{number}: frequency columns differ {scales}")
+            raise error(f"{path}:{number}: {axis} columns differ {scales}")
         if rows and scales[0] <= rows[-1][0]:
-            raise MeasureError(f"{path}:{number}: frequency {scales[0]:g} does not rise "
-                               f"from {rows[-1][0]:g}")
+            raise error(f"{path}:{number}: {axis} {scales[0]:g} does not rise from {rows[-1][0]:g}")
         rows.append(values)
 
     if len(rows) < MINIMUM_POINTS:
-        raise MeasureError(f"{path}: {len(rows)} points, fewer than {MINIMUM_POINTS}")
-    table = np.array(rows)
+        raise error(f"{path}: {len(rows)} points, fewer than {MINIMUM_POINTS}")
+    return np.array(rows)
+
+
+def read_wrdata(path, names):
+    """Frequency and one complex array per name from ngspice's wrdata of complex ac vectors.
+
+    Every vector takes three columns (frequency, real, imaginary).
+    """
+    path, names = Path(path), list(names)
+    table = read_columns(path, names, 3)
     frequency = table[:, 0]
     if frequency[0] <= 0:
         raise MeasureError(f"{path}:1: frequency {frequency[0]:g} is not positive")

@@ -371,19 +371,7 @@ def transimpedances(values, matrices, frequency):
     The network is the one of symbolic.measured_response, solved once per frequency for the adjoint,
     so that one solution gives the transfer from every node at once.
     """
-    values, stamps, frequency = symbolic._measured_inputs(values, matrices, frequency, True)
-    placeholders = {f"{name}{index}": 1.0 for index in range(5) for name in ("B", "K")}
-    network = {**values, **placeholders, "Ii": 1.0, "Gs": 1 / values["Rs"]}
-    net = symbolic._circuit("I", True, network, symbolic._Terminals())
-    conductance, capacitance, _ = net.matrices(0.0, float)
-    omega = 2 * math.pi * frequency
-    pencil = np.array(conductance)[None] + 1j * omega[:, None, None] * np.array(capacitance)[None]
-    for name, matrix in stamps.items():
-        rows = [None if node is None else net.unknowns[node] for node in net.terminals[name]]
-        for i, row in enumerate(rows):
-            for j, column in enumerate(rows):
-                if row is not None and column is not None:
-                    pencil[:, row, column] += matrix[:, i, j]
+    net, pencil, _, frequency = symbolic.measured_network(values, matrices, frequency)
 
     unit = np.zeros((frequency.size, len(net.unknowns), 1), dtype=complex)
     unit[:, net.unknowns[OUTPUT], 0] = 1

@@ -1,8 +1,11 @@
 import math
+import os
 import re
-from pathlib import Path
+import sys
 
 import numpy as np
+
+from samplechain import measure
 
 MINIMUM_POINTS = 10
 # largest time step allowed in the window, as samples per period of the highest harmonic
@@ -21,39 +24,10 @@ class SpectrumError(ValueError):
 def read_waveform(path, names):
     """Time and one real array per name from ngspice's wrdata of real tran vectors.
 
-    Every vector takes two columns (time, value), so a line holds 2 * len(names)
-    numbers and no header, and the time columns of a line must agree.
+    Every vector takes two columns (time, value), and the time columns of a line must agree.
     """
-    path = Path(path)
     names = list(names)
-    if not names:
-        raise SpectrumError(f"{path}: no vector names given")
-    if not path.is_file():
-        raise SpectrumError(f"{path}: no such file")
-    columns = 2 * len(names)
-
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if len(fields) != columns:
-            raise SpectrumError(f"{path}:{number}: {len(fields)} columns where {', '.join(names)} "
-                                f"take {columns}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise SpectrumError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SpectrumError(f"{path}:{number}: value not finite in {line.strip()!r}")
-        times = values[0::2]
-        if any(time != times[0] for time in times):
-            raise SpectrumError(f"{path}:{number}: time columns differ {times}")
-        if rows and times[0] <= rows[-1][0]:
-            raise SpectrumError(f"{path}:{number}: time {times[0]:g} does not rise from {rows[-1][0]:g}")
-        rows.append(values)
-
-    if len(rows) < MINIMUM_POINTS:
-        raise SpectrumError(f"{path}: {len(rows)} points, fewer than {MINIMUM_POINTS}")
-    table = np.array(rows)
+    table = measure.read_columns(path, names, 2, "time", SpectrumError)
     return table[:, 0], {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
@@ -204,3 +178,20 @@ def read_fourier(text, vector):
     if len(magnitudes) != count:
         raise SpectrumError(f"fourier table of {vector}: {len(magnitudes)} rows for {count} harmonics")
     return float(header.group(2)), np.array(magnitudes)
+
+
+def post_main(script, measure):
+    """Main of a tran post script: the figures of measure(SIGNOFF_DIR), one 'name = value' line each, and
+    exit status 1 with the reason on stderr when the folder or a figure is missing."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{script}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = measure(folder)
+    except SpectrumError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.8g}")
+    return 0

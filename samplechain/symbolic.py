@@ -516,12 +516,9 @@ def _measured_inputs(values, matrices, frequency, buffer):
     return checked, stamps, frequency
 
 
-def measured_response(values, matrices, frequency, cls="I", buffer=True):
-    """HP, BP and LP over Ii at each frequency, each conveyor stamped by its measured y, x, z admittance matrix.
-
-    values holds R1 to R4, C1, C2, Cs, Rs and, with the buffer, Riso in ohms and farads; matrices maps
-    the conveyor index ("0" to "4") to its frequencies and its matrix of currents into y, x and z.
-    """
+def measured_network(values, matrices, frequency, cls="I", buffer=True):
+    """The nodal network with measured conveyors: the net, its matrix at each frequency, the source vector of
+    Ii and the checked frequencies."""
     values, stamps, frequency = _measured_inputs(values, matrices, frequency, buffer)
     placeholders = {f"{name}{index}": 1.0 for index in range(5) for name in ("B", "K")}
     network = {**values, **placeholders, "Ii": 1.0, "Gs": 1 / values["Rs"]}
@@ -537,6 +534,16 @@ def measured_response(values, matrices, frequency, cls="I", buffer=True):
             for j, column in enumerate(rows):
                 if row is not None and column is not None:
                     pencil[:, row, column] += matrix[:, i, j]
+    return net, pencil, source, frequency
+
+
+def measured_response(values, matrices, frequency, cls="I", buffer=True):
+    """HP, BP and LP over Ii at each frequency, each conveyor stamped by its measured y, x, z admittance matrix.
+
+    values holds R1 to R4, C1, C2, Cs, Rs and, with the buffer, Riso in ohms and farads; matrices maps
+    the conveyor index ("0" to "4") to its frequencies and its matrix of currents into y, x and z.
+    """
+    net, pencil, source, frequency = measured_network(values, matrices, frequency, cls, buffer)
     try:
         solution = numpy.linalg.solve(pencil, numpy.broadcast_to(numpy.array(source, dtype=complex)[:, None],
                                                                  (frequency.size, len(source), 1)))
