@@ -2,24 +2,28 @@ ccii_neg characterisation: step response, phase lag and x capacitance at the fil
 .param vcm=1.5 r2=18.76k r3=13.26k riso=10k csensor=1p rsensor=10meg cwire=0.3p vstep=0.05
 
 * x0 (input buffer ccii0) reaches the sensor through the isolation resistor,
-* x1 (summer ccii1) drives r3 and x3 (integrator ccii3) drives r2, each with its wiring
+* x1 (summer ccii1) drives r3 and x3 (integrator ccii3) drives r2, each with its wiring; every load
+* sits behind a zero-volt source that reads its current
 vdd vdd 0 {vdd}
 ib0 vdd ib0 10u
 ib1 vdd ib1 10u
 ib3 vdd ib3 10u
 vy y 0 dc {vcm} ac 1 pulse({vcm} {vcm+vstep} 1u 1n 1n 2u 4u)
 vr r 0 {vcm}
-ri0 x0 s0 {riso}
+vl0 x0 l0 0
+ri0 l0 s0 {riso}
 cs0 s0 0 {csensor}
 rs0 s0 r {rsensor}
 vz0 z0 0 {vcm}
 x0 y x0 z0 ib0 vdd 0 ccii_neg
-rl1 x1 r {r3}
-cl1 x1 0 {cwire}
+vl1 x1 l1 0
+rl1 l1 r {r3}
+cl1 l1 0 {cwire}
 vz1 z1 0 {vcm}
 x1 y x1 z1 ib1 vdd 0 ccii_neg
-rl3 x3 r {r2}
-cl3 x3 0 {cwire}
+vl3 x3 l3 0
+rl3 l3 r {r2}
+cl3 l3 0 {cwire}
 vz3 z3 0 {vcm}
 x3 y x3 z3 ib3 vdd 0 ccii_neg
 
@@ -64,10 +68,15 @@ print lag_x1
 print lag_x3
 print lag_deg
 
-* x1's admittance over the conveyed transfer leaves 1 / r3 + j w (cx + cwire), cwire being 0.3 pF
+* conveyed x capacitance: the z current that the load current does not account for, over k vx
 let kac = -i(vzk)
-let yx = i(vz1) / v(x1) / kac
-let cx_pf = imag(yx) / (2 * pi * 1meg) * 1e12 - 0.3
+let cx_x0 = imag((i(vz0) - kac * i(vl0)) / (kac * v(x0))) / (2 * pi * 1meg) * 1e12
+let cx_x1 = imag((i(vz1) - kac * i(vl1)) / (kac * v(x1))) / (2 * pi * 1meg) * 1e12
+let cx_x3 = imag((i(vz3) - kac * i(vl3)) / (kac * v(x3))) / (2 * pi * 1meg) * 1e12
+let cx_pf = max(cx_x0, max(cx_x1, cx_x3))
+print cx_x0
+print cx_x1
+print cx_x3
 print cx_pf
 
 .endc

@@ -1,18 +1,21 @@
 ccii_pos characterisation: step response, phase lag and x capacitance at the filter positions
 .param vcm=1.5 r1=13.26k r3=13.26k cwire=0.3p vstep=0.05
 
-* x2 (integrator ccii2) drives r1, x4 (follower ccii4) drives r3, each with its wiring
+* x2 (integrator ccii2) drives r1, x4 (follower ccii4) drives r3, each with its wiring behind a
+* zero-volt source that reads the load current
 vdd vdd 0 {vdd}
 ib2 vdd ib2 10u
 ib4 vdd ib4 10u
 vy y 0 dc {vcm} ac 1 pulse({vcm} {vcm+vstep} 1u 1n 1n 2u 4u)
 vr r 0 {vcm}
-rl2 x2 r {r1}
-cl2 x2 0 {cwire}
+vl2 x2 l2 0
+rl2 l2 r {r1}
+cl2 l2 0 {cwire}
 vz2 z2 0 {vcm}
 x2 y x2 z2 ib2 vdd 0 ccii_pos
-rl4 x4 r {r3}
-cl4 x4 0 {cwire}
+vl4 x4 l4 0
+rl4 l4 r {r3}
+cl4 l4 0 {cwire}
 vz4 z4 0 {vcm}
 x4 y x4 z4 ib4 vdd 0 ccii_pos
 
@@ -53,10 +56,13 @@ print lag_x2
 print lag_x4
 print lag_deg
 
-* x2's admittance over the conveyed transfer leaves 1 / r1 + j w (cx + cwire), cwire being 0.3 pF
+* conveyed x capacitance: the z current that the load current does not account for, over k vx
 let kac = -i(vzk)
-let yx = i(vz2) / v(x2) / kac
-let cx_pf = imag(yx) / (2 * pi * 1meg) * 1e12 - 0.3
+let cx_x2 = imag((i(vz2) - kac * i(vl2)) / (kac * v(x2))) / (2 * pi * 1meg) * 1e12
+let cx_x4 = imag((i(vz4) - kac * i(vl4)) / (kac * v(x4))) / (2 * pi * 1meg) * 1e12
+let cx_pf = max(cx_x2, cx_x4)
+print cx_x2
+print cx_x4
 print cx_pf
 
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture holds eighteen findings (R1 to R18), and the second review of the plan holds three cases (S1 to S3). Findings R1 to R14 come from the design review's sections Ordinary operation, Limits, errors and mode changes, and Budgets. Findings R15 to R18 come from its section Review of the step 1 conveyor and the floorplan change. Steps are those of the architecture, section Order of work. Step 4 is built in two parts: 4a (biquad schematic, ac and op benches, prediction) and 4b (bias generator, tran and noise benches, noise model, budget refusals). The repair of step 1 redraws ccii_pos toward its area budget and sizes it for its load inside the filter loop. Step 2 adds ccii_neg and measures both conveyors at the loads of their filter positions. The runs named in the table are listed in section Runs.
+The design review of the architecture holds twenty-one findings (R1 to R21), and the second review of the plan holds three cases (S1 to S3). Findings R1 to R14 come from the design review's sections Ordinary operation, Limits, errors and mode changes, and Budgets. Findings R15 to R18 come from its section Review of the step 1 conveyor and the floorplan change, and R19 to R21 from its section Review of the biquad schematic. Steps are those of the architecture, section Order of work. Step 4 is built in two parts: 4a (biquad schematic, ac and op benches, prediction) and 4b (bias generator, tran and noise benches, noise model, budget refusals). The repair of step 1 redraws ccii_pos toward its area budget and sizes it for its load inside the filter loop. Step 2 adds ccii_neg and measures both conveyors at the loads of their filter positions. The runs named in the table are listed in section Runs.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - high
      - Cx is measured and carried into the model and the sizer. Cc is kept small and C is raised to 12 pF.
      - Figure cx_pf of the step benches of both cells (X admittance at 1 MHz over the conveyed transfer, less the 0.3 pF of wiring), checked against a behavioural conveyor with a known Cx (conveyor tests). The prediction test with Cx included in step 4a.
-     - Measured part done. Cx is 2.4 to 2.9 pF for ccii_pos and 3.4 to 3.7 pF for ccii_neg after extraction (step 2 sign-off, conveyor datasheet), larger than planned because the Miller capacitors sit at X. The sympy model carries Cx at every X node, conveyed to Z (step 3). It shows that Cx does not add to C1 and C2 as the finding assumes: at X1 it acts as the sensor's capacitance does, at X2 it adds R4 Cx/(C1 R3) to the s^2 term (1.41 Cx at the design point) and lowers Q, and at X3 it lowers Q only (symbolic model tests). With the Cx of the schematic at tt alone the model gives 0.767 MHz and Q = 0.655 (sizing, step 3). In step 4a the sizer's model takes each conveyor's measured small-signal matrix of its Y, X and Z terminals, which carries the conveyed Miller current at every frequency, and predicts the lowpass-fit f0 and Q of the transistor-level biquad within 1.4 % and 1.9 % at the three corners (prediction tests).
+     - Superseded by R19, which replaces the fix. Measured part done. Cx is 2.4 to 2.9 pF for ccii_pos and 3.4 to 3.7 pF for ccii_neg after extraction (step 2 sign-off, conveyor datasheet), larger than planned because the Miller capacitors sit at X. The sympy model carries Cx at every X node, conveyed to Z (step 3). It shows that Cx does not add to C1 and C2 as the finding assumes: at X1 it acts as the sensor's capacitance does, at X2 it adds R4 Cx/(C1 R3) to the s^2 term (1.41 Cx at the design point) and lowers Q, and at X3 it lowers Q only (symbolic model tests). With the Cx of the schematic at tt alone the model gives 0.767 MHz and Q = 0.655 (sizing, step 3). In step 4a the sizer's model takes each conveyor's measured small-signal matrix of its Y, X and Z terminals, which carries the conveyed Miller current at every frequency, and predicts the lowpass-fit f0 and Q of the transistor-level biquad within 1.4 % and 1.9 % at the three corners (prediction tests).
    * - R4
      - The noise budget leaves out the drain noise of the Z copies and mirrors, which puts the lowpass noise over 150 uVrms.
      - high
@@ -121,6 +121,24 @@ The design review of the architecture holds eighteen findings (R1 to R18), and t
      - The sizer runs the ac bench at tt on the sized netlist and adjusts the R1 and R3 unit value and the R2 and R4 unit count until f0 is within 1 % and Q within 2 %.
      - The model's prediction within 2 % of ngspice at tt, beside the 10 % prediction proof, and f0_tt after extraction.
      - Done at schematic level, with a miss in the bandpass figures. The sympy model of step 3 carries one pole per follower, taken from the lag at 1 MHz of each position. The direction of the shift depends on the conveyor: a 30 MHz pole raises f0 and lowers Q at CCII1, raises f0 only at CCII2 and raises Q only at CCII3 and CCII4 (symbolic model tests). With the lags of the schematic at tt (11.6 to 18.3 degrees) alone the model gives 1.281 MHz and Q = 2.28, and with every figure 1.0893 MHz and Q = 0.7814 (sizing, step 3). At tt the one-pole model is 8.5 % low in f0 against the ac bench. The sizer therefore takes each conveyor's measured terminal matrix into the same network, which is within 1.4 % in f0 and 1.9 % in Q of the lowpass fit at every corner and within 2 % at tt (prediction tests). The closed loop corrects the design on that model and then on the ac bench at tt, and lands the lowpass fit at 1.0000 MHz and Q = 0.7136 in two ac runs (biquad netlist header), with each conveyor's matrix measured at the bias generator's output current. The bandpass carries a second hump near 6 MHz, set by the conveyors' inductive X impedance and current peaking (their open lag rows), so the bandpass peak sits at 0.884 MHz and has no single -3 dB width at tt. f0_tt and the Q rows on the schematic are open in the pending list (schematic sign-off, step 4b with bias generator).
+   * - R19
+     - The Miller capacitors on X draw their current through the output devices, so the Z copies convey 2.4 pF to 3.7 pF, and each integrator becomes 1/(s R C) + Cx/C.
+     - high
+     - No capacitor on X. The follower is compensated at internal nodes only, and the conveyed Cx of each cell is a row of at most 0.12 pF.
+     - Own rows ccii_pos_cx and ccii_neg_cx, Im((Iz - K Iload) / (K Vx)) / omega at 1 MHz at every position of the step benches, the worst position, at the three corners after extraction. The behavioural conveyor with a known Cx, 1 pF added on X of a copy of each committed cell, unequal positions in both orders, a case just past 0.12 pF and missing or garbled bench output (conveyor tests).
+     - Open. The rows are built and fail in the pending list: 2.45 to 2.87 pF (ccii_pos) and 3.43 to 3.71 pF (ccii_neg) for the committed Miller cells (schematic sign-off, conveyed Cx rows). Cells compensated by capacitors from each output gate to its rail were built, drawn and signed off as attempts (ccii_pos_rail and ccii_neg_rail, rail-capacitor attempts and rail-capacitor sign-off). They give 0.075 pF to 0.082 pF in the schematic and 0.132 pF to 0.155 pF after extraction, where the X net carries about 54 fF of wiring. They are not committed: ccii_pos_rail overshoots 19.5 % after extraction (6.2 % in the schematic), B reaches 1.00001 at VCM + 0.75 V after extraction, the input buffer position X0 of ccii_neg_rail oscillates, and the biquad built from both oscillates rail to rail near 700 kHz, because X1 and X4 face each other through R3 and an open output stage has a high output impedance above its crossover (rail-capacitor biquad runs). 13.26 kOhm from X4 to VCM stops the oscillation (-45.5 dB THD at tt), and a second one from X0 to VCM gives -50.4 dB. The lag of the attempts that meet the overshoot row in the schematic stays at 5.9 to 8.6 degrees (ccii_pos) and 9.0 to 13.7 degrees (ccii_neg), and the analysis is in the ccii_pos datasheet, section Compensation off X. The 1 pF test is a listed miss for ccii_neg, whose Miller current falls with the added load (0.917 pF to 0.950 pF).
+   * - R20
+     - The follower lag makes the highpass peak, and after a full-scale stopband input the filter falls into a rail-to-rail oscillation near 200 kHz.
+     - high
+     - The lag rows stay binding, and the content between the harmonics after the stopband input is a binding row of its own.
+     - The stopband rows at the three corners after the conveyor repair.
+     - Open, filter repair. The stopband rows and their content between the harmonics fail in the pending list (schematic sign-off, conveyed Cx rows).
+   * - R21
+     - No row holds the filter's rejection, so a filter that stops rejecting above f0 failed only as "no single -3 dB width".
+     - medium
+     - Own row lp_reject, the lowpass gain at five times the corner's own f0 relative to DC, at most -26 dB at every corner.
+     - The ac post script's figure on a hand-computed second-order response within 0.1 dB, and a first-order response through it must miss the row.
+     - Not built, filter repair. The ac response at tt of the biquad built from the rail-capacitor attempts falls 25.7 dB from DC to 5 MHz, against 14.8 dB with the Miller cells, but that biquad oscillates in the transient runs, so its small-signal response describes no working filter (rail-capacitor biquad runs).
    * - S1
      - An overloaded filter drives the switch input toward VDD, where the boosted gate exceeds 5.5 V, outside the input range of the planned stress row.
      - high
@@ -219,3 +237,19 @@ Runs
      - the step bench of ccii_neg on the extracted netlists of an earlier drawing and of the signed-off drawing, with the Miller capacitors and triode lengths changed in the netlist
      - R+C extraction, the loads of the ccii_neg positions
      - tt, ss_cold_low, ff_hot_high
+   * - rail-capacitor attempts
+     - ``python3 -m samplechain.conveyor --characterise`` on each ``*_rail*`` and ``*_half_output`` netlist of ``cells/attempts``
+     - schematic, the loads of the positions of each cell
+     - tt, ss_cold_low, ff_hot_high
+   * - rail-capacitor sign-off
+     - ``signoff run`` on the biquad configuration with ccii_pos_rail and ccii_neg_rail as the committed cells and the biquad closed on them (a working tree that was not committed)
+     - both candidates after R+C extraction, and their biquad on the schematic
+     - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
+   * - rail-capacitor biquad runs
+     - copies of the tran deck of that run at tt, with a 1 nA sine in place of the full-scale one and with ideal 13.26 kOhm resistors from X4 and X0 to VCM added, and the ac bench on the same netlist
+     - the biquad closed on ccii_pos_rail and ccii_neg_rail, schematic
+     - tt
+   * - schematic sign-off, conveyed Cx rows
+     - ``signoff run`` on the biquad configuration with the rows ccii_pos_cx and ccii_neg_cx
+     - the committed Miller cells after R+C extraction, and the committed biquad on the schematic
+     - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt

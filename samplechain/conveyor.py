@@ -33,7 +33,7 @@ CELLS = ("ccii_pos", "ccii_neg")
 # bench suffix and the figures the sizer reads from it
 BENCHES = {
     "dc": ("iq_ua",),
-    "step": ("overshoot_pct", "lag_deg"),
+    "step": ("overshoot_pct", "lag_deg", "cx_pf"),
     "noise": ("z_noise_narms",),
 }
 BENCH_FOLDER = Path(__file__).resolve().parents[1] / "benches"
@@ -49,7 +49,10 @@ OPEN_ROWS = {
     "ccii_pos_lag": "the output stage at 5 uA sets the second pole near 20 MHz, so a 2 degree lag cannot meet the overshoot row",
     "ccii_neg_lag": "as ccii_pos, with more compensation for the input buffer position",
     "ccii_neg_z_noise": "the two mirrors add four devices at the output current, whose white noise alone nears the limit",
+    "ccii_pos_cx": "the miller capacitors sit on X, and a compensation off X leaves the followers of the filter unstable",
+    "ccii_neg_cx": "as ccii_pos_cx",
 }
+CX_LIMIT = 0.12
 
 class SizingError(ValueError):
     pass
@@ -68,6 +71,7 @@ def rows(cell):
     return (
         (f"{cell}_overshoot", "overshoot_pct", 10.0, every),
         (f"{cell}_lag", "lag_deg", 2.0, every),
+        (f"{cell}_cx", "cx_pf", CX_LIMIT, every),
         (f"{cell}_z_noise", "z_noise_narms", 4.0, every),
         (f"{cell}_iq", "iq_ua", QUIESCENT_LIMIT[cell], ("tt",)),
     )

@@ -238,7 +238,11 @@ def cell_section(cell, rows, values, corners, folder, config_path):
 
     lines += ["", "| Recorded figure | " + " | ".join(corners) + " | Unit |", "|---" * (len(corners) + 2) + "|"]
     items = {row.name.removeprefix(f"{cell}_"): row for row in rows}
+    # a figure that has become a row is listed once, among the rows
+    ruled = {row.figure.rsplit(".", 1)[-1] for row in rows}
     for item, name, about, unit in RECORDED:
+        if name in ruled:
+            continue
         row = items.get(item)
         if row is None or row.bench is None:
             raise SheetError(config_path, f"has no {cell}_{item} row, whose bench prints {name}")

@@ -70,7 +70,10 @@ def run(deck, workdir, expect):
     for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SpiceError(f"ngspice printed {match.group(1)} as {match.group(2)!r} in {workdir}") from None
     missing = [name for name in expect if name not in figures]
     if missing:
         raise SpiceError(f"ngspice printed no {', '.join(missing)} in {workdir}")

@@ -207,9 +207,18 @@ def bench_on_model(folder, cell, text, benches=FIGURES, swap=None):
     return figures
 
 
-def divider_lag(series, shunt, capacitance, rx=50.0, frequency=1e6):
-    load = series + 1 / (1 / shunt + 2j * math.pi * frequency * capacitance)
+def load_impedance(series, shunt, capacitance, frequency=1e6):
+    return series + 1 / (1 / shunt + 2j * math.pi * frequency * capacitance)
+
+
+def divider_lag(series, shunt, capacitance, rx=50.0):
+    load = load_impedance(series, shunt, capacitance)
     return -math.degrees(cmath.phase(load / (load + rx)))
+
+
+def conveyed_capacitance(cx, load, rx=50.0):
+    """cx in pF as the step bench reads it off the behavioural model."""
+    return cx * (1 + rx * (1 / load_impedance(*load)).real)
 
 
 def follower_lag(zeta=0.5, ratio=1 / 20):
@@ -242,12 +251,66 @@ def test_bench_figures_against_hand_values(tmp_path, cell, kslope):
     assert figures["z_noise_narms"] == pytest.approx(density * math.sqrt(1e6 - 1e3) * 1e9, rel=1e-3)
 
 
+@pytest.mark.parametrize("cx", [0.0, 2.0])
 @pytest.mark.parametrize("cell", ["ccii_pos", "ccii_neg"])
-def test_conveyed_x_capacitance_against_its_value(tmp_path, cell):
-    # the forced current of the k instance also charges cx through rx, which reads as cx (1 + rx / r)
-    figures = bench_on_model(tmp_path, cell, model(cell, cx=2e-12), {"step": ["cx_pf", "lag_deg"]})
-    load = R1 if cell == "ccii_pos" else R3
-    assert figures["cx_pf"] == pytest.approx(2.0 * (1 + 50 / load), rel=1e-4)
+def test_conveyed_x_capacitance_against_its_value(tmp_path, cell, cx):
+    # part of the current forced into the k instance's x charges its cx and misses the sense source,
+    # so the bench reads k / (1 + j w rx cx); on the load current that adds cx rx Re(1 / zload)
+    positions = POSITIONS[cell]
+    figures = bench_on_model(tmp_path, cell, model(cell, cx=cx * 1e-12),
+                             {"step": [f"cx_{x}" for x in positions] + ["cx_pf"]})
+    hand = {x: conveyed_capacitance(cx, load) for x, load in positions.items()}
+    for x in positions:
+        assert figures[f"cx_{x}"] == pytest.approx(hand[x], rel=1e-5, abs=1e-5)
+    assert figures["cx_pf"] == pytest.approx(max(hand.values()), rel=1e-5, abs=1e-5)
+    # the least load resistance, 13.26 kOhm, gives the greatest figure
+    assert max(hand.values()) == pytest.approx(cx * (1 + 50 / R3), rel=1e-12)
+
+
+@pytest.mark.parametrize("cell, added", [("ccii_pos", "x2"), ("ccii_pos", "x4"),
+                                         ("ccii_neg", "x0"), ("ccii_neg", "x1"), ("ccii_neg", "x3")])
+def test_step_bench_takes_the_greatest_x_capacitance_in_either_order(tmp_path, cell, added):
+    # 1 pF on x ahead of the sense source is delivered through x but is no part of the load current
+    positions = POSITIONS[cell]
+    sense = f"vl{added[1:]} {added} l{added[1:]} 0"
+    figures = bench_on_model(tmp_path, cell, model(cell, cx=2e-12),
+                             {"step": [f"cx_{x}" for x in positions] + ["cx_pf"]},
+                             (sense, f"cadded {added} 0 1p\n{sense}"))
+    hand = {x: conveyed_capacitance(2.0, load) + (1.0 if x == added else 0.0) for x, load in positions.items()}
+    cx = {x: figures[f"cx_{x}"] for x in positions}
+    for x in positions:
+        assert cx[x] == pytest.approx(hand[x], rel=1e-5)
+    assert max(cx, key=cx.get) == added
+    assert figures["cx_pf"] == max(cx.values())
+    assert figures["cx_pf"] == pytest.approx(hand[added], rel=1e-5)
+
+
+# with its miller capacitors on x, ccii_neg draws less miller current once 1 pF loads x, so its
+# figures rise by 0.917 pF (x0), 0.950 pF (x1) and 0.942 pF (x3)
+MILLER_MISS = pytest.mark.xfail(strict=True, reason="ccii_neg's miller current falls with the added load")
+ADDED_X_CASES = [("ccii_pos", name) for name in ("cx_x2", "cx_x4", "cx_pf")] + [
+    pytest.param("ccii_neg", name, marks=MILLER_MISS) for name in ("cx_x0", "cx_x1", "cx_x3", "cx_pf")]
+
+
+@pytest.fixture(scope="module")
+def added_x_capacitance(tmp_path_factory):
+    # second simulation: 1 pF from x to vss inside the committed cell, delivered by the output stage
+    found = {}
+    for cell in ("ccii_pos", "ccii_neg"):
+        folder = tmp_path_factory.mktemp(cell)
+        text = (Path(__file__).resolve().parents[1] / "cells" / f"{cell}.spice").read_text()
+        assert text.count("\n.ends") == 1
+        added = text.replace("\n.ends", "\ncadded X VSS 1p\n.ends")
+        names = [f"cx_{x}" for x in POSITIONS[cell]] + ["cx_pf"]
+        before = bench_on_model(folder / "before", cell, text, {"step": names})
+        after = bench_on_model(folder / "after", cell, added, {"step": names})
+        found[cell] = {name: after[name] - before[name] for name in names}
+    return found
+
+
+@pytest.mark.parametrize("cell, name", ADDED_X_CASES)
+def test_added_x_capacitance_reads_at_every_position(added_x_capacitance, cell, name):
+    assert added_x_capacitance[cell][name] == pytest.approx(1.0, rel=0.05)
 
 
 @pytest.mark.parametrize("swap, worst_lag, worst_noise", [
@@ -282,18 +345,21 @@ def test_output_resistance_takes_the_lesser_half(monkeypatch, tmp_path, low, hig
 
 
 def corner_figures(changes=None):
-    figures = {corner: {"iq_ua": 30.0, "overshoot_pct": 5.0, "lag_deg": 1.0, "z_noise_narms": 3.0}
+    figures = {corner: {"iq_ua": 30.0, "overshoot_pct": 5.0, "lag_deg": 1.0, "cx_pf": 0.05, "z_noise_narms": 3.0}
                for corner in spice.CORNERS}
     for (corner, figure), value in (changes or {}).items():
         figures[corner][figure] = value
     return figures
 
 
-def test_rows_met_at_their_limits():
+@pytest.mark.parametrize("cell", ["ccii_pos", "ccii_neg"])
+def test_rows_met_at_their_limits(cell):
     figures = corner_figures({("tt", "iq_ua"): 40.0, ("ff_hot_high", "overshoot_pct"): 10.0,
-                                ("ss_cold_low", "lag_deg"): 2.0, ("tt", "z_noise_narms"): 4.0})
-    assert conveyor.misses(figures) == []
-    assert conveyor.check_rows(figures) == []
+                                ("ss_cold_low", "lag_deg"): 2.0, ("ff_hot_high", "cx_pf"): 0.12,
+                                ("tt", "z_noise_narms"): 4.0})
+    assert conveyor.CX_LIMIT == 0.12
+    assert conveyor.misses(figures, cell) == []
+    assert conveyor.check_rows(figures, cell) == []
 
 
 @pytest.mark.parametrize("cell, row, figure, value", [
@@ -321,12 +387,15 @@ def test_inverting_quiescent_limit_is_its_own():
     ("ccii_pos", "ccii_pos_lag", "lag_deg"),
     ("ccii_neg", "ccii_neg_lag", "lag_deg"),
     ("ccii_neg", "ccii_neg_z_noise", "z_noise_narms"),
+    ("ccii_pos", "ccii_pos_cx", "cx_pf"),
+    ("ccii_neg", "ccii_neg_cx", "cx_pf"),
 ])
 def test_open_row_just_past_its_limit_is_reported_not_refused(cell, row, figure):
-    limit = {"lag_deg": 2.0, "z_noise_narms": 4.0}[figure]
-    figures = corner_figures({("ff_hot_high", figure): limit + 0.01})
+    limit = {"lag_deg": 2.0, "z_noise_narms": 4.0, "cx_pf": 0.12}[figure]
+    step = 0.0001 if figure == "cx_pf" else 0.01
+    figures = corner_figures({("ff_hot_high", figure): limit + step})
     assert row in conveyor.OPEN_ROWS
-    assert conveyor.check_rows(figures, cell) == [(row, figure, limit + 0.01, "ff_hot_high", limit)]
+    assert conveyor.check_rows(figures, cell) == [(row, figure, limit + step, "ff_hot_high", limit)]
 
 
 def test_unknown_cell_refused():
@@ -350,20 +419,22 @@ def test_iq_row_reads_only_the_typical_corner():
     assert conveyor.misses(figures) == []
 
 
-def test_missing_figure_is_refused():
+@pytest.mark.parametrize("cell, figure", [("ccii_pos", "z_noise_narms"), ("ccii_pos", "cx_pf"), ("ccii_neg", "cx_pf")])
+def test_missing_figure_is_refused(cell, figure):
     figures = corner_figures()
-    del figures["ss_cold_low"]["z_noise_narms"]
-    with pytest.raises(conveyor.SizingError, match="no z_noise_narms at ss_cold_low"):
-        conveyor.misses(figures)
+    del figures["ss_cold_low"][figure]
+    with pytest.raises(conveyor.SizingError, match=f"no {figure} at ss_cold_low"):
+        conveyor.misses(figures, cell)
     del figures["ff_hot_high"]
     with pytest.raises(conveyor.SizingError):
-        conveyor.misses(figures)
+        conveyor.misses(figures, cell)
 
 
-def test_nan_figure_is_refused():
-    figures = corner_figures({("tt", "lag_deg"): math.nan})
-    with pytest.raises(conveyor.SizingError, match="nan"):
-        conveyor.misses(figures)
+@pytest.mark.parametrize("cell, figure", [("ccii_pos", "lag_deg"), ("ccii_pos", "cx_pf"), ("ccii_neg", "cx_pf")])
+def test_nan_figure_is_refused(cell, figure):
+    figures = corner_figures({("tt", figure): math.nan})
+    with pytest.raises(conveyor.SizingError, match=f"{figure} at tt is nan"):
+        conveyor.misses(figures, cell)
 
 
 def test_missing_bench_output_fails(monkeypatch, tmp_path):
@@ -375,6 +446,24 @@ def test_missing_bench_output_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(conveyor, "BENCH_FOLDER", tmp_path)
     with pytest.raises(spice.SpiceError, match="printed no"):
         conveyor.characterise(".subckt ccii_pos Y X Z IB VDD VSS\nr1 Y X 1k\n.ends ccii_pos\n", tmp_path / "run")
+
+
+@pytest.mark.parametrize("cell", ["ccii_pos", "ccii_neg"])
+@pytest.mark.parametrize("printed, error, message", [
+    ("", spice.SpiceError, "printed no cx_pf"),
+    ("echo cx_pf = nan", spice.SpiceError, "printed no cx_pf"),
+    ("echo cx_pf = open", spice.SpiceError, "printed no cx_pf"),
+    # digits that the figure pattern takes but float() does not
+    ("echo cx_pf = 0.1.2", spice.SpiceError, "printed cx_pf as '0.1.2'"),
+])
+def test_missing_or_garbled_cx_figure_fails(monkeypatch, tmp_path, cell, printed, error, message):
+    (tmp_path / f"{cell}_dc.sp").write_text((BENCHES / f"{cell}_dc.sp").read_text())
+    step = (BENCHES / f"{cell}_step.sp").read_text()
+    assert step.count("print cx_pf\n") == 1
+    (tmp_path / f"{cell}_step.sp").write_text(step.replace("print cx_pf\n", f"{printed}\n"))
+    monkeypatch.setattr(conveyor, "BENCH_FOLDER", tmp_path)
+    with pytest.raises(error, match=message):
+        conveyor.characterise(model(cell), tmp_path / "run", cell)
 
 
 def test_missing_bench_file_fails(monkeypatch, tmp_path):
@@ -389,6 +478,8 @@ def test_written_cell_names_its_open_rows(sized):
     opened = re.findall(r"^\* open row (\w+): lag_deg ([\d.]+) at (\w+), limit 2$", text, re.M)
     assert [row for row, _, _ in opened] == ["ccii_pos_lag"]
     assert float(opened[0][1]) > 2
+    cx = re.findall(r"^\* open row ccii_pos_cx: cx_pf ([\d.]+) at (\w+), limit 0.12$", text, re.M)
+    assert len(cx) == 1 and float(cx[0][0]) > 0.12
 
 
 def test_inverting_cell_turns_both_copies_round(inverting):

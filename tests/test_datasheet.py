@@ -109,6 +109,21 @@ def test_row_held_at_tt_leaves_other_corners_empty(case):
     assert row_cells(out.read_text(), "ccii_pos_iq") == ["ccii_pos_iq", "at most 40", "30.84", "", "", "", "met"]
 
 
+def test_a_recorded_figure_with_a_row_is_listed_once(case):
+    config, folder, out = case
+    assert make(config, folder, out) == 0
+    assert len(row_cells(out.read_text(), "X capacitance")) == 5
+    with open(config, "a") as stream:
+        stream.write('\n[[spec]]\nname = "ccii_pos_cx"\nfigure = "ccii_pos_step.cx_pf"\nmax = 0.12\n'
+                     'cell = "ccii_pos"\ncorners = ["tt"]\n')
+    with open(folder / "spec" / "values.csv", "a") as stream:
+        stream.write("ccii_pos_cx,tt,0.15,pF,layout\n")
+    assert make(config, folder, out) == 0
+    text = out.read_text()
+    assert "| X capacitance |" not in text
+    assert row_cells(text, "ccii_pos_cx")[-1] == "missed"
+
+
 # worst of several values at a corner
 
 @pytest.mark.parametrize("bar, limit, first, second, shown, status", [

@@ -37,6 +37,13 @@ def test_missing_figure_fails(tmp_path):
         spice.run(DIVIDER, tmp_path, ["half", "whole"])
 
 
+def test_garbled_figure_fails(tmp_path):
+    deck = DIVIDER.replace(".endc", "echo half = 1.5.0\n.endc")
+    assert deck != DIVIDER
+    with pytest.raises(spice.SpiceError, match="printed half as '1.5.0'"):
+        spice.run(deck, tmp_path, ["half"])
+
+
 def test_garbled_deck_fails(tmp_path):
     deck = DIVIDER.replace("r2 b 0 3k", "r2 b 0 3k\nq9 b b")
     with pytest.raises(spice.SpiceError):

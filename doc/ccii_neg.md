@@ -2,7 +2,7 @@
 
 ccii_neg is the inverting second-generation current conveyor (K = -1) of the biquad. It takes three positions in the filter: the input buffer CCII0, the summer CCII1 and the integrator CCII3. Its follower, its class-AB output stage and its Z copies are those of ccii_pos (see the ccii_pos datasheet). Both copies are then turned round by one more cascoded mirror pair. The PMOS copy MPZ feeds the NMOS mirror MNM and MNZM, and the NMOS copy MNZ feeds the PMOS mirror MPM and MPZM. Only the two mirror outputs reach Z, each through its cascode (MNZMC and MPZMC). The mirrors are of the wide-swing kind, with the bottom gates taken from the drain of the input cascode, and every mirror device has the width, length and finger count of the copy that feeds it, so the Z window is the same as that of ccii_pos.
 
-The netlist `cells/ccii_neg.spice` is written by `python3 -m samplechain.conveyor specs/biquad_class1a.toml ccii_neg OUT` and the layout by `python3 -m samplechain.layout.cell cells/ccii_neg.spice ccii_neg OUT.gds`. The sizer takes the output, copy and mirror widths from the gm/ID table of the kit transistors at ss_cold_low (the least whole number of 10 um fingers whose saturation voltage at the full-scale current plus the quiescent current stays within 55 % of the headroom per device). It refuses a design whose Z output resistance at ff_hot_high is under 5 MOhm, runs the three ccii_neg testbenches on the schematic at every corner and refuses a design that misses the overshoot or quiescent-current row. The lag and Z noise rows are open, and their worst values are written into the netlist header.
+The netlist `cells/ccii_neg.spice` is written by `python3 -m samplechain.conveyor specs/biquad_class1a.toml ccii_neg OUT` and the layout by `python3 -m samplechain.layout.cell cells/ccii_neg.spice ccii_neg OUT.gds`. The sizer takes the output, copy and mirror widths from the gm/ID table of the kit transistors at ss_cold_low (the least whole number of 10 um fingers whose saturation voltage at the full-scale current plus the quiescent current stays within 55 % of the headroom per device). It refuses a design whose Z output resistance at ff_hot_high is under 5 MOhm, runs the three ccii_neg testbenches on the schematic at every corner and refuses a design that misses the overshoot or quiescent-current row. The lag, conveyed X capacitance and Z noise rows are open, and their worst values are written into the netlist header.
 
 ## Ports
 
@@ -28,10 +28,10 @@ Every bench feeds IB with 10 uA and holds VCM at 1.5 V. Each position loads X as
 | bench | figures |
 |---|---|
 | `benches/ccii_neg_dc.sp` | quiescent current; B at VCM and at VCM +/- 0.75 V with R3 at X; Rx and the magnitude of K from the small-signal transfer at 1 Hz; Rz at both ends of the Z window; K at +/-55 uA over the Z window |
-| `benches/ccii_neg_step.sp` | overshoot of a 50 mV step at Y and phase lag of Vx/Vy at 1 MHz at each position (`overshoot_x0`, `lag_x1` and so on) and their worst; Cx |
+| `benches/ccii_neg_step.sp` | overshoot of a 50 mV step at Y, phase lag of Vx/Vy at 1 MHz and conveyed X capacitance at each position (`overshoot_x0`, `lag_x1`, `cx_x3` and so on) and the worst of each |
 | `benches/ccii_neg_noise.sp` | Z noise current from 1 kHz to 1 MHz at each position and its worst; spot densities at 1 kHz, 10 kHz, 100 kHz and 1 MHz at X1 |
 
-B is measured with R3 alone, the least resistance of the three positions, because the largest load current gives the largest departure from 1. K is printed as a magnitude, so a conveyor of the wrong sign reads -1 and fails its row. Cx is the imaginary part of the Z current over Vx at 1 MHz at X1, divided by the conveyed transfer that a unit current forced into X gives at the same frequency, less the 0.3 pF of wiring. It contains the Miller capacitors, the drain capacitance of the output cascodes and the gates of the X-side input pair, all of whose currents the output stage delivers and the copies convey. The noise bench switches the load of one instance between the positions with `alterparam`, because three instances of the extracted cell made the sparse solver's noise analysis about three times slower.
+B is measured with R3 alone, the least resistance of the three positions, because the largest load current gives the largest departure from 1. K is printed as a magnitude, so a conveyor of the wrong sign reads -1 and fails its row. Cx is read at every position as in ccii_pos, Im((Iz - K Iload) / (K Vx)) / omega at 1 MHz with the load current read behind a zero-volt source, so the wiring and the sensor stay out of it. It contains the Miller capacitors, the drain capacitance of the output cascodes and the gates of the X-side input pair, all of whose currents the output stage delivers and the copies convey. The noise bench switches the load of one instance between the positions with `alterparam`, because three instances of the extracted cell made the sparse solver's noise analysis about three times slower.
 
 ## Figures
 
@@ -55,6 +55,18 @@ After extraction the X0 overshoot rises at ss_cold_low and ff_hot_high. The step
 | 34 um, signed-off drawing | 1.15 um, 2.3 um | 10.01 % | 8.8 % | 16.7 to 28.7 degrees |
 
 The ss_cold_low overshoot falls with a shorter PMOS resistor and the ff_hot_high overshoot with a longer NMOS one, as in ccii_pos, but the larger capacitors that both need add 5 degrees of lag at X1 and X3, which sit inside the filter loop. The input buffer sits outside the loop, and its ringing lies near the follower's crossover, far above f0, so the cell keeps the 30 um capacitors and the overshoot row stays open for the X0 position.
+
+## Compensation off X
+
+The Miller capacitors make Cx 3.4 pF to 3.7 pF, against the row ccii_neg_cx of 0.12 pF. The candidate without a capacitor on X (`cells/attempts/ccii_neg_rail.spice`) takes the compensation of `ccii_pos_rail` (ccii_pos datasheet, section Compensation off X) with 52 um by 52 um from PG to VDD and 30 um by 30 um from NG to VSS, because the position X3 drives 18.76 kOhm and so has the highest loop gain of the resistive positions. On the schematic it gives Cx of 0.078 pF to 0.082 pF, Z noise of 3.90 to 4.58 nArms, an overshoot of 0 % at X1 and 1.3 %, 4.7 % and 0 % at X3, and a lag at X1 of 11.0, 9.0 and 13.7 degrees at tt, ss_cold_low and ff_hot_high. The input buffer position X0 rings with 79 % to 100 % overshoot. Its load is the sensor's 1 pF behind 10 kOhm, which is capacitive from about 16 kHz to 16 MHz, so with the gate nodes returned to the rails the loop holds two integrations up to the crossover. Three attempts show that no capacitor size holds X0 and X3 together (figures at tt, ss_cold_low and ff_hot_high, worst position).
+
+| netlist | change | overshoot | lag at 1 MHz | Cx |
+|---|---|---|---|---|
+| `ccii_neg_rail_pos_caps` | 36 um (PG) and 20 um (NG), the capacitors of ccii_pos_rail | 81.1 %, 88.5 %, 79.1 % | 7.0, 5.9, 8.6 degrees | 0.076 to 0.081 pF |
+| `ccii_neg_rail_small` | 24 um and 14 um | 87.8 %, 317 %, 85.7 % | 4.3, 3.7, 5.4 degrees | 0.075 to 0.080 pF |
+| `ccii_neg_rail_lead` | 56 um and 34 um, each through a triode lead resistor of 2 um by 1 um | 30.2 %, 28.2 %, 38.6 % | 10.0, 6.6, 13.3 degrees | 0.080 to 0.083 pF |
+
+After extraction (rail-capacitor sign-off) X0 oscillates at tt and ss_cold_low, X3 overshoots 11.6 %, 18.4 % and 5.0 %, Cx is 0.149 pF to 0.155 pF, the Z noise 4.02 to 4.65 nArms, and the bounding box 134.1 um by 68.5 um (9,190 um2). With 13.26 kOhm from X0 to VCM, the termination that also stops the biquad's oscillation (ccii_pos datasheet, section Compensation off X), the schematic X0 overshoot falls to 1.3 %, 2.9 % and 0 %.
 
 ## Z noise
 

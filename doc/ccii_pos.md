@@ -2,7 +2,7 @@
 
 ccii_pos is the non-inverting second-generation current conveyor (K = +1) of the biquad. A complementary folded-cascode input stage drives a push-pull output whose class-AB bias is set by two floating sources (MPAB and MNAB) and their replicas. X is the follower's output and Z carries a cascoded copy of the output current. The follower is Miller-compensated by two 25 um by 25 um MIM capacitors from the output gates to X, each in series with a triode transistor (MRP and MRN) that moves the right-half-plane zero of the Miller capacitor into the left half-plane.
 
-The netlist `cells/ccii_pos.spice` is written by `python3 -m samplechain.conveyor specs/biquad_class1a.toml ccii_pos OUT` and the layout by `python3 -m samplechain.layout.cell cells/ccii_pos.spice ccii_pos OUT.gds`. The sizer reads the saturation voltage of the output devices from the gm/ID table of the kit transistors at ss_cold_low (`samplechain/tables/gmid.csv`, measured at a drain-source voltage of 1 V) and takes the least number of 10 um fingers whose saturation voltage at the full-scale current plus the output quiescent current stays within 55 % of the headroom per device. This gives 30 um for the NMOS and 90 um for the PMOS output, copy and mirror devices. The PMOS needs 80.9 um by the table, one finger more than the 80 um that the earlier direct ngspice runs gave, because their diode-connected device sat at a larger drain-source voltage. It then measures the Z output resistance at ff_hot_high and refuses a design under 5 MOhm. Last, it runs the three conveyor testbenches on the schematic at every corner and refuses a design that misses the overshoot, Z noise or quiescent-current row. The lag row is open (section Compensation), so its worst value is written into the netlist header instead of being refused.
+The netlist `cells/ccii_pos.spice` is written by `python3 -m samplechain.conveyor specs/biquad_class1a.toml ccii_pos OUT` and the layout by `python3 -m samplechain.layout.cell cells/ccii_pos.spice ccii_pos OUT.gds`. The sizer reads the saturation voltage of the output devices from the gm/ID table of the kit transistors at ss_cold_low (`samplechain/tables/gmid.csv`, measured at a drain-source voltage of 1 V) and takes the least number of 10 um fingers whose saturation voltage at the full-scale current plus the output quiescent current stays within 55 % of the headroom per device. This gives 30 um for the NMOS and 90 um for the PMOS output, copy and mirror devices. The PMOS needs 80.9 um by the table, one finger more than the 80 um that the earlier direct ngspice runs gave, because their diode-connected device sat at a larger drain-source voltage. It then measures the Z output resistance at ff_hot_high and refuses a design under 5 MOhm. Last, it runs the three conveyor testbenches on the schematic at every corner and refuses a design that misses the overshoot, Z noise or quiescent-current row. The lag row and the conveyed X capacitance row are open (sections Compensation and Compensation off X), so their worst values are written into the netlist header instead of being refused.
 
 ## Ports
 
@@ -22,10 +22,10 @@ Every bench feeds IB with 10 uA and holds VCM at 1.5 V. ccii_pos takes two posit
 | bench | figures |
 |---|---|
 | `benches/ccii_pos_dc.sp` | quiescent current; B at VCM and at VCM +/- 0.75 V, Rx and K from the small-signal transfer at 1 Hz; Rz at both ends of the Z window; K at +/-55 uA over the Z window |
-| `benches/ccii_pos_step.sp` | overshoot of a 50 mV step at Y and phase lag of Vx/Vy at 1 MHz at X2 and X4 and their worst; Cx |
+| `benches/ccii_pos_step.sp` | overshoot of a 50 mV step at Y, phase lag of Vx/Vy at 1 MHz and conveyed X capacitance at X2 and X4, and the worst of each |
 | `benches/ccii_pos_noise.sp` | Z output noise current from 1 kHz to 1 MHz with Z held at VCM and read through a zero-volt source, and its spot densities at 1 kHz, 10 kHz, 100 kHz and 1 MHz |
 
-Cx is the imaginary part of the Z current over Vx at 1 MHz at X2, divided by the conveyed transfer that a unit current forced into X gives at the same frequency, less the 0.3 pF of wiring.
+Each position's load sits behind a zero-volt source that reads the load current Iload. The conveyed X capacitance is Cx = Im((Iz - K Iload) / (K Vx)) / omega at 1 MHz, where K is the conveyed transfer that a unit current forced into X gives at the same frequency. It is the capacitance whose current the output stage delivers beside the load current, so that the Z copies convey it. The wiring capacitance of the position is part of the load and stays out of Cx.
 
 The overshoot is the peak over the final value, or the swing left between 2.5 us and 2.9 us if that is larger, so a follower that still rings 1.5 us after the step cannot pass on a lucky final value. The noise bench returns to the sparse solver for its noise analysis, because the KLU solver that the configuration selects for the extracted netlists has none.
 
@@ -49,6 +49,27 @@ Four compensations were simulated on the schematic with the three testbenches (`
 The cell keeps the overshoot, noise and current rows and gives up the lag. Compensation into the folded-cascode sources removes the right-half-plane zero, but the cascodes carry only about 1.7 uA, so their source impedance in series with the capacitor forms a complex pole pair near 20 MHz. Doubling the input tails halves the lag and the first-stage noise, but the quiescent current exceeds its row and the loop still oscillates at every corner. The crossover frequency also moves widely over the corners, because the input pairs run in weak inversion, where gm falls with temperature, so the lag is worst at ff_hot_high and the overshoot at ss_cold_low.
 
 The output cascodes are short (PMOS L = 1 um, NMOS L = 2 um) to keep their poles above the crossover. K at +/-55 uA stays within its limits after extraction with the NMOS cascode at 2 um. The triode resistors were set from runs of the step testbench on the extracted netlist of the drawn cell with their widths varied. The NMOS side (W = 1 um, L = 2 um) sets the overshoot at ff_hot_high and the PMOS side (W = 1.3 um, L = 1 um) the overshoot at ss_cold_low.
+
+## Compensation off X
+
+Every capacitance on X draws its current through the output devices, so the Z copies convey it and each integrator of the biquad becomes 1/(s R C) + Cx/C (design review, finding R19). The Miller capacitors of this cell make Cx 2.3 pF to 2.9 pF, against the row ccii_pos_cx of 0.12 pF. A compensation at internal nodes only was built and signed off as a candidate (`cells/attempts/ccii_pos_rail.spice`): each output gate returns to its own rail through a MIM capacitor (36 um by 36 um from PG to VDD, 20 um by 20 um from NG to VSS), the floating sources and their replicas are 1 um long, with the replica widths set for about 4.6 uA of output quiescent current at tt, and the folded cascodes are 1 um long. It is not the committed cell, for the reasons below.
+
+Three more attempts without a capacitor on X were simulated on the schematic beside it (`python3 -m samplechain.conveyor --characterise` on each netlist). The figures are those of tt, ss_cold_low and ff_hot_high.
+
+| netlist | change | overshoot | lag at 1 MHz | Cx | Z noise | quiescent current at tt |
+|---|---|---|---|---|---|---|
+| `ccii_pos_half_output` | 24 um capacitors through triode lead resistors, output devices and replicas at half width, 8 uA folding branch | 0.5 %, 10.6 %, 1.9 % | 12.0, 9.4, 15.7 degrees | 0.063 to 0.067 pF | 2.63 to 3.45 nArms | 28.7 uA |
+| `ccii_pos_rail_lead` | 24 um capacitors through triode lead resistors, floating sources and folded cascodes of the Miller cell | 11.8 %, 48.9 %, 1.5 % | 5.5, 3.9, 7.6 degrees | 0.074 to 0.078 pF | 3.27 to 3.82 nArms | 30.6 uA |
+| `ccii_pos_rail_small` | `ccii_pos_rail` with 28 um (PG) and 14 um (NG) capacitors | 15.7 %, 21.8 %, 8.9 % | 5.0, 4.3, 6.1 degrees | 0.074 to 0.079 pF | 3.15 to 3.87 nArms | 30.3 uA |
+| `ccii_pos_rail` | 36 um (PG) and 20 um (NG) capacitors | 2.5 %, 6.2 %, 0 % | 7.0, 5.9, 8.6 degrees | 0.075 to 0.079 pF | 3.16 to 3.87 nArms | 30.3 uA |
+
+Half-width output devices also take K at +/-55 uA out of its row (0.9731 at ss_cold_low), because the copies leave saturation at the ends of the Z window. A lead resistor in series with each capacitor raises the overshoot, because the gate capacitance of the output devices (about 0.7 pF at PG) forms a pole with it just above its zero.
+
+With the gate nodes returned to the rails, the output stage runs open inside the loop, and its gain is the output transconductance times the load. Loop-gain runs on `ccii_pos_rail` (feedback broken at the X-side input gates by a 1 GH choke and a 1 F coupling capacitor, 13.26 kOhm and 0.3 pF at X) give the crossover at 11.8 MHz, 14.4 MHz and 9.1 MHz with 57, 50 and 65 degrees of phase margin, and |L| of 8.0, 9.2 and 6.5 at 1 MHz, at tt, ss_cold_low and ff_hot_high. The lag of a follower whose loop gain is close to -90 degrees at 1 MHz is about 1/|L| radians, so 2 degrees needs |L| of about 29 and a crossover near 29 MHz. At ss_cold_low the loop phase is -150 degrees at 20 MHz and about -178 degrees at 30 MHz. The load pole (13.26 kOhm with 0.3 pF of wiring and about 0.08 pF of the cell, near 31 MHz) takes about 45 degrees of that, and the floating sources, folded cascodes and output cascodes most of the rest (-123 degrees at 20 MHz with the wiring removed). The lag row is therefore out of reach with the compensation at internal nodes alone.
+
+After extraction (rail-capacitor sign-off) `ccii_pos_rail` gives an overshoot of 12.0 %, 19.5 % and 4.9 %, a lag of 7.0, 5.8 and 8.8 degrees, Cx of 0.135, 0.139 and 0.132 pF and B of 1.00001 at VCM + 0.75 V at tt. The X net carries about 54 fF of wiring, and the wiring resistance in series with the capacitors adds to the overshoot (lumped wiring capacitances alone give 8.4 % at ss_cold_low in the schematic). With the capacitors of the extracted netlist set to 42 um and 26 um the overshoot is 2.8 %, 8.2 % and 0 % and the lag 8.8, 7.2 and 11.2 degrees, and with 48 um and 26 um 0 %, 3.2 % and 0 % with 9.5, 7.7 and 12.0 degrees. The bounding box is 133.3 um by 38.7 um (5,163 um2), because the capacitors need 3.4 pF against the 2.5 pF of the Miller pair.
+
+The filter decides against it. An open output stage has a high output impedance above the loop's crossover, so a follower compensated this way is stable only into a load that is resistive at high frequency. In the biquad, X1 (CCII1) and X4 (CCII4) face each other through R3, and the biquad built from `ccii_pos_rail` and `ccii_neg_rail` falls into a rail-to-rail oscillation near 700 kHz at every input amplitude, grown to 1.6 V away from VCM at X1 and X4 within 0.5 us from a 1 nA input (rail-capacitor biquad runs). With 13.26 kOhm from X4 to VCM the oscillation stops and the lowpass THD at tt is -45.5 dB, and with a second 13.26 kOhm from X0 to VCM it is -50.4 dB. X4's current reaches no Z in use, so a termination there costs the filter only the extra output current of CCII4. These terminations are a change of the filter, which the filter repair takes up together with the B, overshoot and Cx figures after extraction.
 
 ## Layout
 
