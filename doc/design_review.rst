@@ -29,7 +29,7 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - Each conveyor's X capacitance is conveyed to its Z node, adds to C1 and C2 and lowers f0.
      - high
      - Cx is measured and carried into the model and the sizer. Cc is kept small and C is raised to 12 pF.
-     - Figure cx_pf of the step benches of both cells (X admittance at 1 MHz over the conveyed transfer, less the 0.3 pF of wiring), checked against a behavioural conveyor with a known Cx (conveyor tests). The prediction test with Cx included in step 4a.
+     - Figure cx_pf of the step benches of both cells (the conveyed X capacitance at 1 MHz, the worst position since the R19 rows), checked against a behavioural conveyor with a known Cx (conveyor tests). The prediction test with Cx included in step 4a.
      - Superseded by R19, which replaces the fix. Measured part done. Cx is 2.4 to 2.9 pF for ccii_pos and 3.4 to 3.7 pF for ccii_neg after extraction (step 2 sign-off, conveyor datasheet), larger than planned because the Miller capacitors sit at X. The sympy model carries Cx at every X node, conveyed to Z (step 3). It shows that Cx does not add to C1 and C2 as the finding assumes: at X1 it acts as the sensor's capacitance does, at X2 it adds R4 Cx/(C1 R3) to the s^2 term (1.41 Cx at the design point) and lowers Q, and at X3 it lowers Q only (symbolic model tests). With the Cx of the schematic at tt alone the model gives 0.767 MHz and Q = 0.655 (sizing, step 3). In step 4a the sizer's model takes each conveyor's measured small-signal matrix of its Y, X and Z terminals, which carries the conveyed Miller current at every frequency, and predicts the lowpass-fit f0 and Q of the transistor-level biquad within 1.4 % and 1.9 % at the three corners (prediction tests).
    * - R4
      - The noise budget leaves out the drain noise of the Z copies and mirrors, which puts the lowpass noise over 150 uVrms.
