@@ -216,6 +216,10 @@ def divider_lag(series, shunt, capacitance, rx=50.0):
     return -math.degrees(cmath.phase(load / (load + rx)))
 
 
+def cx_names(cell):
+    return [f"cx_{x}" for x in POSITIONS[cell]] + ["cx_pf"]
+
+
 def conveyed_capacitance(cx, load, rx=50.0):
     """cx in pF as the step bench reads it off the behavioural model."""
     return cx * (1 + rx * (1 / load_impedance(*load)).real)
@@ -257,8 +261,7 @@ def test_conveyed_x_capacitance_against_its_value(tmp_path, cell, cx):
     # part of the current forced into the k instance's x charges its cx and misses the sense source,
     # so the bench reads k / (1 + j w rx cx); on the load current that adds cx rx Re(1 / zload)
     positions = POSITIONS[cell]
-    figures = bench_on_model(tmp_path, cell, model(cell, cx=cx * 1e-12),
-                             {"step": [f"cx_{x}" for x in positions] + ["cx_pf"]})
+    figures = bench_on_model(tmp_path, cell, model(cell, cx=cx * 1e-12), {"step": cx_names(cell)})
     hand = {x: conveyed_capacitance(cx, load) for x, load in positions.items()}
     for x in positions:
         assert figures[f"cx_{x}"] == pytest.approx(hand[x], rel=1e-5, abs=1e-5)
@@ -273,8 +276,7 @@ def test_step_bench_takes_the_greatest_x_capacitance_in_either_order(tmp_path, c
     # 1 pF on x ahead of the sense source is delivered through x but is no part of the load current
     positions = POSITIONS[cell]
     sense = f"vl{added[1:]} {added} l{added[1:]} 0"
-    figures = bench_on_model(tmp_path, cell, model(cell, cx=2e-12),
-                             {"step": [f"cx_{x}" for x in positions] + ["cx_pf"]},
+    figures = bench_on_model(tmp_path, cell, model(cell, cx=2e-12), {"step": cx_names(cell)},
                              (sense, f"cadded {added} 0 1p\n{sense}"))
     hand = {x: conveyed_capacitance(2.0, load) + (1.0 if x == added else 0.0) for x, load in positions.items()}
     cx = {x: figures[f"cx_{x}"] for x in positions}
@@ -298,10 +300,10 @@ def added_x_capacitance(tmp_path_factory):
     found = {}
     for cell in ("ccii_pos", "ccii_neg"):
         folder = tmp_path_factory.mktemp(cell)
-        text = (Path(__file__).resolve().parents[1] / "cells" / f"{cell}.spice").read_text()
+        text = (BENCHES.parent / "cells" / f"{cell}.spice").read_text()
         assert text.count("\n.ends") == 1
         added = text.replace("\n.ends", "\ncadded X VSS 1p\n.ends")
-        names = [f"cx_{x}" for x in POSITIONS[cell]] + ["cx_pf"]
+        names = cx_names(cell)
         before = bench_on_model(folder / "before", cell, text, {"step": names})
         after = bench_on_model(folder / "after", cell, added, {"step": names})
         found[cell] = {name: after[name] - before[name] for name in names}
@@ -449,20 +451,20 @@ def test_missing_bench_output_fails(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("cell", ["ccii_pos", "ccii_neg"])
-@pytest.mark.parametrize("printed, error, message", [
-    ("", spice.SpiceError, "printed no cx_pf"),
-    ("echo cx_pf = nan", spice.SpiceError, "printed no cx_pf"),
-    ("echo cx_pf = open", spice.SpiceError, "printed no cx_pf"),
+@pytest.mark.parametrize("printed, message", [
+    ("", "printed no cx_pf"),
+    ("echo cx_pf = nan", "printed no cx_pf"),
+    ("echo cx_pf = open", "printed no cx_pf"),
     # digits that the figure pattern takes but float() does not
-    ("echo cx_pf = 0.1.2", spice.SpiceError, "printed cx_pf as '0.1.2'"),
+    ("echo cx_pf = 0.1.2", "printed cx_pf as '0.1.2'"),
 ])
-def test_missing_or_garbled_cx_figure_fails(monkeypatch, tmp_path, cell, printed, error, message):
+def test_missing_or_garbled_cx_figure_fails(monkeypatch, tmp_path, cell, printed, message):
     (tmp_path / f"{cell}_dc.sp").write_text((BENCHES / f"{cell}_dc.sp").read_text())
     step = (BENCHES / f"{cell}_step.sp").read_text()
     assert step.count("print cx_pf\n") == 1
     (tmp_path / f"{cell}_step.sp").write_text(step.replace("print cx_pf\n", f"{printed}\n"))
     monkeypatch.setattr(conveyor, "BENCH_FOLDER", tmp_path)
-    with pytest.raises(error, match=message):
+    with pytest.raises(spice.SpiceError, match=message):
         conveyor.characterise(model(cell), tmp_path / "run", cell)
 
 
