@@ -1,7 +1,7 @@
 ccii_neg characterisation: step response, phase lag and x capacitance at the filter positions
-.param vcm=1.5 r2=18.76k r3=13.26k riso=10k csensor=1p rsensor=10meg cwire=0.3p vstep=0.05
+.param vcm=1.5 r2=18.76k r3=13.26k rterm=13.26k riso=10k csensor=1p rsensor=10meg cwire=0.3p vstep=0.05
 
-* x0 (input buffer ccii0) reaches the sensor through the isolation resistor,
+* x0 (input buffer ccii0) reaches the sensor through the isolation resistor and drives its termination,
 * x1 (summer ccii1) drives r3 and x3 (integrator ccii3) drives r2, each with its wiring; every load
 * sits behind a zero-volt source that reads its current
 vdd vdd 0 {vdd}
@@ -14,6 +14,7 @@ vl0 x0 l0 0
 ri0 l0 s0 {riso}
 cs0 s0 0 {csensor}
 rs0 s0 r {rsensor}
+rt0 l0 r {rterm}
 vz0 z0 0 {vcm}
 x0 y x0 z0 ib0 vdd 0 ccii_neg
 vl1 x1 l1 0

@@ -1,8 +1,8 @@
 ccii_pos characterisation: step response, phase lag and x capacitance at the filter positions
-.param vcm=1.5 r1=13.26k r3=13.26k cwire=0.3p vstep=0.05
+.param vcm=1.5 r1=13.26k r3=13.26k rterm=13.26k cwire=0.3p vstep=0.05
 
-* x2 (integrator ccii2) drives r1, x4 (follower ccii4) drives r3, each with its wiring behind a
-* zero-volt source that reads the load current
+* x2 (integrator ccii2) drives r1, x4 (follower ccii4) drives r3 and the termination of x4, each
+* with its wiring behind a zero-volt source that reads the load current
 vdd vdd 0 {vdd}
 ib2 vdd ib2 10u
 ib4 vdd ib4 10u
@@ -15,6 +15,7 @@ vz2 z2 0 {vcm}
 x2 y x2 z2 ib2 vdd 0 ccii_pos
 vl4 x4 l4 0
 rl4 l4 r {r3}
+rt4 l4 r {rterm}
 cl4 l4 0 {cwire}
 vz4 z4 0 {vcm}
 x4 y x4 z4 ib4 vdd 0 ccii_pos

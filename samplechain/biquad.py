@@ -64,6 +64,9 @@ def netlist(spec, design, source="specs/biquad_class1a.toml", notes=()):
     lines += string("R3", "X1", "X4", design.r13_units, design)
     lines += string("R4", "HP", "VCM", design.r24_units, design)
     lines += string("RISO", "IIN", "X0", isolation_units(design), design)
+    lines.append("* terminations of x0 and x4, whose followers need a resistive load to be stable")
+    lines += string("RT0", "X0", "VCM", design.r13_units, design)
+    lines += string("RT4", "X4", "VCM", design.r13_units, design)
     lines.append("* capacitors")
     lines += bank("C1", "BP", design.capacitor_units, design)
     lines += bank("C2", "LP", design.capacitor_units, design)
@@ -159,7 +162,7 @@ def floorplan(design, conveyor_areas):
     missing = sorted(set(positions) - set(conveyor_areas))
     if missing:
         raise BiquadError(f"no drawn area for {missing[0]}")
-    units = 2 * design.r13_units + 2 * design.r24_units + isolation_units(design) + RESISTOR_DUMMIES
+    units = 4 * design.r13_units + 2 * design.r24_units + isolation_units(design) + RESISTOR_DUMMIES
     resistors = units * (design.resistor_width + RESISTOR_PITCH_EXTRA) * (design.resistor_length + RESISTOR_HEADS)
     conveyors = sum(count * conveyor_areas[cell] for cell, count in positions.items())
     floor = conveyors + BIAS_AREA + resistors + CHANNEL_AREA

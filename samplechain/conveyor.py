@@ -17,14 +17,17 @@ COPY_LENGTH = 2.0
 # short cascodes keep the cascode poles of the output stage above the loop's crossover
 NMOS_CASCODE_LENGTH = 2.0
 PMOS_CASCODE_LENGTH = 1.0
-FLOATING_LENGTH = 6.0
+FOLDED_CASCODE_LENGTH = 1.0
+# short floating sources and replicas keep the poles between the two output gates fast; the widths
+# hold the aspect ratios that set the output quiescent current
+FLOATING_LENGTH = 1.0
+FLOATING_WIDTHS = {"MPA2": 0.93, "MNA2": 0.83, "MPF": 1.78, "MNF": 1.04, "MPAB": 1.78, "MNAB": 1.04}
 HEADROOM_SHARE = 0.55
 # the floating sources run below the replica's current density, so 0.4 gives about 5 uA
 REPLICA_RATIO = 0.4
-# the inverting cell also drives the input buffer position, whose light dc load needs more compensation
-MILLER_SIDE = {"ccii_pos": 25.0, "ccii_neg": 30.0}
-# lengths of the triode resistors in series with the miller capacitors, pmos then nmos
-ZERO_LENGTHS = {"ccii_pos": (1.0, 2.0), "ccii_neg": (1.3, 2.6)}
+# sides of the compensation capacitors from PG to VDD and from NG to VSS; ccii_neg's integrator
+# position X3 drives 18.76 kOhm, whose higher loop gain needs the larger pair
+COMPENSATION_SIDES = {"ccii_pos": (48.0, 26.0), "ccii_neg": (52.0, 30.0)}
 SIZING_CORNER = "ss_cold_low"
 RZ_CORNER = "ff_hot_high"
 RZ_MIN = 5e6
@@ -46,11 +49,10 @@ MODEL_CORNER = "tt"
 QUIESCENT_LIMIT = {"ccii_pos": 40.0, "ccii_neg": 45.0}
 # rows that stay open in signoff/pending, printed in the netlist rather than refused
 OPEN_ROWS = {
-    "ccii_pos_lag": "the output stage at 5 uA sets the second pole near 20 MHz, so a 2 degree lag cannot meet the overshoot row",
-    "ccii_neg_lag": "as ccii_pos, with more compensation for the input buffer position",
+    "ccii_pos_lag": "the load pole at X and the internal poles leave the loop about 10 MHz of crossover for 10 % overshoot",
+    "ccii_neg_lag": "as ccii_pos, with the larger capacitors that the 18.76 kOhm position X3 needs",
+    "ccii_neg_overshoot": "the input buffer position X0 loads X with 1 pF behind 10 kOhm, which no gate compensation holds",
     "ccii_neg_z_noise": "the two mirrors add four devices at the output current, whose white noise alone nears the limit",
-    "ccii_pos_cx": "the miller capacitors sit on X, and a compensation off X leaves the followers of the filter unstable",
-    "ccii_neg_cx": "as ccii_pos_cx",
 }
 CX_LIMIT = 0.12
 
@@ -151,10 +153,10 @@ def size(spec, cell="ccii_pos"):
             p("MPS2", "VCN", "PB", "VDD", 2, 2),
             n("MNCN", "VCN", "VCN", "VSS", 1, 16),
             n("MNS3", "VABP", "IB", "VSS", 1, 2),
-            p("MPA2", "VABP", "VABP", "PA", 8.57, FLOATING_LENGTH),
+            p("MPA2", "VABP", "VABP", "PA", FLOATING_WIDTHS["MPA2"], FLOATING_LENGTH),
             p("MPA1", "PA", "PA", "VDD", wp_replica, 2, max(1, round(wp_replica / 8))),
             p("MPS3", "VABN", "PB", "VDD", 2, 2),
-            n("MNA2", "VABN", "VABN", "NA", 5, FLOATING_LENGTH),
+            n("MNA2", "VABN", "VABN", "NA", FLOATING_WIDTHS["MNA2"], FLOATING_LENGTH),
             n("MNA1", "NA", "NA", "VSS", wn_replica, 2, max(1, round(wn_replica / 8))),
         ],
         "input pairs": [
@@ -166,18 +168,18 @@ def size(spec, cell="ccii_pos"):
         "folded cascodes": [
             p("MP3", "FP1", "PB", "VDD", 11, 2),
             p("MP4", "FP2", "PB", "VDD", 11, 2),
-            p("MP5", "A1", "VCP", "FP1", 10, 2, 2),
-            p("MP6", "PG", "VCP", "FP2", 10, 2, 2),
+            p("MP5", "A1", "VCP", "FP1", 5, FOLDED_CASCODE_LENGTH),
+            p("MP6", "PG", "VCP", "FP2", 5, FOLDED_CASCODE_LENGTH),
             n("MN3", "FN1", "B1", "VSS", 8, 3),
             n("MN4", "FN2", "B1", "VSS", 8, 3),
-            n("MN5", "B1", "VCN", "FN1", 4, 2),
-            n("MN6", "NG", "VCN", "FN2", 4, 2),
+            n("MN5", "B1", "VCN", "FN1", 2, FOLDED_CASCODE_LENGTH),
+            n("MN6", "NG", "VCN", "FN2", 2, FOLDED_CASCODE_LENGTH),
         ],
         "floating sources": [
-            p("MPF", "B1", "VABP", "A1", 10.7, FLOATING_LENGTH),
-            n("MNF", "A1", "VABN", "B1", 6.25, FLOATING_LENGTH),
-            p("MPAB", "NG", "VABP", "PG", 10.7, FLOATING_LENGTH),
-            n("MNAB", "PG", "VABN", "NG", 6.25, FLOATING_LENGTH),
+            p("MPF", "B1", "VABP", "A1", FLOATING_WIDTHS["MPF"], FLOATING_LENGTH),
+            n("MNF", "A1", "VABN", "B1", FLOATING_WIDTHS["MNF"], FLOATING_LENGTH),
+            p("MPAB", "NG", "VABP", "PG", FLOATING_WIDTHS["MPAB"], FLOATING_LENGTH),
+            n("MNAB", "PG", "VABN", "NG", FLOATING_WIDTHS["MNAB"], FLOATING_LENGTH),
         ],
         "output and z copies": [
             p("MPO", "XP", "PG", "VDD", wp, COPY_LENGTH, nfp),
@@ -189,12 +191,10 @@ def size(spec, cell="ccii_pos"):
             n("MNZ", "ZN", "NG", "VSS", wn, COPY_LENGTH, nfn),
             n("MNZC", sink_copy, "VCN", "ZN", wn, NMOS_CASCODE_LENGTH, nfn),
         ],
-        # triode devices in series with the miller capacitors move the right-half-plane zero
-        "miller": [
-            p("MRP", "PGR", "VSS", "PG", 1.3, ZERO_LENGTHS[cell][0]),
-            n("MRN", "NGR", "VDD", "NG", 1, ZERO_LENGTHS[cell][1]),
-            Device("CP", ("PGR", "X"), MIM, MILLER_SIDE[cell], MILLER_SIDE[cell]),
-            Device("CN", ("NGR", "X"), MIM, MILLER_SIDE[cell], MILLER_SIDE[cell]),
+        # each output gate returns to its own rail, so that no compensation current flows through X
+        "compensation": [
+            Device("CP", ("PG", "VDD"), MIM, COMPENSATION_SIDES[cell][0], COMPENSATION_SIDES[cell][0]),
+            Device("CN", ("NG", "VSS"), MIM, COMPENSATION_SIDES[cell][1], COMPENSATION_SIDES[cell][1]),
         ],
     }
     if inverting:

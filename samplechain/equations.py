@@ -156,7 +156,7 @@ def conveyor_values(spec, figures):
 def passive_values(design):
     r1, r2, r3, r4 = design.resistors
     return {"R1": r1, "R2": r2, "R3": r3, "R4": r4, "C1": design.capacitance, "C2": design.capacitance,
-            "Cs": SENSOR_CAPACITANCE, "Rs": SENSOR_RESISTANCE, "Riso": ISOLATION_RESISTANCE}
+            "Cs": SENSOR_CAPACITANCE, "Rs": SENSOR_RESISTANCE, "Riso": ISOLATION_RESISTANCE, "Rt0": r3, "Rt4": r3}
 
 
 def predicted(spec, design, figures, buffer=True):

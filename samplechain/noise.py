@@ -24,13 +24,15 @@ FULL_SCALE = 0.5
 
 # model nodes of each resistor, None being ac ground
 RESISTORS = {"R1": ("R1", "x2", None), "R2": ("R2", "x3", None), "R3": ("R3", "x1", "x4"),
-             "R4": ("R4", "v1", None), "RISO": ("Riso", "sensor", "x0"), "RSENSOR": ("Rs", "sensor", None)}
+             "R4": ("R4", "v1", None), "RISO": ("Riso", "sensor", "x0"), "RT0": ("Rt0", "x0", None),
+             "RT4": ("Rt4", "x4", None), "RSENSOR": ("Rs", "sensor", None)}
 BENCH_ELEMENTS = ("rsensor", "rref")
 
 # model nodes of each conveyor position: z, and the far end of its x resistor where that
 # resistor leads to another conveyor rather than to vcm
 POSITIONS = {0: ("x1", None), 1: ("v1", "x4"), 2: ("v2", None), 3: ("v3", None), 4: (None, "x1")}
 X_LOADS = {1: "R3", 2: "R1", 3: "R2", 4: "R3"}
+TERMINATIONS = {0: "Rt0", 4: "Rt4"}
 
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5")
 # a device's density, and each of its generators' (id, rd, 1overf and so on) under a suffix
@@ -39,7 +41,7 @@ BIQUAD_DEVICE = re.compile(r"onoise\.m\.xdut\.xccii(\d)\.(\w+)\.msky130_fd_pr__[
 BIAS_SOURCE = re.compile(r"onoise(?:\.m|_r)\.xdut\.xbias\.\S+?(?:\.msky130_fd_pr__[np]fet_g5v0d10v5(?:\.(\w+))?"
                          r"|\.(?:rbody|rhead)(?:_(thermal|1overf))?)")
 BIAS = "BIAS"
-BIQUAD_RESISTOR = re.compile(r"onoise_r\.xdut\.x(r[1-4]|riso)_\d+\.(?:rbody|rhead)(?:_(thermal|1overf))?")
+BIQUAD_RESISTOR = re.compile(r"onoise_r\.xdut\.x(r[1-4]|riso|rt[04])_\d+\.(?:rbody|rhead)(?:_(thermal|1overf))?")
 FLICKER = "1overf"
 # ngspice sums the generators of a device from densities printed to 16 digits
 SUM_TOLERANCE = 1e-9
@@ -203,7 +205,7 @@ def read_biquad(path):
 
     units = {}
     sizes = set()
-    for name in ("R1", "R2", "R3", "R4", "RISO"):
+    for name in ("R1", "R2", "R3", "R4", "RISO", "RT0", "RT4"):
         found = re.findall(rf"^X{name}_\d+ \S+ \S+ VSS {biquad.RESISTOR} w=(\S+) l=(\S+)$", text, re.M)
         if not found:
             raise NoiseError(f"{path}: no {name} string")
@@ -215,6 +217,9 @@ def read_biquad(path):
     if units["R1"] != units["R3"] or units["R2"] != units["R4"]:
         raise NoiseError(f"{path}: R1 and R3 ({units['R1']}, {units['R3']} units) or R2 and R4 "
                          f"({units['R2']}, {units['R4']} units) differ")
+    for name in ("RT0", "RT4"):
+        if units[name] != units["R1"]:
+            raise NoiseError(f"{path}: {name} ({units[name]} units) and R1 ({units['R1']} units) differ")
     if len(sizes) != 1 or len(sides) != 1 or len(capacitors["C1"]) != len(capacitors["C2"]) \
             or not capacitors["C1"]:
         raise NoiseError(f"{path}: the resistor or capacitor units are not all of one size")
@@ -273,6 +278,8 @@ def position_deck(cell, text, corner, index, values):
         lines += [f"rload x far {values[X_LOADS[index]]:.9g}", "vfar far r 0", "hfar farn 0 vfar 1"]
     else:
         lines += [f"rload x r {values[X_LOADS[index]]:.9g}"]
+    if index in TERMINATIONS:
+        lines.append(f"rterm x r {values[TERMINATIONS[index]]:.9g}")
     lines.append(f"xdut y x z ib vdd 0 {cell}")
 
     lines += [".control", "option sparse"]

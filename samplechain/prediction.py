@@ -147,13 +147,15 @@ def corner_design(design, corner):
 
 
 def passive_values(design, corner, buffer=True):
-    """Passives of the model at corner, with the isolation string counted as the netlist counts it."""
+    """Passives of the model at corner, with the isolation string and the terminations counted as the netlist
+    counts them."""
     at_corner = corner_design(design, corner)
     r1, r2, r3, r4 = at_corner.resistors
     values = {"R1": r1, "R2": r2, "R3": r3, "R4": r4, "C1": at_corner.capacitance, "C2": at_corner.capacitance,
-              "Cs": equations.SENSOR_CAPACITANCE, "Rs": equations.SENSOR_RESISTANCE}
+              "Cs": equations.SENSOR_CAPACITANCE, "Rs": equations.SENSOR_RESISTANCE, "Rt4": r3}
     if buffer:
         values["Riso"] = biquad.isolation_units(design) * at_corner.resistor_unit
+        values["Rt0"] = r3
     return values
 
 

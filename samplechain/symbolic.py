@@ -97,6 +97,8 @@ def _circuit(cls, buffer, values, net=None):
         net.branch("sensor", None, get("Gs"), get("Cs"))
         net.branch("sensor", "x0", 1 / values["Riso"])
         net.conveyor("0", None, "x0", "x1", values["B0"], values["K0"], get("Rx0"), values.get("tau0"))
+        # the terminations of x0 and x4 stay open where no value is given, as in the ideal model
+        net.branch("x0", None, 1 / values.get("Rt0", math.inf))
     else:
         net.inject("x1", values["Ii"])
         net.branch("x1", None, get("Gs"), get("Cs"))
@@ -113,6 +115,7 @@ def _circuit(cls, buffer, values, net=None):
     net.branch("x3", None, 1 / values["R2"])
     net.branch("v3", None, 0, values["C2"])
     net.conveyor("4", followed, "x4", None, values["B4"], 0, get("Rx4"), values.get("tau4"))
+    net.branch("x4", None, 1 / values.get("Rt4", math.inf))
 
     # terminal parasitics, with Z4 tied to the analog ground
     terminals = {"1": ("x1", "v1"), "2": ("x2", "v2"), "3": ("x3", "v3"), "4": ("x4", None)}
@@ -355,9 +358,11 @@ Prediction = namedtuple("Prediction", "f0 q")
 
 # names carry the conveyor index (B2, Rx4, fp0). CCII4 has no K, Cz or Rz because its Z
 # is tied to the analog ground. CCII0 and Riso are needed only with the buffer, and are
-# left unused without it, so that one set of values serves both cases.
+# left unused without it, so that one set of values serves both cases. The terminations
+# Rt0 and Rt4 may be left out, which leaves x0 and x4 without a load to ground.
 _PASSIVES = {"R1": "positive", "R2": "positive", "R3": "positive", "R4": "positive",
              "C1": "positive", "C2": "positive", "Cs": "at least zero", "Rs": "open"}
+_TERMINATIONS = {"Rt0": "positive", "Rt4": "positive"}
 _CONVEYOR = {"B": "nonzero", "K": "nonzero", "Rx": "at least zero", "Cx": "at least zero",
              "Cz": "at least zero", "Rz": "open"}
 _FOLLOWER = {"B": "nonzero", "Rx": "at least zero", "Cx": "at least zero"}
@@ -375,7 +380,7 @@ def _schema(buffer):
         parameters = _FOLLOWER if index == 4 else _CONVEYOR
         required.update({f"{name}{index}": kind for name, kind in parameters.items()})
     buffered = {"Riso": "positive", **{f"{name}0": kind for name, kind in _CONVEYOR.items()}}
-    optional = {f"fp{index}": "open" for index in range(5)}
+    optional = {**{f"fp{index}": "open" for index in range(5)}, **_TERMINATIONS}
     (required if buffer else optional).update(buffered)
     return required, optional
 
@@ -476,14 +481,16 @@ class _Terminals(_Network):
 
 def _measured_inputs(values, matrices, frequency, buffer):
     kinds = {**_PASSIVES, **({"Riso": "positive"} if buffer else {})}
-    unknown = sorted(set(values) - set(kinds))
+    optional = _TERMINATIONS if buffer else {"Rt4": _TERMINATIONS["Rt4"]}
+    unknown = sorted(set(values) - set(kinds) - set(optional))
     if unknown:
         raise ModelError(f"unknown values {unknown}")
     missing = sorted(set(kinds) - set(values))
     if missing:
         raise ModelError(f"missing values {missing}")
     checked = {}
-    for name, kind in kinds.items():
+    for name in values:
+        kind = kinds.get(name) or optional[name]
         try:
             number = float(values[name])
         except (TypeError, ValueError):
@@ -540,8 +547,9 @@ def measured_network(values, matrices, frequency, cls="I", buffer=True):
 def measured_response(values, matrices, frequency, cls="I", buffer=True):
     """HP, BP and LP over Ii at each frequency, each conveyor stamped by its measured y, x, z admittance matrix.
 
-    values holds R1 to R4, C1, C2, Cs, Rs and, with the buffer, Riso in ohms and farads; matrices maps
-    the conveyor index ("0" to "4") to its frequencies and its matrix of currents into y, x and z.
+    values holds R1 to R4, C1, C2, Cs, Rs and, with the buffer, Riso in ohms and farads, and may hold the
+    terminations Rt4 and, with the buffer, Rt0; matrices maps the conveyor index ("0" to "4") to its
+    frequencies and its matrix of currents into y, x and z.
     """
     net, pencil, source, frequency = measured_network(values, matrices, frequency, cls, buffer)
     try:

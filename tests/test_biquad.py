@@ -21,7 +21,8 @@ def test_netlist_of_the_design_point():
     assert conveyors == [("0", "VCM", "X0", "X1", "IB0", "ccii_neg"), ("1", "BP", "X1", "HP", "IB1", "ccii_neg"),
                          ("2", "HP", "X2", "BP", "IB2", "ccii_pos"), ("3", "BP", "X3", "LP", "IB3", "ccii_neg"),
                          ("4", "LP", "X4", "VCM", "IB4", "ccii_pos")]
-    for name, units in (("R1", 12), ("R2", 17), ("R3", 12), ("R4", 17), ("RISO", 9), ("C1", 12), ("C2", 12)):
+    for name, units in (("R1", 12), ("R2", 17), ("R3", 12), ("R4", 17), ("RISO", 9), ("RT0", 12), ("RT4", 12),
+                        ("C1", 12), ("C2", 12)):
         assert len(re.findall(rf"^X{name}_\d+ ", text, re.M)) == units
     # every other line is a comment, a conveyor or a kit resistor or capacitor
     body = [line for line in text.splitlines()
@@ -34,10 +35,19 @@ def test_netlist_of_the_design_point():
 def test_resistor_strings_run_end_to_end():
     text = biquad.netlist(SPEC, DESIGN)
     for name, start, end in (("R1", "X2", "VCM"), ("R2", "X3", "VCM"), ("R3", "X1", "X4"), ("R4", "HP", "VCM"),
-                             ("RISO", "IIN", "X0")):
+                             ("RISO", "IIN", "X0"), ("RT0", "X0", "VCM"), ("RT4", "X4", "VCM")):
         links = re.findall(rf"^X{name}_\d+ (\S+) (\S+) VSS ", text, re.M)
         assert links[0][0] == start and links[-1][1] == end
         assert all(a[1] == b[0] for a, b in zip(links, links[1:]))
+
+
+def test_terminations_of_x0_and_x4_match_r1():
+    text = biquad.netlist(SPEC, DESIGN)
+    r1 = re.findall(r"^XR1_\d+ \S+ \S+ (VSS .*)$", text, re.M)
+    for name, start in (("RT0", "X0"), ("RT4", "X4")):
+        units = re.findall(rf"^X{name}_\d+ (\S+) (\S+) (VSS .*)$", text, re.M)
+        assert [unit[2] for unit in units] == r1
+        assert units[0][0] == start and units[-1][1] == "VCM"
 
 
 def test_isolation_resistor_near_ten_kilohm():
@@ -205,8 +215,8 @@ def test_halved_z_copies_are_refused_before_any_ac_run(tmp_path):
 def test_floorplan_by_hand():
     areas = {"ccii_pos": 5000.0, "ccii_neg": 7000.0}
     plan = biquad.floorplan(DESIGN, areas)
-    # 12 + 17 units twice, 9 for the isolation string and 2 dummies
-    units = 2 * 12 + 2 * 17 + 9 + 2
+    # 12 units for R1, R3 and the two terminations, 17 for R2 and R4, 9 for the isolation string and 2 dummies
+    units = 4 * 12 + 2 * 17 + 9 + 2
     resistors = units * (1.41 + 1.3) * (DESIGN.resistor_length + 2.0)
     assert plan["resistors"] == pytest.approx(resistors)
     assert plan["floor"] == pytest.approx(2 * 5000 + 3 * 7000 + 1500 + resistors + 4500)

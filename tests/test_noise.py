@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from samplechain import noise, prediction, spice, symbolic
+from samplechain import biquad, equations, noise, prediction, spec as specification, spice, symbolic
 from samplechain.noise import NoiseError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,10 +15,17 @@ TOTAL = 0.10
 LIMIT = 150.0
 MARGIN = 0.10
 DR = 66.0
-POSITIONS, DESIGN = noise.read_biquad(ROOT / noise.NETLIST)
+SPEC = specification.load(ROOT / "specs" / "biquad_class1a.toml")
+# the generator's positions, so that a stale committed netlist fails the tests that read it and not the collection
+POSITIONS = biquad.cells(SPEC)
 TERMS = [*noise.RESISTORS] + [(f"CCII{index}", group) for index, cell in POSITIONS.items()
                               for group in dict.fromkeys(noise.device_groups(ROOT / "cells" / f"{cell}.spice", cell)
                                                          .values())]
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return noise.read_biquad(ROOT / noise.NETLIST)
 
 
 @pytest.fixture(scope="module")
@@ -133,10 +140,10 @@ def test_margin_at_ff_hot_high(bench):
 
 # hand calculations
 
-def test_r2_by_hand_at_one_kilohertz(modelled, bench):
+def test_r2_by_hand_at_one_kilohertz(committed, modelled, bench):
     # R2's current enters X3 and is conveyed to LP, where the loop holds V2 = V3 at low frequency,
     # so the integrator balances it with V3 / R2 and the density is sqrt(4 k T R2)
-    resistance = prediction.passive_values(DESIGN, "tt")["R2"]
+    resistance = prediction.passive_values(committed[1], "tt")["R2"]
     hand = math.sqrt(4 * noise.BOLTZMANN * (27 + noise.KELVIN) * resistance)
     assert resistance == pytest.approx(29 * 729.29, rel=0.001)
     _, frequency, _, terms = bench("tt")
@@ -146,15 +153,38 @@ def test_r2_by_hand_at_one_kilohertz(modelled, bench):
     assert not terms["R2"]["flicker"].any()
 
 
-def test_bench_elements_by_hand_at_one_kilohertz(bench):
+def test_bench_elements_by_hand_at_one_kilohertz(committed, bench):
     # the sensor resistor's current takes the signal path, -R3 at low frequency, and the reference's
     # 100 Ohm moves vcm, which every node of the loop follows alike
     kt4 = 4 * noise.BOLTZMANN * (27 + noise.KELVIN)
-    r3 = prediction.passive_values(DESIGN, "tt")["R3"]
+    r3 = prediction.passive_values(committed[1], "tt")["R3"]
     _, frequency, _, terms = bench("tt")
     index = noise.spot_indices(frequency)["1k"]
     assert math.sqrt(terms["RSENSOR"]["white"][index]) == pytest.approx(math.sqrt(kt4 / 10e6) * r3, rel=0.03)
     assert math.sqrt(terms["RREF"]["white"][index]) == pytest.approx(math.sqrt(kt4 * 100), rel=0.03)
+
+
+def test_terminations_are_resistor_terms():
+    assert noise.RESISTORS["RT0"] == ("Rt0", "x0", None) and noise.RESISTORS["RT4"] == ("Rt4", "x4", None)
+    values = prediction.passive_values(equations.design(SPEC), "tt")
+    assert values["Rt0"] == values["Rt4"] == values["R3"]
+    for name in ("RT0", "RT4"):
+        match = noise.BIQUAD_RESISTOR.fullmatch(f"onoise_r.xdut.x{name.lower()}_12.rbody_thermal")
+        assert match[1].upper() == name and match[2] == "thermal"
+
+
+def test_terminations_by_hand_at_one_kilohertz(tmp_path):
+    # rt0's current enters x0 and takes the sensor's path, -R3 at low frequency, while rt4's current is taken
+    # by the follower and reaches x1 only through its small output resistance
+    path = tmp_path / "biquad.spice"
+    path.write_text(biquad.netlist(SPEC, equations.design(SPEC)))
+    model = noise.model("tt", tmp_path / "model", netlist=path)
+    values = model.values
+    hand = math.sqrt(4 * noise.BOLTZMANN * (27 + noise.KELVIN) / values["Rt0"]) * values["R3"]
+    index = noise.spot_indices(model.frequency)["1k"]
+    assert math.sqrt(model.power("RT0")[index]) == pytest.approx(hand, rel=0.01)
+    assert math.sqrt(model.power("RT4")[index]) < 0.01 * hand
+    assert not model.power("RT0", "flicker").any() and not model.power("RT4", "flicker").any()
 
 
 def test_transimpedances_meet_the_forward_solution(modelled):
@@ -307,20 +337,32 @@ def test_group_powers_refusals(extra, groups, message):
         noise.group_powers(vectors, groups)
 
 
-def test_read_biquad_of_the_committed_netlist():
-    assert POSITIONS == {0: "ccii_neg", 1: "ccii_neg", 2: "ccii_pos", 3: "ccii_neg", 4: "ccii_pos"}
-    assert (DESIGN.r13_units, DESIGN.r24_units, DESIGN.capacitor_units) == (22, 29, 12)
-    assert DESIGN.r13_units * DESIGN.resistor_unit == pytest.approx(16.2e3, rel=0.02)
+def test_read_biquad_of_the_committed_netlist(committed):
+    positions, design = committed
+    assert positions == POSITIONS == {0: "ccii_neg", 1: "ccii_neg", 2: "ccii_pos", 3: "ccii_neg", 4: "ccii_pos"}
+    assert (design.r13_units, design.r24_units, design.capacitor_units) == (22, 29, 12)
+    assert design.r13_units * design.resistor_unit == pytest.approx(16.2e3, rel=0.02)
+
+
+def test_read_biquad_of_the_generated_netlist(tmp_path):
+    design = equations.design(SPEC)
+    path = tmp_path / "biquad.spice"
+    path.write_text(biquad.netlist(SPEC, design))
+    positions, found = noise.read_biquad(path)
+    assert positions == POSITIONS
+    assert (found.r13_units, found.r24_units, found.capacitor_units) == (12, 17, 12)
 
 
 @pytest.mark.parametrize("change, message", [
-    (("XR3_22 R3_21 X4", "* XR3_22 R3_21 X4"), "differ"),
+    (("XR3_12 R3_11 X4", "* XR3_12 R3_11 X4"), "differ"),
     (("XCCII2 HP X2 BP", "XCCII2 HP X2 LP"), "CCII2"),
     (("XC2_12 LP VSS sky130_fd_pr__cap_mim_m3_1 w=22.21", "XC2_12 LP VSS sky130_fd_pr__cap_mim_m3_1 w=22.2"),
      "one size"),
+    (("XRT0_12 RT0_11 VCM", "* XRT0_12 RT0_11 VCM"), r"RT0 \(11 units\) and R1 \(12 units\) differ"),
+    (("\nXRT4_", "\n* XRT4_"), "no RT4 string"),
 ])
 def test_read_biquad_refusals(tmp_path, change, message):
-    text = (ROOT / noise.NETLIST).read_text()
+    text = biquad.netlist(SPEC, equations.design(SPEC))
     assert change[0] in text
     path = tmp_path / "biquad.spice"
     path.write_text(text.replace(*change))

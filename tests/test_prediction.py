@@ -54,10 +54,10 @@ def behavioural_follower(frequency):
 
 
 def unbuffered(text):
-    """The biquad netlist without CCII0 and the isolation string, with IIN on X1."""
+    """The biquad netlist without CCII0, the isolation string and the termination of X0, with IIN on X1."""
     lines = []
     for line in text.splitlines():
-        if line.startswith(("XCCII0 ", "XRISO_")):
+        if line.startswith(("XCCII0 ", "XRISO_", "XRT0_")):
             continue
         if line.startswith(".ends"):
             lines.append("RIB0 IB0 VSS 1k")
@@ -191,7 +191,9 @@ def test_one_pole_model_predicts_the_shift_without_the_buffer(spec, design, simu
 
 def test_unbuffered_netlist_joins_iin_to_x1(spec, design):
     text = unbuffered(biquad.netlist(spec, design))
-    assert "XCCII0" not in text and "XRISO" not in text
+    assert "XCCII0" not in text and "XRISO" not in text and "XRT0" not in text
+    assert not re.search(r"(?<!\S)X0(?!\S)", text)
+    assert "XRT4_1 X4 " in text
     assert "XCCII1 BP IIN HP IB1 VDD VSS ccii_neg" in text
     assert "XR3_1 IIN " in text
     assert not re.search(r"(?<!\S)X1(?!\S)", text)
@@ -338,7 +340,7 @@ ONE_POLE = {
     "4": {"B": 0.995, "K": 1.0, "Rx": 30.0, "Cx": 2.5e-12, "Gz": 0.0, "Cz": 0.0, "tau": 5e-9},
 }
 PASSIVES = {"R1": 13.27e3, "R2": 18.80e3, "R3": 13.27e3, "R4": 18.80e3, "C1": 12e-12, "C2": 12e-12,
-            "Cs": 1e-12, "Rs": 10e6, "Riso": 9.95e3}
+            "Cs": 1e-12, "Rs": 10e6, "Riso": 9.95e3, "Rt0": 13.27e3, "Rt4": 13.27e3}
 
 
 def one_pole_matrix(frequency, B, K, Rx, Cx, Gz, Cz, tau):
@@ -356,7 +358,8 @@ def one_pole_matrix(frequency, B, K, Rx, Cx, Gz, Cz, tau):
 def one_pole_inputs(buffer, frequency):
     names = [name for name in ONE_POLE if buffer or name != "0"]
     matrices = {name: (frequency, one_pole_matrix(frequency, **ONE_POLE[name])) for name in names}
-    values = dict(PASSIVES) if buffer else {name: value for name, value in PASSIVES.items() if name != "Riso"}
+    values = dict(PASSIVES) if buffer else {name: value for name, value in PASSIVES.items()
+                                            if name not in ("Riso", "Rt0")}
     return values, matrices
 
 
@@ -412,7 +415,8 @@ def test_measured_response_refuses_a_short_grid_and_a_missing_conveyor():
         symbolic.measured_response(values, matrices, frequency)
 
 
-@pytest.mark.parametrize("name, value", [("R1", 0.0), ("C2", -1e-12), ("Riso", math.nan), ("Cs", -1e-15)])
+@pytest.mark.parametrize("name, value", [("R1", 0.0), ("C2", -1e-12), ("Riso", math.nan), ("Cs", -1e-15),
+                                         ("Rt4", 0.0)])
 def test_measured_response_refuses_bad_passives(name, value):
     frequency = prediction.sweep_grid()
     values, matrices = one_pole_inputs(True, frequency)
@@ -421,11 +425,13 @@ def test_measured_response_refuses_bad_passives(name, value):
         symbolic.measured_response(values, matrices, frequency)
 
 
-def test_measured_response_refuses_riso_without_the_buffer():
+def test_measured_response_refuses_riso_and_rt0_without_the_buffer():
     frequency = prediction.sweep_grid()
     values, matrices = one_pole_inputs(False, frequency)
     with pytest.raises(ModelError, match="unknown values"):
         symbolic.measured_response({**values, "Riso": 1e4}, matrices, frequency, "I", False)
+    with pytest.raises(ModelError, match=r"unknown values \['Rt0'\]"):
+        symbolic.measured_response({**values, "Rt0": 1e4}, matrices, frequency, "I", False)
 
 
 # comparisons
