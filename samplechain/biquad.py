@@ -17,6 +17,8 @@ CONVEYORS = (
 )
 RESISTOR = "sky130_fd_pr__res_high_po"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+# capacitor units across r3, whose lead takes the conveyors' excess phase out of both loops
+LEAD_UNITS = 2
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -70,6 +72,9 @@ def netlist(spec, design, source="specs/biquad_class1a.toml", notes=()):
     lines.append("* capacitors")
     lines += bank("C1", "BP", design.capacitor_units, design)
     lines += bank("C2", "LP", design.capacitor_units, design)
+    lines.append("* lead across r3, bottom plates on x4, whose current reaches no z")
+    lines += [f"XC3_{index + 1} X1 X4 {CAPACITOR} w={design.capacitor_side:g} l={design.capacitor_side:g}"
+              for index in range(LEAD_UNITS)]
     lines.append(f".ends {CELL}")
     return "\n".join(lines) + "\n"
 
@@ -167,8 +172,8 @@ def floorplan(design, conveyor_areas):
     conveyors = sum(count * conveyor_areas[cell] for cell, count in positions.items())
     floor = conveyors + BIAS_AREA + resistors + CHANNEL_AREA
 
-    # c1 and c2 interleaved in the smallest square, with a ring of dummy units
-    across = math.ceil(math.sqrt(2 * design.capacitor_units)) + 2
+    # c1, c2 and the lead units interleaved in the smallest square, with a ring of dummy units
+    across = math.ceil(math.sqrt(2 * design.capacitor_units + LEAD_UNITS)) + 2
     pitch = design.capacitor_side + equations.kit.RULES["capm.2a"] + 2 * equations.kit.RULES["capm.3"]
     mim = (across * pitch) ** 2
     return {"conveyors": conveyors, "resistors": resistors, "floor": floor, "mim": mim, "box": max(floor, mim)}
@@ -198,7 +203,8 @@ F0_TOLERANCE = 0.01
 Q_TOLERANCE = 0.02
 CORRECTION_BOUND = 0.10
 ITERATIONS = 6
-MODEL_ITERATIONS = 20
+MODEL_ITERATIONS = 30
+MODEL_STEP = 0.5
 # q error of the unit counts while the loop corrects q, a quarter of its tolerance
 RATIO_BUDGET = Q_TOLERANCE / 4
 CELL_NETLISTS = ("cells/ccii_pos.spice", "cells/ccii_neg.spice", "cells/bias_gen.spice")
@@ -236,6 +242,13 @@ def resized(design, unit_scale, ratio, corner=SIZING_CORNER):
                                r13_units=r13_units, r24_units=r24_units)
 
 
+def rescaled(design, unit_scale, corner=SIZING_CORNER):
+    """The design with its unit counts kept and the unit value scaled."""
+    length = equations.kit.resistor_length(design.resistor_width, design.resistor_unit * unit_scale, corner)
+    unit = equations.kit.resistor_value(design.resistor_width, length, corner)
+    return dataclasses.replace(design, resistor_length=length, resistor_unit=unit)
+
+
 def close_loop(spec, workdir, log=print):
     """Eqs. (9) to (11), corrected first on the model with measured conveyors and then on ac runs at tt.
 
@@ -251,7 +264,10 @@ def close_loop(spec, workdir, log=print):
 
     def model_of(design):
         predicted = prediction.predict_measured(spec, design, SIZING_CORNER, workdir / "model")
-        return predicted["fit_f0_hz"], predicted["fit_q"]
+        if not math.isfinite(predicted["q"]):
+            raise BiquadError(f"the model's bandpass at {SIZING_CORNER} has no single -3 dB width, so its Q "
+                              f"cannot steer the loop")
+        return predicted["f0_hz"], predicted["q"]
 
     check_conveyors(spec, workdir / "model")
     model = model_of(design)
@@ -264,32 +280,40 @@ def close_loop(spec, workdir, log=print):
         f0_error, q_error = model[0] / ideal[0] - 1, model[1] / ideal[1] - 1
         if abs(f0_error) <= F0_TOLERANCE / 4 and abs(q_error) <= Q_TOLERANCE / 4:
             break
-        design = resized(design, 1 + f0_error, design.r13_units / design.r24_units / (1 + q_error))
+        # half steps: the conveyors' lag grows as the resistors fall, so a full step overshoots
+        step = lambda error: (1 + error) ** MODEL_STEP
+        design = resized(design, step(f0_error), design.r13_units / design.r24_units / step(q_error))
         model = model_of(design)
     log(f"model after its correction: f0 {model[0] / 1e6:.4f} MHz, Q {model[1]:.4f}")
 
     history = []
     for iteration in range(ITERATIONS):
         measured = ac_response(spec, design, workdir / f"ac{iteration}")
-        f0_error = measured["fit_f0_hz"] / f.f0_hz - 1
-        q_error = measured["fit_q"] / f.q - 1
+        if not math.isfinite(measured["q"]):
+            raise BiquadError(f"ac {iteration}: the bandpass at {SIZING_CORNER} has no single -3 dB width, "
+                              f"so its Q cannot steer the loop")
+        f0_error = measured["f0_hz"] / f.f0_hz - 1
+        q_error = measured["q"] / f.q - 1
         history.append((design, measured))
         log(f"ac {iteration}: R1 {design.r13_units} x {design.resistor_unit:.2f} Ohm, R2 {design.r24_units} units, "
             f"bandpass f0 {measured['f0_hz'] / 1e6:.4f} MHz, Q {measured['q']:.4f}, "
             f"lowpass fit f0 {measured['fit_f0_hz'] / 1e6:.4f} MHz, Q {measured['fit_q']:.4f}")
         if iteration == 0 and max(abs(f0_error), abs(q_error)) > CORRECTION_BOUND:
             raise BiquadError(
-                f"the ac bench at {SIZING_CORNER} gives f0 {measured['fit_f0_hz'] / 1e6:.4f} MHz and Q "
-                f"{measured['fit_q']:.4f} where the model predicts {model[0] / 1e6:.4f} MHz and {model[1]:.4f}; "
+                f"the ac bench at {SIZING_CORNER} gives f0 {measured['f0_hz'] / 1e6:.4f} MHz and Q "
+                f"{measured['q']:.4f} where the model predicts {model[0] / 1e6:.4f} MHz and {model[1]:.4f}; "
                 f"a correction of {f0_error:+.1%} in f0 and {q_error:+.1%} in Q is refused "
                 f"(the bound is {CORRECTION_BOUND:.0%})")
         if abs(f0_error) <= F0_TOLERANCE and abs(q_error) <= Q_TOLERANCE:
             return design, measured, history
-        ratio = design.r13_units / design.r24_units / (1 + q_error)
-        design = resized(design, 1 + f0_error, ratio)
+        if abs(q_error) <= Q_TOLERANCE:
+            # q has landed: new unit counts would move f0 by more than the tolerance
+            design = rescaled(design, 1 + f0_error)
+        else:
+            design = resized(design, 1 + f0_error, design.r13_units / design.r24_units / (1 + q_error))
     raise BiquadError(f"f0 and Q did not land within {F0_TOLERANCE:.0%} and {Q_TOLERANCE:.0%} "
-                      f"in {ITERATIONS} ac runs at {SIZING_CORNER}: last f0 {measured['fit_f0_hz'] / 1e6:.4f} MHz, "
-                      f"Q {measured['fit_q']:.4f}")
+                      f"in {ITERATIONS} ac runs at {SIZING_CORNER}: last f0 {measured['f0_hz'] / 1e6:.4f} MHz, "
+                      f"Q {measured['q']:.4f}")
 
 
 def write(spec_path, out, figures_folder=ROOT / "cells", workdir="build/sizing/biquad", gds_folder=None):

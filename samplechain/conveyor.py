@@ -27,7 +27,7 @@ HEADROOM_SHARE = 0.55
 REPLICA_RATIO = 0.4
 # sides of the compensation capacitors from PG to VDD and from NG to VSS; ccii_neg's integrator
 # position X3 drives 18.76 kOhm, whose higher loop gain needs the larger pair
-COMPENSATION_SIDES = {"ccii_pos": (48.0, 26.0), "ccii_neg": (52.0, 30.0)}
+COMPENSATION_SIDES = {"ccii_pos": (48.0, 26.0), "ccii_neg": (64.0, 36.0)}
 SIZING_CORNER = "ss_cold_low"
 RZ_CORNER = "ff_hot_high"
 RZ_MIN = 5e6

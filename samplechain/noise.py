@@ -217,6 +217,10 @@ def read_biquad(path):
     if units["R1"] != units["R3"] or units["R2"] != units["R4"]:
         raise NoiseError(f"{path}: R1 and R3 ({units['R1']}, {units['R3']} units) or R2 and R4 "
                          f"({units['R2']}, {units['R4']} units) differ")
+    leads = re.findall(rf"^XC3_\d+ X1 X4 {biquad.CAPACITOR} w=(\S+) l=(\S+)$", text, re.M)
+    if len(leads) != biquad.LEAD_UNITS:
+        raise NoiseError(f"{path}: {len(leads)} lead units across R3 where the generator writes {biquad.LEAD_UNITS}")
+    sides |= set(leads)
     for name in ("RT0", "RT4"):
         if units[name] != units["R1"]:
             raise NoiseError(f"{path}: {name} ({units[name]} units) and R1 ({units['R1']} units) differ")

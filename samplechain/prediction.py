@@ -152,7 +152,8 @@ def passive_values(design, corner, buffer=True):
     at_corner = corner_design(design, corner)
     r1, r2, r3, r4 = at_corner.resistors
     values = {"R1": r1, "R2": r2, "R3": r3, "R4": r4, "C1": at_corner.capacitance, "C2": at_corner.capacitance,
-              "Cs": equations.SENSOR_CAPACITANCE, "Rs": equations.SENSOR_RESISTANCE, "Rt4": r3}
+              "Cs": equations.SENSOR_CAPACITANCE, "Rs": equations.SENSOR_RESISTANCE, "Rt4": r3,
+              "C3": biquad.LEAD_UNITS * at_corner.capacitance / design.capacitor_units}
     if buffer:
         values["Riso"] = biquad.isolation_units(design) * at_corner.resistor_unit
         values["Rt0"] = r3

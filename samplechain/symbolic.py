@@ -106,7 +106,7 @@ def _circuit(cls, buffer, values, net=None):
     # summer, integrators and follower
     summed, followed = ("v2", "v3") if cls == "I" else ("v3", "v2")
     net.conveyor("1", summed, "x1", "v1", values["B1"], values["K1"], get("Rx1"), values.get("tau1"))
-    net.branch("x1", "x4", 1 / values["R3"])
+    net.branch("x1", "x4", 1 / values["R3"], get("C3"))
     net.branch("v1", None, 1 / values["R4"])
     net.conveyor("2", "v1", "x2", "v2", values["B2"], values["K2"], get("Rx2"), values.get("tau2"))
     net.branch("x2", None, 1 / values["R1"])
@@ -362,7 +362,7 @@ Prediction = namedtuple("Prediction", "f0 q")
 # Rt0 and Rt4 may be left out, which leaves x0 and x4 without a load to ground.
 _PASSIVES = {"R1": "positive", "R2": "positive", "R3": "positive", "R4": "positive",
              "C1": "positive", "C2": "positive", "Cs": "at least zero", "Rs": "open"}
-_TERMINATIONS = {"Rt0": "positive", "Rt4": "positive"}
+_TERMINATIONS = {"Rt0": "positive", "Rt4": "positive", "C3": "at least zero"}
 _CONVEYOR = {"B": "nonzero", "K": "nonzero", "Rx": "at least zero", "Cx": "at least zero",
              "Cz": "at least zero", "Rz": "open"}
 _FOLLOWER = {"B": "nonzero", "Rx": "at least zero", "Cx": "at least zero"}
@@ -481,7 +481,7 @@ class _Terminals(_Network):
 
 def _measured_inputs(values, matrices, frequency, buffer):
     kinds = {**_PASSIVES, **({"Riso": "positive"} if buffer else {})}
-    optional = _TERMINATIONS if buffer else {"Rt4": _TERMINATIONS["Rt4"]}
+    optional = _TERMINATIONS if buffer else {name: _TERMINATIONS[name] for name in ("Rt4", "C3")}
     unknown = sorted(set(values) - set(kinds) - set(optional))
     if unknown:
         raise ModelError(f"unknown values {unknown}")
