@@ -126,13 +126,13 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - high
      - No capacitor on X. The follower is compensated at internal nodes only, and the conveyed Cx of each cell is a row of at most 0.12 pF.
      - Own rows ccii_pos_cx and ccii_neg_cx, Im((Iz - K Iload) / (K Vx)) / omega at 1 MHz at every position of the step benches, the worst position, at the three corners after extraction. The behavioural conveyor with a known Cx, 1 pF added on X of a copy of each committed cell, unequal positions in both orders, a case just past 0.12 pF and missing or garbled bench output (conveyor tests).
-     - Open. The rows are built and fail in the pending list: 2.45 to 2.87 pF (ccii_pos) and 3.43 to 3.71 pF (ccii_neg) for the committed Miller cells (schematic sign-off, conveyed Cx rows). Cells compensated by capacitors from each output gate to its rail were built, drawn and signed off as attempts (ccii_pos_rail and ccii_neg_rail, rail-capacitor attempts and rail-capacitor sign-off). They give 0.075 pF to 0.082 pF in the schematic and 0.132 pF to 0.155 pF after extraction, where the X net carries about 54 fF of wiring. They are not committed: ccii_pos_rail overshoots 19.5 % after extraction (6.2 % in the schematic), B reaches 1.00001 at VCM + 0.75 V after extraction, the input buffer position X0 of ccii_neg_rail oscillates, and the biquad built from both oscillates rail to rail near 700 kHz, because X1 and X4 face each other through R3 and an open output stage has a high output impedance above its crossover (rail-capacitor biquad runs). 13.26 kOhm from X4 to VCM stops the oscillation (-45.5 dB THD at tt), and a second one from X0 to VCM gives -50.4 dB. The lag of the attempts that meet the overshoot row in the schematic stays at 5.9 to 8.6 degrees (ccii_pos) and 9.0 to 13.7 degrees (ccii_neg), and the analysis is in the ccii_pos datasheet, section Compensation off X. The 1 pF test is a listed miss for ccii_neg, whose Miller current falls with the added load (0.917 pF to 0.950 pF).
+     - Open. The rows are built and fail in the pending list: 2.45 to 2.87 pF (ccii_pos) and 3.43 to 3.71 pF (ccii_neg) for the committed Miller cells (schematic sign-off, conveyed Cx rows). Cells compensated by capacitors from each output gate to its rail were built, drawn and signed off as attempts (ccii_pos_rail and ccii_neg_rail, rail-capacitor attempts and rail-capacitor sign-off). They give 0.075 pF to 0.082 pF in the schematic and 0.132 pF to 0.155 pF after extraction, where the X net carries about 54 fF of wiring. They are not committed: ccii_pos_rail overshoots 19.5 % after extraction (6.2 % in the schematic), B reaches 1.00001 at VCM + 0.75 V after extraction, the input buffer position X0 of ccii_neg_rail oscillates, and the biquad built from both oscillates rail to rail near 700 kHz, because X1 and X4 face each other through R3 and an open output stage has a high output impedance above its crossover (rail-capacitor biquad runs). 13.26 kOhm from X4 to VCM stops the oscillation (-45.5 dB THD at tt), and a second one from X0 to VCM gives -50.4 dB. The lag of the attempts that meet the overshoot row in the schematic stays at 5.9 to 8.6 degrees (ccii_pos) and 9.0 to 13.7 degrees (ccii_neg), and the analysis is in the ccii_pos datasheet, section Compensation off X. The 1 pF test is a listed miss for ccii_neg, whose Miller current falls with the added load (0.917 pF to 0.950 pF). A second study took the X4 and X0 terminations into the benches and the biquad (local branch study/rail-terminations, Biquad sizing, section Conveyors without a capacitor on X). ccii_pos_rail_large (48 um and 26 um capacitors) meets the overshoot row after extraction (0 % to 2.67 %), but gives Cx of 0.161 pF to 0.168 pF, B of 1.0000007 at VCM + 0.75 V at tt and 15.1 to 23.0 degrees of lag at the terminated X4 (terminated-position runs). A feed-forward capacitor from Y (ccii_pos_rail_feedforward) lowers the schematic lag to 5.0 to 8.8 degrees, but loads the highpass node with about 1 pF (rail-capacitor attempts). On these cells the closed-loop sizer does not converge, and no R1 and R2 in a scan at tt give a response whose bandpass peak and width meet the f0_tt and Q rows together (terminated biquad scan). The Miller cells therefore stay committed.
    * - R20
      - The follower lag makes the highpass peak, and after a full-scale stopband input the filter falls into a rail-to-rail oscillation near 200 kHz.
      - high
      - The lag rows stay binding, and the content between the harmonics after the stopband input is a binding row of its own.
      - The stopband rows at the three corners after the conveyor repair.
-     - Open, filter repair. The stopband rows and their content between the harmonics fail in the pending list (schematic sign-off, conveyed Cx rows).
+     - Open, filter repair. The stopband rows and their content between the harmonics fail in the pending list (schematic sign-off, conveyed Cx rows). Without a capacitor on X the lag is no longer masked by the conveyed Cx. With 9.6, 7.9 and 17.9 degrees at X2, X3 and X4 at tt, the biquad's Q is 1.4 to 1.9 where the ideal response gives 0.706, and its lowpass fit sits 17 % to 41 % below its bandpass peak (terminated biquad scan).
    * - R21
      - No row holds the filter's rejection, so a filter that stops rejecting above f0 failed only as "no single -3 dB width".
      - medium
@@ -248,6 +248,18 @@ Runs
    * - rail-capacitor biquad runs
      - copies of the tran deck of that run at tt, with a 1 nA sine in place of the full-scale one and with ideal 13.26 kOhm resistors from X4 and X0 to VCM added, and the ac bench on the same netlist
      - the biquad closed on ccii_pos_rail and ccii_neg_rail, schematic
+     - tt
+   * - terminated-position runs
+     - ccii_pos_rail_large and ccii_neg_rail drawn by ``python3 -m samplechain.layout.cell`` and extracted by ``signoff run --only drc,lvs,pex`` on the study branch, then the dc, step and noise benches of the branch (13.26 kOhm from X4 and from X0 to VCM in the step benches) on the extracted netlists
+     - both cells after R+C extraction, the loads of their positions with the terminations; the step bench of ccii_neg was stopped after 30 minutes without a result
+     - tt, ss_cold_low, ff_hot_high
+   * - terminated biquad probes
+     - the ac bench from 10 kHz to 30 MHz and a 12 us transient after a 2 uA, 1 us input pulse, on the committed biquad netlist with ccii_pos_rail_large and ccii_neg_rail in place of the committed cells, and with ideal terminations or snubbers at X4 and X0 added
+     - biquad, schematic
+     - tt, ss_cold_low, ff_hot_high
+   * - terminated biquad scan
+     - the sizer's ``ac_response`` on the study branch for R1 = R3 = 12 units of a unit set for 13.26, 16 and 20 kOhm and R2 = R4 for R1/R2 of 0.706, 0.545, 0.462 and 0.400, and the closed loop ``python3 -m samplechain.biquad`` on the branch; the scan once more with an ideal 1 pF from Y to FP1 in both cells
+     - biquad with RT0 and RT4, schematic
      - tt
    * - schematic sign-off, conveyed Cx rows
      - ``signoff run`` on the biquad configuration with the rows ccii_pos_cx and ccii_neg_cx

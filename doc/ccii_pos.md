@@ -71,6 +71,20 @@ After extraction (rail-capacitor sign-off) `ccii_pos_rail` gives an overshoot of
 
 The filter decides against it. An open output stage has a high output impedance above the loop's crossover, so a follower compensated this way is stable only into a load that is resistive at high frequency. In the biquad, X1 (CCII1) and X4 (CCII4) face each other through R3, and the biquad built from `ccii_pos_rail` and `ccii_neg_rail` falls into a rail-to-rail oscillation near 700 kHz at every input amplitude, grown to 1.6 V away from VCM at X1 and X4 within 0.5 us from a 1 nA input (rail-capacitor biquad runs). With 13.26 kOhm from X4 to VCM the oscillation stops and the lowpass THD at tt is -45.5 dB, and with a second 13.26 kOhm from X0 to VCM it is -50.4 dB. X4's current reaches no Z in use, so a termination there costs the filter only the extra output current of CCII4. These terminations are a change of the filter, which the filter repair takes up together with the B, overshoot and Cx figures after extraction.
 
+A second study (terminated-position runs) took the terminations into the benches and the biquad and redrew the cell with larger capacitors. `cells/attempts/ccii_pos_rail_large.spice` has 48 um by 48 um from PG to VDD and 26 um by 26 um from NG to VSS, the sizes at which the extracted netlist of `ccii_pos_rail` met the overshoot row. On the schematic, with the committed benches, it gives an overshoot of 0 %, 0.002 % and 0 %, a lag of 9.6, 8.0 and 11.9 degrees, Cx of 0.077 pF to 0.081 pF, Z noise of 3.17 to 3.87 nArms and 30.3 uA at tt. It was drawn, clean in DRC and LVS, with a bounding box of 6,818 um2, and extracted. Its step bench then carried 13.26 kOhm from X4 to VCM beside R3. After extraction it gives:
+
+- Cx of 0.164 pF, 0.168 pF and 0.161 pF, of which the X net's wiring is 63 fF (9.5 fF of it to Z);
+- an overshoot of 0 %, 2.67 % and 0 %;
+- a lag of 9.9, 8.1 and 12.6 degrees at X2, and 18.4, 15.1 and 23.0 degrees at the terminated X4;
+- Z noise of 3.46, 3.20 and 3.89 nArms;
+- B of 1.0000007 at VCM + 0.75 V at tt, so the B row is missed after extraction, as with `ccii_pos_rail`.
+
+The termination halves the load at X4, and with it the gain of the open output stage and the loop gain at 1 MHz, so the lag at X4 doubles.
+
+`cells/attempts/ccii_pos_rail_feedforward.spice` adds a 22 um by 22 um MIM capacitor (0.98 pF) from Y to FP1, the X-side folding node of the NMOS pair. Its current reaches both output gates through the folded mirror, with the sign of the Y-side input, so it feeds Y forward past the gate-node pole. On the schematic, with the committed benches, it gives an overshoot of 3.5 %, 6.0 % and 1.0 %, a lag of 6.6, 5.0 and 8.8 degrees, Cx of 0.076 pF to 0.080 pF and Z noise of 3.19 to 3.91 nArms. The capacitor loads Y with about 1 pF. At CCII2, Y is the highpass node V1, whose other load is R4 alone (18.76 kOhm), so it puts a pole near 8.5 MHz on V1, about 6.7 degrees at 1 MHz, as much lag as it removes from the follower. Probes with an ideal capacitor from Y to FN1, the X-side folding node of the PMOS pair, ring instead (42 % to 45 % overshoot with 0.6 pF at tt and ss_cold_low).
+
+Across these attempts the lag at 1 MHz stays at 5 degrees or more at the worst corner, for the reason given above: the load pole near 31 MHz bounds the crossover of an open output stage. What this lag does to the filter is described in Biquad sizing, section Conveyors without a capacitor on X.
+
 ## Layout
 
 All PMOS share one N-well inside one N-tap ring, and all NMOS sit in one P-tap ring, with the devices abutted at the diffusion and poly spacing rules. Matched groups (the input pairs, the folded sources and cascodes, the floating sources, the output and copy pairs and their cascodes) are interdigitated with a dummy finger at each end, whose gate and diffusions are tied to one net. Routing uses local interconnect, metal 1 and metal 2 only, so metal 3 and above stay free over the transistors. The two Miller capacitors stand in a column at the right end of the cell, and the ports are labelled on metal 1 or metal 2 at the cell edge. The gates of the input pair on the X side are joined to the X port by a wire of their own, so that the output current does not flow through the path that the follower senses. No via or contact may join that wire to the rest of X away from the port, and the drawer refuses a layout in which one does, because such a joint made B exceed 1 after extraction. For the same reason the supplies are drawn as a star. The sources of the output and copy devices (and of the mirrors in ccii_neg) reach the VDD and VSS ports on a strap of their own, and the tap rings, which carry the bodies of every device, join the port apart from that strap together with the sources of the input, tail, folded and bias devices. The load current therefore never flows through metal that a quiet device shares.

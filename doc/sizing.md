@@ -109,6 +109,30 @@ These figures come from the ac testbench of `signoff run` on the schematic with 
 
 The biquad draws its bias from its own generator `bias_gen` (Bias generator). The supply current is predicted from the conveyors' quiescent currents at each corner (`cells/*.figures.toml`), scaled by the generator's predicted output, plus the five outputs and the generator's own current: 246.1 uA, 232.6 uA and 250.2 uA at tt, ss_cold_low and ff_hot_high. The op testbench gives 247.1 uA, 234.2 uA and 255.8 uA, so the prediction is within 2.2 % (`pytest -s tests/test_bias.py` on the step 4b tree).
 
+## Conveyors without a capacitor on X
+
+The repair of finding R19 removes the Miller capacitors from X (ccii_pos datasheet and ccii_neg datasheet, section Compensation off X). A biquad built from those cells was studied on the schematic and is not the committed design. The study's tree is the local branch `study/rail-terminations`. It holds `ccii_pos_rail_large`, `ccii_neg_rail`, the benches with the terminations and the generator changes below. These are its findings.
+
+- **The filter needs a termination at X4.** It is a string of R3's units from X4 to VCM (RT4). Without it the biquad oscillates rail to rail, because X1 and X4 face each other through R3, and neither follower has a load that is resistive above its crossover. With RT4 alone, the peak-to-peak swing at the lowpass output from 6 us to 10 us after the end of a 2 uA, 1 us input pulse is under 0.2 mV at every corner (terminated biquad probes). RT4's current reaches no Z in use, so it leaves the response alone.
+- **A second termination at X0.** A second string, RT0 from X0 to VCM, holds the input buffer's own step. Its overshoot at X0 is 79 % to 100 % without it and 1.3 % to 2.9 % with it, in the schematic. RT0's thermal noise is conveyed like the sensor current, so it adds a term equal to R3's (20.6 uVrms at tt in the noise model).
+- **Both strings on the branch.** The generator, the noise model, the symbolic model and the prediction carry both strings there, and the model stays within about 1 % of the ac bench.
+- **A snubber in place of RT4.** A series RC at X4 (13.26 kOhm with 1 pF or 2 pF) also stops the oscillation, with RT0 or a second snubber at X0, and leaves less lag at X4. In the step bench, though, it overshoots 2.6 % to 8.5 % in the schematic, which leaves the overshoot row no room for extraction.
+- **The lag makes the response no second-order one.** The figures below come from the sizer's own `ac_response` at tt, with R1 = R3 in 12 units and the unit value set for the total given. Its lowpass fit and its bandpass peak disagree by up to a factor of two:
+
+| R1 = R3 | R1/R2 | bandpass f0 | bandpass Q | lowpass-fit f0 | lowpass-fit Q |
+|---|---|---|---|---|---|
+| 13.26 kOhm | 0.706 | 0.985 MHz | 1.93 | 0.813 MHz | 1.43 |
+| 13.26 kOhm | 0.462 | 1.299 MHz | 0.894 | 0.772 MHz | 0.786 |
+| 16.0 kOhm | 0.545 | 0.962 MHz | 0.883 | 0.690 MHz | 0.919 |
+| 16.0 kOhm | 0.462 | 1.084 MHz | 0.711 | 0.678 MHz | 0.740 |
+| 20.0 kOhm | 0.545 | 0.769 MHz | 0.735 | 0.578 MHz | 0.885 |
+
+  An ideal response at R1/R2 = 0.706 gives Q = 0.706. The Q near 1.4 to 1.9 there is the Q enhancement of about 35 degrees of excess phase around the loop at tt. That is 9.6, 7.9 and 17.9 degrees at X2, X3 and X4 in the schematic, with X4's lag doubled by its termination. No pair in the scan puts the bandpass peak and its width inside the f0_tt and Q rows together. The lowpass fit sits 17 % to 41 % below the bandpass peak.
+- **The closed loop does not converge on these cells.** A smaller resistor loads each follower harder, and a follower's lag grows as its load resistance falls (ccii_pos datasheet, section Compensation off X). Lowering R1 and R3 to raise f0 therefore adds lag, which pulls the lowpass fit down again. On the branch, the model stage walks from 12 and 17 units at 1,106 Ohm to 5 and 28 units at 859 Ohm. That puts R1 at 4.3 kOhm, for a design f0 near 3 MHz. The model's lowpass fit rises to 0.97 MHz on the way and then falls back to 0.908 MHz. The first ac run then gives 0.887 MHz with the bandpass peak at 2.94 MHz, and it is refused by the 10 % bound.
+- **A feed-forward capacitor does not change this.** The same scan with an ideal 1 pF from Y to FP1 in both cells (the capacitor of `ccii_pos_rail_feedforward`) gives the same picture, with f0 lower by the capacitance that the capacitor adds at Y.
+
+The filter therefore waits for a follower whose lag is a few degrees at 1 MHz. No compensation at internal nodes tried so far reaches that, and the committed cells stay the Miller cells with their conveyed Cx. The runs are named in the design review table (terminated-position runs, terminated biquad scan).
+
 ## Floorplan
 
 The sizer predicts the bounding box of the biquad for its layout step. The MIM array is placed over the floor of conveyors, bias generator and resistors, so the box is the larger of the two. The conveyor areas are the bounding boxes of the drawn cells. The bias generator (1,500 um2) and the routing channels with the guard ring (4,500 um2) take their budgets from the architecture. The resistor units are counted with two dummies, with an assumed pitch of the unit width plus 1.3 um across and of its length plus 2 um for the two contact heads, until the resistor primitive exists. The MIM units of C1 and C2 fill the smallest square with a ring of dummy units.
