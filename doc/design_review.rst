@@ -251,10 +251,10 @@ Runs
      - tt
    * - terminated-position runs
      - ccii_pos_rail_large and ccii_neg_rail drawn by ``python3 -m samplechain.layout.cell`` and extracted by ``signoff run --only drc,lvs,pex`` on the study branch, then the dc, step and noise benches of the branch (13.26 kOhm from X4 and from X0 to VCM in the step benches) on the extracted netlists
-     - both cells after R+C extraction, the loads of their positions with the terminations; the step bench of ccii_neg was stopped after 30 minutes without a result
+     - both cells after R+C extraction, the loads of their positions with the terminations; the step bench of ccii_neg was stopped after two hours without a result
      - tt, ss_cold_low, ff_hot_high
    * - terminated biquad probes
-     - the ac bench from 10 kHz to 30 MHz and a 12 us transient after a 2 uA, 1 us input pulse, on the committed biquad netlist with ccii_pos_rail_large and ccii_neg_rail in place of the committed cells, and with ideal terminations or snubbers at X4 and X0 added
+     - the ac bench from 10 kHz to 30 MHz and a 12 us transient after a 2 uA, 1 us input pulse, on the committed biquad netlist with ccii_pos_rail_large and ccii_neg_rail in place of the committed cells, and with ideal terminations or snubbers at X4 and X0 and an ideal capacitor across R3 added; the capacitor also on netlists of the study branch's generator for R1 = R3 of 13.26 and 16 kOhm and 17, 22 and 26 units of R2
      - biquad, schematic
      - tt, ss_cold_low, ff_hot_high
    * - terminated biquad scan

@@ -68,7 +68,7 @@ The Miller capacitors make Cx 3.4 pF to 3.7 pF, against the row ccii_neg_cx of 0
 
 After extraction (rail-capacitor sign-off) X0 oscillates at tt and ss_cold_low, X3 overshoots 11.6 %, 18.4 % and 5.0 %, Cx is 0.149 pF to 0.155 pF, the Z noise 4.02 to 4.65 nArms, and the bounding box 134.1 um by 68.5 um (9,190 um2). With 13.26 kOhm from X0 to VCM, the termination that also stops the biquad's oscillation (ccii_pos datasheet, section Compensation off X), the schematic X0 overshoot falls to 1.3 %, 2.9 % and 0 %.
 
-In the terminated-position runs, `ccii_neg_rail` was drawn again (DRC and LVS clean, 9,190 um2) and extracted, with the termination at X0 in its step bench. After extraction the dc bench gives B of 1.000001 at VCM + 0.75 V at tt, which misses the B row as ccii_pos does, and the noise bench gives 4.24, 4.02 and 4.65 nArms. The step bench on the extracted netlist had not finished after 30 minutes at any corner and was stopped, so its overshoot, lag and Cx were not read. On the schematic with the termination, the step bench gives an overshoot of 1.3 %, 4.7 % and 0 %, a lag of 11.3, 9.3 and 14.1 degrees and Cx of 0.078 pF to 0.082 pF (worst position, tt, ss_cold_low and ff_hot_high).
+In the terminated-position runs, `ccii_neg_rail` was drawn again (DRC and LVS clean, 9,190 um2) and extracted, with the termination at X0 in its step bench. After extraction the dc bench gives B of 1.000001 at VCM + 0.75 V at tt, which misses the B row as ccii_pos does, and the noise bench gives 4.24, 4.02 and 4.65 nArms. The step bench on the extracted netlist had not finished after two hours at any corner, on a machine shared with other runs, and was stopped, so its overshoot, lag and Cx were not read. On the schematic with the termination, the step bench gives an overshoot of 1.3 %, 4.7 % and 0 %, a lag of 11.3, 9.3 and 14.1 degrees and Cx of 0.078 pF to 0.082 pF (worst position, tt, ss_cold_low and ff_hot_high).
 
 ## Z noise
 

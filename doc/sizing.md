@@ -131,6 +131,13 @@ The repair of finding R19 removes the Miller capacitors from X (ccii_pos datashe
 - **The closed loop does not converge on these cells.** A smaller resistor loads each follower harder, and a follower's lag grows as its load resistance falls (ccii_pos datasheet, section Compensation off X). Lowering R1 and R3 to raise f0 therefore adds lag, which pulls the lowpass fit down again. On the branch, the model stage walks from 12 and 17 units at 1,106 Ohm to 5 and 28 units at 859 Ohm. That puts R1 at 4.3 kOhm, for a design f0 near 3 MHz. The model's lowpass fit rises to 0.97 MHz on the way and then falls back to 0.908 MHz. The first ac run then gives 0.887 MHz with the bandpass peak at 2.94 MHz, and it is refused by the 10 % bound.
 - **A feed-forward capacitor does not change this.** The same scan with an ideal 1 pF from Y to FP1 in both cells (the capacitor of `ccii_pos_rail_feedforward`) gives the same picture, with f0 lower by the capacitance that the capacitor adds at Y.
 
+- **A lead capacitor across R3 narrows the Q spread.** R3 carries both feedback terms, (V2 - V3)/R3 into X1, while the input current reaches V1 without passing it. A capacitor across R3 therefore adds phase lead to both loops and leaves the forward path, and with it the lowpass asymptote, as it is. In probes with an ideal capacitor, at the committed R values with ideal 13.26 kOhm terminations at X0 and X4, the bandpass Q at tt, ss_cold_low and ff_hot_high changes as follows (terminated biquad probes):
+  - without the capacitor: 1.65, 1.25 and 3.48;
+  - with 4 pF: 1.06, 0.97 and 1.50;
+  - with 6 pF: 0.91, 0.88 and 1.05.
+
+  With 8 pF, at R1 = R3 of 13.26 kOhm and 22 units of R2, the highest bandpass peak moves to 2.5 MHz to 3.2 MHz, a resonance of the X1 and X4 pair through the capacitor. The lead only works the corner spread down to a point, then, and it is a change of the filter for the filter repair.
+
 The filter therefore waits for a follower whose lag is a few degrees at 1 MHz. No compensation at internal nodes tried so far reaches that, and the committed cells stay the Miller cells with their conveyed Cx. The runs are named in the design review table (terminated-position runs, terminated biquad scan).
 
 ## Floorplan
