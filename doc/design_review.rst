@@ -132,7 +132,7 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - high
      - The lag rows stay binding, and the content between the harmonics after the stopband input is a binding row of its own.
      - The stopband rows at the three corners after the conveyor repair.
-     - Open, filter repair. The stopband rows and their content between the harmonics fail in the pending list (schematic sign-off, conveyed Cx rows). Without a capacitor on X the lag is no longer masked by the conveyed Cx. With 9.6, 7.9 and 17.9 degrees at X2, X3 and X4 at tt, the biquad's Q is 1.4 to 1.9 where the ideal response gives 0.706, and its lowpass fit sits 17 % to 41 % below its bandpass peak (terminated biquad scan).
+     - Open, filter repair. The stopband rows and their content between the harmonics fail in the pending list (schematic sign-off, conveyed Cx rows). Without a capacitor on X the lag is no longer masked by the conveyed Cx. With 9.6, 7.9 and 17.9 degrees at X2, X3 and X4 at tt, the biquad's Q at R1/R2 = 0.706 is 1.4 to 1.9 where the ideal response gives 0.706, and its lowpass fit sits 17 % to 41 % below its bandpass peak (terminated biquad scan).
    * - R21
      - No row holds the filter's rejection, so a filter that stops rejecting above f0 failed only as "no single -3 dB width".
      - medium
@@ -254,7 +254,7 @@ Runs
      - both cells after R+C extraction, the loads of their positions with the terminations; the step bench of ccii_neg was stopped after two hours without a result
      - tt, ss_cold_low, ff_hot_high
    * - terminated biquad probes
-     - the ac bench from 10 kHz to 30 MHz and a 12 us transient after a 2 uA, 1 us input pulse, on the committed biquad netlist with ccii_pos_rail_large and ccii_neg_rail in place of the committed cells, and with ideal terminations or snubbers at X4 and X0 and an ideal capacitor across R3 added; the capacitor also on netlists of the study branch's generator for R1 = R3 of 13.26 and 16 kOhm and 17, 22 and 26 units of R2
+     - an ac run from 10 kHz to 30 MHz and a 12 us transient after a 2 uA, 1 us input pulse, on the committed biquad netlist with ccii_pos_rail_large and ccii_neg_rail in place of the committed cells, and with ideal terminations or snubbers at X4 and X0 and an ideal capacitor across R3 added; the capacitor also on netlists of the study branch's generator for R1 = R3 of 13.26 and 16 kOhm and 17, 22 and 26 units of R2
      - biquad, schematic
      - tt, ss_cold_low, ff_hot_high
    * - terminated biquad scan
