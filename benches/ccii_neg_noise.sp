@@ -1,9 +1,9 @@
 ccii_neg characterisation: z output noise current at the filter positions
 .param vcm=1.5 r2=18.76k r3=13.26k riso=10k csensor=1p rsensor=10meg
-.param rseries=1m rshunt={r3} cshunt=1e-18
+.param rseries=1m rshunt={r3} cshunt=1e-18 rterm0=26.52k rterm=1e12
 
 * one instance, its x load switched between the positions: x0 reaches the sensor through the
-* isolation resistor, x1 drives r3 and x3 drives r2; z is held at vcm and its current read through vz
+* isolation resistor and drives its termination, x1 drives r3 and x3 drives r2; z is held at vcm and its current read through vz
 vdd vdd 0 {vdd}
 ib vdd ib 10u
 vy y 0 dc {vcm} ac 1
@@ -11,6 +11,7 @@ vr r 0 {vcm}
 rser x s {rseries}
 rsh s r {rshunt}
 csh s 0 {cshunt}
+rt x r {rterm}
 vz z 0 {vcm}
 hz zn 0 vz 1
 x y x z ib vdd 0 ccii_neg
@@ -24,6 +25,7 @@ option sparse
 alterparam rseries = {riso}
 alterparam rshunt = {rsensor}
 alterparam cshunt = {csensor}
+alterparam rterm = {rterm0}
 reset
 option sparse
 noise v(zn) vy dec 20 1k 1meg
@@ -31,6 +33,7 @@ set noise_x0 = "$&onoise_total"
 alterparam rseries = 1m
 alterparam rshunt = {r2}
 alterparam cshunt = 1e-18
+alterparam rterm = 1e12
 reset
 option sparse
 noise v(zn) vy dec 20 1k 1meg

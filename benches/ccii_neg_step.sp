@@ -1,5 +1,5 @@
 ccii_neg characterisation: step response, phase lag and x capacitance at the filter positions
-.param vcm=1.5 r2=18.76k r3=13.26k rterm=13.26k riso=10k csensor=1p rsensor=10meg cwire=0.3p vstep=0.05
+.param vcm=1.5 r2=18.76k r3=13.26k rterm=26.52k riso=10k csensor=1p rsensor=10meg cwire=0.3p vstep=0.05
 
 * x0 (input buffer ccii0) reaches the sensor through the isolation resistor and drives its termination,
 * x1 (summer ccii1) drives r3 and x3 (integrator ccii3) drives r2, each with its wiring; every load

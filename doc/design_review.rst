@@ -54,7 +54,7 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - medium
      - A complementary input pair holds the window VCM +/- 0.75 V at 3.0 V and -40 °C.
      - Rows ccii_pos_b_low, ccii_pos_b_high, ccii_neg_b_low and ccii_neg_b_high (B at VCM - 0.75 V and VCM + 0.75 V) at the three corners after extraction, and the stopband tran cases at 1.9 MHz and 5 MHz.
-     - Window part met. B over the window is 0.99972 to 0.99999 for the step 1 cell (step 1 sign-off) and 0.99933 to 0.99993 for the redrawn cell (repair sign-off). A sign-off run of an earlier drawing of the redrawn cell gave 1.0005 at the window top at tt, from the resistance of the X wiring, and the X-side input gates now sense X through a wire of their own. In step 2 B rose above 1 again after extraction (up to 1.0008 for ccii_neg) for two reasons found by removing the wiring resistance of one net at a time from the extracted netlists. Vias and contacts added to widen X had joined the sense wire to the X trunk away from the port, and the load current of the output stage returned partly through the tap ring, which carries the bodies of every device, and through the supply wiring of the input, tail and bias devices. The drawer now refuses a sense wire that meets its net away from the port, and the output, copy and mirror sources reach each supply port on a strap of their own. B is 0.99957 to 0.99999 for both cells over the window (step 2 sign-off). Tran part open, step 4b. Tran part run in step 4b, not met. At full-scale input current the stopband cases give V1 distortion of -14 dB to -26 dB and V2 distortion of -4 dB to -17 dB over the corners, against the own rows' -40 dB (schematic sign-off, step 4b with bias generator). The highpass gain of this schematic peaks near 8.5 MHz (65 kOhm at tt) instead of settling at R4, so V1 leaves the window, and the filter falls into a rail-to-rail oscillation near 200 kHz that outlasts the input (schematic sign-off, step 4b). The cause is the conveyors' lag, the same open rows as under R16 and R18.
+     - Window part met. B over the window is 0.99972 to 0.99999 for the step 1 cell (step 1 sign-off) and 0.99933 to 0.99993 for the redrawn cell (repair sign-off). A sign-off run of an earlier drawing of the redrawn cell gave 1.0005 at the window top at tt, from the resistance of the X wiring, and the X-side input gates now sense X through a wire of their own. In step 2 B rose above 1 again after extraction (up to 1.0008 for ccii_neg) for two reasons found by removing the wiring resistance of one net at a time from the extracted netlists. Vias and contacts added to widen X had joined the sense wire to the X trunk away from the port, and the load current of the output stage returned partly through the tap ring, which carries the bodies of every device, and through the supply wiring of the input, tail and bias devices. The drawer now refuses a sense wire that meets its net away from the port, and the output, copy and mirror sources reach each supply port on a strap of their own. B is 0.99957 to 0.99999 for both cells over the window (step 2 sign-off). With the compensation off X (R19), B rose to 1.0000007 (ccii_pos) and 1.0000015 (ccii_neg) at VCM + 0.75 V at tt after extraction. Shorting the wiring of one net at a time traced it to the tail nets of the input pairs: the tail wire met the pair at an outer source strip, on the Y side, so the change of the tail current with Y split unevenly between the halves. The drawer now joins each tail device to the middle source strip of its pair by a wire of its own (terminated-position runs, R19 repair sign-off). Tran part open, step 4b. Tran part run in step 4b, not met. At full-scale input current the stopband cases give V1 distortion of -14 dB to -26 dB and V2 distortion of -4 dB to -17 dB over the corners, against the own rows' -40 dB (schematic sign-off, step 4b with bias generator). The highpass gain of this schematic peaks near 8.5 MHz (65 kOhm at tt) instead of settling at R4, so V1 leaves the window, and the filter falls into a rail-to-rail oscillation near 200 kHz that outlasts the input (schematic sign-off, step 4b). The cause is the conveyors' lag, the same open rows as under R16 and R18.
    * - R8
      - A start-up run proves nothing if the core also starts without its start-up branch.
      - medium
@@ -102,7 +102,7 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - high
      - Binding row ccii_pos_z_noise (Z noise current from 1 kHz to 1 MHz, 13.3 kOhm at X, Z at VCM, at most 4.0 nArms). The NMOS gate area is a sizing variable, and the noise model gains flicker and mirror-pair terms.
      - ccii_pos_z_noise and ccii_neg_z_noise (the worst of the positions) at the three corners after extraction, with the spot densities at 1 kHz, 10 kHz, 100 kHz and 1 MHz printed. The noise model against the noise bench at the four frequencies in step 4b.
-     - Row met for ccii_pos. The step 1 cell gives 3.45 to 4.50 nArms, 3.94 nArms at tt, and 22.1, 8.5, 4.3 and 3.4 pA/rtHz at tt (step 1 schematic, filter load). The redrawn cell gives 3.35 to 3.87 nArms after extraction, and 19.9, 7.6, 3.8 and 3.1 pA/rtHz at tt (repair sign-off). The folded NMOS sources run at a lower gm/ID (W = 8 um, L = 3 um), and the input tails run at 6 uA. ccii_pos gives 3.38 to 3.89 nArms (step 2 sign-off). The ccii_neg row is not met and is in the pending list: 4.28 to 4.62 nArms (step 2 sign-off), because the two mirrors add four devices at the output quiescent current. Four changes were simulated (ccii_neg attempts): more NMOS gate area cuts the flicker part (3.99 to 4.46 nArms with larger mirrors, 3.83 to 4.29 nArms with a larger input pair as well, whose overshoot reaches 12.2 %), and only a lower output current cuts the white part (3.51 to 4.02 nArms), which breaks the overshoot row (up to 20.5 %). The noise model, step 4b. Noise model done in step 4b (figures under R4). Flicker takes about a third of the power at tt, and the largest terms are the output, copy and mirror groups of CCII3 at about 51 uV each at tt (Lowpass noise).
+     - Row met for ccii_pos. The step 1 cell gives 3.45 to 4.50 nArms, 3.94 nArms at tt, and 22.1, 8.5, 4.3 and 3.4 pA/rtHz at tt (step 1 schematic, filter load). The redrawn cell gives 3.35 to 3.87 nArms after extraction, and 19.9, 7.6, 3.8 and 3.1 pA/rtHz at tt (repair sign-off). The folded NMOS sources run at a lower gm/ID (W = 8 um, L = 3 um), and the input tails run at 6 uA. ccii_pos gives 3.38 to 3.89 nArms (step 2 sign-off). The ccii_neg row is not met and is in the pending list: 4.28 to 4.62 nArms (step 2 sign-off), because the two mirrors add four devices at the output quiescent current. Four changes were simulated (ccii_neg attempts): more NMOS gate area cuts the flicker part (3.99 to 4.46 nArms with larger mirrors, 3.83 to 4.29 nArms with a larger input pair as well, whose overshoot reaches 12.2 %), and only a lower output current cuts the white part (3.51 to 4.02 nArms), which breaks the overshoot row (up to 20.5 %). The noise model, step 4b. Noise model done in step 4b (figures under R4). Flicker takes about a third of the power at tt, and the largest terms are the output, copy and mirror groups of CCII3 at about 51 uV each at tt (Lowpass noise). With the cells compensated off X (R19), the lowpass noise is 120.7 to 148.7 uVrms, 148.7 at ff_hot_high, where the filter's Q is 1.23 (R19 repair sign-off). The row is met, and the 10 % margin is not; ccii_pos gives 3.20 to 3.89 nArms and ccii_neg 4.01 to 4.63 nArms.
    * - R16
      - A 1 pF switch load inside the follower loop forces a compensation that spreads Q over the corners.
      - high
@@ -120,25 +120,25 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - high
      - The sizer runs the ac bench at tt on the sized netlist and adjusts the R1 and R3 unit value and the R2 and R4 unit count until f0 is within 1 % and Q within 2 %.
      - The model's prediction within 2 % of ngspice at tt, beside the 10 % prediction proof, and f0_tt after extraction.
-     - Done at schematic level, with a miss in the bandpass figures. The sympy model of step 3 carries one pole per follower, taken from the lag at 1 MHz of each position. The direction of the shift depends on the conveyor: a 30 MHz pole raises f0 and lowers Q at CCII1, raises f0 only at CCII2 and raises Q only at CCII3 and CCII4 (symbolic model tests). With the lags of the schematic at tt (11.6 to 18.3 degrees) alone the model gives 1.281 MHz and Q = 2.28, and with every figure 1.0893 MHz and Q = 0.7814 (sizing, step 3). At tt the one-pole model is 8.5 % low in f0 against the ac bench. The sizer therefore takes each conveyor's measured terminal matrix into the same network, which is within 1.4 % in f0 and 1.9 % in Q of the lowpass fit at every corner and within 2 % at tt (prediction tests). The closed loop corrects the design on that model and then on the ac bench at tt, and lands the lowpass fit at 1.0000 MHz and Q = 0.7136 in two ac runs (biquad netlist header), with each conveyor's matrix measured at the bias generator's output current. The bandpass carries a second hump near 6 MHz, set by the conveyors' inductive X impedance and current peaking (their open lag rows), so the bandpass peak sits at 0.884 MHz and has no single -3 dB width at tt. f0_tt and the Q rows on the schematic are open in the pending list (schematic sign-off, step 4b with bias generator).
+     - Done at schematic level, with a miss in the bandpass figures. The sympy model of step 3 carries one pole per follower, taken from the lag at 1 MHz of each position. The direction of the shift depends on the conveyor: a 30 MHz pole raises f0 and lowers Q at CCII1, raises f0 only at CCII2 and raises Q only at CCII3 and CCII4 (symbolic model tests). With the lags of the schematic at tt (11.6 to 18.3 degrees) alone the model gives 1.281 MHz and Q = 2.28, and with every figure 1.0893 MHz and Q = 0.7814 (sizing, step 3). At tt the one-pole model is 8.5 % low in f0 against the ac bench. The sizer therefore takes each conveyor's measured terminal matrix into the same network, which is within 1.4 % in f0 and 1.9 % in Q of the lowpass fit at every corner and within 2 % at tt (prediction tests). The closed loop corrects the design on that model and then on the ac bench at tt, and lands the lowpass fit at 1.0000 MHz and Q = 0.7136 in two ac runs (biquad netlist header), with each conveyor's matrix measured at the bias generator's output current. The bandpass carries a second hump near 6 MHz, set by the conveyors' inductive X impedance and current peaking (their open lag rows), so the bandpass peak sits at 0.884 MHz and has no single -3 dB width at tt. f0_tt and the Q rows on the schematic are open in the pending list (schematic sign-off, step 4b with bias generator). With the cells compensated off X (R19) the bandpass has a single peak, and the loop steers on it, with half steps because each follower's lag grows as its load resistor falls. It lands 0.9913 MHz and Q = 0.7031 at tt in one ac run (biquad netlist header), and f0_tt is met on the schematic (R19 repair sign-off). The Q rows stay open.
    * - R19
      - The Miller capacitors on X draw their current through the output devices, so the Z copies convey 2.4 pF to 3.7 pF, and each integrator becomes 1/(s R C) + Cx/C.
      - high
      - No capacitor on X. The follower is compensated at internal nodes only, and the conveyed Cx of each cell is a row of at most 0.12 pF.
      - Own rows ccii_pos_cx and ccii_neg_cx, Im((Iz - K Iload) / (K Vx)) / omega at 1 MHz at every position of the step benches, the worst position, at the three corners after extraction. The behavioural conveyor with a known Cx, 1 pF added on X of a copy of each committed cell, unequal positions in both orders, a case just past 0.12 pF and missing or garbled bench output (conveyor tests).
-     - Open. The rows are built and fail in the pending list: 2.45 to 2.87 pF (ccii_pos) and 3.43 to 3.71 pF (ccii_neg) for the committed Miller cells (schematic sign-off, conveyed Cx rows). Cells compensated by capacitors from each output gate to its rail were built, drawn and signed off as attempts (ccii_pos_rail and ccii_neg_rail, rail-capacitor attempts and rail-capacitor sign-off). They give 0.075 pF to 0.082 pF in the schematic and 0.132 pF to 0.155 pF after extraction, where the X net carries about 54 fF of wiring. They are not committed: ccii_pos_rail overshoots 19.5 % after extraction (6.2 % in the schematic), B reaches 1.00001 at VCM + 0.75 V after extraction, the input buffer position X0 of ccii_neg_rail oscillates, and the biquad built from both oscillates rail to rail near 700 kHz, because X1 and X4 face each other through R3 and an open output stage has a high output impedance above its crossover (rail-capacitor biquad runs). 13.26 kOhm from X4 to VCM stops the oscillation (-45.5 dB THD at tt), and a second one from X0 to VCM gives -50.4 dB. The lag of the attempts that meet the overshoot row in the schematic stays at 5.9 to 8.6 degrees (ccii_pos) and 9.0 to 13.7 degrees (ccii_neg), and the analysis is in the ccii_pos datasheet, section Compensation off X. The 1 pF test is a listed miss for ccii_neg, whose Miller current falls with the added load (0.917 pF to 0.950 pF). A second study took the X4 and X0 terminations into the benches and the biquad (local branch study/rail-terminations, Biquad sizing, section Conveyors without a capacitor on X). ccii_pos_rail_large (48 um and 26 um capacitors) meets the overshoot row after extraction (0 % to 2.67 %), but gives Cx of 0.161 pF to 0.168 pF, B of 1.0000007 at VCM + 0.75 V at tt and 15.1 to 23.0 degrees of lag at the terminated X4 (terminated-position runs). A feed-forward capacitor from Y (ccii_pos_rail_feedforward) lowers the schematic lag to 5.0 to 8.8 degrees, but loads the highpass node with about 1 pF (rail-capacitor attempts). On these cells the closed-loop sizer does not converge, and no R1 and R2 in a scan at tt give a response whose bandpass peak and width meet the f0_tt and Q rows together (terminated biquad scan). The Miller cells therefore stay committed.
+     - Fix built, rows open after extraction. Both cells have no capacitor on X. Each output gate returns to its rail through a MIM capacitor (ccii_pos 48 um and 26 um, ccii_neg 64 um and 36 um), and the biquad terminates X4 and X0 and carries a lead capacitor across R3 (Biquad sizing, section Terminations and lead capacitor). Cx is 0.078 pF to 0.082 pF in the schematic and 0.161 pF to 0.168 pF (ccii_pos) and 0.167 pF to 0.172 pF (ccii_neg) after extraction, where the X net carries about 60 fF of wiring, so both cx rows stay in the pending list with these figures (R19 repair sign-off). After extraction ccii_pos overshoots 0 % to 2.65 %, and ccii_neg 5.0 % at most at X1 and X3 and 17.1 % to 24.9 % at the input buffer position X0, whose termination of twice R3 the noise row sets, so ccii_neg_overshoot stays open. The lag is 15.1 to 23.0 degrees (ccii_pos, set by the terminated X4) and 11.1 to 17.6 degrees (ccii_neg) after extraction, and no compensation at internal nodes tried reaches 2 degrees (ccii_pos datasheet, section Compensation off X, with the attempts in ``cells/attempts``). The earlier candidates and studies: ccii_pos_rail and ccii_neg_rail (rail-capacitor attempts and rail-capacitor sign-off), the terminations, larger capacitors and a feed-forward capacitor (terminated-position runs, terminated biquad probes, terminated biquad scan). The 1 pF test now passes for ccii_neg, whose Miller current had made it a listed miss, and is a listed miss for ccii_pos, where 1 pF on X reads 1.073 pF at X4 and 1.026 pF at X2.
    * - R20
      - The follower lag makes the highpass peak, and after a full-scale stopband input the filter falls into a rail-to-rail oscillation near 200 kHz.
      - high
      - The lag rows stay binding, and the content between the harmonics after the stopband input is a binding row of its own.
      - The stopband rows at the three corners after the conveyor repair.
-     - Open, filter repair. The stopband rows and their content between the harmonics fail in the pending list (schematic sign-off, conveyed Cx rows). Without a capacitor on X the lag is no longer masked by the conveyed Cx. With 9.6, 7.9 and 17.9 degrees at X2, X3 and X4 at tt, the biquad's Q at R1/R2 = 0.706 is 1.4 to 1.9 where the ideal response gives 0.706, and its lowpass fit sits 17 % to 41 % below its bandpass peak (terminated biquad scan).
+     - Open, filter repair. The stopband rows and their content between the harmonics fail in the pending list (schematic sign-off, conveyed Cx rows). Without a capacitor on X the lag is no longer masked by the conveyed Cx. With 9.6, 7.9 and 17.9 degrees at X2, X3 and X4 at tt, the biquad's Q at R1/R2 = 0.706 is 1.4 to 1.9 where the ideal response gives 0.706, and its lowpass fit sits 17 % to 41 % below its bandpass peak (terminated biquad scan). The committed biquad terminates X4 and X0 and carries a lead capacitor across R3 (R19). Its highpass still peaks 3.9 dB to 5.2 dB over its 1 MHz level, between 1.5 MHz and 4.1 MHz. At full scale the distortion of V1 at 1.9 MHz is -12.2 to -9.7 dB, and the content between the harmonics is +16.8 to +32.5 dB at 1.9 MHz and -36.5 to -17.4 dB at 5 MHz (R19 repair sign-off).
    * - R21
      - No row holds the filter's rejection, so a filter that stops rejecting above f0 failed only as "no single -3 dB width".
      - medium
      - Own row lp_reject, the lowpass gain at five times the corner's own f0 relative to DC, at most -26 dB at every corner.
      - The ac post script's figure on a hand-computed second-order response within 0.1 dB, and a first-order response through it must miss the row.
-     - Not built, filter repair. The ac response at tt of the biquad built from the rail-capacitor attempts falls 25.7 dB from DC to 5 MHz, against 14.8 dB with the Miller cells, but that biquad oscillates in the transient runs, so its small-signal response describes no working filter (rail-capacitor biquad runs).
+     - Not built, filter repair. With the cells compensated off X the lowpass of the committed biquad is 30.4 dB under its DC gain at 5 MHz at tt, against 14.8 dB with the Miller cells, and 30.1 dB, 25.4 dB and 37.3 dB at five times each corner's own f0 at tt, ss_cold_low and ff_hot_high (R19 repair sign-off, ac bench), so the row would miss at ss_cold_low.
    * - S1
      - An overloaded filter drives the switch input toward VDD, where the boosted gate exceeds 5.5 V, outside the input range of the planned stress row.
      - high
@@ -250,17 +250,21 @@ Runs
      - the biquad closed on ccii_pos_rail and ccii_neg_rail, schematic
      - tt
    * - terminated-position runs
-     - ccii_pos_rail_large and ccii_neg_rail drawn by ``python3 -m samplechain.layout.cell`` and extracted by ``signoff run --only drc,lvs,pex`` on the study branch, then the dc, step and noise benches of the branch (13.26 kOhm from X4 and from X0 to VCM in the step benches) on the extracted netlists
+     - ccii_pos_rail_large and ccii_neg_rail drawn by ``python3 -m samplechain.layout.cell`` and extracted by ``signoff run --only drc,lvs,pex`` in the working tree of the repair, then the dc, step and noise benches of that tree (13.26 kOhm from X4 and from X0 to VCM in the step benches) on the extracted netlists
      - both cells after R+C extraction, the loads of their positions with the terminations; the step bench of ccii_neg was stopped after two hours without a result
      - tt, ss_cold_low, ff_hot_high
    * - terminated biquad probes
-     - an ac run from 10 kHz to 30 MHz and a 12 us transient after a 2 uA, 1 us input pulse, on the committed biquad netlist with ccii_pos_rail_large and ccii_neg_rail in place of the committed cells, and with ideal terminations or snubbers at X4 and X0 and an ideal capacitor across R3 added; the capacitor also on netlists of the study branch's generator for R1 = R3 of 13.26 and 16 kOhm and 17, 22 and 26 units of R2
+     - an ac run from 10 kHz to 30 MHz and a 12 us transient after a 2 uA, 1 us input pulse, on the biquad netlist of the Miller cells with ccii_pos_rail_large and ccii_neg_rail in place of those cells, and with ideal terminations or snubbers at X4 and X0 and an ideal capacitor across R3 added; the capacitor also on netlists of the repair's generator for R1 = R3 of 13.26 and 16 kOhm and 17, 22 and 26 units of R2
      - biquad, schematic
      - tt, ss_cold_low, ff_hot_high
    * - terminated biquad scan
-     - the sizer's ``ac_response`` on the study branch for R1 = R3 = 12 units of a unit set for 13.26, 16 and 20 kOhm and R2 = R4 for R1/R2 of 0.706, 0.545, 0.462 and 0.400, and the closed loop ``python3 -m samplechain.biquad`` on the branch; the scan once more with an ideal 1 pF from Y to FP1 in both cells
+     - the sizer's ``ac_response`` in the working tree of the repair, with RT0 and RT4 at R3's value, for R1 = R3 = 12 units of a unit set for 13.26, 16 and 20 kOhm and R2 = R4 for R1/R2 of 0.706, 0.545, 0.462 and 0.400, and the closed loop ``python3 -m samplechain.biquad`` in the same tree, then steering on the lowpass fit; the scan once more with an ideal 1 pF from Y to FP1 in both cells
      - biquad with RT0 and RT4, schematic
      - tt
+   * - R19 repair sign-off
+     - ``signoff run`` on the biquad configuration with the cells compensated off X, the tail joint at the middle strip, and the biquad with its terminations and lead capacitor closed on them (the commit that lands the repair of R19)
+     - both cells after R+C extraction, and the biquad on the schematic
+     - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
    * - schematic sign-off, conveyed Cx rows
      - ``signoff run`` on the biquad configuration with the rows ccii_pos_cx and ccii_neg_cx
      - the committed Miller cells after R+C extraction, and the committed biquad on the schematic

@@ -17,8 +17,7 @@ CONVEYORS = (
 )
 RESISTOR = "sky130_fd_pr__res_high_po"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
-# capacitor units across r3, whose lead takes the conveyors' excess phase out of both loops
-LEAD_UNITS = 2
+LEAD_UNITS = equations.LEAD_UNITS
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -67,7 +66,7 @@ def netlist(spec, design, source="specs/biquad_class1a.toml", notes=()):
     lines += string("R4", "HP", "VCM", design.r24_units, design)
     lines += string("RISO", "IIN", "X0", isolation_units(design), design)
     lines.append("* terminations of x0 and x4, whose followers need a resistive load to be stable")
-    lines += string("RT0", "X0", "VCM", design.r13_units, design)
+    lines += string("RT0", "X0", "VCM", equations.X0_TERMINATION * design.r13_units, design)
     lines += string("RT4", "X4", "VCM", design.r13_units, design)
     lines.append("* capacitors")
     lines += bank("C1", "BP", design.capacitor_units, design)
@@ -167,7 +166,8 @@ def floorplan(design, conveyor_areas):
     missing = sorted(set(positions) - set(conveyor_areas))
     if missing:
         raise BiquadError(f"no drawn area for {missing[0]}")
-    units = 4 * design.r13_units + 2 * design.r24_units + isolation_units(design) + RESISTOR_DUMMIES
+    units = (3 + equations.X0_TERMINATION) * design.r13_units + 2 * design.r24_units + isolation_units(design) \
+        + RESISTOR_DUMMIES
     resistors = units * (design.resistor_width + RESISTOR_PITCH_EXTRA) * (design.resistor_length + RESISTOR_HEADS)
     conveyors = sum(count * conveyor_areas[cell] for cell, count in positions.items())
     floor = conveyors + BIAS_AREA + resistors + CHANNEL_AREA
@@ -252,9 +252,9 @@ def rescaled(design, unit_scale, corner=SIZING_CORNER):
 def close_loop(spec, workdir, log=print):
     """Eqs. (9) to (11), corrected first on the model with measured conveyors and then on ac runs at tt.
 
-    The loop lands f0 and Q of the second-order fit to the lowpass up to f0. The bandpass of this
-    design carries a second hump near 6 MHz from the conveyors' lag, which moves the bandpass peak
-    and leaves no single -3 dB width, so the bandpass figures cannot steer it.
+    The loop lands the bandpass peak and its Q, the figures that the rows f0_tt and q_corners read. The
+    followers' lag grows as their load resistors fall, so the model stage and the q correction take half
+    steps, and once q is within its tolerance only the unit value moves.
     """
     from samplechain import prediction
 
@@ -310,7 +310,8 @@ def close_loop(spec, workdir, log=print):
             # q has landed: new unit counts would move f0 by more than the tolerance
             design = rescaled(design, 1 + f0_error)
         else:
-            design = resized(design, 1 + f0_error, design.r13_units / design.r24_units / (1 + q_error))
+            # q moves faster than r1/r2 where the followers' lag raises it, so q takes a half step here too
+            design = resized(design, 1 + f0_error, design.r13_units / design.r24_units / (1 + q_error) ** MODEL_STEP)
     raise BiquadError(f"f0 and Q did not land within {F0_TOLERANCE:.0%} and {Q_TOLERANCE:.0%} "
                       f"in {ITERATIONS} ac runs at {SIZING_CORNER}: last f0 {measured['f0_hz'] / 1e6:.4f} MHz, "
                       f"Q {measured['q']:.4f}")

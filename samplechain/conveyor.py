@@ -51,7 +51,7 @@ QUIESCENT_LIMIT = {"ccii_pos": 40.0, "ccii_neg": 45.0}
 OPEN_ROWS = {
     "ccii_pos_lag": "the load pole at X and the internal poles leave the loop about 10 MHz of crossover for 10 % overshoot",
     "ccii_neg_lag": "as ccii_pos, with the larger capacitors that the 18.76 kOhm position X3 needs",
-    "ccii_neg_overshoot": "the input buffer position X0 loads X with 1 pF behind 10 kOhm, which no gate compensation holds",
+    "ccii_neg_overshoot": "the input buffer position X0 drives the sensor behind 10 kOhm and a termination of twice R3, as long as the lowpass noise row asks",
     "ccii_neg_z_noise": "the two mirrors add four devices at the output current, whose white noise alone nears the limit",
 }
 CX_LIMIT = 0.12

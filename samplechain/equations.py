@@ -100,6 +100,11 @@ def design(spec, corner="tt"):
 SENSOR_CAPACITANCE = 1e-12
 SENSOR_RESISTANCE = 10e6
 ISOLATION_RESISTANCE = 10e3
+# the terminations of x0 and x4 in units of r3; the one at x0 turns the input buffer's voltage noise
+# into conveyed current, so it is as long as the buffer's step allows
+X0_TERMINATION = 2
+# capacitor units across r3, whose lead takes part of the conveyors' excess phase out of both loops
+LEAD_UNITS = 2
 # frequency at which the step benches measure the follower lag
 LAG_FREQUENCY = 1e6
 CELL_OF_SIGN = {1: "ccii_pos", -1: "ccii_neg"}
@@ -156,7 +161,8 @@ def conveyor_values(spec, figures):
 def passive_values(design):
     r1, r2, r3, r4 = design.resistors
     return {"R1": r1, "R2": r2, "R3": r3, "R4": r4, "C1": design.capacitance, "C2": design.capacitance,
-            "Cs": SENSOR_CAPACITANCE, "Rs": SENSOR_RESISTANCE, "Riso": ISOLATION_RESISTANCE, "Rt0": r3, "Rt4": r3}
+            "Cs": SENSOR_CAPACITANCE, "Rs": SENSOR_RESISTANCE, "Riso": ISOLATION_RESISTANCE, "Rt0": X0_TERMINATION * r3, "Rt4": r3,
+            "C3": LEAD_UNITS * design.capacitance / design.capacitor_units}
 
 
 def predicted(spec, design, figures, buffer=True):

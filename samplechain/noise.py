@@ -221,9 +221,9 @@ def read_biquad(path):
     if len(leads) != biquad.LEAD_UNITS:
         raise NoiseError(f"{path}: {len(leads)} lead units across R3 where the generator writes {biquad.LEAD_UNITS}")
     sides |= set(leads)
-    for name in ("RT0", "RT4"):
-        if units[name] != units["R1"]:
-            raise NoiseError(f"{path}: {name} ({units[name]} units) and R1 ({units['R1']} units) differ")
+    for name, ratio in (("RT0", equations.X0_TERMINATION), ("RT4", 1)):
+        if units[name] != ratio * units["R1"]:
+            raise NoiseError(f"{path}: {name} has {units[name]} units where {ratio} times R1 gives {ratio * units['R1']}")
     if len(sizes) != 1 or len(sides) != 1 or len(capacitors["C1"]) != len(capacitors["C2"]) \
             or not capacitors["C1"]:
         raise NoiseError(f"{path}: the resistor or capacitor units are not all of one size")

@@ -156,7 +156,7 @@ def passive_values(design, corner, buffer=True):
               "C3": biquad.LEAD_UNITS * at_corner.capacitance / design.capacitor_units}
     if buffer:
         values["Riso"] = biquad.isolation_units(design) * at_corner.resistor_unit
-        values["Rt0"] = r3
+        values["Rt0"] = equations.X0_TERMINATION * r3
     return values
 
 

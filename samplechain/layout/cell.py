@@ -639,6 +639,29 @@ def output_devices(instances, ports):
     return found
 
 
+def tail_nets(groups, ports):
+    """The common source of each matched group off the supplies and ports, with the group's devices."""
+    tails = {}
+    for group in groups:
+        sources = {instance.nets["s"] for instance in group}
+        if len(sources) == 1 and not sources & set(ports):
+            tails[sources.pop()] = {instance.name for instance in group}
+    return tails
+
+
+def _tail_first(pins, tails):
+    """Pins with the middle strip of each tail's own devices first, so that the tail device joins
+    the pair there and its current reaches both halves alike."""
+    middle = {}
+    for net, devices in tails.items():
+        strips = [pin for pin in pins if pin.net == net and pin.current and set(pin.devices) <= devices]
+        if strips:
+            xs = sorted(pin.nodes[0][0] for pin in strips)
+            centre = (xs[0] + xs[-1]) / 2
+            middle[net] = id(min(strips, key=lambda pin: (abs(pin.nodes[0][0] - centre), pin.nodes[0])))
+    return sorted(pins, key=lambda pin: 0 if id(pin) in middle.values() else 1)
+
+
 def quiet_pins(pins, ports, loud, split=True):
     """Pins joined to their port apart from the rest of the net. On a signal port that carries current
     these are its gates (the Kelvin sense of X and IB). On a supply they are every pin but the strips
@@ -869,7 +892,7 @@ def split_nets(router, result):
             join((M1, node), (M2, node))
     split = []
     for number, net in enumerate(router.nets):
-        pins = net.pins + net.sense
+        pins = net.pins + net.sense + net.feeds
         for index, pin in enumerate(pins):
             for node in pin:
                 if result.mcons.get(node) == number and result.owner[M1][node] == number:
@@ -965,15 +988,18 @@ def draw_cell(ports, instances, name, groups=()):
     ny = int(math.floor((box[3] - half - y0) / primitives.PITCH + 1e-6)) + 1
     # a cell too crowded for separate supply straps is routed with each supply whole
     loud = output_devices(instances, ports)
+    tails = tail_nets(groups, ports)
     for split in (True, False):
         router = Router(x0, y0, nx, ny)
         nets = {}
         quiet = {id(pin) for pin in quiet_pins(pins, ports, loud, split)}
-        for pin in _current_first(pins, quiet):
+        for pin in _tail_first(_current_first(pins, quiet), tails):
             net = nets.setdefault(pin.net, Net(pin.net))
             nodes = [router.index(x, y) for x, y in pin.nodes]
             if id(pin) in quiet:
                 net.sense.append(nodes)
+            elif pin.net in tails and not set(pin.devices) <= tails[pin.net]:
+                net.feeds.append(nodes)
             else:
                 net.pins.append(nodes)
         for net, pairs in landings.items():

@@ -34,6 +34,8 @@ class Net:
     toward: int = None
     # pins that carry no current, joined to the port apart from the rest (Kelvin)
     sense: list = field(default_factory=list)
+    # pins that feed the rest, joined only at the first pin so that their current reaches the others alike
+    feeds: list = field(default_factory=list)
 
 
 @dataclass
@@ -94,7 +96,7 @@ class Router:
 
     def _span(self, number):
         net = self.nets[number]
-        nodes = [node for group in net.pins + net.sense + net.landings for node in group]
+        nodes = [node for group in net.pins + net.sense + net.feeds + net.landings for node in group]
         if not nodes:
             return (0, number)
         xs = [node % self.nx for node in nodes]
@@ -118,7 +120,7 @@ class Router:
         self.sense_metal = set()
         self.fixed = set()
         for number, net in enumerate(self.nets):
-            for index, pin in enumerate(net.pins + net.sense):
+            for index, pin in enumerate(net.pins + net.sense + net.feeds):
                 for node in pin:
                     if node in self.li_net and self.li_net[node] != number:
                         raise RoutingError(f"pins of {net.name} and {self.nets[self.li_net[node]].name} share a node")
@@ -199,6 +201,8 @@ class Router:
         groups += [{self.size + node for node in group} for group in net.landings]
         if not kelvin:
             groups += [{2 * self.size + node for node in pin} for pin in net.sense]
+        if trial:
+            groups += [{2 * self.size + node for node in pin} for pin in net.feeds]
         crossed = set()
         tree = set(groups.pop(0)) if groups else set()
         first = True
@@ -236,7 +240,29 @@ class Router:
             tree |= set(path) | {state for state in group if state < 2 * self.size}
         if kelvin:
             return self._sense(number, tree)
+        if net.feeds and not trial:
+            return self._feed(number)
         return crossed if trial else True
+
+    def _feed(self, number):
+        """Join each feed pin to the first pin of the net by a path clear of the rest of the net."""
+        net = self.nets[number]
+        hub = net.pins[0]
+        close = {other for node in hub for other in self._neighbourhood(node)}
+        avoid = set()
+        for kind, layer, node in self.used[number]:
+            if kind == "metal":
+                avoid |= {layer * self.size + other for other in self._neighbourhood(node) if other not in close}
+        own = {2 * self.size + node for node in hub}
+        own |= {node for node in hub if self.owner[M1][node] == number}
+        for pin in net.feeds:
+            group = {2 * self.size + node for node in pin}
+            path = self._search(number, own, dict.fromkeys(group, 0), [self._box(group)], avoid=avoid)
+            if path is None:
+                return False
+            own |= set(path)
+            self._commit(number, path)
+        return True
 
     def port_zone(self, port, reach=1):
         """Grid nodes within reach steps of a port node, where a sense path may meet its net."""

@@ -1,8 +1,8 @@
 # ccii_pos
 
-ccii_pos is the non-inverting second-generation current conveyor (K = +1) of the biquad. A complementary folded-cascode input stage drives a push-pull output whose class-AB bias is set by two floating sources (MPAB and MNAB) and their replicas. X is the follower's output and Z carries a cascoded copy of the output current. The follower is Miller-compensated by two 25 um by 25 um MIM capacitors from the output gates to X, each in series with a triode transistor (MRP and MRN) that moves the right-half-plane zero of the Miller capacitor into the left half-plane.
+ccii_pos is the non-inverting second-generation current conveyor (K = +1) of the biquad. A complementary folded-cascode input stage drives a push-pull output whose class-AB bias is set by two floating sources (MPAB and MNAB) and their replicas. X is the follower's output and Z carries a cascoded copy of the output current. No capacitor is connected to X. The follower is compensated at the two output gate nodes, by a 48 um by 48 um MIM capacitor from PG to VDD and a 26 um by 26 um one from NG to VSS, so that no compensation current flows through the output devices that the Z copies mirror (section Compensation off X).
 
-The netlist `cells/ccii_pos.spice` is written by `python3 -m samplechain.conveyor specs/biquad_class1a.toml ccii_pos OUT` and the layout by `python3 -m samplechain.layout.cell cells/ccii_pos.spice ccii_pos OUT.gds`. The sizer reads the saturation voltage of the output devices from the gm/ID table of the kit transistors at ss_cold_low (`samplechain/tables/gmid.csv`, measured at a drain-source voltage of 1 V) and takes the least number of 10 um fingers whose saturation voltage at the full-scale current plus the output quiescent current stays within 55 % of the headroom per device. This gives 30 um for the NMOS and 90 um for the PMOS output, copy and mirror devices. The PMOS needs 80.9 um by the table, one finger more than the 80 um that the earlier direct ngspice runs gave, because their diode-connected device sat at a larger drain-source voltage. It then measures the Z output resistance at ff_hot_high and refuses a design under 5 MOhm. Last, it runs the three conveyor testbenches on the schematic at every corner and refuses a design that misses the overshoot, Z noise or quiescent-current row. The lag row and the conveyed X capacitance row are open (sections Compensation and Compensation off X), so their worst values are written into the netlist header instead of being refused.
+The netlist `cells/ccii_pos.spice` is written by `python3 -m samplechain.conveyor specs/biquad_class1a.toml ccii_pos OUT` and the layout by `python3 -m samplechain.layout.cell cells/ccii_pos.spice ccii_pos OUT.gds`. The sizer reads the saturation voltage of the output devices from the gm/ID table of the kit transistors at ss_cold_low (`samplechain/tables/gmid.csv`, measured at a drain-source voltage of 1 V) and takes the least number of 10 um fingers whose saturation voltage at the full-scale current plus the output quiescent current stays within 55 % of the headroom per device. This gives 30 um for the NMOS and 90 um for the PMOS output, copy and mirror devices. The PMOS needs 80.9 um by the table, one finger more than the 80 um that the earlier direct ngspice runs gave, because their diode-connected device sat at a larger drain-source voltage. It then measures the Z output resistance at ff_hot_high and refuses a design under 5 MOhm. Last, it runs the three conveyor testbenches on the schematic at every corner and refuses a design that misses the overshoot, conveyed X capacitance, Z noise or quiescent-current row. The lag row is open (section Compensation off X), so its worst value is written into the netlist header instead of being refused.
 
 ## Ports
 
@@ -17,12 +17,12 @@ The netlist `cells/ccii_pos.spice` is written by `python3 -m samplechain.conveyo
 
 ## Testbenches
 
-Every bench feeds IB with 10 uA and holds VCM at 1.5 V. ccii_pos takes two positions in the filter, the integrator CCII2, whose X drives R1, and the follower CCII4, whose X drives R3. Both resistors are 13.26 kOhm at C = 12 pF, and where the speed is measured each position has 0.3 pF of wiring at X. The sample-and-hold is driven by a buffer of its own from the lowpass node, so no 1 pF switch load sits on an X node.
+Every bench feeds IB with 10 uA and holds VCM at 1.5 V. ccii_pos takes two positions in the filter, the integrator CCII2, whose X drives R1, and the follower CCII4, whose X drives R3 and the termination RT4 to VCM (Biquad sizing, section Terminations and lead capacitor). The resistors are 13.26 kOhm at C = 12 pF, and where the speed is measured each position has 0.3 pF of wiring at X. The sample-and-hold is driven by a buffer of its own from the lowpass node, so no 1 pF switch load sits on an X node.
 
 | bench | figures |
 |---|---|
 | `benches/ccii_pos_dc.sp` | quiescent current; B at VCM and at VCM +/- 0.75 V, Rx and K from the small-signal transfer at 1 Hz; Rz at both ends of the Z window; K at +/-55 uA over the Z window |
-| `benches/ccii_pos_step.sp` | overshoot of a 50 mV step at Y, phase lag of Vx/Vy at 1 MHz and conveyed X capacitance at X2 and X4, and the worst of each |
+| `benches/ccii_pos_step.sp` | overshoot of a 50 mV step at Y, phase lag of Vx/Vy at 1 MHz and conveyed X capacitance at X2 and at X4 with its termination, and the worst of each |
 | `benches/ccii_pos_noise.sp` | Z output noise current from 1 kHz to 1 MHz with Z held at VCM and read through a zero-volt source, and its spot densities at 1 kHz, 10 kHz, 100 kHz and 1 MHz |
 
 Each position's load sits behind a zero-volt source that reads the load current Iload. The conveyed X capacitance is Cx = Im((Iz - K Iload) / (K Vx)) / omega at 1 MHz, where K is the conveyed transfer that a unit current forced into X gives at the same frequency. It is the capacitance whose current the output stage delivers beside the load current, so that the Z copies convey it. The wiring capacitance of the position is part of the load and stays out of Cx.
@@ -31,9 +31,11 @@ The overshoot is the peak over the final value, or the swing left between 2.5 us
 
 ## Figures
 
-The figures of both conveyors after extraction at every corner are in the conveyor datasheet (`doc/conveyors.md`), generated from the sign-off run. The least Z output resistance in the schematic is 365 MOhm at ff_hot_high (sizer run, written in the netlist header).
+The figures of both conveyors after extraction at every corner are in the conveyor datasheet (`doc/conveyors.md`), generated from the sign-off run. The least Z output resistance in the schematic is 351 MOhm at ff_hot_high (sizer run, written in the netlist header).
 
-## Compensation
+## Miller compensation of step 2
+
+The cell of step 2 was Miller-compensated by two 25 um by 25 um MIM capacitors from the output gates to X, each in series with a triode transistor (MRP and MRN) that moved the right-half-plane zero into the left half-plane. It is superseded by the compensation off X (next section), and this section is its record.
 
 The lag row asks for a closed-loop bandwidth of about 30 MHz, because the lag of a follower whose loop crosses unity at fu is close to f/fu radians. The output and copy devices are sized for the full-scale current of 55 uA at 0.2 V of saturation voltage and L = 2 um, so each output gate carries 0.3 pF to 0.5 pF, while the output quiescent current, which sets their transconductance, is held near 5 uA by the Z noise row. The second pole of the loop therefore stays near 20 MHz, and a unity-gain crossover above about 7 MHz leaves too little phase margin for the overshoot row at some corner.
 
@@ -52,9 +54,9 @@ The output cascodes are short (PMOS L = 1 um, NMOS L = 2 um) to keep their poles
 
 ## Compensation off X
 
-Every capacitance on X draws its current through the output devices, so the Z copies convey it and each integrator of the biquad becomes 1/(s R C) + Cx/C (design review, finding R19). The Miller capacitors of this cell make Cx 2.3 pF to 2.9 pF, against the row ccii_pos_cx of 0.12 pF. A compensation at internal nodes only was built and signed off as a candidate (`cells/attempts/ccii_pos_rail.spice`): each output gate returns to its own rail through a MIM capacitor (36 um by 36 um from PG to VDD, 20 um by 20 um from NG to VSS), the floating sources and their replicas are 1 um long, with the replica widths set for about 4.6 uA of output quiescent current at tt, and the folded cascodes are 1 um long. It is not the committed cell, for the reasons below.
+Every capacitance on X draws its current through the output devices, so the Z copies convey it and each integrator of the biquad becomes 1/(s R C) + Cx/C (design review, finding R19). The Miller capacitors of the step 2 cell made Cx 2.3 pF to 2.9 pF, against the row ccii_pos_cx of 0.12 pF. The cell is therefore compensated at internal nodes only. Each output gate returns to its own rail through a MIM capacitor, 48 um by 48 um from PG to VDD and 26 um by 26 um from NG to VSS. The floating sources and their replicas are 1 um long, with the replica widths set for about 4.6 uA of output quiescent current at tt, and the folded cascodes are 1 um long. Cx is left with the drain junctions of the output cascodes, the gates of the X-side input pair and the wiring of the X net.
 
-Three more attempts without a capacitor on X were simulated on the schematic beside it (`python3 -m samplechain.conveyor --characterise` on each netlist). The figures are those of tt, ss_cold_low and ff_hot_high.
+The first cell of this kind, `cells/attempts/ccii_pos_rail.spice`, had 36 um and 20 um capacitors. Three more attempts without a capacitor on X were simulated on the schematic beside it (`python3 -m samplechain.conveyor --characterise` on each netlist). The figures are those of tt, ss_cold_low and ff_hot_high.
 
 | netlist | change | overshoot | lag at 1 MHz | Cx | Z noise | quiescent current at tt |
 |---|---|---|---|---|---|---|
@@ -69,24 +71,24 @@ With the gate nodes returned to the rails, the output stage runs open inside the
 
 After extraction (rail-capacitor sign-off) `ccii_pos_rail` gives an overshoot of 12.0 %, 19.5 % and 4.9 %, a lag of 7.0, 5.8 and 8.8 degrees, Cx of 0.135, 0.139 and 0.132 pF and B of 1.00001 at VCM + 0.75 V at tt. The X net carries about 54 fF of wiring, and the wiring resistance in series with the capacitors adds to the overshoot (lumped wiring capacitances alone give 8.4 % at ss_cold_low in the schematic). With the capacitors of the extracted netlist set to 42 um and 26 um the overshoot is 2.8 %, 8.2 % and 0 % and the lag 8.8, 7.2 and 11.2 degrees, and with 48 um and 26 um 0 %, 3.2 % and 0 % with 9.5, 7.7 and 12.0 degrees. The bounding box is 133.3 um by 38.7 um (5,163 um2), because the capacitors need 3.4 pF against the 2.5 pF of the Miller pair.
 
-The filter decides against it. An open output stage has a high output impedance above the loop's crossover, so a follower compensated this way is stable only into a load that is resistive at high frequency. In the biquad, X1 (CCII1) and X4 (CCII4) face each other through R3, and the biquad built from `ccii_pos_rail` and `ccii_neg_rail` falls into a rail-to-rail oscillation near 700 kHz at every input amplitude, grown to 1.6 V away from VCM at X1 and X4 within 0.5 us from a 1 nA input (rail-capacitor biquad runs). With 13.26 kOhm from X4 to VCM the oscillation stops and the lowpass THD at tt is -45.5 dB, and with a second 13.26 kOhm from X0 to VCM it is -50.4 dB. X4's current reaches no Z in use, so a termination there costs the filter only the extra output current of CCII4. These terminations are a change of the filter, which the filter repair takes up together with the B, overshoot and Cx figures after extraction.
+An open output stage has a high output impedance above the loop's crossover, so a follower compensated this way is stable only into a load that is resistive at high frequency. In the biquad, X1 (CCII1) and X4 (CCII4) face each other through R3, and the biquad built from `ccii_pos_rail` and `ccii_neg_rail` falls into a rail-to-rail oscillation near 700 kHz at every input amplitude, grown to 1.6 V away from VCM at X1 and X4 within 0.5 us from a 1 nA input (rail-capacitor biquad runs). With 13.26 kOhm from X4 to VCM the oscillation stops and the lowpass THD at tt is -45.5 dB, and with a second 13.26 kOhm from X0 to VCM it is -50.4 dB. X4's current reaches no Z in use, so a termination there costs the filter only the extra output current of CCII4. The biquad therefore carries a termination at X4 (Biquad sizing, section Terminations and lead capacitor), and the step bench loads X4 with R3 and the termination.
 
-A second study (terminated-position runs) took the terminations into the benches and the biquad and redrew the cell with larger capacitors. `cells/attempts/ccii_pos_rail_large.spice` has 48 um by 48 um from PG to VDD and 26 um by 26 um from NG to VSS, the sizes at which the extracted netlist of `ccii_pos_rail` met the overshoot row. On the schematic, with the committed benches, it gives an overshoot of 0 %, 0.002 % and 0 %, a lag of 9.6, 8.0 and 11.9 degrees, Cx of 0.077 pF to 0.081 pF, Z noise of 3.17 to 3.87 nArms and 30.3 uA at tt. It was drawn, clean in DRC and LVS, with a bounding box of 6,818 um2, and extracted. Its step bench then carried 13.26 kOhm from X4 to VCM beside R3. After extraction it gives:
+The cell has the 48 um and 26 um capacitors at which the extracted netlist of `ccii_pos_rail` met the overshoot row (the same netlist as `cells/attempts/ccii_pos_rail_large.spice`). On the schematic, with the benches of the Miller cell (no termination at X4), it gives an overshoot of 0 %, 0.002 % and 0 %, a lag of 9.6, 8.0 and 11.9 degrees, Cx of 0.077 pF to 0.081 pF, Z noise of 3.17 to 3.87 nArms and 30.3 uA at tt. In the terminated-position runs, the drawing before the tail joint of section Layout gave, after extraction and with 13.26 kOhm from X4 to VCM:
 
 - Cx of 0.164 pF, 0.168 pF and 0.161 pF, of which the X net's wiring is 63 fF (9.5 fF of it to Z);
 - an overshoot of 0 %, 2.67 % and 0 %;
 - a lag of 9.9, 8.1 and 12.6 degrees at X2, and 18.4, 15.1 and 23.0 degrees at the terminated X4;
 - Z noise of 3.46, 3.20 and 3.89 nArms;
-- B of 1.0000007 at VCM + 0.75 V at tt, so the B row is missed after extraction, as with `ccii_pos_rail`.
+- B of 1.0000007 at VCM + 0.75 V at tt, over the B row, as with `ccii_pos_rail`. The tail joint of section Layout brings it to 0.9999877.
 
 The termination halves the load at X4, and with it the gain of the open output stage and the loop gain at 1 MHz, so the lag at X4 doubles.
 
 `cells/attempts/ccii_pos_rail_feedforward.spice` adds a 22 um by 22 um MIM capacitor (0.98 pF) from Y to FP1, the X-side folding node of the NMOS pair. Its current reaches both output gates through the folded mirror, with the sign of the Y-side input, so it feeds Y forward past the gate-node pole. On the schematic, with the committed benches, it gives an overshoot of 3.5 %, 6.0 % and 1.0 %, a lag of 6.6, 5.0 and 8.8 degrees, Cx of 0.076 pF to 0.080 pF and Z noise of 3.19 to 3.91 nArms. The capacitor loads Y with about 1 pF. At CCII2, Y is the highpass node V1, whose other load is R4 alone (18.76 kOhm), so it puts a pole near 8.5 MHz on V1, about 6.7 degrees at 1 MHz, as much lag as it removes from the follower. Probes with an ideal capacitor from Y to FN1, the X-side folding node of the PMOS pair, ring instead (42 % to 45 % overshoot with 0.6 pF at tt and ss_cold_low).
 
-Across these attempts the lag at 1 MHz stays at 5 degrees or more at the worst corner, for the reason given above: the load pole near 31 MHz bounds the crossover of an open output stage. What this lag does to the filter is described in Biquad sizing, section Conveyors without a capacitor on X.
+Across these attempts the lag at 1 MHz stays at 5 degrees or more at the worst corner, for the reason given above: the load pole near 31 MHz bounds the crossover of an open output stage. What this lag does to the filter is described in Biquad sizing, section Terminations and lead capacitor. The figures of the cell after extraction at every corner are in the conveyor datasheet.
 
 ## Layout
 
-All PMOS share one N-well inside one N-tap ring, and all NMOS sit in one P-tap ring, with the devices abutted at the diffusion and poly spacing rules. Matched groups (the input pairs, the folded sources and cascodes, the floating sources, the output and copy pairs and their cascodes) are interdigitated with a dummy finger at each end, whose gate and diffusions are tied to one net. Routing uses local interconnect, metal 1 and metal 2 only, so metal 3 and above stay free over the transistors. The two Miller capacitors stand in a column at the right end of the cell, and the ports are labelled on metal 1 or metal 2 at the cell edge. The gates of the input pair on the X side are joined to the X port by a wire of their own, so that the output current does not flow through the path that the follower senses. No via or contact may join that wire to the rest of X away from the port, and the drawer refuses a layout in which one does, because such a joint made B exceed 1 after extraction. For the same reason the supplies are drawn as a star. The sources of the output and copy devices (and of the mirrors in ccii_neg) reach the VDD and VSS ports on a strap of their own, and the tap rings, which carry the bodies of every device, join the port apart from that strap together with the sources of the input, tail, folded and bias devices. The load current therefore never flows through metal that a quiet device shares.
+All PMOS share one N-well inside one N-tap ring, and all NMOS sit in one P-tap ring, with the devices abutted at the diffusion and poly spacing rules. Matched groups (the input pairs, the folded sources and cascodes, the floating sources, the output and copy pairs and their cascodes) are interdigitated with a dummy finger at each end, whose gate and diffusions are tied to one net. Routing uses local interconnect, metal 1 and metal 2 only, so metal 3 and above stay free over the transistors. The two compensation capacitors stand at the right end of the cell, and the ports are labelled on metal 1 or metal 2 at the cell edge. The gates of the input pair on the X side are joined to the X port by a wire of their own, so that the output current does not flow through the path that the follower senses. No via or contact may join that wire to the rest of X away from the port, and the drawer refuses a layout in which one does, because such a joint made B exceed 1 after extraction. For the same reason the supplies are drawn as a star. The sources of the output and copy devices (and of the mirrors in ccii_neg) reach the VDD and VSS ports on a strap of their own, and the tap rings, which carry the bodies of every device, join the port apart from that strap together with the sources of the input, tail, folded and bias devices. The load current therefore never flows through metal that a quiet device shares. The tail device of each input pair joins the pair at its middle source strip, by a wire of its own, so that its current reaches the X-side and the Y-side fingers through equal resistance. Joined at an outer strip, as the router first drew it, the tail fed the Y fingers through less metal, and the change of the tail current with Y split unevenly between the halves: B reached 1.0000007 at VCM + 0.75 V at tt after extraction in ccii_pos and 1.0000015 in ccii_neg.
 
-The bounding box is 92.5 um by 55.9 um (5,171 um2), of which the capacitor column takes about 1,500 um2. It was 4,847 um2 with the 80 um PMOS devices of the repair. DRC (Magic and KLayout), LVS and extraction pass in the same sign-off run.
+The bounding box is 6,818 um2, against 5,171 um2 for the Miller cell, because the compensation capacitors need 6.0 pF of MIM against the 2.5 pF of its Miller pair. DRC (Magic and KLayout), LVS and extraction pass in the same sign-off run.

@@ -6,6 +6,8 @@ The locked row noise_lp allows 150 uVrms at every corner, and finding R15 of the
 
 ## Results
 
+The tables of this document describe the biquad of step 4b, built on the Miller cells, and were not rerun since. With the cells compensated off X (design review, finding R19) and the biquad of Biquad sizing, section Terminations and lead capacitor, the noise bench of `signoff run` gives 120.7 to 148.7 uVrms over the corners, 148.7 uVrms at ff_hot_high (R19 repair sign-off). The row is met there with 0.9 % to spare, and the 10 % margin of finding R15 is not. The largest terms in the noise model at ff_hot_high are still CCII3's Z mirrors and its output and Z copies. The terminations RT0 and RT4 add resistor terms of their own, and RT0 also turns the input buffer's voltage noise into conveyed current.
+
 All figures come from `python3 -m samplechain.noise` and `pytest -s tests/test_noise.py` on the step 4b tree, with the bias generator in the biquad. The command runs the noise testbench and the model at each corner, and the densities below are the figures that the testbench printed in that run. The sums per conveyor, the white and flicker totals and the split of CCII1's sources in the section Accuracy were computed with the functions of `samplechain.noise` from the spectra that the same run left in `build/noise`. The noise testbench of `signoff run` on the same schematic (schematic sign-off, step 4b with bias generator) printed the same totals at every corner.
 
 | corner | noise | dr | 1 kHz | 10 kHz | 100 kHz | 1 MHz | model | model error |
@@ -45,7 +47,7 @@ The generator's share is read from the bench's per-source spectrum as the term B
 
 Every term is a noise current times the squared magnitude of its transimpedance to the lowpass node. The transimpedances come from the network of the measured-matrix model (`symbolic.measured_response`), in which every conveyor is stamped with its Y, X and Z admittance matrix measured on the noise sweep. One adjoint solution per frequency gives the transimpedance from every node at once.
 
-- A resistor contributes 4kT/R at the corner's temperature, injected across its two nodes. The terms are R1, R2, R3, R4, the isolation string (RISO) and the sensor resistor (RSENSOR).
+- A resistor contributes 4kT/R at the corner's temperature, injected across its two nodes. The terms are R1, R2, R3, R4, the isolation string (RISO), the terminations of X0 and X4 (RT0 and RT4) and the sensor resistor (RSENSOR).
 - A conveyor is simulated alone at each position, with Y and Z held at VCM and its X node loaded as in the filter. ngspice's per-device noise gives each group's short-circuit noise current at Z. This current includes the follower's noise, which the X load turns into a current that is conveyed to Z.
 - CCII1 and CCII4 share R3, whose far end is the other conveyor's X node. For these two positions the current that the follower's X noise voltage drives through R3 into its far end is taken as a second source at that node (X4 for CCII1, X1 for CCII4). CCII4's Z is tied to VCM, so its far-end source is its only path.
 - The bias generator is not modelled. Its term BIAS stands at zero, so that the bench's share is reported beside it.

@@ -36,6 +36,8 @@ One call at tt takes 1.7 s to 2.2 s when both matrices are measured, and 6 ms to
 
 ## Accuracy
 
+The table below was measured on the Miller cells of step 4a. On the cells compensated off X (design review, finding R19) it was not measured again; there the prediction tests run on the committed cells, and the model carries the terminations and the lead capacitor of Biquad sizing, section Terminations and lead capacitor.
+
 The design is `equations.design(spec)` for `specs/biquad_class1a.toml`: C1 = C2 = 12 units of 999.94 fF, R1 = R3 = 12 and R2 = R4 = 17 units of 1105.85 Ohm at tt. The simulated figures come from the ac bench on the transistor netlist, with the biquad's own bias generator. Every figure must be within 10 % at every corner (the proof of the specification) and within 2 % at tt (the own check of finding R18 of the design review). All values are from `pytest -s tests/test_prediction.py` on the step 4b tree, in which the biquad draws its bias from `bias_gen`.
 
 Each conveyor's matrix is measured at the bias current that the generator gives it: the mean of the least and greatest output of the generator's op bench (`benches/bias_op.sp`, 10.04 uA at tt). The bandpass Q is sensitive to it. With the matrices measured at the 10 uA of the specification, the same tests gave +2.05 % in bandpass Q for the stiff-reference case below (limit 0.5 %) and +2.15 % in bandpass f0 at tt (limit 2 %).

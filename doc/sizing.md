@@ -89,67 +89,48 @@ The model's pole sits on each follower only. The bandwidth of the current copy t
 
 ## Closed loop
 
-`python3 -m samplechain.biquad SPEC OUT` (run by make and by `samplechain write`) starts from the design of eqs. (9) to (11) and corrects it in two stages. The ratio R1/R2 and the unit value are changed, with R1 = R3 and R2 = R4 in whole units.
+`python3 -m samplechain.biquad SPEC OUT` (run by make and by `samplechain write`) starts from the design of eqs. (9) to (11) and corrects it in two stages. The ratio R1/R2 and the unit value are changed, with R1 = R3 and R2 = R4 in whole units. The loop steers on the bandpass: f0 is its peak and Q its peak frequency over its -3 dB width, the figures that the rows f0_tt and q_corners read.
 
 1. Each conveyor cell's terminal matrix is measured at tt with the bias generator's output current, and its K at 10 kHz must have the cell's sign and a magnitude from 0.99 to 1.01 (the rows ccii_pos_k and ccii_neg_k). A cell outside its row is refused with the row named, before any ac run.
-1. The model with each conveyor's measured terminal matrix (Prediction from measured conveyor matrices) gives the shift of f0 and Q from the ideal response of the same design, and the design is moved against that shift until the model agrees within a quarter of the tolerances. The shift is taken from the ideal response of the design and never from the specification, so an error in a design equation is not corrected here.
-2. The ac testbench runs at tt on the transistor netlist. A first result more than 10 % from the design point in f0 or Q is refused with the model's prediction in the message. Otherwise the design is corrected and the bench is run again, at most six times, until f0 is within 1 % and Q within 2 %.
+1. The model with each conveyor's measured terminal matrix (Prediction from measured conveyor matrices) gives the shift of f0 and Q from the ideal response of the same design. The design is moved against that shift in half steps (the square root of each correction) until the model agrees within a quarter of the tolerances. A follower's lag grows as its load resistor falls, so a full step overshoots. On these cells, full steps wandered over R1 counts from 4 to 26 and did not settle within 20 iterations. The shift is taken from the ideal response of the design and never from the specification, so an error in a design equation is not corrected here.
+2. The ac testbench runs at tt on the transistor netlist. A first result more than 10 % from the design point in f0 or Q is refused with the model's prediction in the message. Otherwise the design is corrected and the bench is run again, at most six times, until f0 is within 1 % and Q within 2 %. Q moves two to three times as fast as R1/R2 on these cells, so it too takes half steps. Once Q is within its tolerance, the unit counts are kept and only the unit value moves, because a new pair of counts moves f0 by more than its tolerance. A bandpass without a single -3 dB width is refused, because its Q cannot steer the loop.
 
-Two faults of the sign-off configuration run this command on a patched copy and must see a refusal. In eq11_q_for_inverse_q, eq. (11) takes Q in place of 1/Q, which doubles the Q of the sized design. The model is corrected against the ideal response of that same design, so it finds nothing wrong, and the first ac run is refused by the 10 % bound. In k2_mirror_halved, the Z copies of ccii_pos (the cell of CCII2) are halved, so K2 falls to 0.536 at 10 kHz and the K check refuses the cell (biquad tests). Without the check, the model would take in the halved mirror and move the resistors to make up for it. The rows f0_tt and q_corners already fail on the schematic, so this fault cannot turn either of them from passing to failing.
+Two faults of the sign-off configuration run this command on a patched copy and must see a refusal. In eq11_q_for_inverse_q, eq. (11) takes Q in place of 1/Q, which doubles the Q of the sized design. The model is corrected against the ideal response of that same design, so it finds nothing wrong, and the first ac run is refused by the 10 % bound. In k2_mirror_halved, the Z copies of ccii_pos (the cell of CCII2) are halved, so K2 falls to about 0.5 at 10 kHz and the K check refuses the cell (biquad tests). Without the check, the model would take in the halved mirror and move the resistors to make up for it.
 
-The loop lands f0 and Q of the second-order fit to the lowpass response up to 1 MHz. The bandpass cannot steer it, because it carries a second hump near 6 MHz that moves its peak and leaves no single -3 dB width (see below). The model takes each conveyor's matrix at the current that the biquad's bias generator delivers at the corner (Prediction from measured conveyor matrices). For the specification the loop ends in two ac runs, with R1 = R3 = 22 and R2 = R4 = 29 units of 1.41 um by 1.96 um (729.29 Ohm) and C1 = C2 = 12 units. The lowpass fit is then 1.0000 MHz and Q = 0.7136 at tt (header of `cells/biquad_class1a.spice`, written by make).
+For the specification the loop ends in one ac run, with R1 = R3 = 12 and R2 = R4 = 23 units of 1.41 um by 4.03 um (1,206.03 Ohm), C1 = C2 = 12 units and two lead units across R3 (next section). The bandpass is then at 0.9913 MHz with Q = 0.7031 at tt (header of `cells/biquad_class1a.spice`, written by make). R1/R2 is 0.52, where the ideal response needs 0.707, because the conveyors' excess phase raises Q (section Terminations and lead capacitor).
 
 | corner | bandpass f0 | bandpass Q | lowpass-fit f0 | lowpass-fit Q |
 |---|---|---|---|---|
-| tt | 0.884 MHz | no single -3 dB width | 1.000 MHz | 0.714 |
-| ss_cold_low | 0.659 MHz | 0.473 | 0.821 MHz | 0.627 |
-| ff_hot_high | 1.333 MHz | 0.564 | 1.154 MHz | 0.987 |
+| tt | 0.991 MHz | 0.703 | 0.690 MHz | 0.909 |
+| ss_cold_low | 0.740 MHz | 0.622 | 0.574 MHz | 0.862 |
+| ff_hot_high | 1.245 MHz | 1.233 | 0.814 MHz | 1.051 |
 
-These figures come from the ac testbench of `signoff run` on the schematic with the biquad's own bias generator (schematic sign-off, step 4b with bias generator). The f0_tt row reads the bandpass peak (0.884 MHz, limit 0.95 MHz to 1.05 MHz) and the Q rows the bandpass width, so all three rows miss on the schematic. The hump comes from the conveyors: their X impedance is inductive (about 212 uH for ccii_pos and 259 uH for ccii_neg at 1 MHz) and their conveyed current peaks near 10 MHz, which lifts the highpass output to about 2.8 times R4 there. These are the open lag and overshoot rows of the conveyors. No choice of the passives removes the hump.
+These figures come from the ac testbench of `signoff run` on the schematic (R19 repair sign-off). f0_tt is met on the schematic, and the stretch row f0_corners too (0.740 MHz to 1.245 MHz against 0.7 MHz to 1.3 MHz). Q misses its rows at ss_cold_low and ff_hot_high and in 8 of the 30 mismatch samples (0.613 to 0.807). At tt, the bandpass at 10 MHz is 33.0 dB under its peak (an ideal one falls about 17 dB). The lowpass at 5 MHz is 30.4 dB under its DC gain, against 27.96 dB for a second-order response; at five times its own f0 it is 30.1 dB under at tt and 25.4 dB under at ss_cold_low. The highpass peaks 3.9 dB over its 1 MHz level, at 3.3 MHz. With the Miller cells the same figures were about 0 dB, 14.8 dB and 10.8 dB (design review, finding R19).
 
-The biquad draws its bias from its own generator `bias_gen` (Bias generator). The supply current is predicted from the conveyors' quiescent currents at each corner (`cells/*.figures.toml`), scaled by the generator's predicted output, plus the five outputs and the generator's own current: 246.1 uA, 232.6 uA and 250.2 uA at tt, ss_cold_low and ff_hot_high. The op testbench gives 247.1 uA, 234.2 uA and 255.8 uA, so the prediction is within 2.2 % (`pytest -s tests/test_bias.py` on the step 4b tree).
+The lowpass fit, which the loop steered on while the conveyors carried their Miller capacitors on X, sits about 30 % under the bandpass peak on these cells (0.69 MHz at tt). The followers' lag shifts the lowpass phase, which the second-order fit reads as a lower f0. The bandpass has a single peak and a single -3 dB width at every corner, and it is what the rows read.
 
-## Conveyors without a capacitor on X
+## Terminations and lead capacitor
 
-The repair of finding R19 removes the Miller capacitors from X (ccii_pos datasheet and ccii_neg datasheet, section Compensation off X). A biquad built from those cells was studied on the schematic and is not the committed design. The study's tree is the local branch `study/rail-terminations`. It holds `ccii_pos_rail_large`, `ccii_neg_rail`, the benches with the terminations and the generator changes below. These are its findings.
+The conveyors are compensated at their output gate nodes, with no capacitor on X (ccii_pos datasheet, section Compensation off X). Such a follower's output stage runs open inside its loop, so it needs a load that is resistive above its crossover, and its lag at 1 MHz is 8 to 18 degrees at tt in the schematic. Three elements of the filter answer this.
 
-- **The filter needs a termination at X4.** It is a string of R3's units from X4 to VCM (RT4). Without it the biquad oscillates rail to rail, because X1 and X4 face each other through R3, and neither follower has a load that is resistive above its crossover. With RT4 alone, the peak-to-peak swing at the lowpass output from 6 us to 10 us after the end of a 2 uA, 1 us input pulse is under 0.2 mV at every corner (terminated biquad probes). RT4's current reaches no Z in use, so it leaves the response alone.
-- **A second termination at X0.** A second string, RT0 from X0 to VCM, holds the input buffer's own step. Its overshoot at X0 is 79 % to 100 % without it and 1.3 % to 2.9 % with it, in the schematic. RT0's thermal noise is conveyed like the sensor current, so it adds a term equal to R3's (20.6 uVrms at tt in the noise model).
-- **Both strings on the branch.** The generator, the noise model, the symbolic model and the prediction carry both strings there, and the model stays within about 1 % of the ac bench.
-- **A snubber in place of RT4.** A series RC at X4 (13.26 kOhm with 1 pF or 2 pF) also stops the oscillation, with RT0 or a second snubber at X0, and leaves less lag at X4. In the step bench, though, it overshoots 2.6 % to 8.5 % in the schematic, which leaves the overshoot row no room for extraction.
-- **The lag makes the response no second-order one.** The figures below come from the sizer's own `ac_response` at tt, with R1 = R3 in 12 units and the unit value set for the total given. Its lowpass fit and its bandpass peak disagree by up to a factor of two:
+- **RT4, a string of R3's units from X4 to VCM.** Without it the biquad oscillates rail to rail, because X1 and X4 face each other through R3 and neither has a resistive load of its own (rail-capacitor biquad runs). X4's current reaches no Z in use, so RT4 leaves the response alone. It halves the load at X4, which doubles that follower's lag. Larger terminations keep less of the lag but raise the Q at ff_hot_high (1.59 with 26.7 kOhm), and 40 kOhm oscillates at tt. A snubber (13.26 kOhm with 1 pF or 2 pF) in its place raises the Q at ff_hot_high to 2.2 to 2.5 (terminated biquad probes).
+- **RT0, a string of twice R3's units from X0 to VCM.** It holds the input buffer's step. The buffer's X0 otherwise drives only the sensor behind RISO, and it rings with 79 % to 100 % overshoot. RT0 also turns the buffer's voltage noise and its own thermal noise into current that the buffer conveys into X1. At R3's value, those terms put the lowpass noise at 151.7 uVrms at ff_hot_high, over the row of 150 uVrms, although the cell's overshoot is then 4.9 % at worst after extraction. Twice R3 gives 148.7 uVrms, with an X0 overshoot of 16.7 % at ss_cold_low in the schematic. The row ccii_neg_overshoot stays open for that position, as it was with the Miller cells. A snubber at X0 does not hold the step (38 % to 92 % overshoot).
+- **C3, two capacitor units across R3, with their bottom plates on X4.** R3 carries both feedback terms, (V2 - V3)/R3 into X1, while the input current reaches V1 without passing R3. A capacitor across R3 therefore adds phase lead to both loops and leaves the forward path, and with it the lowpass asymptote, as it is. The closed loop can take the Q enhancement out by R1/R2 alone, but only with R2 = R4 near twice R1. CCII3's Z noise reaches the lowpass through R2, and with RT0 at R3's value the noise then is 151.6 uVrms at ff_hot_high (noise model). With two lead units the sized R1/R2 is 0.52, and with three 0.55, but three units raise the Q at ff_hot_high from 1.23 to 1.40 and the noise at ff_hot_high from 148.7 to 149.3 uVrms. Eight units bring a resonance of the X1 and X4 pair near 3 MHz.
 
-| R1 = R3 | R1/R2 | bandpass f0 | bandpass Q | lowpass-fit f0 | lowpass-fit Q |
-|---|---|---|---|---|---|
-| 13.26 kOhm | 0.706 | 0.985 MHz | 1.93 | 0.813 MHz | 1.43 |
-| 13.26 kOhm | 0.462 | 1.299 MHz | 0.894 | 0.772 MHz | 0.786 |
-| 16.0 kOhm | 0.545 | 0.962 MHz | 0.883 | 0.690 MHz | 0.919 |
-| 16.0 kOhm | 0.462 | 1.084 MHz | 0.711 | 0.678 MHz | 0.740 |
-| 20.0 kOhm | 0.545 | 0.769 MHz | 0.735 | 0.578 MHz | 0.885 |
+The model with measured conveyors carries RT0, RT4 and C3 (symbolic model), the noise model carries the thermal noise of RT0 and RT4, and the noise model refuses a netlist whose strings or lead units differ from the generator's.
 
-  An ideal response at R1/R2 = 0.706 gives Q = 0.706. The Q near 1.4 to 1.9 there is the Q enhancement of about 35 degrees of excess phase around the loop at tt. That is 9.6, 7.9 and 17.9 degrees at X2, X3 and X4 in the schematic, with X4's lag doubled by its termination. No pair in the scan puts the bandpass peak and its width inside the f0_tt and Q rows together. The lowpass fit sits 17 % to 41 % below the bandpass peak.
-- **The closed loop does not converge on these cells.** A smaller resistor loads each follower harder, and a follower's lag grows as its load resistance falls (ccii_pos datasheet, section Compensation off X). Lowering R1 and R3 to raise f0 therefore adds lag, which pulls the lowpass fit down again. On the branch, the model stage walks from 12 and 17 units at 1,106 Ohm to 5 and 28 units at 859 Ohm. That puts R1 at 4.3 kOhm, for a design f0 near 3 MHz. The model's lowpass fit rises to 0.97 MHz on the way and then falls back to 0.908 MHz. The first ac run then gives 0.887 MHz with the bandpass peak at 2.94 MHz, and it is refused by the 10 % bound.
-- **A feed-forward capacitor does not change this.** The same scan with an ideal 1 pF from Y to FP1 in both cells (the capacitor of `ccii_pos_rail_feedforward`) gives the same picture, with f0 lower by the capacitance that the capacitor adds at Y.
-
-- **A lead capacitor across R3 narrows the Q spread.** R3 carries both feedback terms, (V2 - V3)/R3 into X1, while the input current reaches V1 without passing it. A capacitor across R3 therefore adds phase lead to both loops and leaves the forward path, and with it the lowpass asymptote, as it is. In probes with an ideal capacitor, at the committed R values with ideal 13.26 kOhm terminations at X0 and X4, the bandpass Q at tt, ss_cold_low and ff_hot_high changes as follows (terminated biquad probes):
-  - without the capacitor: 1.65, 1.25 and 3.48;
-  - with 4 pF: 1.06, 0.97 and 1.50;
-  - with 6 pF: 0.91, 0.88 and 1.05.
-
-  With 8 pF, at R1 = R3 of 13.26 kOhm and 22 units of R2, the highest bandpass peak moves to 2.5 MHz to 3.2 MHz, a resonance of the X1 and X4 pair through the capacitor. The lead only works the corner spread down to a point, then, and it is a change of the filter for the filter repair.
-
-The filter therefore waits for a follower whose lag is a few degrees at 1 MHz. No compensation at internal nodes tried so far reaches that, and the committed cells stay the Miller cells with their conveyed Cx. The runs are named in the design review table (terminated-position runs, terminated biquad scan).
+The excess phase is about 37 degrees around the loop at tt (9.6, 9.9 and 17.9 degrees at X2, X3 and X4 in the schematic). It grows at ff_hot_high, where the input pairs' transconductance falls with temperature and the resistors are low. The Q there is 1.23, and the row q_corners is open. The design review's finding R20 holds the analysis: the lag rows of the conveyors stay binding, and no compensation at internal nodes tried so far reaches them (ccii_pos datasheet, section Compensation off X).
 
 ## Floorplan
 
-The sizer predicts the bounding box of the biquad for its layout step. The MIM array is placed over the floor of conveyors, bias generator and resistors, so the box is the larger of the two. The conveyor areas are the bounding boxes of the drawn cells. The bias generator (1,500 um2) and the routing channels with the guard ring (4,500 um2) take their budgets from the architecture. The resistor units are counted with two dummies, with an assumed pitch of the unit width plus 1.3 um across and of its length plus 2 um for the two contact heads, until the resistor primitive exists. The MIM units of C1 and C2 fill the smallest square with a ring of dummy units.
+The sizer predicts the bounding box of the biquad for its layout step. The MIM array is placed over the floor of conveyors, bias generator and resistors, so the box is the larger of the two. The conveyor areas are the bounding boxes of the drawn cells. The bias generator (1,500 um2) and the routing channels with the guard ring (4,500 um2) take their budgets from the architecture. The resistor units are counted with two dummies, with an assumed pitch of the unit width plus 1.3 um across and of its length plus 2 um for the two contact heads, until the resistor primitive exists. The MIM units of C1, C2 and the lead capacitor fill the smallest square with a ring of dummy units.
 
 | part | area |
 |---|---|
-| two ccii_pos and three ccii_neg | 32,076 um2 |
-| resistor units (22, 29 and 9 units, two dummies) | 1,266 um2 |
-| floor with bias generator and channels | 39,343 um2 |
-| MIM array, 7 by 7 units | 26,670 um2 |
-| predicted bounding box | 39,343 um2 (limit 40,000 um2) |
+| two ccii_pos and three ccii_neg | 48,502 um2 |
+| resistor units (12, 23, 12, 23 and 8 units, 36 of the terminations, two dummies) | 1,896 um2 |
+| floor with bias generator and channels | 56,397 um2 |
+| MIM array, 8 by 8 units | 34,834 um2 |
+| predicted bounding box | 56,397 um2 (limit 40,000 um2) |
 
-The figures are printed by `python3 -m samplechain.biquad specs/biquad_class1a.toml OUT --gds build/gds` (make). The conveyors, drawn at 5,171 um2 and 7,245 um2 against budgets of 4,500 um2 and 5,500 um2, leave the box only 1.6 % under the limit.
+The figures are printed by `python3 -m samplechain.biquad specs/biquad_class1a.toml OUT --gds build/gds` (make). The conveyors are drawn at 6,818 um2 and 11,622 um2 against budgets of 4,500 um2 and 5,500 um2, because their compensation capacitors need 6.0 pF and 10.8 pF of MIM. The predicted box is therefore 41 % over the area row, which is open until the biquad layout exists. With the Miller cells (5,171 um2 and 7,245 um2) it was 39,343 um2.
