@@ -264,8 +264,8 @@ def test_chosen_topology_worst_corner_within_360_ua(comparison):
     assert max(comparison[bias.CHOSEN]["currents"].values()) <= 360.0
 
 
-@pytest.mark.xfail(strict=True, reason="the conveyors draw 181.8 uA at tt and their bias inputs 50 uA, so the filter "
-                   "takes 246 uA with the generator's own 14.4 uA; the 230 uA of the Budgets section (five "
+@pytest.mark.xfail(strict=True, reason="the conveyors draw 179.9 uA at tt and their bias inputs 50 uA, so the filter "
+                   "takes 244.3 uA with the generator's own 14.4 uA; the 230 uA of the Budgets section (five "
                    "conveyors 215 uA, bias 15 uA) needs less conveyor current, which this step leaves alone")
 def test_chosen_topology_tt_within_the_budget(comparison):
     assert comparison[bias.CHOSEN]["currents"]["tt"] <= 230.0

@@ -21,7 +21,7 @@ def test_netlist_of_the_design_point():
     assert conveyors == [("0", "VCM", "X0", "X1", "IB0", "ccii_neg"), ("1", "BP", "X1", "HP", "IB1", "ccii_neg"),
                          ("2", "HP", "X2", "BP", "IB2", "ccii_pos"), ("3", "BP", "X3", "LP", "IB3", "ccii_neg"),
                          ("4", "LP", "X4", "VCM", "IB4", "ccii_pos")]
-    for name, units in (("R1", 12), ("R2", 17), ("R3", 12), ("R4", 17), ("RISO", 9), ("RT0", 12), ("RT4", 12),
+    for name, units in (("R1", 12), ("R2", 17), ("R3", 12), ("R4", 17), ("RISO", 9), ("RT0", 24), ("RT4", 12),
                         ("C1", 12), ("C2", 12)):
         assert len(re.findall(rf"^X{name}_\d+ ", text, re.M)) == units
     # every other line is a comment, a conveyor or a kit resistor or capacitor
@@ -41,13 +41,22 @@ def test_resistor_strings_run_end_to_end():
         assert all(a[1] == b[0] for a, b in zip(links, links[1:]))
 
 
-def test_terminations_of_x0_and_x4_match_r1():
+def test_terminations_of_x0_and_x4_are_strings_of_r1_units():
     text = biquad.netlist(SPEC, DESIGN)
     r1 = re.findall(r"^XR1_\d+ \S+ \S+ (VSS .*)$", text, re.M)
-    for name, start in (("RT0", "X0"), ("RT4", "X4")):
+    for name, start, ratio in (("RT0", "X0", equations.X0_TERMINATION), ("RT4", "X4", 1)):
         units = re.findall(rf"^X{name}_\d+ (\S+) (\S+) (VSS .*)$", text, re.M)
-        assert [unit[2] for unit in units] == r1
+        assert [unit[2] for unit in units] == ratio * r1
         assert units[0][0] == start and units[-1][1] == "VCM"
+
+
+def test_lead_units_across_r3_with_bottom_plates_on_x4():
+    text = biquad.netlist(SPEC, DESIGN)
+    side = f"{DESIGN.capacitor_side:g}"
+    leads = re.findall(rf"^XC3_(\d+) (\S+) (\S+) {biquad.CAPACITOR} w=(\S+) l=(\S+)$", text, re.M)
+    assert leads == [(str(index), "X1", "X4", side, side) for index in range(1, biquad.LEAD_UNITS + 1)]
+    assert len(re.findall(r"^XC3_", text, re.M)) == biquad.LEAD_UNITS
+    assert re.search(rf"^XC1_1 BP VSS {biquad.CAPACITOR} w={side} l={side}$", text, re.M)
 
 
 def test_isolation_resistor_near_ten_kilohm():
@@ -79,6 +88,22 @@ def test_resized_scales_f0_through_the_unit_value():
     assert other.ideal_response[1] == pytest.approx(0.7, rel=1e-12)
 
 
+@pytest.mark.parametrize("scale", [1.05, 0.95])
+def test_rescaled_keeps_the_unit_counts(scale):
+    # the committed counts, which nearest_units would not pick for their own ratio
+    committed = dataclasses.replace(DESIGN, r13_units=12, r24_units=23)
+    assert biquad.nearest_units(12 / 23) != (12, 23)
+    other = biquad.rescaled(committed, scale)
+    assert (other.r13_units, other.r24_units) == (12, 23)
+    assert other.resistor_unit == pytest.approx(committed.resistor_unit * scale, rel=5e-4)
+    assert (other.resistor_length > committed.resistor_length) == (scale > 1)
+    assert other.resistor_unit == pytest.approx(kit.resistor_value(other.resistor_width, other.resistor_length,
+                                                                   biquad.SIZING_CORNER))
+    assert other.ideal_response[0] == pytest.approx(committed.ideal_response[0] / scale, rel=5e-4)
+    assert other.ideal_response[1] == pytest.approx(committed.ideal_response[1], rel=1e-12)
+    assert (other.capacitor_units, other.capacitor_side) == (committed.capacitor_units, committed.capacitor_side)
+
+
 def test_supply_current_against_the_op_bench():
     title, body = (ROOT / "benches" / "op.sp").read_text().split("\n", 1)
     conveyors = "".join((ROOT / path).read_text() for path in biquad.CELL_NETLISTS)
@@ -103,18 +128,19 @@ def test_supply_current_by_hand():
 
 
 def fake_bench(monkeypatch, f0_factor, q_factor, model=(1.0, 1.0)):
-    # the circuit as a fixed error on the ideal response of whatever design it is given
+    # the circuit as a fixed error on the ideal response of whatever design it is given; the loop
+    # steers on the bandpass, so the lowpass fit is left unmeasured
     calls = []
 
     def predicted(spec, design, corner, workdir, buffer=True, root=None):
         f0, q = design.ideal_response
-        return {"f0_hz": math.nan, "q": math.nan, "fit_f0_hz": f0 * model[0], "fit_q": q * model[1]}
+        return {"f0_hz": f0 * model[0], "q": q * model[1], "fit_f0_hz": math.nan, "fit_q": math.nan}
 
     def ac_response(spec, design, workdir, corner=biquad.SIZING_CORNER, root=biquad.ROOT):
         f0, q = design.ideal_response
         factor = f0_factor(len(calls)) if callable(f0_factor) else f0_factor
         calls.append(design)
-        return {"f0_hz": math.nan, "q": math.nan, "fit_f0_hz": f0 * factor, "fit_q": q * q_factor}
+        return {"f0_hz": f0 * factor, "q": q * q_factor, "fit_f0_hz": math.nan, "fit_q": math.nan}
 
     monkeypatch.setattr(prediction, "predict_measured", predicted)
     monkeypatch.setattr(biquad, "ac_response", ac_response)
@@ -125,8 +151,8 @@ def fake_bench(monkeypatch, f0_factor, q_factor, model=(1.0, 1.0)):
 def test_closed_loop_lands_f0_and_q(monkeypatch, tmp_path):
     calls = fake_bench(monkeypatch, 1.08, 0.95, model=(1.05, 1.03))
     design, measured, history = biquad.close_loop(SPEC, tmp_path, lambda line: None)
-    assert measured["fit_f0_hz"] == pytest.approx(1e6, rel=biquad.F0_TOLERANCE)
-    assert measured["fit_q"] == pytest.approx(0.707, rel=biquad.Q_TOLERANCE)
+    assert measured["f0_hz"] == pytest.approx(1e6, rel=biquad.F0_TOLERANCE)
+    assert measured["q"] == pytest.approx(0.707, rel=biquad.Q_TOLERANCE)
     assert 1 < len(calls) <= biquad.ITERATIONS
 
 
@@ -148,6 +174,53 @@ def test_closed_loop_refuses_when_it_does_not_land(monkeypatch, tmp_path):
     fake_bench(monkeypatch, lambda run: 1.05 if run % 2 == 0 else 0.95, 1.0)
     with pytest.raises(biquad.BiquadError, match="did not land within 1% and 2% in 6 ac runs"):
         biquad.close_loop(SPEC, tmp_path, lambda line: None)
+
+
+@pytest.mark.parametrize("stage, message", [
+    ("model", r"^the model's bandpass at tt has no single -3 dB width"),
+    ("ac", r"^ac 0: the bandpass at tt has no single -3 dB width"),
+])
+def test_closed_loop_refuses_a_bandpass_without_a_single_width(monkeypatch, tmp_path, stage, message):
+    def figures(design, width):
+        f0, q = design.ideal_response
+        return {"f0_hz": f0, "q": q if width else math.nan, "fit_f0_hz": f0, "fit_q": q}
+
+    monkeypatch.setattr(prediction, "predict_measured",
+                        lambda spec, design, corner, workdir, buffer=True, root=None: figures(design, stage != "model"))
+    monkeypatch.setattr(biquad, "ac_response",
+                        lambda spec, design, workdir, corner=None, root=None: figures(design, stage != "ac"))
+    monkeypatch.setattr(biquad, "check_conveyors", lambda spec, workdir: {})
+    with pytest.raises(biquad.BiquadError, match=message) as refused:
+        biquad.close_loop(SPEC, tmp_path, lambda line: None)
+    assert "\n" not in str(refused.value)
+
+
+def test_model_stage_takes_half_steps(monkeypatch, tmp_path):
+    # a model 8 % fast whose f0 goes as 1/R1, so each half step halves the error in log
+    target_f0, target_q = DESIGN.ideal_response
+    models = []
+
+    def figures(design):
+        f0 = 1.08 * target_f0 * DESIGN.resistors[0] / design.resistors[0]
+        return {"f0_hz": f0, "q": design.ideal_response[1], "fit_f0_hz": math.nan, "fit_q": math.nan}
+
+    def predicted(spec, design, corner, workdir, buffer=True, root=None):
+        models.append(figures(design)["f0_hz"])
+        return figures(design)
+
+    monkeypatch.setattr(prediction, "predict_measured", predicted)
+    monkeypatch.setattr(biquad, "ac_response", lambda spec, design, workdir, corner=None, root=None: figures(design))
+    monkeypatch.setattr(biquad, "check_conveyors", lambda spec, workdir: {})
+    design, measured, history = biquad.close_loop(SPEC, tmp_path, lambda line: None)
+
+    # the unit length sits on a grid, which leaves up to 0.07 % off each half step
+    errors = [math.log(f0 / target_f0) for f0 in models]
+    assert errors[0] == pytest.approx(math.log(1.08))
+    assert len(errors) <= 7
+    assert abs(errors[-1]) <= math.log(1 + biquad.F0_TOLERANCE / 4)
+    assert all(abs(later - earlier / 2) < 1e-3 for earlier, later in zip(errors, errors[1:]))
+    assert (design.r13_units, design.r24_units) == (DESIGN.r13_units, DESIGN.r24_units)
+    assert len(history) == 1 and measured["q"] == pytest.approx(target_q)
 
 
 def test_wrong_design_equation_is_refused_not_corrected(monkeypatch, tmp_path):
@@ -215,13 +288,14 @@ def test_halved_z_copies_are_refused_before_any_ac_run(tmp_path):
 def test_floorplan_by_hand():
     areas = {"ccii_pos": 5000.0, "ccii_neg": 7000.0}
     plan = biquad.floorplan(DESIGN, areas)
-    # 12 units for R1, R3 and the two terminations, 17 for R2 and R4, 9 for the isolation string and 2 dummies
-    units = 4 * 12 + 2 * 17 + 9 + 2
+    # 12 units for R1, R3 and the x4 termination, 24 for the x0 termination, 17 for R2 and R4,
+    # 9 for the isolation string and 2 dummies
+    units = 3 * 12 + 24 + 2 * 17 + 9 + 2
     resistors = units * (1.41 + 1.3) * (DESIGN.resistor_length + 2.0)
     assert plan["resistors"] == pytest.approx(resistors)
     assert plan["floor"] == pytest.approx(2 * 5000 + 3 * 7000 + 1500 + resistors + 4500)
-    # 24 units in a 5 x 5 square and a dummy ring: 7 x 7 pitches
-    assert plan["mim"] == pytest.approx((7 * (DESIGN.capacitor_side + 0.84 + 0.28)) ** 2)
+    # 24 units of c1 and c2 and the lead units in a 6 x 6 square and a dummy ring: 8 x 8 pitches
+    assert plan["mim"] == pytest.approx((8 * (DESIGN.capacitor_side + 0.84 + 0.28)) ** 2)
     assert plan["box"] == max(plan["floor"], plan["mim"])
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from samplechain import equations, kit, spec as specification
+from samplechain import equations, kit, spec as specification, symbolic
 
 VALID = {(-1, 1, -1): "A", (1, -1, -1): "B"}
 
@@ -192,7 +192,9 @@ def test_prediction_with_ideal_figures_meets_eqs_7_and_8(tmp_path, design_point)
     figures = equations.read_figures(figure_folder(tmp_path))
     f0, q = design.ideal_response
     for buffer in (True, False):
-        predicted = equations.predicted(spec, design, figures, buffer)
+        # C3 is set to zero because eqs. (7) and (8) are for the paper's circuit, which has no lead capacitor
+        values = {**equations.passive_values(design), **equations.conveyor_values(spec, figures), "C3": 0.0}
+        predicted = symbolic.predict(values, "I", buffer)
         if buffer:
             assert predicted.f0 == pytest.approx(f0, rel=1e-6) and predicted.q == pytest.approx(q, rel=1e-6)
         else:
@@ -202,6 +204,22 @@ def test_prediction_with_ideal_figures_meets_eqs_7_and_8(tmp_path, design_point)
             assert predicted.f0 == pytest.approx(f0 / factor, rel=2e-3)
             assert predicted.q == pytest.approx(q * factor, rel=2e-3)
 
+
+def test_prediction_with_ideal_figures_and_the_lead_capacitor(tmp_path, design_point):
+    # C3 across R3 turns G3 into G3 + s C3 in D(s) = s^2 C1 C2 R1 R2 + s C2 R2 R4 G3 + R4 G3, so f0 falls
+    # by sqrt(1 + C3 R4 / (C1 R1)) and Q is raised by the same root and divided by 1 + C3 R3 / (C2 R2)
+    spec, design = design_point
+    figures = equations.read_figures(figure_folder(tmp_path))
+    f0, q = design.ideal_response
+    r1, r2, r3, r4 = design.resistors
+    c = design.capacitance
+    c3 = equations.passive_values(design)["C3"]
+    assert c3 == pytest.approx(2 * c / 12)
+    root = math.sqrt(1 + c3 * r4 / (c * r1))
+    predicted = equations.predicted(spec, design, figures, True)
+    assert predicted.f0 == pytest.approx(f0 / root, rel=1e-6)
+    assert predicted.q == pytest.approx(q * root / (1 + c3 * r3 / (c * r2)), rel=1e-6)
+    assert predicted.f0 < f0 and predicted.q < q
 
 def test_report_names_every_value(design_point):
     spec, design = design_point

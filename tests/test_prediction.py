@@ -126,14 +126,7 @@ def test_measured_matrices_predict_the_ac_bench_within_ten_percent(corner, predi
     assert not misses, "; ".join(misses)
 
 
-OWN_CASES = [
-    "fit_f0_hz",
-    "fit_q",
-    "f0_hz",
-    pytest.param("q", marks=pytest.mark.xfail(strict=True, reason=(
-        "bandpass Q at tt: 0.1925 from the measured matrices against 0.1869 from the ac bench (+2.96 %), "
-        "where the bench's -3 dB width takes in the highpass peaking near 10 MHz"))),
-]
+OWN_CASES = ["fit_f0_hz", "fit_q", "f0_hz", "q"]
 
 
 @pytest.mark.parametrize("name", OWN_CASES)
@@ -176,8 +169,8 @@ def test_measured_matrices_predict_the_shift_without_the_buffer(predicted, simul
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the one-pole model moves f0 by -9.29 % and Q by +3.21 % without the buffer, "
-    "the ac bench by -5.27 % and -2.41 % (errors -4.24 % and +5.76 % in the ratios)"))
+    "the one-pole model moves f0 by -8.42 % and Q by +1.98 % without the buffer, "
+    "the ac bench by +2.21 % and +7.28 % (errors -10.40 % and -4.94 % in the ratios)"))
 def test_one_pole_model_predicts_the_shift_without_the_buffer(spec, design, simulated, simulated_unbuffered):
     figures = equations.read_figures(ROOT / "cells")
     with_buffer, without = (equations.predicted(spec, design, figures, buffer) for buffer in (True, False))
@@ -381,6 +374,40 @@ def test_measured_stamps_equal_the_one_pole_network(buffer):
         for node, response in symbolic.RESPONSES.items():
             expected = solution[net.unknowns[node.lower()]]
             assert abs(found[response][index] - expected) <= 1e-9 * abs(expected), (response, point)
+
+
+def ideal_conveyors(frequency):
+    # unit B and K, and an x resistance of a milliohm, so x follows y and z carries the x current
+    signs = {"1": -1.0, "2": 1.0, "3": -1.0, "4": 1.0}
+    return {name: (frequency, one_pole_matrix(frequency, 1.0, sign, 1e-3, 0.0, 0.0, 0.0, 0.0))
+            for name, sign in signs.items()}
+
+
+def test_lead_capacitor_by_hand_at_one_megahertz():
+    # the summer's X current is Ii plus V3 - V2 through R3 parallel C3, conveyed with K1 = -1 into R4
+    frequency = prediction.sweep_grid()
+    values = {**{name: PASSIVES[name] for name in ("R1", "R2", "R3", "R4", "C1", "C2", "Rt4")},
+              "Cs": 0.0, "Rs": math.inf, "C3": 2e-12}
+    found = symbolic.measured_response(values, ideal_conveyors(frequency), frequency, "I", False)
+    index = np.argmin(abs(frequency - 1e6))
+    v1, v2, v3 = (found[name][index] for name in ("HP", "BP", "LP"))
+    admittance = 1 / values["R3"] + 2j * math.pi * frequency[index] * values["C3"]
+    hand = values["R4"] * (1 + (v3 - v2) * admittance)
+    assert abs(v1 - hand) <= 1e-5 * abs(hand)
+    # the lead's share of the summer's current, which a c3 left out or sent to ground would miss
+    assert abs((v3 - v2) * 2j * math.pi * frequency[index] * values["C3"]) > 0.1
+
+
+@pytest.mark.parametrize("buffer", [True, False])
+def test_lead_capacitor_of_zero_is_the_model_without_it(buffer):
+    frequency = prediction.sweep_grid()
+    values, matrices = one_pole_inputs(buffer, frequency)
+    without = symbolic.measured_response(values, matrices, frequency, "I", buffer)
+    zero = symbolic.measured_response({**values, "C3": 0.0}, matrices, frequency, "I", buffer)
+    lead = symbolic.measured_response({**values, "C3": 2e-12}, matrices, frequency, "I", buffer)
+    for name in without:
+        assert np.array_equal(zero[name], without[name])
+        assert not np.allclose(lead[name], without[name], rtol=1e-3)
 
 
 def test_measured_response_refuses_a_matrix_with_nan():

@@ -83,7 +83,7 @@ The cell has the 48 um and 26 um capacitors at which the extracted netlist of `c
 
 The termination halves the load at X4, and with it the gain of the open output stage and the loop gain at 1 MHz, so the lag at X4 doubles.
 
-`cells/attempts/ccii_pos_rail_feedforward.spice` adds a 22 um by 22 um MIM capacitor (0.98 pF) from Y to FP1, the X-side folding node of the NMOS pair. Its current reaches both output gates through the folded mirror, with the sign of the Y-side input, so it feeds Y forward past the gate-node pole. On the schematic, with the committed benches, it gives an overshoot of 3.5 %, 6.0 % and 1.0 %, a lag of 6.6, 5.0 and 8.8 degrees, Cx of 0.076 pF to 0.080 pF and Z noise of 3.19 to 3.91 nArms. The capacitor loads Y with about 1 pF. At CCII2, Y is the highpass node V1, whose other load is R4 alone (18.76 kOhm), so it puts a pole near 8.5 MHz on V1, about 6.7 degrees at 1 MHz, as much lag as it removes from the follower. Probes with an ideal capacitor from Y to FN1, the X-side folding node of the PMOS pair, ring instead (42 % to 45 % overshoot with 0.6 pF at tt and ss_cold_low).
+`cells/attempts/ccii_pos_rail_feedforward.spice` adds a 22 um by 22 um MIM capacitor (0.98 pF) from Y to FP1, the X-side folding node of the NMOS pair. Its current reaches both output gates through the folded mirror, with the sign of the Y-side input, so it feeds Y forward past the gate-node pole. On the schematic, with the benches of the Miller cell, it gives an overshoot of 3.5 %, 6.0 % and 1.0 %, a lag of 6.6, 5.0 and 8.8 degrees, Cx of 0.076 pF to 0.080 pF and Z noise of 3.19 to 3.91 nArms. The capacitor loads Y with about 1 pF. At CCII2, Y is the highpass node V1, whose other load is R4 alone (18.76 kOhm), so it puts a pole near 8.5 MHz on V1, about 6.7 degrees at 1 MHz, as much lag as it removes from the follower. Probes with an ideal capacitor from Y to FN1, the X-side folding node of the PMOS pair, ring instead (42 % to 45 % overshoot with 0.6 pF at tt and ss_cold_low).
 
 Across these attempts the lag at 1 MHz stays at 5 degrees or more at the worst corner, for the reason given above: the load pole near 31 MHz bounds the crossover of an open output stage. What this lag does to the filter is described in Biquad sizing, section Terminations and lead capacitor. The figures of the cell after extraction at every corner are in the conveyor datasheet.
 
