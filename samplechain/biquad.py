@@ -235,11 +235,8 @@ def nearest_units(ratio):
 def resized(design, unit_scale, ratio, corner=SIZING_CORNER):
     """The design with R1/R2 near ratio in whole units, and R1 (which alone sets f0 of eq. (7)) scaled."""
     r13_units, r24_units = nearest_units(ratio)
-    target = design.resistor_unit * unit_scale * design.r13_units / r13_units
-    length = equations.kit.resistor_length(design.resistor_width, target, corner)
-    unit = equations.kit.resistor_value(design.resistor_width, length, corner)
-    return dataclasses.replace(design, resistor_length=length, resistor_unit=unit,
-                               r13_units=r13_units, r24_units=r24_units)
+    counted = dataclasses.replace(design, r13_units=r13_units, r24_units=r24_units)
+    return rescaled(counted, unit_scale * design.r13_units / r13_units, corner)
 
 
 def rescaled(design, unit_scale, corner=SIZING_CORNER):
@@ -276,12 +273,12 @@ def close_loop(spec, workdir, log=print):
     # the model's shift is taken off the ideal response of the same design, never off the
     # specification, so that a wrong design equation still reaches the ac bench and is refused there
     ideal = design.ideal_response
+    # half steps: the conveyors' lag grows as the resistors fall, so a full step overshoots
+    step = lambda error: (1 + error) ** MODEL_STEP
     for _ in range(MODEL_ITERATIONS):
         f0_error, q_error = model[0] / ideal[0] - 1, model[1] / ideal[1] - 1
         if abs(f0_error) <= F0_TOLERANCE / 4 and abs(q_error) <= Q_TOLERANCE / 4:
             break
-        # half steps: the conveyors' lag grows as the resistors fall, so a full step overshoots
-        step = lambda error: (1 + error) ** MODEL_STEP
         design = resized(design, step(f0_error), design.r13_units / design.r24_units / step(q_error))
         model = model_of(design)
     log(f"model after its correction: f0 {model[0] / 1e6:.4f} MHz, Q {model[1]:.4f}")
@@ -311,7 +308,7 @@ def close_loop(spec, workdir, log=print):
             design = rescaled(design, 1 + f0_error)
         else:
             # q moves faster than r1/r2 where the followers' lag raises it, so q takes a half step here too
-            design = resized(design, 1 + f0_error, design.r13_units / design.r24_units / (1 + q_error) ** MODEL_STEP)
+            design = resized(design, 1 + f0_error, design.r13_units / design.r24_units / step(q_error))
     raise BiquadError(f"f0 and Q did not land within {F0_TOLERANCE:.0%} and {Q_TOLERANCE:.0%} "
                       f"in {ITERATIONS} ac runs at {SIZING_CORNER}: last f0 {measured['f0_hz'] / 1e6:.4f} MHz, "
                       f"Q {measured['q']:.4f}")
