@@ -522,3 +522,23 @@ def test_drawn_supply_straps_meet_only_at_their_ports(tmp_path):
     ports, instances, lines = cell._read(CASES / "follower.spice", "follower")
     assert cell.output_devices(instances, ports) == {"XM1", "XM2", "XM3"}
     cell.draw_cell(ports, instances, "follower", cell.matched_groups(instances, lines))
+
+
+def test_tail_nets_are_the_common_sources_of_the_input_pairs():
+    path = Path(__file__).resolve().parents[1] / "cells" / "ccii_pos.spice"
+    ports, instances, lines = cell._read(path, "ccii_pos")
+    tails = cell.tail_nets(cell.matched_groups(instances, lines), ports)
+    assert {net: {name.lstrip("X") for name in names} for net, names in tails.items()} \
+        == {"TN": {"MN1", "MN2"}, "TP": {"MP1", "MP2"}}
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4], [4, 3, 2, 1, 0], [3, 0, 4, 1, 2]])
+def test_tail_first_puts_the_middle_strip_of_the_pair_first(order):
+    from types import SimpleNamespace as Pin
+    strips = [Pin(net="TN", current=True, devices=("XMN1", "XMN2"), nodes=[(2.0 * i, 0.0)]) for i in range(5)]
+    feed = Pin(net="TN", current=True, devices=("XMNT",), nodes=[(20.0, 0.0)])
+    other = Pin(net="X", current=True, devices=("XMN1",), nodes=[(1.0, 0.0)])
+    pins = [other, feed] + [strips[i] for i in order]
+    ordered = cell._tail_first(pins, {"TN": {"XMN1", "XMN2"}})
+    assert ordered[0] is strips[2]
+    assert [pin for pin in ordered[1:]] == [pin for pin in pins if pin is not strips[2]]

@@ -249,18 +249,28 @@ class Router:
         net = self.nets[number]
         hub = net.pins[0]
         close = {other for node in hub for other in self._neighbourhood(node)}
+        own = {2 * self.size + node for node in hub}
+        own |= {node for node in hub if self.owner[M1][node] == number}
+        return self._join_apart(number, net.feeds, own, self._clear_of(number, close))
+
+    def _clear_of(self, number, close):
+        """Grid states beside the net's metal, outside close, that a path kept apart from the net avoids."""
         avoid = set()
         for kind, layer, node in self.used[number]:
             if kind == "metal":
                 avoid |= {layer * self.size + other for other in self._neighbourhood(node) if other not in close}
-        own = {2 * self.size + node for node in hub}
-        own |= {node for node in hub if self.owner[M1][node] == number}
-        for pin in net.feeds:
+        return avoid
+
+    def _join_apart(self, number, pins, own, avoid, sense=False):
+        """Join each pin to own by a path of its own that avoids the given states; False where one has none."""
+        for pin in pins:
             group = {2 * self.size + node for node in pin}
             path = self._search(number, own, dict.fromkeys(group, 0), [self._box(group)], avoid=avoid)
             if path is None:
                 return False
             own |= set(path)
+            if sense:
+                self.sense_metal |= {divmod(state, self.size) for state in path if state < 2 * self.size}
             self._commit(number, path)
         return True
 
@@ -277,22 +287,8 @@ class Router:
         such a path fails the net, which is then torn up and routed again."""
         net = self.nets[number]
         port = self.index(*self.ports[net.name])
-        close = self.port_zone(port)
-        avoid = set()
-        for kind, layer, node in self.used[number]:
-            if kind == "metal":
-                avoid |= {layer * self.size + other for other in self._neighbourhood(node) if other not in close}
         own = {self.size + port}
-        for pin in net.sense:
-            group = {2 * self.size + node for node in pin}
-            path = self._search(number, own, dict.fromkeys(group, 0), [self._box(group)], avoid=avoid)
-            if path is None:
-                return False
-            own |= set(path)
-            metal = [divmod(state, self.size) for state in path if state < 2 * self.size]
-            self.sense_metal |= set(metal)
-            self._commit(number, path)
-        return True
+        return self._join_apart(number, net.sense, own, self._clear_of(number, self.port_zone(port)), sense=True)
 
     def _settle(self, number, path, trial, crossed):
         if not trial:
