@@ -161,3 +161,5 @@ With a load average of 2 to 7 on the machine, one model evaluation takes 5.9 s t
 - The conveyors of the model are measured alone with an ideal 10 uA bias current, while in the bench each one is fed by the generator, whose op bench gives 9.85 uA to 10.04 uA over the corners (section Currents per corner of "Bias generator").
 - The figures are for the schematic. The resistor strings' poly-to-substrate capacitance is in the bench and not in the model, and the extracted netlist has not been run yet.
 - The correlation between a device's Z and far-end sources is ignored, as described above.
+- The position decks that measure each conveyor's noise load X1 and X4 with R3 alone, without the lead capacitor across it (Biquad sizing, section Terminations and lead capacitor).
+- The model holds VCM at ac ground, while the bench drives it through 100 Ohm. With RT4 the current into VCM passes that resistor, and the bench's R2 term at 1 kHz is 1.4 % above the model's (21.74 against 21.44 nV/rtHz at tt, a listed miss of the noise tests).
