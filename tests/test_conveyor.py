@@ -378,9 +378,6 @@ def test_rows_met_at_their_limits(cell):
     ("ccii_pos", "ccii_pos_z_noise", "z_noise_narms", 4.001),
     ("ccii_pos", "ccii_pos_iq", "iq_ua", 40.01),
     ("ccii_pos", "ccii_pos_cx", "cx_pf", 0.1201),
-    pytest.param("ccii_neg", "ccii_neg_overshoot", "overshoot_pct", 10.01, marks=pytest.mark.xfail(strict=True, reason=(
-        "ccii_neg_overshoot is listed as an open row, so an overshoot over 10 % is no longer refused. The committed "
-        "ccii_neg overshoots 16.71 % at ss_cold_low at X0 with its 26.52 kOhm termination"))),
     ("ccii_neg", "ccii_neg_iq", "iq_ua", 45.01),
     ("ccii_neg", "ccii_neg_cx", "cx_pf", 0.1201),
 ])
@@ -402,9 +399,11 @@ def test_inverting_quiescent_limit_is_its_own():
     ("ccii_pos", "ccii_pos_lag", "lag_deg"),
     ("ccii_neg", "ccii_neg_lag", "lag_deg"),
     ("ccii_neg", "ccii_neg_z_noise", "z_noise_narms"),
+    # open for the input buffer position, whose termination the lowpass noise row sets
+    ("ccii_neg", "ccii_neg_overshoot", "overshoot_pct"),
 ])
 def test_open_row_just_past_its_limit_is_reported_not_refused(cell, row, figure):
-    limit = {"lag_deg": 2.0, "z_noise_narms": 4.0}[figure]
+    limit = {"lag_deg": 2.0, "z_noise_narms": 4.0, "overshoot_pct": 10.0}[figure]
     step = 0.01
     figures = corner_figures({("ff_hot_high", figure): limit + step})
     assert row in conveyor.OPEN_ROWS
