@@ -90,7 +90,7 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - medium
      - C is capped by area near 13 pF (12 pF planned). The MIM array lies over the conveyors, and each conveyor has an area budget. The noise budget is given per corner, and the Z noise is cut at its source.
      - Row ccii_pos_area (sign-off's ccii_pos.area_um2, at most 4,500 um2), the noise model at the three corners against the noise bench, and the sizer's predicted bounding box against sign-off's area figure.
-     - Open. The step 1 cell measures 17,603 um2 (step 1 sign-off), and the redrawn cell 4,847 um2 (repair sign-off) and 5,171 um2 with the 90 um PMOS devices that the gm/ID table gives (step 2 sign-off). ccii_neg measures 7,245 um2 against 5,500 um2 (step 2 sign-off); its transistor chains take about 3,800 um2 and its capacitor column about 2,000 um2. Both area rows stay in the pending list. Noise part done in step 4b: at C = 12 pF the schematic meets noise_lp at every corner with 11.6 % margin at ff_hot_high (figures under R4). The sizer predicts the bounding box from the drawn conveyors: 39,343 um2 against the 40,000 um2 limit, with the conveyors at 32,076 um2 of it (Biquad sizing, section Floorplan). Sign-off's area figure comes with the layout, step 6.
+     - Open. The step 1 cell measures 17,603 um2 (step 1 sign-off), and the redrawn cell 4,847 um2 (repair sign-off) and 5,171 um2 with the 90 um PMOS devices that the gm/ID table gives (step 2 sign-off). ccii_neg measures 7,245 um2 against 5,500 um2 (step 2 sign-off); its transistor chains take about 3,800 um2 and its capacitor column about 2,000 um2. Both area rows stay in the pending list. Noise part done in step 4b: at C = 12 pF the schematic meets noise_lp at every corner with 11.6 % margin at ff_hot_high (figures under R4). The sizer predicts the bounding box from the drawn conveyors: 39,343 um2 against the 40,000 um2 limit, with the conveyors at 32,076 um2 of it (Biquad sizing, section Floorplan). Sign-off's area figure comes with the layout, step 6. With the compensation off X (R19) the cells measure 6,818 um2 and 11,622 um2, and the predicted bounding box is 56,397 um2 (R19 repair sign-off). The devices with their rings take 2,832 um2 and 4,306 um2, and the compensation capacitors 2,980 um2 and 5,392 um2 of plate, so neither area row can be met with capacitors that hold the overshoot row. Capacitors small enough to fit overshoot 15.7 % to 21.8 % (ccii_pos) and 85.7 % to 317 % (ccii_neg), and capacitors over the cell's own devices (3,836 um2 and 6,792 um2, X wiring runs) take the metal 3 that the MIM array needs. The array and the compensation capacitors of the five conveyors together need about 41,700 um2 of MIM plate, more than the 40,000 um2 row (ccii_pos datasheet, section Conveyed X capacitance and area).
    * - R14
      - The output conductance of an uncascoded Z copy adds HD2 at the lowpass node up to the thd_lp limit.
      - medium
@@ -126,7 +126,7 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - high
      - No capacitor on X. The follower is compensated at internal nodes only, and the conveyed Cx of each cell is a row of at most 0.12 pF.
      - Own rows ccii_pos_cx and ccii_neg_cx, Im((Iz - K Iload) / (K Vx)) / omega at 1 MHz at every position of the step benches, the worst position, at the three corners after extraction. The behavioural conveyor with a known Cx, 1 pF added on X of a copy of each committed cell, unequal positions in both orders, a case just past 0.12 pF and missing or garbled bench output (conveyor tests).
-     - Fix built, rows open after extraction. Both cells have no capacitor on X. Each output gate returns to its rail through a MIM capacitor (ccii_pos 48 um and 26 um, ccii_neg 64 um and 36 um), and the biquad terminates X4 and X0 and carries a lead capacitor across R3 (Biquad sizing, section Terminations and lead capacitor). Cx is 0.078 pF to 0.082 pF in the schematic and 0.161 pF to 0.168 pF (ccii_pos) and 0.167 pF to 0.172 pF (ccii_neg) after extraction, where the X net carries about 60 fF of wiring, so both cx rows stay in the pending list with these figures (R19 repair sign-off). After extraction ccii_pos overshoots 0 % to 2.65 %, and ccii_neg 5.0 % at most at X1 and X3 and 17.1 % to 24.9 % at the input buffer position X0, whose termination of twice R3 the noise row sets, so ccii_neg_overshoot stays open. The lag is 15.1 to 23.0 degrees (ccii_pos, set by the terminated X4) and 11.1 to 17.6 degrees (ccii_neg) after extraction, and no compensation at internal nodes tried reaches 2 degrees (ccii_pos datasheet, section Compensation off X, with the attempts in ``cells/attempts``). The earlier candidates and studies: ccii_pos_rail and ccii_neg_rail (rail-capacitor attempts and rail-capacitor sign-off), the terminations, larger capacitors and a feed-forward capacitor (terminated-position runs, terminated biquad probes, terminated biquad scan). The 1 pF test now passes for ccii_neg, whose Miller current had made it a listed miss, and is a listed miss for ccii_pos, where 1 pF on X reads 1.073 pF at X4 and 1.026 pF at X2.
+     - Fix built, rows open after extraction. Both cells have no capacitor on X. Each output gate returns to its rail through a MIM capacitor (ccii_pos 48 um and 26 um, ccii_neg 64 um and 36 um), and the biquad terminates X4 and X0 and carries a lead capacitor across R3 (Biquad sizing, section Terminations and lead capacitor). Cx is 0.078 pF to 0.082 pF in the schematic and 0.161 pF to 0.168 pF (ccii_pos) and 0.167 pF to 0.172 pF (ccii_neg) after extraction, where the X net carries about 60 fF of wiring (R19 repair sign-off). The drawer now widens the supplies alone, and Cx is 0.153 pF to 0.160 pF (ccii_pos) and 0.156 pF to 0.162 pF (ccii_neg) (supplies-widened sign-off). Without the wiring capacitance of X the extracted cells give 0.089 pF to 0.096 pF (X capacitance strip), and of three drawings tried the best reaches 0.142 pF to 0.149 pF (X wiring runs, ccii_pos datasheet, section Conveyed X capacitance and area), so both cx rows stay in the pending list. After extraction ccii_pos overshoots 0 % to 2.65 %, and ccii_neg 5.0 % at most at X1 and X3 and 17.1 % to 24.9 % at the input buffer position X0, whose termination of twice R3 the noise row sets, so ccii_neg_overshoot stays open. The lag is 15.1 to 23.0 degrees (ccii_pos, set by the terminated X4) and 11.1 to 17.6 degrees (ccii_neg) after extraction, and no compensation at internal nodes tried reaches 2 degrees (ccii_pos datasheet, section Compensation off X, with the attempts in ``cells/attempts``). The earlier candidates and studies: ccii_pos_rail and ccii_neg_rail (rail-capacitor attempts and rail-capacitor sign-off), the terminations, larger capacitors and a feed-forward capacitor (terminated-position runs, terminated biquad probes, terminated biquad scan). The 1 pF test now passes for ccii_neg, whose Miller current had made it a listed miss, and is a listed miss for ccii_pos, where 1 pF on X reads 1.073 pF at X4 and 1.026 pF at X2.
    * - R20
      - The follower lag makes the highpass peak, and after a full-scale stopband input the filter falls into a rail-to-rail oscillation near 200 kHz.
      - high
@@ -265,6 +265,18 @@ Runs
      - ``signoff run`` on the biquad configuration with the cells compensated off X, the tail joint at the middle strip, and the biquad with its terminations and lead capacitor closed on them (the commit that lands the repair of R19)
      - both cells after R+C extraction, and the biquad on the schematic
      - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
+   * - supplies-widened sign-off
+     - ``signoff run`` on the biquad configuration with the drawer that widens only the supplies (the commit that lands it)
+     - both cells after R+C extraction, and the biquad on the schematic
+     - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
+   * - X capacitance strip
+     - the step bench of each cell on its extracted netlist of the supplies-widened sign-off, with every extracted capacitor at the X net removed
+     - both cells after R+C extraction, the loads of their positions
+     - tt, ss_cold_low, ff_hot_high
+   * - X wiring runs
+     - the drawer with ``cells/attempts/layout_x_first.patch``, ``layout_x_facing.patch`` or ``layout_caps_over.patch`` applied in a working tree (the last once with X widened as in the R19 repair and once without), both cells drawn by ``python3 -m samplechain.layout.cell``, extracted by ``signoff run --only drc,lvs,pex``, then the step bench with the KLU solver on the extracted netlists, and the dc and noise benches for the capacitors over the devices with X widened
+     - both cells after R+C extraction, the loads of their positions
+     - tt, ss_cold_low, ff_hot_high
    * - schematic sign-off, conveyed Cx rows
      - ``signoff run`` on the biquad configuration with the rows ccii_pos_cx and ccii_neg_cx
      - the committed Miller cells after R+C extraction, and the committed biquad on the schematic

@@ -542,3 +542,18 @@ def test_tail_first_puts_the_middle_strip_of_the_pair_first(order):
     ordered = cell._tail_first(pins, {"TN": {"XMN1", "XMN2"}})
     assert ordered[0] is strips[2]
     assert [pin for pin in ordered[1:]] == [pin for pin in pins if pin is not strips[2]]
+
+
+def test_only_the_supplies_are_widened(monkeypatch):
+    widened = []
+    original = cell._widen
+
+    def spy(router, result, numbers):
+        widened.extend(router.nets[number].name for number in numbers)
+        return original(router, result, numbers)
+
+    monkeypatch.setattr(cell, "_widen", spy)
+    ports, instances, lines = cell._read(CASES / "miller.spice", "miller")
+    cell.draw_cell(ports, instances, "miller", cell.matched_groups(instances, lines))
+    # OUT carries the output current, and stays narrow like every signal port
+    assert sorted(widened) == ["VDD", "VSS"]

@@ -776,7 +776,7 @@ def _reinforce(router, result, pins):
 
 def _widen(router, result, numbers):
     """Grow the given nets by one node on met1 and met2 wherever no other net is near, and put vias
-    wherever both layers of a net overlap, so that output and supply currents see less resistance."""
+    wherever both layers of a net overlap, so that the supply currents see less resistance."""
     nx = router.nx
     sensing = router.kept
     kept = {other for node in sensing for other in router._neighbourhood(node)}
@@ -1026,8 +1026,9 @@ def draw_cell(ports, instances, name, groups=()):
         raise ValueError(f"routing left {', '.join(broken)} in pieces")
     indexed = [(numbers[pin.net], [router.index(x, y) for x, y in pin.nodes]) for pin in pins]
     _reinforce(router, result, indexed)
-    carriers = {pin.net for pin in pins if pin.net in ports and pin.current}
-    _widen(router, result, sorted(numbers[net] for net in carriers))
+    # signal ports stay narrow: metal added on X is capacitance that the conveyor copies to Z
+    supplies = {net for net in (substrate, well) if net in ports and net in numbers}
+    _widen(router, result, sorted(numbers[net] for net in supplies))
     _fill_holes(router, result.owner)
     _join_corners(router, result)
     _extra_mcons(router, result, indexed)

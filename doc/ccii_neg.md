@@ -95,4 +95,4 @@ More gate area cuts only the flicker part. Only a lower output current cuts the 
 
 ## Layout
 
-The layout follows the rules of ccii_pos: one N-well with one N-tap ring for every PMOS, one P-tap ring for every NMOS, interdigitated matched groups with a shorted dummy finger at each end (the mirror pairs are matched groups too), local interconnect, metal 1 and metal 2 only, the compensation capacitors at one end and the ports on metal 1 or metal 2 at the edge. The X-side input gates sense X through a wire that meets the X net only at the port, the output, copy and mirror sources reach each supply port on a strap of their own, apart from the tap rings and the other sources, and each tail device joins its input pair at the pair's middle source strip (ccii_pos datasheet, section Layout). The bounding box is 11,622 um2, against 7,245 um2 for the Miller cell of step 2, because the two compensation capacitors hold 5,392 um2 of MIM (10.8 pF) against its 1,800 um2. The area row of 5,500 um2 is out of reach in this style: the transistor chains with their spacings take about 3,800 um2 before any capacitor or tap ring.
+The layout follows the rules of ccii_pos: one N-well with one N-tap ring for every PMOS, one P-tap ring for every NMOS, interdigitated matched groups with a shorted dummy finger at each end (the mirror pairs are matched groups too), local interconnect, metal 1 and metal 2 only, the compensation capacitors at one end and the ports on metal 1 or metal 2 at the edge. The X-side input gates sense X through a wire that meets the X net only at the port, the output, copy and mirror sources reach each supply port on a strap of their own, apart from the tap rings and the other sources, and each tail device joins its input pair at the pair's middle source strip, and only the supplies are widened (ccii_pos datasheet, section Layout). The bounding box is 11,622 um2, against 7,245 um2 for the Miller cell of step 2, because the two compensation capacitors hold 5,392 um2 of MIM (10.8 pF) against its 1,800 um2. Without the capacitors the devices and their rings take 4,306 um2, so the area row of 5,500 um2 is out of reach with capacitors of this size. The conveyed X capacitance after extraction, the area and the drawings tried for both are in the ccii_pos datasheet, section Conveyed X capacitance and area.

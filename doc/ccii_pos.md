@@ -87,8 +87,31 @@ The termination halves the load at X4, and with it the gain of the open output s
 
 Across these attempts the lag at 1 MHz stays at 5 degrees or more at the worst corner, for the reason given above: the load pole near 31 MHz bounds the crossover of an open output stage. What this lag does to the filter is described in Biquad sizing, section Terminations and lead capacitor. The figures of the cell after extraction at every corner are in the conveyor datasheet.
 
+## Conveyed X capacitance and area
+
+After extraction Cx has two parts: the devices on X (the drain junctions of the output cascodes and the gates of the X-side input pair, with their contacts and strips) and the metal of the X net. With every extracted capacitance at X removed, the extracted cells give 0.092, 0.096 and 0.089 pF (ccii_pos) and 0.092, 0.096 and 0.090 pF (ccii_neg) at tt, ss_cold_low and ff_hot_high (X capacitance strip). The devices alone therefore meet the 0.12 pF row, and the wiring capacitance of the X net, 56 fF in ccii_pos and 63 fF in ccii_neg, is conveyed almost whole. X joins devices of both regions, the X-side output cascodes and the X-side input pair in the NMOS region and in the PMOS region, and in ccii_neg its pins span about 60 um by 65 um. The row would need the X wiring cut to about 22 fF. Three drawings were tried on both cells (X wiring runs). The figures are Cx at tt, ss_cold_low and ff_hot_high, the worst over each cell's biquad positions, after extraction. The first row is the R19 repair sign-off.
+
+| drawing | ccii_pos Cx (pF) | ccii_neg Cx (pF) | ccii_pos area | ccii_neg area |
+|---|---|---|---|---|
+| the R19 repair drawing, X widened like the supplies | 0.164, 0.168, 0.161 | 0.169, 0.172, 0.167 | 6,818 um2 | 11,622 um2 |
+| only the supplies widened (the committed drawing, supplies-widened sign-off) | 0.155, 0.159, 0.153 | 0.158, 0.162, 0.156 | 6,818 um2 | 11,622 um2 |
+| as committed, and X routed ahead of every other net | 0.154, 0.158, 0.151 | 0.156, 0.160, 0.154 | 6,818 um2 | 11,622 um2 |
+| as committed, and the chains with an X device placed at the facing edges of the two regions | 0.145, 0.149, 0.142 | 0.144, 0.147, 0.142 | 7,215 um2 | 11,824 um2 |
+
+The drawer's changes for the last two are `cells/attempts/layout_x_first.patch` and `cells/attempts/layout_x_facing.patch`. Routing X first leaves its length as it was, because the length is set by where its pins stand and not by detours. Placing the X chains at the facing edges cuts about 13 fF but leaves the X-side and Z-side devices of each matched chain far apart in x, and it costs 397 um2 in ccii_pos and 202 um2 in ccii_neg, while it raises the overshoot of ccii_neg at X0 from 24.7 % to 25.7 % at ss_cold_low. Neither reaches 0.12 pF, and the facing placement is not committed.
+
+The bounding box is set by the compensation capacitors. Without them the devices and their rings take 2,832 um2 in ccii_pos and 4,306 um2 in ccii_neg, and the capacitor plates add 2,980 um2 and 5,392 um2, so neither cell fits its row (4,500 um2 and 5,500 um2) however the two are packed. Three ways out were tried:
+
+| attempt | ccii_pos area | ccii_neg area | what fails |
+|---|---|---|---|
+| smaller capacitors, `ccii_pos_rail_small` and `ccii_neg_rail_small` (28 um and 14 um, 24 um and 14 um) | 4,325 um2 | 5,327 um2 | overshoot 15.7 % to 21.8 % and 85.7 % to 317 % on the schematic |
+| capacitors through triode lead resistors, `ccii_pos_rail_lead` and `ccii_neg_rail_lead` | 4,909 um2 | 9,986 um2 | overshoot 1.5 % to 48.9 % and 28.2 % to 38.6 % on the schematic |
+| the committed capacitors over the cell's own devices (`cells/attempts/layout_caps_over.patch`) | 3,836 um2 | 6,792 um2 | metal 3 over the transistors, which the MIM array of the biquad needs |
+
+The areas of the first two are the drawer's plan of those netlists. The third is drawn, DRC and LVS clean after extraction, with Cx of 0.158, 0.161 and 0.155 pF (ccii_pos) and 0.151, 0.155 and 0.149 pF (ccii_neg) with the supplies alone widened (X wiring runs). It breaks the layout rule of samplechain-sizer architecture, section Conveyor cell, that metal 3 and above stay free over the transistors so that the capacitor array of C1 and C2 can lie over the conveyors. The MIM of the whole biquad shows why the rule cannot simply be dropped: the array of 140 um by 140 um (19,600 um2) and the compensation capacitors of two ccii_pos and three ccii_neg (22,136 um2) need about 41,700 um2 of plate, more than the biquad's area row of 40,000 um2. The area rows are therefore out of reach while the compensation holds the overshoot row with this much capacitance.
+
 ## Layout
 
-All PMOS share one N-well inside one N-tap ring, and all NMOS sit in one P-tap ring, with the devices abutted at the diffusion and poly spacing rules. Matched groups (the input pairs, the folded sources and cascodes, the floating sources, the output and copy pairs and their cascodes) are interdigitated with a dummy finger at each end, whose gate and diffusions are tied to one net. Routing uses local interconnect, metal 1 and metal 2 only, so metal 3 and above stay free over the transistors. The two compensation capacitors stand at the right end of the cell, and the ports are labelled on metal 1 or metal 2 at the cell edge. The gates of the input pair on the X side are joined to the X port by a wire of their own, so that the output current does not flow through the path that the follower senses. No via or contact may join that wire to the rest of X away from the port, and the drawer refuses a layout in which one does, because such a joint made B exceed 1 after extraction. For the same reason the supplies are drawn as a star. The sources of the output and copy devices (and of the mirrors in ccii_neg) reach the VDD and VSS ports on a strap of their own, and the tap rings, which carry the bodies of every device, join the port apart from that strap together with the sources of the input, tail, folded and bias devices. The load current therefore never flows through metal that a quiet device shares. The tail device of each input pair joins the pair at its middle source strip, by a wire of its own, so that its current reaches the X-side and the Y-side fingers through equal resistance. Joined at an outer strip, as the router first drew it, the tail fed the Y fingers through less metal, and the change of the tail current with Y split unevenly between the halves: B reached 1.0000007 at VCM + 0.75 V at tt after extraction in ccii_pos and 1.0000015 in ccii_neg.
+All PMOS share one N-well inside one N-tap ring, and all NMOS sit in one P-tap ring, with the devices abutted at the diffusion and poly spacing rules. Matched groups (the input pairs, the folded sources and cascodes, the floating sources, the output and copy pairs and their cascodes) are interdigitated with a dummy finger at each end, whose gate and diffusions are tied to one net. Routing uses local interconnect, metal 1 and metal 2 only, so metal 3 and above stay free over the transistors. The two compensation capacitors stand at one end of the cell, and the ports are labelled on metal 1 or metal 2 at the cell edge. The gates of the input pair on the X side are joined to the X port by a wire of their own, so that the output current does not flow through the path that the follower senses. No via or contact may join that wire to the rest of X away from the port, and the drawer refuses a layout in which one does, because such a joint made B exceed 1 after extraction. For the same reason the supplies are drawn as a star. The sources of the output and copy devices (and of the mirrors in ccii_neg) reach the VDD and VSS ports on a strap of their own, and the tap rings, which carry the bodies of every device, join the port apart from that strap together with the sources of the input, tail, folded and bias devices. The load current therefore never flows through metal that a quiet device shares. Only the supplies are widened past their drawn wires. X and Z stay at the routing width, because the metal that widening adds to X is capacitance that the Z copies convey. The tail device of each input pair joins the pair at its middle source strip, by a wire of its own, so that its current reaches the X-side and the Y-side fingers through equal resistance. Joined at an outer strip, as the router first drew it, the tail fed the Y fingers through less metal, and the change of the tail current with Y split unevenly between the halves: B reached 1.0000007 at VCM + 0.75 V at tt after extraction in ccii_pos and 1.0000015 in ccii_neg.
 
 The bounding box is 6,818 um2, against 5,171 um2 for the Miller cell, because the compensation capacitors need 6.0 pF of MIM against the 2.5 pF of its Miller pair. DRC (Magic and KLayout), LVS and extraction pass in the same sign-off run.
