@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from samplechain import biquad, kit, spec as specification, spice
+from samplechain import assembly, kit, spec as specification, spice
 
 CELL = "bias_gen"
 OUTPUTS = 5
@@ -149,9 +149,9 @@ def supply_current(spec, figures, design, corner):
     """Predicted supply current of the biquad fed by the generator: the conveyors' quiescent currents
     scaled by the predicted bias current, the five bias inputs and the generator's own current."""
     predicted = predict(design, corner)
-    conveyors = sum(figures[cell][f"iq_ua_{corner}"] * 1e-6 for cell in biquad.cells(spec).values())
+    conveyors = sum(figures[cell][f"iq_ua_{corner}"] * 1e-6 for cell in assembly.cells(spec).values())
     scale = predicted["output"] / spec.conveyor.bias_current
-    return conveyors * scale + len(biquad.CONVEYORS) * predicted["output"] + predicted["own"]
+    return conveyors * scale + len(assembly.CONVEYORS) * predicted["output"] + predicted["own"]
 
 
 # netlist

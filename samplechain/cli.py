@@ -20,9 +20,9 @@ def write(spec_path, out_dir):
             raise RuntimeError(f"layout of {name} failed with status {status}")
 
     # closed on the committed conveyors, whose figures it reads
-    from samplechain import biquad
+    from samplechain import assembly, biquad
 
-    biquad.write(spec_path, out_dir / "cells" / f"{biquad.CELL}.spice", workdir=out_dir / "sizing" / biquad.CELL)
+    biquad.write(spec_path, out_dir / "cells" / f"{assembly.CELL}.spice", workdir=out_dir / "sizing" / assembly.CELL)
 
 
 def size(spec_path, figures_folder):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from samplechain import biquad, equations, kit, prediction, spice, symbolic
+from samplechain import assembly, equations, kit, prediction, spice, symbolic
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = "benches/noise.sp"
@@ -197,7 +197,7 @@ def read_biquad(path):
         raise NoiseError(f"{path}: no such biquad netlist")
     text = path.read_text()
     positions = {}
-    for index, y, x, z in biquad.CONVEYORS:
+    for index, y, x, z in assembly.CONVEYORS:
         found = re.findall(rf"^XCCII{index} (\S+) (\S+) (\S+) IB{index} VDD VSS (\S+)$", text, re.M)
         if len(found) != 1 or found[0][:3] != (y, x, z) or found[0][3] not in CELLS:
             raise NoiseError(f"{path}: CCII{index} is not one conveyor cell on {y} {x} {z}")
@@ -206,20 +206,20 @@ def read_biquad(path):
     units = {}
     sizes = set()
     for name in ("R1", "R2", "R3", "R4", "RISO", "RT0", "RT4"):
-        found = re.findall(rf"^X{name}_\d+ \S+ \S+ VSS {biquad.RESISTOR} w=(\S+) l=(\S+)$", text, re.M)
+        found = re.findall(rf"^X{name}_\d+ \S+ \S+ VSS {assembly.RESISTOR} w=(\S+) l=(\S+)$", text, re.M)
         if not found:
             raise NoiseError(f"{path}: no {name} string")
         units[name] = len(found)
         sizes |= set(found)
-    capacitors = {name: re.findall(rf"^X{name}_\d+ \S+ VSS {biquad.CAPACITOR} w=(\S+) l=(\S+)$", text, re.M)
+    capacitors = {name: re.findall(rf"^X{name}_\d+ \S+ VSS {assembly.CAPACITOR} w=(\S+) l=(\S+)$", text, re.M)
                   for name in ("C1", "C2")}
     sides = set(capacitors["C1"]) | set(capacitors["C2"])
     if units["R1"] != units["R3"] or units["R2"] != units["R4"]:
         raise NoiseError(f"{path}: R1 and R3 ({units['R1']}, {units['R3']} units) or R2 and R4 "
                          f"({units['R2']}, {units['R4']} units) differ")
-    leads = re.findall(rf"^XC3_\d+ X1 X4 {biquad.CAPACITOR} w=(\S+) l=(\S+)$", text, re.M)
-    if len(leads) != biquad.LEAD_UNITS:
-        raise NoiseError(f"{path}: {len(leads)} lead units across R3 where the generator writes {biquad.LEAD_UNITS}")
+    leads = re.findall(rf"^XC3_\d+ X1 X4 {assembly.CAPACITOR} w=(\S+) l=(\S+)$", text, re.M)
+    if len(leads) != assembly.LEAD_UNITS:
+        raise NoiseError(f"{path}: {len(leads)} lead units across R3 where the generator writes {assembly.LEAD_UNITS}")
     sides |= set(leads)
     for name, ratio in (("RT0", equations.X0_TERMINATION), ("RT4", 1)):
         if units[name] != ratio * units["R1"]:
@@ -237,9 +237,9 @@ def read_biquad(path):
     count = len(capacitors["C1"])
     design = equations.Design("A", count, side, count * kit.capacitor_value(side, side, "tt"), width, length, unit,
                               units["R1"], units["R2"])
-    if biquad.isolation_units(design) != units["RISO"]:
+    if assembly.isolation_units(design) != units["RISO"]:
         raise NoiseError(f"{path}: {units['RISO']} isolation units where the design gives "
-                         f"{biquad.isolation_units(design)}")
+                         f"{assembly.isolation_units(design)}")
     return positions, design
 
 
@@ -249,7 +249,7 @@ def bench_deck(corner, root=ROOT, keep=None):
     """The noise bench on the committed cells; keep names an ascii raw file for the spectrum plot."""
     root = Path(root)
     title, body = (root / BENCH).read_text().split("\n", 1)
-    cells = "".join((root / path).read_text() for path in biquad.CELL_NETLISTS + (NETLIST,))
+    cells = "".join((root / path).read_text() for path in assembly.CELL_NETLISTS + (NETLIST,))
     if keep is not None:
         if body.count(".endc") != 1:
             raise NoiseError(f"{root / BENCH}: not one .endc")

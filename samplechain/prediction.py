@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from samplechain import biquad, equations, kit, measure, spice, symbolic
+from samplechain import assembly, equations, kit, measure, spice, symbolic
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("ccii_pos", "ccii_neg")
@@ -153,9 +153,9 @@ def passive_values(design, corner, buffer=True):
     r1, r2, r3, r4 = at_corner.resistors
     values = {"R1": r1, "R2": r2, "R3": r3, "R4": r4, "C1": at_corner.capacitance, "C2": at_corner.capacitance,
               "Cs": equations.SENSOR_CAPACITANCE, "Rs": equations.SENSOR_RESISTANCE, "Rt4": r3,
-              "C3": biquad.LEAD_UNITS * at_corner.capacitance / design.capacitor_units}
+              "C3": assembly.LEAD_UNITS * at_corner.capacitance / design.capacitor_units}
     if buffer:
-        values["Riso"] = biquad.isolation_units(design) * at_corner.resistor_unit
+        values["Riso"] = assembly.isolation_units(design) * at_corner.resistor_unit
         values["Rt0"] = equations.X0_TERMINATION * r3
     return values
 
@@ -165,7 +165,7 @@ def response(spec, design, corner, workdir, buffer=True, root=ROOT):
     # each conveyor at the current that the bias generator gives it
     current = generator_current(corner, workdir, root)
     matrices = {str(index): conveyor_matrix(cell, corner, workdir, root, current)
-                for index, cell in biquad.cells(spec).items() if buffer or index != 0}
+                for index, cell in assembly.cells(spec).items() if buffer or index != 0}
     frequency = sweep_grid()
     responses = symbolic.measured_response(passive_values(design, corner, buffer), matrices, frequency, "I", buffer)
     return frequency, responses

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from samplechain import bias, biquad, equations, kit, spec as specification, spice
+from samplechain import bias, equations, kit, spec as specification, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC_PATH = ROOT / "specs" / "biquad_class1a.toml"

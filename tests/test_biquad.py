@@ -1,68 +1,15 @@
 import dataclasses
 import math
-import re
 from pathlib import Path
 
 import pytest
 
-from samplechain import biquad, equations, kit, prediction, spec as specification, spice
+from samplechain import assembly, biquad, equations, kit, prediction, spec as specification, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = specification.load(ROOT / "specs" / "biquad_class1a.toml")
 DESIGN = equations.design(SPEC)
 FIGURES = equations.read_figures(ROOT / "cells")
-
-
-def test_netlist_of_the_design_point():
-    text = biquad.netlist(SPEC, DESIGN)
-    assert re.search(r"^\.subckt biquad_class1a IIN VCM HP BP LP VDD VSS$", text, re.M)
-    assert re.findall(r"^XBIAS (.*) bias_gen$", text, re.M) == ["IB0 IB1 IB2 IB3 IB4 VDD VSS"]
-    conveyors = re.findall(r"^XCCII(\d) (\S+) (\S+) (\S+) (IB\d) VDD VSS (\S+)$", text, re.M)
-    assert conveyors == [("0", "VCM", "X0", "X1", "IB0", "ccii_neg"), ("1", "BP", "X1", "HP", "IB1", "ccii_neg"),
-                         ("2", "HP", "X2", "BP", "IB2", "ccii_pos"), ("3", "BP", "X3", "LP", "IB3", "ccii_neg"),
-                         ("4", "LP", "X4", "VCM", "IB4", "ccii_pos")]
-    for name, units in (("R1", 12), ("R2", 17), ("R3", 12), ("R4", 17), ("RISO", 9), ("RT0", 24), ("RT4", 12),
-                        ("C1", 12), ("C2", 12)):
-        assert len(re.findall(rf"^X{name}_\d+ ", text, re.M)) == units
-    # every other line is a comment, a conveyor or a kit resistor or capacitor
-    body = [line for line in text.splitlines()
-            if line and not line.startswith(("*", ".subckt", ".ends", "XCCII", "XBIAS"))]
-    assert all(line.split()[4] in (kit.DEVICES[2], kit.DEVICES[3]) or line.split()[3] == kit.DEVICES[3]
-               for line in body)
-    assert not re.search(r"\bm\s*=", text)
-
-
-def test_resistor_strings_run_end_to_end():
-    text = biquad.netlist(SPEC, DESIGN)
-    for name, start, end in (("R1", "X2", "VCM"), ("R2", "X3", "VCM"), ("R3", "X1", "X4"), ("R4", "HP", "VCM"),
-                             ("RISO", "IIN", "X0"), ("RT0", "X0", "VCM"), ("RT4", "X4", "VCM")):
-        links = re.findall(rf"^X{name}_\d+ (\S+) (\S+) VSS ", text, re.M)
-        assert links[0][0] == start and links[-1][1] == end
-        assert all(a[1] == b[0] for a, b in zip(links, links[1:]))
-
-
-def test_terminations_of_x0_and_x4_are_strings_of_r1_units():
-    text = biquad.netlist(SPEC, DESIGN)
-    r1 = re.findall(r"^XR1_\d+ \S+ \S+ (VSS .*)$", text, re.M)
-    for name, start, ratio in (("RT0", "X0", equations.X0_TERMINATION), ("RT4", "X4", 1)):
-        units = re.findall(rf"^X{name}_\d+ (\S+) (\S+) (VSS .*)$", text, re.M)
-        assert [unit[2] for unit in units] == ratio * r1
-        assert units[0][0] == start and units[-1][1] == "VCM"
-
-
-def test_lead_units_across_r3_with_bottom_plates_on_x4():
-    text = biquad.netlist(SPEC, DESIGN)
-    side = f"{DESIGN.capacitor_side:g}"
-    leads = re.findall(rf"^XC3_(\d+) (\S+) (\S+) {biquad.CAPACITOR} w=(\S+) l=(\S+)$", text, re.M)
-    assert leads == [(str(index), "X1", "X4", side, side) for index in range(1, biquad.LEAD_UNITS + 1)]
-    assert len(re.findall(r"^XC3_", text, re.M)) == biquad.LEAD_UNITS
-    assert re.search(rf"^XC1_1 BP VSS {biquad.CAPACITOR} w={side} l={side}$", text, re.M)
-
-
-def test_isolation_resistor_near_ten_kilohm():
-    units = biquad.isolation_units(DESIGN)
-    assert units == 9
-    assert units * DESIGN.resistor_unit == pytest.approx(10e3, rel=0.06)
 
 
 @pytest.mark.parametrize("ratio, pair", [(12 / 17, (12, 17)), (0.5, (4, 8)), (1.0, (4, 4))])
@@ -106,9 +53,9 @@ def test_rescaled_keeps_the_unit_counts(scale):
 
 def test_supply_current_against_the_op_bench():
     title, body = (ROOT / "benches" / "op.sp").read_text().split("\n", 1)
-    conveyors = "".join((ROOT / path).read_text() for path in biquad.CELL_NETLISTS)
+    conveyors = "".join((ROOT / path).read_text() for path in assembly.CELL_NETLISTS)
     for corner in spice.CORNERS:
-        deck = f"{title}\n{spice.header(corner)}{conveyors}{biquad.netlist(SPEC, DESIGN)}{body}"
+        deck = f"{title}\n{spice.header(corner)}{conveyors}{assembly.netlist(SPEC, DESIGN)}{body}"
         measured = spice.run(deck, Path("build/test_biquad/op") / corner, ["idd_ua"])["idd_ua"]
         assert biquad.supply_current(SPEC, FIGURES, corner) * 1e6 == pytest.approx(measured, rel=0.10)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from samplechain import biquad, equations, noise, prediction, spec as specification, spice, symbolic
+from samplechain import assembly, equations, noise, prediction, spec as specification, spice, symbolic
 from samplechain.noise import NoiseError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +17,7 @@ MARGIN = 0.10
 DR = 66.0
 SPEC = specification.load(ROOT / "specs" / "biquad_class1a.toml")
 # the generator's positions, so that a stale committed netlist fails the tests that read it and not the collection
-POSITIONS = biquad.cells(SPEC)
+POSITIONS = assembly.cells(SPEC)
 TERMS = [*noise.RESISTORS] + [(f"CCII{index}", group) for index, cell in POSITIONS.items()
                               for group in dict.fromkeys(noise.device_groups(ROOT / "cells" / f"{cell}.spice", cell)
                                                          .values())]
@@ -191,7 +191,7 @@ def test_terminations_by_hand_at_one_kilohertz(tmp_path):
     # rt0's current enters x0 and takes the sensor's path, -R3 at low frequency, while rt4's current is taken
     # by the follower and reaches x1 only through its small output resistance
     path = tmp_path / "biquad.spice"
-    path.write_text(biquad.netlist(SPEC, equations.design(SPEC)))
+    path.write_text(assembly.netlist(SPEC, equations.design(SPEC)))
     model = noise.model("tt", tmp_path / "model", netlist=path)
     values = model.values
     hand = math.sqrt(4 * noise.BOLTZMANN * (27 + noise.KELVIN) / values["Rt0"]) * values["R3"]
@@ -364,7 +364,7 @@ def test_read_biquad_of_the_committed_netlist(committed):
 def test_read_biquad_of_the_generated_netlist(tmp_path):
     design = equations.design(SPEC)
     path = tmp_path / "biquad.spice"
-    path.write_text(biquad.netlist(SPEC, design))
+    path.write_text(assembly.netlist(SPEC, design))
     positions, found = noise.read_biquad(path)
     assert positions == POSITIONS
     assert (found.r13_units, found.r24_units, found.capacitor_units) == (12, 17, 12)
@@ -378,11 +378,11 @@ def test_read_biquad_of_the_generated_netlist(tmp_path):
     (("XRT0_24 RT0_23 VCM", "* XRT0_24 RT0_23 VCM"), "RT0 has 23 units where 2 times R1 gives 24"),
     (("XRT4_12 RT4_11 VCM", "* XRT4_12 RT4_11 VCM"), "RT4 has 11 units where 1 times R1 gives 12"),
     (("\nXRT4_", "\n* XRT4_"), "no RT4 string"),
-    ((f"\nXC3_{biquad.LEAD_UNITS} X1 X4 ", f"\n* XC3_{biquad.LEAD_UNITS} X1 X4 "),
-     f"{biquad.LEAD_UNITS - 1} lead units across R3 where the generator writes {biquad.LEAD_UNITS}"),
+    ((f"\nXC3_{assembly.LEAD_UNITS} X1 X4 ", f"\n* XC3_{assembly.LEAD_UNITS} X1 X4 "),
+     f"{assembly.LEAD_UNITS - 1} lead units across R3 where the generator writes {assembly.LEAD_UNITS}"),
 ])
 def test_read_biquad_refusals(tmp_path, change, message):
-    text = biquad.netlist(SPEC, equations.design(SPEC))
+    text = assembly.netlist(SPEC, equations.design(SPEC))
     assert change[0] in text
     path = tmp_path / "biquad.spice"
     path.write_text(text.replace(*change))

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from samplechain import biquad, equations, prediction, spec as specification, spice, symbolic
+from samplechain import assembly, biquad, equations, prediction, spec as specification, spice, symbolic
 from samplechain.prediction import PredictionError
 from samplechain.symbolic import ModelError
 
@@ -111,9 +111,9 @@ def predicted(spec, design, folder):
 
 @pytest.fixture(scope="module")
 def simulated_unbuffered(spec, design, folder):
-    netlist = biquad.netlist
+    netlist = assembly.netlist
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(biquad, "netlist", lambda *arguments, **options: unbuffered(netlist(*arguments, **options)))
+        patch.setattr(assembly, "netlist", lambda *arguments, **options: unbuffered(netlist(*arguments, **options)))
         return biquad.ac_response(spec, design, folder / "ac_unbuffered", "tt")
 
 
@@ -183,7 +183,7 @@ def test_one_pole_model_predicts_the_shift_without_the_buffer(spec, design, simu
 
 
 def test_unbuffered_netlist_joins_iin_to_x1(spec, design):
-    text = unbuffered(biquad.netlist(spec, design))
+    text = unbuffered(assembly.netlist(spec, design))
     assert "XCCII0" not in text and "XRISO" not in text and "XRT0" not in text
     assert not re.search(r"(?<!\S)X0(?!\S)", text)
     assert "XRT4_1 X4 " in text
