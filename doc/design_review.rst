@@ -132,7 +132,7 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - high
      - The lag rows stay binding, and the content between the harmonics after the stopband input is a binding row of its own.
      - The stopband rows at the three corners after the conveyor repair.
-     - Open, filter repair. The stopband rows and their content between the harmonics fail in the pending list (schematic sign-off, conveyed Cx rows). Without a capacitor on X the lag is no longer masked by the conveyed Cx. With 9.6, 7.9 and 17.9 degrees at X2, X3 and X4 at tt, the biquad's Q at R1/R2 = 0.706 is 1.4 to 1.9 where the ideal response gives 0.706, and its lowpass fit sits 17 % to 41 % below its bandpass peak (terminated biquad scan). The committed biquad terminates X4 and X0 and carries a lead capacitor across R3 (R19). Its highpass still peaks 3.9 dB to 5.2 dB over its 1 MHz level, between 1.5 MHz and 4.1 MHz. At full scale the distortion of V1 at 1.9 MHz is -12.2 to -9.7 dB, and the content between the harmonics is +16.8 to +32.5 dB at 1.9 MHz and -36.5 to -17.4 dB at 5 MHz (R19 repair sign-off).
+     - Open, filter repair. The stopband rows and their content between the harmonics fail in the pending list (schematic sign-off, conveyed Cx rows). Without a capacitor on X the lag is no longer masked by the conveyed Cx. With 9.6, 7.9 and 17.9 degrees at X2, X3 and X4 at tt, the biquad's Q at R1/R2 = 0.706 is 1.4 to 1.9 where the ideal response gives 0.706, and its lowpass fit sits 17 % to 41 % below its bandpass peak (terminated biquad scan). The committed biquad terminates X4 and X0 and carries a lead capacitor across R3 (R19). Its highpass still peaks 3.9 dB to 5.2 dB over its 1 MHz level, between 1.5 MHz and 4.1 MHz. At full scale the distortion of V1 at 1.9 MHz is -12.2 to -9.7 dB, and the content between the harmonics is +16.8 to +32.5 dB at 1.9 MHz and -36.5 to -17.4 dB at 5 MHz (R19 repair sign-off). The bandpass Q is 0.622 to 1.233 over the corners. The loop gain of each follower at the filter's own f0 follows gm_in gm_out R^2, which falls from ss_cold_low to ff_hot_high at a fixed 10 uA bias, while the lead of C3 at f0 stays fixed (Biquad sizing, section Q over the corners). Three lead units and RT4 of twice R3 give 1.396 and 1.322 at ff_hot_high, and the constant-gm core in place of the bias generator 0.615 to 0.688 (Q attempt runs), but its output then misses bias_startup_ib and the idd and noise rows (beta-multiplier spec run). q_corners, q_mismatch and thd_lp stay open.
    * - R21
      - No row holds the filter's rejection, so a filter that stops rejecting above f0 failed only as "no single -3 dB width".
      - medium
@@ -267,6 +267,14 @@ Runs
      - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
    * - supplies-widened sign-off
      - ``signoff run`` on the biquad configuration with the drawer that widens only the supplies (the commit that lands it)
+     - both cells after R+C extraction, and the biquad on the schematic
+     - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
+   * - Q attempt runs
+     - an ac run from 10 kHz to 30 MHz of the biquad netlist with the committed cells, bandpass Q from the -3 dB points, on ``cells/biquad_class1a.spice``, ``cells/attempts/biquad_lead3.spice`` and ``cells/attempts/biquad_rt4_double.spice``, and on the committed biquad with ``cells/attempts/bias_gen_beta_multiplier.spice`` as its bias generator; the two biquad attempts written by ``python3 -m samplechain.biquad`` in working trees with the change named in their first lines
+     - biquad, schematic
+     - tt, ss_cold_low, ff_hot_high
+   * - beta-multiplier spec run
+     - ``signoff run --only spec`` on the biquad configuration in a working tree at the commit of the supplies-widened sign-off, with ``cells/attempts/bias_gen_beta_multiplier.spice`` copied over ``cells/bias_gen.spice``
      - both cells after R+C extraction, and the biquad on the schematic
      - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
    * - X capacitance strip

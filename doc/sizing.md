@@ -121,6 +121,21 @@ The model with measured conveyors carries RT0, RT4 and C3 (symbolic model), the 
 
 The excess phase is about 37 degrees around the loop at tt (9.6, 9.9 and 17.9 degrees at X2, X3 and X4 in the schematic). It grows at ff_hot_high, where the input pairs' transconductance falls with temperature and the resistors are low. The Q there is 1.23, and the row q_corners is open. The design review's finding R20 holds the analysis: the lag rows of the conveyors stay binding, and no compensation at internal nodes tried so far reaches them (ccii_pos datasheet, section Compensation off X).
 
+## Q over the corners
+
+The bandpass Q of the committed biquad is 0.703 at tt, 0.622 at ss_cold_low and 1.233 at ff_hot_high on the schematic (supplies-widened sign-off), against the row q_corners of 0.6363 to 0.7777. The spread comes from the conveyors' lag at the filter's own f0, which is about 1/|L| radians for a follower whose loop gain L is near -90 degrees there. With the output stage compensated at its gate nodes, L at f0 is gm_in gm_out R_L / (omega0 Cc), where gm_in is the input pair's transconductance into the gate node, gm_out that of the open output stage, R_L the filter resistor at X and Cc the compensation capacitor. Since omega0 = 1/(R C) and Cc is MIM like C, the passive corners leave a factor R^2, and L at f0 follows gm_in gm_out R^2. With a fixed bias current of 10 uA both transconductances fall with temperature, and at ff_hot_high the low resistors take another 28 % off L. The lead of C3 is omega0 R3 C3 at f0, which the passive corners leave alone, so it cannot follow the lag. The excess phase around the loop, and with it 1/Q, therefore moves from corner to corner by far more than the 10 % of the row.
+
+A bias current that holds gm R constant would hold L at f0. Three attempts were run (Q attempt runs, bandpass Q from the -3 dB points at tt, ss_cold_low and ff_hot_high):
+
+| attempt | netlist | bandpass Q | f0 at tt |
+|---|---|---|---|
+| committed biquad | `cells/biquad_class1a.spice` | 0.709, 0.627, 1.232 | 0.991 MHz |
+| three lead units, closed again (R1 = R3 = 11 and R2 = R4 = 20 units) | `cells/attempts/biquad_lead3.spice` | 0.720, 0.652, 1.396 | 1.003 MHz |
+| RT4 of twice R3's units, closed again (R1 = R3 = 13 and R2 = R4 = 24 units) | `cells/attempts/biquad_rt4_double.spice` | 0.721, 0.642, 1.322 | 1.003 MHz |
+| the constant-gm core in place of the bias generator | `cells/attempts/bias_gen_beta_multiplier.spice` with the committed biquad | 0.674, 0.688, 0.615 | 0.991 MHz |
+
+More lead or a lighter termination at X4 raises the Q at ff_hot_high further, and RT4 of twice R3 leaves 4.3 mV peak to peak on the lowpass 7 us after the input pulse at ss_cold_low. The constant-gm core, whose current follows 1/(mobility R^2), shrinks the spread of Q from 0.61 to 0.07 without any change to the filter. The sign-off run of the same netlists (beta-multiplier spec run) gives Q of 0.621 to 0.667 and f0 of 0.985 MHz at tt, but the generator's output spreads from 7.4 uA to 16.0 uA against the 9 uA to 11 uA of bias_startup_ib, the supply current reaches 405 uA at ff_hot_high (limit 400 uA) and the lowpass noise 151.4 uVrms (limit 150 uVrms), and 15 of the 30 mismatch samples at tt fall outside the Q row (0.577 to 0.877). The bias rows hold the generator's output at 10 uA, so the constant-gm reference has to sit inside each conveyor, as a resistor-set current for its input pairs and output stage. The cell drawer cannot draw a resistor until the res_high_po primitive of step 5 exists, and q_corners, q_mismatch and thd_lp stay open with the committed figures.
+
 ## Floorplan
 
 The sizer predicts the bounding box of the biquad for its layout step. The MIM array is placed over the floor of conveyors, bias generator and resistors, so the box is the larger of the two. The conveyor areas are the bounding boxes of the drawn cells. The bias generator (1,500 um2) and the routing channels with the guard ring (4,500 um2) take their budgets from the architecture. The resistor units are counted with two dummies, with an assumed pitch of the unit width plus 1.3 um across and of its length plus 2 um for the two contact heads, until the resistor primitive exists. The MIM units of C1, C2 and the lead capacitor fill the smallest square with a ring of dummy units.
