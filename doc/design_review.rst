@@ -120,7 +120,7 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - high
      - The sizer runs the ac bench at tt on the sized netlist and adjusts the R1 and R3 unit value and the R2 and R4 unit count until f0 is within 1 % and Q within 2 %.
      - The model's prediction within 2 % of ngspice at tt, beside the 10 % prediction proof, and f0_tt after extraction.
-     - Done at schematic level, with a miss in the bandpass figures. The sympy model of step 3 carries one pole per follower, taken from the lag at 1 MHz of each position. The direction of the shift depends on the conveyor: a 30 MHz pole raises f0 and lowers Q at CCII1, raises f0 only at CCII2 and raises Q only at CCII3 and CCII4 (symbolic model tests). With the lags of the schematic at tt (11.6 to 18.3 degrees) alone the model gives 1.281 MHz and Q = 2.28, and with every figure 1.0893 MHz and Q = 0.7814 (sizing, step 3). At tt the one-pole model is 8.5 % low in f0 against the ac bench. The sizer therefore takes each conveyor's measured terminal matrix into the same network, which is within 1.4 % in f0 and 1.9 % in Q of the lowpass fit at every corner and within 2 % at tt (prediction tests). The closed loop corrects the design on that model and then on the ac bench at tt, and lands the lowpass fit at 1.0000 MHz and Q = 0.7136 in two ac runs (biquad netlist header), with each conveyor's matrix measured at the bias generator's output current. The bandpass carries a second hump near 6 MHz, set by the conveyors' inductive X impedance and current peaking (their open lag rows), so the bandpass peak sits at 0.884 MHz and has no single -3 dB width at tt. f0_tt and the Q rows on the schematic are open in the pending list (schematic sign-off, step 4b with bias generator). With the cells compensated off X (R19) the bandpass has a single peak, and the loop steers on it, with half steps because each follower's lag grows as its load resistor falls. It lands 0.9913 MHz and Q = 0.7031 at tt in one ac run (biquad netlist header), and f0_tt is met on the schematic (R19 repair sign-off). The Q rows stay open.
+     - Done at schematic level. On the Miller cells the bandpass figures missed. The sympy model of step 3 carries one pole per follower, taken from the lag at 1 MHz of each position. The direction of the shift depends on the conveyor: a 30 MHz pole raises f0 and lowers Q at CCII1, raises f0 only at CCII2 and raises Q only at CCII3 and CCII4 (symbolic model tests). With the lags of the schematic at tt (11.6 to 18.3 degrees) alone the model gives 1.281 MHz and Q = 2.28, and with every figure 1.0893 MHz and Q = 0.7814 (sizing, step 3). At tt the one-pole model is 8.5 % low in f0 against the ac bench. The sizer therefore takes each conveyor's measured terminal matrix into the same network, which is within 1.4 % in f0 and 1.9 % in Q of the lowpass fit at every corner and within 2 % at tt (prediction tests). The closed loop corrects the design on that model and then on the ac bench at tt, and lands the lowpass fit at 1.0000 MHz and Q = 0.7136 in two ac runs (biquad netlist header), with each conveyor's matrix measured at the bias generator's output current. The bandpass carries a second hump near 6 MHz, set by the conveyors' inductive X impedance and current peaking (their open lag rows), so the bandpass peak sits at 0.884 MHz and has no single -3 dB width at tt. f0_tt and the Q rows on the schematic are open in the pending list (schematic sign-off, step 4b with bias generator). With the cells compensated off X (R19) the bandpass has a single peak, and the loop steers on it, with half steps because each follower's lag grows as its load resistor falls. It lands 0.9913 MHz and Q = 0.7031 at tt in one ac run (biquad netlist header), and f0_tt is met on the schematic (R19 repair sign-off). The Q rows stay open. With the cells compensated off X and the committed biquad (R1 = R3 = 12, R2 = R4 = 23 units), the model with measured matrices is within 1.01 % of the ac bench at tt in all four figures and within 1.48 % at every corner (bandpass Q at ff_hot_high), and its shift for the buffer is within 0.2 % of the bench's +4.00 % in f0 and -0.83 % in Q. The prediction tests had sized the first guess of eqs. (9) to (11) in place of the committed design, and now read the committed netlist (model re-measure run). The one-pole model's shift stays a listed miss.
    * - R19
      - The Miller capacitors on X draw their current through the output devices, so the Z copies convey 2.4 pF to 3.7 pF, and each integrator becomes 1/(s R C) + Cx/C.
      - high
@@ -269,6 +269,10 @@ Runs
      - ``signoff run`` on the biquad configuration with the drawer that widens only the supplies (the commit that lands it)
      - both cells after R+C extraction, and the biquad on the schematic
      - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
+   * - model re-measure run
+     - ``pytest -s tests/test_prediction.py`` with the design fixture reading ``cells/biquad_class1a.spice`` (the commit that adds that fixture)
+     - biquad with the committed cells, schematic, and the model with measured matrices
+     - tt, ss_cold_low, ff_hot_high
    * - Q attempt runs
      - an ac run from 10 kHz to 30 MHz of the biquad netlist with the committed cells, bandpass Q from the -3 dB points, on ``cells/biquad_class1a.spice``, ``cells/attempts/biquad_lead3.spice`` and ``cells/attempts/biquad_rt4_double.spice``, and on the committed biquad with ``cells/attempts/bias_gen_beta_multiplier.spice`` as its bias generator; the two biquad attempts written by ``python3 -m samplechain.biquad`` in working trees with the change named in their first lines
      - biquad, schematic

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from samplechain import assembly, biquad, equations, prediction, spec as specification, spice, symbolic
+from samplechain import assembly, biquad, equations, noise, prediction, spec as specification, spice, symbolic
 from samplechain.prediction import PredictionError
 from samplechain.symbolic import ModelError
 
@@ -72,14 +72,27 @@ def table(title, predicted, simulated, errors):
     return "\n".join(lines)
 
 
+def buffer_table(title, with_buffer, without):
+    lines = [title]
+    lines += [f"  {LABELS[name]:15s} with the buffer {with_buffer[name]:.6g}  without {without[name]:.6g}  "
+              f"shift {without[name] / with_buffer[name] - 1:+.2%}" for name in FIT]
+    return "\n".join(lines)
+
+
 @pytest.fixture(scope="module")
 def spec():
     return specification.load(ROOT / "specs" / "biquad_class1a.toml")
 
 
+# the committed biquad, whose unit counts the closed loop moved off eqs. (9) to (11). The ac bench
+# simulates the generator's netlist of it, so that netlist is held to the committed one.
 @pytest.fixture(scope="module")
 def design(spec):
-    return equations.design(spec)
+    positions, committed = noise.read_biquad(ROOT / noise.NETLIST)
+    assert positions == assembly.cells(spec)
+    assert assembly.netlist(spec, committed).split(".subckt", 1)[1] == \
+        (ROOT / noise.NETLIST).read_text().split(".subckt", 1)[1]
+    return committed
 
 
 @pytest.fixture(scope="module")
@@ -164,13 +177,15 @@ def test_measured_matrices_predict_the_shift_without_the_buffer(predicted, simul
     model = prediction.shift(predicted("tt"), predicted("tt", buffer=False))
     bench = prediction.shift(simulated("tt"), simulated_unbuffered)
     errors, misses = prediction.compare(model, bench, OWN, FIT)
+    print(buffer_table("ac bench at tt", simulated("tt"), simulated_unbuffered))
+    print(buffer_table("measured matrices at tt", predicted("tt"), predicted("tt", buffer=False)))
     print(table("shift without the buffer at tt, measured matrices", model, bench, errors))
     assert not misses, "; ".join(misses)
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the one-pole model moves f0 by -8.42 % and Q by +1.98 % without the buffer, "
-    "the ac bench by +2.21 % and +7.28 % (errors -10.40 % and -4.94 % in the ratios)"))
+    "the one-pole model moves f0 by -16.25 % and Q by +10.97 % without the buffer, "
+    "the ac bench by +4.00 % and -0.83 % (errors -19.47 % and +11.89 % in the ratios)"))
 def test_one_pole_model_predicts_the_shift_without_the_buffer(spec, design, simulated, simulated_unbuffered):
     figures = equations.read_figures(ROOT / "cells")
     with_buffer, without = (equations.predicted(spec, design, figures, buffer) for buffer in (True, False))
@@ -178,6 +193,8 @@ def test_one_pole_model_predicts_the_shift_without_the_buffer(spec, design, simu
                              {"fit_f0_hz": without.f0, "fit_q": without.q})
     bench = prediction.shift(simulated("tt"), simulated_unbuffered)
     errors, misses = prediction.compare(model, bench, OWN, FIT)
+    print(buffer_table("one-pole model at tt", {"fit_f0_hz": with_buffer.f0, "fit_q": with_buffer.q},
+                       {"fit_f0_hz": without.f0, "fit_q": without.q}))
     print(table("shift without the buffer at tt, one-pole model", model, bench, errors))
     assert not misses, "; ".join(misses)
 
