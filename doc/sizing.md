@@ -48,7 +48,7 @@ Sheet values alone are far off for the small resistor units of this filter. At t
 
 ## Sized design
 
-`samplechain size specs/biquad_class1a.toml` at commit a9f89bf prints:
+`samplechain size specs/biquad_class1a.toml` at commit 294078e prints the first guess, before the closed loop of section Closed loop moves the unit counts:
 
 | value | units | unit |
 |---|---|---|
@@ -59,12 +59,10 @@ Sheet values alone are far off for the small resistor units of this filter. At t
 | prediction | f0 | Q |
 |---|---|---|
 | ideal conveyors, eqs. (7) and (8) | 0.9995 MHz | 0.7059 |
-| conveyor figures at tt, input buffer | 1.0893 MHz | 0.7814 |
-| conveyor figures at tt, no input buffer | 0.9881 MHz | 0.8064 |
+| conveyor figures at tt, input buffer | 1.0922 MHz | 0.9973 |
+| conveyor figures at tt, no input buffer | 1.0002 MHz | 1.0170 |
 
-The conveyor figures are the schematic figures at tt that the conveyor writer puts beside each netlist (`cells/ccii_pos.figures.toml`, `cells/ccii_neg.figures.toml`). Sign-off holds both equal to the rebuilt ones. Each conveyor of the model takes the figures of its cell at its own position (CCII0 at X0, CCII1 at X1 and so on). The follower lag at 1 MHz becomes one pole, fp = 1 MHz / tan(lag). Z capacitance and wiring are not measured yet and are left out.
-
-The spread between the ideal and the non-ideal prediction is set by two figures that pull against each other. With only the conveyor poles (the open lag rows, 11.6 to 18.3 degrees at tt) the model gives 1.281 MHz and Q = 2.28. With only Cx (2.5 pF and 3.5 pF) it gives 0.767 MHz and Q = 0.655. B, K, Rx and Rz each move f0 and Q by less than 0.03 %. These figures come from the same model with one group of figures at a time. The closed-loop sizing on the transistor netlist is the next step. The model remains the first guess for it.
+The conveyor figures are the schematic figures at tt that the conveyor writer puts beside each netlist (`cells/ccii_pos.figures.toml`, `cells/ccii_neg.figures.toml`). Sign-off holds both equal to the rebuilt ones. Each conveyor of the model takes the figures of its cell at its own position (CCII0 at X0, CCII1 at X1 and so on). The follower lag at 1 MHz becomes one pole, fp = 1 MHz / tan(lag). Z capacitance and wiring are not measured and are left out. This one-pole model is the first guess of the closed loop only. The model with measured conveyor matrices follows the ac bench within 1.5 % at every corner (Prediction from measured conveyor matrices, section Accuracy).
 
 ## Symbolic model
 
