@@ -131,8 +131,8 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - The follower lag makes the highpass peak, and after a full-scale stopband input the filter falls into a rail-to-rail oscillation near 200 kHz.
      - high
      - The lag rows stay binding, and the content between the harmonics after the stopband input is a binding row of its own.
-     - The stopband rows at the three corners after the conveyor repair.
-     - Open, filter repair. The stopband rows and their content between the harmonics fail in the pending list (schematic sign-off, conveyed Cx rows). Without a capacitor on X the lag is no longer masked by the conveyed Cx. With 9.6, 7.9 and 17.9 degrees at X2, X3 and X4 at tt, the biquad's Q at R1/R2 = 0.706 is 1.4 to 1.9 where the ideal response gives 0.706, and its lowpass fit sits 17 % to 41 % below its bandpass peak (terminated biquad scan). The committed biquad terminates X4 and X0 and carries a lead capacitor across R3 (R19). Its highpass still peaks 3.9 dB to 5.2 dB over its 1 MHz level, between 1.5 MHz and 4.1 MHz. At full scale the distortion of V1 at 1.9 MHz is -12.2 to -9.7 dB, and the content between the harmonics is +16.8 to +32.5 dB at 1.9 MHz and -36.5 to -17.4 dB at 5 MHz (R19 repair sign-off). The bandpass Q is 0.622 to 1.233 over the corners. The loop gain of each follower at the filter's own f0 follows gm_in gm_out R^2, which falls from ss_cold_low to ff_hot_high at a fixed 10 uA bias, while the lead of C3 at f0 stays fixed (Biquad sizing, section Q over the corners). Three lead units and RT4 of twice R3 give 1.396 and 1.322 at ff_hot_high, and the constant-gm core in place of the bias generator 0.615 to 0.688 (Q attempt runs), but its output then misses bias_startup_ib and the idd and noise rows (beta-multiplier spec run). q_corners, q_mismatch and thd_lp stay open.
+     - The stopband rows at the three corners after the conveyor repair. The silence rows stopband_*_silence hold the greatest departure of V1, V2 and LP from their quiescent levels, against VCM, from 5 us to 25 us after a 10 us full-scale burst, at most 5 mV (40 dB under the 0.5 V full-scale peak of LP). A planted rail-to-rail 200 kHz waveform through the post script fails all six (spectrum tests).
+     - Open, filter repair. The stopband rows and their content between the harmonics fail in the pending list (schematic sign-off, conveyed Cx rows). Without a capacitor on X the lag is no longer masked by the conveyed Cx. With 9.6, 7.9 and 17.9 degrees at X2, X3 and X4 at tt, the biquad's Q at R1/R2 = 0.706 is 1.4 to 1.9 where the ideal response gives 0.706, and its lowpass fit sits 17 % to 41 % below its bandpass peak (terminated biquad scan). The committed biquad terminates X4 and X0 and carries a lead capacitor across R3 (R19). Its highpass still peaks 3.9 dB to 5.2 dB over its 1 MHz level, between 1.5 MHz and 4.1 MHz. At full scale the distortion of V1 at 1.9 MHz is -12.2 to -9.7 dB, and the content between the harmonics is +16.8 to +32.5 dB at 1.9 MHz and -36.5 to -17.4 dB at 5 MHz (R19 repair sign-off). The bandpass Q is 0.622 to 1.233 over the corners. The loop gain of each follower at the filter's own f0 follows gm_in gm_out R^2, which falls from ss_cold_low to ff_hot_high at a fixed 10 uA bias, while the lead of C3 at f0 stays fixed (Biquad sizing, section Q over the corners). Three lead units and RT4 of twice R3 give 1.396 and 1.322 at ff_hot_high, and the constant-gm core in place of the bias generator 0.615 to 0.688 (Q attempt runs), but its output then misses bias_startup_ib and the idd and noise rows (beta-multiplier spec run). q_corners, q_mismatch and thd_lp stay open. The stopband bench ends each frequency with a 10 us full-scale burst and 25 us of silence. After the 1.9 MHz burst the filter keeps oscillating near 0.5 MHz for 6 to 7 us at ss_cold_low and ff_hot_high, and V1, V2 and LP depart 0.24 V to 1.28 V from their quiescent levels in the window. At most 17 uV remain at tt, and at most 25 uV after the 5 MHz burst at every corner (stopband silence run).
    * - R21
      - No row holds the filter's rejection, so a filter that stops rejecting above f0 failed only as "no single -3 dB width".
      - medium
@@ -269,6 +269,10 @@ Runs
      - ``signoff run`` on the biquad configuration with the drawer that widens only the supplies (the commit that lands it)
      - both cells after R+C extraction, and the biquad on the schematic
      - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
+   * - stopband silence run
+     - ``signoff run --only spec`` on the biquad configuration with the burst and silence runs of the stopband bench, in a working tree at the commit of the R19 repair drawing
+     - the committed biquad, schematic
+     - tt, ss_cold_low, ff_hot_high
    * - model re-measure run
      - ``pytest -s tests/test_prediction.py`` with the design fixture reading ``cells/biquad_class1a.spice`` (the commit that adds that fixture)
      - biquad with the committed cells, schematic, and the model with measured matrices

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -325,7 +326,7 @@ def test_tran_post_refuses(tmp_path):
     refused(post("tran_post.py", None), "SIGNOFF_DIR is not set")
 
 
-def stopband_folder(folder, cases=("1m9", "5m"), short=False):
+def stopband_folder(folder, cases=("1m9", "5m"), short=False, silences=None):
     # v1 swings further below vcm, and v2 further above it
     folder.mkdir(parents=True, exist_ok=True)
     for case, frequency, end in (("1m9", 1.9e6, 15e-6), ("5m", 5e6, 10e-6)):
@@ -336,12 +337,47 @@ def stopband_folder(folder, cases=("1m9", "5m"), short=False):
         highpass = vcm + tone(time, frequency, 0.6, levels=(-30.0, -45.0), offset=0) - 0.1
         bandpass = vcm + tone(time, frequency, 0.4, levels=(-50.0, -38.0, -60.0, -44.0), offset=0) + 0.05
         (folder / f"stopband_{case}.dat").write_text(wrdata_text(time, [highpass, bandpass, vcm]))
+
+    silences = {"1m9": {}, "5m": {}} if silences is None else silences
+    for case, frequency in (("1m9", 1.9e6), ("5m", 5e6)):
+        if case in silences:
+            time, columns = silence_record(frequency, **silences[case])
+            (folder / f"stopband_{case}_silence.dat").write_text(wrdata_text(time, columns))
     return folder
+
+
+def silence_record(frequency, end=35e-6, start=0.0, swings=(0.6, 0.4, 0.13), extra=None):
+    """A burst of 10 us from the quiescent point, then the filter's own 1 MHz ring, gone after about 5 us.
+
+    `extra` maps a node (0 for v1, 1 for v2, 2 for lp) to a function of time added to it.
+    """
+    time = steps(end - start, 2e-9) + start
+    burst = np.where(time < 10e-6, np.sin(2 * np.pi * frequency * time), 0)
+    after = np.maximum(time - 10e-6, 0)
+    # a 0.225 us time constant, as of Q = 0.707 at 1 MHz
+    ring = np.where(time >= 10e-6, np.exp(-after / 0.225e-6) * np.sin(2 * np.pi * 1e6 * after), 0)
+    vcm = 1.49 + 0.005 * burst
+    columns = []
+    for node, (swing, offset) in enumerate(zip(swings, (0.003, -0.002, 0.001))):
+        values = vcm + offset + swing * (burst + 0.5 * ring)
+        if extra and node in extra:
+            values = values + extra[node](time)
+        columns.append(values)
+    return time, columns + [vcm]
+
+
+def silence_rows():
+    rows = tomllib.loads((ROOT / "signoff" / "biquad_class1a.toml").read_text())["spec"]
+    return {row["figure"].removeprefix("stopband."): row["max"] for row in rows if row["name"].endswith("_silence")}
+
+
+def oscillation(amplitude, offset=0.0, frequency=200e3, start=10e-6):
+    return lambda time: np.where(time >= start, offset + amplitude * np.sin(2 * np.pi * frequency * time), 0)
 
 
 def test_stopband_post_measures(tmp_path):
     found = figures(post("stopband_post.py", stopband_folder(tmp_path)))
-    assert len(found) == 12
+    assert len(found) == 18
     # the nodes are measured as they are, so the 5 mV of vcm in phase adds to each fundamental
     v1_thd = 10 * math.log10(1e-3 + 10 ** -4.5) + 20 * math.log10(0.6 / 0.605)
     v2_thd = 10 * math.log10(1e-5 + 10 ** -3.8 + 1e-6 + 10 ** -4.4) + 20 * math.log10(0.4 / 0.405)
@@ -363,3 +399,87 @@ def test_stopband_post_refuses(tmp_path):
     refused(post("stopband_post.py", stopband_folder(tmp_path / "short", short=True)),
             "shorter than the settling time")
     refused(post("stopband_post.py", None), "SIGNOFF_DIR is not set")
+
+
+# the silence after a full-scale burst
+
+def test_silence_rows_cover_every_node_and_case():
+    assert set(silence_rows()) == {f"{node}_silence_{case}_v" for node in ("v1", "v2", "lp") for case in ("1m9", "5m")}
+    assert set(silence_rows().values()) == {0.005}
+
+
+def test_silence_after_a_clean_ring_meets_the_rows(tmp_path):
+    found = figures(post("stopband_post.py", stopband_folder(tmp_path)))
+    for figure, limit in silence_rows().items():
+        # the ring is below the 10 nV that wrdata resolves at 1.5 V by the window's start
+        assert found[figure] < 1e-7
+        assert found[figure] <= limit
+
+
+def test_silence_rows_fail_a_planted_oscillation(tmp_path):
+    # deliberate test input: a 200 kHz rail-to-rail oscillation from the middle of the burst to the end
+    planted = {node: oscillation(1.5, start=5e-6) for node in range(3)}
+    folder = stopband_folder(tmp_path, silences={"1m9": {"extra": planted}, "5m": {"extra": planted}})
+    found = figures(post("stopband_post.py", folder))
+    for figure, limit in silence_rows().items():
+        assert found[figure] == pytest.approx(1.5, abs=1e-3)
+        assert found[figure] > limit
+
+
+@pytest.mark.parametrize("case", ["1m9", "5m"])
+@pytest.mark.parametrize("node, name", [(0, "v1"), (1, "v2"), (2, "lp")])
+@pytest.mark.parametrize("factor", [0.99, 1.01])
+def test_silence_just_inside_and_past_its_row(tmp_path, case, node, name, factor):
+    limit = silence_rows()[f"{name}_silence_{case}_v"]
+    silences = {"1m9": {}, "5m": {}}
+    silences[case] = {"extra": {node: oscillation(factor * limit)}}
+    found = figures(post("stopband_post.py", stopband_folder(tmp_path, silences=silences)))
+    assert found[f"{name}_silence_{case}_v"] == pytest.approx(factor * limit, rel=1e-4)
+    assert (found[f"{name}_silence_{case}_v"] <= limit) == (factor < 1)
+    assert sum(value > 1e-7 for figure, value in found.items() if "_silence_" in figure) == 1
+
+
+@pytest.mark.parametrize("offset", [0.001, -0.001])
+def test_silence_takes_the_greater_side(tmp_path, offset):
+    # an offset of 1 mV under a 5 mV oscillation gives 6 mV on one side and 4 mV on the other
+    silences = {"1m9": {"extra": {0: oscillation(0.005, offset)}}, "5m": {}}
+    found = figures(post("stopband_post.py", stopband_folder(tmp_path, silences=silences)))
+    assert found["v1_silence_1m9_v"] == pytest.approx(0.006, rel=1e-4)
+
+
+@pytest.mark.parametrize("swings", [(0.011, 0, 0), (0, 0, 0.011)])
+def test_a_burst_on_one_node_is_enough(tmp_path, swings):
+    silences = {"1m9": {"swings": swings}, "5m": {"swings": swings[::-1]}}
+    found = figures(post("stopband_post.py", stopband_folder(tmp_path, silences=silences)))
+    assert all(found[figure] < 1e-7 for figure in silence_rows())
+
+
+def test_silence_post_refuses(tmp_path):
+    refused(post("stopband_post.py", stopband_folder(tmp_path / "missing", silences={"1m9": {}})),
+            "stopband_5m_silence.dat: no such file")
+    refused(post("stopband_post.py", stopband_folder(tmp_path / "short", silences={"1m9": {"end": 34.9e-6}, "5m": {}})),
+            "stopband_1m9_silence.dat: the record is 3.49e-05 s, shorter than the burst")
+    refused(post("stopband_post.py", stopband_folder(tmp_path / "late", silences={"1m9": {}, "5m": {"start": 1e-9}})),
+            "stopband_5m_silence.dat: the record starts at 1e-09 s")
+    # a burst that moves no node by 10 mV
+    quiet = {"1m9": {"swings": (0.009, 0.009, 0.009)}, "5m": {}}
+    refused(post("stopband_post.py", stopband_folder(tmp_path / "quiet", silences=quiet)), "input did not arrive")
+
+    # one field of a line in the window: the time of v(hp), then the values of v(bp) and v(lp)
+    for name, column, text, pattern in (("garbled", 0, "3.4q-05", "not a number"), ("nan", 3, "nan", "not finite"),
+                                        ("infinite", 5, "-inf", "not finite")):
+        folder = stopband_folder(tmp_path / name)
+        lines = (folder / "stopband_5m_silence.dat").read_text().splitlines()
+        fields = lines[-100].split()
+        fields[column] = text
+        lines[-100] = " ".join(fields)
+        (folder / "stopband_5m_silence.dat").write_text("\n".join(lines) + "\n")
+        refused(post("stopband_post.py", folder), pattern)
+
+    # a gap of 40 ns in the window, past the 25 ns that eight samples a period at 5 MHz allow
+    folder = stopband_folder(tmp_path / "gap")
+    lines = (folder / "stopband_5m_silence.dat").read_text().splitlines()
+    times = [float(line.split()[0]) for line in lines]
+    kept = [line for line, moment in zip(lines, times) if not 30e-6 < moment < 30.04e-6]
+    (folder / "stopband_5m_silence.dat").write_text("\n".join(kept) + "\n")
+    refused(post("stopband_post.py", folder), "time step")

@@ -101,8 +101,15 @@ def test_small_stopband_peaks_follow_the_ac_gains(stopband_small, case):
     assert found[f"v2_peak_{case}_v"] == pytest.approx(current * printed[f"bp_{case}_ohm"], rel=0.03)
 
 
-@pytest.mark.xfail(strict=True, reason="at full-scale input the highpass node leaves the VCM +/- 0.75 V window and "
-                                       "the filter latches into a rail-to-rail oscillation near 200 kHz")
+def test_small_bursts_leave_silence(stopband_small):
+    _, found = stopband_small
+    for node in ("v1", "v2", "lp"):
+        for case in ("1m9", "5m"):
+            assert found[f"{node}_silence_{case}_v"] < 0.005
+
+
+@pytest.mark.xfail(strict=True, reason="at full-scale input at 1.9 MHz the highpass node leaves the VCM +/- 0.75 V window, "
+                                       "and V1 and V2 swing rail to rail while the input lasts")
 def test_stopband_rows_at_full_scale(tmp_path):
     spice.run(deck("benches/stopband.sp", "tt"), tmp_path, ["iin_full_scale_ua"])
     found = post("stopband_post.py", tmp_path)
