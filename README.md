@@ -43,7 +43,7 @@ The datasheet table of both conveyors is generated from the last sign-off run wi
 
 | path | contents |
 |---|---|
-| `cells/` | committed cell netlists with the schematic figures at tt that the biquad model reads (`*.figures.toml`); `cells/attempts/` holds the design attempts of both conveyors |
+| `cells/` | committed cell netlists with the schematic figures at tt that the biquad model reads (`*.figures.toml`); `cells/attempts/` holds the design attempts of the conveyors, the bias generator and the biquad, and the drawer changes tried on the conveyor layouts (`.patch`) |
 | `benches/` | ngspice testbenches, three for each conveyor (`_dc`, `_step`, `_noise`), the biquad's `ac`, `op`, `noise`, `tran` and `stopband` (the last two and `ac` with post scripts that measure their output), and the bias generator's `bias_op` and `startup` |
 | `specs/` | design specifications in TOML |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
