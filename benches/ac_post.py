@@ -4,7 +4,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from samplechain.measure import MeasureError, gains, lowpass_fit, peak, read_wrdata, resonance  # noqa: E402
+from samplechain.measure import (MeasureError, gains, lowpass_fit, lowpass_rejection, peak, read_wrdata,  # noqa: E402
+                                 resonance)
 
 # top of the lowpass fit, the design point's f0
 FIT_TOP = 1e6
@@ -28,6 +29,14 @@ def main():
                "fit_f0_hz": fit["f0_hz"], "fit_q": fit["q"]}
     for name, value in figures.items():
         print(f"{name} = {value:.8g}")
+
+    # a sweep that misses DC or five times f0 gives no rejection, and then the run fails
+    try:
+        rejection = lowpass_rejection(frequency, vectors["v(lp)"], top["f0_hz"])
+    except MeasureError as error:
+        print(f"ac_post: no lp_reject_db: {error}", file=sys.stderr)
+        return 1
+    print(f"lp_reject_db = {rejection:.8g}")
 
     # a bandpass without one region above -3 dB has no q; the rows that read q then fail as not measured
     try:

@@ -138,7 +138,7 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - medium
      - Own row lp_reject, the lowpass gain at five times the corner's own f0 relative to DC, at most -26 dB at every corner.
      - The ac post script's figure on a hand-computed second-order response within 0.1 dB, and a first-order response through it must miss the row.
-     - Not built, filter repair. With the cells compensated off X the lowpass of the committed biquad is 30.4 dB under its DC gain at 5 MHz at tt, against 14.8 dB with the Miller cells, and 30.1 dB, 25.4 dB and 37.3 dB at five times each corner's own f0 at tt, ss_cold_low and ff_hot_high (R19 repair sign-off, ac bench), so the row would miss at ss_cold_low.
+     - Row built, open on the schematic. The ac post script prints lp_reject_db, the lowpass at five times the corner's bandpass peak, interpolated in dB against log frequency, relative to its gain at 10 kHz. On the schematic it gives -30.1 dB at tt, -25.4 dB at ss_cold_low and -37.3 dB at ff_hot_high (lp_reject sign-off), so lp_reject/schematic is in the pending list. At ss_cold_low five times f0 is 3.7 MHz, where the lowpass lies 2.7 dB above the second-order response of that corner's f0 and Q. A hand-computed second-order response gives -27.97 dB, a first-order one -14.15 dB, and responses of -25.9 dB and -26.1 dB fall on either side of the limit (measure tests). With the Miller cells the lowpass was 14.8 dB under its DC gain at 5 MHz at tt.
    * - S1
      - An overloaded filter drives the switch input toward VDD, where the boosted gate exceeds 5.5 V, outside the input range of the planned stress row.
      - high
@@ -269,6 +269,14 @@ Runs
      - ``signoff run`` on the biquad configuration with the drawer that widens only the supplies (the commit that lands it)
      - both cells after R+C extraction, and the biquad on the schematic
      - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
+   * - lp_reject sign-off
+     - ``signoff run --only spec`` on the biquad configuration with the row lp_reject, in a working tree at the commit of the R19 repair drawing
+     - the committed biquad on the schematic, the conveyors after R+C extraction
+     - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
+   * - ac probe from 1 Hz
+     - a copy of the ac bench swept from 1 Hz to 100 kHz
+     - the committed biquad, schematic
+     - tt, ss_cold_low, ff_hot_high
    * - stopband silence run
      - ``signoff run --only spec`` on the biquad configuration with the burst and silence runs of the stopband bench, in a working tree at the commit of the R19 repair drawing
      - the committed biquad, schematic

@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 
 MINIMUM_POINTS = 10
+REJECTION_MULTIPLE = 5
+DC_SPAN = 10
 
 
 class MeasureError(ValueError):
@@ -150,6 +152,35 @@ def gains(frequency, lowpass, highpass):
     """|LP| at the lowest and |HP| at the highest swept frequency."""
     frequency, (low, high) = _check(frequency, lowpass, highpass)
     return {"lowpass": float(low[0]), "highpass": float(high[-1])}
+
+
+def lowpass_rejection(frequency, lowpass, f0_hz):
+    """|LP| at five times f0 over |LP| at the lowest swept frequency, in dB.
+
+    Between samples the magnitude is interpolated in dB against log frequency. The lowest sample
+    stands for the DC gain, so the sweep must start at least a decade below f0.
+    """
+    frequency, (magnitude,) = _check(frequency, lowpass)
+    if isinstance(f0_hz, bool) or not isinstance(f0_hz, (int, float)) or not (math.isfinite(f0_hz) and f0_hz > 0):
+        raise MeasureError(f"f0 {f0_hz!r} is not a positive number")
+    target = REJECTION_MULTIPLE * f0_hz
+    if frequency[0] * DC_SPAN > f0_hz:
+        raise MeasureError(f"the sweep starts at {frequency[0]:g} Hz, less than a decade below f0 = {f0_hz:g} Hz, "
+                           f"so its first sample is not the DC gain")
+    if target > frequency[-1]:
+        raise MeasureError(f"{REJECTION_MULTIPLE} x f0 = {target:g} Hz lies above the sweep's end "
+                           f"at {frequency[-1]:g} Hz")
+
+    # the samples on both sides of the target, or the one at it
+    high = int(np.searchsorted(frequency, target))
+    low = high if frequency[high] == target else high - 1
+    if not np.all(magnitude[[0, low, high]] > 0):
+        raise MeasureError(f"lowpass response is zero at {frequency[0]:g} Hz or beside {target:g} Hz")
+    decibels = 20 * np.log10(magnitude[[low, high]] / magnitude[0])
+    if low == high:
+        return float(decibels[0])
+    fraction = math.log10(target / frequency[low]) / math.log10(frequency[high] / frequency[low])
+    return float(decibels[0] + fraction * (decibels[1] - decibels[0]))
 
 
 def lowpass_fit(frequency, lowpass, top):

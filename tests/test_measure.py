@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,7 @@ from samplechain.measure import MINIMUM_POINTS, MeasureError, gains, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 NAMES = ["v(bp)", "v(lp)", "v(hp)"]
-FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$")
+FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$", re.M)
 LEVEL = 1 / math.sqrt(2)
 
 
@@ -87,6 +88,23 @@ def refused(folder, pattern):
     return result
 
 
+def printed(result):
+    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+def no_rejection(folder, pattern):
+    result = refused(folder, "no lp_reject_db: .*" + pattern)
+    assert not re.search(r"^lp_reject_db = ", result.stdout, re.M)
+    return result
+
+
+def reject_limit():
+    rows = tomllib.loads((ROOT / "signoff" / "biquad_class1a.toml").read_text())["spec"]
+    (row,) = [row for row in rows if row["name"] == "lp_reject"]
+    assert row["figure"] == "ac.lp_reject_db" and "min" not in row and "corners" not in row
+    return row["max"]
+
+
 # hand-computed second-order responses
 
 @pytest.mark.parametrize("f0, q", [(1e6, 0.707), (0.9e6, 0.5), (1.13e6, 2.0), (1.04e6, 0.6363)])
@@ -94,7 +112,8 @@ def test_second_order_through_post(tmp_path, f0, q):
     frequency = sweep()
     write_wrdata(tmp_path, frequency, second_order(frequency, f0, q))
     measured = figures(tmp_path)
-    assert sorted(measured) == ["bp_peak_kohm", "f0_hz", "fit_f0_hz", "fit_q", "hp_gain_kohm", "lp_gain_kohm", "q"]
+    assert sorted(measured) == ["bp_peak_kohm", "f0_hz", "fit_f0_hz", "fit_q", "hp_gain_kohm", "lp_gain_kohm",
+                                "lp_reject_db", "q"]
     assert measured["fit_f0_hz"] == pytest.approx(f0, rel=1e-6)
     assert measured["fit_q"] == pytest.approx(q, rel=1e-6)
     _, lowpass, _ = second_order(frequency[:1], f0, q)
@@ -104,6 +123,7 @@ def test_second_order_through_post(tmp_path, f0, q):
     assert measured["bp_peak_kohm"] == pytest.approx(15.0, rel=1e-3)
     assert measured["lp_gain_kohm"] == pytest.approx(abs(lowpass[0]) / 1e3, rel=1e-3)
     assert measured["hp_gain_kohm"] == pytest.approx(abs(highpass[0]) / 1e3, rel=1e-3)
+    assert measured["lp_reject_db"] == pytest.approx(-10 * math.log10(24 ** 2 + 25 / q ** 2), abs=0.01)
 
 
 def test_printed_lines(tmp_path):
@@ -114,10 +134,12 @@ def test_printed_lines(tmp_path):
     peak = resonance(read, columns["v(bp)"])
     ends = gains(read, columns["v(lp)"], columns["v(hp)"])
     fit = measure.lowpass_fit(read, columns["v(lp)"], 1e6)
+    rejection = measure.lowpass_rejection(read, columns["v(lp)"], peak["f0_hz"])
     assert post(tmp_path).stdout.splitlines() == [
         f"f0_hz = {peak['f0_hz']:.8g}", f"bp_peak_kohm = {peak['peak'] / 1e3:.8g}",
         f"lp_gain_kohm = {ends['lowpass'] / 1e3:.8g}", f"hp_gain_kohm = {ends['highpass'] / 1e3:.8g}",
-        f"fit_f0_hz = {fit['f0_hz']:.8g}", f"fit_q = {fit['q']:.8g}", f"q = {peak['q']:.8g}"]
+        f"fit_f0_hz = {fit['f0_hz']:.8g}", f"fit_q = {fit['q']:.8g}", f"lp_reject_db = {rejection:.8g}",
+        f"q = {peak['q']:.8g}"]
 
 
 def test_design_gains(tmp_path):
@@ -184,7 +206,8 @@ def test_ngspice_layout(tmp_path):
 # refusals through the post script
 
 def test_missing_file(tmp_path):
-    refused(tmp_path, "no such file")
+    result = refused(tmp_path, "no such file")
+    assert not result.stdout
     with pytest.raises(MeasureError, match="ac.dat: no such file"):
         read_wrdata(tmp_path / "ac.dat", NAMES)
 
@@ -207,13 +230,24 @@ def test_swapped_order(tmp_path):
 
 
 def test_sweep_stops_below_upper_crossing(tmp_path):
+    # the cut sweep also stops below 5 x f0, so through the post it has no rejection either
     frequency = sweep()
     vectors = second_order(frequency, 1e6, 0.707)
     keep = frequency < 1.5e6
     write_wrdata(tmp_path, frequency[keep], [vector[keep] for vector in vectors])
-    without_q(tmp_path, "no upper -3 dB crossing")
+    no_rejection(tmp_path, "above the sweep's end")
     with pytest.raises(MeasureError, match="no upper"):
         resonance(frequency[keep], vectors[0][keep])
+
+
+def test_upper_crossing_past_five_f0_through_post(tmp_path):
+    # at Q = 0.2 the upper -3 dB crossing lies at 5.19 x f0, beyond a sweep that ends at 5.1 x f0
+    frequency = sweep()
+    vectors = second_order(frequency, 1e6, 0.2)
+    keep = frequency < 5.1e6
+    write_wrdata(tmp_path, frequency[keep], [vector[keep] for vector in vectors])
+    result = without_q(tmp_path, "no upper -3 dB crossing")
+    assert printed(result)["lp_reject_db"] == pytest.approx(-10 * math.log10(24 ** 2 + 25 / 0.2 ** 2), abs=0.01)
 
 
 def test_garbled_line(tmp_path):
@@ -222,7 +256,8 @@ def test_garbled_line(tmp_path):
     lines = path.read_text().splitlines()
     lines[300] = lines[300].replace("e", "x", 2)
     path.write_text("\n".join(lines) + "\n")
-    refused(tmp_path, r"ac.dat:301: not a number")
+    result = refused(tmp_path, r"ac.dat:301: not a number")
+    assert not result.stdout
     with pytest.raises(MeasureError, match=r"ac.dat:301: not a number"):
         read_wrdata(path, NAMES)
 
@@ -354,7 +389,8 @@ def test_peak_at_end_through_post(tmp_path):
     write_wrdata(tmp_path / "last", frequency[:centre + 1], [v[:centre + 1] for v in vectors])
     refused(tmp_path / "last", "peak at the end")
     write_wrdata(tmp_path / "inside", frequency[:centre + 2], [v[:centre + 2] for v in vectors])
-    assert figures(tmp_path / "inside")["f0_hz"] == pytest.approx(frequency[centre], rel=1e-3)
+    result = no_rejection(tmp_path / "inside", "above the sweep's end")
+    assert printed(result)["f0_hz"] == pytest.approx(frequency[centre], rel=1e-3)
 
 
 def crossing_sample(frequency, bandpass, side):
@@ -391,13 +427,14 @@ def test_upper_crossing_inside_and_outside():
 
 
 def test_lower_crossing_through_post(tmp_path):
+    # a sweep from the lower crossing starts too near f0 for its first sample to be the DC gain
     frequency = sweep()
     vectors = second_order(frequency, 1e6, 0.707)
     first = crossing_sample(frequency, vectors[0], "low")
-    write_wrdata(tmp_path / "inside", frequency[first:], [v[first:] for v in vectors])
-    assert figures(tmp_path / "inside")["q"] == pytest.approx(0.707, rel=1e-3)
-    write_wrdata(tmp_path / "outside", frequency[first + 1:], [v[first + 1:] for v in vectors])
-    without_q(tmp_path / "outside", "no lower -3 dB crossing")
+    for name, start in (("inside", first), ("outside", first + 1)):
+        write_wrdata(tmp_path / name, frequency[start:], [v[start:] for v in vectors])
+        result = no_rejection(tmp_path / name, "not the DC gain")
+        assert printed(result)["f0_hz"] == pytest.approx(1e6, rel=1e-3)
 
 
 # picking the peak
@@ -520,3 +557,97 @@ def test_hump_leaves_f0_and_the_fit_but_no_q(tmp_path):
     assert float(printed["fit_q"]) == pytest.approx(0.707, rel=1e-6)
     found = measure.figures(frequency, bandpass, lowpass, 1e6)
     assert math.isnan(found["q"]) and found["fit_q"] == pytest.approx(0.707, rel=1e-6)
+
+
+# lowpass rejection at five times f0
+
+def test_rejection_of_second_order_through_post(tmp_path):
+    frequency = sweep()
+    write_wrdata(tmp_path, frequency, second_order(frequency, 1e6, 0.707))
+    measured = figures(tmp_path)["lp_reject_db"]
+    assert measured == pytest.approx(-27.96, abs=0.1)
+    assert measured <= reject_limit()
+
+
+def test_first_order_lowpass_misses_the_row(tmp_path):
+    frequency = sweep()
+    bandpass, _, highpass = second_order(frequency, 1e6, 0.707)
+    lowpass = -13.3e3 / (1 + 1j * frequency / 1e6)
+    write_wrdata(tmp_path, frequency, (bandpass, lowpass, highpass))
+    measured = figures(tmp_path)["lp_reject_db"]
+    assert measured == pytest.approx(-10 * math.log10(26), abs=0.01)
+    assert measured > reject_limit()
+
+
+@pytest.mark.parametrize("offset, meets", [(0.1, False), (-0.1, True)])
+def test_rejection_just_past_and_inside_the_row(tmp_path, offset, meets):
+    # a Butterworth lowpass with its pole pair at k x f0 falls 10 log10(1 + (5 / k)^4) dB at 5 x f0
+    target = reject_limit() + offset
+    frequency = sweep()
+    bandpass, _, highpass = second_order(frequency, 1e6, 0.707)
+    k = 5 / (10 ** (-target / 10) - 1) ** 0.25
+    _, lowpass, _ = second_order(frequency, k * 1e6, 1 / math.sqrt(2))
+    write_wrdata(tmp_path, frequency, (bandpass, lowpass, highpass))
+    measured = figures(tmp_path)["lp_reject_db"]
+    assert measured == pytest.approx(target, abs=0.01)
+    assert (measured <= reject_limit()) == meets
+
+
+@pytest.mark.parametrize("end, measured", [(4.995e6, False), (5.005e6, True)])
+def test_sweep_end_near_five_f0_through_post(tmp_path, end, measured):
+    frequency = sweep()
+    frequency = np.append(frequency[frequency < end], end)
+    write_wrdata(tmp_path, frequency, second_order(frequency, 1e6, 0.707))
+    if measured:
+        assert figures(tmp_path)["lp_reject_db"] == pytest.approx(-27.96, abs=0.1)
+    else:
+        no_rejection(tmp_path, r"5 x f0 = 5e\+06 Hz lies above the sweep's end at 4.995e\+06 Hz")
+
+
+def flat_then_falling():
+    # flat up to 100 kHz and falling 40 dB a decade above it, a straight line in dB on either side
+    frequency = sweep()
+    return frequency, (1 + 1j) * np.minimum(1.0, (frequency / 1e5) ** -2)
+
+
+def test_rejection_between_and_at_samples():
+    frequency, lowpass = flat_then_falling()
+    assert 5e6 not in frequency
+    rejection = measure.lowpass_rejection
+    assert rejection(frequency, lowpass, 1e6) == pytest.approx(-40 * math.log10(50), abs=1e-9)
+    assert rejection(frequency, lowpass, frequency[540] / 5) == pytest.approx(-68, abs=1e-9)
+    assert rejection(frequency, lowpass, frequency[-1] / 5 * (1 - 1e-9)) == pytest.approx(-120, abs=1e-6)
+    assert rejection(frequency, lowpass, frequency[-1] / 5) == pytest.approx(-120, abs=1e-9)
+
+
+def test_rejection_sweep_ends_and_start():
+    frequency, lowpass = flat_then_falling()
+    with pytest.raises(MeasureError, match="above the sweep's end"):
+        measure.lowpass_rejection(frequency, lowpass, frequency[-1] / 5 * (1 + 1e-6))
+    # the first sample stands for DC only a decade or more below f0
+    with pytest.raises(MeasureError, match="not the DC gain"):
+        measure.lowpass_rejection(frequency, lowpass, frequency[0] * 10 * (1 - 1e-6))
+    at_decade = measure.lowpass_rejection(frequency, lowpass, frequency[0] * 10)
+    assert at_decade == pytest.approx(-40 * math.log10(5), abs=1e-9)
+
+
+@pytest.mark.parametrize("f0", [math.nan, math.inf, -math.inf, 0.0, -1e6, None, "1e6", True])
+def test_rejection_refuses_f0(f0):
+    frequency, lowpass = flat_then_falling()
+    with pytest.raises(MeasureError, match="not a positive number"):
+        measure.lowpass_rejection(frequency, lowpass, f0)
+
+
+def test_rejection_refuses_responses():
+    frequency, lowpass = flat_then_falling()
+    for index in (0, 539, 540):
+        damaged = lowpass.copy()
+        damaged[index] = 0
+        with pytest.raises(MeasureError, match="zero at"):
+            measure.lowpass_rejection(frequency, damaged, 1e6)
+    damaged = lowpass.copy()
+    damaged[300] = complex(math.nan, 0)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.lowpass_rejection(frequency, damaged, 1e6)
+    with pytest.raises(MeasureError, match="response points"):
+        measure.lowpass_rejection(frequency, lowpass[:-1], 1e6)
