@@ -36,7 +36,7 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - high
      - C = 12 pF, copies and mirrors in strong inversion with source degeneration, and a noise model with one term per resistor and per conveyor device group.
      - The noise model against the noise bench, term by term within 20 %.
-     - Model and bench done in step 4b. The noise model has one term per resistor and per conveyor device group, white and flicker, with each group's Z current measured on the conveyor at its position and carried to LP through the model with measured terminal matrices. It agrees with ngspice's per-source contributions within 20 % per group at 1 kHz, 10 kHz, 100 kHz and 1 MHz and within 1 % in total at tt and ff_hot_high (noise tests). With the biquad's own bias generator the schematic gives 124.0 uVrms at tt, 124.9 uVrms at ss_cold_low and 132.6 uVrms at ff_hot_high, 11.6 % under 150 uVrms there (schematic sign-off, step 4b with bias generator). The generator adds about 2e-6 of the output power at tt (Lowpass noise, section Testbench).
+     - Model and bench done in step 4b. The noise model has one term per resistor and per conveyor device group, white and flicker, with each group's Z current measured on the conveyor at its position and carried to LP through the model with measured terminal matrices. It agrees with ngspice's per-source contributions within 20 % per group at 1 kHz, 10 kHz, 100 kHz and 1 MHz and within 1 % in total at tt and ff_hot_high (noise tests). With the biquad's own bias generator the schematic gives 124.0 uVrms at tt, 124.9 uVrms at ss_cold_low and 132.6 uVrms at ff_hot_high, 11.6 % under 150 uVrms there (schematic sign-off, step 4b with bias generator). The generator adds about 2e-6 of the output power at tt (Lowpass noise, section Testbench). Without the key capacitance, the sizer chooses C as the least number of MIM units that meets noise_lp with 10 % margin at every corner on the model-corrected design and fits the area row. At the committed design point it takes 15 units with the conveyor budgets (131.2 uVrms at ff_hot_high), and with the drawn conveyors no count fits the area row (capacitance search runs, Biquad sizing, section Capacitance from the noise and area rows). The committed specification keeps its 12 pF, whose 148.7 uVrms at ff_hot_high leaves 0.9 % of margin.
    * - R5
      - The follower can ring with its real load at X and raise Q.
      - medium
@@ -277,6 +277,10 @@ Runs
      - a copy of the ac bench swept from 1 Hz to 100 kHz
      - the committed biquad, schematic
      - tt, ss_cold_low, ff_hot_high
+   * - capacitance search runs
+     - ``biquad.choose_units`` with the conveyor budgets on the committed specification without capacitance and on ``tests/cases/biquad_700k_q06.toml``, and ``python3 -m samplechain.biquad`` on the former with ``--gds build/gds``
+     - biquad, noise model on the model-corrected design of each count
+     - tt, ss_cold_low, ff_hot_high
    * - stopband silence run
      - ``signoff run --only spec`` on the biquad configuration with the burst and silence runs of the stopband bench, in a working tree at the commit of the R19 repair drawing
      - the committed biquad, schematic
@@ -286,7 +290,7 @@ Runs
      - biquad with the committed cells, schematic, and the model with measured matrices
      - tt, ss_cold_low, ff_hot_high
    * - Q attempt runs
-     - an ac run from 10 kHz to 30 MHz of the biquad netlist with the committed cells, bandpass Q from the -3 dB points, on ``cells/biquad_class1a.spice``, ``cells/attempts/biquad_lead3.spice`` and ``cells/attempts/biquad_rt4_double.spice``, and on the committed biquad with ``cells/attempts/bias_gen_beta_multiplier.spice`` as its bias generator; the two biquad attempts written by ``python3 -m samplechain.biquad`` in working trees with the change named in their first lines
+     - an ac run from 10 kHz to 30 MHz of the biquad netlist with the committed cells, bandpass Q from the -3 dB points, on ``cells/biquad_class1a.spice``, ``cells/attempts/biquad_lead3.spice`` and ``cells/attempts/biquad_rt4_double.spice``, and on the committed biquad with ``cells/attempts/bias_gen_beta_multiplier.spice`` as its bias generator, and on the biquad that ``python3 -m samplechain.biquad`` writes for the committed specification with 15 pF; the two biquad attempts written by ``python3 -m samplechain.biquad`` in working trees with the change named in their first lines
      - biquad, schematic
      - tt, ss_cold_low, ff_hot_high
    * - beta-multiplier spec run

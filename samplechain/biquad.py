@@ -36,10 +36,22 @@ def check_supply(spec, figures):
     return supply
 
 
+def corner_noise(netlist_path, workdir):
+    """Lowpass noise of the noise model at every corner."""
+    return {corner: noise.model(corner, workdir, netlist=netlist_path).integrated() for corner in spice.CORNERS}
+
+
+def worst_corner(found):
+    """The corner of the highest noise and that noise, a noise that is not a number counting as the highest."""
+    rank = lambda corner: math.inf if math.isnan(found[corner]) else found[corner]
+    corner = max(found, key=rank)
+    return corner, rank(corner)
+
+
 def check_noise(spec, netlist_path, workdir):
     """Lowpass noise of the noise model at every corner, refused over the specification's budget with the row named."""
-    found = {corner: noise.model(corner, workdir, netlist=netlist_path).integrated() for corner in spice.CORNERS}
-    corner = max(found, key=found.get)
+    found = corner_noise(netlist_path, workdir)
+    corner, _ = worst_corner(found)
     limit = spec.filter.noise_uvrms * 1e-6
     if not found[corner] <= limit:
         raise BiquadError(f"row noise_lp: the noise model gives {found[corner] * 1e6:.1f} uVrms at {corner}, "
@@ -81,6 +93,8 @@ def check_conveyors(spec, workdir, root=ROOT):
 # floorplan parts without a drawing yet, from the architecture's budgets
 BIAS_AREA = 1500.0
 CHANNEL_AREA = 4500.0
+# rows ccii_pos_area and ccii_neg_area, which stand in for the drawn conveyors
+CONVEYOR_BUDGETS = {"ccii_pos": 4500.0, "ccii_neg": 5500.0}
 # assumed until the resistor primitive is drawn: the unit's pitch across and its two contact heads
 RESISTOR_PITCH_EXTRA = 1.3
 RESISTOR_HEADS = 2.0
@@ -171,6 +185,37 @@ def rescaled(design, unit_scale, corner=SIZING_CORNER):
     return dataclasses.replace(design, resistor_length=length, resistor_unit=unit)
 
 
+def half_step(error):
+    """The square root of a correction: the conveyors' lag grows as the resistors fall, so a full step overshoots."""
+    return (1 + error) ** MODEL_STEP
+
+
+def corrected_on_model(spec, design, workdir, log=lambda line: None):
+    """The design corrected in half steps until the model with measured conveyors gives its ideal f0 and Q at tt."""
+
+    def model_of(design):
+        predicted = prediction.predict_measured(spec, design, SIZING_CORNER, workdir)
+        if not math.isfinite(predicted["q"]):
+            raise BiquadError(f"the model's bandpass at {SIZING_CORNER} has no single -3 dB width, so its Q "
+                              f"cannot steer the loop")
+        return predicted["f0_hz"], predicted["q"]
+
+    model = model_of(design)
+    log(f"model for the design of eqs. (9) to (11): f0 {model[0] / 1e6:.4f} MHz, Q {model[1]:.4f}")
+
+    # the model's shift is taken off the ideal response of the same design, never off the
+    # specification, so that a wrong design equation still reaches the ac bench and is refused there
+    ideal = design.ideal_response
+    for _ in range(MODEL_ITERATIONS):
+        f0_error, q_error = model[0] / ideal[0] - 1, model[1] / ideal[1] - 1
+        if abs(f0_error) <= F0_TOLERANCE / 4 and abs(q_error) <= Q_TOLERANCE / 4:
+            break
+        design = resized(design, half_step(f0_error), design.r13_units / design.r24_units / half_step(q_error))
+        model = model_of(design)
+    log(f"model after its correction: f0 {model[0] / 1e6:.4f} MHz, Q {model[1]:.4f}")
+    return design, model
+
+
 def close_loop(spec, workdir, log=print):
     """Eqs. (9) to (11), corrected first on the model with measured conveyors and then on ac runs at tt.
 
@@ -182,29 +227,8 @@ def close_loop(spec, workdir, log=print):
     workdir = Path(workdir)
     design = equations.design(spec)
 
-    def model_of(design):
-        predicted = prediction.predict_measured(spec, design, SIZING_CORNER, workdir / "model")
-        if not math.isfinite(predicted["q"]):
-            raise BiquadError(f"the model's bandpass at {SIZING_CORNER} has no single -3 dB width, so its Q "
-                              f"cannot steer the loop")
-        return predicted["f0_hz"], predicted["q"]
-
     check_conveyors(spec, workdir / "model")
-    model = model_of(design)
-    log(f"model for the design of eqs. (9) to (11): f0 {model[0] / 1e6:.4f} MHz, Q {model[1]:.4f}")
-
-    # the model's shift is taken off the ideal response of the same design, never off the
-    # specification, so that a wrong design equation still reaches the ac bench and is refused there
-    ideal = design.ideal_response
-    # half steps: the conveyors' lag grows as the resistors fall, so a full step overshoots
-    step = lambda error: (1 + error) ** MODEL_STEP
-    for _ in range(MODEL_ITERATIONS):
-        f0_error, q_error = model[0] / ideal[0] - 1, model[1] / ideal[1] - 1
-        if abs(f0_error) <= F0_TOLERANCE / 4 and abs(q_error) <= Q_TOLERANCE / 4:
-            break
-        design = resized(design, step(f0_error), design.r13_units / design.r24_units / step(q_error))
-        model = model_of(design)
-    log(f"model after its correction: f0 {model[0] / 1e6:.4f} MHz, Q {model[1]:.4f}")
+    design, model = corrected_on_model(spec, design, workdir / "model", log)
 
     history = []
     for iteration in range(ITERATIONS):
@@ -231,10 +255,88 @@ def close_loop(spec, workdir, log=print):
             design = rescaled(design, 1 + f0_error)
         else:
             # q moves faster than r1/r2 where the followers' lag raises it, so q takes a half step here too
-            design = resized(design, 1 + f0_error, design.r13_units / design.r24_units / step(q_error))
+            design = resized(design, 1 + f0_error, design.r13_units / design.r24_units / half_step(q_error))
     raise BiquadError(f"f0 and Q did not land within {F0_TOLERANCE:.0%} and {Q_TOLERANCE:.0%} "
                       f"in {ITERATIONS} ac runs at {SIZING_CORNER}: last f0 {measured['f0_hz'] / 1e6:.4f} MHz, "
                       f"Q {measured['q']:.4f}")
+
+
+# the chosen C keeps the lowpass noise this far under the noise row at every corner
+NOISE_MARGIN = 0.10
+
+
+def unit_capacitance(corner=SIZING_CORNER):
+    """The modelled value of the largest MIM unit that the equations use."""
+    side = equations.kit.capacitor_side(equations.CAPACITOR_UNIT_MAX, corner)
+    return equations.kit.capacitor_value(side, side, corner)
+
+
+def unit_range():
+    """The whole unit counts whose capacitance the specification's range accepts."""
+    low, high = specification.RANGES["filter"]["capacitance"]
+    unit = unit_capacitance()
+    return range(math.ceil(low / unit - 1e-9), math.floor(high / unit + 1e-9) + 1)
+
+
+def with_units(spec, units):
+    """The specification with C of whole units, and the design of eqs. (9) to (11) for it."""
+    chosen = dataclasses.replace(spec, filter=dataclasses.replace(spec.filter, capacitance=units * unit_capacitance()))
+    design = equations.design(chosen)
+    if design.capacitor_units != units:
+        raise BiquadError(f"C of {units} MIM units gives a design of {design.capacitor_units} units")
+    return chosen, design
+
+
+def choose_units(spec, conveyor_areas, workdir, log=print):
+    """The least whole number of MIM units for C whose design meets the noise row with NOISE_MARGIN at every
+    corner and whose predicted box fits the area row, as the specification with that C and its design.
+
+    The noise is that of the design corrected on the model with measured conveyors, whose Q at tt is the
+    specification's. The closed-loop design is judged again afterwards.
+    """
+    target = (1 - NOISE_MARGIN) * spec.filter.noise_uvrms * 1e-6
+    judged, over = [], None
+    for units in unit_range():
+        chosen, design = with_units(spec, units)
+        try:
+            design, _ = corrected_on_model(chosen, design, Path(workdir) / "model")
+        except BiquadError as error:
+            # a count that the model cannot steer has no design to judge
+            log(f"{units} units: {error}")
+            continue
+        plan = floorplan(design, conveyor_areas)
+        if not plan["box"] <= equations.AREA_ROW:
+            log(f"{units} units: box {plan['box']:,.0f} um2")
+            over = (units, plan)
+            # the mim array grows with the units and the floor less its resistors stays, so past either
+            # no larger count fits; the resistors shrink as C grows, so the search goes on past them
+            if plan["mim"] > equations.AREA_ROW or plan["floor"] - plan["resistors"] > equations.AREA_ROW:
+                break
+            continue
+
+        folder = Path(workdir) / f"units{units}"
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist_path = folder / "netlist.spice"
+        netlist_path.write_text(assembly.netlist(spec, design))
+        found = corner_noise(netlist_path, folder / "noise")
+        log(f"{units} units: " + ", ".join(f"{corner} {value * 1e6:.1f}" for corner, value in found.items())
+            + f" uVrms, box {plan['box']:,.0f} um2")
+        if all(value <= target for value in found.values()):
+            return chosen, design, found, plan
+        judged.append((units, found, plan))
+
+    # the nearest miss on noise and the first count over the area row
+    parts = []
+    if judged:
+        units, found, plan = min(judged, key=lambda entry: (worst_corner(entry[1])[1], entry[0]))
+        corner, _ = worst_corner(found)
+        parts.append(f"{units} units: {found[corner] * 1e6:.1f} uVrms at {corner} over {target * 1e6:.1f} uVrms, "
+                     f"box {plan['box']:,.0f} um2")
+    if over is not None:
+        units, plan = over
+        parts.append(f"{units} units: box {plan['box']:,.0f} um2 over {equations.AREA_ROW:,.0f} um2")
+    raise BiquadError(f"row noise_lp or row area: no whole number of MIM units meets the noise row with "
+                      f"{NOISE_MARGIN:.0%} margin at every corner within the area row ({'; '.join(parts)})")
 
 
 def write(spec_path, out, figures_folder=ROOT / "cells", workdir="build/sizing/biquad", gds_folder=None):
@@ -243,7 +345,28 @@ def write(spec_path, out, figures_folder=ROOT / "cells", workdir="build/sizing/b
     figures = equations.read_figures(figures_folder)
     supply = check_supply(spec, figures)
     lines = []
+
+    # c from the noise and area rows where the specification leaves it out
+    areas = None
+    if spec.filter.capacitance is None:
+        areas = drawn_areas(gds_folder) if gds_folder is not None else dict(CONVEYOR_BUDGETS)
+
+        # each count tried is printed as well, since a refusal leaves no netlist to carry them
+        def log(line):
+            print(line)
+            lines.append(line)
+
+        spec, chosen, found, plan = choose_units(spec, areas, Path(workdir) / "capacitance", log)
+        lines.append(f"C chosen from the noise and area rows: {chosen.capacitor_units} units, "
+                     f"box {plan['box']:,.0f} um2 with conveyors of "
+                     + ", ".join(f"{area:,.0f}" for area in areas.values()) + " um2")
+
     design, measured, history = close_loop(spec, workdir, lines.append)
+    if areas is not None:
+        plan = floorplan(design, areas)
+        if not plan["box"] <= equations.AREA_ROW:
+            raise BiquadError(f"row area: the closed-loop design's box is {plan['box']:,.0f} um2, "
+                              f"over {equations.AREA_ROW:,.0f} um2")
     notes = lines + [
         "predicted supply current: "
         + ", ".join(f"{corner} {current * 1e6:.1f} uA" for corner, current in supply.items()),

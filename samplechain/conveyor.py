@@ -278,6 +278,9 @@ def netlist(spec_path, groups, quiescent, cell="ccii_pos"):
 
 def output_resistance(text, spec, workdir, cell="ccii_pos"):
     """Least Z output resistance over the two halves of the Z window, at RZ_CORNER."""
+    if spec.filter.capacitance is None:
+        raise SizingError("[filter] capacitance is not given, and the z output resistance bench loads X "
+                          "with 1/(w0 C)")
     vcm = common_mode(spec)
     window = spec.conveyor.window
     low, high = vcm - window, vcm + window

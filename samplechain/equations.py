@@ -16,6 +16,8 @@ RATIO_UNITS = range(4, 41)
 RESISTOR_WIDTH = 1.41
 # whole mim units of at most this value make up c1 and c2
 CAPACITOR_UNIT_MAX = 1e-12
+# row area of the biquad, the bounding box in um2
+AREA_ROW = 40000.0
 
 
 class LoopSignError(ValueError):
@@ -84,6 +86,9 @@ def design(spec, corner="tt"):
     """Signs, unit counts and unit sizes of the passives, from eqs. (9) to (11) and the kit's units."""
     f = spec.filter
     kind = check_loop_signs(f.k1, f.k2, f.k3)
+    if f.capacitance is None:
+        raise ValueError("[filter] capacitance is not given, and only the closed-loop sizer "
+                         "(python3 -m samplechain.biquad) chooses it from the noise and area rows")
 
     capacitor_units = math.ceil(f.capacitance / CAPACITOR_UNIT_MAX - 1e-9)
     side = kit.capacitor_side(f.capacitance / capacitor_units, corner)

@@ -22,7 +22,7 @@ class Filter:
     noise_uvrms: float
     noise_low_hz: float
     noise_high_hz: float
-    capacitance: float
+    capacitance: float | None
     k1: int
     k2: int
     k3: int
@@ -91,6 +91,8 @@ RANGES = {
     },
 }
 SIGNS = ("k1", "k2", "k3")
+# left out, C is chosen by the closed-loop sizer from the noise and area rows
+OPTIONAL = {"filter": ("capacitance",)}
 # each role takes exactly one of the kit's four devices
 ROLES = dict(zip(("nmos", "pmos", "resistor", "capacitor"), kit.DEVICES))
 
@@ -140,12 +142,14 @@ def section_of(data, name):
     unknown = sorted(set(table) - set(keys))
     if unknown:
         refuse(name, unknown[0], "unknown key")
-    missing = [key for key in keys if key not in table]
+    missing = [key for key in keys if key not in table and key not in OPTIONAL.get(name, ())]
     if missing:
         refuse(name, missing[0], "is missing")
     values = {}
     for key in keys:
-        if name == "devices":
+        if key not in table:
+            values[key] = None
+        elif name == "devices":
             values[key] = device(name, key, table[key])
         elif key in SIGNS:
             values[key] = sign(name, key, table[key])

@@ -315,3 +315,19 @@ def test_noise_budget_refuses_a_nan_total(monkeypatch, tmp_path):
     monkeypatch.setattr(noise, "model", lambda corner, workdir, netlist=None: FakeNoise(math.nan))
     with pytest.raises(biquad.BiquadError, match="row noise_lp"):
         biquad.check_noise(SPEC, tmp_path / "x.spice", tmp_path)
+
+
+@pytest.mark.parametrize("missing", ["tt", "ss_cold_low", "ff_hot_high"])
+def test_noise_budget_refuses_a_nan_at_one_corner(monkeypatch, tmp_path, missing):
+    from samplechain import noise
+
+    levels = {corner: (math.nan if corner == missing else 120e-6) for corner in spice.CORNERS}
+    monkeypatch.setattr(noise, "model", lambda corner, workdir, netlist=None: FakeNoise(levels[corner]))
+    with pytest.raises(biquad.BiquadError, match=f"row noise_lp: the noise model gives nan uVrms at {missing}"):
+        biquad.check_noise(SPEC, tmp_path / "x.spice", tmp_path)
+
+
+def test_worst_corner_in_either_order():
+    assert biquad.worst_corner({"tt": 1.0, "ss_cold_low": 2.0}) == ("ss_cold_low", 2.0)
+    assert biquad.worst_corner({"tt": 2.0, "ss_cold_low": 1.0}) == ("tt", 2.0)
+    assert biquad.worst_corner({"tt": 2.0, "ss_cold_low": math.nan}) == ("ss_cold_low", math.inf)

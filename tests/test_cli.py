@@ -47,3 +47,9 @@ def test_size_refuses_a_garbled_spec(tmp_path):
 
 def test_size_refuses_missing_figures(tmp_path):
     refused(run("size", SPEC, "--figures", tmp_path), "no such figure file")
+
+
+def test_size_refuses_a_specification_without_capacitance(tmp_path):
+    open_c = tmp_path / "open_c.toml"
+    open_c.write_text(SPEC.read_text().replace("capacitance = 12e-12\n", ""))
+    refused(run("size", open_c), "[filter] capacitance is not given, and only the closed-loop sizer")

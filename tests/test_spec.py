@@ -66,9 +66,22 @@ def test_design_point_loads():
     ("noise_low_hz = 1.0e3", "noise_low_hz = 2.0e6", r"\[filter\] noise_low_hz: 2e\+06 Hz must be below"),
     ("terminal_max_v = 5.5", "terminal_max_v = 3.5", r"\[switch\] terminal_max_v: 3.5 V is below vdd_max"),
     ("window = 0.75", "window = ", "spec.toml"),
+    ("capacitance = 12e-12", 'capacitance = "12p"', r"\[filter\] capacitance: must be a number, not str"),
+    ("capacitance = 12e-12", "capacitance = 12", r"\[filter\] capacitance: 12 is outside 1e-12 to 2e-11"),
+    ("capacitance = 12e-12", "capacitance = 0.5e-12", r"\[filter\] capacitance: 5e-13 is outside"),
+    ("capacitance = 12e-12", "capacitance = nan", r"\[filter\] capacitance: is nan"),
+    ("capacitance = 12e-12", "capacitance = 12e-12 pF", "spec.toml"),
 ])
 def test_refused(tmp_path, old, new, message):
     refused(tmp_path, old, new, message)
+
+
+def test_capacitance_may_be_left_out(tmp_path):
+    spec = load_text(tmp_path, SPEC.replace("capacitance = 12e-12\n", ""))
+    assert spec.filter.capacitance is None
+    committed = specification.load(SPEC_PATH)
+    assert spec.filter.f0_hz == committed.filter.f0_hz and spec.filter.k3 == committed.filter.k3
+    assert spec.conveyor == committed.conveyor
 
 
 def test_missing_table_refused(tmp_path):

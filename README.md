@@ -2,7 +2,7 @@
 
 samplechain is the anti-alias stage of a 3.3 V sensor read-out on SKY130. The sensor current enters a current-driven, voltage-output CCII biquad of class I, type A ("Mixed-mode biquad circuits", Soliman, 1996), and the lowpass voltage is handed to a bootstrapped NMOS sample-and-hold switch. The filter is placed at f0 = 1 MHz and Q = 0.707 and must run from 3.0 V to 3.6 V and from -40 °C to 125 °C with the thick-oxide devices of the sky130A kit.
 
-The `samplechain` Python package sizes the stage from a specification and writes its views. `samplechain size` reads the specification, checks the conveyor signs against the loop-sign conditions of the reference, sizes C1, C2 and R1 to R4 from its eqs. (9) to (11) in whole units of the kit's MIM capacitor and high-resistance poly, and predicts f0 and Q with a sympy model of the circuit (see the Biquad sizing document in `doc/`). `samplechain write` also writes the transistor-level biquad schematic (`cells/biquad_class1a.spice`), whose resistors are corrected first on a model built from the conveyors' measured terminal matrices and then on the ac testbench at tt. It also sizes and draws the two current conveyors, the non-inverting ccii_pos and the inverting ccii_neg (see `doc/ccii_pos.md` and `doc/ccii_neg.md`, and the datasheet table of both in `doc/conveyors.md`). The sizer reads gm/ID, VGS, saturation-voltage and noise tables of the two thick-oxide transistors, which `python3 -m samplechain.gmid` measures with ngspice at the three corners, and characterises each netlist with its conveyor testbenches at every corner before it is written. The GDS is drawn with the package's own gdstk device primitives. The biquad contains its own bias generator (`cells/bias_gen.spice`, written by `python3 -m samplechain.bias`, see `doc/bias.md`), which feeds the five conveyors. The biquad and the bias generator have no layout yet. The other cells, the LEF, the Verilog-A model and the full datasheet are not built yet, and each stands as a row in `signoff/pending`. Sign-off holds the committed netlists, their figure files and the committed gm/ID table equal to the rebuilt ones. Sign-off itself is done by the `signoff` command on the configurations in `signoff/`.
+The `samplechain` Python package sizes the stage from a specification and writes its views. `samplechain size` reads the specification, checks the conveyor signs against the loop-sign conditions of the reference, sizes C1, C2 and R1 to R4 from its eqs. (9) to (11) in whole units of the kit's MIM capacitor and high-resistance poly, and predicts f0 and Q with a sympy model of the circuit (see the Biquad sizing document in `doc/`). It needs the specification's capacitance. Only the closed-loop sizer `python3 -m samplechain.biquad` accepts a specification without it, and then chooses the least number of MIM units that meets the noise row with 10 % margin at every corner and fits the area row. `samplechain write` also writes the transistor-level biquad schematic (`cells/biquad_class1a.spice`), whose resistors are corrected first on a model built from the conveyors' measured terminal matrices and then on the ac testbench at tt. It also sizes and draws the two current conveyors, the non-inverting ccii_pos and the inverting ccii_neg (see `doc/ccii_pos.md` and `doc/ccii_neg.md`, and the datasheet table of both in `doc/conveyors.md`). The sizer reads gm/ID, VGS, saturation-voltage and noise tables of the two thick-oxide transistors, which `python3 -m samplechain.gmid` measures with ngspice at the three corners, and characterises each netlist with its conveyor testbenches at every corner before it is written. The GDS is drawn with the package's own gdstk device primitives. The biquad contains its own bias generator (`cells/bias_gen.spice`, written by `python3 -m samplechain.bias`, see `doc/bias.md`), which feeds the five conveyors. The biquad and the bias generator have no layout yet. The other cells, the LEF, the Verilog-A model and the full datasheet are not built yet, and each stands as a row in `signoff/pending`. Sign-off holds the committed netlists, their figure files and the committed gm/ID table equal to the rebuilt ones. Sign-off itself is done by the `signoff` command on the configurations in `signoff/`.
 
 ## Set-up
 
@@ -48,7 +48,7 @@ The datasheet table of both conveyors is generated from the last sign-off run wi
 | `specs/` | design specifications in TOML |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `samplechain/` | the specification loader, the design equations, the sympy model, the sizer, netlist and layout writers, the gm/ID tables (`samplechain/tables/`) and the datasheet generator |
-| `tests/cases/` | test inputs: netlists for the cell drawer, a behavioural conveyor for the benches, an ideal stand-in for the bias generator and a small sign-off output for the datasheet |
+| `tests/cases/` | test inputs: netlists for the cell drawer, a behavioural conveyor for the benches, an ideal stand-in for the bias generator, a small sign-off output for the datasheet and a specification without capacitance |
 | `tests/fixtures/` | the text of "Mixed-mode biquad circuits" (Soliman), copied unchanged, from which the tests read Tables 1 and 2 |
 | `tests/faults/` | patches of the sign-off faults, each a deliberate test bug |
 | `doc/` | the sizing reference, cell datasheets and the design review |

@@ -4,7 +4,7 @@ The filter is the class I, type A biquad of "Mixed-mode biquad circuits" (Solima
 
 ## Specification
 
-`specs/biquad_class1a.toml` holds the design point. Every key below must be present, and an unknown key or table is refused.
+`specs/biquad_class1a.toml` holds the design point. Every key below must be present except capacitance, and an unknown key or table is refused. Without capacitance the closed-loop sizer chooses C (section Capacitance from the noise and area rows).
 
 | table | key | design point | accepted |
 |---|---|---|---|
@@ -15,7 +15,7 @@ The filter is the class I, type A biquad of "Mixed-mode biquad circuits" (Solima
 | filter | swing_vpp | 1.0 V | 0.01 V to 3 V, at most twice the window |
 | filter | noise_uvrms | 150 uVrms | 1 uV to 10 mV |
 | filter | noise_low_hz, noise_high_hz | 1 kHz, 1 MHz | 1 Hz to 100 MHz, low below high |
-| filter | capacitance | 12 pF | 1 pF to 20 pF (C1 = C2) |
+| filter | capacitance | 12 pF | 1 pF to 20 pF (C1 = C2), or left out |
 | filter | k1, k2, k3 | -1, 1, -1 | the integer 1 or -1 |
 | switch | sample_rate_hz | 2e6 | 1 kHz to 100 MHz |
 | switch | noise_uvrms | 100 uVrms | 1 uV to 10 mV |
@@ -103,9 +103,11 @@ For the specification the loop ends in one ac run, with R1 = R3 = 12 and R2 = R4
 | ss_cold_low | 0.740 MHz | 0.622 | 0.574 MHz | 0.862 |
 | ff_hot_high | 1.245 MHz | 1.233 | 0.814 MHz | 1.051 |
 
-These figures come from the ac testbench of `signoff run` on the schematic (R19 repair sign-off). f0_tt is met on the schematic, and the stretch row f0_corners too (0.740 MHz to 1.245 MHz against 0.7 MHz to 1.3 MHz). Q misses its rows at ss_cold_low and ff_hot_high and in 8 of the 30 mismatch samples (0.613 to 0.807). At tt, the bandpass at 10 MHz is 33.0 dB under its peak (an ideal one falls about 17 dB). The lowpass at 5 MHz is 30.4 dB under its DC gain, against 27.96 dB for a second-order response; at five times its own f0 it is 30.1 dB under at tt and 25.4 dB under at ss_cold_low. The highpass peaks 3.9 dB over its 1 MHz level, at 3.3 MHz. With the Miller cells the same figures were about 0 dB, 14.8 dB and 10.8 dB (design review, finding R19).
+These figures come from the ac testbench of `signoff run` on the schematic (R19 repair sign-off). f0_tt is met on the schematic, and the stretch row f0_corners too (0.740 MHz to 1.245 MHz against 0.7 MHz to 1.3 MHz). Q misses its rows at ss_cold_low and ff_hot_high and in 8 of the 30 mismatch samples (0.613 to 0.807). At tt, the bandpass at 10 MHz is 33.0 dB under its peak (an ideal one falls about 17 dB). The lowpass at 5 MHz is 30.4 dB under its DC gain, against 27.96 dB for a second-order response. The highpass peaks 3.9 dB over its 1 MHz level, at 3.3 MHz. With the Miller cells the same figures were about 0 dB, 14.8 dB and 10.8 dB (design review, finding R19).
 
 The lowpass fit, which the loop steered on while the conveyors carried their Miller capacitors on X, sits about 30 % under the bandpass peak on these cells (0.69 MHz at tt). The followers' lag shifts the lowpass phase, which the second-order fit reads as a lower f0. The bandpass has a single peak and a single -3 dB width at every corner, and it is what the rows read.
+
+The row lp_reject holds the lowpass gain at five times the corner's own f0 at -26 dB or less, relative to the gain at 10 kHz. The ac post script interpolates the lowpass in dB against log frequency at five times the bandpass peak. The sweep's first sample at 10 kHz stands for the DC gain, and it lies within 0.001 dB of the gain at 1 Hz at the three corners (ac probe from 1 Hz). A sweep that starts less than a decade below f0 or ends below five times f0 gives no figure, and the run fails. On the schematic the row gives -30.1 dB at tt, -25.4 dB at ss_cold_low and -37.3 dB at ff_hot_high (lp_reject sign-off), so it is open at ss_cold_low. There five times f0 is 3.7 MHz, where the lowpass lies 2.7 dB above the second-order response of the corner's f0 and Q (0.740 MHz and 0.622), which alone would give -28.1 dB.
 
 ## Terminations and lead capacitor
 
@@ -147,3 +149,25 @@ The sizer predicts the bounding box of the biquad for its layout step. The MIM a
 | predicted bounding box | 56,397 um2 (limit 40,000 um2) |
 
 The figures are printed by `python3 -m samplechain.biquad specs/biquad_class1a.toml OUT --gds build/gds` (make). The conveyors are drawn at 6,818 um2 and 11,622 um2 against budgets of 4,500 um2 and 5,500 um2, because their compensation capacitors need 6.0 pF and 10.8 pF of MIM. The predicted box is therefore 41 % over the area row, which is open until the biquad layout exists. With the Miller cells (5,171 um2 and 7,245 um2) it was 39,343 um2.
+
+## Capacitance from the noise and area rows
+
+Where the specification leaves out capacitance, `python3 -m samplechain.biquad` chooses C before it closes the loop. C is made of n whole MIM units of 22.21 um by 22.21 um, the unit nearest to 1 pF, whose modelled value at tt is 0.99994 pF. The range of the specification admits n = 2 to 20, because a single unit falls just under 1 pF. Each count from n = 2 upward is sized by eqs. (9) to (11) for its C and corrected on the model with measured conveyors (section Closed loop, stage 1), so that its Q at tt is the specification's, and the first count that passes both tests is taken.
+
+- The predicted bounding box (section Floorplan) must fit the area row of 40,000 um2. The conveyors are the drawn cells where `--gds` names a folder, and otherwise take their area budgets of 4,500 um2 (ccii_pos) and 5,500 um2 (ccii_neg).
+- The noise model must give at most 90 % of the noise row at tt, ss_cold_low and ff_hot_high, which is 135 uVrms for the row of 150 uVrms.
+
+The box is judged first, and the noise model runs only for a count that fits. The MIM array grows with n and the floor without its resistors is the same for every n, so the search ends at the first count where either is over the row. Few MIM units need long resistor units, which can put the floor over the row on their own, and the search goes on past such counts because the resistors shrink as C grows. A count whose model has no single -3 dB width at tt cannot be corrected and is passed over. Where no count passes, the sizer refuses in one line with exit status 2. The message names both rows and gives the count with the least noise at its worst corner and the first count over the area row. Every count tried is printed and, when a design is written, listed in the netlist header.
+
+The closed-loop design moves the resistors once more on the ac bench, so its noise differs slightly from that of the count's model-corrected design. It is judged again against the noise row at every corner, without the margin, as a design with a given C is, and its box is judged again against the area row. `samplechain size` and the conveyor writer, and with them `samplechain write`, refuse a specification without capacitance, because the conveyors' Rz bench loads X with 1/(w0 C).
+
+| design point | conveyors | outcome | noise at tt, ss_cold_low, ff_hot_high | box |
+|---|---|---|---|---|
+| 1 MHz, Q = 0.707, 150 uVrms | drawn, 6,818 and 11,622 um2 | refused | | 62,360 um2 at 2 units, with 54,502 um2 of floor before the resistors |
+| 1 MHz, Q = 0.707, 150 uVrms | budgets | 15 units | 111.8, 105.1 and 131.2 uVrms | 34,834 um2 |
+| 700 kHz, Q = 0.6, 150 uVrms | budgets | 16 units | 118.9, 115.1 and 132.9 uVrms | 34,834 um2 |
+
+The first row is the committed specification without capacitance, run with `python3 -m samplechain.biquad SPEC OUT --gds build/gds`. The other two come from `biquad.choose_units` with the budgets, on that specification and on `tests/cases/biquad_700k_q06.toml` (capacitance search runs). At the committed design point the counts from 2 to 6 units cannot be corrected, and the noise at ff_hot_high falls from 190.7 uVrms at 7 units to 146.6 uVrms at 12 units, the committed count, and 135.8 uVrms at 14 units. With the drawn conveyors no count fits the area row, as the section Floorplan shows for the given C.
+
+On the budgets the whole command (`python3 -m samplechain.biquad SPEC OUT` on the committed specification without capacitance) takes 15 units and closes the loop in two ac runs with R1 = R3 = 9 and R2 = R4 = 19 units of 1.41 um by 4.805 um, at 0.9961 MHz and Q = 0.7091 at tt. The MIM array stays at 8 by 8 units from 12 to 15 units, so the larger C costs no area in the predicted box. The same design with the committed specification's capacitance set to 15 pF, run on the ac bench at the three corners (Q attempt runs), gives a bandpass Q of 0.722, 0.594 and 1.303 and a lowpass at five times f0 of -33.9, -28.3 and -40.2 dB under DC at tt, ss_cold_low and ff_hot_high. The lower resistors load the followers more, which widens the spread of Q (section Q over the corners), while lp_reject and the noise margin would be met. The committed specification keeps 12 pF until the conveyors hold Q over the corners.
+
