@@ -290,7 +290,7 @@ Runs
      - biquad with the committed cells, schematic, and the model with measured matrices
      - tt, ss_cold_low, ff_hot_high
    * - Q attempt runs
-     - an ac run from 10 kHz to 30 MHz of the biquad netlist with the committed cells, bandpass Q from the -3 dB points, on ``cells/biquad_class1a.spice``, ``cells/attempts/biquad_lead3.spice`` and ``cells/attempts/biquad_rt4_double.spice``, and on the committed biquad with ``cells/attempts/bias_gen_beta_multiplier.spice`` as its bias generator, and on the biquad that ``python3 -m samplechain.biquad`` writes for the committed specification with 15 pF; the two biquad attempts written by ``python3 -m samplechain.biquad`` in working trees with the change named in their first lines
+     - an ac run from 10 kHz to 30 MHz of the biquad netlist with the committed cells, bandpass Q from the -3 dB points, on ``cells/biquad_class1a.spice``, ``cells/attempts/biquad_lead3.spice`` and ``cells/attempts/biquad_rt4_double.spice``, and on the committed biquad with ``cells/attempts/bias_gen_beta_multiplier.spice`` as its bias generator, and on the biquad that ``python3 -m samplechain.biquad`` writes for the committed specification with 15 pF, alone and with the constant-gm core; the two biquad attempts written by ``python3 -m samplechain.biquad`` in working trees with the change named in their first lines
      - biquad, schematic
      - tt, ss_cold_low, ff_hot_high
    * - beta-multiplier spec run

@@ -134,7 +134,7 @@ A bias current that holds gm R constant would hold L at f0. Three attempts were 
 | RT4 of twice R3's units, closed again (R1 = R3 = 13 and R2 = R4 = 24 units) | `cells/attempts/biquad_rt4_double.spice` | 0.721, 0.642, 1.322 | 1.003 MHz |
 | the constant-gm core in place of the bias generator | `cells/attempts/bias_gen_beta_multiplier.spice` with the committed biquad | 0.674, 0.688, 0.615 | 0.991 MHz |
 
-More lead or a lighter termination at X4 raises the Q at ff_hot_high further, and RT4 of twice R3 leaves 4.3 mV peak to peak on the lowpass 7 us after the input pulse at ss_cold_low. The constant-gm core, whose current follows 1/(mobility R^2), shrinks the spread of Q from 0.61 to 0.07 without any change to the filter. The sign-off run of the same netlists (beta-multiplier spec run) gives Q of 0.621 to 0.667 and f0 of 0.985 MHz at tt, but the generator's output spreads from 7.4 uA to 16.0 uA against the 9 uA to 11 uA of bias_startup_ib, the supply current reaches 405 uA at ff_hot_high (limit 400 uA) and the lowpass noise 151.4 uVrms (limit 150 uVrms), and 15 of the 30 mismatch samples at tt fall outside the Q row (0.577 to 0.877). The bias rows hold the generator's output at 10 uA, so the constant-gm reference has to sit inside each conveyor, as a resistor-set current for its input pairs and output stage. The cell drawer cannot draw a resistor until the res_high_po primitive of step 5 exists, and q_corners, q_mismatch and thd_lp stay open with the committed figures.
+More lead or a lighter termination at X4 raises the Q at ff_hot_high further, and RT4 of twice R3 leaves 4.3 mV peak to peak on the lowpass 7 us after the input pulse at ss_cold_low. The constant-gm core, whose current follows 1/(mobility R^2), shrinks the spread of Q from 0.61 to 0.07 without any change to the filter. The sign-off run of the same netlists (beta-multiplier spec run) gives Q of 0.621 to 0.667 and f0 of 0.985 MHz at tt, but the generator's output spreads from 7.4 uA to 16.0 uA against the 9 uA to 11 uA of bias_startup_ib, the supply current reaches 405 uA at ff_hot_high (limit 400 uA) and the lowpass noise 151.4 uVrms (limit 150 uVrms), and 15 of the 30 mismatch samples at tt fall outside the Q row (0.577 to 0.877). The bias rows hold the generator's output at 10 uA, so the constant-gm reference has to sit inside each conveyor, as a resistor-set current for its input pairs and output stage. The cell drawer cannot draw a resistor until the res_high_po primitive of step 5 exists, and q_corners, q_mismatch and thd_lp stay open with the committed figures. With the constant-gm core and the design that the sizer writes for 15 pF (section Capacitance from the noise and area rows), neither closed again, the bandpass Q is 0.665, 0.678 and 0.608 and the lowpass at five times f0 is -32.3, -32.0 and -32.1 dB under DC at tt, ss_cold_low and ff_hot_high (Q attempt runs). The spread of 0.608 to 0.678 is narrower than the Q row, so a closed loop that centres Q at tt could bring every corner inside it, which has not been run. The highpass peak grows to 6.9 dB at ff_hot_high in the same run.
 
 ## Floorplan
 
