@@ -317,7 +317,7 @@ def choose_units(spec, conveyor_areas, workdir, log=print):
         folder = Path(workdir) / f"units{units}"
         folder.mkdir(parents=True, exist_ok=True)
         netlist_path = folder / "netlist.spice"
-        netlist_path.write_text(assembly.netlist(spec, design))
+        netlist_path.write_text(assembly.netlist(chosen, design))
         found = corner_noise(netlist_path, folder / "noise")
         log(f"{units} units: " + ", ".join(f"{corner} {value * 1e6:.1f}" for corner, value in found.items())
             + f" uVrms, box {plan['box']:,.0f} um2")
@@ -356,8 +356,8 @@ def write(spec_path, out, figures_folder=ROOT / "cells", workdir="build/sizing/b
             print(line)
             lines.append(line)
 
-        spec, chosen, found, plan = choose_units(spec, areas, Path(workdir) / "capacitance", log)
-        lines.append(f"C chosen from the noise and area rows: {chosen.capacitor_units} units, "
+        spec, first_design, found, plan = choose_units(spec, areas, Path(workdir) / "capacitance", log)
+        lines.append(f"C chosen from the noise and area rows: {first_design.capacitor_units} units, "
                      f"box {plan['box']:,.0f} um2 with conveyors of "
                      + ", ".join(f"{area:,.0f}" for area in areas.values()) + " um2")
 
