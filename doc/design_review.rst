@@ -36,7 +36,7 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - high
      - C = 12 pF, copies and mirrors in strong inversion with source degeneration, and a noise model with one term per resistor and per conveyor device group.
      - The noise model against the noise bench, term by term within 20 %.
-     - Model and bench done in step 4b. The noise model has one term per resistor and per conveyor device group, white and flicker, with each group's Z current measured on the conveyor at its position and carried to LP through the model with measured terminal matrices. It agrees with ngspice's per-source contributions within 20 % per group at 1 kHz, 10 kHz, 100 kHz and 1 MHz and within 1 % in total at tt and ff_hot_high (noise tests). With the biquad's own bias generator the schematic gives 124.0 uVrms at tt, 124.9 uVrms at ss_cold_low and 132.6 uVrms at ff_hot_high, 11.6 % under 150 uVrms there (schematic sign-off, step 4b with bias generator). The generator adds about 2e-6 of the output power at tt (Lowpass noise, section Testbench). Without the key capacitance, the sizer chooses C as the least number of MIM units that meets noise_lp with 10 % margin at every corner on the model-corrected design and fits the area row. At the committed design point it takes 15 units with the conveyor budgets (131.2 uVrms at ff_hot_high), and with the drawn conveyors no count fits the area row (capacitance search runs, Biquad sizing, section Capacitance from the noise and area rows). The committed specification keeps its 12 pF, whose 148.7 uVrms at ff_hot_high leaves 0.9 % of margin.
+     - Model and bench done in step 4b. The noise model has one term per resistor and per conveyor device group, white and flicker, with each group's Z current measured on the conveyor at its position and carried to LP through the model with measured terminal matrices. It agrees with ngspice's per-source contributions within 20 % per group at 1 kHz, 10 kHz, 100 kHz and 1 MHz and within 1 % in total at tt and ff_hot_high (noise tests). With the biquad's own bias generator the schematic gives 124.0 uVrms at tt, 124.9 uVrms at ss_cold_low and 132.6 uVrms at ff_hot_high, 11.6 % under 150 uVrms there (schematic sign-off, step 4b with bias generator). The generator adds about 2e-6 of the output power at tt (Lowpass noise, section Testbench). Without the key capacitance, the sizer chooses C as the least number of MIM units that meets noise_lp with 10 % margin at every corner on the model-corrected design and fits the area row. At the committed design point it takes 15 units with the conveyor budgets (131.2 uVrms at ff_hot_high), and with the drawn conveyors no count fits the area row (capacitance search runs, Biquad sizing, section Capacitance from the noise and area rows). The committed specification keeps its 12 pF, whose 148.7 uVrms at ff_hot_high on the schematic leaves 0.9 % of margin.
    * - R5
      - The follower can ring with its real load at X and raise Q.
      - medium
@@ -102,7 +102,7 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - high
      - Binding row ccii_pos_z_noise (Z noise current from 1 kHz to 1 MHz, 13.3 kOhm at X, Z at VCM, at most 4.0 nArms). The NMOS gate area is a sizing variable, and the noise model gains flicker and mirror-pair terms.
      - ccii_pos_z_noise and ccii_neg_z_noise (the worst of the positions) at the three corners after extraction, with the spot densities at 1 kHz, 10 kHz, 100 kHz and 1 MHz printed. The noise model against the noise bench at the four frequencies in step 4b.
-     - Row met for ccii_pos. The step 1 cell gives 3.45 to 4.50 nArms, 3.94 nArms at tt, and 22.1, 8.5, 4.3 and 3.4 pA/rtHz at tt (step 1 schematic, filter load). The redrawn cell gives 3.35 to 3.87 nArms after extraction, and 19.9, 7.6, 3.8 and 3.1 pA/rtHz at tt (repair sign-off). The folded NMOS sources run at a lower gm/ID (W = 8 um, L = 3 um), and the input tails run at 6 uA. ccii_pos gives 3.38 to 3.89 nArms (step 2 sign-off). The ccii_neg row is not met and is in the pending list: 4.28 to 4.62 nArms (step 2 sign-off), because the two mirrors add four devices at the output quiescent current. Four changes were simulated (ccii_neg attempts): more NMOS gate area cuts the flicker part (3.99 to 4.46 nArms with larger mirrors, 3.83 to 4.29 nArms with a larger input pair as well, whose overshoot reaches 12.2 %), and only a lower output current cuts the white part (3.51 to 4.02 nArms), which breaks the overshoot row (up to 20.5 %). The noise model, step 4b. Noise model done in step 4b (figures under R4). Flicker takes about a third of the power at tt, and the largest terms are the output, copy and mirror groups of CCII3 at about 51 uV each at tt (Lowpass noise). With the cells compensated off X (R19), the lowpass noise is 120.7 to 148.7 uVrms, 148.7 at ff_hot_high, where the filter's Q is 1.23 (R19 repair sign-off). The row is met, and the 10 % margin is not; ccii_pos gives 3.20 to 3.89 nArms and ccii_neg 4.01 to 4.63 nArms.
+     - Row met for ccii_pos. The step 1 cell gives 3.45 to 4.50 nArms, 3.94 nArms at tt, and 22.1, 8.5, 4.3 and 3.4 pA/rtHz at tt (step 1 schematic, filter load). The redrawn cell gives 3.35 to 3.87 nArms after extraction, and 19.9, 7.6, 3.8 and 3.1 pA/rtHz at tt (repair sign-off). The folded NMOS sources run at a lower gm/ID (W = 8 um, L = 3 um), and the input tails run at 6 uA. ccii_pos gives 3.38 to 3.89 nArms (step 2 sign-off). The ccii_neg row is not met and is in the pending list: 4.28 to 4.62 nArms (step 2 sign-off), because the two mirrors add four devices at the output quiescent current. Four changes were simulated (ccii_neg attempts): more NMOS gate area cuts the flicker part (3.99 to 4.46 nArms with larger mirrors, 3.83 to 4.29 nArms with a larger input pair as well, whose overshoot reaches 12.2 %), and only a lower output current cuts the white part (3.51 to 4.02 nArms), which breaks the overshoot row (up to 20.5 %). The noise model, step 4b. Noise model done in step 4b (figures under R4). Flicker takes about a third of the power at tt, and the largest terms are the output, copy and mirror groups of CCII3 at about 51 uV each at tt (Lowpass noise). With the cells compensated off X (R19), the lowpass noise is 120.7 to 148.7 uVrms, 148.7 at ff_hot_high, where the filter's Q is 1.23 (R19 repair sign-off). The row is met on the schematic at the three corners, and the 10 % margin is not; with the extracted conveyors the row is missed at ff_hot_high. ccii_pos gives 3.20 to 3.89 nArms and ccii_neg 4.01 to 4.63 nArms.
    * - R16
      - A 1 pF switch load inside the follower loop forces a compensation that spreads Q over the corners.
      - high
