@@ -4,6 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from samplechain import dc_state  # noqa: E402
 from samplechain.measure import (MeasureError, gains, lowpass_fit, lowpass_rejection, peak, read_wrdata,  # noqa: E402
                                  resonance)
 
@@ -15,6 +16,8 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("ac_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    if dc_state.run("ac_post", ["ac"]):
         return 1
     try:
         frequency, vectors = read_wrdata(Path(folder) / "ac.dat", ["v(bp)", "v(lp)", "v(hp)"])

@@ -5,6 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from samplechain import dc_state  # noqa: E402
 from samplechain.spectrum import (SpectrumError, extremes, nonharmonic_db, post_main, read_waveform,  # noqa: E402
                                   thd_db)
 
@@ -22,6 +23,9 @@ LISTEN = 20e-6
 SILENT_NODES = (("v1", "v(hp)"), ("v2", "v(bp)"), ("lp", "v(lp)"))
 # a burst that moves no node by 10 mV did not reach the filter, and the silence after it proves nothing
 LEAST_SWING = 0.01
+
+# the analyses of stopband.sp, each of which must start from the normal state
+ANALYSES = ("ac", "tran_1m9", "tran_5m", "tran_1m9_silence", "tran_5m_silence")
 
 
 def silence(path, frequency):
@@ -70,4 +74,4 @@ def measure(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(post_main("stopband_post", measure))
+    sys.exit(dc_state.run("stopband_post", ANALYSES) or post_main("stopband_post", measure))

@@ -3,6 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from samplechain import dc_state  # noqa: E402
 from samplechain.spectrum import (SpectrumError, distortion_db, extremes, harmonics, level_db,  # noqa: E402
                                   nonharmonic_db, post_main, read_waveform)
 
@@ -29,4 +30,4 @@ def measure(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(post_main("tran_post", measure))
+    sys.exit(dc_state.run("tran_post", ["ac", "tran"]) or post_main("tran_post", measure))

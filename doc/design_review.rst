@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture holds twenty-one findings (R1 to R21), and the second review of the plan holds three cases (S1 to S3). Findings R1 to R14 come from the design review's sections Ordinary operation, Limits, errors and mode changes, and Budgets. Findings R15 to R18 come from its section Review of the step 1 conveyor and the floorplan change, and R19 to R21 from its section Review of the biquad schematic. Steps are those of the architecture, section Order of work. Step 4 is built in two parts: 4a (biquad schematic, ac and op benches, prediction) and 4b (bias generator, tran and noise benches, noise model, budget refusals). The repair of step 1 redraws ccii_pos toward its area budget and sizes it for its load inside the filter loop. Step 2 adds ccii_neg and measures both conveyors at the loads of their filter positions. The runs named in the table are listed in section Runs.
+The design review of the architecture holds twenty-one findings (R1 to R21), and the second review of the plan holds three cases (S1 to S3). Case P1 is the power-up fault. Findings R1 to R14 come from the design review's sections Ordinary operation, Limits, errors and mode changes, and Budgets. Findings R15 to R18 come from its section Review of the step 1 conveyor and the floorplan change, and R19 to R21 from its section Review of the biquad schematic. Steps are those of the architecture, section Order of work. Step 4 is built in two parts: 4a (biquad schematic, ac and op benches, prediction) and 4b (bias generator, tran and noise benches, noise model, budget refusals). The repair of step 1 redraws ccii_pos toward its area budget and sizes it for its load inside the filter loop. Step 2 adds ccii_neg and measures both conveyors at the loads of their filter positions. The runs named in the table are listed in section Runs.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - high
      - The lag rows stay binding, and the content between the harmonics after the stopband input is a binding row of its own.
      - The stopband rows at the three corners after the conveyor repair. The silence rows stopband_*_silence hold the greatest departure of V1, V2 and LP from their quiescent levels, against VCM, from 5 us to 25 us after a 10 us full-scale burst, at most 5 mV (40 dB under the 0.5 V full-scale peak of LP). A planted rail-to-rail 200 kHz waveform through the post script fails all six (spectrum tests).
-     - Open, filter repair. The stopband rows and their content between the harmonics fail in the pending list (schematic sign-off, conveyed Cx rows). Without a capacitor on X the lag is no longer masked by the conveyed Cx. With 9.6, 7.9 and 17.9 degrees at X2, X3 and X4 at tt, the biquad's Q at R1/R2 = 0.706 is 1.4 to 1.9 where the ideal response gives 0.706, and its lowpass fit sits 17 % to 41 % below its bandpass peak (terminated biquad scan). The committed biquad terminates X4 and X0 and carries a lead capacitor across R3 (R19). Its highpass still peaks 3.9 dB to 5.2 dB over its 1 MHz level, between 1.5 MHz and 4.1 MHz. At full scale the distortion of V1 at 1.9 MHz is -12.2 to -9.7 dB, and the content between the harmonics is +16.8 to +32.5 dB at 1.9 MHz and -36.5 to -17.4 dB at 5 MHz (R19 repair sign-off). The bandpass Q is 0.622 to 1.233 over the corners. The loop gain of each follower at the filter's own f0 follows gm_in gm_out R^2, which falls from ss_cold_low to ff_hot_high at a fixed 10 uA bias, while the lead of C3 at f0 stays fixed (Biquad sizing, section Q over the corners). Three lead units and RT4 of twice R3 give 1.396 and 1.322 at ff_hot_high, and the constant-gm core in place of the bias generator 0.615 to 0.688 (Q attempt runs), but its output then misses bias_startup_ib and the idd and noise rows (beta-multiplier spec run). q_corners, q_mismatch and thd_lp stay open. The stopband bench ends each frequency with a 10 us full-scale burst and 25 us of silence. After the 1.9 MHz burst the filter keeps oscillating near 0.5 MHz for 6 to 7 us at ss_cold_low and ff_hot_high, and V1, V2 and LP depart 0.24 V to 1.28 V from their quiescent levels in the window. At most 17 uV remain at tt, and at most 25 uV after the 5 MHz burst at every corner (stopband silence run).
+     - Open, filter repair. The stopband rows and their content between the harmonics fail in the pending list (schematic sign-off, conveyed Cx rows). Without a capacitor on X the lag is no longer masked by the conveyed Cx. With 9.6, 7.9 and 17.9 degrees at X2, X3 and X4 at tt, the biquad's Q at R1/R2 = 0.706 is 1.4 to 1.9 where the ideal response gives 0.706, and its lowpass fit sits 17 % to 41 % below its bandpass peak (terminated biquad scan). The committed biquad terminates X4 and X0 and carries a lead capacitor across R3 (R19). Its highpass still peaks 3.9 dB to 5.2 dB over its 1 MHz level, between 1.5 MHz and 4.1 MHz. At full scale the distortion of V1 at 1.9 MHz is -12.2 to -9.7 dB, and the content between the harmonics is +16.8 to +32.5 dB at 1.9 MHz and -36.5 to -17.4 dB at 5 MHz (R19 repair sign-off). The bandpass Q is 0.622 to 1.233 over the corners. The loop gain of each follower at the filter's own f0 follows gm_in gm_out R^2, which falls from ss_cold_low to ff_hot_high at a fixed 10 uA bias, while the lead of C3 at f0 stays fixed (Biquad sizing, section Q over the corners). Three lead units and RT4 of twice R3 give 1.396 and 1.322 at ff_hot_high, and the constant-gm core in place of the bias generator 0.615 to 0.688 (Q attempt runs), but its output then misses bias_startup_ib and the idd and noise rows (beta-multiplier spec run). q_corners, q_mismatch and thd_lp stay open. The stopband bench ends each frequency with a 10 us full-scale burst and 25 us of silence. After the 1.9 MHz burst the filter keeps oscillating near 0.5 MHz for 6 to 7 us at ss_cold_low and ff_hot_high, and V1, V2 and LP depart 0.24 V to 1.28 V from their quiescent levels in the window. At tt V1, V2 and LP depart 1.44 V to 1.65 V in the window once the benches start from the normal state by nodesets (power-up sign-off). After the 5 MHz burst at most 25 uV remain at every corner (stopband silence run).
    * - R21
      - No row holds the filter's rejection, so a filter that stops rejecting above f0 failed only as "no single -3 dB width".
      - medium
@@ -157,6 +157,12 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - The load at X4 changed. The sample-and-hold is driven by its own buffer from V3, because a 1 pF load inside the loop cannot be compensated without spreading Q (finding R16). The stretch row ccii_pos_overshoot_1p with 1 pF is replaced by the binding row ccii_pos_overshoot with R1 and 0.3 pF.
      - ccii_pos_overshoot at the three corners after extraction (figures under R5), and the sample-and-hold benches driven through the buffer from the transistor-level filter in step 9.
      - Fixed for ccii_pos. With 1 pF the step 1 cell overshoots 41 % to 52 % (step 1 schematic, 1 pF) and 43 % to 57 % (step 1 sign-off). With its load inside the loop the redrawn cell overshoots 0.5 % to 5.6 % (repair sign-off). The buffer of the sample-and-hold is not built yet, step 9.
+   * - P1
+     - After power-up or a large input the biquad can fall into a lasting rail-to-rail oscillation.
+     - high
+     - None yet. The followers' lag makes them slew at large swing.
+     - Rows powerup_settle and powerup_idd.
+     - Open.
 
 Runs
 ----
@@ -309,3 +315,7 @@ Runs
      - ``signoff run`` on the biquad configuration with the rows ccii_pos_cx and ccii_neg_cx
      - the committed Miller cells after R+C extraction, and the committed biquad on the schematic
      - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
+   * - power-up sign-off
+     - ``signoff run`` on the biquad configuration with the bench powerup and its rows (the commit that lands them)
+     - the committed biquad on the schematic, the conveyors after R+C extraction
+     - tt, ss_cold_low, ff_hot_high

@@ -12,7 +12,7 @@ class MeasureError(ValueError):
     pass
 
 
-def read_columns(path, names, width, axis="frequency", error=MeasureError):
+def read_columns(path, names, width, axis="frequency", error=MeasureError, least=MINIMUM_POINTS):
     """The rows of ngspice's wrdata, `width` columns per vector with the swept axis first, as one array.
 
     A line holds width * len(names) numbers and no header. The axis columns of a line must agree and rise
@@ -44,8 +44,8 @@ def read_columns(path, names, width, axis="frequency", error=MeasureError):
             raise error(f"{path}:{number}: {axis} {scales[0]:g} does not rise from {rows[-1][0]:g}")
         rows.append(values)
 
-    if len(rows) < MINIMUM_POINTS:
-        raise error(f"{path}: {len(rows)} points, fewer than {MINIMUM_POINTS}")
+    if len(rows) < least:
+        raise error(f"{path}: {len(rows)} points, fewer than {least}")
     return np.array(rows)
 
 

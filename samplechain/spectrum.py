@@ -31,6 +31,15 @@ def read_waveform(path, names):
     return table[:, 0], {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
+def read_point(path, names):
+    """One value per name from ngspice's wrdata of an operating point, a single line of two columns per vector."""
+    names = list(names)
+    table = measure.read_columns(path, names, 2, "scale", SpectrumError, least=1)
+    if len(table) != 1:
+        raise SpectrumError(f"{path}: {len(table)} lines, where an operating point takes one")
+    return {name: float(table[0, 2 * index + 1]) for index, name in enumerate(names)}
+
+
 def window(time, values, frequency, periods, count=1):
     """The samples of the last `periods` periods of the record, from the sample before the window's start.
 

@@ -46,10 +46,16 @@ def wrdata_text(frequency, vectors):
     return "\n".join(lines) + "\n"
 
 
+def normal_state(folder, lowpass=1.5):
+    # the levels that ac.sp writes beside ac.dat
+    (Path(folder) / "dc_state.dat").write_text(f"analysis lp bp hp vcm\nac {lowpass} 1.50003 1.49998 1.5\n")
+
+
 def write_wrdata(folder, frequency, vectors):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "ac.dat").write_text(wrdata_text(frequency, vectors))
+    normal_state(folder)
     return folder / "ac.dat"
 
 
@@ -175,6 +181,7 @@ wrdata ac.dat v(bp) v(lp) v(hp)
 @pytest.mark.parametrize("r, l, c", [(150.0, 10e-6, 2.5e-9), (56.0, 10e-6, 2.7e-9)])
 def test_ngspice_rlc(tmp_path, r, l, c):
     spice.run(RLC.format(r=r, l=l, c=c), tmp_path, [])
+    normal_state(tmp_path)
     measured = figures(tmp_path)
     assert measured["f0_hz"] == pytest.approx(1 / (2 * math.pi * math.sqrt(l * c)), rel=1e-3)
     assert measured["q"] == pytest.approx(r * math.sqrt(c / l), rel=1e-3)
@@ -206,10 +213,23 @@ def test_ngspice_layout(tmp_path):
 # refusals through the post script
 
 def test_missing_file(tmp_path):
-    result = refused(tmp_path, "no such file")
+    normal_state(tmp_path)
+    result = refused(tmp_path, "ac.dat: no such file")
     assert not result.stdout
     with pytest.raises(MeasureError, match="ac.dat: no such file"):
         read_wrdata(tmp_path / "ac.dat", NAMES)
+
+
+def test_abnormal_or_missing_dc_state(tmp_path):
+    # a response that gives every figure, but the ac started away from the normal state
+    frequency = sweep()
+    write_wrdata(tmp_path, frequency, second_order(frequency, 1e6, 0.707))
+    normal_state(tmp_path, lowpass=0.26)
+    result = refused(tmp_path, r"ac_post: ac started from LP at 0.2600 V")
+    assert result.stdout == ""
+    (tmp_path / "dc_state.dat").unlink()
+    result = refused(tmp_path, "dc_state.dat: no such file")
+    assert result.stdout == ""
 
 
 def test_unset_folder():
@@ -357,6 +377,7 @@ def test_minimum_points(tmp_path):
 
 def test_empty_file(tmp_path):
     (tmp_path / "ac.dat").write_text("")
+    normal_state(tmp_path)
     refused(tmp_path, "0 points")
 
 

@@ -295,8 +295,15 @@ def refused(result, pattern):
     assert re.search(pattern, result.stderr), result.stderr
 
 
+def normal_state(folder, analyses, **departures):
+    # the levels that tran.sp and stopband.sp write beside their records, with vcm off 1.5 V as in a real run
+    rows = [f"{name} {1.49 + departures.get(name, 0.0):.6g} 1.49001 1.48999 1.49" for name in analyses]
+    (folder / "dc_state.dat").write_text("\n".join(["analysis lp bp hp vcm", *rows]) + "\n")
+
+
 def tran_folder(folder, end=30e-6):
     folder.mkdir(parents=True, exist_ok=True)
+    normal_state(folder, ("ac", "tran"))
     time = steps(end, 10e-9)
     lowpass = tone(time, FREQUENCY, 0.5)
     highpass = tone(time, FREQUENCY, 0.02, levels=())
@@ -315,8 +322,24 @@ def test_tran_post_measures(tmp_path):
     assert found["lp_nonharmonic_db"] < -80
 
 
+def test_posts_refuse_an_abnormal_dc_state(tmp_path):
+    folder = tran_folder(tmp_path / "tran")
+    normal_state(folder, ("ac", "tran"), tran=0.1001)
+    refused(post("tran_post.py", folder), "tran_post: tran started from LP at 1.5901 V, [+]100.1 mV")
+    normal_state(folder, ("ac", "tran"), tran=0.0999)
+    assert figures(post("tran_post.py", folder))
+    normal_state(folder, ("ac",))
+    refused(post("tran_post.py", folder), "levels for ac, where ac, tran are expected")
+
+    folder = stopband_folder(tmp_path / "stopband")
+    normal_state(folder, ("ac", "tran_1m9", "tran_5m", "tran_1m9_silence", "tran_5m_silence"), tran_5m_silence=-1.23)
+    refused(post("stopband_post.py", folder), "stopband_post: tran_5m_silence started from LP at 0.2600 V")
+
+
 def test_tran_post_refuses(tmp_path):
-    refused(post("tran_post.py", tmp_path / "empty"), "no such file")
+    (tmp_path / "empty").mkdir()
+    normal_state(tmp_path / "empty", ("ac", "tran"))
+    refused(post("tran_post.py", tmp_path / "empty"), "tran.dat: no such file")
     refused(post("tran_post.py", tran_folder(tmp_path / "short", end=25e-6)), "shorter than the settling time")
     garbled = tran_folder(tmp_path / "garbled")
     lines = (garbled / "tran.dat").read_text().splitlines()
@@ -329,6 +352,7 @@ def test_tran_post_refuses(tmp_path):
 def stopband_folder(folder, cases=("1m9", "5m"), short=False, silences=None):
     # v1 swings further below vcm, and v2 further above it
     folder.mkdir(parents=True, exist_ok=True)
+    normal_state(folder, ("ac", "tran_1m9", "tran_5m", "tran_1m9_silence", "tran_5m_silence"))
     for case, frequency, end in (("1m9", 1.9e6, 15e-6), ("5m", 5e6, 10e-6)):
         if case not in cases:
             continue

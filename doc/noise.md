@@ -20,7 +20,7 @@ Densities are in nV/rtHz. At ff_hot_high the noise is 11.6 % under 150 uVrms, so
 
 ## Testbench
 
-`benches/noise.sp` (bench `noise`) places the biquad as the ac bench does: the sensor's 1 pF and 10 MOhm beside the input current source, and VCM driven at 1.5 V through 100 Ohm. The biquad draws its bias currents from its own generator, so the bench has no bias sources. It runs `noise v(lp) iin dec 20 1k 1meg 1`. The trailing summary step keeps every source's share, so that the bench elements can be reported. The sign-off configuration selects KLU, which has no noise analysis, so the deck sets `option sparse` first.
+`benches/noise.sp` (bench `noise`) places the biquad as the ac bench does: the sensor's 1 pF and 10 MOhm beside the input current source, and VCM driven at 1.5 V through 100 Ohm. The biquad draws its bias currents from its own generator, so the bench has no bias sources. It runs `noise v(lp) iin dec 20 1k 1meg 1`. The trailing summary step keeps every source's share, so that the bench elements can be reported. The sign-off configuration selects KLU, which has no noise analysis, so the deck sets `option sparse` first. An `op` with the same solver then records the operating point that the analysis starts from in `dc_state.dat`, which must hold LP, BP and HP within 100 mV of VCM.
 
 | figure | unit | meaning |
 |---|---|---|

@@ -136,6 +136,18 @@ A bias current that holds gm R constant would hold L at f0. Three attempts were 
 
 More lead or a lighter termination at X4 raises the Q at ff_hot_high further, and RT4 of twice R3 leaves 4.3 mV peak to peak on the lowpass 7 us after the input pulse at ss_cold_low. The constant-gm core, whose current follows 1/(mobility R^2), shrinks the spread of Q from 0.61 to 0.07 without any change to the filter. The sign-off run of the same netlists (beta-multiplier spec run) gives Q of 0.621 to 0.667 and f0 of 0.985 MHz at tt, but the generator's output spreads from 7.4 uA to 16.0 uA against the 9 uA to 11 uA of bias_startup_ib, the supply current reaches 405 uA at ff_hot_high (limit 400 uA) and the lowpass noise 151.4 uVrms (limit 150 uVrms), and 15 of the 30 mismatch samples at tt fall outside the Q row (0.577 to 0.877). The bias rows hold the generator's output at 10 uA, so the constant-gm reference has to sit inside each conveyor, as a resistor-set current for its input pairs and output stage. The cell drawer cannot draw a resistor until the res_high_po primitive of step 5 exists, and q_corners, q_mismatch and thd_lp stay open with the committed figures. With the constant-gm core and the design that the sizer writes for 15 pF (section Capacitance from the noise and area rows), neither closed again, the bandpass Q is 0.665, 0.678 and 0.608 and the lowpass at five times f0 is -32.3, -32.0 and -32.1 dB under DC at tt, ss_cold_low and ff_hot_high (Q attempt runs). The spread of 0.608 to 0.678 is narrower than the Q row, so a closed loop that centres Q at tt could bring every corner inside it, which has not been run. The highpass peak grows to 6.9 dB at ff_hot_high in the same run.
 
+## Power-up
+
+The testbench `benches/powerup.sp` (bench `powerup`) places the biquad as the ac bench does, with 0.2 pF more from LP to VCM and no input current. It first finds the operating point at the full supply, with nodesets of LP, BP, HP and X0 to X4 at 1.5 V and the longer dc iteration limit of the other biquad benches, and writes its levels and supply current. Four transient runs follow, each from a supply of 0 V with no initial condition: ramps of 1 us and 100 us, each with VCM rising in proportion to the supply and with VCM held at 1.5 V before the supply ramps. Each run lasts the ramp and 60 us. The post script `benches/powerup_post.py` refuses a run whose operating point has LP, BP or HP more than 100 mV from VCM, whose record is short or does not start at t = 0, or whose supply or reference misses its ramp.
+
+| figure | unit | meaning |
+|---|---|---|
+| settle_mv | mV | greatest departure of LP, BP and HP, each against VCM, from its operating-point level, 40 us to 60 us after the ramp, over the four runs |
+| idd_pct | % | greatest difference of the supply current averaged over the same window from its operating-point value, over the four runs |
+| settle_mv_RUN, idd_pct_RUN, idd_ua_RUN | | the same for each run (`1u_tracking`, `1u_first`, `100u_tracking`, `100u_first`) |
+
+The own rows powerup_settle (at most 5 mV) and powerup_idd (at most 2 %) hold both at every corner. The committed biquad misses both at ff_hot_high on the schematic, with 1,162 mV and 49.4 % (power-up sign-off). Three of the four runs end in a lasting oscillation there, and after the 1 us ramp with VCM rising LP swings 1.24 V peak to peak near 0.79 MHz at 387 uA against 259 uA at the operating point. The rows are in the pending list. At tt and ss_cold_low the schematic settles in every run.
+
 ## Floorplan
 
 The sizer predicts the bounding box of the biquad for its layout step. The MIM array is placed over the floor of conveyors, bias generator and resistors, so the box is the larger of the two. The conveyor areas are the bounding boxes of the drawn cells. The bias generator (1,500 um2) and the routing channels with the guard ring (4,500 um2) take their budgets from the architecture. The resistor units are counted with two dummies, with an assumed pitch of the unit width plus 1.3 um across and of its length plus 2 um for the two contact heads, until the resistor primitive exists. The MIM units of C1, C2 and the lead capacitor fill the smallest square with a ring of dummy units.
