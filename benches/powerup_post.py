@@ -6,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from samplechain import dc_state  # noqa: E402
 from samplechain.spectrum import SpectrumError, post_main, read_point, read_waveform  # noqa: E402
 
 # the runs of powerup.sp: name, supply ramp, and whether the reference follows the supply
@@ -15,8 +16,6 @@ WINDOW = (40e-6, 60e-6)
 MAXIMUM_STEP = 20e-9
 NODES = ("v(lp)", "v(bp)", "v(hp)")
 REFERENCE = 1.5
-# an output further than this from VCM at the operating point is not the normal state
-NORMAL = 0.1
 # the supply and the reference are ideal sources, so their written values miss the pwl by rounding only
 SOURCE_TOLERANCE = 1e-3
 
@@ -41,9 +40,9 @@ def operating_point(path, supply):
                             f"not at the corner's {supply:.6g} V")
     for node in NODES:
         offset = levels[node] - levels["v(vcm)"]
-        if abs(offset) > NORMAL:
+        if abs(offset) > dc_state.LIMIT:
             raise SpectrumError(f"{path.name}: {node} lies {offset * 1e3:.4g} mV from VCM at the operating point, "
-                                f"more than {NORMAL * 1e3:g} mV, so the normal state was not found")
+                                f"more than {dc_state.LIMIT * 1e3:g} mV, so the normal state was not found")
     if not levels["i(vdd)"] < 0:
         raise SpectrumError(f"{path.name}: the supply delivers {-levels['i(vdd)']:.6g} A at the operating point")
     return levels
