@@ -160,7 +160,7 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
    * - P1
      - After power-up or a large input the biquad can fall into a lasting rail-to-rail oscillation.
      - high
-     - None yet. The followers' lag makes them slew at large swing.
+     - A slew boost settles the schematic but breaks B after extraction (ccii_pos datasheet, section Slew boost).
      - Rows powerup_settle and powerup_idd.
      - Open.
 
@@ -318,4 +318,32 @@ Runs
    * - power-up sign-off
      - ``signoff run`` on the biquad configuration with the bench powerup and its rows (the commit that lands them)
      - the committed biquad on the schematic, the conveyors after R+C extraction
+     - tt, ss_cold_low, ff_hot_high
+   * - ideal-boost runs
+     - the power-up bench's 1 us ramp with VCM rising, 100 us long, and the half full-scale burst at 0.99 MHz, with an ngspice B source into the output gates of every conveyor of the biquad before the boost (dead zone, gain and limit varied)
+     - the biquad and conveyors before the boost, on the schematic
+     - tt, ss_cold_low, ff_hot_high, ss at -40 °C and ff at 125 °C at 3.0 V with low passives
+   * - boost sizing runs
+     - the same benches with transistor boosts of several sizes added to both conveyor schematics
+     - the biquad before the boost, conveyors on the schematic
+     - as the ideal-boost runs
+   * - boost describing-function runs
+     - a 0.8 MHz sinusoid of 0.05 V to 1.4 V at Y with X loaded by 14.47 kOhm or 7.2 kOhm and 0.3 pF, and the ngspice ``fourier`` of Vx against Vy over the last period of 12 us
+     - each conveyor schematic alone, with and without the boost
+     - ff_hot_high
+   * - slew-boost schematic runs
+     - ``signoff sim --schematic`` of the benches ac, op, noise, tran, stopband and powerup in a working tree with ``cells/attempts/slew_boost.patch`` applied and the cells and biquad rebuilt by make
+     - ``cells/attempts/biquad_slew_boost.spice`` with both slew-boost cells, on the schematic
+     - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
+   * - slew-boost sign-off
+     - ``signoff run`` on the biquad configuration in the same working tree, and the dc bench of its ccii_pos run once more with the four boost outputs removed from the extracted netlist
+     - both slew-boost cells after R+C extraction, their biquad on the schematic
+     - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
+   * - slew-boost extracted crossing runs
+     - the power-up bench's 100 us ramp with VCM present first, as an own deck with the extracted cells of the slew-boost sign-off, their biquad and the bias generator
+     - both slew-boost cells after R+C extraction, their biquad on the schematic
+     - tt, ss_cold_low, ff_hot_high, ss at -40 °C and ff at 125 °C at 3.0 V with low passives
+   * - boost threshold runs
+     - the dc bench of each cell with the threshold sinks of the slew-boost cells changed, the crossings of the boost sizing runs for the first two, and the stopband, tran and noise benches for the first
+     - both cells on the schematic
      - tt, ss_cold_low, ff_hot_high

@@ -87,6 +87,68 @@ The termination halves the load at X4, and with it the gain of the open output s
 
 Across these attempts the lag at 1 MHz stays at 5 degrees or more at the worst corner, for the reason given above: the load pole near 31 MHz bounds the crossover of an open output stage. What this lag does to the filter is described in Biquad sizing, section Terminations and lead capacitor. The figures of the cell after extraction at every corner are in the conveyor datasheet.
 
+## Slew boost
+
+The cell has no slew boost. This section records the attempt, whose netlists are `cells/attempts/ccii_pos_slew_boost.spice`, `ccii_neg_slew_boost.spice` and `biquad_slew_boost.spice`, written by the generators with `cells/attempts/slew_boost.patch` applied.
+
+The output gates are slow nodes. The folded stage moves them with at most about 12 uA, while PG carries 6 pF to 11 pF (the compensation capacitor and the output and copy gates). At f0 the follower's tracking error is its swing times its lag, and near 0.3 V of swing it leaves the linear range of the weak-inversion input pairs. The effective transconductance then falls with amplitude and the lag grows. In the biquad, whose Q takes up part of the followers' lag, the damping then turns negative, and the filter falls into a rail-to-rail oscillation near 0.8 MHz after power-up or a large input (Biquad sizing, section Power-up).
+
+The attempt adds a second, small complementary pair on X and Y (MSN1 and MSN2 on a 2 uA tail MNTS, MSP1 and MSP2 on a 2 uA tail MPTS). The X-side device of each pair draws its current from a rectifier node, and the Y-side device returns to the opposite rail. At RX a PMOS source MPTH of 1.3 uA supplies MSN1, so the diode MPD conducts only while MSN1 takes more than 65 % of its tail, which happens when X stands above Y by the dead zone. MPD is mirrored twenty times into PG and into NG (MPBP and MPBN), which lifts both gates and pulls X down. RPX does the same for X below Y, with the NMOS sink MNTH, the diode MND and the outputs MNBP and MNBN, which pull both gates down. Both gates must be driven together, because the floating sources hold them a fixed voltage apart.
+
+| quantity | value |
+|---|---|
+| dead zone at tt, X above Y (push) and X below Y (pull) | about 70 mV and 40 mV, where the diode current reaches 4 nA |
+| rectified current at 150 mV of error, tt | 0.30 uA (push) and 0.57 uA (pull) in the diode, twenty times that at each gate |
+| greatest boost current at each gate, from the mirror ratios | 14 uA (2 uA less 1.3 uA, times 20) |
+| added supply current at tt | 3.9 uA per cell (the two sense tails) |
+| boost output current at rest, each NMOS output | 65 pA at tt, 21 nA at ff_hot_high (PMOS outputs 0.05 pA and 0.23 nA) |
+
+The rectifier nodes must swing about 0.9 V from rest before the mirrors conduct, with a fraction of a microampere, so the delay of the boost is set by the gate capacitance on RX and RPX, and the boost devices are 0.5 um long. The sizes were chosen in the boost sizing runs. Their figures are the number of the five schematic crossings (tt, ss_cold_low, ff_hot_high, and ss at -40 °C and ff at 125 °C, both at 3.0 V with low passives) at which LP still swings 80 us to 100 us after a 1 us supply ramp, and LP's swing 10 us to 20 us into a burst of half the full-scale input current at 0.99 MHz at tt, where a linear filter gives about 0.35 V peak to peak.
+
+| boost | crossings that oscillate | burst swing |
+|---|---|---|
+| none (the committed cell) | 2 | 3.27 V |
+| an ideal dead-zone source into both gates, 50 uS from 80 mV, at most 4 uA (ideal-boost runs) | 0 | 0.36 V |
+| the same into PG alone (ideal-boost runs) | 3 | 0.49 V |
+| 2 um rectifier devices, 1 um sense devices, mirror ratio 10, 75 % threshold | 5 | 2.99 V |
+| 0.5 um rectifier, 1 um sense devices | 3 | 0.46 V |
+| 0.5 um throughout | 2 | 0.49 V |
+| 0.5 um throughout, mirror ratio 20 | 0 | 0.48 V |
+| 0.5 um throughout, mirror ratio 20, 65 % threshold (the attempt) | 0 | 0.38 V |
+
+A sinusoid at Y of 0.8 MHz, with X loaded as in the filter, shows the effect as a describing function (boost describing-function runs, ff_hot_high). The lag is that of the fundamental of Vx against Vy, in degrees. Without the boost the lag at large amplitude grows to several times its small-signal value, and with it the lag falls below its small-signal value at every amplitude from 0.4 V up.
+
+| cell and load at X | amplitude at Y | committed cell | with the boost |
+|---|---|---|---|
+| ccii_pos, 14.47 kOhm | 0.05 V | 9.2 | 9.1 |
+| ccii_pos, 14.47 kOhm | 1.4 V | 21.9 | 5.5 |
+| ccii_pos, 7.2 kOhm (X4 with its termination) | 0.05 V | 16.6 | 16.4 |
+| ccii_pos, 7.2 kOhm | 1.4 V | 62 | 12.0 |
+| ccii_neg, 14.47 kOhm | 0.05 V | 13.3 | 13.2 |
+| ccii_neg, 14.47 kOhm | 1.4 V | 55 | 7.8 |
+
+The sense devices add 3.4 fF to Cx on the schematic (0.0855 pF against 0.0821 pF at tt). The biquad sizer closes the filter on the attempt's cells with R1 = R3 = 11 and R2 = R4 = 21 units of 1.41 um by 4.455 um. On the schematic that biquad (slew-boost schematic runs):
+
+- meets powerup_settle and powerup_idd at tt, ss_cold_low and ff_hot_high, with at most 0.0025 mV and 0.0002 %;
+- meets the silence rows after both stopband bursts at every corner, with at most 26 uV;
+- gives 128.3, 120.2 and 148.2 uVrms of lowpass noise and 263.9, 242.5 and 280.6 uA of supply current at tt, ss_cold_low and ff_hot_high;
+- gives a bandpass f0 of 1.001 MHz with Q 0.714 at tt, and Q 0.626 and 1.250 at ss_cold_low and ff_hot_high;
+- gives a lowpass THD of -46.1, -47.9 and -43.6 dB;
+- holds a subharmonic through the 5 MHz burst at tt (at 1.667 MHz with the committed biquad), so the content between the harmonics there rises to +6.8 dB on V1;
+- puts 14 of the 30 mismatch samples at tt outside the Q row (0.556 to 0.905). The added devices change every sample's draws, and with the boost's tails switched off sample 16 gives 0.913 against 0.905, so the spread comes from the draws.
+
+After extraction (slew-boost sign-off) both cells are DRC and LVS clean, with bounding boxes of 7,002.5 um2 and 11,783 um2. B at VCM + 0.75 V at ff_hot_high is then 1.000162 (ccii_pos) and 1.000149 (ccii_neg), over the B row of 1, which the committed cells meet. With the four boost outputs removed from the extracted ccii_pos, the same bench gives 0.9999978. The threshold sink MNTH runs in triode at rest and holds RPX 0.16 V above VSS at that point, so the NMOS outputs leak about 30 nA into the gates at 125 °C, and that leakage moves with Y. The schematic shows the same, 1.000155. The five crossings with both cells extracted (slew-boost extracted crossing runs, 100 us ramp with VCM present first) settle at tt, ss_cold_low, ff_hot_high and ss at -40 °C and 3.0 V with low passives, but at ff, 125 °C and 3.0 V with low passives LP still swings 1.58 V peak to peak at 510 uA.
+
+Three changes to the threshold were run on the schematic (boost threshold runs, B at VCM + 0.75 V at ff_hot_high):
+
+| threshold | B | what else fails |
+|---|---|---|
+| twice the Y-side device's current, through an NMOS or PMOS diode, mirror ratio 7 | 0.99979 | a 25 MHz oscillation after the 5 MHz burst at ff_hot_high (0.336 V on V1) |
+| MNTH and MPTH each from a diode of its own, at about 1.3 uA | 0.9999926 | ccii_neg draws 48.0 uA at tt (row 45 uA), and the boost at 1.4 V lags 18 degrees in ccii_neg |
+| MNTH from a diode of its own at 0.33 uA, mirrored four times | 0.9999975 | none on the schematic, 2.5e-6 under the row; not drawn or extracted |
+
+The boost therefore needs a rest point that neither leaks into the gates at 125 °C nor moves with Y, and enough strength for the extracted ff crossing at 3.0 V. It is not committed.
+
 ## Conveyed X capacitance and area
 
 After extraction Cx has two parts: the devices on X (the drain junctions of the output cascodes and the gates of the X-side input pair, with their contacts and strips) and the metal of the X net. With every extracted capacitance at X removed, the extracted cells give 0.092, 0.096 and 0.089 pF (ccii_pos) and 0.092, 0.096 and 0.090 pF (ccii_neg) at tt, ss_cold_low and ff_hot_high (X capacitance strip). The devices alone therefore meet the 0.12 pF row, and the wiring capacitance of the X net, 56 fF in ccii_pos and 63 fF in ccii_neg, is conveyed almost whole. X joins devices of both regions, the X-side output cascodes and the X-side input pair in the NMOS region and in the PMOS region, and in ccii_neg its pins span about 60 um by 65 um. The row would need the X wiring cut to about 22 fF. Three drawings were tried on both cells (X wiring runs). The figures are Cx at tt, ss_cold_low and ff_hot_high, the worst over each cell's biquad positions, after extraction. The first row is the R19 repair sign-off.

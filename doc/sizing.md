@@ -146,7 +146,7 @@ The testbench `benches/powerup.sp` (bench `powerup`) places the biquad as the ac
 | idd_pct | % | greatest difference of the supply current averaged over the same window from its operating-point value, over the four runs |
 | settle_mv_RUN, idd_pct_RUN, idd_ua_RUN | | the same for each run (`1u_tracking`, `1u_first`, `100u_tracking`, `100u_first`) |
 
-The own rows powerup_settle (at most 5 mV) and powerup_idd (at most 2 %) hold both at every corner. The committed biquad misses both at ff_hot_high on the schematic, with 1,162 mV and 49.4 % (power-up sign-off). Three of the four runs end in a lasting oscillation there, and after the 1 us ramp with VCM rising LP swings 1.24 V peak to peak near 0.79 MHz at 387 uA against 259 uA at the operating point. The rows are in the pending list. At tt and ss_cold_low the schematic settles in every run.
+The own rows powerup_settle (at most 5 mV) and powerup_idd (at most 2 %) hold both at every corner. The committed biquad misses both at ff_hot_high on the schematic, with 1,162 mV and 49.4 % (power-up sign-off). Three of the four runs end in a lasting oscillation there, and after the 1 us ramp with VCM rising LP swings 1.24 V peak to peak near 0.79 MHz at 387 uA against 259 uA at the operating point. The rows are in the pending list. At tt and ss_cold_low the schematic settles in every run. A slew boost in the conveyors settles every run on the schematic at the three corners, but it breaks the B row of both cells after extraction, so it is not committed (ccii_pos datasheet, section Slew boost).
 
 ## Floorplan
 
