@@ -340,10 +340,10 @@ Runs
      - both slew-boost cells after R+C extraction, their biquad on the schematic
      - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
    * - slew-boost extracted crossing runs
-     - the power-up bench's 100 us ramp with VCM present first, as an own deck with the extracted cells of the slew-boost sign-off, their biquad and the bias generator
+     - the power-up bench's 100 us ramp with VCM present first, as an own deck with the extracted cells of the slew-boost sign-off, their biquad and the bias generator; at ff, 125 °C and 3.0 V with low passives also the 1 us ramp with VCM rising, and both again with the boost outputs' widths set to 15 um in the extracted netlists
      - both slew-boost cells after R+C extraction, their biquad on the schematic
      - tt, ss_cold_low, ff_hot_high, ss at -40 °C and ff at 125 °C at 3.0 V with low passives
    * - boost threshold runs
-     - the dc bench of each cell with the threshold sinks of the slew-boost cells changed, the crossings of the boost sizing runs for the first two, and the stopband, tran and noise benches for the first
+     - the dc bench of each cell with the threshold sinks of the slew-boost cells changed, once more with the boost outputs at 15 um, the crossings of the boost sizing runs for the first two, and the stopband, tran and noise benches for the first
      - both cells on the schematic
      - tt, ss_cold_low, ff_hot_high

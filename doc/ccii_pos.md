@@ -147,7 +147,9 @@ Three changes to the threshold were run on the schematic (boost threshold runs, 
 | MNTH and MPTH each from a diode of its own, at about 1.3 uA | 0.9999926 | ccii_neg draws 48.0 uA at tt (row 45 uA), and the boost at 1.4 V lags 18 degrees in ccii_neg |
 | MNTH from a diode of its own at 0.33 uA, mirrored four times | 0.9999975 | none on the schematic, 2.5e-6 under the row; not drawn or extracted |
 
-The boost therefore needs a rest point that neither leaks into the gates at 125 °C nor moves with Y, and enough strength for the extracted ff crossing at 3.0 V. It is not committed.
+Strength and B pull against each other at the NMOS outputs. With the widths of the eight boost outputs raised from 10 um to 15 um in the extracted netlists of the slew-boost sign-off (mirror ratio 30, parasitics as drawn for 10 um), the crossing at ff, 125 °C and 3.0 V with low passives settles in both the 1 us ramp with VCM rising and the 100 us ramp with VCM first, where ratio 20 leaves LP swinging 1.64 V and 1.58 V peak to peak (slew-boost extracted crossing runs). On the schematic, ratio 30 with MNTH from the 0.33 uA diode gives B of 0.99999974 at VCM + 0.75 V at ff_hot_high, and a larger diode current that keeps B further from the row takes MNTH's threshold to 80 % to 100 % of the sense tail, where the pull side barely conducts (boost threshold runs). Most of the leakage is that of the 0.5 um NMOS outputs. Made 30 um by 1 um (ratio 30 against the 0.5 um diode), with the 0.33 uA diode, they give B of 0.9999954 at ff_hot_high and settle the five schematic crossings, but the slower RPX node leaves ccii_neg lagging 18.4 degrees at 1.4 V in the describing function, against 7.8 degrees for the attempt and 55 for the committed cell.
+
+The boost therefore needs a rest point that neither leaks into the gates at 125 °C nor moves with Y, together with about thirty times the rectified current at each gate for the extracted ff crossing at 3.0 V. It is not committed.
 
 ## Conveyed X capacitance and area
 
