@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture holds twenty-one findings (R1 to R21), and the second review of the plan holds three cases (S1 to S3). Case P1 is the power-up fault. Findings R1 to R14 come from the design review's sections Ordinary operation, Limits, errors and mode changes, and Budgets. Findings R15 to R18 come from its section Review of the step 1 conveyor and the floorplan change, and R19 to R21 from its section Review of the biquad schematic. Steps are those of the architecture, section Order of work. Step 4 is built in two parts: 4a (biquad schematic, ac and op benches, prediction) and 4b (bias generator, tran and noise benches, noise model, budget refusals). The repair of step 1 redraws ccii_pos toward its area budget and sizes it for its load inside the filter loop. Step 2 adds ccii_neg and measures both conveyors at the loads of their filter positions. The runs named in the table are listed in section Runs.
+The design review of the architecture holds twenty-one findings (R1 to R21), and the second review of the plan holds three cases (S1 to S3). Case P1 is the power-up fault, and case P2 the in-band burst that starts it. Findings R1 to R14 come from the design review's sections Ordinary operation, Limits, errors and mode changes, and Budgets. Findings R15 to R18 come from its section Review of the step 1 conveyor and the floorplan change, and R19 to R21 from its section Review of the biquad schematic. Steps are those of the architecture, section Order of work. Step 4 is built in two parts: 4a (biquad schematic, ac and op benches, prediction) and 4b (bias generator, tran and noise benches, noise model, budget refusals). The repair of step 1 redraws ccii_pos toward its area budget and sizes it for its load inside the filter loop. Step 2 adds ccii_neg and measures both conveyors at the loads of their filter positions. The runs named in the table are listed in section Runs.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +163,12 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - A slew boost settles the schematic but breaks B after extraction (ccii_pos datasheet, section Slew boost).
      - Rows powerup_settle and powerup_idd.
      - Open.
+   * - P2
+     - A burst of half the full-scale input current at 0.99 MHz starts the power-up oscillation, at tt with the extracted conveyors.
+     - high
+     - None yet; the mend of P1 must settle it.
+     - Row inband_settle.
+     - Open.
 
 Runs
 ----
@@ -318,6 +324,10 @@ Runs
    * - power-up sign-off
      - ``signoff run`` on the biquad configuration with the bench powerup and its rows (the commit that lands them)
      - the committed biquad on the schematic, the conveyors after R+C extraction
+     - tt, ss_cold_low, ff_hot_high
+   * - in-band schematic runs
+     - ``signoff sim --schematic`` of the bench inband (the commit that lands it)
+     - the committed biquad on the schematic
      - tt, ss_cold_low, ff_hot_high
    * - ideal-boost runs
      - the power-up bench's 1 us ramp with VCM rising, 100 us long, and the half full-scale burst at 0.99 MHz, with an ngspice B source into the output gates of every conveyor of the biquad before the boost (dead zone, gain and limit varied)

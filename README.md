@@ -44,7 +44,7 @@ The datasheet table of both conveyors is generated from the last sign-off run wi
 | path | contents |
 |---|---|
 | `cells/` | committed cell netlists with the schematic figures at tt that the biquad model reads (`*.figures.toml`); `cells/attempts/` holds the design attempts of the conveyors, the bias generator and the biquad, and the drawer changes tried on the conveyor layouts (`.patch`) |
-| `benches/` | ngspice testbenches, three for each conveyor (`_dc`, `_step`, `_noise`), the biquad's `ac`, `op`, `noise`, `tran`, `stopband` and `powerup` (the last three and `ac` with post scripts that measure their output), and the bias generator's `bias_op` and `startup` |
+| `benches/` | ngspice testbenches, three for each conveyor (`_dc`, `_step`, `_noise`), the biquad's `ac`, `op`, `noise`, `tran`, `stopband`, `powerup` and `inband` (the last four and `ac` with post scripts that measure their output), and the bias generator's `bias_op` and `startup` |
 | `specs/` | design specifications in TOML |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `samplechain/` | the specification loader, the design equations, the sympy model, the sizer, netlist and layout writers, the gm/ID tables (`samplechain/tables/`) and the datasheet generator |
@@ -53,6 +53,6 @@ The datasheet table of both conveyors is generated from the last sign-off run wi
 | `tests/faults/` | patches of the sign-off faults, each a deliberate test bug |
 | `doc/` | the sizing reference, cell datasheets and the design review |
 
-The biquad has dc solutions other than its normal one, with LP, BP and HP far from VCM. Each of its benches sets nodesets of 1.5 V on LP, BP, HP and X0 to X4 and raises the dc iteration limit (`itl1`), and writes the levels of LP, BP, HP and VCM that each analysis starts from, to `dc_state.dat` in the ac, op, noise, tran and stopband benches. A transient starts from its first sample, and `ac` and `noise` from an `op` run just before them with the same options. The power-up bench checks its own operating point in its post script, with the same bound. The post scripts, and `python3 -m samplechain.dc_state` as the post of `op` and `noise`, fail the run when an output lies more than 100 mV from VCM, and the rows of that bench then get no figure.
+The biquad has dc solutions other than its normal one, with LP, BP and HP far from VCM. Each of its benches sets nodesets of 1.5 V on LP, BP, HP and X0 to X4 and raises the dc iteration limit (`itl1`), and writes the levels of LP, BP, HP and VCM that each analysis starts from, to `dc_state.dat` in the ac, op, noise, tran, stopband and inband benches. A transient starts from its first sample, and `ac` and `noise` from an `op` run just before them with the same options. The power-up bench checks its own operating point in its post script, with the same bound. The post scripts, and `python3 -m samplechain.dc_state` as the post of `op` and `noise`, fail the run when an output lies more than 100 mV from VCM, and the rows of that bench then get no figure.
 
 `signoff/pending` lists the rows that are not met or not built yet, one row each with its reason. CI prints it at the end of every run.

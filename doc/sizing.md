@@ -146,7 +146,19 @@ The testbench `benches/powerup.sp` (bench `powerup`) places the biquad as the ac
 | idd_pct | % | greatest difference of the supply current averaged over the same window from its operating-point value, over the four runs |
 | settle_mv_RUN, idd_pct_RUN, idd_ua_RUN | | the same for each run (`1u_tracking`, `1u_first`, `100u_tracking`, `100u_first`) |
 
-The own rows powerup_settle (at most 5 mV) and powerup_idd (at most 2 %) hold both at every corner. The committed biquad misses both at ff_hot_high on the schematic, with 1,162 mV and 49.4 % (power-up sign-off). Three of the four runs end in a lasting oscillation there, and after the 1 us ramp with VCM rising LP swings 1.24 V peak to peak near 0.79 MHz at 387 uA against 259 uA at the operating point. The rows are in the pending list. At tt and ss_cold_low the schematic settles in every run. A slew boost in the conveyors settles every run on the schematic at the three corners, but it breaks the B row of both cells after extraction, so it is not committed (ccii_pos datasheet, section Slew boost).
+The own rows powerup_settle (at most 5 mV) and powerup_idd (at most 2 %) hold both at every corner. The committed biquad misses both at ff_hot_high on the schematic, with 1,162 mV and 49.4 % (power-up sign-off). Three of the four runs end in a lasting oscillation there, and after the 1 us ramp with VCM rising LP swings 1.24 V peak to peak near 0.79 MHz at 387 uA against 259 uA at the operating point. The rows are in the pending list. With the extracted conveyors the oscillation lasts in some runs at each of the three corners, and in every run at ss, -40 °C, 3.0 V and ff, 125 °C, 3.0 V, both with low passives. A burst of half the full-scale input current at 0.99 MHz starts it at tt. A slew boost in the conveyors settles every run on the schematic at the three corners, but it breaks the B row of both cells after extraction, so it is not committed (ccii_pos datasheet, section Slew boost).
+
+## In-band burst
+
+The testbench `benches/inband.sp` (bench `inband`) places the biquad as the ac bench does, with 0.2 pF more from LP to ground. From the normal dc state, with the nodesets and the dc iteration limit of the other biquad benches, it sets the input to half of full scale, 0.25 V over the corner's lowpass transimpedance at 1 kHz, and runs a sine burst of ten whole periods at 0.99 MHz from 1 us, which an opposite sine ends at a zero crossing. The run lasts 30 us after the burst. The post script `benches/inband_post.py` refuses a run that did not start from the normal state, whose record is short, does not start at t = 0 or steps more than 2 ns in the window, or whose LP moves less than 10 mV peak to peak in the burst.
+
+| figure | unit | meaning |
+|---|---|---|
+| settle_mv | mV | greatest departure of LP, BP and HP, each against VCM, from its level at t = 0, 20 us to 30 us after the burst |
+| settle_mv_NODE | mV | the same for each node (`lp`, `bp`, `hp`) |
+| NODE_vpp_burst | V | peak-to-peak swing of the node against VCM over the last five periods of the burst |
+
+The own row inband_settle (at most 5 mV) holds at every corner. The committed biquad misses it at ff_hot_high on the schematic with 1,096 mV, and meets it at tt and ss_cold_low with under 3 uV (in-band schematic runs). In the burst itself LP, BP and HP swing 2.6 V to 3.2 V peak to peak at all three corners, where a linear filter gives LP about 0.35 V, so the filter leaves its linear range at tt too. The row is in the pending list.
 
 ## Floorplan
 
