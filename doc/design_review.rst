@@ -126,13 +126,13 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - high
      - No capacitor on X. The follower is compensated at internal nodes only, and the conveyed Cx of each cell is a row of at most 0.12 pF.
      - Own rows ccii_pos_cx and ccii_neg_cx, Im((Iz - K Iload) / (K Vx)) / omega at 1 MHz at every position of the step benches, the worst position, at the three corners after extraction. The behavioural conveyor with a known Cx, 1 pF added on X of a copy of each committed cell, unequal positions in both orders, a case just past 0.12 pF and missing or garbled bench output (conveyor tests).
-     - Fix built, rows open after extraction. Both cells have no capacitor on X. Each output gate returns to its rail through a MIM capacitor (ccii_pos 48 um and 26 um, ccii_neg 64 um and 36 um), and the biquad terminates X4 and X0 and carries a lead capacitor across R3 (Biquad sizing, section Terminations and lead capacitor). Cx is 0.078 pF to 0.082 pF in the schematic and 0.161 pF to 0.168 pF (ccii_pos) and 0.167 pF to 0.172 pF (ccii_neg) after extraction, where the X net carries about 60 fF of wiring (R19 repair sign-off). The drawer now widens the supplies alone, and Cx is 0.153 pF to 0.160 pF (ccii_pos) and 0.156 pF to 0.162 pF (ccii_neg) (supplies-widened sign-off). Without the wiring capacitance of X the extracted cells give 0.089 pF to 0.096 pF (X capacitance strip), and of three drawings tried the best reaches 0.142 pF to 0.149 pF (X wiring runs, ccii_pos datasheet, section Conveyed X capacitance and area), so both cx rows stay in the pending list. After extraction ccii_pos overshoots 0 % to 2.65 %, and ccii_neg 5.0 % at most at X1 and X3 and 17.1 % to 24.9 % at the input buffer position X0, whose termination of twice R3 the noise row sets, so ccii_neg_overshoot stays open. The lag is 15.1 to 23.0 degrees (ccii_pos, set by the terminated X4) and 11.1 to 17.6 degrees (ccii_neg) after extraction, and no compensation at internal nodes tried reaches 2 degrees (ccii_pos datasheet, section Compensation off X, with the attempts in ``cells/attempts``). The earlier candidates and studies: ccii_pos_rail and ccii_neg_rail (rail-capacitor attempts and rail-capacitor sign-off), the terminations, larger capacitors and a feed-forward capacitor (terminated-position runs, terminated biquad probes, terminated biquad scan). The 1 pF test now passes for ccii_neg, whose Miller current had made it a listed miss, and is a listed miss for ccii_pos, where 1 pF on X reads 1.073 pF at X4 and 1.026 pF at X2.
+     - Fix built, rows open after extraction. Both cells have no capacitor on X. Each output gate returns to its rail through a MIM capacitor (ccii_pos 48 um and 26 um, ccii_neg 64 um and 36 um), and the biquad terminates X4 and X0 and carries a lead capacitor across R3 (Biquad sizing, section Terminations and lead capacitor). Cx is 0.078 pF to 0.082 pF in the schematic and 0.161 pF to 0.168 pF (ccii_pos) and 0.167 pF to 0.172 pF (ccii_neg) after extraction, where the X net carries about 60 fF of wiring (R19 repair sign-off). The drawer now widens the supplies alone, and Cx is 0.153 pF to 0.160 pF (ccii_pos) and 0.156 pF to 0.162 pF (ccii_neg) (supplies-widened sign-off). With the slew boost in both cells Cx is 0.140 pF to 0.147 pF (ccii_pos) and 0.161 pF to 0.166 pF (ccii_neg), and the lag 14.7 to 22.7 degrees and 11.1 to 17.7 degrees (slew-boost sign-off). Without the wiring capacitance of X the extracted cells give 0.089 pF to 0.096 pF (X capacitance strip), and of three drawings tried the best reaches 0.142 pF to 0.149 pF (X wiring runs, ccii_pos datasheet, section Conveyed X capacitance and area), so both cx rows stay in the pending list. After extraction ccii_pos overshoots 0 % to 2.65 %, and ccii_neg 5.0 % at most at X1 and X3 and 17.1 % to 24.9 % at the input buffer position X0, whose termination of twice R3 the noise row sets, so ccii_neg_overshoot stays open. The lag is 15.1 to 23.0 degrees (ccii_pos, set by the terminated X4) and 11.1 to 17.6 degrees (ccii_neg) after extraction, and no compensation at internal nodes tried reaches 2 degrees (ccii_pos datasheet, section Compensation off X, with the attempts in ``cells/attempts``). The earlier candidates and studies: ccii_pos_rail and ccii_neg_rail (rail-capacitor attempts and rail-capacitor sign-off), the terminations, larger capacitors and a feed-forward capacitor (terminated-position runs, terminated biquad probes, terminated biquad scan). The 1 pF test now passes for ccii_neg, whose Miller current had made it a listed miss, and is a listed miss for ccii_pos, where 1 pF on X reads 1.073 pF at X4 and 1.026 pF at X2.
    * - R20
      - The follower lag makes the highpass peak, and after a full-scale stopband input the filter falls into a rail-to-rail oscillation near 200 kHz.
      - high
      - The lag rows stay binding, and the content between the harmonics after the stopband input is a binding row of its own.
      - The stopband rows at the three corners after the conveyor repair. The silence rows stopband_*_silence hold the greatest departure of V1, V2 and LP from their quiescent levels, against VCM, from 5 us to 25 us after a 10 us full-scale burst, at most 5 mV (40 dB under the 0.5 V full-scale peak of LP). A planted rail-to-rail 200 kHz waveform through the post script fails all six (spectrum tests).
-     - Open, filter repair. The stopband rows and their content between the harmonics fail in the pending list (schematic sign-off, conveyed Cx rows). Without a capacitor on X the lag is no longer masked by the conveyed Cx. With 9.6, 7.9 and 17.9 degrees at X2, X3 and X4 at tt, the biquad's Q at R1/R2 = 0.706 is 1.4 to 1.9 where the ideal response gives 0.706, and its lowpass fit sits 17 % to 41 % below its bandpass peak (terminated biquad scan). The committed biquad terminates X4 and X0 and carries a lead capacitor across R3 (R19). Its highpass still peaks 3.9 dB to 5.2 dB over its 1 MHz level, between 1.5 MHz and 4.1 MHz. At full scale the distortion of V1 at 1.9 MHz is -12.2 to -9.7 dB, and the content between the harmonics is +16.8 to +32.5 dB at 1.9 MHz and -36.5 to -17.4 dB at 5 MHz (R19 repair sign-off). The bandpass Q is 0.622 to 1.233 over the corners. The loop gain of each follower at the filter's own f0 follows gm_in gm_out R^2, which falls from ss_cold_low to ff_hot_high at a fixed 10 uA bias, while the lead of C3 at f0 stays fixed (Biquad sizing, section Q over the corners). Three lead units and RT4 of twice R3 give 1.396 and 1.322 at ff_hot_high, and the constant-gm core in place of the bias generator 0.615 to 0.688 (Q attempt runs), but its output then misses bias_startup_ib and the idd and noise rows (beta-multiplier spec run). q_corners, q_mismatch and thd_lp stay open. The stopband bench ends each frequency with a 10 us full-scale burst and 25 us of silence. After the 1.9 MHz burst the filter keeps oscillating near 0.5 MHz for 6 to 7 us at ss_cold_low and ff_hot_high, and V1, V2 and LP depart 0.24 V to 1.28 V from their quiescent levels in the window. At tt V1, V2 and LP depart 1.44 V to 1.65 V in the window once the benches start from the normal state by nodesets (power-up sign-off). After the 5 MHz burst at most 25 uV remain at every corner (stopband silence run).
+     - Open, filter repair. The stopband rows and their content between the harmonics fail in the pending list (schematic sign-off, conveyed Cx rows). Without a capacitor on X the lag is no longer masked by the conveyed Cx. With 9.6, 7.9 and 17.9 degrees at X2, X3 and X4 at tt, the biquad's Q at R1/R2 = 0.706 is 1.4 to 1.9 where the ideal response gives 0.706, and its lowpass fit sits 17 % to 41 % below its bandpass peak (terminated biquad scan). The committed biquad terminates X4 and X0 and carries a lead capacitor across R3 (R19). Its highpass still peaks 3.9 dB to 5.2 dB over its 1 MHz level, between 1.5 MHz and 4.1 MHz. At full scale the distortion of V1 at 1.9 MHz is -12.2 to -9.7 dB, and the content between the harmonics is +16.8 to +32.5 dB at 1.9 MHz and -36.5 to -17.4 dB at 5 MHz (R19 repair sign-off). The bandpass Q is 0.622 to 1.233 over the corners. The loop gain of each follower at the filter's own f0 follows gm_in gm_out R^2, which falls from ss_cold_low to ff_hot_high at a fixed 10 uA bias, while the lead of C3 at f0 stays fixed (Biquad sizing, section Q over the corners). Three lead units and RT4 of twice R3 give 1.396 and 1.322 at ff_hot_high, and the constant-gm core in place of the bias generator 0.615 to 0.688 (Q attempt runs), but its output then misses bias_startup_ib and the idd and noise rows (beta-multiplier spec run). q_corners, q_mismatch and thd_lp stay open. The stopband bench ends each frequency with a 10 us full-scale burst and 25 us of silence. Before the slew boost the filter kept oscillating after the 1.9 MHz burst, and V1, V2 and LP departed up to 1.65 V from their quiescent levels in the window. With the slew boost in both cells (ccii_pos datasheet, section Slew boost) the six silence rows are met at every corner, with at most 7.0 uV. The distortion of V1 at 1.9 MHz is then -15.0 to -9.5 dB, and the content between the harmonics -36.3 to +2.6 dB at 1.9 MHz and -39.5 to +10.9 dB at 5 MHz (slew-boost sign-off).
    * - R21
      - No row holds the filter's rejection, so a filter that stops rejecting above f0 failed only as "no single -3 dB width".
      - medium
@@ -160,15 +160,15 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
    * - P1
      - After power-up or a large input the biquad can fall into a lasting rail-to-rail oscillation.
      - high
-     - A slew boost settles the schematic but breaks B after extraction (ccii_pos datasheet, section Slew boost).
-     - Rows powerup_settle and powerup_idd.
-     - Open.
+     - A slew boost in both conveyors drives both output gates beyond a dead zone of tracking error, its pull side lifted off VSS at rest (ccii_pos datasheet, section Slew boost).
+     - Rows powerup_settle and powerup_idd; the power-up bench with the extracted conveyors (extracted crossing runs).
+     - Open. Met on the schematic at the three corners and with the extracted conveyors at tt, ss_cold_low, ff_hot_high and ff, 125 °C, 3.0 V; at ss, -40 °C, 3.0 V with low passives both ramps still end in the oscillation (Biquad sizing, sections Power-up and Crossings).
    * - P2
      - A burst of half the full-scale input current at 0.99 MHz starts the power-up oscillation, at tt with the extracted conveyors.
      - high
-     - None yet; the mend of P1 must settle it.
-     - Row inband_settle.
-     - Open.
+     - The slew boost of P1.
+     - Row inband_settle; the in-band bench with the extracted conveyors (extracted crossing runs).
+     - Open. Met on the schematic at the three corners and with the extracted conveyors at tt and ff_hot_high; at ff, 125 °C, 3.0 V with low passives the burst still starts the oscillation (Biquad sizing, sections In-band burst and Crossings).
 
 Runs
 ----
@@ -321,39 +321,15 @@ Runs
      - ``signoff run`` on the biquad configuration with the rows ccii_pos_cx and ccii_neg_cx
      - the committed Miller cells after R+C extraction, and the committed biquad on the schematic
      - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
-   * - power-up sign-off
-     - ``signoff run`` on the biquad configuration with the bench powerup and its rows (the commit that lands them)
-     - the committed biquad on the schematic, the conveyors after R+C extraction
+   * - slew-boost cell runs
+     - own decks: a dc sweep of X from 1.3 V to 1.7 V by a voltage source with Y at 1.5 V, reading the current of each rectifier diode, and an operating point with X loaded by 13.26 kOhm to VCM, reading VSN, RPX, MPVI and the boost outputs; and the dc bench on the same cell with MND, MNBP and MNBN returned to VSS, with the boost outputs 10 um and 15 um wide
+     - the committed ccii_pos schematic
      - tt, ss_cold_low, ff_hot_high
-   * - in-band schematic runs
-     - ``signoff sim --schematic`` of the bench inband (the commit that lands it)
-     - the committed biquad on the schematic
-     - tt, ss_cold_low, ff_hot_high
-   * - ideal-boost runs
-     - the power-up bench's 1 us ramp with VCM rising, 100 us long, and the half full-scale burst at 0.99 MHz, with an ngspice B source into the output gates of every conveyor of the biquad before the boost (dead zone, gain and limit varied)
-     - the biquad and conveyors before the boost, on the schematic
-     - tt, ss_cold_low, ff_hot_high, ss at -40 °C and ff at 125 °C at 3.0 V with low passives
-   * - boost sizing runs
-     - the same benches with transistor boosts of several sizes added to both conveyor schematics
-     - the biquad before the boost, conveyors on the schematic
-     - as the ideal-boost runs
-   * - boost describing-function runs
-     - a 0.8 MHz sinusoid of 0.05 V to 1.4 V at Y with X loaded by 14.47 kOhm or 7.2 kOhm and 0.3 pF, and the ngspice ``fourier`` of Vx against Vy over the last period of 12 us
-     - each conveyor schematic alone, with and without the boost
-     - ff_hot_high
-   * - slew-boost schematic runs
-     - ``signoff sim --schematic`` of the benches ac, op, noise, tran, stopband and powerup in a working tree with ``cells/attempts/slew_boost.patch`` applied and the cells and biquad rebuilt by make
-     - ``cells/attempts/biquad_slew_boost.spice`` with both slew-boost cells, on the schematic
-     - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
    * - slew-boost sign-off
-     - ``signoff run`` on the biquad configuration in the same working tree, and the dc bench of its ccii_pos run once more with the four boost outputs removed from the extracted netlist
-     - both slew-boost cells after R+C extraction, their biquad on the schematic
+     - ``signoff run`` on the biquad configuration, and ``signoff sim --schematic`` of the bench inband, in the working tree of the commit that adds the slew boost
+     - both cells after R+C extraction, the biquad on the schematic
      - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
-   * - slew-boost extracted crossing runs
-     - the power-up bench's 100 us ramp with VCM present first, as an own deck with the extracted cells of the slew-boost sign-off, their biquad and the bias generator; at ff, 125 °C and 3.0 V with low passives also the 1 us ramp with VCM rising, and both again with the boost outputs' widths set to 15 um in the extracted netlists
-     - both slew-boost cells after R+C extraction, their biquad on the schematic
+   * - extracted crossing runs
+     - the power-up bench with one ramp in each deck (1 us with VCM rising, 100 us with VCM present first) and the in-band bench, as own decks with the KLU solver, both conveyors extracted by ``signoff run --only drc,lvs,pex`` (Magic R+C), the bias generator and the biquad on the schematic; at the two low-passive crossings also with VSN tied to VSS, with the boost outputs at 20 um, and with MNTH and MPTH at 1.15 um and 2.3 um wide, each edited in the extracted netlists
+     - the committed cells and biquad
      - tt, ss_cold_low, ff_hot_high, ss at -40 °C and ff at 125 °C at 3.0 V with low passives
-   * - boost threshold runs
-     - the dc bench of each cell with the threshold sinks of the slew-boost cells changed, once more with the boost outputs at 15 um, the crossings of the boost sizing runs for the first two, and the stopband, tran and noise benches for the first
-     - both cells on the schematic
-     - tt, ss_cold_low, ff_hot_high

@@ -23,6 +23,16 @@ FOLDED_CASCODE_LENGTH = 1.0
 FLOATING_LENGTH = 1.0
 FLOATING_WIDTHS = {"MPA2": 0.93, "MNA2": 0.83, "MPF": 1.78, "MNF": 1.04, "MPAB": 1.78, "MNAB": 1.04}
 HEADROOM_SHARE = 0.55
+# short boost devices keep the rectifier nodes fast, because their current is a fraction of a microampere
+# where the boost turns on; the mirrors give 30 times the rectified current at each output gate
+BOOST_LENGTH = 0.5
+BOOST_SENSE_WIDTHS = (2.0, 4.0)
+BOOST_DIODE_WIDTH = 0.5
+BOOST_OUTPUT_WIDTH = 15.0
+# the pull side's diode and outputs return to VSN, which a wide diode holds above RPX at rest on a
+# fraction of a microampere, so that the outputs stay off and leak nothing into the gates at 125 C
+LIFT_DIODE_WIDTH = 80.0
+LIFT_SOURCE = (1.0, 8.0)
 # the floating sources run below the replica's current density, so 0.4 gives about 5 uA
 REPLICA_RATIO = 0.4
 # sides of the compensation capacitors from PG to VDD and from NG to VSS; ccii_neg's integrator
@@ -191,6 +201,27 @@ def size(spec, cell="ccii_pos"):
             n("MNZ", "ZN", "NG", "VSS", wn, COPY_LENGTH, nfn),
             n("MNZC", sink_copy, "VCN", "ZN", wn, NMOS_CASCODE_LENGTH, nfn),
         ],
+        # each sense device on X draws from a rectifier that stays off until its pair carries 65 % of
+        # the tail, 45 mV to 80 mV of tracking error at tt, so the boost adds no gain or noise at rest
+        # and drives both output gates only while the follower slews
+        "slew boost": [
+            n("MSN1", "RX", "X", "TNS", BOOST_SENSE_WIDTHS[0], BOOST_LENGTH),
+            n("MSN2", "VDD", "Y", "TNS", BOOST_SENSE_WIDTHS[0], BOOST_LENGTH),
+            n("MNTS", "TNS", "IB", "VSS", 2, 2),
+            p("MPTH", "RX", "PB", "VDD", 2.6, 2),
+            p("MPD", "RX", "RX", "VDD", BOOST_DIODE_WIDTH, BOOST_LENGTH),
+            p("MPBP", "PG", "RX", "VDD", BOOST_OUTPUT_WIDTH, BOOST_LENGTH),
+            p("MPBN", "NG", "RX", "VDD", BOOST_OUTPUT_WIDTH, BOOST_LENGTH),
+            p("MSP1", "RPX", "X", "TPS", BOOST_SENSE_WIDTHS[1], BOOST_LENGTH),
+            p("MSP2", "VSS", "Y", "TPS", BOOST_SENSE_WIDTHS[1], BOOST_LENGTH),
+            p("MPTS", "TPS", "PB", "VDD", 4, 2),
+            n("MNTH", "RPX", "IB", "VSS", 1.3, 2),
+            n("MND", "RPX", "RPX", "VSN", BOOST_DIODE_WIDTH, BOOST_LENGTH),
+            n("MNBP", "PG", "RPX", "VSN", BOOST_OUTPUT_WIDTH, BOOST_LENGTH),
+            n("MNBN", "NG", "RPX", "VSN", BOOST_OUTPUT_WIDTH, BOOST_LENGTH),
+            n("MNVS", "VSN", "VSN", "VSS", LIFT_DIODE_WIDTH, BOOST_LENGTH, round(LIFT_DIODE_WIDTH / FINGER_WIDTH)),
+            p("MPVI", "VSN", "PB", "VDD", *LIFT_SOURCE),
+        ],
         # each output gate returns to its own rail, so that no compensation current flows through X
         "compensation": [
             Device("CP", ("PG", "VDD"), MIM, COMPENSATION_SIDES[cell][0], COMPENSATION_SIDES[cell][0]),
@@ -226,6 +257,8 @@ MATCHED = (
     ("MNOC", "MNZC"),
     ("MPF", "MPAB"),
     ("MNF", "MNAB"),
+    ("MSN1", "MSN2"),
+    ("MSP1", "MSP2"),
 )
 MIRRORS = (
     ("MNM", "MNZM"),
@@ -250,10 +283,11 @@ def quiescent_expression(groups):
         return aspect(name) / aspect(reference)
 
     pb = bias * ratio("MNS1", "MNB")
-    pmos = sum(ratio(name, "MPB") for name in ("MPT", "MPS2", "MPS3", "MP3", "MP4"))
+    pmos = sum(ratio(name, "MPB") for name in ("MPT", "MPS2", "MPS3", "MP3", "MP4", "MPTS", "MPVI"))
     # output and z copy branches, and two more through the mirrors of the inverting cell
     branches = 4 if "MNZM" in devices else 2
-    return pb * (1 + pmos) + bias * (ratio("MNS2", "MNB") + ratio("MNS3", "MNB")) + branches * output, (bias, output)
+    nmos = sum(ratio(name, "MNB") for name in ("MNS2", "MNS3", "MNTS"))
+    return pb * (1 + pmos) + bias * nmos + branches * output, (bias, output)
 
 
 def predicted_quiescent(spec, groups):

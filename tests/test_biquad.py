@@ -37,7 +37,7 @@ def test_resized_scales_f0_through_the_unit_value():
 
 @pytest.mark.parametrize("scale", [1.05, 0.95])
 def test_rescaled_keeps_the_unit_counts(scale):
-    # the committed counts, which nearest_units would not pick for their own ratio
+    # 12 and 23 units, which nearest_units would not pick for their own ratio
     committed = dataclasses.replace(DESIGN, r13_units=12, r24_units=23)
     assert biquad.nearest_units(12 / 23) != (12, 23)
     other = biquad.rescaled(committed, scale)

@@ -175,7 +175,7 @@ def test_long_resistors_over_the_row_do_not_stop_the_search(monkeypatch, tmp_pat
 def test_drawn_conveyors_refuse_the_committed_point(monkeypatch, tmp_path, capsys):
     # the drawn cells alone put the floor over the row, so no count is tried on noise
     areas = biquad.drawn_areas(ROOT / "build" / "gds")
-    assert areas == {"ccii_pos": pytest.approx(6818, abs=1), "ccii_neg": pytest.approx(11622, abs=1)}
+    assert areas == {"ccii_pos": pytest.approx(7234, abs=1), "ccii_neg": pytest.approx(11931, abs=1)}
     calls = fake_noise(monkeypatch, lambda units, corner: 100e-6)
     status = biquad.main([str(without_capacitance(tmp_path)), str(tmp_path / "out.spice"),
                           "--gds", str(ROOT / "build" / "gds")])
@@ -183,7 +183,7 @@ def test_drawn_conveyors_refuse_the_committed_point(monkeypatch, tmp_path, capsy
     assert status == 2 and calls == [] and not (tmp_path / "out.spice").exists()
     assert error.count("\n") == 1
     assert error.startswith("error: row noise_lp or row area: no whole number of MIM units meets the noise row "
-                            "with 10% margin at every corner within the area row (2 units: box 62,360 um2 over "
+                            "with 10% margin at every corner within the area row (2 units: box 64,121 um2 over "
                             "40,000 um2)")
 
 

@@ -525,11 +525,12 @@ def test_drawn_supply_straps_meet_only_at_their_ports(tmp_path):
 
 
 def test_tail_nets_are_the_common_sources_of_the_input_pairs():
+    # the input pairs and the slew boost's sense pairs
     path = Path(__file__).resolve().parents[1] / "cells" / "ccii_pos.spice"
     ports, instances, lines = cell._read(path, "ccii_pos")
     tails = cell.tail_nets(cell.matched_groups(instances, lines), ports)
     assert {net: {name.lstrip("X") for name in names} for net, names in tails.items()} \
-        == {"TN": {"MN1", "MN2"}, "TP": {"MP1", "MP2"}}
+        == {"TN": {"MN1", "MN2"}, "TP": {"MP1", "MP2"}, "TNS": {"MSN1", "MSN2"}, "TPS": {"MSP1", "MSP2"}}
 
 
 @pytest.mark.parametrize("order", [[0, 1, 2, 3, 4], [4, 3, 2, 1, 0], [3, 0, 4, 1, 2]])

@@ -164,10 +164,12 @@ def test_output_resistance_against_small_signal(sized):
 
 
 def test_quiescent_expression_by_hand(sized):
-    # pb = IB/5 feeds MPB, which mirrors 3 + 1/2 + 1/2 + 11/4 + 11/4 times pb; MNS2 and MNS3 take IB/10 each
+    # pb = IB/5 feeds MPB, which mirrors 3 + 1/2 + 1/2 + 11/4 + 11/4 times pb, the boost's tail MPTS once
+    # more and its lift source MPVI (1/8 against 4/2) 1/16 times; MNS2 and MNS3 take IB/10 each and the
+    # boost's tail MNTS IB/5
     _, groups, _, _ = sized
     expression, (bias, output) = conveyor.quiescent_expression(groups)
-    assert expression.coeff(bias) == pytest.approx(1 / 5 * (1 + 9.5) + 2 / 10)
+    assert expression.coeff(bias) == pytest.approx(1 / 5 * (1 + 9.5 + 1 + 1 / 16) + 2 / 10 + 1 / 5)
     assert expression.coeff(output) == 2
 
 
@@ -507,6 +509,24 @@ def test_inverting_cell_turns_both_copies_round(inverting):
     for pair in conveyor.MIRRORS:
         assert f"* match {' '.join(pair)}" in text
     assert ".subckt ccii_neg Y X Z IB VDD VSS" in text
+
+
+def test_slew_boost_pull_side_returns_to_its_lift(sized):
+    _, groups, _, _ = sized
+    devices = {d.name: d for d in groups["slew boost"]}
+    # drain, gate, source: the pull side's diode and outputs sit on VSN, which MNVS holds on MPVI's current
+    for name in ("MND", "MNBP", "MNBN"):
+        assert devices[name].nodes[:3] == (devices[name].nodes[0], "RPX", "VSN")
+    assert devices["MNVS"].nodes[:3] == ("VSN", "VSN", "VSS")
+    assert devices["MPVI"].nodes[:3] == ("VSN", "PB", "VDD")
+    # the push side returns to VDD
+    for name in ("MPD", "MPBP", "MPBN"):
+        assert devices[name].nodes[:3] == (devices[name].nodes[0], "RX", "VDD")
+    # thirty times the rectified current at each gate
+    for diode, outputs in (("MND", ("MNBP", "MNBN")), ("MPD", ("MPBP", "MPBN"))):
+        for name in outputs:
+            assert devices[name].nodes[0] in ("PG", "NG")
+            assert (devices[name].w / devices[name].l) / (devices[diode].w / devices[diode].l) == pytest.approx(30)
 
 
 def test_inverting_quiescent_against_ngspice(inverting):

@@ -1,6 +1,6 @@
 # ccii_neg
 
-ccii_neg is the inverting second-generation current conveyor (K = -1) of the biquad. It takes three positions in the filter: the input buffer CCII0, the summer CCII1 and the integrator CCII3. Its follower, its class-AB output stage and its Z copies are those of ccii_pos (see the ccii_pos datasheet), with larger compensation capacitors from the output gates to the rails: 64 um by 64 um from PG to VDD and 36 um by 36 um from NG to VSS (section Compensation off X). Both copies are then turned round by one more cascoded mirror pair. The PMOS copy MPZ feeds the NMOS mirror MNM and MNZM, and the NMOS copy MNZ feeds the PMOS mirror MPM and MPZM. Only the two mirror outputs reach Z, each through its cascode (MNZMC and MPZMC). The mirrors are of the wide-swing kind, with the bottom gates taken from the drain of the input cascode, and every mirror device has the width, length and finger count of the copy that feeds it, so the Z window is the same as that of ccii_pos.
+ccii_neg is the inverting second-generation current conveyor (K = -1) of the biquad. It takes three positions in the filter: the input buffer CCII0, the summer CCII1 and the integrator CCII3. Its follower, its class-AB output stage, its slew boost and its Z copies are those of ccii_pos (see the ccii_pos datasheet), with larger compensation capacitors from the output gates to the rails: 64 um by 64 um from PG to VDD and 36 um by 36 um from NG to VSS (section Compensation off X). Both copies are then turned round by one more cascoded mirror pair. The PMOS copy MPZ feeds the NMOS mirror MNM and MNZM, and the NMOS copy MNZ feeds the PMOS mirror MPM and MPZM. Only the two mirror outputs reach Z, each through its cascode (MNZMC and MPZMC). The mirrors are of the wide-swing kind, with the bottom gates taken from the drain of the input cascode, and every mirror device has the width, length and finger count of the copy that feeds it, so the Z window is the same as that of ccii_pos.
 
 The netlist `cells/ccii_neg.spice` is written by `python3 -m samplechain.conveyor specs/biquad_class1a.toml ccii_neg OUT` and the layout by `python3 -m samplechain.layout.cell cells/ccii_neg.spice ccii_neg OUT.gds`. The sizer takes the output, copy and mirror widths from the gm/ID table of the kit transistors at ss_cold_low (the least whole number of 10 um fingers whose saturation voltage at the full-scale current plus the quiescent current stays within 55 % of the headroom per device). It refuses a design whose Z output resistance at ff_hot_high is under 5 MOhm, runs the three ccii_neg testbenches on the schematic at every corner and refuses a design that misses the conveyed X capacitance or quiescent-current row. The overshoot row (for the input buffer position), the lag row and the Z noise row are open, and their worst values are written into the netlist header.
 

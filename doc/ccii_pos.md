@@ -1,6 +1,6 @@
 # ccii_pos
 
-ccii_pos is the non-inverting second-generation current conveyor (K = +1) of the biquad. A complementary folded-cascode input stage drives a push-pull output whose class-AB bias is set by two floating sources (MPAB and MNAB) and their replicas. X is the follower's output and Z carries a cascoded copy of the output current. No capacitor is connected to X. The follower is compensated at the two output gate nodes, by a 48 um by 48 um MIM capacitor from PG to VDD and a 26 um by 26 um one from NG to VSS, so that no compensation current flows through the output devices that the Z copies mirror (section Compensation off X).
+ccii_pos is the non-inverting second-generation current conveyor (K = +1) of the biquad. A complementary folded-cascode input stage drives a push-pull output whose class-AB bias is set by two floating sources (MPAB and MNAB) and their replicas. X is the follower's output and Z carries a cascoded copy of the output current. No capacitor is connected to X. The follower is compensated at the two output gate nodes, by a 48 um by 48 um MIM capacitor from PG to VDD and a 26 um by 26 um one from NG to VSS, so that no compensation current flows through the output devices that the Z copies mirror (section Compensation off X). A slew boost drives both gates while the follower's tracking error exceeds a dead zone (section Slew boost).
 
 The netlist `cells/ccii_pos.spice` is written by `python3 -m samplechain.conveyor specs/biquad_class1a.toml ccii_pos OUT` and the layout by `python3 -m samplechain.layout.cell cells/ccii_pos.spice ccii_pos OUT.gds`. The sizer reads the saturation voltage of the output devices from the gm/ID table of the kit transistors at ss_cold_low (`samplechain/tables/gmid.csv`, measured at a drain-source voltage of 1 V) and takes the least number of 10 um fingers whose saturation voltage at the full-scale current plus the output quiescent current stays within 55 % of the headroom per device. This gives 30 um for the NMOS and 90 um for the PMOS output, copy and mirror devices. The PMOS needs 80.9 um by the table, one finger more than the 80 um that the earlier direct ngspice runs gave, because their diode-connected device sat at a larger drain-source voltage. It then measures the Z output resistance at ff_hot_high and refuses a design under 5 MOhm. Last, it runs the three conveyor testbenches on the schematic at every corner and refuses a design that misses the overshoot, conveyed X capacitance, Z noise or quiescent-current row. The lag row is open (section Compensation off X), so its worst value is written into the netlist header instead of being refused.
 
@@ -89,67 +89,22 @@ Across these attempts the lag at 1 MHz stays at 5 degrees or more at the worst c
 
 ## Slew boost
 
-The cell has no slew boost. This section records the attempt, whose netlists are `cells/attempts/ccii_pos_slew_boost.spice`, `ccii_neg_slew_boost.spice` and `biquad_slew_boost.spice`, written by the generators with `cells/attempts/slew_boost.patch` applied.
+The output gates are slow nodes. The folded stage moves them with at most about 12 uA, while PG carries 6 pF to 11 pF (the compensation capacitor and the output and copy gates). At f0 the follower's tracking error is its swing times its lag, and near 0.3 V of swing it leaves the linear range of the weak-inversion input pairs. The effective transconductance then falls with amplitude and the lag grows. In the biquad, whose Q takes up part of the followers' lag, the damping then turns negative, and without the boost the filter falls into a rail-to-rail oscillation near 0.8 MHz after power-up or a large input (Biquad sizing, sections Power-up and In-band burst).
 
-The output gates are slow nodes. The folded stage moves them with at most about 12 uA, while PG carries 6 pF to 11 pF (the compensation capacitor and the output and copy gates). At f0 the follower's tracking error is its swing times its lag, and near 0.3 V of swing it leaves the linear range of the weak-inversion input pairs. The effective transconductance then falls with amplitude and the lag grows. In the biquad, whose Q takes up part of the followers' lag, the damping then turns negative, and the filter falls into a rail-to-rail oscillation near 0.8 MHz after power-up or a large input (Biquad sizing, section Power-up).
+A second, small complementary pair on X and Y (MSN1 and MSN2 on a 2 uA tail MNTS, MSP1 and MSP2 on a 2 uA tail MPTS) drives both gates while the follower slews. The X-side device of each pair draws its current from a rectifier node, and the Y-side device returns to the opposite rail. At RX a PMOS source MPTH of 1.3 uA supplies MSN1, so the diode MPD conducts only while MSN1 takes more than 65 % of its tail, which happens when X stands above Y by the dead zone. MPD is mirrored thirty times into PG and into NG (MPBP and MPBN), which lifts both gates and pulls X down. RPX does the same for X below Y, with the NMOS sink MNTH, the diode MND and the outputs MNBP and MNBN, which pull both gates down. Both gates are driven together, because the floating sources hold them a fixed voltage apart. The boost devices are 0.5 um long, because the rectifier nodes must swing several hundred millivolts with a fraction of a microampere before the mirrors conduct.
 
-The attempt adds a second, small complementary pair on X and Y (MSN1 and MSN2 on a 2 uA tail MNTS, MSP1 and MSP2 on a 2 uA tail MPTS). The X-side device of each pair draws its current from a rectifier node, and the Y-side device returns to the opposite rail. At RX a PMOS source MPTH of 1.3 uA supplies MSN1, so the diode MPD conducts only while MSN1 takes more than 65 % of its tail, which happens when X stands above Y by the dead zone. MPD is mirrored twenty times into PG and into NG (MPBP and MPBN), which lifts both gates and pulls X down. RPX does the same for X below Y, with the NMOS sink MNTH, the diode MND and the outputs MNBP and MNBN, which pull both gates down. Both gates must be driven together, because the floating sources hold them a fixed voltage apart.
+At rest MNTH holds RPX in triode, 0.11 V to 0.15 V above VSS, where 0.5 um NMOS devices conduct at 125 °C. With their sources on VSS and 10 um wide, MNBP and MNBN leak about 30 nA into the gates at ff_hot_high, and the leakage follows RPX, which moves with Y; B at VCM + 0.75 V is then 1.000155 on the schematic, over the B row (slew-boost cell runs). MND, MNBP and MNBN therefore return to VSN, which the diode MNVS (80 um by 0.5 um, eight fingers) holds above RPX on the current of MPVI at rest, and which rises with the boost current. The diode's voltage falls with temperature, so at -40 °C it holds VSN at 0.70 V, and RPX must rise that much further before the pull side conducts (Biquad sizing, section Crossings). The PMOS side returns to VDD: its outputs leak less than 1 nA, and a lift there keeps PG from rising far enough to cut the PMOS output.
 
 | quantity | value |
 |---|---|
-| dead zone at tt, X above Y (push) and X below Y (pull) | about 70 mV and 40 mV, where the diode current reaches 4 nA |
-| rectified current at 150 mV of error, tt | 0.30 uA (push) and 0.57 uA (pull) in the diode, twenty times that at each gate |
-| greatest boost current at each gate, from the mirror ratios | 14 uA (2 uA less 1.3 uA, times 20) |
-| added supply current at tt | 3.9 uA per cell (the two sense tails) |
-| boost output current at rest, each NMOS output | 65 pA at tt, 21 nA at ff_hot_high (PMOS outputs 0.05 pA and 0.23 nA) |
+| dead zone, X below Y (pull) and X above Y (push), where the diode current reaches 4 nA | 46 mV and 77 mV at tt, 45 mV and 69 mV at ss_cold_low, 46 mV and 81 mV at ff_hot_high |
+| rectified current at 150 mV of error, tt | 0.57 uA (pull) and 0.30 uA (push) in the diode, thirty times that at each gate |
+| greatest boost current at each gate, from the mirror ratios | 21 uA (2 uA less 1.3 uA, times 30) |
+| RPX and VSN at rest | 0.130 V and 0.503 V at tt, 0.113 V and 0.700 V at ss_cold_low, 0.150 V and 0.243 V at ff_hot_high |
+| MPVI at rest | 0.165 uA, 0.180 uA and 0.147 uA |
+| boost output current at rest, ff_hot_high | 0.25 nA and 0.08 nA (MNBP, MNBN), 0.28 nA and 0.63 nA (MPBP, MPBN) |
 
-The rectifier nodes must swing about 0.9 V from rest before the mirrors conduct, with a fraction of a microampere, so the delay of the boost is set by the gate capacitance on RX and RPX, and the boost devices are 0.5 um long. The sizes were chosen in the boost sizing runs. Their figures are the number of the five schematic crossings (tt, ss_cold_low, ff_hot_high, and ss at -40 °C and ff at 125 °C, both at 3.0 V with low passives) at which LP still swings 80 us to 100 us after a 1 us supply ramp, and LP's swing 10 us to 20 us into a burst of half the full-scale input current at 0.99 MHz at tt, where a linear filter gives about 0.35 V peak to peak.
-
-| boost | crossings that oscillate | burst swing |
-|---|---|---|
-| none (the committed cell) | 2 | 3.27 V |
-| an ideal dead-zone source into both gates, 50 uS from 80 mV, at most 4 uA (ideal-boost runs) | 0 | 0.36 V |
-| the same into PG alone (ideal-boost runs) | 3 | 0.49 V |
-| 2 um rectifier devices, 1 um sense devices, mirror ratio 10, 75 % threshold | 5 | 2.99 V |
-| 0.5 um rectifier, 1 um sense devices | 3 | 0.46 V |
-| 0.5 um throughout | 2 | 0.49 V |
-| 0.5 um throughout, mirror ratio 20 | 0 | 0.48 V |
-| 0.5 um throughout, mirror ratio 20, 65 % threshold (the attempt) | 0 | 0.38 V |
-
-A sinusoid at Y of 0.8 MHz, with X loaded as in the filter, shows the effect as a describing function (boost describing-function runs, ff_hot_high). The lag is that of the fundamental of Vx against Vy, in degrees. Without the boost the lag at large amplitude grows to several times its small-signal value, and with it the lag falls below its small-signal value at every amplitude from 0.4 V up.
-
-| cell and load at X | amplitude at Y | committed cell | with the boost |
-|---|---|---|---|
-| ccii_pos, 14.47 kOhm | 0.05 V | 9.2 | 9.1 |
-| ccii_pos, 14.47 kOhm | 1.4 V | 21.9 | 5.5 |
-| ccii_pos, 7.2 kOhm (X4 with its termination) | 0.05 V | 16.6 | 16.4 |
-| ccii_pos, 7.2 kOhm | 1.4 V | 62 | 12.0 |
-| ccii_neg, 14.47 kOhm | 0.05 V | 13.3 | 13.2 |
-| ccii_neg, 14.47 kOhm | 1.4 V | 55 | 7.8 |
-
-The sense devices add 3.4 fF to Cx on the schematic (0.0855 pF against 0.0821 pF at tt). The biquad sizer closes the filter on the attempt's cells with R1 = R3 = 11 and R2 = R4 = 21 units of 1.41 um by 4.455 um. On the schematic that biquad (slew-boost schematic runs):
-
-- meets powerup_settle and powerup_idd at tt, ss_cold_low and ff_hot_high, with at most 0.0025 mV and 0.0002 %;
-- meets the silence rows after both stopband bursts at every corner, with at most 26 uV;
-- gives 128.3, 120.2 and 148.2 uVrms of lowpass noise and 263.9, 242.5 and 280.6 uA of supply current at tt, ss_cold_low and ff_hot_high;
-- gives a bandpass f0 of 1.001 MHz with Q 0.714 at tt, and Q 0.626 and 1.250 at ss_cold_low and ff_hot_high;
-- gives a lowpass THD of -46.1, -47.9 and -43.6 dB;
-- holds a subharmonic through the 5 MHz burst at tt (at 1.667 MHz with the committed biquad), so the content between the harmonics there rises to +6.8 dB on V1;
-- puts 14 of the 30 mismatch samples at tt outside the Q row (0.556 to 0.905). The added devices change every sample's draws, and with the boost's tails switched off sample 16 gives 0.913 against 0.905, so the spread comes from the draws.
-
-After extraction (slew-boost sign-off) both cells are DRC and LVS clean, with bounding boxes of 7,002.5 um2 and 11,783 um2. B at VCM + 0.75 V at ff_hot_high is then 1.000162 (ccii_pos) and 1.000149 (ccii_neg), over the B row of 1, which the committed cells meet. With the four boost outputs removed from the extracted ccii_pos, the same bench gives 0.9999978. The threshold sink MNTH runs in triode at rest and holds RPX 0.16 V above VSS at that point, so the NMOS outputs leak about 30 nA into the gates at 125 °C, and that leakage moves with Y. The schematic shows the same, 1.000155. The five crossings with both cells extracted (slew-boost extracted crossing runs, 100 us ramp with VCM present first) settle at tt, ss_cold_low, ff_hot_high and ss at -40 °C and 3.0 V with low passives, but at ff, 125 °C and 3.0 V with low passives LP still swings 1.58 V peak to peak at 510 uA.
-
-Three changes to the threshold were run on the schematic (boost threshold runs, B at VCM + 0.75 V at ff_hot_high):
-
-| threshold | B | what else fails |
-|---|---|---|
-| twice the Y-side device's current, through an NMOS or PMOS diode, mirror ratio 7 | 0.99979 | a 25 MHz oscillation after the 5 MHz burst at ff_hot_high (0.336 V on V1) |
-| MNTH and MPTH each from a diode of its own, at about 1.3 uA | 0.9999926 | ccii_neg draws 48.0 uA at tt (row 45 uA), and the boost at 1.4 V lags 18 degrees in ccii_neg |
-| MNTH from a diode of its own at 0.33 uA, mirrored four times | 0.9999975 | none on the schematic, 2.5e-6 under the row; not drawn or extracted |
-
-Strength and B pull against each other at the NMOS outputs. With the widths of the eight boost outputs raised from 10 um to 15 um in the extracted netlists of the slew-boost sign-off (mirror ratio 30, parasitics as drawn for 10 um), the crossing at ff, 125 °C and 3.0 V with low passives settles in both the 1 us ramp with VCM rising and the 100 us ramp with VCM first, where ratio 20 leaves LP swinging 1.64 V and 1.58 V peak to peak (slew-boost extracted crossing runs). On the schematic, ratio 30 with MNTH from the 0.33 uA diode gives B of 0.99999974 at VCM + 0.75 V at ff_hot_high, and a larger diode current that keeps B further from the row takes MNTH's threshold to 80 % to 100 % of the sense tail, where the pull side barely conducts (boost threshold runs). Most of the leakage is that of the 0.5 um NMOS outputs. Made 30 um by 1 um (ratio 30 against the 0.5 um diode), with the 0.33 uA diode, they give B of 0.9999954 at ff_hot_high and settle the five schematic crossings, but the slower RPX node leaves ccii_neg lagging 18.4 degrees at 1.4 V in the describing function, against 7.8 degrees for the attempt and 55 for the committed cell.
-
-The boost therefore needs a rest point that neither leaks into the gates at 125 °C nor moves with Y, together with about thirty times the rectified current at each gate for the extracted ff crossing at 3.0 V. It is not committed.
+The figures are those of the schematic with X driven by a voltage source and Y at 1.5 V (dead zone and rectified current) and with X loaded by 13.26 kOhm to VCM (rest), from the slew-boost cell runs. After extraction B at VCM + 0.75 V is 0.999987 to 0.999991 in ccii_pos and 0.999991 to 0.999997 in ccii_neg over the corners (slew-boost sign-off, conveyor datasheet). With the boost the biquad reaches its normal state after every power-up ramp and after the in-band burst, on the schematic and at the extracted crossings run (Biquad sizing, sections Power-up, In-band burst and Crossings).
 
 ## Conveyed X capacitance and area
 
@@ -158,13 +113,14 @@ After extraction Cx has two parts: the devices on X (the drain junctions of the 
 | drawing | ccii_pos Cx (pF) | ccii_neg Cx (pF) | ccii_pos area | ccii_neg area |
 |---|---|---|---|---|
 | the R19 repair drawing, X widened like the supplies | 0.164, 0.168, 0.161 | 0.169, 0.172, 0.167 | 6,818 um2 | 11,622 um2 |
-| only the supplies widened (the committed drawing, supplies-widened sign-off) | 0.155, 0.159, 0.153 | 0.158, 0.162, 0.156 | 6,818 um2 | 11,622 um2 |
-| as committed, and X routed ahead of every other net | 0.154, 0.158, 0.151 | 0.156, 0.160, 0.154 | 6,818 um2 | 11,622 um2 |
-| as committed, and the chains with an X device placed at the facing edges of the two regions | 0.145, 0.149, 0.142 | 0.144, 0.147, 0.142 | 7,215 um2 | 11,824 um2 |
+| only the supplies widened (the drawing before the slew boost, supplies-widened sign-off) | 0.155, 0.159, 0.153 | 0.158, 0.162, 0.156 | 6,818 um2 | 11,622 um2 |
+| the same, and X routed ahead of every other net | 0.154, 0.158, 0.151 | 0.156, 0.160, 0.154 | 6,818 um2 | 11,622 um2 |
+| the same, and the chains with an X device placed at the facing edges of the two regions | 0.145, 0.149, 0.142 | 0.144, 0.147, 0.142 | 7,215 um2 | 11,824 um2 |
+| the committed drawing, with the slew boost (slew-boost sign-off) | 0.143, 0.147, 0.140 | 0.163, 0.166, 0.161 | 7,234 um2 | 11,931 um2 |
 
 The drawer's changes for the last two are `cells/attempts/layout_x_first.patch` and `cells/attempts/layout_x_facing.patch`. Routing X first leaves its length as it was, because the length is set by where its pins stand and not by detours. Placing the X chains at the facing edges cuts about 13 fF but leaves the X-side and Z-side devices of each matched chain far apart in x, and it costs 397 um2 in ccii_pos and 202 um2 in ccii_neg, while it raises the overshoot of ccii_neg at X0 from 24.7 % to 25.7 % at ss_cold_low. Neither reaches 0.12 pF, and the facing placement is not committed.
 
-The bounding box is set by the compensation capacitors. Without them the devices and their rings take 2,832 um2 in ccii_pos and 4,306 um2 in ccii_neg, and the capacitor plates add 2,980 um2 and 5,392 um2, so neither cell fits its row (4,500 um2 and 5,500 um2) however the two are packed. Three ways out were tried:
+The bounding box is set by the compensation capacitors. Without them the devices and their rings took 2,832 um2 in ccii_pos and 4,306 um2 in ccii_neg before the slew boost, and the capacitor plates add 2,980 um2 and 5,392 um2, so neither cell fits its row (4,500 um2 and 5,500 um2) however the two are packed. Three ways out were tried:
 
 | attempt | ccii_pos area | ccii_neg area | what fails |
 |---|---|---|---|
@@ -178,4 +134,4 @@ The areas of the first two are the drawer's plan of those netlists. The third is
 
 All PMOS share one N-well inside one N-tap ring, and all NMOS sit in one P-tap ring, with the devices abutted at the diffusion and poly spacing rules. Matched groups (the input pairs, the folded sources and cascodes, the floating sources, the output and copy pairs and their cascodes) are interdigitated with a dummy finger at each end, whose gate and diffusions are tied to one net. Routing uses local interconnect, metal 1 and metal 2 only, so metal 3 and above stay free over the transistors. The two compensation capacitors stand at one end of the cell, and the ports are labelled on metal 1 or metal 2 at the cell edge. The gates of the input pair on the X side are joined to the X port by a wire of their own, so that the output current does not flow through the path that the follower senses. No via or contact may join that wire to the rest of X away from the port, and the drawer refuses a layout in which one does, because such a joint made B exceed 1 after extraction. For the same reason the supplies are drawn as a star. The sources of the output and copy devices (and of the mirrors in ccii_neg) reach the VDD and VSS ports on a strap of their own, and the tap rings, which carry the bodies of every device, join the port apart from that strap together with the sources of the input, tail, folded and bias devices. The load current therefore never flows through metal that a quiet device shares. Only the supplies are widened past their drawn wires. X and Z stay at the routing width, because the metal that widening adds to X is capacitance that the Z copies convey. The tail device of each input pair joins the pair at its middle source strip, by a wire of its own, so that its current reaches the X-side and the Y-side fingers through equal resistance. Joined at an outer strip, as the router first drew it, the tail fed the Y fingers through less metal, and the change of the tail current with Y split unevenly between the halves: B reached 1.0000007 at VCM + 0.75 V at tt after extraction in ccii_pos and 1.0000015 in ccii_neg.
 
-The bounding box is 6,818 um2, against 5,171 um2 for the Miller cell, because the compensation capacitors need 6.0 pF of MIM against the 2.5 pF of its Miller pair. DRC (Magic and KLayout), LVS and extraction pass in the same sign-off run.
+The bounding box is 7,234 um2 with the slew boost, and was 6,818 um2 without it, against 5,171 um2 for the Miller cell, because the compensation capacitors need 6.0 pF of MIM against the 2.5 pF of its Miller pair. DRC (Magic and KLayout), LVS and extraction pass (slew-boost sign-off).

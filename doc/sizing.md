@@ -95,19 +95,19 @@ The model's pole sits on each follower only. The bandwidth of the current copy t
 
 Two faults of the sign-off configuration run this command on a patched copy and must see a refusal. In eq11_q_for_inverse_q, eq. (11) takes Q in place of 1/Q, which doubles the Q of the sized design. The model is corrected against the ideal response of that same design, so it finds nothing wrong, and the first ac run is refused by the 10 % bound. In k2_mirror_halved, the Z copies of ccii_pos (the cell of CCII2) are halved, so K2 falls to about 0.5 at 10 kHz and the K check refuses the cell (biquad tests). Without the check, the model would take in the halved mirror and move the resistors to make up for it.
 
-For the specification the loop ends in one ac run, with R1 = R3 = 12 and R2 = R4 = 23 units of 1.41 um by 4.03 um (1,206.03 Ohm), C1 = C2 = 12 units and two lead units across R3 (next section). The bandpass is then at 0.9913 MHz with Q = 0.7031 at tt (header of `cells/biquad_class1a.spice`, written by make). R1/R2 is 0.52, where the ideal response needs 0.707, because the conveyors' excess phase raises Q (section Terminations and lead capacitor).
+For the specification the loop ends in one ac run, with R1 = R3 = 11 and R2 = R4 = 21 units of 1.41 um by 4.51 um (1,316.58 Ohm), C1 = C2 = 12 units and two lead units across R3 (next section). The bandpass is then at 0.9906 MHz with Q = 0.7061 at tt (header of `cells/biquad_class1a.spice`, written by make). R1/R2 is 0.52, where the ideal response needs 0.707, because the conveyors' excess phase raises Q (section Terminations and lead capacitor).
 
 | corner | bandpass f0 | bandpass Q | lowpass-fit f0 | lowpass-fit Q |
 |---|---|---|---|---|
-| tt | 0.991 MHz | 0.703 | 0.690 MHz | 0.909 |
-| ss_cold_low | 0.740 MHz | 0.622 | 0.574 MHz | 0.862 |
-| ff_hot_high | 1.245 MHz | 1.233 | 0.814 MHz | 1.051 |
+| tt | 0.991 MHz | 0.706 | 0.689 MHz | 0.916 |
+| ss_cold_low | 0.740 MHz | 0.624 | 0.573 MHz | 0.869 |
+| ff_hot_high | 1.243 MHz | 1.244 | 0.813 MHz | 1.057 |
 
-These figures come from the ac testbench of `signoff run` on the schematic (R19 repair sign-off). f0_tt is met on the schematic, and the stretch row f0_corners too (0.740 MHz to 1.245 MHz against 0.7 MHz to 1.3 MHz). Q misses its rows at ss_cold_low and ff_hot_high and in 8 of the 30 mismatch samples (0.613 to 0.807). With the extracted conveyors the bandpass Q at tt is under the row as well. At tt, the bandpass at 10 MHz is 33.0 dB under its peak (an ideal one falls about 17 dB). The lowpass at 5 MHz is 30.4 dB under its DC gain, against 27.96 dB for a second-order response. The highpass peaks 3.9 dB over its 1 MHz level, at 3.3 MHz. With the Miller cells the same figures were about 0 dB, 14.8 dB and 10.8 dB (design review, finding R19).
+These figures come from the ac testbench of `signoff run` on the schematic (slew-boost sign-off). f0_tt is met on the schematic, and the stretch row f0_corners too (0.740 MHz to 1.243 MHz against 0.7 MHz to 1.3 MHz). Q misses its rows at ss_cold_low and ff_hot_high and in 12 of the 30 mismatch samples (0.560 to 0.926). With the extracted conveyors of the biquad before the slew boost the bandpass Q at tt was under the row as well; the slew-boost cells have not been run in the ac bench after extraction. At tt, the bandpass at 10 MHz is 33.2 dB under its peak (an ideal one falls about 17 dB). The lowpass at 5 MHz is 30.4 dB under its DC gain, against 27.96 dB for a second-order response. The highpass peaks 3.8 dB over its 1 MHz level, at 3.3 MHz. With the Miller cells the same figures were about 0 dB, 14.8 dB and 10.8 dB (design review, finding R19).
 
 The lowpass fit, which the loop steered on while the conveyors carried their Miller capacitors on X, sits about 30 % under the bandpass peak on these cells (0.69 MHz at tt). The followers' lag shifts the lowpass phase, which the second-order fit reads as a lower f0. The bandpass has a single peak and a single -3 dB width at every corner, and it is what the rows read.
 
-The row lp_reject holds the lowpass gain at five times the corner's own f0 at -26 dB or less, relative to the gain at 10 kHz. The ac post script interpolates the lowpass in dB against log frequency at five times the bandpass peak. The sweep's first sample at 10 kHz stands for the DC gain, and it lies within 0.001 dB of the gain at 1 Hz at the three corners (ac probe from 1 Hz). A sweep that starts less than a decade below f0 or ends below five times f0 gives no figure, and the run fails. On the schematic the row gives -30.1 dB at tt, -25.4 dB at ss_cold_low and -37.3 dB at ff_hot_high (lp_reject sign-off), so it is open at ss_cold_low. There five times f0 is 3.7 MHz, where the lowpass lies 2.7 dB above the second-order response of the corner's f0 and Q (0.740 MHz and 0.622), which alone would give -28.1 dB.
+The row lp_reject holds the lowpass gain at five times the corner's own f0 at -26 dB or less, relative to the gain at 10 kHz. The ac post script interpolates the lowpass in dB against log frequency at five times the bandpass peak. The sweep's first sample at 10 kHz stands for the DC gain, and it lies within 0.001 dB of the gain at 1 Hz at the three corners (ac probe from 1 Hz). A sweep that starts less than a decade below f0 or ends below five times f0 gives no figure, and the run fails. On the schematic the row gives -30.1 dB at tt, -25.4 dB at ss_cold_low and -37.2 dB at ff_hot_high (slew-boost sign-off), so it is open at ss_cold_low. There five times f0 is 3.7 MHz. Before the slew boost the row gave the same figures to 0.1 dB, and the lowpass lay 2.7 dB above the second-order response of that corner's f0 and Q (0.740 MHz and 0.622), which alone would give -28.1 dB (lp_reject sign-off).
 
 ## Terminations and lead capacitor
 
@@ -123,13 +123,13 @@ The excess phase is about 37 degrees around the loop at tt (9.6, 9.9 and 17.9 de
 
 ## Q over the corners
 
-The bandpass Q of the committed biquad is 0.703 at tt, 0.622 at ss_cold_low and 1.233 at ff_hot_high on the schematic (supplies-widened sign-off), against the row q_corners of 0.6363 to 0.7777. The spread comes from the conveyors' lag at the filter's own f0, which is about 1/|L| radians for a follower whose loop gain L is near -90 degrees there. With the output stage compensated at its gate nodes, L at f0 is gm_in gm_out R_L / (omega0 Cc), where gm_in is the input pair's transconductance into the gate node, gm_out that of the open output stage, R_L the filter resistor at X and Cc the compensation capacitor. Since omega0 = 1/(R C) and Cc is MIM like C, the passive corners leave a factor R^2, and L at f0 follows gm_in gm_out R^2. With a fixed bias current of 10 uA both transconductances fall with temperature, and at ff_hot_high the low resistors take another 28 % off L. The lead of C3 is omega0 R3 C3 at f0, which the passive corners leave alone, so it cannot follow the lag. The excess phase around the loop, and with it 1/Q, therefore moves from corner to corner by far more than the 10 % of the row.
+The bandpass Q of the committed biquad is 0.706 at tt, 0.624 at ss_cold_low and 1.244 at ff_hot_high on the schematic (slew-boost sign-off), against the row q_corners of 0.6363 to 0.7777. The spread comes from the conveyors' lag at the filter's own f0, which is about 1/|L| radians for a follower whose loop gain L is near -90 degrees there. With the output stage compensated at its gate nodes, L at f0 is gm_in gm_out R_L / (omega0 Cc), where gm_in is the input pair's transconductance into the gate node, gm_out that of the open output stage, R_L the filter resistor at X and Cc the compensation capacitor. Since omega0 = 1/(R C) and Cc is MIM like C, the passive corners leave a factor R^2, and L at f0 follows gm_in gm_out R^2. With a fixed bias current of 10 uA both transconductances fall with temperature, and at ff_hot_high the low resistors take another 28 % off L. The lead of C3 is omega0 R3 C3 at f0, which the passive corners leave alone, so it cannot follow the lag. The excess phase around the loop, and with it 1/Q, therefore moves from corner to corner by far more than the 10 % of the row.
 
-A bias current that holds gm R constant would hold L at f0. Three attempts were run (Q attempt runs, bandpass Q from the -3 dB points at tt, ss_cold_low and ff_hot_high):
+A bias current that holds gm R constant would hold L at f0. Three attempts were run on the biquad before the slew boost (Q attempt runs, bandpass Q from the -3 dB points at tt, ss_cold_low and ff_hot_high):
 
 | attempt | netlist | bandpass Q | f0 at tt |
 |---|---|---|---|
-| committed biquad | `cells/biquad_class1a.spice` | 0.709, 0.627, 1.232 | 0.991 MHz |
+| the biquad before the slew boost | `cells/biquad_class1a.spice` of that commit | 0.709, 0.627, 1.232 | 0.991 MHz |
 | three lead units, closed again (R1 = R3 = 11 and R2 = R4 = 20 units) | `cells/attempts/biquad_lead3.spice` | 0.720, 0.652, 1.396 | 1.003 MHz |
 | RT4 of twice R3's units, closed again (R1 = R3 = 13 and R2 = R4 = 24 units) | `cells/attempts/biquad_rt4_double.spice` | 0.721, 0.642, 1.322 | 1.003 MHz |
 | the constant-gm core in place of the bias generator | `cells/attempts/bias_gen_beta_multiplier.spice` with the committed biquad | 0.674, 0.688, 0.615 | 0.991 MHz |
@@ -146,7 +146,7 @@ The testbench `benches/powerup.sp` (bench `powerup`) places the biquad as the ac
 | idd_pct | % | greatest difference of the supply current averaged over the same window from its operating-point value, over the four runs |
 | settle_mv_RUN, idd_pct_RUN, idd_ua_RUN | | the same for each run (`1u_tracking`, `1u_first`, `100u_tracking`, `100u_first`) |
 
-The own rows powerup_settle (at most 5 mV) and powerup_idd (at most 2 %) hold both at every corner. The committed biquad misses both at ff_hot_high on the schematic, with 1,162 mV and 49.4 % (power-up sign-off). Three of the four runs end in a lasting oscillation there, and after the 1 us ramp with VCM rising LP swings 1.24 V peak to peak near 0.79 MHz at 387 uA against 259 uA at the operating point. The rows are in the pending list. With the extracted conveyors the oscillation lasts in some runs at each of the three corners, and in every run at ss, -40 °C, 3.0 V and ff, 125 °C, 3.0 V, both with low passives. A burst of half the full-scale input current at 0.99 MHz starts it at tt. A slew boost in the conveyors settles every run on the schematic at the three corners, but it breaks the B row of both cells after extraction, so it is not committed (ccii_pos datasheet, section Slew boost).
+The own rows powerup_settle (at most 5 mV) and powerup_idd (at most 2 %) hold both at every corner. The committed biquad meets both on the schematic, with at most 0.0012 mV and 0.0001 % (slew-boost sign-off). Without the slew boost of the conveyors (ccii_pos datasheet, section Slew boost) the biquad fell into a lasting rail-to-rail oscillation near 0.8 MHz after some of these ramps. With the extracted conveyors both ramps still end in the oscillation at one crossing (section Crossings). The rows are in the pending list.
 
 ## In-band burst
 
@@ -158,7 +158,23 @@ The testbench `benches/inband.sp` (bench `inband`) places the biquad as the ac b
 | settle_mv_NODE | mV | the same for each node (`lp`, `bp`, `hp`) |
 | NODE_vpp_burst | V | peak-to-peak swing of the node against VCM over the last five periods of the burst |
 
-The own row inband_settle (at most 5 mV) holds at every corner. The committed biquad misses it at ff_hot_high on the schematic with 1,096 mV, and meets it at tt and ss_cold_low with under 3 uV (in-band schematic runs). In the burst itself LP, BP and HP swing 2.6 V to 3.2 V peak to peak at all three corners, where a linear filter gives LP about 0.35 V, so the filter leaves its linear range at tt too. The row is in the pending list.
+The own row inband_settle (at most 5 mV) holds at every corner. The committed biquad meets it on the schematic, with at most 0.0003 mV (slew-boost sign-off). In the last five periods of the burst LP swings 0.45 V, 0.29 V and 0.56 V peak to peak at tt, ss_cold_low and ff_hot_high, where a linear filter gives about 0.35 V at tt; without the slew boost the nodes swung 2.6 V to 3.2 V and the burst started the oscillation of section Power-up. With the extracted conveyors the burst still starts it at one crossing (section Crossings). The row is in the pending list.
+
+## Crossings
+
+The power-up and in-band benches were also run as own decks with both conveyors extracted by the sign-off configuration (Magic R+C), the bias generator and the biquad on the schematic, at the three corners and at ss, -40 °C, 3.0 V and ff, 125 °C, 3.0 V, both with low passives (extracted crossing runs). The figures are the greatest departure of LP, BP and HP in the window of each bench.
+
+| crossing | power-up, 1 us ramp, VCM rising | power-up, 100 us ramp, VCM present first | in-band burst |
+|---|---|---|---|
+| tt | 0.0011 mV | 0.00002 mV | 0.0002 mV |
+| ss_cold_low | 0.0031 mV | 0.00001 mV | not run |
+| ff_hot_high | 0.0031 mV | 0.00002 mV | 0.00002 mV |
+| ss, -40 °C, 3.0 V, low passives | 1,502 mV, oscillates near 0.93 MHz at 619 uA | 1,500 mV, oscillates at 621 uA | not run |
+| ff, 125 °C, 3.0 V, low passives | 0.0039 mV | 0.0012 mV | 1,309 mV, oscillates near 1.3 MHz |
+
+Two crossings still end in the lasting oscillation, so the power-up and in-band rows are open there. At ss, -40 °C, 3.0 V the lift of the pull side is the cause: the lift diode holds VSN at about 0.7 V when cold, and RPX must rise that much further before the pull side conducts (ccii_pos datasheet, section Slew boost). With VSN tied to VSS in the extracted netlists the 1 us ramp settles there (0.0042 mV), but without the lift B at VCM + 0.75 V is 1.000204 at ff_hot_high on the schematic, over its row (slew-boost cell runs). At ff, 125 °C, 3.0 V the boost is too weak for the in-band burst: with the boost outputs widened from 15 um to 20 um in the extracted netlists (mirror ratio 40), or with the threshold sinks MNTH and MPTH narrowed for 57 % of the sense tail in place of 65 %, the burst settles there (0.00005 mV and 0.00003 mV). Neither change has been drawn or run at the other crossings.
+
+The other crossings of 3.0 V to 3.6 V and -40 °C to 125 °C, and the other rows at the crossings, are not run.
 
 ## Floorplan
 
@@ -166,13 +182,13 @@ The sizer predicts the bounding box of the biquad for its layout step. The MIM a
 
 | part | area |
 |---|---|
-| two ccii_pos and three ccii_neg | 48,502 um2 |
-| resistor units (12, 23, 12, 23 and 8 units, 36 of the terminations, two dummies) | 1,896 um2 |
-| floor with bias generator and channels | 56,397 um2 |
+| two ccii_pos and three ccii_neg | 50,262 um2 |
+| resistor units (11, 21, 11, 21 and 8 units, 33 of the terminations, two dummies) | 1,888 um2 |
+| floor with bias generator and channels | 58,150 um2 |
 | MIM array, 8 by 8 units | 34,834 um2 |
-| predicted bounding box | 56,397 um2 (limit 40,000 um2) |
+| predicted bounding box | 58,150 um2 (limit 40,000 um2) |
 
-The figures are printed by `python3 -m samplechain.biquad specs/biquad_class1a.toml OUT --gds build/gds` (make). The conveyors are drawn at 6,818 um2 and 11,622 um2 against budgets of 4,500 um2 and 5,500 um2, because their compensation capacitors need 6.0 pF and 10.8 pF of MIM. The predicted box is therefore 41 % over the area row, which is open until the biquad layout exists. With the Miller cells (5,171 um2 and 7,245 um2) it was 39,343 um2.
+The figures are printed by `python3 -m samplechain.biquad specs/biquad_class1a.toml OUT --gds build/gds` (make). The conveyors are drawn at 7,234 um2 and 11,931 um2 against budgets of 4,500 um2 and 5,500 um2, because their compensation capacitors need 6.0 pF and 10.8 pF of MIM. The predicted box is therefore 45 % over the area row, which is open until the biquad layout exists. With the Miller cells (5,171 um2 and 7,245 um2) it was 39,343 um2.
 
 ## Capacitance from the noise and area rows
 
@@ -187,7 +203,7 @@ The closed-loop design moves the resistors once more on the ac bench, so its noi
 
 | design point | conveyors | outcome | noise at tt, ss_cold_low, ff_hot_high | box |
 |---|---|---|---|---|
-| 1 MHz, Q = 0.707, 150 uVrms | drawn, 6,818 and 11,622 um2 | refused | | 62,360 um2 at 2 units, with 54,502 um2 of floor before the resistors |
+| 1 MHz, Q = 0.707, 150 uVrms | drawn, 7,234 and 11,931 um2 | refused | | 64,121 um2 at 2 units, with 56,262 um2 of floor before the resistors |
 | 1 MHz, Q = 0.707, 150 uVrms | budgets | 15 units | 111.8, 105.1 and 131.2 uVrms | 34,834 um2 |
 | 700 kHz, Q = 0.6, 150 uVrms | budgets | 16 units | 118.9, 115.1 and 132.9 uVrms | 34,834 um2 |
 
