@@ -168,7 +168,7 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - high
      - The slew boost of P1.
      - Row inband_settle; the in-band bench with the extracted conveyors (extracted crossing runs).
-     - Open. Met on the schematic at the three corners and with the extracted conveyors at tt and ff_hot_high; at ff, 125 °C, 3.0 V with low passives the burst still starts the oscillation (Biquad sizing, sections In-band burst and Crossings).
+     - Open. Met on the schematic at the three corners and with the extracted conveyors at tt, ss_cold_low and ff_hot_high; at ss, -40 °C, 3.0 V and ff, 125 °C, 3.0 V, both with low passives, the burst still starts the oscillation (Biquad sizing, sections In-band burst and Crossings).
 
 Runs
 ----
@@ -322,7 +322,7 @@ Runs
      - the committed Miller cells after R+C extraction, and the committed biquad on the schematic
      - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
    * - slew-boost cell runs
-     - own decks: a dc sweep of X from 1.3 V to 1.7 V by a voltage source with Y at 1.5 V, reading the current of each rectifier diode, and an operating point with X loaded by 13.26 kOhm to VCM, reading VSN, RPX, MPVI and the boost outputs; and the dc bench on the same cell with MND, MNBP and MNBN returned to VSS, with the boost outputs 10 um and 15 um wide
+     - own decks: a dc sweep of X from 1.3 V to 1.7 V by a voltage source with Y at 1.5 V, reading the current of each rectifier diode, and an operating point with X loaded by 13.26 kOhm to VCM, reading VSN, RPX, MPVI and the boost outputs; and the dc bench on the same cell with MND, MNBP and MNBN returned to VSS, with the boost outputs 10 um and 15 um wide, and with MNTH and MPTH at 1.15 um and 2.3 um wide
      - the committed ccii_pos schematic
      - tt, ss_cold_low, ff_hot_high
    * - slew-boost sign-off
@@ -330,6 +330,6 @@ Runs
      - both cells after R+C extraction, the biquad on the schematic
      - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
    * - extracted crossing runs
-     - the power-up bench with one ramp in each deck (1 us with VCM rising, 100 us with VCM present first) and the in-band bench, as own decks with the KLU solver, both conveyors extracted by ``signoff run --only drc,lvs,pex`` (Magic R+C), the bias generator and the biquad on the schematic; at the two low-passive crossings also with VSN tied to VSS, with the boost outputs at 20 um, and with MNTH and MPTH at 1.15 um and 2.3 um wide, each edited in the extracted netlists
+     - the power-up bench with one ramp in each deck (1 us with VCM rising, 100 us with VCM present first) and the in-band bench, as own decks with the KLU solver, both conveyors extracted by ``signoff run --only drc,lvs,pex`` (Magic R+C), the bias generator and the biquad on the schematic; at the two low-passive crossings also with VSN tied to VSS, with the boost outputs at 20 um, and with MNTH and MPTH at 1.15 um and 2.3 um wide (at tt too), each edited in the extracted netlists
      - the committed cells and biquad
      - tt, ss_cold_low, ff_hot_high, ss at -40 °C and ff at 125 °C at 3.0 V with low passives

@@ -167,12 +167,12 @@ The power-up and in-band benches were also run as own decks with both conveyors 
 | crossing | power-up, 1 us ramp, VCM rising | power-up, 100 us ramp, VCM present first | in-band burst |
 |---|---|---|---|
 | tt | 0.0011 mV | 0.00002 mV | 0.0002 mV |
-| ss_cold_low | 0.0031 mV | 0.00001 mV | not run |
+| ss_cold_low | 0.0031 mV | 0.00001 mV | 0.0003 mV |
 | ff_hot_high | 0.0031 mV | 0.00002 mV | 0.00002 mV |
-| ss, -40 °C, 3.0 V, low passives | 1,502 mV, oscillates near 0.93 MHz at 619 uA | 1,500 mV, oscillates at 621 uA | not run |
+| ss, -40 °C, 3.0 V, low passives | 1,502 mV, oscillates near 0.93 MHz at 619 uA | 1,500 mV, oscillates at 621 uA | 1,463 mV, oscillates |
 | ff, 125 °C, 3.0 V, low passives | 0.0039 mV | 0.0012 mV | 1,309 mV, oscillates near 1.3 MHz |
 
-Two crossings still end in the lasting oscillation, so the power-up and in-band rows are open there. At ss, -40 °C, 3.0 V the lift of the pull side is the cause: the lift diode holds VSN at about 0.7 V when cold, and RPX must rise that much further before the pull side conducts (ccii_pos datasheet, section Slew boost). With VSN tied to VSS in the extracted netlists the 1 us ramp settles there (0.0042 mV), but without the lift B at VCM + 0.75 V is 1.000204 at ff_hot_high on the schematic, over its row (slew-boost cell runs). At ff, 125 °C, 3.0 V the boost is too weak for the in-band burst: with the boost outputs widened from 15 um to 20 um in the extracted netlists (mirror ratio 40), or with the threshold sinks MNTH and MPTH narrowed for 57 % of the sense tail in place of 65 %, the burst settles there (0.00005 mV and 0.00003 mV). Neither change has been drawn or run at the other crossings.
+Two crossings still end in the lasting oscillation, so the power-up and in-band rows are open there: every run at ss, -40 °C, 3.0 V, and the in-band burst at ff, 125 °C, 3.0 V. At ss, -40 °C, 3.0 V the lift of the pull side is the cause: the lift diode holds VSN at about 0.7 V when cold, and RPX must rise that much further before the pull side conducts (ccii_pos datasheet, section Slew boost). With VSN tied to VSS in the extracted netlists the 1 us ramp settles there (0.0042 mV), but without the lift B at VCM + 0.75 V is 1.000204 at ff_hot_high on the schematic, over its row (slew-boost cell runs). At ff, 125 °C, 3.0 V the boost is too weak for the in-band burst: with the boost outputs widened from 15 um to 20 um in the extracted netlists (mirror ratio 40), or with the threshold sinks MNTH and MPTH narrowed for 57 % of the sense tail in place of 65 %, the burst settles there (0.00005 mV and 0.00003 mV). The narrower threshold sinks also settle the 1 us ramp at ss, -40 °C, 3.0 V (0.0029 mV), at ff, 125 °C, 3.0 V (0.025 mV) and at tt (0.0003 mV), and on the schematic they leave B at VCM + 0.75 V at 0.9999951 at ff_hot_high (slew-boost cell runs). Neither change has been drawn or signed off, and the other runs of the table have not been repeated with them.
 
 The other crossings of 3.0 V to 3.6 V and -40 °C to 125 °C, and the other rows at the crossings, are not run.
 
