@@ -52,10 +52,11 @@ build/tables/gmid.csv: samplechain/gmid.py samplechain/spice.py samplechain/kit.
 tables: build/tables/gmid.csv
 	cp build/tables/gmid.csv samplechain/tables/
 
+# pytest runs beside the sign-off runs, whose jobs leave a core free while pytest runs one ngspice at a time
 test: all
-	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/test
-	@status=0; \
+	@$(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1 & tests=$$!; \
+	status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
@@ -69,6 +70,9 @@ test: all
 	  fi; \
 	done; \
 	[ -n "$(CONFIGS)" ] || { echo "no sign-off configuration in signoff/"; status=1; }; \
+	wait $$tests; code=$$?; \
+	cat build/test/pytest.log; \
+	[ $$code -eq 0 ] || { echo "pytest exit $$code"; status=1; }; \
 	exit $$status
 
 # reads the output of the last full sign-off run

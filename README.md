@@ -11,7 +11,7 @@ python3 -m pip install -e '.[test]' && make
 make test
 ```
 
-The first command installs the package and runs the main job, which does the sizing and writes every view from `specs/biquad_class1a.toml` into `build/`. The second runs the tests with pytest and then `signoff run` on each sign-off configuration. The output of each run is kept in `build/test/`.
+The first command installs the package and runs the main job, which does the sizing and writes every view from `specs/biquad_class1a.toml` into `build/`. The second runs the tests with pytest beside `signoff run` on each sign-off configuration, and prints the pytest output after the sign-off runs. The output of each run is kept in `build/test/` (`pytest.log` and one `.out` file for each configuration).
 
 The passives and the predicted f0 and Q of a specification are printed by:
 
