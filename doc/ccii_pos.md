@@ -104,7 +104,7 @@ At rest MNTH holds RPX in triode, 0.11 V to 0.15 V above VSS, where 0.5 um NMOS 
 | MPVI at rest | 0.165 uA, 0.180 uA and 0.147 uA |
 | boost output current at rest, ff_hot_high | 0.25 nA and 0.08 nA (MNBP, MNBN), 0.28 nA and 0.63 nA (MPBP, MPBN) |
 
-The figures are those of the schematic with X driven by a voltage source and Y at 1.5 V (dead zone and rectified current) and with X loaded by 13.26 kOhm to VCM (rest), from the slew-boost cell runs. After extraction B at VCM + 0.75 V is 0.999987 to 0.999991 in ccii_pos and 0.999991 to 0.999997 in ccii_neg over the corners (slew-boost sign-off, conveyor datasheet). With the boost the biquad reaches its normal state after every power-up ramp and after the in-band burst, on the schematic and at the extracted crossings run (Biquad sizing, sections Power-up, In-band burst and Crossings).
+The figures are those of the schematic with X driven by a voltage source and Y at 1.5 V (dead zone and rectified current) and with X loaded by 13.26 kOhm to VCM (rest), from the slew-boost cell runs. After extraction B at VCM + 0.75 V is 0.999987 to 0.999991 in ccii_pos and 0.999991 to 0.999997 in ccii_neg over the corners (slew-boost sign-off, conveyor datasheet). With the boost the biquad reaches its normal state after every power-up ramp and after the in-band burst on the schematic at the three corners; with the extracted conveyors every ramp at ss, -40 °C, 3.0 V with low passives, and the burst there and at ff, 125 °C, 3.0 V, still end in the oscillation (Biquad sizing, section Crossings).
 
 ## Conveyed X capacitance and area
 

@@ -103,7 +103,7 @@ For the specification the loop ends in one ac run, with R1 = R3 = 11 and R2 = R4
 | ss_cold_low | 0.740 MHz | 0.624 | 0.573 MHz | 0.869 |
 | ff_hot_high | 1.243 MHz | 1.244 | 0.813 MHz | 1.057 |
 
-These figures come from the ac testbench of `signoff run` on the schematic (slew-boost sign-off). f0_tt is met on the schematic, and the stretch row f0_corners too (0.740 MHz to 1.243 MHz against 0.7 MHz to 1.3 MHz). Q misses its rows at ss_cold_low and ff_hot_high and in 12 of the 30 mismatch samples (0.560 to 0.926). With the extracted conveyors of the biquad before the slew boost the bandpass Q at tt was under the row as well; the slew-boost cells have not been run in the ac bench after extraction. At tt, the bandpass at 10 MHz is 33.2 dB under its peak (an ideal one falls about 17 dB). The lowpass at 5 MHz is 30.4 dB under its DC gain, against 27.96 dB for a second-order response. The highpass peaks 3.8 dB over its 1 MHz level, at 3.3 MHz. With the Miller cells the same figures were about 0 dB, 14.8 dB and 10.8 dB (design review, finding R19).
+These figures come from the ac testbench of `signoff run` on the schematic (slew-boost sign-off). f0_tt is met on the schematic, and the stretch row f0_corners too (0.740 MHz to 1.243 MHz against 0.7 MHz to 1.3 MHz). Q misses its rows at ss_cold_low and ff_hot_high and in 12 of the 30 mismatch samples (0.560 to 0.926). With the extracted conveyors the bandpass Q at tt is under the row as well. At tt, the bandpass at 10 MHz is 33.2 dB under its peak (an ideal one falls about 17 dB). The lowpass at 5 MHz is 30.4 dB under its DC gain, against 27.96 dB for a second-order response. The highpass peaks 3.8 dB over its 1 MHz level, at 3.3 MHz. With the Miller cells the same figures were about 0 dB, 14.8 dB and 10.8 dB (design review, finding R19).
 
 The lowpass fit, which the loop steered on while the conveyors carried their Miller capacitors on X, sits about 30 % under the bandpass peak on these cells (0.69 MHz at tt). The followers' lag shifts the lowpass phase, which the second-order fit reads as a lower f0. The bandpass has a single peak and a single -3 dB width at every corner, and it is what the rows read.
 
@@ -158,7 +158,7 @@ The testbench `benches/inband.sp` (bench `inband`) places the biquad as the ac b
 | settle_mv_NODE | mV | the same for each node (`lp`, `bp`, `hp`) |
 | NODE_vpp_burst | V | peak-to-peak swing of the node against VCM over the last five periods of the burst |
 
-The own row inband_settle (at most 5 mV) holds at every corner. The committed biquad meets it on the schematic, with at most 0.0003 mV (slew-boost sign-off). In the last five periods of the burst LP swings 0.45 V, 0.29 V and 0.56 V peak to peak at tt, ss_cold_low and ff_hot_high, where a linear filter gives about 0.35 V at tt; without the slew boost the nodes swung 2.6 V to 3.2 V and the burst started the oscillation of section Power-up. With the extracted conveyors the burst still starts it at one crossing (section Crossings). The row is in the pending list.
+The own row inband_settle (at most 5 mV) holds at every corner. The committed biquad meets it on the schematic, with at most 0.0003 mV (slew-boost sign-off). In the last five periods of the burst LP swings 0.45 V, 0.29 V and 0.56 V peak to peak at tt, ss_cold_low and ff_hot_high, where a linear filter gives about 0.35 V at tt. With the extracted conveyors the nodes swing several times the linear response in the burst at the three corners (row inband_*, pending). Without the slew boost the nodes swung 2.6 V to 3.2 V and the burst started the oscillation of section Power-up. With the extracted conveyors the burst still starts it at one crossing (section Crossings). The row is in the pending list.
 
 ## Crossings
 
