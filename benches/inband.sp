@@ -17,8 +17,8 @@ cload lp 0 0.2p
 .option itl1=1000
 
 .control
-* ac computes its own operating point with the same options and nodesets, so this op is the one it
-* starts from; the tran starts from its first sample
+* each ac computes its own operating point with the same options and nodesets, so this op is the one
+* they start from; the tran starts from its first sample
 op
 echo analysis lp bp hp vcm > dc_state.dat
 echo ac $&v(lp) $&v(bp) $&v(hp) $&v(vcm) >> dc_state.dat
@@ -29,6 +29,14 @@ let iin_burst = 0.25 / abs(v(lp))
 let iin_burst_ua = iin_burst * 1e6
 print iin_burst_ua
 set burst = "$&iin_burst"
+
+* the peak-to-peak swing of each node against VCM that the ac response at the tone's frequency predicts
+ac lin 1 0.99meg 0.99meg
+let linear_lp = 2 * $burst * abs(v(lp) - v(vcm))
+let linear_bp = 2 * $burst * abs(v(bp) - v(vcm))
+let linear_hp = 2 * $burst * abs(v(hp) - v(vcm))
+echo lp bp hp > linear.dat
+echo $&linear_lp $&linear_bp $&linear_hp >> linear.dat
 
 * the burst from 1 us to 1 us + 10 / 0.99 MHz, then 30 us, of which inband_post.py judges the last 10 us
 alter @iin[sin] = [ 0 $burst 0.99meg 1u ]

@@ -10,6 +10,8 @@ from samplechain.spectrum import SpectrumError, post_main, read_waveform  # noqa
 
 # the run of inband.sp: ten periods at 0.99 MHz from 1 us, then the window 20 us to 30 us after the burst
 RECORD = "inband.dat"
+# the swing of each node that the ac response predicts for the burst, written by the deck before the tran
+LINEAR = "linear.dat"
 FREQUENCY = 0.99e6
 PERIODS = 10
 START = 1e-6
@@ -30,8 +32,27 @@ def between(time, start, end):
     return (time >= start * (1 - 1e-9)) & (time <= end * (1 + 1e-9))
 
 
+def read_linear(path):
+    """The predicted peak-to-peak swing of LP, BP and HP: a header line naming them and one line of values."""
+    if not path.is_file():
+        raise SpectrumError(f"{path.name}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    names = [node for node, _ in NODES]
+    if len(lines) != 2 or lines[0] != names or len(lines[1]) != len(names):
+        raise SpectrumError(f"{path.name}: expected a line '{' '.join(names)}' and one line of three values")
+    try:
+        values = [float(field) for field in lines[1]]
+    except ValueError:
+        raise SpectrumError(f"{path.name}: not a number in '{' '.join(lines[1])}'") from None
+    for node, value in zip(names, values):
+        if not np.isfinite(value) or value <= 0:
+            raise SpectrumError(f"{path.name}: predicted swing of {node.upper()} is {value:g} V")
+    return dict(zip(names, values))
+
+
 def measure(folder):
     path = Path(folder) / RECORD
+    linear = read_linear(Path(folder) / LINEAR)
     time, vectors = read_waveform(path, [vector for _, vector in NODES] + ["v(vcm)"])
     if time[0] != 0:
         raise SpectrumError(f"{path.name}: the record starts at {time[0]:.6g} s, not at the operating point")
@@ -55,6 +76,8 @@ def measure(folder):
                                                  float(np.max(np.abs(bounds))))
         burst = departure[swing_window]
         figures[f"{node}_vpp_burst"] = float(burst.max() - burst.min())
+        figures[f"{node}_vpp_linear"] = linear[node]
+        figures[f"follow_{node}"] = figures[f"{node}_vpp_burst"] / linear[node]
     if figures["lp_vpp_burst"] < LEAST_SWING:
         raise SpectrumError(f"{path.name}: LP swings {figures['lp_vpp_burst']:.3g} V peak to peak in the burst, "
                             f"less than {LEAST_SWING} V, so the input did not arrive")

@@ -169,6 +169,12 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - The slew boost of P1.
      - Row inband_settle; the in-band bench with the extracted conveyors (extracted crossing runs).
      - Open. Met on the schematic at the three corners and with the extracted conveyors at tt, ss_cold_low and ff_hot_high; at ss, -40 °C, 3.0 V and ff, 125 °C, 3.0 V, both with low passives, the burst still starts the oscillation (Biquad sizing, sections In-band burst and Crossings).
+   * - P3
+     - The filter does not follow a half-scale tone at 0.99 MHz.
+     - high
+     - None yet.
+     - Rows inband_follow_lp, _bp and _hp (follow-row runs).
+     - Open. HP fails on the schematic at tt and ss_cold_low; every node fails with the extracted conveyors.
 
 Runs
 ----
@@ -333,3 +339,7 @@ Runs
      - the power-up bench with one ramp in each deck (1 us with VCM rising, 100 us with VCM present first) and the in-band bench, as own decks with the KLU solver, both conveyors extracted by ``signoff run --only drc,lvs,pex`` (Magic R+C), the bias generator and the biquad on the schematic; at the two low-passive crossings also with VSN tied to VSS, with the boost outputs at 20 um, and with MNTH and MPTH at 1.15 um and 2.3 um wide (at tt too), each edited in the extracted netlists
      - the committed cells and biquad
      - tt, ss_cold_low, ff_hot_high, ss at -40 °C and ff at 125 °C at 3.0 V with low passives
+   * - follow-row runs
+     - the in-band bench with its ac analysis at 0.99 MHz, as own decks with the KLU solver, both conveyors extracted by ``signoff run --only drc,lvs,pex`` (Magic R+C) and on the schematic
+     - the cells and biquad of the commit that adds the follow rows
+     - tt, ss_cold_low, ff_hot_high

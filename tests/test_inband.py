@@ -25,17 +25,20 @@ OFFSETS = {"lp": 0.0004, "bp": -0.0005, "hp": 0.0007}
 PEAKS = {"lp": 0.175, "bp": 0.25, "hp": 0.18}
 
 
-def row():
+def rows():
     table = tomllib.loads((ROOT / "signoff" / "biquad_class1a.toml").read_text())["spec"]
-    found = [entry for entry in table if entry["name"].startswith("inband_")]
-    assert len(found) == 1
-    return found[0]
+    return {entry["name"]: entry for entry in table if entry["name"].startswith("inband_")}
+
+
+def row(name="inband_settle"):
+    return rows()[name]
 
 
 def burst_folder(folder, extra=None, vcm=None, end=WINDOW[1] + 0.1e-6, start=0.0, longest=2e-9, peaks=PEAKS,
-                 state="ac {v} {v} {v} {v}\ntran {v} {v} {v} {v}\n".format(v=1.5)):
+                 state="ac {v} {v} {v} {v}\ntran {v} {v} {v} {v}\n".format(v=1.5), linear=None):
     """A linear burst that rings out within a few us of its end; `extra` maps a node to a function of time added
-    to it, and `vcm` is a function of time added to VCM."""
+    to it, `vcm` is a function of time added to VCM, and `linear` is the text of linear.dat (by default the
+    burst's own swing)."""
     folder.mkdir(parents=True, exist_ok=True)
     time = steps(end, longest=longest, start=start)
     burst = (time >= START) & (time <= END)
@@ -53,6 +56,10 @@ def burst_folder(folder, extra=None, vcm=None, end=WINDOW[1] + 0.1e-6, start=0.0
     (folder / "inband.dat").write_text(wrdata_text(time, columns))
     if state is not None:
         (folder / "dc_state.dat").write_text("analysis lp bp hp vcm\n" + state)
+    if linear is None:
+        linear = "lp bp hp\n" + " ".join(f"{2 * PEAKS[node]:.6e}" for node in NODES) + "\n"
+    if linear is not False:
+        (folder / "linear.dat").write_text(linear)
     return folder
 
 
@@ -72,11 +79,17 @@ def step(size, moment):
 
 # row
 
-def test_row_holds_every_corner():
-    found = row()
-    assert (found["name"], found["figure"], found["max"]) == ("inband_settle", "inband.settle_mv", 5)
-    assert found["cell"] == "biquad_class1a"
-    assert "corners" not in found and "min" not in found
+def test_rows_hold_every_corner():
+    found = rows()
+    assert set(found) == {"inband_settle"} | {f"inband_follow_{node}" for node in NODES}
+    assert (found["inband_settle"]["figure"], found["inband_settle"]["max"]) == ("inband.settle_mv", 5)
+    assert "min" not in found["inband_settle"]
+    for node in NODES:
+        entry = found[f"inband_follow_{node}"]
+        assert (entry["figure"], entry["min"], entry["max"]) == (f"inband.follow_{node}", 0.67, 1.5)
+    for entry in found.values():
+        assert entry["cell"] == "biquad_class1a"
+        assert "corners" not in entry
 
 
 def test_bench_writes_the_columns_in_this_order():
@@ -89,11 +102,36 @@ def test_bench_writes_the_columns_in_this_order():
 
 def test_settled_burst_passes(tmp_path):
     found = figures(post(burst_folder(tmp_path)))
-    assert set(found) == {"settle_mv"} | {f"{figure}_{node}" for figure in ("settle_mv",) for node in NODES} \
-        | {f"{node}_vpp_burst" for node in NODES}
+    assert set(found) == {"settle_mv"} | {f"settle_mv_{node}" for node in NODES} \
+        | {f"{node}_{figure}" for figure in ("vpp_burst", "vpp_linear") for node in NODES} \
+        | {f"follow_{node}" for node in NODES}
     assert found["settle_mv"] < 1e-4
     for node in NODES:
         assert found[f"{node}_vpp_burst"] == pytest.approx(2 * PEAKS[node], rel=1e-3)
+        assert found[f"follow_{node}"] == pytest.approx(1, rel=1e-3)
+
+
+@pytest.mark.parametrize("node", NODES)
+@pytest.mark.parametrize("ratio", [0.665, 0.675, 1.49, 1.51])
+def test_follow_either_side_of_its_row(tmp_path, node, ratio):
+    # the burst as before, against a prediction that makes its swing `ratio` times the linear one
+    predicted = {other: 2 * PEAKS[other] for other in NODES}
+    predicted[node] /= ratio
+    linear = "lp bp hp\n" + " ".join(f"{predicted[other]:.9e}" for other in NODES) + "\n"
+    found = figures(post(burst_folder(tmp_path, linear=linear)))
+    assert found[f"follow_{node}"] == pytest.approx(ratio, rel=1e-3)
+    assert found[f"{node}_vpp_linear"] == pytest.approx(predicted[node], rel=1e-6)
+    entry = row(f"inband_follow_{node}")
+    assert (entry["min"] <= found[f"follow_{node}"] <= entry["max"]) == (0.67 < ratio < 1.5)
+
+
+def test_overswing_in_the_burst_fails_the_follow_row(tmp_path):
+    # deliberate test input: the 0.79 MHz oscillation rides on the tone and triples the swing of HP
+    ride = {"hp": lambda time: np.where((time >= START) & (time <= END),
+                                        2 * PEAKS["hp"] * np.sin(2 * np.pi * 0.79e6 * (time - START)), 0)}
+    found = figures(post(burst_folder(tmp_path, extra=ride)))
+    assert found["follow_hp"] > row("inband_follow_hp")["max"]
+    assert found["follow_lp"] == pytest.approx(1, rel=1e-3)
 
 
 @pytest.mark.parametrize("node", NODES)
@@ -164,6 +202,13 @@ def test_missing_or_garbled_input_is_refused(tmp_path):
         lines[1000] = " ".join(fields)
         (folder / "inband.dat").write_text("\n".join(lines) + "\n")
         refused(post(folder), f"inband.dat:{pattern}")
+    refused(post(burst_folder(tmp_path / "no_linear", linear=False)), "linear.dat: no such file")
+    for name, text, pattern in (("linear_header", "lp hp bp\n0.35 0.5 0.36\n", "expected a line 'lp bp hp'"),
+                                ("linear_short", "lp bp hp\n0.35 0.5\n", "expected a line"),
+                                ("linear_garbled", "lp bp hp\n0.35 0.5q 0.36\n", "not a number"),
+                                ("linear_nan", "lp bp hp\n0.35 nan 0.36\n", "predicted swing of BP is nan"),
+                                ("linear_zero", "lp bp hp\n0.35 0.5 0\n", "predicted swing of HP is 0")):
+        refused(post(burst_folder(tmp_path / name, linear=text)), f"linear.dat: {pattern}")
     folder = burst_folder(tmp_path / "cut")
     lines = (folder / "inband.dat").read_text().splitlines()
     (folder / "inband.dat").write_text("\n".join(lines[:-1] + [lines[-1][:40]]) + "\n")
@@ -201,4 +246,6 @@ def test_small_burst_follows_the_ac_gain_and_settles(tmp_path):
     for node in NODES:
         expected = 2 * printed["iin_burst_ua"] * 1e-6 * printed[f"{node}_ohm"]
         assert found[f"{node}_vpp_burst"] == pytest.approx(expected, rel=0.01)
+        assert found[f"{node}_vpp_linear"] == pytest.approx(expected, rel=1e-4)
+        assert found[f"follow_{node}"] == pytest.approx(1, abs=0.01)
     assert found["settle_mv"] < row()["max"]

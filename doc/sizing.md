@@ -157,8 +157,12 @@ The testbench `benches/inband.sp` (bench `inband`) places the biquad as the ac b
 | settle_mv | mV | greatest departure of LP, BP and HP, each against VCM, from its level at t = 0, 20 us to 30 us after the burst |
 | settle_mv_NODE | mV | the same for each node (`lp`, `bp`, `hp`) |
 | NODE_vpp_burst | V | peak-to-peak swing of the node against VCM over the last five periods of the burst |
+| NODE_vpp_linear | V | the swing that the ac response at 0.99 MHz predicts for the burst, from a second ac analysis of the same run |
+| follow_NODE | | NODE_vpp_burst over NODE_vpp_linear |
 
-The own row inband_settle (at most 5 mV) holds at every corner. The committed biquad meets it on the schematic, with at most 0.0003 mV (slew-boost sign-off). In the last five periods of the burst LP swings 0.45 V, 0.29 V and 0.56 V peak to peak at tt, ss_cold_low and ff_hot_high, where a linear filter gives about 0.35 V at tt. With the extracted conveyors the nodes swing several times the linear response in the burst at the three corners (row inband_*, pending). Without the slew boost the nodes swung 2.6 V to 3.2 V and the burst started the oscillation of section Power-up. With the extracted conveyors the burst still starts it at one crossing (section Crossings). The row is in the pending list.
+The own row inband_settle (at most 5 mV) holds at every corner. The committed biquad meets it on the schematic, with at most 0.0003 mV (slew-boost sign-off). In the last five periods of the burst LP swings 0.45 V, 0.29 V and 0.56 V peak to peak at tt, ss_cold_low and ff_hot_high, where a linear filter gives about 0.35 V at tt.
+
+The own rows inband_follow_lp, inband_follow_bp and inband_follow_hp hold each node's swing in the burst between 0.67 and 1.5 times its linear swing at every corner. On the schematic HP swings 2.10 and 2.39 times its linear swing at tt and ss_cold_low, mostly in its third harmonic, which the highpass peak near 3.3 MHz passes, and 1.38 times at ff_hot_high. LP and BP stay within 0.83 to 1.38 times. With the extracted conveyors the three nodes swing 2.9 to 8.7 times their linear swings at the three corners, where the oscillation of section Power-up rides on the tone (follow-row runs, own decks as in section Crossings). The follow rows are in the pending list. Without the slew boost the nodes swung 2.6 V to 3.2 V and the burst started the oscillation of section Power-up. With the extracted conveyors the burst still starts it at one crossing (section Crossings). The row is in the pending list.
 
 ## Crossings
 
