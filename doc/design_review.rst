@@ -175,6 +175,12 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - None yet.
      - Rows inband_follow_lp, _bp and _hp (follow-row runs).
      - Open. HP fails on the schematic at tt and ss_cold_low; every node fails with the extracted conveyors.
+   * - P4
+     - The slew boost seemed to widen the spread of Q under mismatch.
+     - medium
+     - None: the boost's devices shift the netlist-order draws; other draws spread alike.
+     - Row q_mismatch (mismatch draw runs).
+     - Open, with q_corners.
 
 Runs
 ----
@@ -343,3 +349,7 @@ Runs
      - the in-band bench with its ac analysis at 0.99 MHz, as own decks with the KLU solver, both conveyors extracted by ``signoff run --only drc,lvs,pex`` (Magic R+C) and on the schematic
      - the cells and biquad of the commit that adds the follow rows
      - tt, ss_cold_low, ff_hot_high
+   * - mismatch draw runs
+     - ``signoff sim --schematic --samples 30`` of the bench ac, with the default draw and ``--seed`` 1, 2 and 3, in configurations that name other cell files
+     - the committed cells; the same with the boost outputs' drains on their own source rails; the cells and biquad of the commit before the slew boost
+     - tt

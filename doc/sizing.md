@@ -103,7 +103,7 @@ For the specification the loop ends in one ac run, with R1 = R3 = 11 and R2 = R4
 | ss_cold_low | 0.740 MHz | 0.624 | 0.573 MHz | 0.869 |
 | ff_hot_high | 1.243 MHz | 1.244 | 0.813 MHz | 1.057 |
 
-These figures come from the ac testbench of `signoff run` on the schematic (slew-boost sign-off). f0_tt is met on the schematic, and the stretch row f0_corners too (0.740 MHz to 1.243 MHz against 0.7 MHz to 1.3 MHz). Q misses its rows at ss_cold_low and ff_hot_high and in 12 of the 30 mismatch samples (0.560 to 0.926). With the extracted conveyors the bandpass Q at tt is under the row as well. At tt, the bandpass at 10 MHz is 33.2 dB under its peak (an ideal one falls about 17 dB). The lowpass at 5 MHz is 30.4 dB under its DC gain, against 27.96 dB for a second-order response. The highpass peaks 3.8 dB over its 1 MHz level, at 3.3 MHz. With the Miller cells the same figures were about 0 dB, 14.8 dB and 10.8 dB (design review, finding R19).
+These figures come from the ac testbench of `signoff run` on the schematic (slew-boost sign-off). f0_tt is met on the schematic, and the stretch row f0_corners too (0.740 MHz to 1.243 MHz against 0.7 MHz to 1.3 MHz). Q misses its rows at ss_cold_low and ff_hot_high and in 12 of the 30 mismatch samples (0.560 to 0.926). The kit draws each device's mismatch in netlist order, so a device added to the cells gives every device after it another draw. Over three other draws the biquad before the slew boost has 10, 8 and 11 of 30 samples outside the row and the committed one 8, 11 and 7 (mismatch draw runs). With the extracted conveyors the bandpass Q at tt is under the row as well. At tt, the bandpass at 10 MHz is 33.2 dB under its peak (an ideal one falls about 17 dB). The lowpass at 5 MHz is 30.4 dB under its DC gain, against 27.96 dB for a second-order response. The highpass peaks 3.8 dB over its 1 MHz level, at 3.3 MHz. With the Miller cells the same figures were about 0 dB, 14.8 dB and 10.8 dB (design review, finding R19).
 
 The lowpass fit, which the loop steered on while the conveyors carried their Miller capacitors on X, sits about 30 % under the bandpass peak on these cells (0.69 MHz at tt). The followers' lag shifts the lowpass phase, which the second-order fit reads as a lower f0. The bandpass has a single peak and a single -3 dB width at every corner, and it is what the rows read.
 
