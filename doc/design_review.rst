@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture holds twenty-one findings (R1 to R21), and the second review of the plan holds three cases (S1 to S3). Case P1 is the power-up fault, and case P2 the in-band burst that starts it. Findings R1 to R14 come from the design review's sections Ordinary operation, Limits, errors and mode changes, and Budgets. Findings R15 to R18 come from its section Review of the step 1 conveyor and the floorplan change, and R19 to R21 from its section Review of the biquad schematic. Steps are those of the architecture, section Order of work. Step 4 is built in two parts: 4a (biquad schematic, ac and op benches, prediction) and 4b (bias generator, tran and noise benches, noise model, budget refusals). The repair of step 1 redraws ccii_pos toward its area budget and sizes it for its load inside the filter loop. Step 2 adds ccii_neg and measures both conveyors at the loads of their filter positions. The runs named in the table are listed in section Runs.
+The design review of the architecture holds twenty-one findings (R1 to R21), and the second review of the plan holds three cases (S1 to S3). Case P1 is the power-up fault, case P2 the in-band burst that starts it, case P3 the filter's response while an in-band tone plays, and case P4 the spread of Q under mismatch after the slew boost. Findings R1 to R14 come from the design review's sections Ordinary operation, Limits, errors and mode changes, and Budgets. Findings R15 to R18 come from its section Review of the step 1 conveyor and the floorplan change, and R19 to R21 from its section Review of the biquad schematic. Steps are those of the architecture, section Order of work. Step 4 is built in two parts: 4a (biquad schematic, ac and op benches, prediction) and 4b (bias generator, tran and noise benches, noise model, budget refusals). The repair of step 1 redraws ccii_pos toward its area budget and sizes it for its load inside the filter loop. Step 2 adds ccii_neg and measures both conveyors at the loads of their filter positions. The runs named in the table are listed in section Runs.
 
 .. list-table::
    :header-rows: 1
@@ -160,21 +160,21 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
    * - P1
      - After power-up or a large input the biquad can fall into a lasting rail-to-rail oscillation.
      - high
-     - A slew boost in both conveyors drives both output gates beyond a dead zone of tracking error, its pull side lifted off VSS at rest (ccii_pos datasheet, section Slew boost).
+     - A slew boost in both conveyors drives both output gates once the sense pair carries 57 % of its tail, its pull side lifted off VSS at rest (ccii_pos datasheet, section Slew boost).
      - Rows powerup_settle and powerup_idd; the power-up bench with the extracted conveyors (extracted crossing runs).
-     - Open. Met on the schematic at the three corners and with the extracted conveyors at tt, ss_cold_low, ff_hot_high and ff, 125 °C, 3.0 V; at ss, -40 °C, 3.0 V with low passives both ramps still end in the oscillation (Biquad sizing, sections Power-up and Crossings).
+     - Fixed for the runs made. Met on the schematic at the three corners (threshold sign-off) and with the extracted conveyors at six crossings (Biquad sizing, section Crossings); pending until the biquad layout exists.
    * - P2
      - A burst of half the full-scale input current at 0.99 MHz starts the power-up oscillation, at tt with the extracted conveyors.
      - high
      - The slew boost of P1.
      - Row inband_settle; the in-band bench with the extracted conveyors (extracted crossing runs).
-     - Open. Met on the schematic at the three corners and with the extracted conveyors at tt, ss_cold_low and ff_hot_high; at ss, -40 °C, 3.0 V and ff, 125 °C, 3.0 V, both with low passives, the burst still starts the oscillation (Biquad sizing, sections In-band burst and Crossings).
+     - Fixed for the runs made. Met on the schematic at the three corners (threshold sign-off) and with the extracted conveyors at six crossings (Biquad sizing, section Crossings); pending until the biquad layout exists.
    * - P3
      - The filter does not follow a half-scale tone at 0.99 MHz.
      - high
-     - None yet.
-     - Rows inband_follow_lp, _bp and _hp (follow-row runs).
-     - Open. HP fails on the schematic at tt and ss_cold_low; every node fails with the extracted conveyors.
+     - None yet. The followers' lag turns half-scale swing into errors beyond their input pairs' linear range.
+     - Rows inband_follow_lp, _bp and _hp (threshold sign-off, extracted crossing runs).
+     - Open. HP fails on the schematic at tt and ss_cold_low, and extracted at five of six crossings.
    * - P4
      - The slew boost seemed to widen the spread of Q under mismatch.
      - medium
@@ -342,14 +342,18 @@ Runs
      - both cells after R+C extraction, the biquad on the schematic
      - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
    * - extracted crossing runs
-     - the power-up bench with one ramp in each deck (1 us with VCM rising, 100 us with VCM present first) and the in-band bench, as own decks with the KLU solver, both conveyors extracted by ``signoff run --only drc,lvs,pex`` (Magic R+C), the bias generator and the biquad on the schematic; at the two low-passive crossings also with VSN tied to VSS, with the boost outputs at 20 um, and with MNTH and MPTH at 1.15 um and 2.3 um wide (at tt too), each edited in the extracted netlists
+     - the power-up bench with one ramp in each deck (1 us with VCM rising, 100 us with VCM present first) and the in-band bench with its ac analysis at 0.99 MHz, as own decks with the KLU solver, both conveyors extracted by ``signoff run --only drc,lvs,pex`` (Magic R+C), the bias generator and the biquad on the schematic; at tt also the in-band bench with every wiring resistor of the extracted cells set to 0.01 Ohm, and with the follower errors X - Y written out
      - the committed cells and biquad
-     - tt, ss_cold_low, ff_hot_high, ss at -40 °C and ff at 125 °C at 3.0 V with low passives
-   * - follow-row runs
-     - the in-band bench with its ac analysis at 0.99 MHz, as own decks with the KLU solver, both conveyors extracted by ``signoff run --only drc,lvs,pex`` (Magic R+C) and on the schematic
-     - the cells and biquad of the commit that adds the follow rows
+     - tt, ss_cold_low, ff_hot_high, ss at -40 °C and ff at 125 °C at 3.0 V with low passives, tt at -40 °C and 3.0 V
+   * - threshold cell runs
+     - own decks: a dc sweep of X from 1.3 V to 1.7 V by a voltage source with Y at 1.5 V, reading the current of each rectifier diode, and an operating point with X loaded by 13.26 kOhm to VCM, reading RPX, VSN, RX, MPVI and the boost outputs
+     - the committed ccii_pos schematic
      - tt, ss_cold_low, ff_hot_high
+   * - threshold sign-off
+     - ``signoff run`` on the biquad configuration, in the working tree of the commit that sets the boost threshold at 57 %
+     - both cells after R+C extraction, the biquad on the schematic
+     - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
    * - mismatch draw runs
      - ``signoff sim --schematic --samples 30`` of the bench ac, with the default draw and ``--seed`` 1, 2 and 3, in configurations that name other cell files
-     - the committed cells; the same with the boost outputs' drains on their own source rails; the cells and biquad of the commit before the slew boost
+     - the cells and biquad of the slew-boost commit; the same with the boost outputs' drains on their own source rails; the cells and biquad of the commit before the slew boost
      - tt

@@ -201,21 +201,21 @@ def size(spec, cell="ccii_pos"):
             n("MNZ", "ZN", "NG", "VSS", wn, COPY_LENGTH, nfn),
             n("MNZC", sink_copy, "VCN", "ZN", wn, NMOS_CASCODE_LENGTH, nfn),
         ],
-        # each sense device on X draws from a rectifier that stays off until its pair carries 65 % of
-        # the tail, 45 mV to 80 mV of tracking error at tt, so the boost adds no gain or noise at rest
+        # each sense device on X draws from a rectifier that stays off until its pair carries 57 % of
+        # the tail, 30 mV to 60 mV of tracking error at tt, so the boost adds no gain or noise at rest
         # and drives both output gates only while the follower slews
         "slew boost": [
             n("MSN1", "RX", "X", "TNS", BOOST_SENSE_WIDTHS[0], BOOST_LENGTH),
             n("MSN2", "VDD", "Y", "TNS", BOOST_SENSE_WIDTHS[0], BOOST_LENGTH),
             n("MNTS", "TNS", "IB", "VSS", 2, 2),
-            p("MPTH", "RX", "PB", "VDD", 2.6, 2),
+            p("MPTH", "RX", "PB", "VDD", 2.3, 2),
             p("MPD", "RX", "RX", "VDD", BOOST_DIODE_WIDTH, BOOST_LENGTH),
             p("MPBP", "PG", "RX", "VDD", BOOST_OUTPUT_WIDTH, BOOST_LENGTH),
             p("MPBN", "NG", "RX", "VDD", BOOST_OUTPUT_WIDTH, BOOST_LENGTH),
             p("MSP1", "RPX", "X", "TPS", BOOST_SENSE_WIDTHS[1], BOOST_LENGTH),
             p("MSP2", "VSS", "Y", "TPS", BOOST_SENSE_WIDTHS[1], BOOST_LENGTH),
             p("MPTS", "TPS", "PB", "VDD", 4, 2),
-            n("MNTH", "RPX", "IB", "VSS", 1.3, 2),
+            n("MNTH", "RPX", "IB", "VSS", 1.15, 2),
             n("MND", "RPX", "RPX", "VSN", BOOST_DIODE_WIDTH, BOOST_LENGTH),
             n("MNBP", "PG", "RPX", "VSN", BOOST_OUTPUT_WIDTH, BOOST_LENGTH),
             n("MNBN", "NG", "RPX", "VSN", BOOST_OUTPUT_WIDTH, BOOST_LENGTH),

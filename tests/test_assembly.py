@@ -13,10 +13,10 @@ SPEC = specification.load(ROOT / "specs" / "biquad_class1a.toml")
 DESIGN = equations.design(SPEC)
 COMMITTED = ROOT / "cells" / f"{assembly.CELL}.spice"
 # the design point of the committed netlist, as its header gives it
-COMMITTED_UNITS = (11, 21)
-COMMITTED_LENGTH = 4.51
-COMMITTED_DESIGN = ("design: C1 = C2 = 12 x 22.21 um, R1 = R3 = 11 and R2 = R4 = 21 units of "
-                    "1.41 um x 4.51 um")
+COMMITTED_UNITS = (10, 19)
+COMMITTED_LENGTH = 5.02
+COMMITTED_DESIGN = ("design: C1 = C2 = 12 x 22.21 um, R1 = R3 = 10 and R2 = R4 = 19 units of "
+                    "1.41 um x 5.02 um")
 
 
 def test_netlist_of_the_design_point():

@@ -148,7 +148,7 @@ def r2_by_hand(committed):
     # RT4, whose current reaches vcm twice, through RT4 and through the follower's Z, and the
     # reference's 100 Ohm lifts vcm and LP with it by 2 * 100 / Rt4
     values = prediction.passive_values(committed[1], "tt")
-    assert values["R2"] == pytest.approx(21 * 1316.58, rel=0.001)
+    assert values["R2"] == pytest.approx(19 * 1434.03, rel=0.001)
     return math.sqrt(4 * noise.BOLTZMANN * (27 + noise.KELVIN) * values["R2"]) * (1 + 2 * 100 / values["Rt4"])
 
 
@@ -357,8 +357,8 @@ def test_group_powers_refusals(extra, groups, message):
 def test_read_biquad_of_the_committed_netlist(committed):
     positions, design = committed
     assert positions == POSITIONS == {0: "ccii_neg", 1: "ccii_neg", 2: "ccii_pos", 3: "ccii_neg", 4: "ccii_pos"}
-    assert (design.r13_units, design.r24_units, design.capacitor_units) == (11, 21, 12)
-    assert design.r13_units * design.resistor_unit == pytest.approx(14.47e3, rel=0.02)
+    assert (design.r13_units, design.r24_units, design.capacitor_units) == (10, 19, 12)
+    assert design.r13_units * design.resistor_unit == pytest.approx(14.34e3, rel=0.02)
 
 
 def test_read_biquad_of_the_generated_netlist(tmp_path):

@@ -91,20 +91,20 @@ Across these attempts the lag at 1 MHz stays at 5 degrees or more at the worst c
 
 The output gates are slow nodes. The folded stage moves them with at most about 12 uA, while PG carries 6 pF to 11 pF (the compensation capacitor and the output and copy gates). At f0 the follower's tracking error is its swing times its lag, and near 0.3 V of swing it leaves the linear range of the weak-inversion input pairs. The effective transconductance then falls with amplitude and the lag grows. In the biquad, whose Q takes up part of the followers' lag, the damping then turns negative, and without the boost the filter falls into a rail-to-rail oscillation near 0.8 MHz after power-up or a large input (Biquad sizing, sections Power-up and In-band burst).
 
-A second, small complementary pair on X and Y (MSN1 and MSN2 on a 2 uA tail MNTS, MSP1 and MSP2 on a 2 uA tail MPTS) drives both gates while the follower slews. The X-side device of each pair draws its current from a rectifier node, and the Y-side device returns to the opposite rail. At RX a PMOS source MPTH of 1.3 uA supplies MSN1, so the diode MPD conducts only while MSN1 takes more than 65 % of its tail, which happens when X stands above Y by the dead zone. MPD is mirrored thirty times into PG and into NG (MPBP and MPBN), which lifts both gates and pulls X down. RPX does the same for X below Y, with the NMOS sink MNTH, the diode MND and the outputs MNBP and MNBN, which pull both gates down. Both gates are driven together, because the floating sources hold them a fixed voltage apart. The boost devices are 0.5 um long, because the rectifier nodes must swing several hundred millivolts with a fraction of a microampere before the mirrors conduct.
+A second, small complementary pair on X and Y (MSN1 and MSN2 on a 2 uA tail MNTS, MSP1 and MSP2 on a 2 uA tail MPTS) drives both gates while the follower slews. The X-side device of each pair draws its current from a rectifier node, and the Y-side device returns to the opposite rail. At RX a PMOS source MPTH of 1.15 uA supplies MSN1, so the diode MPD conducts only while MSN1 takes more than 57 % of its tail, which happens when X stands above Y by the dead zone. MPD is mirrored thirty times into PG and into NG (MPBP and MPBN), which lifts both gates and pulls X down. RPX does the same for X below Y, with the NMOS sink MNTH, the diode MND and the outputs MNBP and MNBN, which pull both gates down. Both gates are driven together, because the floating sources hold them a fixed voltage apart. The boost devices are 0.5 um long, because the rectifier nodes must swing several hundred millivolts with a fraction of a microampere before the mirrors conduct.
 
-At rest MNTH holds RPX in triode, 0.11 V to 0.15 V above VSS, where 0.5 um NMOS devices conduct at 125 °C. With their sources on VSS and 10 um wide, MNBP and MNBN leak about 30 nA into the gates at ff_hot_high, and the leakage follows RPX, which moves with Y; B at VCM + 0.75 V is then 1.000155 on the schematic, over the B row (slew-boost cell runs). MND, MNBP and MNBN therefore return to VSN, which the diode MNVS (80 um by 0.5 um, eight fingers) holds above RPX on the current of MPVI at rest, and which rises with the boost current. The diode's voltage falls with temperature, so at -40 °C it holds VSN at 0.70 V, and RPX must rise that much further before the pull side conducts (Biquad sizing, section Crossings). The PMOS side returns to VDD, because its outputs leak less than 1 nA at rest.
+At rest MNTH holds RPX in triode, about 0.19 V above VSS, where 0.5 um NMOS devices conduct at 125 °C. With their sources on VSS and 10 um wide, MNBP and MNBN leak about 30 nA into the gates at ff_hot_high, and the leakage follows RPX, which moves with Y; B at VCM + 0.75 V is then 1.000155 on the schematic, over the B row (slew-boost cell runs). MND, MNBP and MNBN therefore return to VSN, which the diode MNVS (80 um by 0.5 um, eight fingers) holds above RPX on the current of MPVI at rest, and which rises with the boost current. The diode's voltage falls with temperature, so at -40 °C it holds VSN at 0.70 V, and RPX must rise that much further before the pull side conducts (Biquad sizing, section Crossings). The PMOS side returns to VDD, because its outputs leak less than 1 nA at rest.
 
 | quantity | value |
 |---|---|
-| dead zone, X below Y (pull) and X above Y (push), where the diode current reaches 4 nA | 46 mV and 77 mV at tt, 45 mV and 69 mV at ss_cold_low, 46 mV and 81 mV at ff_hot_high |
-| rectified current at 150 mV of error, tt | 0.57 uA (pull) and 0.30 uA (push) in the diode, thirty times that at each gate |
-| greatest boost current at each gate, from the mirror ratios | 21 uA (2 uA less 1.3 uA, times 30) |
-| RPX and VSN at rest | 0.130 V and 0.503 V at tt, 0.113 V and 0.700 V at ss_cold_low, 0.150 V and 0.243 V at ff_hot_high |
+| dead zone, X below Y (pull) and X above Y (push), where the diode current reaches 4 nA | 28 mV and 59 mV at tt, 27 mV and 55 mV at ss_cold_low, 28 mV and 59 mV at ff_hot_high |
+| rectified current at 150 mV of error, tt | 0.72 uA (pull) and 0.43 uA (push) in the diode, thirty times that at each gate |
+| greatest boost current at each gate, from the mirror ratios | 25.5 uA (2 uA less 1.15 uA, times 30) |
+| RPX and VSN at rest | 0.188 V and 0.503 V at tt, 0.186 V and 0.700 V at ss_cold_low, 0.197 V and 0.243 V at ff_hot_high |
 | MPVI at rest | 0.165 uA, 0.180 uA and 0.147 uA |
-| boost output current at rest, ff_hot_high | 0.25 nA and 0.08 nA (MNBP, MNBN), 0.28 nA and 0.63 nA (MPBP, MPBN) |
+| boost output current at rest, ff_hot_high | 0.50 nA and 0.16 nA (MNBP, MNBN), 0.39 nA and 0.88 nA (MPBP, MPBN) |
 
-The figures are those of the schematic with X driven by a voltage source and Y at 1.5 V (dead zone and rectified current) and with X loaded by 13.26 kOhm to VCM (rest), from the slew-boost cell runs. After extraction B at VCM + 0.75 V is 0.999987 to 0.999991 in ccii_pos and 0.999991 to 0.999997 in ccii_neg over the corners (slew-boost sign-off, conveyor datasheet). With the boost the biquad reaches its normal state after every power-up ramp and after the in-band burst on the schematic at the three corners; with the extracted conveyors every ramp at ss, -40 °C, 3.0 V with low passives, and the burst there and at ff, 125 °C, 3.0 V, still end in the oscillation (Biquad sizing, section Crossings).
+The figures are those of the schematic with X driven by a voltage source and Y at 1.5 V (dead zone and rectified current) and with X loaded by 13.26 kOhm to VCM (rest), from the threshold cell runs. After extraction B at VCM + 0.75 V is 0.999988 to 0.999991 in ccii_pos and 0.999991 to 0.999997 in ccii_neg over the corners (threshold sign-off, conveyor datasheet). With the boost the biquad reaches its normal state after every power-up ramp and after the in-band burst on the schematic at the three corners, and with the extracted conveyors at every crossing run (Biquad sizing, section Crossings). It does not keep the filter linear while a half-scale tone at 0.99 MHz plays (Biquad sizing, section In-band burst).
 
 ## Conveyed X capacitance and area
 
@@ -134,4 +134,4 @@ The areas of the first two are the drawer's plan of those netlists. The third is
 
 All PMOS share one N-well inside one N-tap ring, and all NMOS sit in one P-tap ring, with the devices abutted at the diffusion and poly spacing rules. Matched groups (the input pairs, the folded sources and cascodes, the floating sources, the output and copy pairs and their cascodes) are interdigitated with a dummy finger at each end, whose gate and diffusions are tied to one net. Routing uses local interconnect, metal 1 and metal 2 only, so metal 3 and above stay free over the transistors. The two compensation capacitors stand at one end of the cell, and the ports are labelled on metal 1 or metal 2 at the cell edge. The gates of the input pair on the X side are joined to the X port by a wire of their own, so that the output current does not flow through the path that the follower senses. No via or contact may join that wire to the rest of X away from the port, and the drawer refuses a layout in which one does, because such a joint made B exceed 1 after extraction. For the same reason the supplies are drawn as a star. The sources of the output and copy devices (and of the mirrors in ccii_neg) reach the VDD and VSS ports on a strap of their own, and the tap rings, which carry the bodies of every device, join the port apart from that strap together with the sources of the input, tail, folded and bias devices. The load current therefore never flows through metal that a quiet device shares. Only the supplies are widened past their drawn wires. X and Z stay at the routing width, because the metal that widening adds to X is capacitance that the Z copies convey. The tail device of each input pair joins the pair at its middle source strip, by a wire of its own, so that its current reaches the X-side and the Y-side fingers through equal resistance. Joined at an outer strip, as the router first drew it, the tail fed the Y fingers through less metal, and the change of the tail current with Y split unevenly between the halves: B reached 1.0000007 at VCM + 0.75 V at tt after extraction in ccii_pos and 1.0000015 in ccii_neg.
 
-The bounding box is 7,234 um2 with the slew boost, and was 6,818 um2 without it, against 5,171 um2 for the Miller cell, because the compensation capacitors need 6.0 pF of MIM against the 2.5 pF of its Miller pair. DRC (Magic and KLayout), LVS and extraction pass (slew-boost sign-off).
+The bounding box is 7,234 um2 with the slew boost, and was 6,818 um2 without it, against 5,171 um2 for the Miller cell, because the compensation capacitors need 6.0 pF of MIM against the 2.5 pF of its Miller pair. DRC (Magic and KLayout), LVS and extraction pass (threshold sign-off).

@@ -6,7 +6,7 @@ The locked row noise_lp allows 150 uVrms at every corner, and finding R15 of the
 
 ## Results
 
-The tables of this document describe the biquad of step 4b, built on the Miller cells, and were not rerun since. With the cells compensated off X (design review, finding R19) and the biquad of Biquad sizing, section Terminations and lead capacitor, the noise bench of `signoff run` gave 120.7 to 148.7 uVrms over the corners, 148.7 uVrms at ff_hot_high (R19 repair sign-off), and with the slew boost in both cells (ccii_pos datasheet, section Slew boost) it gives 120.7 to 149.0 uVrms, 149.0 uVrms at ff_hot_high (slew-boost sign-off). Met on the schematic at the three corners. With the extracted conveyors the row is missed at ff_hot_high and at the 125 °C crossings. On the schematic the 10 % margin of finding R15 is not met. The largest terms in the noise model at ff_hot_high are still CCII3's Z mirrors and its output and Z copies. The terminations RT0 and RT4 add resistor terms of their own, and RT0 also turns the input buffer's voltage noise into conveyed current.
+The tables of this document describe the biquad of step 4b, built on the Miller cells, and were not rerun since. With the cells compensated off X (design review, finding R19) and the biquad of Biquad sizing, section Terminations and lead capacitor, the noise bench of `signoff run` gave 120.7 to 148.7 uVrms over the corners, 148.7 uVrms at ff_hot_high (R19 repair sign-off), and with the slew boost in both cells (ccii_pos datasheet, section Slew boost) it gives 120.3 to 149.2 uVrms, 149.2 uVrms at ff_hot_high (threshold sign-off). Met on the schematic at the three corners. With the extracted conveyors the row is missed at ff_hot_high and at the 125 °C crossings. On the schematic the 10 % margin of finding R15 is not met. The largest terms in the noise model at ff_hot_high are still CCII3's Z mirrors and its output and Z copies. The terminations RT0 and RT4 add resistor terms of their own, and RT0 also turns the input buffer's voltage noise into conveyed current.
 
 All figures come from `python3 -m samplechain.noise` and `pytest -s tests/test_noise.py` on the step 4b tree, with the bias generator in the biquad. The command runs the noise testbench and the model at each corner, and the densities below are the figures that the testbench printed in that run. The sums per conveyor, the white and flicker totals and the split of CCII1's sources in the section Accuracy were computed with the functions of `samplechain.noise` from the spectra that the same run left in `build/noise`. The noise testbench of `signoff run` on the same schematic (schematic sign-off, step 4b with bias generator) printed the same totals at every corner.
 

@@ -95,19 +95,19 @@ The model's pole sits on each follower only. The bandwidth of the current copy t
 
 Two faults of the sign-off configuration run this command on a patched copy and must see a refusal. In eq11_q_for_inverse_q, eq. (11) takes Q in place of 1/Q, which doubles the Q of the sized design. The model is corrected against the ideal response of that same design, so it finds nothing wrong, and the first ac run is refused by the 10 % bound. In k2_mirror_halved, the Z copies of ccii_pos (the cell of CCII2) are halved, so K2 falls to about 0.5 at 10 kHz and the K check refuses the cell (biquad tests). Without the check, the model would take in the halved mirror and move the resistors to make up for it.
 
-For the specification the loop ends in one ac run, with R1 = R3 = 11 and R2 = R4 = 21 units of 1.41 um by 4.51 um (1,316.58 Ohm), C1 = C2 = 12 units and two lead units across R3 (next section). The bandpass is then at 0.9906 MHz with Q = 0.7061 at tt (header of `cells/biquad_class1a.spice`, written by make). R1/R2 is 0.52, where the ideal response needs 0.707, because the conveyors' excess phase raises Q (section Terminations and lead capacitor).
+For the specification the loop ends in two ac runs, with R1 = R3 = 10 and R2 = R4 = 19 units of 1.41 um by 5.02 um (1,434.03 Ohm), C1 = C2 = 12 units and two lead units across R3 (next section). The bandpass is then at 1.0010 MHz with Q = 0.7177 at tt (header of `cells/biquad_class1a.spice`, written by make). R1/R2 is 0.53, where the ideal response needs 0.707, because the conveyors' excess phase raises Q (section Terminations and lead capacitor).
 
 | corner | bandpass f0 | bandpass Q | lowpass-fit f0 | lowpass-fit Q |
 |---|---|---|---|---|
-| tt | 0.991 MHz | 0.706 | 0.689 MHz | 0.916 |
-| ss_cold_low | 0.740 MHz | 0.624 | 0.573 MHz | 0.869 |
-| ff_hot_high | 1.243 MHz | 1.244 | 0.813 MHz | 1.057 |
+| tt | 1.001 MHz | 0.718 | 0.696 MHz | 0.923 |
+| ss_cold_low | 0.749 MHz | 0.628 | 0.579 MHz | 0.873 |
+| ff_hot_high | 1.246 MHz | 1.289 | 0.820 MHz | 1.069 |
 
-These figures come from the ac testbench of `signoff run` on the schematic (slew-boost sign-off). f0_tt is met on the schematic, and the stretch row f0_corners too (0.740 MHz to 1.243 MHz against 0.7 MHz to 1.3 MHz). Q misses its rows at ss_cold_low and ff_hot_high and in 12 of the 30 mismatch samples (0.560 to 0.926). The kit draws each device's mismatch in netlist order, so a device added to the cells gives every device after it another draw. Over three other draws the biquad before the slew boost has 10, 8 and 11 of 30 samples outside the row and the committed one 8, 11 and 7 (mismatch draw runs). With the extracted conveyors the bandpass Q at tt is under the row as well. At tt, the bandpass at 10 MHz is 33.2 dB under its peak (an ideal one falls about 17 dB). The lowpass at 5 MHz is 30.4 dB under its DC gain, against 27.96 dB for a second-order response. The highpass peaks 3.8 dB over its 1 MHz level, at 3.3 MHz. With the Miller cells the same figures were about 0 dB, 14.8 dB and 10.8 dB (design review, finding R19).
+These figures come from the ac testbench of `signoff run` on the schematic (threshold sign-off). f0_tt is met on the schematic, and the stretch row f0_corners too (0.749 MHz to 1.246 MHz against 0.7 MHz to 1.3 MHz). Q misses its rows at ss_cold_low and ff_hot_high and in 12 of the 30 mismatch samples (0.563 to 0.928). The kit draws each device's mismatch in netlist order, so a device added to the cells gives every device after it another draw. Over three other draws the biquad before the slew boost has 10, 8 and 11 of 30 samples outside the row and the biquad of the slew-boost commit 8, 11 and 7 (mismatch draw runs). With the extracted conveyors the bandpass Q at tt is under the row as well. At tt, the bandpass at 10 MHz is 33.3 dB under its peak (an ideal one falls about 17 dB). The lowpass at 5 MHz is 30.3 dB under its DC gain, against 27.96 dB for a second-order response. The highpass peaks 3.8 dB over its 1 MHz level, at 3.2 MHz. With the Miller cells the same figures were about 0 dB, 14.8 dB and 10.8 dB (design review, finding R19).
 
 The lowpass fit, which the loop steered on while the conveyors carried their Miller capacitors on X, sits about 30 % under the bandpass peak on these cells (0.69 MHz at tt). The followers' lag shifts the lowpass phase, which the second-order fit reads as a lower f0. The bandpass has a single peak and a single -3 dB width at every corner, and it is what the rows read.
 
-The row lp_reject holds the lowpass gain at five times the corner's own f0 at -26 dB or less, relative to the gain at 10 kHz. The ac post script interpolates the lowpass in dB against log frequency at five times the bandpass peak. The sweep's first sample at 10 kHz stands for the DC gain, and it lies within 0.001 dB of the gain at 1 Hz at the three corners (ac probe from 1 Hz). A sweep that starts less than a decade below f0 or ends below five times f0 gives no figure, and the run fails. On the schematic the row gives -30.1 dB at tt, -25.4 dB at ss_cold_low and -37.2 dB at ff_hot_high (slew-boost sign-off), so it is open at ss_cold_low. There five times f0 is 3.7 MHz. Before the slew boost the row gave the same figures to 0.1 dB, and the lowpass lay 2.7 dB above the second-order response of that corner's f0 and Q (0.740 MHz and 0.622), which alone would give -28.1 dB (lp_reject sign-off).
+The row lp_reject holds the lowpass gain at five times the corner's own f0 at -26 dB or less, relative to the gain at 10 kHz. The ac post script interpolates the lowpass in dB against log frequency at five times the bandpass peak. The sweep's first sample at 10 kHz stands for the DC gain, and it lies within 0.001 dB of the gain at 1 Hz at the three corners (ac probe from 1 Hz). A sweep that starts less than a decade below f0 or ends below five times f0 gives no figure, and the run fails. On the schematic the row gives -30.3 dB at tt, -25.3 dB at ss_cold_low and -37.1 dB at ff_hot_high (threshold sign-off), so it is open at ss_cold_low. There five times f0 is 3.7 MHz. Before the slew boost the row gave the same figures to 0.1 dB, and the lowpass lay 2.7 dB above the second-order response of that corner's f0 and Q (0.740 MHz and 0.622), which alone would give -28.1 dB (lp_reject sign-off).
 
 ## Terminations and lead capacitor
 
@@ -119,11 +119,11 @@ The conveyors are compensated at their output gate nodes, with no capacitor on X
 
 The model with measured conveyors carries RT0, RT4 and C3 (symbolic model), the noise model carries the thermal noise of RT0 and RT4, and the noise model refuses a netlist whose strings or lead units differ from the generator's.
 
-The excess phase is about 37 degrees around the loop at tt (9.6, 9.9 and 17.9 degrees at X2, X3 and X4 in the schematic). It grows at ff_hot_high, where the input pairs' transconductance falls with temperature and the resistors are low. The Q there is 1.23, and the row q_corners is open. The design review's finding R20 holds the analysis: the lag rows of the conveyors stay binding, and no compensation at internal nodes tried so far reaches them (ccii_pos datasheet, section Compensation off X).
+The excess phase is about 37 degrees around the loop at tt (9.6, 9.9 and 17.9 degrees at X2, X3 and X4 in the schematic). It grows at ff_hot_high, where the input pairs' transconductance falls with temperature and the resistors are low. The Q there is 1.29, and the row q_corners is open. The design review's finding R20 holds the analysis: the lag rows of the conveyors stay binding, and no compensation at internal nodes tried so far reaches them (ccii_pos datasheet, section Compensation off X).
 
 ## Q over the corners
 
-The bandpass Q of the committed biquad is 0.706 at tt, 0.624 at ss_cold_low and 1.244 at ff_hot_high on the schematic (slew-boost sign-off), against the row q_corners of 0.6363 to 0.7777. The spread comes from the conveyors' lag at the filter's own f0, which is about 1/|L| radians for a follower whose loop gain L is near -90 degrees there. With the output stage compensated at its gate nodes, L at f0 is gm_in gm_out R_L / (omega0 Cc), where gm_in is the input pair's transconductance into the gate node, gm_out that of the open output stage, R_L the filter resistor at X and Cc the compensation capacitor. Since omega0 = 1/(R C) and Cc is MIM like C, the passive corners leave a factor R^2, and L at f0 follows gm_in gm_out R^2. With a fixed bias current of 10 uA both transconductances fall with temperature, and at ff_hot_high the low resistors take another 28 % off L. The lead of C3 is omega0 R3 C3 at f0, which the passive corners leave alone, so it cannot follow the lag. The excess phase around the loop, and with it 1/Q, therefore moves from corner to corner by far more than the 10 % of the row.
+The bandpass Q of the committed biquad is 0.718 at tt, 0.628 at ss_cold_low and 1.289 at ff_hot_high on the schematic (threshold sign-off), against the row q_corners of 0.6363 to 0.7777. The spread comes from the conveyors' lag at the filter's own f0, which is about 1/|L| radians for a follower whose loop gain L is near -90 degrees there. With the output stage compensated at its gate nodes, L at f0 is gm_in gm_out R_L / (omega0 Cc), where gm_in is the input pair's transconductance into the gate node, gm_out that of the open output stage, R_L the filter resistor at X and Cc the compensation capacitor. Since omega0 = 1/(R C) and Cc is MIM like C, the passive corners leave a factor R^2, and L at f0 follows gm_in gm_out R^2. With a fixed bias current of 10 uA both transconductances fall with temperature, and at ff_hot_high the low resistors take another 28 % off L. The lead of C3 is omega0 R3 C3 at f0, which the passive corners leave alone, so it cannot follow the lag. The excess phase around the loop, and with it 1/Q, therefore moves from corner to corner by far more than the 10 % of the row.
 
 A bias current that holds gm R constant would hold L at f0. Three attempts were run on the biquad before the slew boost (Q attempt runs, bandpass Q from the -3 dB points at tt, ss_cold_low and ff_hot_high):
 
@@ -146,7 +146,7 @@ The testbench `benches/powerup.sp` (bench `powerup`) places the biquad as the ac
 | idd_pct | % | greatest difference of the supply current averaged over the same window from its operating-point value, over the four runs |
 | settle_mv_RUN, idd_pct_RUN, idd_ua_RUN | | the same for each run (`1u_tracking`, `1u_first`, `100u_tracking`, `100u_first`) |
 
-The own rows powerup_settle (at most 5 mV) and powerup_idd (at most 2 %) hold both at every corner. The committed biquad meets both on the schematic, with at most 0.0012 mV and 0.0001 % (slew-boost sign-off). Without the slew boost of the conveyors (ccii_pos datasheet, section Slew boost) the biquad fell into a lasting rail-to-rail oscillation near 0.8 MHz after some of these ramps. With the extracted conveyors both ramps still end in the oscillation at one crossing (section Crossings). The rows are in the pending list.
+The own rows powerup_settle (at most 5 mV) and powerup_idd (at most 2 %) hold both at every corner. The committed biquad meets both on the schematic, with at most 0.0060 mV and 0.0003 % (threshold sign-off). Without the slew boost of the conveyors (ccii_pos datasheet, section Slew boost) the biquad fell into a lasting rail-to-rail oscillation near 0.8 MHz after some of these ramps. With the extracted conveyors the two ramps run at the crossings settle as well (section Crossings). The rows are in the pending list, because the biquad layout does not exist yet.
 
 ## In-band burst
 
@@ -160,23 +160,24 @@ The testbench `benches/inband.sp` (bench `inband`) places the biquad as the ac b
 | NODE_vpp_linear | V | the swing that the ac response at 0.99 MHz predicts for the burst, from a second ac analysis of the same run |
 | follow_NODE | | NODE_vpp_burst over NODE_vpp_linear |
 
-The own row inband_settle (at most 5 mV) holds at every corner. The committed biquad meets it on the schematic, with at most 0.0003 mV (slew-boost sign-off). In the last five periods of the burst LP swings 0.45 V, 0.29 V and 0.56 V peak to peak at tt, ss_cold_low and ff_hot_high, where a linear filter gives about 0.35 V at tt.
+The own row inband_settle (at most 5 mV) holds at every corner. The committed biquad meets it on the schematic, with at most 0.0016 mV (threshold sign-off). In the last five periods of the burst LP swings 0.38 V, 0.28 V and 0.50 V peak to peak at tt, ss_cold_low and ff_hot_high, where a linear filter gives about 0.35 V at tt.
 
-The own rows inband_follow_lp, inband_follow_bp and inband_follow_hp hold each node's swing in the burst between 0.67 and 1.5 times its linear swing at every corner. On the schematic HP swings 2.10 and 2.39 times its linear swing at tt and ss_cold_low, mostly in its third harmonic, which the highpass peak near 3.3 MHz passes, and 1.38 times at ff_hot_high. LP and BP stay within 0.83 to 1.38 times. With the extracted conveyors the three nodes swing 2.9 to 8.7 times their linear swings at the three corners, where the oscillation of section Power-up rides on the tone (follow-row runs, own decks as in section Crossings). The follow rows are in the pending list. Without the slew boost the nodes swung 2.6 V to 3.2 V and the burst started the oscillation of section Power-up. With the extracted conveyors the burst still starts it at one crossing (section Crossings). The row is in the pending list.
+The own rows inband_follow_lp, inband_follow_bp and inband_follow_hp hold each node's swing in the burst between 0.67 and 1.5 times its linear swing at every corner. On the schematic HP swings 1.73 and 1.78 times its linear swing at tt and ss_cold_low and 1.35 times at ff_hot_high, and LP and BP stay within 0.71 to 1.31 times (threshold sign-off). At tt the fundamental of HP is 1.04 times its linear value and its third harmonic half as large, which the highpass peak near 3.2 MHz passes. With the extracted conveyors the greatest ratio is 2.6 to 4.4 at the three corners, where the oscillation of section Power-up rides on the tone (section Crossings). The follow rows are in the pending list. Without the slew boost the nodes swung 2.6 V to 3.2 V and the burst started the oscillation of section Power-up. With the extracted conveyors the filter returns to its normal state after the burst at every crossing run (section Crossings). The row is in the pending list, because the biquad layout does not exist yet.
 
 ## Crossings
 
-The power-up and in-band benches were also run as own decks with both conveyors extracted by the sign-off configuration (Magic R+C), the bias generator and the biquad on the schematic, at the three corners and at ss, -40 °C, 3.0 V and ff, 125 °C, 3.0 V, both with low passives (extracted crossing runs). The figures are the greatest departure of LP, BP and HP in the window of each bench.
+The power-up and in-band benches were also run as own decks with both conveyors extracted by the sign-off configuration (Magic R+C), the bias generator and the biquad on the schematic, at the three corners, at ss, -40 °C, 3.0 V and ff, 125 °C, 3.0 V, both with low passives, and at tt, -40 °C, 3.0 V (extracted crossing runs). Each power-up deck holds one ramp, the 1 us ramp with VCM rising or the 100 us ramp with VCM present first, judged over the last 20 us of the run as the row is. The other two ramps were not run with the extracted conveyors. The figures are the greatest departure of LP, BP and HP in the window of each bench, and for the in-band burst also the greatest of the three follow ratios.
 
-| crossing | power-up, 1 us ramp, VCM rising | power-up, 100 us ramp, VCM present first | in-band burst |
-|---|---|---|---|
-| tt | 0.0011 mV | 0.00002 mV | 0.0002 mV |
-| ss_cold_low | 0.0031 mV | 0.00001 mV | 0.0003 mV |
-| ff_hot_high | 0.0031 mV | 0.00002 mV | 0.00002 mV |
-| ss, -40 °C, 3.0 V, low passives | 1,502 mV, oscillates near 0.93 MHz at 619 uA | 1,500 mV, oscillates at 621 uA | 1,463 mV, oscillates |
-| ff, 125 °C, 3.0 V, low passives | 0.0039 mV | 0.0012 mV | 1,309 mV, oscillates near 1.3 MHz |
+| crossing | 1 us ramp, VCM rising | 100 us ramp, VCM present first | in-band burst, departure | in-band burst, greatest follow ratio |
+|---|---|---|---|---|
+| tt | 0.0002 mV | under 0.0001 mV | 0.00005 mV | 3.00 (HP) |
+| ss_cold_low | 0.0001 mV | under 0.0001 mV | 0.00016 mV | 4.42 (LP) |
+| ff_hot_high | 0.0095 mV | under 0.0001 mV | 0.00005 mV | 2.63 (HP) |
+| ss, -40 °C, 3.0 V, low passives | 0.0001 mV | 0.0026 mV | 0.00023 mV | 4.63 (HP) |
+| ff, 125 °C, 3.0 V, low passives | 0.0015 mV | under 0.0001 mV | 0.00002 mV | 1.36 (HP) |
+| tt, -40 °C, 3.0 V | 0.0011 mV | 0.0002 mV | 0.00007 mV | 5.32 (LP) |
 
-Two crossings still end in the lasting oscillation, so the power-up and in-band rows are open there: every run at ss, -40 °C, 3.0 V, and the in-band burst at ff, 125 °C, 3.0 V. At ss, -40 °C, 3.0 V the lift of the pull side is the cause: the lift diode holds VSN at about 0.7 V when cold, and RPX must rise that much further before the pull side conducts (ccii_pos datasheet, section Slew boost). With VSN tied to VSS in the extracted netlists the 1 us ramp settles there (0.0042 mV), but without the lift B at VCM + 0.75 V is 1.000204 at ff_hot_high on the schematic, over its row (slew-boost cell runs). At ff, 125 °C, 3.0 V the boost is too weak for the in-band burst: with the boost outputs widened from 15 um to 20 um in the extracted netlists (mirror ratio 40), or with the threshold sinks MNTH and MPTH narrowed for 57 % of the sense tail in place of 65 %, the burst settles there (0.00005 mV and 0.00003 mV). The narrower threshold sinks also settle the 1 us ramp at ss, -40 °C, 3.0 V (0.0029 mV), at ff, 125 °C, 3.0 V (0.025 mV) and at tt (0.0003 mV), and on the schematic they leave B at VCM + 0.75 V at 0.9999951 at ff_hot_high (slew-boost cell runs). Neither change has been drawn or signed off, and the other runs of the table have not been repeated with them.
+Every run reaches the normal state, within the 5 mV of the power-up and in-band rows. The follow rows fail at every crossing but ff, 125 °C, 3.0 V. In the tone the followers' tracking error at tt reaches 0.87 V (X2 against HP) with the extracted conveyors and 0.26 V on the schematic, because their lag at 1 MHz, 11 to 23 degrees after extraction (conveyor datasheet), turns a half-scale swing into an error far beyond the linear range of the weak-inversion input pairs. The slew boost then drives the output gates, and the filter's gain at the tone rises, which is the oscillation of section Power-up held up by the input. The wiring resistance of the extracted cells has no part in it: with every wiring resistor of both cells set to 0.01 Ohm the ratios at tt are 1.96, 1.81 and 3.06 (LP, BP, HP), against 1.79, 1.94 and 3.00 with the extracted values.
 
 The other crossings of 3.0 V to 3.6 V and -40 °C to 125 °C, and the other rows at the crossings, are not run.
 
@@ -187,10 +188,10 @@ The sizer predicts the bounding box of the biquad for its layout step. The MIM a
 | part | area |
 |---|---|
 | two ccii_pos and three ccii_neg | 50,262 um2 |
-| resistor units (11, 21, 11, 21 and 8 units, 33 of the terminations, two dummies) | 1,888 um2 |
-| floor with bias generator and channels | 58,150 um2 |
+| resistor units (10, 19, 10, 19 and 7 units, 30 of the terminations, two dummies) | 1,845 um2 |
+| floor with bias generator and channels | 58,108 um2 |
 | MIM array, 8 by 8 units | 34,834 um2 |
-| predicted bounding box | 58,150 um2 (limit 40,000 um2) |
+| predicted bounding box | 58,108 um2 (limit 40,000 um2) |
 
 The figures are printed by `python3 -m samplechain.biquad specs/biquad_class1a.toml OUT --gds build/gds` (make). The conveyors are drawn at 7,234 um2 and 11,931 um2 against budgets of 4,500 um2 and 5,500 um2, because their compensation capacitors need 6.0 pF and 10.8 pF of MIM. The predicted box is therefore 45 % over the area row, which is open until the biquad layout exists. With the Miller cells (5,171 um2 and 7,245 um2) it was 39,343 um2.
 
