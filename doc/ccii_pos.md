@@ -93,7 +93,7 @@ The output gates are slow nodes. The folded stage moves them with at most about 
 
 A second, small complementary pair on X and Y (MSN1 and MSN2 on a 2 uA tail MNTS, MSP1 and MSP2 on a 2 uA tail MPTS) drives both gates while the follower slews. The X-side device of each pair draws its current from a rectifier node, and the Y-side device returns to the opposite rail. At RX a PMOS source MPTH of 1.15 uA supplies MSN1, so the diode MPD conducts only while MSN1 takes more than 57 % of its tail, which happens when X stands above Y by the dead zone. MPD is mirrored thirty times into PG and into NG (MPBP and MPBN), which lifts both gates and pulls X down. RPX does the same for X below Y, with the NMOS sink MNTH, the diode MND and the outputs MNBP and MNBN, which pull both gates down. Both gates are driven together, because the floating sources hold them a fixed voltage apart. The boost devices are 0.5 um long, because the rectifier nodes must swing several hundred millivolts with a fraction of a microampere before the mirrors conduct.
 
-At rest MNTH holds RPX in triode, about 0.19 V above VSS, where 0.5 um NMOS devices conduct at 125 °C. With their sources on VSS and 10 um wide, MNBP and MNBN leak about 30 nA into the gates at ff_hot_high, and the leakage follows RPX, which moves with Y; B at VCM + 0.75 V is then 1.000155 on the schematic, over the B row (slew-boost cell runs). MND, MNBP and MNBN therefore return to VSN, which the diode MNVS (80 um by 0.5 um, eight fingers) holds above RPX on the current of MPVI at rest, and which rises with the boost current. The diode's voltage falls with temperature, so at -40 °C it holds VSN at 0.70 V, and RPX must rise that much further before the pull side conducts (Biquad sizing, section Crossings). The PMOS side returns to VDD, because its outputs leak less than 1 nA at rest.
+At rest MNTH holds RPX in triode, about 0.19 V above VSS, where 0.5 um NMOS devices conduct at 125 °C. With their sources on VSS and 10 um wide, MNBP and MNBN leak about 30 nA into the gates at ff_hot_high, and the leakage follows RPX, which moves with Y; B at VCM + 0.75 V is then 1.000155 on the schematic, over the B row (slew-boost cell runs). MND, MNBP and MNBN therefore return to VSN, which the diode MNVS (80 um by 0.5 um, eight fingers) holds above RPX on the current of MPVI at rest, and which rises with the boost current. The diode's voltage falls with temperature, so at -40 °C it holds VSN at 0.70 V, and RPX must rise that much further before the pull side conducts. The PMOS side returns to VDD, because its outputs leak less than 1 nA at rest.
 
 | quantity | value |
 |---|---|

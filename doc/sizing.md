@@ -160,9 +160,9 @@ The testbench `benches/inband.sp` (bench `inband`) places the biquad as the ac b
 | NODE_vpp_linear | V | the swing that the ac response at 0.99 MHz predicts for the burst, from a second ac analysis of the same run |
 | follow_NODE | | NODE_vpp_burst over NODE_vpp_linear |
 
-The own row inband_settle (at most 5 mV) holds at every corner. The committed biquad meets it on the schematic, with at most 0.0016 mV (threshold sign-off). In the last five periods of the burst LP swings 0.38 V, 0.28 V and 0.50 V peak to peak at tt, ss_cold_low and ff_hot_high, where a linear filter gives about 0.35 V at tt.
+The own row inband_settle (at most 5 mV) holds at every corner. The committed biquad meets it on the schematic, with at most 0.0016 mV (threshold sign-off). In the last five periods of the burst LP swings 0.38 V, 0.28 V and 0.50 V peak to peak at tt, ss_cold_low and ff_hot_high, where a linear filter gives about 0.35 V at tt. Without the slew boost the nodes swung 2.6 V to 3.2 V and the burst started the oscillation of section Power-up. With the extracted conveyors the filter returns to its normal state after the burst at every crossing run (section Crossings). The row is in the pending list, because the biquad layout does not exist yet.
 
-The own rows inband_follow_lp, inband_follow_bp and inband_follow_hp hold each node's swing in the burst between 0.67 and 1.5 times its linear swing at every corner. On the schematic HP swings 1.73 and 1.78 times its linear swing at tt and ss_cold_low and 1.35 times at ff_hot_high, and LP and BP stay within 0.71 to 1.31 times (threshold sign-off). At tt the fundamental of HP is 1.04 times its linear value and its third harmonic half as large, which the highpass peak near 3.2 MHz passes. With the extracted conveyors the greatest ratio is 2.6 to 4.4 at the three corners, where the oscillation of section Power-up rides on the tone (section Crossings). The follow rows are in the pending list. Without the slew boost the nodes swung 2.6 V to 3.2 V and the burst started the oscillation of section Power-up. With the extracted conveyors the filter returns to its normal state after the burst at every crossing run (section Crossings). The row is in the pending list, because the biquad layout does not exist yet.
+The own rows inband_follow_lp, inband_follow_bp and inband_follow_hp hold each node's swing in the burst between 0.67 and 1.5 times its linear swing at every corner. On the schematic HP swings 1.73 and 1.78 times its linear swing at tt and ss_cold_low and 1.35 times at ff_hot_high, and LP and BP stay within 0.71 to 1.31 times (threshold sign-off). At tt the fundamental of HP is 1.04 times its linear value and its third harmonic half as large, which the highpass peak near 3.2 MHz passes. With the extracted conveyors the greatest ratio is 2.6 to 4.4 at the three corners (section Crossings). The follow rows are in the pending list.
 
 ## Crossings
 
@@ -177,7 +177,7 @@ The power-up and in-band benches were also run as own decks with both conveyors 
 | ff, 125 °C, 3.0 V, low passives | 0.0015 mV | under 0.0001 mV | 0.00002 mV | 1.36 (HP) |
 | tt, -40 °C, 3.0 V | 0.0011 mV | 0.0002 mV | 0.00007 mV | 5.32 (LP) |
 
-Every run reaches the normal state, within the 5 mV of the power-up and in-band rows. The follow rows fail at every crossing but ff, 125 °C, 3.0 V. In the tone the followers' tracking error at tt reaches 0.87 V (X2 against HP) with the extracted conveyors and 0.26 V on the schematic, because their lag at 1 MHz, 11 to 23 degrees after extraction (conveyor datasheet), turns a half-scale swing into an error far beyond the linear range of the weak-inversion input pairs. The slew boost then drives the output gates, and the filter's gain at the tone rises, which is the oscillation of section Power-up held up by the input. The wiring resistance of the extracted cells has no part in it: with every wiring resistor of both cells set to 0.01 Ohm the ratios at tt are 1.96, 1.81 and 3.06 (LP, BP, HP), against 1.79, 1.94 and 3.00 with the extracted values.
+Every run reaches the normal state, within the 5 mV of the power-up and in-band rows. The follow rows fail at every crossing but ff, 125 °C, 3.0 V. In the tone the followers' tracking error at tt reaches 0.87 V (X2 against HP) with the extracted conveyors and 0.26 V on the schematic, because their lag at 1 MHz, 11 to 23 degrees after extraction (conveyor datasheet), turns a half-scale swing into an error far beyond the linear range of the weak-inversion input pairs. The slew boost then drives the output gates. At tt the fundamental of each node rises to 1.34 to 1.40 times its linear value, HP carries a third harmonic about a quarter of its fundamental, and the swing alternates from one period to the next, a component below the tone that dies after the burst. The wiring resistance of the extracted cells has no part in it: with every wiring resistor of both cells set to 0.01 Ohm the ratios at tt are 1.96, 1.81 and 3.06 (LP, BP, HP), against 1.79, 1.94 and 3.00 with the extracted values.
 
 The other crossings of 3.0 V to 3.6 V and -40 °C to 125 °C, and the other rows at the crossings, are not run.
 
