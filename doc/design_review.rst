@@ -162,19 +162,19 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - high
      - A slew boost in both conveyors drives both output gates once the sense pair carries 57 % of its tail, its pull side lifted off VSS at rest (ccii_pos datasheet, section Slew boost).
      - Rows powerup_settle and powerup_idd; the power-up bench with the extracted conveyors (extracted crossing runs).
-     - Fixed for the runs made. Met on the schematic at the three corners (threshold sign-off) and with the extracted conveyors at six crossings (Biquad sizing, section Crossings); pending until the biquad layout exists.
+     - Fixed for the runs made. Met on the schematic at the three corners (threshold sign-off) and with the extracted conveyors at every crossing run (Biquad sizing, section Crossings); pending until the biquad layout exists.
    * - P2
      - A burst of half the full-scale input current at 0.99 MHz starts the power-up oscillation, at tt with the extracted conveyors.
      - high
      - The slew boost of P1.
      - Row inband_settle; the in-band bench with the extracted conveyors (extracted crossing runs).
-     - Fixed for the runs made. Met on the schematic at the three corners (threshold sign-off) and with the extracted conveyors at six crossings (Biquad sizing, section Crossings); pending until the biquad layout exists.
+     - Fixed for the runs made. Met on the schematic at the three corners (threshold sign-off) and with the extracted conveyors at every crossing run (Biquad sizing, section Crossings); pending until the biquad layout exists.
    * - P3
      - The filter does not follow a half-scale tone at 0.99 MHz.
      - high
      - None yet. The followers' lag turns half-scale swing into errors beyond their input pairs' linear range.
      - Rows inband_follow_lp, _bp and _hp (threshold sign-off, extracted crossing runs).
-     - Open. HP fails on the schematic at tt and ss_cold_low, and extracted at five of six crossings.
+     - Open. HP fails on the schematic at tt and ss_cold_low, and extracted at ten of eleven crossings.
    * - P4
      - The slew boost seemed to widen the spread of Q under mismatch.
      - medium
@@ -344,7 +344,7 @@ Runs
    * - extracted crossing runs
      - the power-up bench with one ramp in each deck (1 us with VCM rising, 100 us with VCM present first) and the in-band bench with its ac analysis at 0.99 MHz, as own decks with the KLU solver, both conveyors extracted by ``signoff run --only drc,lvs,pex`` (Magic R+C), the bias generator and the biquad on the schematic; at tt also the in-band bench with every wiring resistor of the extracted cells set to 0.01 Ohm, and with the follower errors X - Y written out
      - the committed cells and biquad
-     - tt, ss_cold_low, ff_hot_high, ss at -40 °C and ff at 125 °C at 3.0 V with low passives, tt at -40 °C and 3.0 V
+     - the six crossings of Biquad sizing, section Crossings, for every bench, and the crossings listed after its table for the 1 us ramp and the in-band bench
    * - threshold cell runs
      - own decks: a dc sweep of X from 1.3 V to 1.7 V by a voltage source with Y at 1.5 V, reading the current of each rectifier diode, and an operating point with X loaded by 13.26 kOhm to VCM, reading RPX, VSN, RX, MPVI and the boost outputs
      - the committed ccii_pos schematic

@@ -179,7 +179,9 @@ The power-up and in-band benches were also run as own decks with both conveyors 
 
 Every run reaches the normal state, within the 5 mV of the power-up and in-band rows. The follow rows fail at every crossing but ff, 125 °C, 3.0 V. In the tone the followers' tracking error at tt reaches 0.87 V (X2 against HP) with the extracted conveyors and 0.26 V on the schematic, because their lag at 1 MHz, 11 to 23 degrees after extraction (conveyor datasheet), turns a half-scale swing into an error far beyond the linear range of the weak-inversion input pairs. The slew boost then drives the output gates. At tt the fundamental of each node rises to 1.34 to 1.40 times its linear value, HP carries a third harmonic about a quarter of its fundamental, and the swing alternates from one period to the next, a component below the tone that dies after the burst. The wiring resistance of the extracted cells has no part in it: with every wiring resistor of both cells set to 0.01 Ohm the ratios at tt are 1.96, 1.81 and 3.06 (LP, BP, HP), against 1.79, 1.94 and 3.00 with the extracted values.
 
-The other crossings of 3.0 V to 3.6 V and -40 °C to 125 °C, and the other rows at the crossings, are not run.
+The 1 us ramp with VCM rising was also run at each of the other crossings of ss and ff with 3.0 V and 3.6 V, -40 °C and 125 °C and low and high passives, and at tt with 3.0 V at -40 °C (high passives) and at 125 °C (low and high passives) and with 3.6 V at -40 °C and 125 °C (low passives), seventeen more runs. Every one settles, at most 0.047 mV from the levels (ff, 125 °C, 3.6 V, high passives), with the supply current at its operating-point value, at most 356.6 uA (ss, -40 °C, 3.6 V, low passives). The in-band burst was also run at ff, 125 °C, 3.6 V with high passives and at ss, 125 °C, 3.0 V, ff, -40 °C, 3.0 V, ss, -40 °C, 3.6 V and tt, 125 °C, 3.6 V with low passives. It settles at each, at most 0.00011 mV, and the greatest follow ratio is 1.84 to 4.80 (extracted crossing runs).
+
+The 1 us ramp with VCM present first and the 100 us ramp with VCM rising are not run with the extracted conveyors. Neither are the other rows at the crossings, the 100 us ramp beyond the six crossings of the table, nor the in-band burst at the remaining crossings.
 
 ## Floorplan
 
