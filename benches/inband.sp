@@ -35,8 +35,7 @@ ac lin 1 0.99meg 0.99meg
 let linear_lp = 2 * $burst * abs(v(lp) - v(vcm))
 let linear_bp = 2 * $burst * abs(v(bp) - v(vcm))
 let linear_hp = 2 * $burst * abs(v(hp) - v(vcm))
-echo lp bp hp > linear.dat
-echo $&linear_lp $&linear_bp $&linear_hp >> linear.dat
+wrdata linear.dat linear_lp linear_bp linear_hp
 
 * the burst from 1 us to 1 us + 10 / 0.99 MHz, then 30 us, of which inband_post.py judges the last 10 us
 alter @iin[sin] = [ 0 $burst 0.99meg 1u ]

@@ -6,7 +6,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from samplechain import dc_state  # noqa: E402
-from samplechain.spectrum import SpectrumError, post_main, read_waveform  # noqa: E402
+from samplechain.spectrum import SpectrumError, post_main, read_point, read_waveform  # noqa: E402
 
 # the run of inband.sp: ten periods at 0.99 MHz from 1 us, then the window 20 us to 30 us after the burst
 RECORD = "inband.dat"
@@ -33,21 +33,12 @@ def between(time, start, end):
 
 
 def read_linear(path):
-    """The predicted peak-to-peak swing of LP, BP and HP: a header line naming them and one line of values."""
-    if not path.is_file():
-        raise SpectrumError(f"{path.name}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    names = [node for node, _ in NODES]
-    if len(lines) != 2 or lines[0] != names or len(lines[1]) != len(names):
-        raise SpectrumError(f"{path.name}: expected a line '{' '.join(names)}' and one line of three values")
-    try:
-        values = [float(field) for field in lines[1]]
-    except ValueError:
-        raise SpectrumError(f"{path.name}: not a number in '{' '.join(lines[1])}'") from None
-    for node, value in zip(names, values):
-        if not np.isfinite(value) or value <= 0:
-            raise SpectrumError(f"{path.name}: predicted swing of {node.upper()} is {value:g} V")
-    return dict(zip(names, values))
+    """The predicted peak-to-peak swing of LP, BP and HP, from the deck's wrdata of the ac analysis."""
+    values = read_point(path, [f"linear_{node}" for node, _ in NODES])
+    for node, _ in NODES:
+        if values[f"linear_{node}"] <= 0:
+            raise SpectrumError(f"{path.name}: predicted swing of {node.upper()} is {values[f'linear_{node}']:g} V")
+    return {node: values[f"linear_{node}"] for node, _ in NODES}
 
 
 def measure(folder):

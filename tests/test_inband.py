@@ -34,6 +34,11 @@ def row(name="inband_settle"):
     return rows()[name]
 
 
+def linear_text(swings):
+    """linear.dat as the deck's wrdata writes it: the frequency and the swing of each node, on one line."""
+    return " ".join(f"{FREQUENCY:.8e} {swings[node]:.9e}" for node in NODES) + "\n"
+
+
 def burst_folder(folder, extra=None, vcm=None, end=WINDOW[1] + 0.1e-6, start=0.0, longest=2e-9, peaks=PEAKS,
                  state="ac {v} {v} {v} {v}\ntran {v} {v} {v} {v}\n".format(v=1.5), linear=None):
     """A linear burst that rings out within a few us of its end; `extra` maps a node to a function of time added
@@ -57,7 +62,7 @@ def burst_folder(folder, extra=None, vcm=None, end=WINDOW[1] + 0.1e-6, start=0.0
     if state is not None:
         (folder / "dc_state.dat").write_text("analysis lp bp hp vcm\n" + state)
     if linear is None:
-        linear = "lp bp hp\n" + " ".join(f"{2 * PEAKS[node]:.6e}" for node in NODES) + "\n"
+        linear = linear_text({node: 2 * PEAKS[node] for node in NODES})
     if linear is not False:
         (folder / "linear.dat").write_text(linear)
     return folder
@@ -95,7 +100,8 @@ def test_rows_hold_every_corner():
 def test_bench_writes_the_columns_in_this_order():
     # the post script reads the columns by place
     lines = [line for line in (ROOT / "benches" / "inband.sp").read_text().splitlines() if line.startswith("wrdata")]
-    assert lines == ["wrdata inband.dat " + " ".join(f"v({node})" for node in NODES) + " v(vcm)"]
+    assert lines == ["wrdata linear.dat " + " ".join(f"linear_{node}" for node in NODES),
+                     "wrdata inband.dat " + " ".join(f"v({node})" for node in NODES) + " v(vcm)"]
 
 
 # measurement
@@ -117,8 +123,7 @@ def test_follow_either_side_of_its_row(tmp_path, node, ratio):
     # the burst as before, against a prediction that makes its swing `ratio` times the linear one
     predicted = {other: 2 * PEAKS[other] for other in NODES}
     predicted[node] /= ratio
-    linear = "lp bp hp\n" + " ".join(f"{predicted[other]:.9e}" for other in NODES) + "\n"
-    found = figures(post(burst_folder(tmp_path, linear=linear)))
+    found = figures(post(burst_folder(tmp_path, linear=linear_text(predicted))))
     assert found[f"follow_{node}"] == pytest.approx(ratio, rel=1e-3)
     assert found[f"{node}_vpp_linear"] == pytest.approx(predicted[node], rel=1e-6)
     entry = row(f"inband_follow_{node}")
@@ -203,12 +208,15 @@ def test_missing_or_garbled_input_is_refused(tmp_path):
         (folder / "inband.dat").write_text("\n".join(lines) + "\n")
         refused(post(folder), f"inband.dat:{pattern}")
     refused(post(burst_folder(tmp_path / "no_linear", linear=False)), "linear.dat: no such file")
-    for name, text, pattern in (("linear_header", "lp hp bp\n0.35 0.5 0.36\n", "expected a line 'lp bp hp'"),
-                                ("linear_short", "lp bp hp\n0.35 0.5\n", "expected a line"),
-                                ("linear_garbled", "lp bp hp\n0.35 0.5q 0.36\n", "not a number"),
-                                ("linear_nan", "lp bp hp\n0.35 nan 0.36\n", "predicted swing of BP is nan"),
-                                ("linear_zero", "lp bp hp\n0.35 0.5 0\n", "predicted swing of HP is 0")):
-        refused(post(burst_folder(tmp_path / name, linear=text)), f"linear.dat: {pattern}")
+    good = linear_text({"lp": 0.35, "bp": 0.5, "hp": 0.36})
+    for name, text, pattern in (("linear_short", good.rsplit(" ", 2)[0] + "\n", ":1: 4 columns where"),
+                                ("linear_two_lines", good + good.replace("9.9", "9.95"),
+                                 ": 2 lines, where an operating point takes one"),
+                                ("linear_scales", good.replace("9.9", "9.8", 1), ":1: scale columns differ"),
+                                ("linear_garbled", good.replace("5.0", "5.0q", 1), ":1: not a number"),
+                                ("linear_nan", good.replace("5.000000000e-01", "nan"), ":1: value not finite"),
+                                ("linear_zero", good.replace("3.600000000e-01", "0"), ": predicted swing of HP is 0")):
+        refused(post(burst_folder(tmp_path / name, linear=text)), f"linear.dat{pattern}")
     folder = burst_folder(tmp_path / "cut")
     lines = (folder / "inband.dat").read_text().splitlines()
     (folder / "inband.dat").write_text("\n".join(lines[:-1] + [lines[-1][:40]]) + "\n")
