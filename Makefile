@@ -7,7 +7,7 @@ LAYOUT_SOURCES := $(wildcard samplechain/layout/*.py)
 SPECS := $(wildcard specs/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells tables test clean conveyors-sheet
+.PHONY: all cells tables test clean conveyors-sheet extracted-mismatch
 
 CONVEYORS := ccii_pos ccii_neg
 
@@ -82,3 +82,11 @@ conveyors-sheet:
 
 clean:
 	rm -rf build
+
+# outside CI: the ac bench over the 30 mismatch samples at tt with the conveyors' extracted netlists in the biquad,
+# which the sign-off run never places there; rows q_mismatch and boost_rest
+JOBS ?= 4
+extracted-mismatch: all
+	signoff run signoff/biquad_class1a.toml --only drc,lvs,pex --out build/pex
+	signoff sim signoff/biquad_class1a.toml ac --corner tt --schematic -D conveyors=build/pex/netlists \
+	  --out build/extracted-mismatch -j $(JOBS) | tee build/extracted-mismatch.out

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from samplechain import dc_state  # noqa: E402
+from samplechain import boost_rest, dc_state  # noqa: E402
 from samplechain.measure import (MeasureError, gains, lowpass_fit, lowpass_rejection, peak, read_wrdata,  # noqa: E402
                                  resonance)
 
@@ -20,6 +20,11 @@ def main():
     if dc_state.run("ac_post", ["ac"]):
         return 1
     try:
+        drives = boost_rest.figures(Path(folder) / boost_rest.FILE)
+    except boost_rest.BoostRestError as error:
+        print(f"ac_post: {error}", file=sys.stderr)
+        return 1
+    try:
         frequency, vectors = read_wrdata(Path(folder) / "ac.dat", ["v(bp)", "v(lp)", "v(hp)"])
         top = peak(frequency, vectors["v(bp)"])
         ends = gains(frequency, vectors["v(lp)"], vectors["v(hp)"])
@@ -30,6 +35,7 @@ def main():
     figures = {"f0_hz": top["f0_hz"], "bp_peak_kohm": top["peak"] / 1e3,
                "lp_gain_kohm": ends["lowpass"] / 1e3, "hp_gain_kohm": ends["highpass"] / 1e3,
                "fit_f0_hz": fit["f0_hz"], "fit_q": fit["q"]}
+    figures.update(drives)
     for name, value in figures.items():
         print(f"{name} = {value:.8g}")
 

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 ib0 vdd ib0 10u
 ib1 vdd ib1 10u
 ib3 vdd ib3 10u
-vy y 0 dc {vcm} ac 1 pulse({vcm} {vcm+vstep} 1u 1n 1n 2u 4u)
+vy y 0 dc {vcm} ac 1 pulse({vcm} {vcm+vstep} 0.2u 1n 1n 2u 4u)
 vr r 0 {vcm}
 vl0 x0 l0 0
 ri0 l0 s0 {riso}
@@ -40,13 +40,13 @@ set numdgt=8
 option reltol=1e-6 abstol=1e-14 vntol=1e-9
 
 * a response still ringing 1.5 us after the step counts its late swing as overshoot
-tran 2n 3u
+tran 2n 2.2u
 foreach x x0 x1 x3
-  meas tran vstart find v($x) at=0.99u
-  meas tran vpeak max v($x) from=1u to=3u
-  meas tran vfinal avg v($x) from=2.5u to=2.9u
-  meas tran vlate_max max v($x) from=2.5u to=2.9u
-  meas tran vlate_min min v($x) from=2.5u to=2.9u
+  meas tran vstart find v($x) at=0.19u
+  meas tran vpeak max v($x) from=0.2u to=2.2u
+  meas tran vfinal avg v($x) from=1.7u to=2.1u
+  meas tran vlate_max max v($x) from=1.7u to=2.1u
+  meas tran vlate_min min v($x) from=1.7u to=2.1u
   let overshoot = 100 * max(vpeak - vfinal, vlate_max - vlate_min) / (vfinal - vstart)
   set overshoot_$x = "$&overshoot"
 end

@@ -6,7 +6,7 @@ ccii_pos characterisation: step response, phase lag and x capacitance at the fil
 vdd vdd 0 {vdd}
 ib2 vdd ib2 10u
 ib4 vdd ib4 10u
-vy y 0 dc {vcm} ac 1 pulse({vcm} {vcm+vstep} 1u 1n 1n 2u 4u)
+vy y 0 dc {vcm} ac 1 pulse({vcm} {vcm+vstep} 0.2u 1n 1n 2u 4u)
 vr r 0 {vcm}
 vl2 x2 l2 0
 rl2 l2 r {r1}
@@ -32,13 +32,13 @@ set numdgt=8
 option reltol=1e-6 abstol=1e-14 vntol=1e-9
 
 * a response still ringing 1.5 us after the step counts its late swing as overshoot
-tran 2n 3u
+tran 2n 2.2u
 foreach x x2 x4
-  meas tran vstart find v($x) at=0.99u
-  meas tran vpeak max v($x) from=1u to=3u
-  meas tran vfinal avg v($x) from=2.5u to=2.9u
-  meas tran vlate_max max v($x) from=2.5u to=2.9u
-  meas tran vlate_min min v($x) from=2.5u to=2.9u
+  meas tran vstart find v($x) at=0.19u
+  meas tran vpeak max v($x) from=0.2u to=2.2u
+  meas tran vfinal avg v($x) from=1.7u to=2.1u
+  meas tran vlate_max max v($x) from=1.7u to=2.1u
+  meas tran vlate_min min v($x) from=1.7u to=2.1u
   let overshoot = 100 * max(vpeak - vfinal, vlate_max - vlate_min) / (vfinal - vstart)
   set overshoot_$x = "$&overshoot"
 end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture holds twenty-one findings (R1 to R21), and the second review of the plan holds three cases (S1 to S3). Case P1 is the power-up fault, case P2 the in-band burst that starts it, case P3 the filter's response while an in-band tone plays, and case P4 the spread of Q under mismatch after the slew boost. Findings R1 to R14 come from the design review's sections Ordinary operation, Limits, errors and mode changes, and Budgets. Findings R15 to R18 come from its section Review of the step 1 conveyor and the floorplan change, and R19 to R21 from its section Review of the biquad schematic. Steps are those of the architecture, section Order of work. Step 4 is built in two parts: 4a (biquad schematic, ac and op benches, prediction) and 4b (bias generator, tran and noise benches, noise model, budget refusals). The repair of step 1 redraws ccii_pos toward its area budget and sizes it for its load inside the filter loop. Step 2 adds ccii_neg and measures both conveyors at the loads of their filter positions. The runs named in the table are listed in section Runs.
+The design review of the architecture holds twenty-one findings (R1 to R21), and the second review of the plan holds three cases (S1 to S3). Case P1 is the power-up fault, case P2 the in-band burst that starts it, case P3 the filter's response while an in-band tone plays, case P4 the spread of Q under mismatch after the slew boost, and case P5 a slew boost that conducts at rest in a mismatched die. Findings R1 to R14 come from the design review's sections Ordinary operation, Limits, errors and mode changes, and Budgets. Findings R15 to R18 come from its section Review of the step 1 conveyor and the floorplan change, and R19 to R21 from its section Review of the biquad schematic. Steps are those of the architecture, section Order of work. Step 4 is built in two parts: 4a (biquad schematic, ac and op benches, prediction) and 4b (bias generator, tran and noise benches, noise model, budget refusals). The repair of step 1 redraws ccii_pos toward its area budget and sizes it for its load inside the filter loop. Step 2 adds ccii_neg and measures both conveyors at the loads of their filter positions. The runs named in the table are listed in section Runs.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +181,12 @@ The design review of the architecture holds twenty-one findings (R1 to R21), and
      - None: the boost's devices shift the netlist-order draws; other draws spread alike.
      - Row q_mismatch (mismatch draw runs).
      - Open, with q_corners.
+   * - P5
+     - A mismatched die's boost conducts at rest (extracted sample 1: Q 0.398).
+     - medium
+     - None: matching the pairs enough raised Cx by 15 % and noise_lp over its row.
+     - Row boost_rest (extracted mismatch runs).
+     - Open: two extracted samples miss.
 
 Runs
 ----
@@ -351,6 +357,22 @@ Runs
      - tt, ss_cold_low, ff_hot_high
    * - threshold sign-off
      - ``signoff run`` on the biquad configuration, in the working tree of the commit that sets the boost threshold at 57 %
+     - both cells after R+C extraction, the biquad on the schematic
+     - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
+   * - boost mismatch runs
+     - ``signoff sim --schematic --samples 30`` of own decks: the dc sweep of the threshold cell runs, reading where each rectifier diode reaches 4 nA, and the biquad's operating point, reading RPX, VSN and RX of each conveyor
+     - the committed cells and biquad, and the sizes tried in the commit that adds the row boost_rest
+     - 30 mismatch samples at tt
+   * - extracted mismatch runs
+     - ``make extracted-mismatch``
+     - both committed cells after R+C extraction in the biquad schematic
+     - tt, and 30 mismatch samples at tt
+   * - sense-pair attempt
+     - in a working tree with four times wider sense pairs, 4 um long MNTS, MNTH and MNS1 and the biquad closed again on them: ``signoff run`` on the biquad configuration, stopped before the benches ccii_neg_step, stopband, powerup and inband, and ccii_neg_noise at ff_hot_high, had run; the ac bench of ``make extracted-mismatch``, stopped after eight samples; the 1 us power-up ramp with VCM rising at ss, -40 °C, 3.0 V with low passives, as in the extracted crossing runs
+     - both cells after R+C extraction, the biquad on the schematic
+     - tt, ss_cold_low, ff_hot_high; extracted, tt and samples 1 to 8
+   * - boost-rest sign-off
+     - ``signoff run`` on the biquad configuration by ``.ci/run`` in a clean clone of the commit that adds the row boost_rest
      - both cells after R+C extraction, the biquad on the schematic
      - tt, ss_cold_low, ff_hot_high, and 30 mismatch samples at tt
    * - mismatch draw runs

@@ -15,39 +15,47 @@ class DcStateError(ValueError):
     pass
 
 
+def read_rows(path, columns, error, what):
+    """{first field: [numbers]} from a file whose first line names `columns` and whose further lines each hold a
+    name and the numbers of the other columns, refused as `error` where a line is missing, repeated or not finite.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise error(f"{path}: empty")
+    header = [name.lower() for name in lines[0]]
+    if tuple(header) != tuple(columns):
+        raise error(f"{path}:1: columns {' '.join(header)}, where {' '.join(columns)} are expected")
+
+    rows = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(columns):
+            raise error(f"{path}:{number}: {len(fields)} fields where {' '.join(columns)} take {len(columns)}")
+        name = fields[0]
+        if name in rows:
+            raise error(f"{path}:{number}: a second line for {name}")
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise error(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise error(f"{path}:{number}: {what} not finite in {' '.join(fields)!r}")
+        rows[name] = values
+    return rows
+
+
 def read_levels(path):
     """{analysis: {node: level}} from the file that a biquad bench writes beside its results.
 
     The first line names the columns, and each further line holds an analysis and the levels of
     LP, BP, HP and VCM at the operating point that it started from.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise DcStateError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise DcStateError(f"{path}: empty")
-    header = [name.lower() for name in lines[0]]
-    if tuple(header) != COLUMNS:
-        raise DcStateError(f"{path}:1: columns {' '.join(header)}, where {' '.join(COLUMNS)} are expected")
-
-    levels = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            raise DcStateError(f"{path}:{number}: {len(fields)} fields where {' '.join(COLUMNS)} take {len(COLUMNS)}")
-        analysis = fields[0]
-        if analysis in levels:
-            raise DcStateError(f"{path}:{number}: a second line for {analysis}")
-        try:
-            values = [float(field) for field in fields[1:]]
-        except ValueError:
-            raise DcStateError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise DcStateError(f"{path}:{number}: level not finite in {' '.join(fields)!r}")
-        levels[analysis] = dict(zip(COLUMNS[1:], values))
-    if not levels:
+    rows = read_rows(path, COLUMNS, DcStateError, "level")
+    if not rows:
         raise DcStateError(f"{path}: no levels, only the column names")
-    return levels
+    return {analysis: dict(zip(COLUMNS[1:], values)) for analysis, values in rows.items()}
 
 
 def worst(levels):

@@ -567,3 +567,16 @@ def test_model_figures_refuse_a_missing_corner_current():
     figures["tt"].update({"b": 1.0, "k": 1.0, "rx": 1.0, "rz_mohm": 100.0, "cx_pf": 2.0, "lag_x2": 1.0, "lag_x4": 1.0})
     with pytest.raises(conveyor.SizingError, match="iq_ua at ff_hot_high"):
         conveyor.figures_text("spec.toml", "ccii_pos", figures)
+
+
+def test_slew_boost_thresholds_by_hand(sized):
+    # pull: MNTH takes 1.15/2 against MNB's 10/2 of IB, and the tail MPTS carries MNS1's IB/5; push: MPTH takes
+    # 2.3/2 against MPB's 4/2 of IB/5, and the tail MNTS carries 2/2 against 10/2 of IB
+    _, groups, _, _ = sized
+    devices = {d.name: d for group in groups.values() for d in group}
+    aspect = {name: d.w / d.l for name, d in devices.items()}
+    pb = aspect["MNS1"] / aspect["MNB"]
+    pull = (aspect["MNTH"] / aspect["MNB"]) / (pb * aspect["MPTS"] / aspect["MPB"])
+    push = (pb * aspect["MPTH"] / aspect["MPB"]) / (aspect["MNTS"] / aspect["MNB"])
+    assert pull == pytest.approx(0.575)
+    assert push == pytest.approx(0.575)

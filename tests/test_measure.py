@@ -47,8 +47,10 @@ def wrdata_text(frequency, vectors):
 
 
 def normal_state(folder, lowpass=1.5):
-    # the levels that ac.sp writes beside ac.dat
+    # the levels and the boost's rest state that ac.sp writes beside ac.dat
     (Path(folder) / "dc_state.dat").write_text(f"analysis lp bp hp vcm\nac {lowpass} 1.50003 1.49998 1.5\n")
+    (Path(folder) / "boost_rest.dat").write_text(
+        "conveyor pull push\n" + "".join(f"xccii{index} -0.314828 0.120961\n" for index in range(5)))
 
 
 def write_wrdata(folder, frequency, vectors):
@@ -118,8 +120,8 @@ def test_second_order_through_post(tmp_path, f0, q):
     frequency = sweep()
     write_wrdata(tmp_path, frequency, second_order(frequency, f0, q))
     measured = figures(tmp_path)
-    assert sorted(measured) == ["bp_peak_kohm", "f0_hz", "fit_f0_hz", "fit_q", "hp_gain_kohm", "lp_gain_kohm",
-                                "lp_reject_db", "q"]
+    assert sorted(measured) == ["boost_pull_v", "boost_push_v", "boost_rest_v", "bp_peak_kohm", "f0_hz", "fit_f0_hz",
+                                "fit_q", "hp_gain_kohm", "lp_gain_kohm", "lp_reject_db", "q"]
     assert measured["fit_f0_hz"] == pytest.approx(f0, rel=1e-6)
     assert measured["fit_q"] == pytest.approx(q, rel=1e-6)
     _, lowpass, _ = second_order(frequency[:1], f0, q)
@@ -144,7 +146,8 @@ def test_printed_lines(tmp_path):
     assert post(tmp_path).stdout.splitlines() == [
         f"f0_hz = {peak['f0_hz']:.8g}", f"bp_peak_kohm = {peak['peak'] / 1e3:.8g}",
         f"lp_gain_kohm = {ends['lowpass'] / 1e3:.8g}", f"hp_gain_kohm = {ends['highpass'] / 1e3:.8g}",
-        f"fit_f0_hz = {fit['f0_hz']:.8g}", f"fit_q = {fit['q']:.8g}", f"lp_reject_db = {rejection:.8g}",
+        f"fit_f0_hz = {fit['f0_hz']:.8g}", f"fit_q = {fit['q']:.8g}", "boost_pull_v = -0.314828",
+        "boost_push_v = 0.120961", "boost_rest_v = 0.120961", f"lp_reject_db = {rejection:.8g}",
         f"q = {peak['q']:.8g}"]
 
 

@@ -127,7 +127,16 @@ def simulated_unbuffered(spec, design, folder):
     netlist = assembly.netlist
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(assembly, "netlist", lambda *arguments, **options: unbuffered(netlist(*arguments, **options)))
-        return biquad.ac_response(spec, design, folder / "ac_unbuffered", "tt")
+        # the ac bench reads the rest state of every conveyor, CCII0's too, so its copy here leaves those lines out
+        root = folder / "unbuffered_root"
+        bench = root / biquad.AC_BENCH
+        bench.parent.mkdir(parents=True, exist_ok=True)
+        bench.write_text("".join(line for line in (ROOT / biquad.AC_BENCH).read_text().splitlines(keepends=True)
+                                 if "xccii0" not in line))
+        for path in assembly.CELL_NETLISTS:
+            (root / path).parent.mkdir(parents=True, exist_ok=True)
+            (root / path).write_text((ROOT / path).read_text())
+        return biquad.ac_response(spec, design, folder / "ac_unbuffered", "tt", root=root)
 
 
 # the specification's proof and the own check

@@ -27,6 +27,8 @@ python3 -m samplechain.conveyor --characterise cells/attempts/ccii_pos_indirect.
 
 The datasheet table of both conveyors is generated from the last sign-off run with `make conveyors-sheet`, which writes `doc/conveyors.md`.
 
+Sign-off holds the biquad's rows on the conveyor schematics, because the biquad has no layout yet. `make extracted-mismatch` runs the ac bench at tt and in the 30 mismatch samples with the conveyors' extracted netlists in the biquad, and judges the rows q_mismatch and boost_rest there. It is not part of CI, and took 40 minutes with `JOBS=6` on a busy eight-core machine.
+
 ## Tools
 
 | tool | use |

@@ -95,6 +95,8 @@ A second, small complementary pair on X and Y (MSN1 and MSN2 on a 2 uA tail MNTS
 
 At rest MNTH holds RPX in triode, about 0.19 V above VSS, where 0.5 um NMOS devices conduct at 125 °C. With their sources on VSS and 10 um wide, MNBP and MNBN leak about 30 nA into the gates at ff_hot_high, and the leakage follows RPX, which moves with Y; B at VCM + 0.75 V is then 1.000155 on the schematic, over the B row (slew-boost cell runs). MND, MNBP and MNBN therefore return to VSN, which the diode MNVS (80 um by 0.5 um, eight fingers) holds above RPX on the current of MPVI at rest, and which rises with the boost current. The diode's voltage falls with temperature, so at -40 °C it holds VSN at 0.70 V, and RPX must rise that much further before the pull side conducts. The PMOS side returns to VDD, because its outputs leak less than 1 nA at rest.
 
+The dead zone does not hold against the offsets of the boost's own devices and of the follower in every die. Over 30 fixed-seed mismatch samples of the cell at tt the edges of the dead zone have a standard deviation of 12.9 mV (pull) and 21.9 mV (push), and the least edges are 6.3 mV and 20.4 mV (boost mismatch runs). The sense pairs set most of that spread, and the current ratio of each threshold source to its tail the rest. Where the offsets exceed the dead zone, the rectifier of that side conducts at rest, and the boost's gain, thirty times the sense pair's transconductance at each gate, changes the follower's gain and phase at f0 and moves the filter's poles. The own row boost_rest, a stretch row because the locked pending list holds no row for a new biquad row while the biquad has no layout, holds the gate drive of every rectifier diode in the biquad at rest, RPX - VSN for MND and VDD - RX for MPD, at 0.6 V or less in the 30 mismatch samples at tt, where without mismatch the diodes conduct 4 nA at 0.55 V (MND) and 0.67 V (MPD). On the conveyor schematics the greatest drive is 0.584 V, MND of XCCII1 in sample 1 (boost-rest sign-off). With the extracted conveyors two samples miss the row (extracted mismatch runs). In sample 1 MND of XCCII2 has 0.662 V, and the bandpass gives Q 0.398 at 1.050 MHz. In sample 25 MND of XCCII3 has 0.606 V, with Q 0.728 at 1.035 MHz. The boost can therefore conduct at rest in a mismatched die and move Q and f0, and the row q_mismatch stays open.
+
 | quantity | value |
 |---|---|
 | dead zone, X below Y (pull) and X above Y (push), where the diode current reaches 4 nA | 28 mV and 59 mV at tt, 27 mV and 55 mV at ss_cold_low, 28 mV and 59 mV at ff_hot_high |
